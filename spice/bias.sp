@@ -1,5 +1,82 @@
-* bias.sp: placeholder until the block is designed
+* ----------------------------------------------------------------------------
+* bias.sp: PTAT current reference with filtered mirror lines
+* ----------------------------------------------------------------------------
+* Every line is the gate of a diode carrying 10 uA in 10 fins at l=60n, so a
+* consumer of the same flavour and length draws 1 uA a fin.
 
 .subckt bias en settle nbias_ring pbias_dac pbias_prop nbias_prop vdd vss
-rplace vdd vss 1g
+
+* ---------------------------------------------------------------- control
+xenb     vss vdd en      enb       INVx1_ASAP7_75t_R
+xsetb    vss vdd settle  settleb   INVx1_ASAP7_75t_R
+xbyp     vss vdd en settleb bypassb NAND2xp5_ASAP7_75t_R
+xbypb    vss vdd bypassb bypass    INVx1_ASAP7_75t_R
+* bypassb is low (filter shorted) while en is low or settle is high
+
+* ---------------------------------------------------------------- core
+* Weak-inversion beta multiplier, I = n*Vt*ln(8)/R, about 10 uA at 25 C
+Nn1   nb   nb   vss  vss nmos_lvt l=60n nfin=4    $ unit side, 2.5 uA a fin
+Nn2   pb   nb   sr   vss nmos_lvt l=60n nfin=32   $ 8x the unit, sets ln(8)
+Rcore sr   vss  {10.4k*rfac}
+Np1   nb   pb   vdd  vdd pmos_lvt l=60n nfin=8    $ equal PMOS pair forces equal currents
+Np2   pb   pb   vdd  vdd pmos_lvt l=60n nfin=8
+
+* ---------------------------------------------------------------- start-up
+* The inverter trips low once nb passes about 0.2 V, so the kick stops in operation
+Nsup  st   nb   vdd  vdd pmos_lvt l=100n nfin=1   $ weak pull-up, low trip point
+Nsdn  st   nb   vss  vss nmos_lvt l=20n nfin=4
+Nsoff st   enb  vss  vss nmos_lvt l=20n nfin=2    $ no kick while disabled
+Nkick pb   st   nb   vss nmos_lvt l=20n nfin=1    $ pulls pb down and nb up from the dead state
+
+* ---------------------------------------------------------------- disable
+Noffn nb   enb  vss  vss nmos_lvt l=20n nfin=2
+Noffp pb   en   vdd  vdd pmos_lvt l=20n nfin=2
+
+* ---------------------------------------------------------------- NMOS lines
+Nmr   rr   pb   vdd  vdd pmos_lvt l=60n nfin=8    $ 10 uA copy of the core
+Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=10   $ ring line diode, 1 uA a fin
+Nmq   rq   pb   vdd  vdd pmos_lvt l=60n nfin=8
+Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
+
+* ---------------------------------------------------------------- PMOS lines
+Nmd   rd   nb   vss  vss nmos_lvt l=60n nfin=4    $ 10 uA copy of the core
+Npdd  rd   rd   vdd  vdd pmos_lvt l=60n nfin=10   $ DAC line diode, 1 uA a fin
+Nmp   rp   nb   vss  vss nmos_lvt l=60n nfin=4
+Npdp  rp   rp   vdd  vdd pmos_lvt l=60n nfin=10   $ prop source line diode
+
+* ---------------------------------------------------------------- filters
+* 1.6 MOhm and 1 pF put each pole at 100 kHz; the gates draw no current, so no drop
+Rfr   rr   nbias_ring {1.6meg*rfac}
+Cfr   nbias_ring vss  {1p*cfac}
+Rfq   rq   nbias_prop {1.6meg*rfac}
+Cfq   nbias_prop vss  {1p*cfac}
+Rfd   rd   pbias_dac  {1.6meg*rfac}
+Cfd   pbias_dac  vdd  {1p*cfac}
+Rfp   rp   pbias_prop {1.6meg*rfac}
+Cfp   pbias_prop vdd  {1p*cfac}
+
+* ---------------------------------------------------------------- bypass
+Nbrn  rr   bypass  nbias_ring vss nmos_lvt l=20n nfin=2
+Nbrp  rr   bypassb nbias_ring vdd pmos_lvt l=20n nfin=2
+Nbqn  rq   bypass  nbias_prop vss nmos_lvt l=20n nfin=2
+Nbqp  rq   bypassb nbias_prop vdd pmos_lvt l=20n nfin=2
+Nbdn  rd   bypass  pbias_dac  vss nmos_lvt l=20n nfin=2
+Nbdp  rd   bypassb pbias_dac  vdd pmos_lvt l=20n nfin=2
+Nbpn  rp   bypass  pbias_prop vss nmos_lvt l=20n nfin=2
+Nbpp  rp   bypassb pbias_prop vdd pmos_lvt l=20n nfin=2
+
+* ---------------------------------------------------------------- wire loads
+Cw1   nb   vss {0.15f*wire*cfac}
+Cw2   pb   vss {0.15f*wire*cfac}
+Cw3   sr   vss {0.15f*wire*cfac}
+Cw4   st   vss {0.15f*wire*cfac}
+Cw5   rr   vss {0.15f*wire*cfac}
+Cw6   rq   vss {0.15f*wire*cfac}
+Cw7   rd   vss {0.15f*wire*cfac}
+Cw8   rp   vss {0.15f*wire*cfac}
+Cw9   enb  vss {0.15f*wire*cfac}
+Cw10  bypass  vss {0.15f*wire*cfac}
+Cw11  bypassb vss {0.15f*wire*cfac}
+Cw12  settleb vss {0.15f*wire*cfac}
+
 .ends bias

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# Makefile: builds the logic, runs the tests, benches and sign-off
+# ----------------------------------------------------------------------------
+
+SIGNOFF  := signoff/ustrel.toml
+PYTHON   := python3
+LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
+
+RTL_INTEGRAL := rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
+
+.PHONY: all rtl test loop ring signoff cosim-smoke loop-behavioural plots clean
+
+all: rtl
+
+# ---------------------------------------------------------------- logic
+rtl: build/rtl/ustrel_integral.vvp
+
+# Both decks that co-simulate the logic hang without the compiled file, so they depend on it
+build/rtl/ustrel_integral.vvp: $(RTL_INTEGRAL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s ustrel_integral $(RTL_INTEGRAL)
+
+# ---------------------------------------------------------------- tests
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- benches at the typical corner
+loop: rtl
+	signoff sim $(SIGNOFF) loop --corner tt
+	$(PYTHON) doc/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
+
+ring:
+	signoff sim $(SIGNOFF) ring --corner tt
+	$(PYTHON) doc/plot_tuning.py build/signoff/ustrel.sim.ring/spec/ring/tt/tuning.csv doc/tuning_curves.png
+
+cosim-smoke: rtl
+	mkdir -p build
+	ngspice -b benches/cosim_smoke.sp > build/cosim_smoke.log 2>&1
+	grep -E '^[a-z_]+ = ' build/cosim_smoke.log
+	grep -q '^cosim_ok = 1$$' build/cosim_smoke.log
+
+loop-behavioural: rtl
+	mkdir -p build
+	ngspice -b benches/loop_behavioural.sp > build/loop_behavioural.log 2>&1
+	mv loop_behavioural.data build/loop_behavioural.data
+	grep -E '^[a-z_]+ = ' build/loop_behavioural.log
+	grep -q '^locked = 1$$' build/loop_behavioural.log
+
+# ---------------------------------------------------------------- sign-off
+signoff: rtl
+	signoff run $(SIGNOFF)
+
+clean:
+	rm -rf build

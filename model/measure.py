@@ -1,0 +1,335 @@
+# ----------------------------------------------------------------------------
+# measure.py: edge, phase, spur, power and duty measurements
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or edge list that cannot give the measurement asked for."""
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _samples(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, not {array.ndim}-D")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} points, {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a NaN or infinite value")
+    return array
+
+
+def _increasing(values, name, minimum=2):
+    array = _samples(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return array
+
+
+def _number(value, name, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not a number") from error
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise MeasureError(f"{name} = {value} is out of range")
+    return number
+
+
+def _count(value, name, minimum):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < minimum:
+        raise MeasureError(f"{name} = {value!r} must be an integer of at least {minimum}")
+    return int(value)
+
+
+def _same_length(*arrays):
+    if len({array.size for array in arrays}) != 1:
+        raise MeasureError("arrays differ in length: "
+                           + ", ".join(str(array.size) for array in arrays))
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file into {"time": t, name: values, ...}.
+
+    Columns are a (time, value) pair for each name, or one time column then
+    the values when wr_singlescale is set. A wr_vecnames header must match.
+    """
+    names = list(names)
+    if not names or any(not isinstance(name, str) or not name for name in names):
+        raise MeasureError(f"vector names {names!r} must be non-empty strings")
+    if len(set(names)) != len(names) or "time" in names:
+        raise MeasureError(f"vector names {names!r} repeat or use 'time'")
+
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    rows = [line.split() for line in lines if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+
+    paired = [token for name in names for token in ("time", name)]
+    single = ["time"] + names
+    layouts = {len(paired): paired, len(single): single}
+    width = len(rows[0])
+    if width not in layouts:
+        raise MeasureError(f"{path} has {width} columns, expected {len(paired)} "
+                           f"for {len(names)} vectors")
+
+    # header from wr_vecnames
+    if not _is_number(rows[0][0]):
+        header = [token.lower() for token in rows[0]]
+        if header != [token.lower() for token in layouts[width]]:
+            raise MeasureError(f"{path} header {rows[0]} does not match {layouts[width]}")
+        rows = rows[1:]
+
+    if len(rows) < 2:
+        raise MeasureError(f"{path} has {len(rows)} data rows, 2 needed")
+    for number, row in enumerate(rows, start=1):
+        if len(row) != width:
+            raise MeasureError(f"{path} data row {number} has {len(row)} columns, not {width}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a non-numeric field") from error
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a NaN or infinite value")
+
+    time = table[:, 0]
+    values = table[:, 1:]
+    if width == len(paired) and len(names) > 1:
+        for column in range(2, width, 2):
+            if not np.array_equal(table[:, column], time):
+                raise MeasureError(f"{path} time column {column + 1} differs from column 1")
+        values = table[:, 1::2]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path} time is not strictly increasing")
+
+    result = {"time": time}
+    for index, name in enumerate(names):
+        result[name] = values[:, index].copy()
+    return result
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level on the given edge ("rise" or "fall").
+
+    Each crossing is interpolated linearly between the two samples around it.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge {edge!r} must be 'rise' or 'fall'")
+    time = _increasing(time, "time")
+    value = _samples(value, "value", 2)
+    _same_length(time, value)
+    level = _number(level, "level")
+
+    above = value > level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    if index.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level}")
+
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges):
+    """Mean frequency of a clock from its edge times, (n - 1)/(t[-1] - t[0])."""
+    edges = _increasing(edges, "edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Phase and lock
+# ----------------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback minus reference edge time, positive when feedback is late.
+
+    A reference edge counts only if a feedback edge lies within half a
+    reference period of it. Returns (reference times, errors).
+    """
+    ref_edges = _increasing(ref_edges, "reference edges")
+    fb_edges = _increasing(fb_edges, "feedback edges")
+    half_period = 0.5 / frequency(ref_edges)
+
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(fb_edges[after] - ref_edges)
+                       < np.abs(fb_edges[before] - ref_edges), after, before)
+    errors = fb_edges[nearest] - ref_edges
+
+    paired = np.abs(errors) < half_period
+    if np.count_nonzero(paired) < 2:
+        raise MeasureError(f"{np.count_nonzero(paired)} reference edges have a "
+                           "feedback edge within half a period, 2 needed")
+    return ref_edges[paired], errors[paired]
+
+
+def locked(ref_edges, fb_edges, out_edges, ratio=16, last=32,
+           phase_tol=0.01, freq_tol=1e-3):
+    """Lock over the last reference cycles, with its worst phase and frequency error.
+
+    Returns (flag, details), the phase error in seconds and the frequency error
+    as a fraction of ratio times the reference frequency.
+    """
+    ref_edges = _increasing(ref_edges, "reference edges")
+    out_edges = _increasing(out_edges, "output edges")
+    ratio = _number(ratio, "ratio", positive=True)
+    last = _count(last, "last", 1)
+    phase_tol = _number(phase_tol, "phase_tol", positive=True)
+    freq_tol = _number(freq_tol, "freq_tol", positive=True)
+    if ref_edges.size < last + 1:
+        raise MeasureError(f"{ref_edges.size - 1} reference cycles, {last} needed")
+
+    # window of the last reference cycles
+    window = ref_edges[-(last + 1):]
+    period = 1.0 / frequency(window)
+    times, errors = phase_errors(window, fb_edges)
+    unpaired = window.size - times.size
+    worst = errors[np.argmax(np.abs(errors))]
+
+    # output frequency over the same window
+    inside = out_edges[(out_edges >= window[0]) & (out_edges <= window[-1])]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} output edges in the lock window, 2 needed")
+    frequency_error = frequency(inside) * period / ratio - 1.0
+
+    flag = (unpaired == 0
+            and abs(worst) <= phase_tol * period
+            and abs(frequency_error) <= freq_tol)
+    details = {
+        "phase_error":      float(worst),
+        "frequency_error":  float(frequency_error),
+        "reference_period": float(period),
+        "unpaired":         int(unpaired),
+    }
+    return bool(flag), details
+
+
+# ----------------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------------
+
+def spur_dbc(out_edges, f_ref, t_start, cycles, harmonic=1):
+    """Reference spur of a clock in dBc per sideband, from its rising edges.
+
+    The window holds exactly `cycles` reference cycles from t_start, and the
+    record of edges must cover it.
+    """
+    out_edges = _increasing(out_edges, "output edges")
+    f_ref = _number(f_ref, "f_ref", positive=True)
+    t_start = _number(t_start, "t_start")
+    cycles = _count(cycles, "cycles", 2)
+    harmonic = _count(harmonic, "harmonic", 1)
+
+    t_stop = t_start + cycles / f_ref
+    if out_edges[0] > t_start or out_edges[-1] < t_stop:
+        raise MeasureError(f"edges from {out_edges[0]:.4e} to {out_edges[-1]:.4e} s "
+                           f"do not cover the window {t_start:.4e} to {t_stop:.4e} s")
+    edges = out_edges[(out_edges >= t_start) & (out_edges < t_stop)]
+    count = edges.size
+    if count <= 2 * harmonic * cycles:
+        raise MeasureError(f"{count} edges in {cycles} reference cycles are too few "
+                           f"to resolve harmonic {harmonic}")
+
+    # time interval error against the fitted line
+    k = np.arange(count)
+    slope, intercept = np.polyfit(k, edges, 1)
+    tie = edges - (intercept + slope * k)
+    phase = 2 * np.pi * tie / slope
+
+    # phase modulation at the harmonic
+    # Use a window of 8 cycles or more. The line fit absorbs part of a tone in
+    # sine phase, which lowers beta by a fraction 6/(pi*cycles)**2.
+    c = 2.0 / count * np.sum(phase * np.exp(-2j * np.pi * harmonic * f_ref * edges))
+    beta = abs(c)
+    if beta == 0:
+        raise MeasureError("no phase modulation at all, spur is unbounded below")
+    return 20 * math.log10(beta / 2)
+
+
+# ----------------------------------------------------------------------------
+# Power and duty cycle
+# ----------------------------------------------------------------------------
+
+def average_power(time, current, voltage, t_start, t_stop):
+    """Time average of voltage*current over [t_start, t_stop], trapezoid rule.
+
+    The current must be signed so that delivered power is positive.
+    """
+    time = _increasing(time, "time")
+    current = _samples(current, "current", 2)
+    voltage = _samples(voltage, "voltage", 2)
+    _same_length(time, current, voltage)
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError(f"window {t_start:.4e} to {t_stop:.4e} s is empty or "
+                           f"outside the record {time[0]:.4e} to {time[-1]:.4e} s")
+
+    power = voltage * current
+    inside = (time > t_start) & (time < t_stop)
+    t = np.concatenate(([t_start], time[inside], [t_stop]))
+    p = np.concatenate(([np.interp(t_start, time, power)], power[inside],
+                        [np.interp(t_stop, time, power)]))
+    energy = np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(t))
+    return energy / (t_stop - t_start)
+
+
+def duty_cycle(time, value, level, t_start, t_stop):
+    """Duty cycle in percent over the whole periods inside [t_start, t_stop].
+
+    A period runs from one rising crossing to the next.
+    """
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if not t_start < t_stop:
+        raise MeasureError(f"window {t_start:.4e} to {t_stop:.4e} s is empty")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[(rises >= t_start) & (rises <= t_stop)]
+    if rises.size < 3:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole periods in the window, 2 needed")
+
+    # Refuse periods more than 20 % off their median. A runt pulse splits a
+    # period in two and would otherwise pass as a duty error.
+    periods = np.diff(rises)
+    median = np.median(periods)
+    if np.any(np.abs(periods - median) > 0.2 * median):
+        raise MeasureError(f"periods from {periods.min():.4e} to {periods.max():.4e} s "
+                           "are too uneven for a duty cycle")
+
+    high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+    return 100.0 * np.sum(high) / (rises[-1] - rises[0])

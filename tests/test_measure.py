@@ -1,0 +1,425 @@
+# ----------------------------------------------------------------------------
+# test_measure.py: known-answer tests of the measurement library
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model.measure import (MeasureError, average_power, crossings, duty_cycle,
+                           frequency, locked, phase_errors, read_wrdata, spur_dbc)
+
+# ----------------------------------------------------------------------------
+# Synthetic signals
+# ----------------------------------------------------------------------------
+
+F_OUT  = 6e9
+T_OUT  = 1 / F_OUT
+F_REF  = 375e6
+T_REF  = 1 / F_REF
+VDD    = 0.7
+T_EDGE = 12e-12
+
+
+def clock(period, duty, count, delay=0.0, seed=1):
+    """Trapezoid clock with equal edges, sampled at its corners and at random."""
+    start = delay + period * np.arange(count)
+    corners = np.concatenate([start, start + T_EDGE,
+                              start + duty * period, start + duty * period + T_EDGE])
+    levels = np.concatenate([np.zeros(count), np.full(count, VDD),
+                             np.full(count, VDD), np.zeros(count)])
+    order = np.argsort(corners)
+    corners, levels = corners[order], levels[order]
+
+    rng = np.random.default_rng(seed)
+    time = np.unique(np.concatenate([corners, rng.uniform(corners[0], corners[-1], 20 * count)]))
+    return time, np.interp(time, corners, levels)
+
+
+def write_wrdata(path, columns, header=None):
+    """Write columns as ngspice wrdata does, each field '% .8e' and a space."""
+    lines = [] if header is None else ["".join(f"{name:<16}" for name in header)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# read_wrdata
+# ----------------------------------------------------------------------------
+
+TIME = [0.0, 1e-12, 3e-12, 7e-12]
+A    = [0.0, 0.1, 0.2, 0.3]
+B    = [0.7, 0.6, -0.5, 0.4]
+
+
+def test_wrdata_pairs(tmp_path):
+    path = write_wrdata(tmp_path / "out.txt", [TIME, A, TIME, B])
+    data = read_wrdata(path, ["v(a)", "v(b)"])
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert np.array_equal(data["time"], TIME)
+    assert np.array_equal(data["v(a)"], A)
+    assert np.array_equal(data["v(b)"], B)
+
+
+def test_wrdata_ngspice_text(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(
+        " 0.00000000e+00  0.00000000e+00  0.00000000e+00  6.36363636e-02 \n"
+        " 1.00000000e-14  7.00000000e-04  1.00000000e-14 -6.36363636e-05 \n"
+        " 2.00000000e-14  1.40000000e-03  2.00000000e-14  2.09720350e-06 \n")
+    data = read_wrdata(path, ["v(a)", "i(vdd)"])
+    assert data["time"][1] == 1e-14
+    assert data["v(a)"][2] == 1.4e-3
+    assert data["i(vdd)"][1] == -6.36363636e-05
+
+
+def test_wrdata_header_and_single_scale(tmp_path):
+    path = write_wrdata(tmp_path / "named.txt", [TIME, A, TIME, B],
+                        header=["time", "v(a)", "time", "v(b)"])
+    assert np.array_equal(read_wrdata(path, ["v(a)", "v(b)"])["v(b)"], B)
+
+    path = write_wrdata(tmp_path / "single.txt", [TIME, A, B])
+    data = read_wrdata(path, ["v(a)", "v(b)"])
+    assert np.array_equal(data["v(a)"], A)
+    assert np.array_equal(data["v(b)"], B)
+
+
+def test_wrdata_one_vector(tmp_path):
+    path = write_wrdata(tmp_path / "out.txt", [TIME, B])
+    assert np.array_equal(read_wrdata(path, ["v(b)"])["v(b)"], B)
+
+
+def test_wrdata_header_in_other_order_raises(tmp_path):
+    path = write_wrdata(tmp_path / "named.txt", [TIME, B, TIME, A],
+                        header=["time", "v(b)", "time", "v(a)"])
+    with pytest.raises(MeasureError, match="header"):
+        read_wrdata(path, ["v(a)", "v(b)"])
+
+
+def test_wrdata_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "empty"),
+    ("\n\n", "empty"),
+    (" 0.0 0.1 0.0 0.7\n", "2 needed"),
+    (" 0.0 0.1 0.0 0.7 0.0\n 1e-12 0.2 1e-12 0.6 1e-12\n", "columns"),
+    (" 0.0 0.1 0.0 0.7\n 1e-12 0.2 1e-12\n", "columns"),
+    (" 0.0 0.1 0.0 0.7\n 1e-12 0.2 1e-12 x\n", "non-numeric"),
+    (" 0.0 0.1 0.0 0.7\n 1e-12 nan 1e-12 0.6\n", "NaN"),
+    (" 0.0 0.1 0.0 0.7\n 0.0 0.2 0.0 0.6\n", "increasing"),
+    (" 2e-12 0.1 2e-12 0.7\n 1e-12 0.2 1e-12 0.6\n", "increasing"),
+    (" 0.0 0.1 0.0 0.7\n 1e-12 0.2 2e-12 0.6\n", "differs"),
+])
+def test_wrdata_garbled_raises(tmp_path, text, reason):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=reason):
+        read_wrdata(path, ["v(a)", "v(b)"])
+
+
+@pytest.mark.parametrize("names", [[], ["v(a)", "v(a)"], ["time"], [""]])
+def test_wrdata_bad_names_raise(tmp_path, names):
+    path = write_wrdata(tmp_path / "out.txt", [TIME, A, TIME, B])
+    with pytest.raises(MeasureError):
+        read_wrdata(path, names)
+
+
+# ----------------------------------------------------------------------------
+# crossings and frequency
+# ----------------------------------------------------------------------------
+
+def test_crossings_rise_and_fall():
+    time, value = clock(T_OUT, 0.48, 8)
+    start = T_OUT * np.arange(8)
+    assert np.allclose(crossings(time, value, VDD / 2, "rise"), start + T_EDGE / 2,
+                       rtol=0, atol=1e-18)
+    assert np.allclose(crossings(time, value, VDD / 2, "fall"), start + 0.48 * T_OUT + T_EDGE / 2,
+                       rtol=0, atol=1e-18)
+    assert np.allclose(crossings(time, value, VDD / 4, "rise"), start + T_EDGE / 4,
+                       rtol=0, atol=1e-18)
+
+
+def test_crossings_of_sine():
+    time = np.linspace(0, 4 * T_OUT, 4001)
+    value = np.sin(2 * np.pi * F_OUT * time + 0.3)
+    rises = crossings(time, value, 0.0, "rise")
+    assert np.allclose(rises, (np.arange(1, 5) - 0.3 / (2 * np.pi)) * T_OUT, rtol=0, atol=1e-16)
+
+
+@pytest.mark.parametrize("edge", ["up", "Rise", None])
+def test_crossings_bad_edge_raises(edge):
+    time, value = clock(T_OUT, 0.5, 2)
+    with pytest.raises(MeasureError, match="edge"):
+        crossings(time, value, VDD / 2, edge)
+
+
+def test_crossings_bad_input_raises():
+    time, value = clock(T_OUT, 0.5, 2)
+    with pytest.raises(MeasureError, match="length"):
+        crossings(time, value[:-1], VDD / 2, "rise")
+    with pytest.raises(MeasureError, match="no rise"):
+        crossings(time, value, 1.2 * VDD, "rise")
+    with pytest.raises(MeasureError, match="increasing"):
+        crossings(time[::-1], value, VDD / 2, "rise")
+    with pytest.raises(MeasureError):
+        crossings([], [], VDD / 2, "rise")
+
+
+def test_frequency():
+    assert frequency(1e-9 + T_OUT * np.arange(10)) == pytest.approx(F_OUT, rel=1e-12)
+    assert frequency([0.0, T_REF]) == pytest.approx(F_REF, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [2e-9, 1e-9], [0.0, np.nan]])
+def test_frequency_bad_edges_raise(edges):
+    with pytest.raises(MeasureError):
+        frequency(edges)
+
+
+# ----------------------------------------------------------------------------
+# phase_errors
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("shift", [0.05, -0.05])
+def test_phase_errors_sign(shift):
+    ref = crossings(*clock(T_OUT, 0.5, 12), VDD / 2, "rise")
+    fb = crossings(*clock(T_OUT, 0.5, 14, delay=(shift - 1) * T_OUT, seed=2), VDD / 2, "rise")
+    times, errors = phase_errors(ref, fb)
+    assert np.array_equal(times, ref)
+    assert np.allclose(errors, shift * T_OUT, rtol=0, atol=1e-18)
+
+
+def test_phase_errors_pair_within_half_period():
+    ref = T_REF * np.arange(10)
+    times, errors = phase_errors(ref, ref + 0.6 * T_REF)
+    assert np.array_equal(times, ref[1:])
+    assert np.allclose(errors, -0.4 * T_REF, rtol=0, atol=1e-18)
+
+
+def test_phase_errors_too_few_pairs_raise():
+    ref = T_REF * np.arange(10)
+    with pytest.raises(MeasureError, match="2 needed"):
+        phase_errors(ref, [ref[3] + 1e-12, 100 * T_REF])
+    with pytest.raises(MeasureError, match="2 needed"):
+        phase_errors(ref, [100 * T_REF, 101 * T_REF])
+    with pytest.raises(MeasureError):
+        phase_errors(ref, [])
+    with pytest.raises(MeasureError):
+        phase_errors([1e-9], ref)
+
+
+# ----------------------------------------------------------------------------
+# locked
+# ----------------------------------------------------------------------------
+
+def loop_edges(cycles=40, out_scale=1.0):
+    ref = 1e-9 + T_REF * np.arange(cycles + 1)
+    out = 1e-9 + T_REF / (16 * out_scale) * np.arange(16 * cycles * 2)
+    return ref, out
+
+
+def test_locked_true():
+    ref, out = loop_edges()
+    flag, details = locked(ref, ref + 10e-12, out)
+    assert flag
+    assert details["phase_error"] == pytest.approx(10e-12, abs=1e-18)
+    assert abs(details["frequency_error"]) < 1e-9
+    assert details["reference_period"] == pytest.approx(T_REF, rel=1e-12)
+    assert details["unpaired"] == 0
+
+
+def test_locked_phase_too_large():
+    ref, out = loop_edges()
+    flag, details = locked(ref, ref - 40e-12, out)
+    assert not flag
+    assert details["phase_error"] == pytest.approx(-40e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_locked_frequency_off(offset):
+    ref, out = loop_edges(out_scale=1 + offset)
+    flag, details = locked(ref, ref, out)
+    assert not flag
+    assert details["frequency_error"] == pytest.approx(offset, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (5e-12, -8e-12, -8e-12),
+    (-8e-12, 5e-12, -8e-12),
+    (8e-12, -5e-12, 8e-12),
+    (-5e-12, 8e-12, 8e-12),
+])
+def test_locked_worst_phase_error(first, second, worst):
+    ref, out = loop_edges()
+    fb = ref.copy()
+    fb[35] += first
+    fb[37] += second
+    flag, details = locked(ref, fb, out)
+    assert flag
+    assert details["phase_error"] == pytest.approx(worst, abs=1e-18)
+
+
+def test_locked_ignores_cycles_before_window():
+    ref, out = loop_edges()
+    fb = ref.copy()
+    fb[2] += 100e-12
+    assert locked(ref, fb, out)[0]
+    assert not locked(ref, fb, out, last=39)[0]
+
+
+def test_locked_missing_feedback_edge():
+    ref, out = loop_edges()
+    flag, details = locked(ref, np.delete(ref, 30), out)
+    assert not flag
+    assert details["unpaired"] == 1
+
+
+def test_locked_short_or_missing_input_raises():
+    ref, out = loop_edges(cycles=20)
+    with pytest.raises(MeasureError, match="32 needed"):
+        locked(ref, ref, out)
+    with pytest.raises(MeasureError, match="output edges"):
+        locked(ref, ref, out[:3], last=16)
+    with pytest.raises(MeasureError):
+        locked(ref, [], out, last=16)
+    with pytest.raises(MeasureError):
+        locked(ref, ref, out, last=0)
+
+
+# ----------------------------------------------------------------------------
+# spur_dbc
+# ----------------------------------------------------------------------------
+
+F_SPUR = 250e6
+
+
+def modulated_edges(beta, tone, cycles=48, ratio=16.0, phase=0.0):
+    """Rising edges of a clock whose phase is beta*sin(2*pi*tone*t + phase)."""
+    period = 1 / (ratio * F_SPUR)
+    ideal = period * np.arange(int(ratio * cycles))
+    return ideal + beta / (2 * np.pi) * period * np.sin(2 * np.pi * tone * ideal + phase)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, np.pi / 2])
+def test_spur_known_modulation(phase):
+    edges = modulated_edges(0.01, F_SPUR, phase=phase)
+    spur = spur_dbc(edges, F_SPUR, t_start=4 / F_SPUR, cycles=32)
+    assert spur == pytest.approx(20 * math.log10(0.005), abs=0.1)
+
+
+def test_spur_scales_with_beta():
+    edges = modulated_edges(0.02, F_SPUR)
+    assert spur_dbc(edges, F_SPUR, 4 / F_SPUR, 32) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_harmonic_selects_tone():
+    edges = modulated_edges(0.01, 2 * F_SPUR)
+    assert spur_dbc(edges, F_SPUR, 4 / F_SPUR, 32) < -80
+    assert spur_dbc(edges, F_SPUR, 4 / F_SPUR, 32, harmonic=2) == pytest.approx(-46.02, abs=0.1)
+
+
+def test_spur_with_frequency_offset():
+    edges = modulated_edges(0.01, F_SPUR, ratio=16.0005)
+    assert spur_dbc(edges, F_SPUR, 4 / F_SPUR, 32) == pytest.approx(-46.02, abs=0.1)
+
+
+def test_spur_bad_input_raises():
+    edges = modulated_edges(0.01, F_SPUR)
+    with pytest.raises(MeasureError, match="cycles"):
+        spur_dbc(edges, F_SPUR, 4 / F_SPUR, 1)
+    with pytest.raises(MeasureError, match="cycles"):
+        spur_dbc(edges, F_SPUR, 4 / F_SPUR, 2.5)
+    with pytest.raises(MeasureError, match="cover"):
+        spur_dbc(edges, F_SPUR, 20 / F_SPUR, 32)
+    with pytest.raises(MeasureError, match="too few"):
+        spur_dbc(edges[::16], F_SPUR, 4 / F_SPUR, 32)
+    with pytest.raises(MeasureError):
+        spur_dbc(edges, 0.0, 4 / F_SPUR, 32)
+    with pytest.raises(MeasureError):
+        spur_dbc([], F_SPUR, 0.0, 2)
+
+
+# ----------------------------------------------------------------------------
+# average_power
+# ----------------------------------------------------------------------------
+
+def uneven_time(stop, count, seed=3):
+    rng = np.random.default_rng(seed)
+    return np.unique(np.concatenate([[0.0, stop], rng.uniform(0, stop, count)]))
+
+
+def test_power_constant():
+    time = uneven_time(10e-9, 50)
+    current = np.full(time.size, 1.5e-3)
+    assert average_power(time, current, np.full(time.size, VDD), 1e-9, 9e-9) \
+        == pytest.approx(1.05e-3, rel=1e-12)
+    assert average_power(time, -current, np.full(time.size, VDD), 1e-9, 9e-9) \
+        == pytest.approx(-1.05e-3, rel=1e-12)
+
+
+def test_power_of_correlated_ripple():
+    time = uneven_time(10 * T_REF, 200000)
+    ripple = np.sin(2 * np.pi * F_REF * time)
+    voltage = VDD + 0.05 * ripple
+    current = 2e-3 + 1e-3 * ripple
+    power = average_power(time, current, voltage, 0.0, 10 * T_REF)
+    assert power == pytest.approx(VDD * 2e-3 + 0.05 * 1e-3 / 2, rel=1e-5)
+
+
+def test_power_interpolates_window_ends():
+    time = np.array([0.0, 1.0, 3.0, 7.0, 10.0]) * 1e-9
+    current = 1e6 * time
+    power = average_power(time, current, np.full(time.size, VDD), 0.5e-9, 8.2e-9)
+    assert power == pytest.approx(VDD * 1e6 * (0.5e-9 + 8.2e-9) / 2, rel=1e-12)
+
+
+def test_power_bad_window_or_input_raises():
+    time = uneven_time(10e-9, 50)
+    ones = np.ones(time.size)
+    with pytest.raises(MeasureError, match="empty"):
+        average_power(time, ones, ones, 5e-9, 5e-9)
+    with pytest.raises(MeasureError, match="empty"):
+        average_power(time, ones, ones, 6e-9, 5e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        average_power(time, ones, ones, 5e-9, 11e-9)
+    with pytest.raises(MeasureError, match="length"):
+        average_power(time, ones[:-1], ones, 1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        average_power([], [], [], 0.0, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# duty_cycle
+# ----------------------------------------------------------------------------
+
+def test_duty_cycle_48_percent():
+    time, value = clock(T_OUT, 0.48, 20)
+    assert duty_cycle(time, value, VDD / 2, 1.3 * T_OUT, 17.6 * T_OUT) \
+        == pytest.approx(48.0, abs=1e-9)
+
+
+def test_duty_cycle_of_inverted_wave():
+    time, value = clock(T_OUT, 0.48, 20)
+    assert duty_cycle(time, VDD - value, VDD / 2, 1.3 * T_OUT, 17.6 * T_OUT) \
+        == pytest.approx(52.0, abs=1e-9)
+
+
+def test_duty_cycle_too_few_periods_raises():
+    time, value = clock(T_OUT, 0.48, 20)
+    with pytest.raises(MeasureError, match="whole periods"):
+        duty_cycle(time, value, VDD / 2, 1.3 * T_OUT, 3.2 * T_OUT)
+    with pytest.raises(MeasureError, match="empty"):
+        duty_cycle(time, value, VDD / 2, 3e-9, 3e-9)
+
+
+def test_duty_cycle_glitch_raises():
+    time, value = clock(T_OUT, 0.48, 20)
+    glitch = (time > 5.2 * T_OUT) & (time < 5.25 * T_OUT)
+    value = np.where(glitch, 0.0, value)
+    with pytest.raises(MeasureError, match="uneven"):
+        duty_cycle(time, value, VDD / 2, 1.3 * T_OUT, 17.6 * T_OUT)
