@@ -14,7 +14,8 @@ BANDS = range(32)
 CODES = (0, 1, 14, 15)
 TARGET_LOW_GHZ = 4.0
 TARGET_HIGH_GHZ = 6.0
-START = 0.3e-9      # ring enable and bias settling
+START = 0.5e-9      # supply ramp, bias core start and ring enable
+RAMP = "40p"        # supply ramp
 SETTLE = 0.25e-9    # after each change of band or code
 PERIODS = 3         # measured periods a segment
 EDGE = 20e-12
@@ -47,12 +48,47 @@ def pwl(levels, plan, vdd):
     return f"pwl({text})"
 
 
-def fixture(plan, vdd):
+BIAS_LINES = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop")
+
+
+def bias_lines(header, netlist, workdir, vdd):
+    """Settled bias line voltages at this corner, to preset the filter capacitors."""
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        f"ven_in en_in 0 0",
+        "xien 0 vdd en_in en INVx1_ASAP7_75t_R",
+        f"vset_in set_in 0 {vdd:g}",
+        "xiset 0 vdd set_in settle INVx1_ASAP7_75t_R",
+        "xbias en settle nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *[f"echo {line} = $&v({line})" for line in BIAS_LINES],
+        ".endc",
+    ])
+    figures, _ = spice.run("bias_lines", body, workdir, header, netlist, expect=list(BIAS_LINES))
+    return figures
+
+
+def supplies_and_presets(lines):
+    """Supplies ramp from zero, and the bias filter capacitors start at their settled voltages.
+
+    The kit flip-flops have no DC operating point at the fast corner, so every run starts
+    from a supply ramp with the slow bias lines preset instead.
+    """
+    presets = " ".join(f"v({name})={value:.5f}" for name, value in lines.items())
+    return [
+        f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})",
+        f".ic {presets}",
+    ]
+
+
+def fixture(plan, vdd, lines):
     """Bias, DAC, idle prop path and ring with their next stages; logic lines through kit inverters."""
     bands = " ".join(f"band{unit}" for unit in range(31))
     lines = [
         "* ---------------------------------------------------------------- supply",
-        "vsup vdd 0 {vdd}",
+        *supplies_and_presets(lines),
         "",
         "* ---------------------------------------------------------------- static logic",
         "vlow_in  low_in  0 {vdd}",
@@ -95,7 +131,7 @@ def control(plan, wave="ring_wave.txt"):
     return "\n".join([
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop * 1e9:.3f}n",
+        f"tran 2p {stop * 1e9:.3f}n uic",
         f"wrdata {wave} v(ck) v(vctl)",
         "echo runs_done = 1",
         ".endc",
@@ -121,7 +157,8 @@ def main():
     header, netlist, workdir = spice.environment()
     vdd = float(__import__("os").environ["SIGNOFF_VDD"])
     plan = segments()
-    spice.run("ring", fixture(plan, vdd) + "\n" + control(plan), workdir, header, netlist,
+    lines = bias_lines(header, netlist, workdir, vdd)
+    spice.run("ring", fixture(plan, vdd, lines) + "\n" + control(plan), workdir, header, netlist,
               expect=["runs_done"])
 
     curve = tuning(workdir / "ring_wave.txt", plan)

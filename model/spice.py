@@ -16,6 +16,7 @@ FAILURES = (
     "Error",
     "error:",
     "timestep too small",
+    "Timestep too small",
     "simulation interrupted",
     "simulation(s) aborted",
     "no such vector",
