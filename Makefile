@@ -8,9 +8,13 @@ LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
 
 RTL_INTEGRAL := rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
 
-.PHONY: all rtl test loop ring signoff cosim-smoke loop-behavioural plots clean
+.PHONY: all setup rtl test loop ring signoff cosim-smoke loop-behavioural clean
 
 all: rtl
+
+# ---------------------------------------------------------------- set-up
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 
 # ---------------------------------------------------------------- logic
 rtl: build/rtl/ustrel_integral.vvp

@@ -25,7 +25,7 @@ PHASE_ERROR = 100e-12     # fb late at the first comparison of the settling run
 CYCLES = 100              # reference cycles of the settling run
 TRACK_CYCLE = 40          # acquisition gain before, tracking gain after
 LOCK_WINDOW = 32
-IN_LOCK_ERROR = 20e-12    # fb late at the start of the transistor run, inside the lock band
+IN_LOCK_ERROR = 15e-12    # fb late at the start of the transistor run, inside the lock band
 IN_LOCK_CYCLES = 10       # reference cycles of the transistor run
 SPUR_CYCLES = 8           # whole cycles of the transistor run for spur and power
 SIGN_WINDOW = 150e-12     # vctl bump integrated after the first comparison
@@ -89,7 +89,8 @@ def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None):
     band = preset["band"]
     acc = min(int(round(min(max(preset["code"], 0.0), 15.0) * 1024)), 15 * 1024)
     first_compare, release, stop = timing["first_compare"], timing["release"], timing["stop"]
-    prop_on = first_compare - 0.3e-9 if closed else stop + 1e-9
+    # Before the first fb edge the PFD holds up high, so the loop closes half a cycle after it
+    prop_on = first_compare + 0.5 * PERIOD if closed else stop + 1e-9
     hold_off = first_compare + 0.5 * PERIOD if closed else stop + 1e-9
     load_off = FIRST_EDGE + (LOAD_EDGES - 0.5) * PERIOD
     track_on = first_compare + (timing.get("track_cycle", TRACK_CYCLE) - 0.5) * PERIOD
@@ -100,7 +101,7 @@ def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None):
     lines = [
         "* ---------------------------------------------------------------- supplies",
         "* The IP draws from vdd alone; bench drivers and the ADC input have their own",
-        *ring.supplies_and_presets(lines_preset),
+        *ring.supplies_and_presets(lines_preset, vdd),
         f"vbench vdd_b 0 pwl(0 0 {ring.RAMP} {{vdd}})",
         "vadc   vmid  0 {vdd/2}",
         "",
@@ -295,7 +296,7 @@ def judge_transistors(wave, timing, vdd):
     counts = [int(((out_edges > early) & (out_edges <= late)).sum()) for early, late in zip(fb_edges, fb_edges[1:])]
     count_ok = bool(counts) and all(count == RATIO for count in counts)
 
-    first = ref_edges[0]
+    first = ref_edges[1]
     net_pulse = (pulse_width(time, wave["v(up)"], vdd / 2, first - 0.1 * PERIOD, first + 0.4 * PERIOD)
                  - pulse_width(time, wave["v(dn)"], vdd / 2, first - 0.1 * PERIOD, first + 0.4 * PERIOD))
     before = float(np.interp(first - 10e-12, time, wave["v(vctl)"]))

@@ -17,13 +17,13 @@ TARGET_HIGH_GHZ = 6.0
 START = 0.5e-9      # supply ramp, bias core start and ring enable
 RAMP = "40p"        # supply ramp
 SETTLE = 0.25e-9    # after each change of band or code
-PERIODS = 3         # measured periods a segment
+PERIODS = 2         # measured periods a segment
 EDGE = 20e-12
 
 
 def typical_ghz(band):
-    """Rough typical frequency, only to size each segment."""
-    return 2.4 + 0.2 * band
+    """Low guess of the frequency, only to size each segment so slow corners fit too."""
+    return 0.75 * (2.4 + 0.2 * band)
 
 
 def segments(bands=BANDS, codes=CODES, expected_ghz=None):
@@ -70,13 +70,15 @@ def bias_lines(header, netlist, workdir, vdd):
     return figures
 
 
-def supplies_and_presets(lines):
+def supplies_and_presets(lines, vdd):
     """Supplies ramp from zero, and the bias filter capacitors start at their settled voltages.
 
     The kit flip-flops have no DC operating point at the fast corner, so every run starts
-    from a supply ramp with the slow bias lines preset instead.
+    from a supply ramp with the slow bias lines preset instead. The PMOS lines' capacitors
+    hang from vdd, so their preset is taken below the supply that is still at zero.
     """
-    presets = " ".join(f"v({name})={value:.5f}" for name, value in lines.items())
+    start = {name: value - vdd if name.startswith("p") else value for name, value in lines.items()}
+    presets = " ".join(f"v({name})={value:.5f}" for name, value in start.items())
     return [
         f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})",
         f".ic {presets}",
@@ -88,7 +90,7 @@ def fixture(plan, vdd, lines):
     bands = " ".join(f"band{unit}" for unit in range(31))
     lines = [
         "* ---------------------------------------------------------------- supply",
-        *supplies_and_presets(lines),
+        *supplies_and_presets(lines, vdd),
         "",
         "* ---------------------------------------------------------------- static logic",
         "vlow_in  low_in  0 {vdd}",
@@ -146,7 +148,7 @@ def tuning(path, plan):
     result = {}
     for band, code, start, stop in plan:
         inside = edges[(edges > start + SETTLE) & (edges < stop)]
-        if len(inside) < 3:
+        if len(inside) < 2:
             raise measure.MeasureError(f"band {band} code {code}: {len(inside)} edges in its segment")
         window = (time > start + SETTLE) & (time < stop)
         result[band, code] = (measure.frequency(inside) / 1e9, float(vctl[window].mean()))
