@@ -84,7 +84,7 @@ def step(level_before, time, level_after):
     return [(0.0, level_before), (time, level_before), (time + REFERENCE_EDGE, level_after)]
 
 
-def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None):
+def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None, wave="loop_wave.txt"):
     """The IP around the co-simulated integral path: all on transistors, or with a fitted ring and divider."""
     band = preset["band"]
     acc = min(int(round(min(max(preset["code"], 0.0), 15.0) * 1024)), 15 * 1024)
@@ -208,12 +208,15 @@ def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None):
     step_max = "2p" if fitted is None else FITTED_STEP
     lines += [
         "",
-        ".option klu method=trap",
+        "* Trapezoidal integration rings on the kit cells' parasitic networks and stalls, so gear is",
+        "* used with every block on transistors. The fitted run holds few kit cells, and gear stalls",
+        "* there on the co-simulation's events, so it keeps the trapezoidal rule.",
+        f".option klu method={'gear' if fitted is None else 'trap'}",
         f".save {saved}",
         ".control",
         "set num_threads=1",
         f"tran {step_max} {stop * 1e9:.4f}n 0 {step_max} uic",
-        f"wrdata loop_wave.txt {saved}",
+        f"wrdata {wave} {saved}",
         "echo loop_done = 1",
         ".endc",
     ]
@@ -236,12 +239,19 @@ def start_delays(name, header, netlist, workdir, vdd, preset, lines, fitted=None
     """Open loop: delay from divider release to the first fb edge, and from the source to ref."""
     release = FIRST_EDGE + (LOAD_EDGES + 0.3) * PERIOD
     timing = {"first_compare": release, "release": release, "stop": release + 3.2e-9}
-    spice.run(name, loop_deck(vdd, preset, lines, timing, closed=False, fitted=fitted), workdir, header, netlist,
-              expect=["loop_done"])
-    wave = measure.read_wrdata(workdir / "loop_wave.txt", waves(fitted))
+    spice.run(name, loop_deck(vdd, preset, lines, timing, closed=False, fitted=fitted, wave=f"{name}.txt"),
+              workdir, header, netlist, expect=["loop_done"])
+    wave = measure.read_wrdata(workdir / f"{name}.txt", waves(fitted))
     ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
     fb_first = fb_edges[fb_edges > release][0]
-    return {"fb_delay": fb_first - release, "ref_delay": ref_edges[0] - FIRST_EDGE}
+    delays = {"fb_delay": fb_first - release, "ref_delay": ref_edges[0] - FIRST_EDGE}
+    if fitted is None:
+        # output rate and vctl in this very deck, over the last two reference cycles
+        start = timing["stop"] - 2 * PERIOD
+        out_edges = edges(wave, "v(clk_out)", vdd)
+        delays["f_open_ghz"] = measure.frequency(out_edges[out_edges > start]) / 1e9
+        delays["v_open"] = float(wave["v(vctl)"][wave["time"] > start].mean())
+    return delays
 
 
 def closed_run(name, header, netlist, workdir, vdd, preset, lines, delays, phase_error, cycles, fitted=None,
@@ -254,9 +264,9 @@ def closed_run(name, header, netlist, workdir, vdd, preset, lines, delays, phase
         "stop": first_compare + (cycles + 0.5) * PERIOD,
         "track_cycle": track_cycle,
     }
-    spice.run(name, loop_deck(vdd, preset, lines, timing, closed=True, fitted=fitted), workdir, header, netlist,
-              expect=["loop_done"])
-    return measure.read_wrdata(workdir / "loop_wave.txt", waves(fitted)), timing
+    spice.run(name, loop_deck(vdd, preset, lines, timing, closed=True, fitted=fitted, wave=f"{name}.txt"),
+              workdir, header, netlist, expect=["loop_done"])
+    return measure.read_wrdata(workdir / f"{name}.txt", waves(fitted)), timing
 
 
 def compared(wave, timing, vdd):
@@ -350,15 +360,23 @@ def main():
     preset = ring_preset(header, netlist, workdir, vdd, lines)
     figures.update({f"preset_{key}": value for key, value in preset.items()})
     delays = start_delays("open_loop", header, netlist, workdir, vdd, preset, lines)
+
+    # The tuning line comes from a sweep whose control nodes settle for a quarter of a
+    # nanosecond only, so the code is corrected by the rate seen in the loop deck itself.
+    code_hz = (preset["f_code15_ghz"] - preset["f_code0_ghz"]) / 15
+    preset["code"] -= (delays["f_open_ghz"] - TARGET_GHZ) / code_hz
+    figures.update({"open_loop_f_ghz": delays["f_open_ghz"], "preset_code_corrected": preset["code"]})
     wave, timing = closed_run("in_lock", header, netlist, workdir, vdd, preset, lines, delays, IN_LOCK_ERROR,
                               IN_LOCK_CYCLES, track_cycle=0)
     transistors = judge_transistors(wave, timing, vdd)
     figures.update(transistors)
 
     # settling run with the ring and divider fitted to their measurements
+    # slope from the sweep, anchored at the rate and vctl of the open-loop run
+    kv = preset["kv_ghz_per_v"] * 1e9
     fitted = {
-        "v_low": preset["v_code0"], "v_high": preset["v_code15"],
-        "f_low": preset["f_code0_ghz"] * 1e9, "f_high": preset["f_code15_ghz"] * 1e9,
+        "v_low": delays["v_open"], "v_high": delays["v_open"] + 0.1,
+        "f_low": delays["f_open_ghz"] * 1e9, "f_high": delays["f_open_ghz"] * 1e9 + 0.1 * kv,
     }
     settling_delays = start_delays("open_loop_fitted", header, netlist, workdir, vdd, preset, lines, fitted)
     wave, timing = closed_run("settling", header, netlist, workdir, vdd, preset, lines, settling_delays,
