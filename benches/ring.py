@@ -123,7 +123,8 @@ def fixture(plan, vdd, lines):
         "xtrim ck low low low low low high cko vdd 0 dcc_trim",
         "xdiv ckb low fb div2 vdd 0 div16",
         "",
-        ".option klu method=trap",
+        "* Trapezoidal integration rings on the kit cells' parasitic networks and stalls, so gear is used",
+        ".option klu method=gear",
     ]
     return "\n".join(lines)
 
