@@ -29,7 +29,13 @@ IN_LOCK_ERROR = 15e-12    # fb late at the start of the transistor run, inside t
 IN_LOCK_CYCLES = 10       # reference cycles of the transistor run
 SPUR_CYCLES = 8           # whole cycles of the transistor run for spur and power
 SIGN_WINDOW = 150e-12     # vctl bump integrated after the first comparison
-FITTED_STEP = "4p"        # largest step of the settling run
+# Integration settings tried in turn. Trapezoidal integration rings on the kit cells'
+# parasitic networks and stalls, and either method can stall on a co-simulation event
+# at the larger step, so a run that stops with a collapsed step is repeated finer.
+# Finer steps were tried on the fitted deck at tt and crawled for over ten minutes
+# without passing the first reference edge, so they are not among the retries.
+TRANSISTOR_SETTINGS = (("gear", "2p"),)
+FITTED_SETTINGS = (("gear", "4p"), ("trap", "4p"))
 PRESET_BAND_CODE = 8      # code at which the bands are compared
 PROP_GAIN = (1, 0)        # gain0, gain1: Ip at its nominal value
 DCC_NEUTRAL = 32
@@ -84,7 +90,8 @@ def step(level_before, time, level_after):
     return [(0.0, level_before), (time, level_before), (time + REFERENCE_EDGE, level_after)]
 
 
-def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None, wave="loop_wave.txt"):
+def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None, wave="loop_wave.txt", method="gear",
+              step_max="2p"):
     """The IP around the co-simulated integral path: all on transistors, or with a fitted ring and divider."""
     band = preset["band"]
     acc = min(int(round(min(max(preset["code"], 0.0), 15.0) * 1024)), 15 * 1024)
@@ -205,13 +212,9 @@ def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None, wave="loop
             "xbuf_fb 0 vdd fb_a fb BUFx2_ASAP7_75t_R",
         ]
         saved = "v(ref) v(fb) v(vctl) i(vsup) v(up) v(dn)"
-    step_max = "2p" if fitted is None else FITTED_STEP
     lines += [
         "",
-        "* Trapezoidal integration rings on the kit cells' parasitic networks and stalls, so gear is",
-        "* used with every block on transistors. The fitted run holds few kit cells, and gear stalls",
-        "* there on the co-simulation's events, so it keeps the trapezoidal rule.",
-        f".option klu method={'gear' if fitted is None else 'trap'}",
+        f".option klu method={method}",
         f".save {saved}",
         ".control",
         "set num_threads=1",
@@ -235,12 +238,27 @@ def edges(wave, name, vdd):
     return measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
 
 
+def run_with_retries(name, header, netlist, workdir, make_deck, fitted):
+    """Run a loop deck, finer or with the other method after a collapsed time step."""
+    settings = TRANSISTOR_SETTINGS if fitted is None else FITTED_SETTINGS
+    for attempt, (method, step_max) in enumerate(settings, 1):
+        try:
+            spice.run(name, make_deck(method, step_max), workdir, header, netlist, expect=["loop_done"])
+            return attempt
+        except spice.SpiceError as error:
+            if "imestep too small" not in str(error) or attempt == len(settings):
+                raise
+            print(f"{name}: attempt {attempt} ({method}, {step_max}) stopped, trying again", file=sys.stderr)
+
+
 def start_delays(name, header, netlist, workdir, vdd, preset, lines, fitted=None):
     """Open loop: delay from divider release to the first fb edge, and from the source to ref."""
     release = FIRST_EDGE + (LOAD_EDGES + 0.3) * PERIOD
     timing = {"first_compare": release, "release": release, "stop": release + 3.2e-9}
-    spice.run(name, loop_deck(vdd, preset, lines, timing, closed=False, fitted=fitted, wave=f"{name}.txt"),
-              workdir, header, netlist, expect=["loop_done"])
+    run_with_retries(name, header, netlist, workdir,
+                     lambda method, step_max: loop_deck(vdd, preset, lines, timing, closed=False, fitted=fitted,
+                                                        wave=f"{name}.txt", method=method, step_max=step_max),
+                     fitted)
     wave = measure.read_wrdata(workdir / f"{name}.txt", waves(fitted))
     ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
     fb_first = fb_edges[fb_edges > release][0]
@@ -264,8 +282,10 @@ def closed_run(name, header, netlist, workdir, vdd, preset, lines, delays, phase
         "stop": first_compare + (cycles + 0.5) * PERIOD,
         "track_cycle": track_cycle,
     }
-    spice.run(name, loop_deck(vdd, preset, lines, timing, closed=True, fitted=fitted, wave=f"{name}.txt"),
-              workdir, header, netlist, expect=["loop_done"])
+    run_with_retries(name, header, netlist, workdir,
+                     lambda method, step_max: loop_deck(vdd, preset, lines, timing, closed=True, fitted=fitted,
+                                                        wave=f"{name}.txt", method=method, step_max=step_max),
+                     fitted)
     return measure.read_wrdata(workdir / f"{name}.txt", waves(fitted)), timing
 
 
