@@ -32,7 +32,7 @@ def main():
     upper.plot(time_phase, phase, ".-", markersize=3, linewidth=0.8)
     upper.axhline(0, color="0.6", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
-    upper.set_title("Lock transient at tt, 6.0 GHz from 375 MHz (schematic)", fontsize=9)
+    upper.set_title(sys.argv[3] if len(sys.argv) > 3 else "Loop transient at tt, 6.0 GHz from 375 MHz (schematic)", fontsize=9)
     lower.plot(time_vctl, vctl, linewidth=0.5)
     lower.set_ylabel("vctl (V)")
     lower.set_xlabel("time (ns)")
