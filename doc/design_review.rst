@@ -32,8 +32,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - Bands of about 200 MHz and a DAC reach of about 1.4 steps. The tuning
        resistor and the DAC resistor are of one type, so the ratio does not
        follow the resistor corner.
-     - ``ring`` bench, ``band_overlap`` at tt, ss and ff. The crossing runs
-       are not built yet.
+     - ``ring`` bench, ``band_overlap`` at tt, ss and ff: met at tt and ff,
+       0.9 % at ss (open, see the failure notes). The crossing runs are not
+       built yet.
    * - R2
      - With 4.0 GHz only at band 0 code 0 at ff, band search held at mid-code
        reports failure at 250 MHz.
@@ -87,8 +88,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The transistor loop takes 15 to 45 minutes a corner.
      - high
      - The loop starts near lock. Where it exceeds 30 minutes, two runs serve.
-     - Measured: about 15 s a nanosecond on transistors, so the two-run route
-       is used (section 2).
+     - Measured: about 18 s a nanosecond on transistors, so the two-run route
+       is used (section 2). Bench times are recorded in ``doc/cpu_time.rst``.
    * - R10
      - A +5 % duty error and a 3-sigma comparator offset drive the first
        duty search to code 63.
@@ -154,10 +155,12 @@ yet.
 2. Closed loop on transistors
 =============================
 
-A 2 ns slice of the whole IP on transistors costs about 30 s of CPU at tt, so
+A 2 ns slice of the whole IP on transistors costs about 36 s of CPU at tt, so
 100 reference cycles would take over an hour a corner. The loop bench
 therefore uses the two runs that the specification allows, and every figure
-it prints names its run.
+it prints names its run. Neither run gives lock yet: the in-lock run drifts
+out of the lock band and the settling run stalls at its first reference
+edge at tt and ff (see the failure notes).
 
 .. list-table::
    :header-rows: 1

@@ -20,22 +20,25 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from the runs named beside them, on schematics with estimated wire loads at the typical corner (tt, 0.70 V, 25 C) unless a corner is given. The table is filled from `build/signoff/ustrel/spec/values.csv` of the last sign-off run.
+The figures below come from `signoff sim` runs of the named bench, on schematics with estimated wire loads, recorded on 2026-12-20. The loop's figures are from its in-lock run, ten reference cycles with every block on transistors (the settling run of the loop bench stalls, see `doc/failures/`). No figure here comes from the model, which is not built yet. The table lists each figure against its limit.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lowest output frequency, band 0 code 1 | see `signoff run` | at most 4.0 GHz | ring bench | schematic |
-| Highest output frequency, band 31 code 14 | see `signoff run` | at least 6.0 GHz | ring bench | schematic |
-| Least band overlap over 4 to 6 GHz | see `signoff run` | at least 15 % | ring bench | schematic |
-| Lock | see `signoff run` | locked | loop bench, both runs | schematic |
-| Reference spur at 6 GHz | see `signoff run` | at most -33 dBc | loop bench, in-lock run | schematic |
-| Power at 6 GHz | see `signoff run` | at most 13 mW | loop bench, in-lock run | schematic |
+| Figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Lowest output frequency, band 0 code 1 (GHz) | 2.45 | 3.27 | 1.88 | at most 4.0 | ring bench | schematic |
+| Highest output frequency, band 31 code 14 (GHz) | 8.77 | 10.46 | 7.33 | at least 6.0 | ring bench | schematic |
+| Least band overlap over 4 to 6 GHz (%) | 47.7 | 0.9, unmet | 45.5 | at least 15 | ring bench | schematic |
+| Band step at 6 GHz (MHz) | 196 | 234 | 168 | | ring bench | schematic |
+| Kv at 6 GHz (GHz/V) | 4.91 | 4.42 | 4.83 | | ring bench | schematic |
+| Lock | not held | not run | not held | locked | loop bench, in-lock run | schematic |
+| Phase error after 10 cycles (ps) | -125 | not run | +15 | within 26.7 | loop bench, in-lock run | schematic |
+| Reference spur (dBc) | -23.4, unmet | not run | -25.7, unmet | at most -33 | loop bench, in-lock run | schematic |
+| Power at 6 GHz, IP supply (mW) | 0.85 | | 0.98 | at most 13 | loop bench, in-lock run | schematic |
 
-Figures not in this table (jitter, bandwidth, lock time, duty cycle, static phase error, model agreement, logic) are not built yet and stand in `signoff/pending` with their reasons.
+The tt ring figures were taken before the duty trim was built, with a placeholder as the ring's load. The power excludes the logic, which has no netlist yet. The lock transient of the in-lock run at tt is in `doc/lock_transient.png` and the tuning curves in `doc/tuning_curves.png`. The loop does not hold lock yet, so the spur is measured on a drifting phase. Jitter, bandwidth, lock time, duty cycle, static phase error, model agreement and the logic's rows are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
-The project needs the `signoff` command, ngspice 45 with its XSPICE code models and OSDI, Icarus Verilog, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT`. On a fresh machine with these tools, the two commands below install the Python packages and run the main job (the transistor loop at tt with its figures and the lock-transient plot `doc/lock_transient.png`) and the tests.
+The project needs the `signoff` command, ngspice 45 with its XSPICE code models and OSDI, Icarus Verilog, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT`. On a fresh machine with these tools, the two commands below install the Python packages and run the main job (the loop bench at tt, which measures the ring, runs the loop on transistors and prints its figures) and the tests. The main job currently stops in its settling run (`doc/failures/11_fitted_run_stall.rst`), so it prints no figures and makes no lock-transient plot; the committed plot was made by `doc/plot_lock.py` from the traces of the in-lock run of the same bench.
 
 ```
 make setup loop
