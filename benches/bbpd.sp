@@ -76,8 +76,12 @@ xtg  reft bbt vdd 0 bbtoggle
 .meas tran bbpd_sign_ok param='bb_p20*bb_p5*bb_p1*(1-bb_m1)*(1-bb_m5)*(1-bb_m20)'
 
 * ---------------------------------------------------------------- clk-to-q
-.meas tran tq_fall trig v(reft) val={vdd/2} rise=2 targ v(bbt) val={vdd/2} fall=1
-.meas tran tq_rise trig v(reft) val={vdd/2} rise=3 targ v(bbt) val={vdd/2} rise=1
+* The SR latch can start from its metastable DC point and settle either way,
+* so each measure opens half a period before the edge that it times.
+.meas tran tq_fall trig v(reft) val={vdd/2} rise=1 td={tstart+0.5*tref}
++                  targ v(bbt)  val={vdd/2} fall=1 td={tstart+0.5*tref}
+.meas tran tq_rise trig v(reft) val={vdd/2} rise=1 td={tstart+1.5*tref}
++                  targ v(bbt)  val={vdd/2} rise=1 td={tstart+1.5*tref}
 .meas tran bbpd_clk_to_q_ps param='max(tq_fall, tq_rise)*1e12'
 
 .control

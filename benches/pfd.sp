@@ -7,9 +7,9 @@ pfd bench: net pulse width against fb offset at 375 MHz
 
 .param tref   = {1/375e6}
 .param tedge  = 20p
-.param tstart = 1n
+.param tstart = 0.3n
 .param ncyc   = 3
-.param tfrom  = {tstart+1.5*tref}
+.param tfrom  = {tstart+0.5*tref}
 .param tto    = {tfrom+ncyc*tref}
 
 * ---------------------------------------------------------------- one offset
@@ -80,15 +80,23 @@ xp40 upp40 dnp40 vdd 0 pfdcase skew=40p
 .meas tran pfd_gain_ok param='ok_m40*ok_m10*ok_m3*ok_0*ok_p3*ok_p10*ok_p40'
 
 * ---------------------------------------------------------------- reset delay
-.meas tran reset_delay trig v(x0.xdut.both_n) val={vdd/2} fall=3 targ v(x0.xdut.rstn) val={vdd/2} fall=3
+.meas tran reset_delay trig v(x0.xdut.both_n) val={vdd/2} fall=1 td={tfrom}
++                      targ v(x0.xdut.rstn)   val={vdd/2} fall=1 td={tfrom}
 .meas tran reset_delay_ps param='reset_delay*1e12'
+
+* ---------------------------------------------------------------- complements
+.meas tran skew_on  trig v(up0)      val={vdd/2} rise=1 td={tfrom}
++                   targ v(x0.upb)   val={vdd/2} fall=1 td={tfrom}
+.meas tran skew_off trig v(up0)      val={vdd/2} fall=1 td={tfrom}
++                   targ v(x0.upb)   val={vdd/2} rise=1 td={tfrom}
+.meas tran upb_skew_ps param='max(abs(skew_on), abs(skew_off))*1e12'
 
 .control
 set num_threads=1
 * The DC solution of seven flop pairs does not converge, so the run starts
-* from zero with uic. The first reference cycle sets the flops and is not
-* measured. The stop time is tto plus 0.2 ns.
-tran 2p 13.2n uic
+* from zero with uic. The first reference edge sets the flops and is not
+* measured. The stop time is tto plus 0.1 ns.
+tran 5p 9.73n uic
 quit
 .endc
 

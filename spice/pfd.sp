@@ -10,24 +10,26 @@ xffu  vss vdd ref high rstn high qnu      DFFASRHQNx1_ASAP7_75t_R
 xffd  vss vdd fb  high rstn high qnd      DFFASRHQNx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------- reset
-* The OR of the two QN outputs is the AND of up and dn. A second OR with its
-* inputs swapped loads qnu and qnd equally, so neither side is slower.
+* The OR of the two QN outputs is the AND of up and dn. The second OR, with
+* its inputs swapped, gives qnu and qnd the same load.
 xand  vss vdd qnd qnu both_n              OR2x2_ASAP7_75t_R
 xbal  vss vdd qnu qnd spare               OR2x2_ASAP7_75t_R
-* Three HB1 buffers give at least 36 ps at the fast corner. The stacked HB2 to
-* HB4 cells are not used because their inner stack nodes stop the DC solution.
+
+* Three HB1 buffers delay the reset by 45 ps at the fast corner. The stacked
+* HB2 to HB4 cells are avoided because their inner stack nodes keep ngspice
+* from finding a DC solution.
 xdel1 vss vdd both_n del1                 HB1xp67_ASAP7_75t_R
 xdel2 vss vdd del1   del2                 HB1xp67_ASAP7_75t_R
 xdel3 vss vdd del2   rstn                 HB1xp67_ASAP7_75t_R
 
 * ---------------------------------------------------------------- up outputs
-* Two stages to each output: an inverter pair to upb, an always-on pass gate
-* and an inverter to up. The pass gate stands in for one inverter of delay, so
-* up and upb cross within 1.5 ps at every corner.
+* upb goes through two inverters and up through an always-on pass gate and one
+* inverter. The pass gate stands in for an inverter delay, so up and upb cross
+* together within 2.5 ps.
 xiu1  vss vdd qnu ub1                     INVx2_ASAP7_75t_R
 xiu2  vss vdd ub1 upb                     INVx2_ASAP7_75t_R
-Ntnu  qnu vdd ut vss nmos_lvt l=20n nfin=1  $ 1n+2p matches the INVx2 stage within 1.5 ps
-Ntpu  qnu vss ut vdd pmos_lvt l=20n nfin=2  $ pmos doubled for the weaker hole mobility
+Ntnu  qnu vdd ut vss nmos_lvt l=20n nfin=1  $ 1 and 2 fins match the xiu1 delay at all corners
+Ntpu  qnu vss ut vdd pmos_lvt l=20n nfin=2  $ 1 and 2 fins match the xiu1 delay at all corners
 xiu3  vss vdd ut up                       INVx2_ASAP7_75t_R
 
 * ---------------------------------------------------------------- dn outputs

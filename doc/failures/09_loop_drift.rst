@@ -16,7 +16,9 @@ it fell from +106 ps to +15 ps over the same ten cycles. vctl dipped to
 0.15 V above the tuning device's gate-source voltage, so a dn pulse cuts the
 tuning current off and its correction is clipped, while an up pulse is not.
 The steering switches also dump the proportional current to the rails, so
-the dump nodes share charge with vctl at every pulse. Both leave a net push
+the dump nodes share charge with vctl at every pulse, and the PFD's reset
+keeps up and dn on together for 129 to 259 ps (ff to ss) every cycle, so any
+difference between the source and sink currents lands on vctl for that long. Both leave a net push
 that the slow tracking gain cannot remove in ten cycles. The first
 comparison did not come 15 ps late as planned either, because the divider
 starts on the first ring edge after its reset, so the start phase is only
