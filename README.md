@@ -20,21 +20,21 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of the named bench, on schematics with estimated wire loads, recorded on 2026-12-20. The loop's figures are from its in-lock run, ten reference cycles with every block on transistors (the settling run of the loop bench stalls, see `doc/failures/`). No figure here comes from the model, which is not built yet. The table lists each figure against its limit.
+The figures below come from the sign-off run of this submission's CI (`signoff run signoff/ustrel.toml`, on a clean clone, 2026-12-20), on schematics with estimated wire loads, except the loop's tt and ff figures, which come from `signoff sim` runs of the same loop bench code, because in the sign-off run the bench stops in its settling run at tt and ff and prints nothing. The loop's figures are all from its in-lock run: ten reference cycles with every block on transistors. No figure here comes from the model, which is not built yet. The table lists each figure against its limit.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest output frequency, band 0 code 1 (GHz) | 2.45 | 3.27 | 1.88 | at most 4.0 | ring bench | schematic |
-| Highest output frequency, band 31 code 14 (GHz) | 8.77 | 10.46 | 7.33 | at least 6.0 | ring bench | schematic |
-| Least band overlap over 4 to 6 GHz (%) | 47.7 | 0.9, unmet | 45.5 | at least 15 | ring bench | schematic |
-| Band step at 6 GHz (MHz) | 196 | 234 | 168 | | ring bench | schematic |
-| Kv at 6 GHz (GHz/V) | 4.91 | 4.42 | 4.83 | | ring bench | schematic |
-| Lock | not held | not run | not held | locked | loop bench, in-lock run | schematic |
-| Phase error after 10 cycles (ps) | -125 | not run | +15 | within 26.7 | loop bench, in-lock run | schematic |
-| Reference spur (dBc) | -23.4, unmet | not run | -25.7, unmet | at most -33 | loop bench, in-lock run | schematic |
-| Power at 6 GHz, IP supply (mW) | 0.85 | | 0.98 | at most 13 | loop bench, in-lock run | schematic |
+| Lowest output frequency, band 0 code 1 (GHz) | 2.44 | 3.27 | 1.88 | at most 4.0 | ring bench | schematic |
+| Highest output frequency, band 31 code 14 (GHz) | 8.74 | 10.46 | 7.33 | at least 6.0 | ring bench | schematic |
+| Least band overlap over 4 to 6 GHz (%) | 49.1 | 0.9, unmet | 45.5 | at least 15 | ring bench | schematic |
+| Band step at 6 GHz (MHz) | 195 | 234 | 168 | | ring bench | schematic |
+| Kv at 6 GHz (GHz/V) | 4.86 | 4.42 | 4.83 | | ring bench | schematic |
+| Lock | not held | not held | not held | locked | loop bench, in-lock run | schematic |
+| Phase error over 10 cycles (ps) | +43 to -125 | +62 to -8 | +106 to +15 | within 26.7 | loop bench, in-lock run | schematic |
+| Reference spur (dBc) | -23.4, unmet | -24.3, unmet | -25.7, unmet | at most -33 | loop bench, in-lock run | schematic |
+| Power at 6 GHz, IP supply (mW) | 0.85 | 0.76 | 0.98 | at most 13 (tt) | loop bench, in-lock run | schematic |
 
-The tt ring figures were taken before the duty trim was built, with a placeholder as the ring's load. The power excludes the logic, which has no netlist yet. The lock transient of the in-lock run at tt is in `doc/lock_transient.png` and the tuning curves in `doc/tuning_curves.png`. The loop does not hold lock yet, so the spur is measured on a drifting phase. Jitter, bandwidth, lock time, duty cycle, static phase error, model agreement and the logic's rows are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The power excludes the logic, which has no netlist yet. The loop does not hold lock yet, so its spur is measured on a moving phase. The lock transient of the in-lock run at tt is in `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`. Jitter, bandwidth, lock time, duty cycle, static phase error, model agreement and the logic's rows are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
@@ -58,3 +58,7 @@ make setup test
 | `signoff/` | Configuration, the locked limits copy and the pending list |
 | `tests/` | pytest and Icarus tests |
 | `doc/` | Design review table, design-failure notes, plots and their generators |
+
+## 5. CI
+
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 77 passed) and the whole sign-off, then prints `signoff/pending`. On a clean clone of this submission with an empty HOME it ended in SIGNOFF OPEN with exit code 0 after 45 min 11 s of wall time (110 min of CPU on eight cores). The sign-off itself took 2702 s, bounded by the loop bench at ss, which ran to its 45-minute limit in its settling run.
