@@ -244,7 +244,7 @@ def run_with_retries(name, header, netlist, workdir, make_deck, fitted):
     for attempt, (method, step_max) in enumerate(settings, 1):
         try:
             spice.run(name, make_deck(method, step_max), workdir, header, netlist, expect=["loop_done"])
-            return attempt
+            return
         except spice.SpiceError as error:
             if "imestep too small" not in str(error) or attempt == len(settings):
                 raise
@@ -301,6 +301,7 @@ def judge_settling(wave, timing, vdd):
     ref_edges = edges(wave, "v(ref)", vdd)
     ref_edges = ref_edges[ref_edges > timing["first_compare"] - 0.25 * PERIOD]
     fb_edges = edges(wave, "v(fb)", vdd)
+    # the fitted deck has no output clock, so fb stands for it at ratio 1
     flag, details = measure.locked(ref_edges, fb_edges, fb_edges, ratio=1, last=LOCK_WINDOW)
     return {
         "settling_locked": int(bool(flag)),
@@ -352,7 +353,7 @@ def judge_transistors(wave, timing, vdd):
     }
 
 
-def write_trace(workdir, wave, phase, timing):
+def write_trace(workdir, wave, phase):
     """Phase error and vctl against time, for the lock-transient plot."""
     times, errors = phase
     with open(workdir / "phase_error.csv", "w", newline="") as table:
@@ -403,7 +404,7 @@ def main():
                               PHASE_ERROR, CYCLES, fitted)
     settling, phase = judge_settling(wave, timing, vdd)
     figures.update(settling)
-    write_trace(workdir, wave, phase, timing)
+    write_trace(workdir, wave, phase)
 
     figures["locked"] = int(settling["settling_locked"] and transistors["transistor_count_ok"]
                             and transistors["transistor_sign_ok"] and transistors["transistor_in_lock"])

@@ -3,6 +3,7 @@
 # ring.py: ring tuning curves, range, overlap and Kv
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -158,7 +159,7 @@ def tuning(path, plan):
 
 def main():
     header, netlist, workdir = spice.environment()
-    vdd = float(__import__("os").environ["SIGNOFF_VDD"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     plan = segments()
     lines = bias_lines(header, netlist, workdir, vdd)
     spice.run("ring", fixture(plan, vdd, lines) + "\n" + control(plan), workdir, header, netlist,
@@ -182,8 +183,9 @@ def main():
 
     # band in use at 6 GHz: the one whose mid-code lies nearest
     used = min(range(32), key=lambda band: abs(0.5 * (f[band, 0] + f[band, 15]) - TARGET_HIGH_GHZ))
-    next_band = min(used + 1, 31)
-    step_mhz = 1e3 * (f[next_band, 0] - f[used, 0]) if next_band != used else float("nan")
+    if used == 31:
+        raise measure.MeasureError("6 GHz lies in the top band, so no band step can be measured there")
+    step_mhz = 1e3 * (f[used + 1, 0] - f[used, 0])
     kv = (f[used, 15] - f[used, 0]) / (v[used, 15] - v[used, 0])
 
     print(f"f_low_ghz = {f[0, 1]:.4f}")

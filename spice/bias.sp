@@ -14,7 +14,7 @@ xbypb    vss vdd bypassb bypass    INVx1_ASAP7_75t_R
 * bypassb is low (filter shorted) while en is low or settle is high
 
 * ---------------------------------------------------------------- core
-* Weak-inversion beta multiplier, I = n*Vt*ln(8)/R, about 10 uA at 25 C
+* Weak-inversion beta multiplier, I = n*Vt*ln(8)/R, near 10 uA at 25 C
 Nn1   nb   nb   vss  vss nmos_lvt l=60n nfin=4    $ unit side, 2.5 uA a fin
 Nn2   pb   nb   sr   vss nmos_lvt l=60n nfin=32   $ 8x the unit, sets ln(8)
 Rcore sr   vss  {10.4k*rfac}

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * dac.sp: 4-bit current DAC and resistor setting vctl
 * ----------------------------------------------------------------------------
-* vctl = R*(Imin + code*Iu): 5 kOhm, Imin = 80 uA, Iu = 1 uA, so 0.40 V at code 0
-* and 5 mV a code. Each unit is one fin of the 1 uA/fin PMOS line from bias.
+* vctl = R*(Imin + code*Iu) with 5 kOhm, 80 fins of Imin and one fin a unit. The
+* line gives a little under 1 uA a fin, so the ring bench measured vctl at 0.351 V
+* at code 0 and 4 mV a code at tt.
 
 .subckt dac code0 code1 code2 code3 pbias vctl vdd vss
 
@@ -13,7 +14,7 @@ xinv2 vss vdd code2 codeb2 INVx1_ASAP7_75t_R
 xinv3 vss vdd code3 codeb3 INVx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------- minimum current
-Nmin  vctl  pbias vdd    vdd pmos_lvt l=60n nfin=80   $ 80 uA holds vctl at 0.40 V
+Nmin  vctl  pbias vdd    vdd pmos_lvt l=60n nfin=80   $ about 70 uA holds vctl near 0.35 V
 
 * ---------------------------------------------------------------- unit sources
 * Bit k repeats the 1 uA unit 2^k times, each with its own series switch

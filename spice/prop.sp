@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * prop.sp: proportional current steering into the DAC resistor
 * ----------------------------------------------------------------------------
-* Ip = 56 uA at gain 1 (kick Kv*Ip*R about 1.1 GHz). Three quarter-units are on
+* Ip is 56 fins of the bias line at gain 1 (kick Kv*Ip*R about 1.2 GHz at tt). Three quarter-units are on
 * whenever en is high; gain0 adds one quarter and gain1 two, for 0.75 to 1.5.
 * With en low no current reaches vctl, which then holds its DAC value.
 

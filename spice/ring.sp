@@ -11,7 +11,7 @@
 
 * ---------------------------------------------------------------- control current
 Npd   ps   ps    vdd  vdd pmos_lvt l=40n nfin=64    $ sum diode, one quarter of a stage starver
-Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=18    $ 18 uA base puts band 0 near 2.6 GHz
+Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=18    $ 18-fin base puts band 0 near 2.4 GHz
 Ntune ps   vctl  st   vss nmos_lvt l=20n nfin=16    $ wide so 1/gm stays well under Rt
 Rtune st   vss   {18k*rfac}                       $ 60 mV of DAC span gives about 3 uA, 1.4 bands
 
