@@ -1,17 +1,17 @@
 * ----------------------------------------------------------------------------
-* bias.sp: PTAT current reference with filtered mirror lines
+* bias.sp: current reference with Vgs/R lines and RC filters
 * ----------------------------------------------------------------------------
 * Every line is the gate of a diode carrying 10 uA in 10 fins at l=60n, so a
-* consumer of the same flavour and length draws 1 uA a fin.
+* consumer of the same flavour and length draws 1 uA a fin at tt and 25 C.
 
 .subckt bias en settle nbias_ring pbias_dac pbias_prop nbias_prop vdd vss
 
 * ---------------------------------------------------------------- control
 xenb     vss vdd en      enb       INVx1_ASAP7_75t_R
 xsetb    vss vdd settle  settleb   INVx1_ASAP7_75t_R
-xbyp     vss vdd en settleb bypassb NAND2xp5_ASAP7_75t_R
-xbypb    vss vdd bypassb bypass    INVx1_ASAP7_75t_R
-* bypassb is low (filter shorted) while en is low or settle is high
+xbyp     vss vdd en settleb bypass  NAND2xp5_ASAP7_75t_R
+xbypb    vss vdd bypass  bypassb   INVx1_ASAP7_75t_R
+* bypass is high (filter shorted) while en is low or settle is high
 
 * ---------------------------------------------------------------- core
 * Weak-inversion beta multiplier, I = n*Vt*ln(8)/R, near 10 uA at 25 C
@@ -33,15 +33,33 @@ Noffn nb   enb  vss  vss nmos_lvt l=20n nfin=2
 Noffp pb   en   vdd  vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- NMOS lines
-Nmr   rr   pb   vdd  vdd pmos_lvt l=60n nfin=8    $ 10 uA copy of the core
+Nmr   rr   pr   vdd  vdd pmos_lvt l=60n nfin=37   $ 37 to 40 trims the ring line to the former tt value
 Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=10   $ ring line diode, 1 uA a fin
-Nmq   rq   pb   vdd  vdd pmos_lvt l=60n nfin=8
+Nmq   rq   pc   vdd  vdd pmos_lvt l=60n nfin=37   $ 37 to 40 trims the sink line to the former tt value
 Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
 
+* ---------------------------------------------------------------- Vgs reference
+* Every line carries Vgs/Rv instead of the PTAT current, so its current times a
+* resistor of the same type stays nearly flat over temperature. The DAC span, the
+* proportional kick in volts, the band unit and the tuning slope then all scale
+* as 1/R, and the DAC reach in band steps holds at every corner. Four followers
+* share Rv's current by their fin counts, one for each line. The DAC line takes
+* about 30 % of its current from the PTAT core, which offsets the fall of the DAC
+* span and the tuning slope at 125 C.
+Nvp   vd   pb   vdd  vdd pmos_lvt l=60n nfin=8    $ 10 uA of the core biases the reference device
+Nvr   vd   vg   vss  vss nmos_lvt l=60n nfin=16   $ low density keeps vd under the supply at ss
+Rv    vg   vss  {8.1k*rfac}                      $ lines match the former PTAT lines at tt
+Nvfd  rd   vd   vg   vss nmos_slvt l=60n nfin=7   $ seven tenths of a share, the core adds the rest
+Nvfp  rp   vd   vg   vss nmos_slvt l=60n nfin=10  $ followers: low threshold for headroom on vd
+Nvfq  pc   vd   vg   vss nmos_slvt l=60n nfin=10
+Nvfr  pr   vd   vg   vss nmos_slvt l=60n nfin=10
+Npc   pc   pc   vdd  vdd pmos_lvt l=60n nfin=40   $ turns the sink line's share round
+Npr   pr   pr   vdd  vdd pmos_lvt l=60n nfin=40   $ turns the ring line's share round
+Noffv vd   enb  vss  vss nmos_lvt l=20n nfin=2    $ holds the reference off while disabled
+
 * ---------------------------------------------------------------- PMOS lines
-Nmd   rd   nb   vss  vss nmos_lvt l=60n nfin=4    $ 10 uA copy of the core
+Nmd   rd   nb   vss  vss nmos_lvt l=60n nfin=1    $ PTAT share of the DAC line, about 30 % at tt
 Npdd  rd   rd   vdd  vdd pmos_lvt l=60n nfin=10   $ DAC line diode, 1 uA a fin
-Nmp   rp   nb   vss  vss nmos_lvt l=60n nfin=4
 Npdp  rp   rp   vdd  vdd pmos_lvt l=60n nfin=10   $ prop source line diode
 
 * ---------------------------------------------------------------- filters
@@ -78,5 +96,9 @@ Cw9   enb  vss {0.15f*wire*cfac}
 Cw10  bypass  vss {0.15f*wire*cfac}
 Cw11  bypassb vss {0.15f*wire*cfac}
 Cw12  settleb vss {0.15f*wire*cfac}
+Cw13  vd   vss {0.15f*wire*cfac}
+Cw14  vg   vss {0.15f*wire*cfac}
+Cw15  pc   vss {0.15f*wire*cfac}
+Cw16  pr   vss {0.15f*wire*cfac}
 
 .ends bias

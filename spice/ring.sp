@@ -2,21 +2,32 @@
 * ring.sp: three-stage current-starved ring with 31 band units
 * ----------------------------------------------------------------------------
 * The control current into the PMOS diode ps is the sum of a base current, the
-* band units that are on (thermometer code, 2 uA each) and the tuning current
-* (vctl - Vgs)/Rt. The stages mirror it four to one, so frequency follows it
-* almost linearly. Rt and the DAC resistor are of one type, so the DAC reach in
-* band steps does not follow the resistor corner.
+* band units that are on (thermometer code, about 2 uA each) and the tuning
+* current. The stages mirror it 256 to 72, so frequency follows it almost
+* linearly. The tuning slope, the band unit and the DAC span all scale as 1/R
+* from the bias block, so the DAC reach in band steps holds at every corner.
 
-.subckt ring vctl en ck ckb nbias band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 vdd vss
+.subckt ring vctl vmid en ck ckb nbias band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 vdd vss
 
 * ---------------------------------------------------------------- control current
-Npd   ps   ps    vdd  vdd pmos_lvt l=40n nfin=64    $ sum diode, one quarter of a stage starver
-Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=18    $ 18-fin base puts band 0 near 2.4 GHz
-Ntune ps   vctl  st   vss nmos_lvt l=20n nfin=16    $ wide so 1/gm stays well under Rt
-Rtune st   vss   {18k*rfac}                       $ 60 mV of DAC span gives about 3 uA, 1.4 bands
+Npd   ps   ps    vdd  vdd pmos_lvt l=40n nfin=72    $ sum diode, 72 to 256 against a starver sets the range
+Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=57    $ covers the transconductor's share and puts band 0 near 2.6 GHz
+
+* ---------------------------------------------------------------- tuning transconductor
+* A degenerated pair compares vctl with the DAC's mid-code replica vmid. The vmid
+* side's drain current falls as vctl rises, and its quarter is sourced into ps, so
+* the ring's control current rises with vctl. The vctl side's drain goes to vdd,
+* which leaves it all the headroom at the top of the window.
+Ntl   sl   nbias vss  vss nmos_lvt l=60n nfin=112   $ tails: about 100 uA a side, 1.7 times the largest swing current
+Ntr   sr   nbias vss  vss nmos_lvt l=60n nfin=112
+Nil   vdd  vctl  sl   vss nmos_slvt l=20n nfin=128  $ input pair: low threshold and weak inversion keep sl above the tail's knee
+Nir   td   vmid  sr   vss nmos_slvt l=20n nfin=128
+Rdeg  sl   sr    {2.0k*rfac}                      $ same type as the DAC resistor, so the reach follows no resistor corner
+Ntd   td   td    vdd  vdd pmos_lvt l=60n nfin=112   $ mirror down four to one
+Ntm   ps   td    vdd  vdd pmos_lvt l=60n nfin=28    $ sources a quarter of the vmid side into ps
 
 * ---------------------------------------------------------------- band units
-* One 2 uA unit a step, so a step never depends on matching many units
+* One unit of about 2 uA a step, so a step never depends on matching many units
 Nbu0   u0   nbias vss vss nmos_lvt l=60n nfin=2
 Nbw0   ps   band0   u0   vss nmos_lvt l=20n nfin=2
 Nbu1   u1   nbias vss vss nmos_lvt l=60n nfin=2
@@ -144,7 +155,9 @@ Cwck  ck   vss {1f*wire*cfac}
 Cwckb ckb  vss {1f*wire*cfac}
 Cwps  ps   vss {0.15f*wire*cfac}
 Cwnx  nx   vss {0.15f*wire*cfac}
-Cwst  st   vss {0.15f*wire*cfac}
+Cwsl  sl   vss {0.15f*wire*cfac}
+Cwsr  sr   vss {0.15f*wire*cfac}
+Cwtd  td   vss {0.15f*wire*cfac}
 Cwsp1 sp1  vss {0.15f*wire*cfac}
 Cwsp2 sp2  vss {0.15f*wire*cfac}
 Cwsp3 sp3  vss {0.15f*wire*cfac}
