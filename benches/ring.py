@@ -1,204 +1,355 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# ring.py: ring tuning curves, range, overlap and Kv
+# ring.py: ring tuning curves, range, overlap, Kv and kicks
 # ----------------------------------------------------------------------------
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import measure, spice  # noqa: E402
+from model import measure, spice, tuning  # noqa: E402
 
-BANDS = range(32)
-CODES = (0, 1, 14, 15)
 TARGET_LOW_GHZ = 4.0
 TARGET_HIGH_GHZ = 6.0
-START = 0.5e-9      # supply ramp, bias core start and ring enable
-RAMP = "40p"        # supply ramp
-SETTLE = 0.25e-9    # after each change of band or code
-PERIODS = 2         # measured periods a segment
-EDGE = 20e-12
+COARSE_BANDS = (4, 12, 20, 28)
+COARSE_CODE = 8
+START = 40e-12            # ring enable
+SETTLE = 0.5e-9           # start-up of the ring before its edges are read
+WINDOW = 1.2e-9           # measured part of a run
+MIN_EDGES = 7
+CREEP_LIMIT = 1.0         # MHz per ns
+KICK_GAIN = (1, 1)        # gain0, gain1: the highest proportional gain, 1.5
+BIAS_PORTS = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop")
+SLOW_PORTS = BIAS_PORTS + ("vmid",)
+KIT_INVERTER = "INVx1_ASAP7_75t_R"
+WORKERS = 3               # ngspice runs side by side, one thread each
 
 
-def typical_ghz(band):
-    """Low guess of the frequency, only to size each segment so slow corners fit too."""
-    return 0.75 * (2.4 + 0.2 * band)
+# ----------------------------------------------------------------------------
+# Bias operating point
+# ----------------------------------------------------------------------------
 
+def bias_presets(header, netlist, workdir, vdd):
+    """Every slow node of the bias block and the DAC's replica in the operating state.
 
-def segments(bands=BANDS, codes=CODES, expected_ghz=None):
-    """(band, code, start, stop) for one transient that steps through every setting."""
-    expected_ghz = expected_ghz or typical_ghz
-    plan, time = [], START
-    for band in bands:
-        for code in codes:
-            length = SETTLE + PERIODS / (expected_ghz(band) * 1e9)
-            plan.append((band, code, time, time + length))
-            time += length
-    return plan
-
-
-def pwl(levels, plan, vdd):
-    """A PWL source that holds each level over its segment, with real edges."""
-    points = [(0.0, levels[0])]
-    for (_, _, start, _), level, previous in zip(plan[1:], levels[1:], levels):
-        if level != previous:
-            points += [(start, previous), (start + EDGE, level)]
-    text = " ".join(f"{time * 1e12:.1f}p {vdd * level:g}" for time, level in points)
-    return f"pwl({text})"
-
-
-BIAS_LINES = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop")
-
-
-def bias_lines(header, netlist, workdir, vdd):
-    """Settled bias line voltages at this corner, to preset the filter capacitors."""
+    The bias block runs with en high and settle low, the DAC at code 8. Bias nodes are
+    keyed by their names inside the subcircuit, the DAC's replica nodes as "dac.NAME",
+    and ports by port name (the four bias lines and vmid).
+    """
     body = "\n".join([
-        "vsup vdd 0 {vdd}",
-        f"ven_in en_in 0 0",
-        "xien 0 vdd en_in en INVx1_ASAP7_75t_R",
-        f"vset_in set_in 0 {vdd:g}",
-        "xiset 0 vdd set_in settle INVx1_ASAP7_75t_R",
-        "xbias en settle nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
+        supply(vdd),
+        "xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
+        "xlow  0 vdd low TIELOx1_ASAP7_75t_R",
+        "xbias high low " + " ".join(BIAS_PORTS) + " vdd 0 bias",
+        "xdac low low low high pbias_dac vctl vmid vdd 0 dac",
         ".control",
         "set num_threads=1",
         "op",
-        *[f"echo {line} = $&v({line})" for line in BIAS_LINES],
+        "print all > bias_nodes.txt",
+        "echo bias_op_done = 1",
         ".endc",
     ])
-    figures, _ = spice.run("bias_lines", body, workdir, header, netlist, expect=list(BIAS_LINES))
-    return figures
+    spice.run("bias_op", body, workdir, header, netlist, expect=["bias_op_done"])
+    presets = {}
+    for line in (Path(workdir) / "bias_nodes.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name.startswith("xbias.") and "#" not in name and name.count(".") == 1:
+            presets[name.split(".", 1)[1]] = float(value)
+        elif name in ("xdac.vrep",):
+            presets["dac.vrep"] = float(value)
+        elif name in SLOW_PORTS:
+            presets[name] = float(value)
+    missing = [port for port in SLOW_PORTS + ("dac.vrep",) if port not in presets]
+    if missing or len(presets) <= len(SLOW_PORTS) + 1:
+        raise measure.MeasureError(f"bias operating point lacks {missing or 'its internal nodes'}")
+    return presets
 
 
-def supplies_and_presets(lines, vdd):
-    """Supplies ramp from zero, and the bias filter capacitors start at their settled voltages.
+def preset_ic(presets, instance, ports=None, dac_instance="xdac"):
+    """One .ic line that starts the bias block and the DAC's replica at their operating point.
 
-    The kit flip-flops have no DC operating point at the fast corner, so every run starts
-    from a supply ramp with the slow bias lines preset instead. The PMOS lines' capacitors
-    hang from vdd, so their preset is taken below the supply that is still at zero.
+    instance is the bias block's path, dac_instance the DAC's, and ports maps the bias
+    lines and vmid to the deck's nets.
     """
-    start = {name: value - vdd if name.startswith("p") else value for name, value in lines.items()}
-    presets = " ".join(f"v({name})={value:.5f}" for name, value in start.items())
-    return [
-        f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})",
-        f".ic {presets}",
-    ]
+    ports = ports or {port: port for port in SLOW_PORTS}
+    terms = []
+    for name, value in sorted(presets.items()):
+        if name in SLOW_PORTS:
+            node = ports[name]
+        elif name.startswith("dac."):
+            node = f"{dac_instance}.{name[4:]}"
+        else:
+            node = f"{instance}.{name}"
+        terms.append(f"v({node})={value:.6f}")
+    return ".ic " + " ".join(terms)
 
 
-def fixture(plan, vdd, lines):
-    """Bias, DAC, idle prop path and ring with their next stages; logic lines through kit inverters."""
-    bands = " ".join(f"band{unit}" for unit in range(31))
+def supply(vdd):
+    return f"vsup vdd 0 {vdd:g}"
+
+
+# ----------------------------------------------------------------------------
+# Settings, each simulated from its own operating point
+# ----------------------------------------------------------------------------
+
+def setting(band, code, drive="off", gain=(1, 0)):
+    """One ring setting: band, DAC code, proportional drive (off, idle, up, down) and gain."""
+    return {"band": band, "code": code, "drive": drive, "gain": gain}
+
+
+def parameters(item):
+    """The deck parameters that select a setting."""
+    return {
+        "band": item["band"],
+        "code": item["code"],
+        "prop_en": int(item["drive"] != "off"),
+        "up": int(item["drive"] == "up"),
+        "dn": int(item["drive"] == "down"),
+        "gain0": item["gain"][0],
+        "gain1": item["gain"][1],
+    }
+
+
+def line(name, level):
+    """A logic line from a DC source through a kit inverter (the source carries the complement)."""
+    return [f"v{name}_in {name}_in 0 {{({level}) ? 0 : vdd}}",
+            f"xi{name} 0 vdd {name}_in {name} {KIT_INVERTER}"]
+
+
+def fixture(vdd):
+    """Bias, DAC, proportional path and ring with their next stages.
+
+    Every setting starts from its own operating point with the ring stopped and the
+    divider in reset, so no band or code change disturbs the filtered bias lines.
+    """
+    defaults = parameters(setting(0, 0))
     lines = [
-        "* ---------------------------------------------------------------- supply",
-        *supplies_and_presets(lines, vdd),
+        "* ---------------------------------------------------------------- supply and setting",
+        supply(vdd),
+        ".param " + " ".join(f"{name}={value}" for name, value in defaults.items()),
         "",
-        "* ---------------------------------------------------------------- static logic",
-        "vlow_in  low_in  0 {vdd}",
-        "vhigh_in high_in 0 0",
-        "xilow  0 vdd low_in  low  INVx1_ASAP7_75t_R",
-        "xihigh 0 vdd high_in high INVx1_ASAP7_75t_R",
-        f"vring_in ring_in 0 pwl(0 {vdd:g} 20p {vdd:g} 40p 0)",
-        "xiring 0 vdd ring_in ring_en INVx1_ASAP7_75t_R",
-        "",
-        "* ---------------------------------------------------------------- stepped logic",
-        "* Each line comes through a kit inverter, so the sources carry the complement",
+        "* ---------------------------------------------------------------- logic lines",
+        "* Static lines share one kit cell per level",
+        *line("high", "1"),
+        *line("low", "0"),
+        f"vstart_in start_in 0 pwl(0 {vdd:g} 20p {vdd:g} 40p 0)",
+        f"xistart 0 vdd start_in ring_en {KIT_INVERTER}",
+        f"xidrst 0 vdd ring_en div_rst {KIT_INVERTER}",
     ]
     for bit in range(4):
-        levels = [0 if code >> bit & 1 else 1 for _, code, _, _ in plan]
-        lines += [f"vc{bit} c{bit}_in 0 {pwl(levels, plan, vdd)}",
-                  f"xic{bit} 0 vdd c{bit}_in code{bit} INVx1_ASAP7_75t_R"]
+        lines += line(f"code{bit}", f"floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}) > 0.5")
     for unit in range(31):
-        levels = [0 if unit < band else 1 for band, _, _, _ in plan]
-        lines += [f"vb{unit} b{unit}_in 0 {pwl(levels, plan, vdd)}",
-                  f"xib{unit} 0 vdd b{unit}_in band{unit} INVx1_ASAP7_75t_R"]
+        lines += line(f"band{unit}", f"band > {unit}.5")
+    for name in ("prop_en", "up", "dn", "gain0", "gain1"):
+        lines += line(name, f"{name} > 0.5")
     lines += [
+        f"xiupb 0 vdd up upb {KIT_INVERTER}",
+        f"xidnb 0 vdd dn dnb {KIT_INVERTER}",
         "",
         "* ---------------------------------------------------------------- blocks",
         "xbias high low nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
-        "xdac code0 code1 code2 code3 pbias_dac vctl vdd 0 dac",
-        "xprop low high low high low high low pbias_prop nbias_prop vctl vdd 0 prop",
-        f"xring vctl ring_en ck ckb nbias_ring {bands} vdd 0 ring",
+        "xdac code0 code1 code2 code3 pbias_dac vctl vmid vdd 0 dac",
+        "xprop up upb dn dnb prop_en gain0 gain1 pbias_prop nbias_prop vctl vdd 0 prop",
+        "xring vctl vmid ring_en ck ckb nbias_ring " + " ".join(f"band{unit}" for unit in range(31)) + " vdd 0 ring",
         "",
         "* ---------------------------------------------------------------- next stages",
         "xtrim ck low low low low low high cko vdd 0 dcc_trim",
-        "xdiv ckb low fb div2 vdd 0 div16",
+        "xdiv ckb div_rst fb div2 vdd 0 div16",
         "",
-        "* Trapezoidal integration rings on the kit cells' parasitic networks and stalls, so gear is used",
-        ".option klu method=gear",
+        "* KLU fails the operating point of this fixture at some settings, so the default solver is used",
+        ".option method=gear",
     ]
     return "\n".join(lines)
 
 
-def control(plan, wave="ring_wave.txt"):
-    stop = plan[-1][3] + 0.1e-9
-    return "\n".join([
-        ".control",
-        "set num_threads=1",
-        f"tran 2p {stop * 1e9:.3f}n uic",
-        f"wrdata {wave} v(ck) v(vctl)",
-        "echo runs_done = 1",
-        ".endc",
-    ])
+def control(name, plan):
+    """One transient a setting, each after its parameters are set and the circuit reset."""
+    lines = [".control", "set num_threads=1"]
+    for index, item in enumerate(plan):
+        lines += [f"alterparam {key}={value}" for key, value in parameters(item).items()]
+        lines += ["reset", f"tran 2p {item['stop'] * 1e9:.3f}n", f"wrdata {name}_{index:02d}.txt v(ck) v(vctl)"]
+    lines += ["echo runs_done = 1", ".endc"]
+    return "\n".join(lines)
 
 
-def tuning(path, plan):
-    """Frequency (GHz) and mean vctl of every segment, from one waveform file."""
+def segments(settings, expected_ghz):
+    """Stop time of each setting's run: start-up, settling, then the read window.
+
+    The window holds at least MIN_EDGES edges at a pessimistic rate. The edge times carry
+    a numerical wobble of about 0.015 ps, whose effect on the creep grows as the square
+    of the rate, so the window grows with it above 6 GHz.
+    """
+    plan = []
+    for item in settings:
+        expected = expected_ghz(item)
+        low = max(0.8 * expected - 0.3, 0.5)
+        window = max(WINDOW, (MIN_EDGES + 1) / (low * 1e9), WINDOW * (expected / 6.0) ** 2)
+        plan.append({**item, "stop": START + SETTLE + window})
+    return plan
+
+
+def run_plan(name, plan, header, netlist, workdir, vdd, workers=1):
+    """Simulate the settings in up to `workers` ngspice runs side by side, each in its own folder."""
+    chunks = [plan[worker::workers] for worker in range(workers) if plan[worker::workers]]
+
+    def run_chunk(worker):
+        folder = Path(workdir) / f"{name}_{worker}"
+        spice.run(name, fixture(vdd) + "\n" + control(name, chunks[worker]), folder, header, netlist,
+                  expect=["runs_done"])
+        return [read_setting(folder / f"{name}_{index:02d}.txt", item) for index, item in enumerate(chunks[worker])]
+
+    with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+        results = list(pool.map(run_chunk, range(len(chunks))))
+    merged = [None] * len(plan)
+    for worker, chunk in enumerate(results):
+        merged[worker::len(chunks)] = chunk
+    return merged
+
+
+def read_setting(path, item):
+    """Frequency (GHz), creep (MHz per ns) and mean vctl (V) of one setting's run."""
     wave = measure.read_wrdata(path, ["v(ck)", "v(vctl)"])
     time, clock, vctl = wave["time"], wave["v(ck)"], wave["v(vctl)"]
+    begin = START + SETTLE
     edges = measure.crossings(time, clock, 0.5 * (clock.max() + clock.min()), "rise")
-    result = {}
-    for band, code, start, stop in plan:
-        inside = edges[(edges > start + SETTLE) & (edges < stop)]
-        if len(inside) < 2:
-            raise measure.MeasureError(f"band {band} code {code}: {len(inside)} edges in its segment")
-        window = (time > start + SETTLE) & (time < stop)
-        result[band, code] = (measure.frequency(inside) / 1e9, float(vctl[window].mean()))
+    inside = edges[edges > begin]
+    if inside.size < MIN_EDGES:
+        raise measure.MeasureError(f"band {item['band']} code {item['code']} {item['drive']}: "
+                                   f"{inside.size} edges after settling")
+    rate, creep = tuning.segment_rate(inside, MIN_EDGES)
+    return {**item, "f_ghz": rate / 1e9, "creep": creep / 1e15, "vctl": float(vctl[time > begin].mean())}
+
+
+# ----------------------------------------------------------------------------
+# The two sweeps
+# ----------------------------------------------------------------------------
+
+def coarse(header, netlist, workdir, vdd):
+    """Rate at code 8 of a few bands, fitted against band."""
+    plan = segments([setting(band, COARSE_CODE) for band in COARSE_BANDS],
+                    lambda item: 2.6 + 0.17 * item["band"])
+    plan = run_plan("ring_coarse", plan, header, netlist, workdir, vdd, workers=2)
+    fit = tuning.fit_band_line([item["band"] for item in plan], [item["f_ghz"] for item in plan])
+    return fit, plan
+
+
+def bands_in_range(fit):
+    """Bands whose reach may touch 4 to 6 GHz, with one spare band at each side."""
+    chosen = []
+    for band in range(32):
+        step = abs(fit(min(band + 1, 31)) - fit(max(band - 1, 0))) / 2
+        if fit(band) - step <= TARGET_HIGH_GHZ and fit(band) + step >= TARGET_LOW_GHZ:
+            chosen.append(band)
+    if not chosen:
+        raise measure.MeasureError("no band reaches 4 to 6 GHz on the coarse fit")
+    return list(range(max(chosen[0] - 1, 0), min(chosen[-1] + 1, 31) + 1))
+
+
+def nearest_band(fit, target, bands):
+    return min(bands, key=lambda band: abs(fit(band) - target))
+
+
+def fine_settings(fit):
+    bands = bands_in_range(fit)
+    kick_band = nearest_band(fit, TARGET_HIGH_GHZ, bands)
+    settings = [setting(0, 1), setting(31, 14)]
+    settings += [setting(band, code) for band in bands for code in (0, 15)]
+    settings += [setting(kick_band, code, drive, KICK_GAIN)
+                 for code in (0, 15) for drive in ("idle", "up", "down")]
+    return settings, bands, kick_band
+
+
+def figures(plan, bands, kick_band):
+    point = {(item["band"], item["code"], item["drive"]): item for item in plan}
+    f = {(band, code): point[band, code, "off"]["f_ghz"] for band in bands for code in (0, 15)}
+    v = {(band, code): point[band, code, "off"]["vctl"] for band in bands for code in (0, 15)}
+
+    overlaps = tuning.band_overlaps({band: f[band, 0] for band in bands}, {band: f[band, 15] for band in bands},
+                                    TARGET_LOW_GHZ, TARGET_HIGH_GHZ)
+
+    def used(target):
+        inner = [band for band in bands if band + 1 in bands]
+        return min(inner, key=lambda band: abs(0.5 * (f[band, 0] + f[band, 15]) - target))
+
+    result = {
+        "f_low_ghz": [point[0, 1, "off"]["f_ghz"]],
+        "f_high_ghz": [point[31, 14, "off"]["f_ghz"]],
+        "overlap_pct": [min(overlaps.values())],
+    }
+    for label, target in (("6g", TARGET_HIGH_GHZ), ("4g", TARGET_LOW_GHZ)):
+        band = used(target)
+        step = f[band + 1, 0] - f[band, 0]
+        result[f"band_{label}"] = [band]
+        result[f"kv_{label}_ghz_per_v"] = [(f[band, 15] - f[band, 0]) / (v[band, 15] - v[band, 0])]
+        result[f"band_step_{label}_mhz"] = [1e3 * step]
+        result[f"reach_{label}_steps"] = [(f[band, 15] - f[band, 0]) / step]
+    result["vctl_code0_v"] = [v[kick_band, 0]]
+    result["vctl_code15_v"] = [v[kick_band, 15]]
+
+    result.update(kick_band=[kick_band], kick_up_mhz=[], kick_down_mhz=[], kick_ratio=[])
+    for code in (0, 15):
+        up, down, ratio = tuning.kick_ratio(point[kick_band, code, "idle"]["f_ghz"],
+                                            point[kick_band, code, "up"]["f_ghz"],
+                                            point[kick_band, code, "down"]["f_ghz"])
+        result["kick_up_mhz"].append(1e3 * up)
+        result["kick_down_mhz"].append(1e3 * down)
+        result["kick_ratio"].append(ratio)
+    result["creep_mhz_per_ns"] = [abs(tuning.worst_creep(item["creep"] for item in plan))]
     return result
+
+
+def preset(header, netlist, workdir, vdd, target_ghz, gain=(1, 0)):
+    """Band and fractional DAC code for target_ghz, with the line through codes 0 and 15 and the kicks there."""
+    fit, _ = coarse(header, netlist, workdir, vdd)
+    band = nearest_band(fit, target_ghz, range(32))
+    settings = [setting(band, 0), setting(band, 15)]
+    settings += [setting(band, 8, drive, gain) for drive in ("idle", "up", "down")]
+    plan = segments(settings, lambda item: float(fit(item["band"])))
+    point = {item["code"] if item["drive"] == "off" else item["drive"]: item
+             for item in run_plan("preset", plan, header, netlist, workdir, vdd, workers=WORKERS)}
+    low, high = point[0], point[15]
+    up, down, _ = tuning.kick_ratio(point["idle"]["f_ghz"], point["up"]["f_ghz"], point["down"]["f_ghz"])
+    return {
+        "band": band,
+        "code": 15 * (target_ghz - low["f_ghz"]) / (high["f_ghz"] - low["f_ghz"]),
+        "f_code0_ghz": low["f_ghz"],
+        "f_code15_ghz": high["f_ghz"],
+        "v_code0": low["vctl"],
+        "v_code15": high["vctl"],
+        "kv_ghz_per_v": (high["f_ghz"] - low["f_ghz"]) / (high["vctl"] - low["vctl"]),
+        "kick_up_ghz": up,
+        "kick_down_ghz": down,
+        "creep_mhz_per_ns": abs(tuning.worst_creep(item["creep"] for item in point.values())),
+    }
+
+
+def write_table(path, plan):
+    with open(path, "w") as table:
+        table.write("band,code,drive,f_ghz,creep_mhz_per_ns,vctl_v\n")
+        for item in plan:
+            table.write(f"{item['band']},{item['code']},{item['drive']},{item['f_ghz']:.5f},"
+                        f"{item['creep']:.3f},{item['vctl']:.5f}\n")
 
 
 def main():
     header, netlist, workdir = spice.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    plan = segments()
-    lines = bias_lines(header, netlist, workdir, vdd)
-    spice.run("ring", fixture(plan, vdd, lines) + "\n" + control(plan), workdir, header, netlist,
-              expect=["runs_done"])
+    fit, coarse_plan = coarse(header, netlist, workdir, vdd)
+    settings, bands, kick_band = fine_settings(fit)
+    plan = segments(settings, lambda item: float(fit(item["band"])))
+    plan = run_plan("ring_fine", plan, header, netlist, workdir, vdd, workers=WORKERS)
+    write_table(Path(workdir) / "tuning.csv", coarse_plan + plan)
 
-    curve = tuning(workdir / "ring_wave.txt", plan)
-    with open(workdir / "tuning.csv", "w") as table:
-        table.write("band,code,f_ghz,vctl_v\n")
-        for (band, code), (f_ghz, vctl) in curve.items():
-            table.write(f"{band},{code},{f_ghz:.5f},{vctl:.5f}\n")
-
-    f = {key: value[0] for key, value in curve.items()}
-    v = {key: value[1] for key, value in curve.items()}
-
-    # adjacent pairs whose reach touches 4 to 6 GHz
-    overlaps = []
-    for band in range(31):
-        if f[band + 1, 0] <= TARGET_HIGH_GHZ and f[band, 15] >= TARGET_LOW_GHZ:
-            step = f[band + 1, 0] - f[band, 0]
-            overlaps.append(100 * (f[band, 15] - f[band + 1, 0]) / step)
-
-    # band in use at 6 GHz: the one whose mid-code lies nearest
-    used = min(range(32), key=lambda band: abs(0.5 * (f[band, 0] + f[band, 15]) - TARGET_HIGH_GHZ))
-    if used == 31:
-        raise measure.MeasureError("6 GHz lies in the top band, so no band step can be measured there")
-    step_mhz = 1e3 * (f[used + 1, 0] - f[used, 0])
-    kv = (f[used, 15] - f[used, 0]) / (v[used, 15] - v[used, 0])
-
-    print(f"f_low_ghz = {f[0, 1]:.4f}")
-    print(f"f_high_ghz = {f[31, 14]:.4f}")
-    print(f"overlap_pct = {min(overlaps):.2f}")
-    print(f"band_6g = {used}")
-    print(f"kv_ghz_per_v = {kv:.4f}")
-    print(f"band_step_mhz = {step_mhz:.2f}")
-    print(f"reach_steps = {1e3 * (f[used, 15] - f[used, 0]) / step_mhz:.3f}")
-    print(f"f_band0_code0_ghz = {f[0, 0]:.4f}")
-    print(f"f_band31_code15_ghz = {f[31, 15]:.4f}")
-    print(f"vctl_code0_v = {v[used, 0]:.4f}")
-    print(f"vctl_code15_v = {v[used, 15]:.4f}")
+    result = figures(plan, bands, kick_band)
+    result["creep_mhz_per_ns"] = [max(result["creep_mhz_per_ns"][0],
+                                      abs(tuning.worst_creep(item["creep"] for item in coarse_plan)))]
+    for name, values in result.items():
+        for value in values:
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

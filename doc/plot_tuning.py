@@ -17,10 +17,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     source, output = sys.argv[1], sys.argv[2]
+    corner = sys.argv[3] if len(sys.argv) > 3 else "tt"
     curves = defaultdict(dict)
     with open(source) as table:
         for row in csv.DictReader(table):
-            curves[int(row["band"])][int(row["code"])] = float(row["f_ghz"])
+            if row["drive"] == "off":
+                curves[int(row["band"])][int(row["code"])] = float(row["f_ghz"])
     if not curves:
         raise SystemExit(f"{source} holds no data")
 
@@ -31,7 +33,7 @@ def main():
     axis.axhspan(4.0, 6.0, color="0.9", zorder=0)
     axis.set_xlabel("DAC code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Ring tuning, bands 0 to 31 at tt (schematic)", fontsize=9)
+    axis.set_title(f"Ring tuning, bands that reach 4 to 6 GHz and range ends, {corner} (schematic)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output)

@@ -1,0 +1,24 @@
+.. ---------------------------------------------------------------------------
+.. 13_sweep_creep.rst: ring rate creeping after a change of band
+.. ---------------------------------------------------------------------------
+
+Ring rate creeping after a change of band
+=========================================
+
+**Seen.** With every setting stepped in one transient (0.4 ns to settle,
+then the edges read), the rate at code 8 still moved by -0.7 MHz per ns at
+band 8 and by -4.0 MHz per ns at band 31 at tt, although the first setting,
+read straight after the operating point, showed none.
+
+**Cause.** A band switch swings the drain of its unit source and couples
+charge into the ring's bias line through the unit's gate capacitance. The
+line sits behind its filter (and, with the bypass, behind a small
+transmission gate), so it recovers slowly and the ring's current drifts
+with it.
+
+**Fix.** The ring bench runs every setting as its own transient from its own
+operating point (``alterparam`` and ``reset`` in one ngspice session), so
+no switching precedes the read. The rate then moved by 0.001 to 0.015 MHz
+per ns at tt. The bench prints the worst creep of all settings, held at
+1 MHz per ns by a row of the project's own configuration. The settings run
+in three ngspice runs side by side to keep the bench's wall time down.
