@@ -3,12 +3,13 @@ duty_det bench: decisions at 48.5 and 51.5 percent duty in both swap states
 * duty_det.sp: duty detector decisions on a 6 GHz clock
 * ----------------------------------------------------------------------------
 
-* The clocks come from kit inverters, which add about 0.5 % of duty at every
-* corner, so the sources are set 0.5 % wider than the complement of the target.
-* The duty cycle that reaches each detector is measured and printed.
+* The clocks come from kit inverters, which take about 0.3 % off the duty
+* cycle under this load, so the sources are set 0.3 % narrower than the
+* complement of the target. The duty cycle that reaches each detector is
+* measured and printed.
 .param period = 166.667p
 .param edge   = 20p
-.param skew   = 0.005
+.param skew   = -0.003
 .param below  = {(1 - 0.485 + skew)*period - edge}
 .param above  = {(1 - 0.515 + skew)*period - edge}
 
@@ -17,6 +18,7 @@ Vdd     vdd     0     {vdd}
 Vmid    vmid    0     {vdd/2}
 
 * ---------------------------------------------------------------- stimuli
+* The kit inverters stand in for the clock buffer and carry its output wire.
 * swap is 0 for the decision at 20 ns and 1 for the decision at 40 ns.
 Vbelow  srcbelow 0    pulse(0 {vdd} 0 {edge} {edge} {below} {period})
 Vabove  srcabove 0    pulse(0 {vdd} 0 {edge} {edge} {above} {period})
@@ -26,6 +28,8 @@ xsclk   0 vdd srcsclk sclk  INVx2_ASAP7_75t_R
 xswap   0 vdd srcswap swap  BUFx2_ASAP7_75t_R
 xbelow  0 vdd srcbelow clkbelow INVx4_ASAP7_75t_R
 xabove  0 vdd srcabove clkabove INVx4_ASAP7_75t_R
+Cwbelow clkbelow 0    {1f*wire*cfac}
+Cwabove clkabove 0    {1f*wire*cfac}
 
 * ---------------------------------------------------------------- detectors
 xdetbelow clkbelow swap sclk cmpbelow vdd 0 duty_det
@@ -44,7 +48,9 @@ Rinabove  vinabove vmid 1k
 .ic v(xdetbelow.avg1)={vdd/2} v(xdetbelow.avg)={vdd/2} v(xdetbelow.half)={vdd/2}
 .ic v(xdetabove.avg1)={vdd/2} v(xdetabove.avg)={vdd/2} v(xdetabove.half)={vdd/2}
 
-.option method=trap
+* The default abstol of 1 pA costs about fifteen Newton iterations a time
+* point on the gate leakage of the kit devices, so it is relaxed to 100 pA.
+.option method=trap abstol=1e-10
 
 .control
 set num_threads=1
@@ -63,6 +69,15 @@ let dutybelow = 100*(1 - (risebelow - fallbelow)/((endbelow - fallbelow)/10))
 let dutyabove = 100*(1 - (riseabove - fallabove)/((endabove - fallabove)/10))
 echo "duty_in_d485 = $&dutybelow"
 echo "duty_in_d515 = $&dutyabove"
+
+* The detector sees the area under the clock, which moves away from the
+* crossing duty cycle when the two edges differ in shape.
+meas tran areabelow avg v(clkbelow) from=$&fallbelow to=$&endbelow
+meas tran areaabove avg v(clkabove) from=$&fallabove to=$&endabove
+let areabelowpct = 100*areabelow/v(vdd)[0]
+let areaabovepct = 100*areaabove/v(vdd)[0]
+echo "duty_area_d485 = $&areabelowpct"
+echo "duty_area_d515 = $&areaabovepct"
 
 * ---------------------------------------------------------------- separation at the comparator
 meas tran sepbelow find v(xdetbelow.avg) at=19n
@@ -89,7 +104,8 @@ echo "cmp_d515_s0 = $&cmp_d515_s0"
 echo "cmp_d485_s1 = $&cmp_d485_s1"
 echo "cmp_d515_s1 = $&cmp_d515_s1"
 
-* A level within 10 % of mid-rail is an unfinished decision and counts as wrong.
+* A level less than 80 % of the way from mid-rail to a rail is an unfinished
+* decision and counts as wrong.
 let settled = abs(below0 - mid) gt 0.8*mid and abs(above0 - mid) gt 0.8*mid and abs(below1 - mid) gt 0.8*mid and abs(above1 - mid) gt 0.8*mid
 let right = (not cmp_d485_s0) and cmp_d515_s0 and (not cmp_d485_s1) and cmp_d515_s1
 let duty_det_ok = settled and right

@@ -13,7 +13,7 @@ xrdm  vss vdd ref  refx  INVx1_ASAP7_75t_R
 * ---------------------------------------------------------------- fb and its complement
 * fb passes one stage more than the clock. That stage, with the sizes below,
 * cancels the time from the clock edge to the latch decision, so bb flips
-* within 1 ps of zero offset at every corner.
+* within 0.6 ps of zero offset at the tt, ss and ff corners.
 xfd   vss vdd fb   fbd   INVx2_ASAP7_75t_R
 xfn1  vss vdd fbd  fbi   INVx2_ASAP7_75t_R
 xfn2  vss vdd fbi  fbn   INVx2_ASAP7_75t_R
@@ -22,7 +22,7 @@ Nftp  fbd vss  fbt  vdd pmos_lvt l=20n nfin=6  $ pass gate matched to the xfn1 s
 xfp   vss vdd fbt  fbp   INVx2_ASAP7_75t_R
 
 * ---------------------------------------------------------------- StrongARM
-Ntail tail clk  vss  vss nmos_lvt l=20n nfin=8  $ lvt decides 1.3 ps sooner than rvt, which centres the threshold
+Ntail tail clk  vss  vss nmos_lvt l=20n nfin=8  $ lvt decides 1 ps sooner than rvt, which centres the threshold
 Nin1  x1   fbp  tail vss nmos_rvt l=20n nfin=6  $ 10 mV sigma, 0.05 ps at 5 ps/V
 Nin2  x2   fbn  tail vss nmos_rvt l=20n nfin=6  $ same as Nin1
 Nsh   x1   vdd  x2   vss nmos_rvt l=20n nfin=1  $ keeps a discharge path when fb flips after the decision

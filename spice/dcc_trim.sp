@@ -20,28 +20,28 @@ xcodeb5 vss vdd code5 codeb5 INVx1_ASAP7_75t_R
 * ---------------------------------------------------------------- input taper
 * Fan-out of about 2.5 a stage, with equal p and n fins everywhere, so the
 * rise and fall imbalances alternate in sign and mostly cancel.
-Npa     pa    ck    vdd  vdd  pmos_rvt  l=20n nfin=3 $ small load on the ring output
+Npa     pa    ck    vdd  vdd  pmos_rvt  l=20n nfin=3     $ small load on the ring output
 Nna     pa    ck    vss  vss  nmos_rvt  l=20n nfin=3
 Npb     pb    pa    vdd  vdd  pmos_rvt  l=20n nfin=8
 Nnb     pb    pa    vss  vss  nmos_rvt  l=20n nfin=8
-Np1     p1    pb    vdd  vdd  pmos_rvt  l=20n nfin=16 $ drives the 32-fin pass of bank a
+Np1     p1    pb    vdd  vdd  pmos_rvt  l=20n nfin=16    $ drives the 32-fin pass of bank a
 Nn1     p1    pb    vss  vss  nmos_rvt  l=20n nfin=16
-Npain   ain   p1    vdd  vdd  pmos_rvt  l=20n nfin=32 $ drives stage a, reset a and pass b
+Npain   ain   p1    vdd  vdd  pmos_rvt  l=20n nfin=32    $ drives stage a, reset a and pass b
 Nnain   ain   p1    vss  vss  nmos_rvt  l=20n nfin=32
 
 * ---------------------------------------------------------------- trim stages
-Npsa    na    ain   vdd  vdd  pmos_rvt  l=20n nfin=32 $ 1.2 fF unit gives about 0.3 ps an edge
+Npsa    na    ain   vdd  vdd  pmos_rvt  l=20n nfin=32    $ 1.2 fF unit gives about 0.3 ps an edge
 Nnsa    na    ain   vss  vss  nmos_rvt  l=20n nfin=32
-Npsb    nb    na    vdd  vdd  pmos_rvt  l=20n nfin=32 $ same as stage a so both banks weigh alike
+Npsb    nb    na    vdd  vdd  pmos_rvt  l=20n nfin=32    $ same as stage a so both banks weigh alike
 Nnsb    nb    na    vss  vss  nmos_rvt  l=20n nfin=32
 
 * ---------------------------------------------------------------- bank a
 * The bank plate ya joins na only while na rises (p1 high, pb low) and is
 * discharged by the reset while ain is high, so the falling edge of na never
 * sees it. The transmission gate keeps ya defined at DC.
-Npassna na    p1    ya   vss  nmos_slvt l=20n nfin=32 $ carries the bank charge in the first half of the edge
-Npasspa na    pb    ya   vdd  pmos_slvt l=20n nfin=4 $ passes the top of the swing
-Nrsta   ya    ain   vss  vss  nmos_rvt  l=20n nfin=24 $ empties 77 fF within half a 6 GHz period
+Npassna na    p1    ya   vss  nmos_slvt l=20n nfin=32    $ carries the bank charge in the first half of the edge
+Npasspa na    pb    ya   vdd  pmos_slvt l=20n nfin=4     $ passes the top of the swing
+Nrsta   ya    ain   vss  vss  nmos_rvt  l=20n nfin=24    $ about 25 ps on the 39 fF of code 32
 
 * Each capacitor is its weight of 1.2 fF plus 0.4 fF. The extra 0.4 fF returns
 * what the floating bottom plate of an open bit still loads, so the weights
@@ -53,16 +53,16 @@ Cua3    ya    ba3   {10f*cfac}
 Cua4    ya    ba4   {19.6f*cfac}
 Cua5    ya    ba5   {38.8f*cfac}
 Cuax    ya    bax   {1.6f*cfac}
-Nswa0   ba0   code0 vss  vss  nmos_slvt l=20n nfin=1 $ fins follow the weight so every bit has the same RC
+Nswa0   ba0   code0 vss  vss  nmos_slvt l=20n nfin=1     $ fins follow the weight so every bit has the same RC
 Nswa1   ba1   code1 vss  vss  nmos_slvt l=20n nfin=2
 Nswa2   ba2   code2 vss  vss  nmos_slvt l=20n nfin=4
 Nswa3   ba3   code3 vss  vss  nmos_slvt l=20n nfin=8
 Nswa4   ba4   code4 vss  vss  nmos_slvt l=20n nfin=16
 Nswa5   ba5   code5 vss  vss  nmos_slvt l=20n nfin=32
-Nswax   bax   vss   vss  vss  nmos_slvt l=20n nfin=1 $ never on, mirrors the fixed unit of bank b
+Nswax   bax   vss   vss  vss  nmos_slvt l=20n nfin=1     $ never on, mirrors the fixed unit of bank b
 
 * ---------------------------------------------------------------- bank b
-Npassnb nb    ain   yb   vss  nmos_slvt l=20n nfin=32 $ as bank a, one stage later
+Npassnb nb    ain   yb   vss  nmos_slvt l=20n nfin=32    $ as bank a, one stage later
 Npasspb nb    p1    yb   vdd  pmos_slvt l=20n nfin=4
 Nrstb   yb    na    vss  vss  nmos_rvt  l=20n nfin=24
 Cub0    yb    bb0   {1.6f*cfac}
@@ -72,18 +72,18 @@ Cub3    yb    bb3   {10f*cfac}
 Cub4    yb    bb4   {19.6f*cfac}
 Cub5    yb    bb5   {38.8f*cfac}
 Cubx    yb    bbx   {1.6f*cfac}
-Nswb0   bb0   codeb0 vss vss  nmos_slvt l=20n nfin=1 $ on for a zero code bit
+Nswb0   bb0   codeb0 vss vss  nmos_slvt l=20n nfin=1     $ on for a zero code bit
 Nswb1   bb1   codeb1 vss vss  nmos_slvt l=20n nfin=2
 Nswb2   bb2   codeb2 vss vss  nmos_slvt l=20n nfin=4
 Nswb3   bb3   codeb3 vss vss  nmos_slvt l=20n nfin=8
 Nswb4   bb4   codeb4 vss vss  nmos_slvt l=20n nfin=16
 Nswb5   bb5   codeb5 vss vss  nmos_slvt l=20n nfin=32
-Nswbx   bbx   vdd   vss  vss  nmos_slvt l=20n nfin=1 $ always on, moves the neutral code from 31.5 to 32
+Nswbx   bbx   vdd   vss  vss  nmos_slvt l=20n nfin=1     $ always on, moves the neutral code from 31.5 to 32
 
 * ---------------------------------------------------------------- output pair
-Npo1    no    nb    vdd  vdd  pmos_rvt  l=20n nfin=4 $ restores the slow loaded edge of nb
-Nno1    no    nb    vss  vss  nmos_rvt  l=20n nfin=4
-Npo2    cko   no    vdd  vdd  pmos_rvt  l=20n nfin=8 $ drives the clock buffer input
+Npo1    no    nb    vdd  vdd  pmos_rvt  l=20n nfin=8     $ sized so that both banks add equal delay at code 32
+Nno1    no    nb    vss  vss  nmos_rvt  l=20n nfin=8
+Npo2    cko   no    vdd  vdd  pmos_rvt  l=20n nfin=8     $ drives the clock buffer input
 Nno2    cko   no    vss  vss  nmos_rvt  l=20n nfin=8
 
 * ---------------------------------------------------------------- wire loads

@@ -7,13 +7,14 @@
 .subckt duty_det clk_out swap sclk cmp vdd vss
 
 * ---------------------------------------------------------------- two-pole average
-* Poles near 24 and 65 MHz leave 44 uV of 4 GHz ripple (95 uV at the fast
-* corner). A step settles to 1 % in 33 ns and to 0.1 % in 48 ns, 46 and 67 ns
-* at the slow corner, so the search must wait that long after a code change.
+* Poles near 24 and 65 MHz leave 44 uV peak of 4 GHz ripple (95 uV at the
+* fast corner). A step settles to 1 % in 33 ns and to 0.1 % in 48 ns, 46 and
+* 67 ns at the slow corner, so the search must wait that long after a code
+* change before it reads cmp.
 Rav1    clk_out avg1  {20k*rfac}
 Cav1    avg1    vss   {200f*cfac}
 Rav2    avg1    avg   {80k*rfac}
-Cav2    avg     vss   {50f*cfac}                         $ holds the comparator kickback under 1 mV
+Cav2    avg     vss   {50f*cfac}                         $ keeps the differential kickback near 0.3 mV
 
 * ---------------------------------------------------------------- half supply
 Rtop    vdd     half  {160k*rfac}                        $ 80 kOhm and 50 fF, like the avg side
@@ -22,7 +23,7 @@ Chalf   half    vss   {50f*cfac}
 
 * ---------------------------------------------------------------- chopper
 xswapb  vss vdd swap swapb INVx1_ASAP7_75t_R
-Nchna   avg     swapb inp  vss  nmos_slvt l=20n nfin=2   $ swap = 0: avg to inp, half to inn
+Nchna   avg     swapb inp  vss  nmos_slvt l=20n nfin=2   $ swap = 0: avg to inp, half to inn, a few kOhm against 80 kOhm
 Nchpa   avg     swap  inp  vdd  pmos_slvt l=20n nfin=2
 Nchnh   half    swapb inn  vss  nmos_slvt l=20n nfin=2
 Nchph   half    swap  inn  vdd  pmos_slvt l=20n nfin=2
@@ -33,10 +34,10 @@ Nchpy   avg     swapb inn  vdd  pmos_slvt l=20n nfin=2
 
 * ---------------------------------------------------------------- StrongARM
 * Evaluates while sclk is high. inp above inn pulls outn low.
-Ntail   tail    sclk  vss  vss  nmos_rvt  l=20n nfin=16
+Ntail   tail    sclk  vss  vss  nmos_rvt  l=20n nfin=16  $ decides in about 20 ps from a 10 mV input
 Ninp    dp      inp   tail vss  nmos_slvt l=20n nfin=32  $ 6 mV sigma offset before chopping, headroom at vdd/2
 Ninn    dn      inn   tail vss  nmos_slvt l=20n nfin=32
-Nlnp    outn    outp  dp   vss  nmos_rvt  l=20n nfin=8
+Nlnp    outn    outp  dp   vss  nmos_rvt  l=20n nfin=8   $ latch small beside the input pair, so it adds little offset
 Nlnn    outp    outn  dn   vss  nmos_rvt  l=20n nfin=8
 Nlpp    outn    outp  vdd  vdd  pmos_rvt  l=20n nfin=8
 Nlpn    outp    outn  vdd  vdd  pmos_rvt  l=20n nfin=8
