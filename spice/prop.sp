@@ -1,9 +1,6 @@
 * ----------------------------------------------------------------------------
-* prop.sp: proportional current steering into the DAC resistor
+* prop.sp: proportional current steering with a vctl-level dump node
 * ----------------------------------------------------------------------------
-* Ip is 56 fins of the bias line at gain 1 (kick Kv*Ip*R about 1.2 GHz at tt). Three quarter-units are on
-* whenever en is high; gain0 adds one quarter and gain1 two, for 0.75 to 1.5.
-* With en low no current reaches vctl, which then holds its DAC value.
 
 .subckt prop up upb dn dnb en gain0 gain1 pbias nbias vctl vdd vss
 
@@ -14,39 +11,83 @@ xg1b   vss vdd en gain1     g1b    NAND2xp5_ASAP7_75t_R
 xg0    vss vdd g0b          g0     INVx1_ASAP7_75t_R
 xg1    vss vdd g1b          g1     INVx1_ASAP7_75t_R
 
-* ---------------------------------------------------------------- source side
-Nsa    pa   pbias vdd  vdd pmos_lvt l=60n nfin=42   $ 42 uA, three quarters
-Nsb    pb0  pbias vdd  vdd pmos_lvt l=60n nfin=14   $ 14 uA, gain0 quarter
-Nsc    pc   pbias vdd  vdd pmos_lvt l=60n nfin=28   $ 28 uA, gain1 quarters
-Nea    psum enb   pa   vdd pmos_lvt l=20n nfin=4    $ enable switches, small drop at 84 uA
-Neb    psum g0b   pb0  vdd pmos_lvt l=20n nfin=4
-Nec    psum g1b   pc   vdd pmos_lvt l=20n nfin=4
-Nup    vctl upb   psum vdd pmos_lvt l=20n nfin=4    $ steer to vctl while up
-Nupd   vss  up    psum vdd pmos_lvt l=20n nfin=4    $ dump path keeps the source running
+* ---------------------------------------------------------------- unit gates
+* Units are turned off at their gates, so no enable switch costs headroom in
+* the output path. Gain changes disturb the bias lines, which is acceptable
+* because they come from register writes.
+Npga   pbias en   gsa  vss nmos_slvt l=20n nfin=4    $ low threshold settles the gate to the line
+Npgb   pbias g0   gsb  vss nmos_slvt l=20n nfin=4   $ as npga
+Npgc   pbias g1   gsc  vss nmos_slvt l=20n nfin=4   $ as npga
+Npoa   gsa   en   vdd  vdd pmos_lvt l=20n nfin=2    $ holds a disabled source off
+Npob   gsb   g0   vdd  vdd pmos_lvt l=20n nfin=2   $ as npoa
+Npoc   gsc   g1   vdd  vdd pmos_lvt l=20n nfin=2   $ as npoa
+Nnga   nref  en   gna  vss nmos_slvt l=20n nfin=4   $ low threshold settles the gate to the line
+Nngb   nref  g0   gnb  vss nmos_slvt l=20n nfin=4   $ as nnga
+Nngc   nref  g1   gnc  vss nmos_slvt l=20n nfin=4   $ as nnga
+Nnoa   gna   enb  vss  vss nmos_lvt l=20n nfin=2    $ holds a disabled sink off
+Nnob   gnb   g0b  vss  vss nmos_lvt l=20n nfin=2   $ as nnoa
+Nnoc   gnc   g1b  vss  vss nmos_lvt l=20n nfin=2   $ as nnoa
 
-* ---------------------------------------------------------------- sink side
-Nka    na   nbias vss  vss nmos_lvt l=60n nfin=42
-Nkb    nb0  nbias vss  vss nmos_lvt l=60n nfin=14
-Nkc    nc   nbias vss  vss nmos_lvt l=60n nfin=28
-Nfa    nsum en    na   vss nmos_lvt l=20n nfin=4
-Nfb    nsum g0    nb0  vss nmos_lvt l=20n nfin=4
-Nfc    nsum g1    nc   vss nmos_lvt l=20n nfin=4
-Ndn    vctl dn    nsum vss nmos_lvt l=20n nfin=4    $ steer from vctl while dn
-Ndnd   vdd  dnb   nsum vss nmos_lvt l=20n nfin=4
+* ---------------------------------------------------------------- source units
+Nsa    psum  gsa  vdd  vdd pmos_lvt l=60n nfin=150  $ 150 uA, three quarters of Ip
+Nsb    psum  gsb  vdd  vdd pmos_lvt l=60n nfin=50   $ 50 uA, gain0 quarter
+Nsc    psum  gsc  vdd  vdd pmos_lvt l=60n nfin=100  $ 100 uA, gain1 quarters
+
+* ---------------------------------------------------------------- sink units
+Nka    nsum  gna  vss  vss nmos_lvt l=60n nfin=150  $ same ratios as the sources
+Nkb    nsum  gnb  vss  vss nmos_lvt l=60n nfin=50  $ gain0 quarter
+Nkc    nsum  gnc  vss  vss nmos_lvt l=60n nfin=100 $ gain1 quarters
+
+* ---------------------------------------------------------------- steering
+* The PFD's outputs are already exclusive, so one switch pair a side is enough.
+* The switches are wide because their drop comes out of the sources' headroom
+* at the top of the vctl range and the sinks' at the bottom.
+Nspv   vctl  upb  psum vdd pmos_slvt l=20n nfin=64  $ about 30 mV at 200 uA near vctl 0.55 V
+Nspd   dump  up   psum vdd pmos_slvt l=20n nfin=64  $ same as the vctl side, so psum does not move
+Nsnv   vctl  dn   nsum vss nmos_slvt l=20n nfin=48  $ about 30 mV at 200 uA near vctl 0.2 V
+Nsnd   dump  dnb  nsum vss nmos_slvt l=20n nfin=48 $ same as the vctl side, so nsum does not move
+
+* ---------------------------------------------------------------- sink reference
+* The sinks copy a quarter-size source through one local NMOS mirror, so the
+* sink follows the source without a second line from the bias block.
+Nrf    nref  pbias vdd vdd pmos_lvt l=60n nfin=50   $ 50 uA, one quarter of Ip
+Nref   nref  nref vss  vss nmos_lvt l=60n nfin=50   $ 1 uA a fin, as the sinks
+
+* ---------------------------------------------------------------- dump follower
+* Two five-transistor amplifiers in parallel hold dump at vctl, the NMOS pair
+* over the upper part of the range and the PMOS pair over the lower. The
+* capacitor carries the dump node through a single-sided pulse.
+Nftn   ftn   nbias vss vss nmos_lvt l=60n nfin=50   $ 50 uA tail, above the idle source-sink difference
+Nfna   fna   vctl ftn  vss nmos_lvt l=20n nfin=20  $ 1.25 uA a fin, weak inversion for gm
+Nfnb   dump  dump ftn  vss nmos_lvt l=20n nfin=20  $ matches nfna
+Nfla   fna   fna  vdd  vdd pmos_slvt l=20n nfin=20  $ low drop keeps the pair in saturation near 0.55 V
+Nflb   dump  fna  vdd  vdd pmos_slvt l=20n nfin=20 $ matches nfla
+Nftp   ftp   pbias vdd vdd pmos_lvt l=60n nfin=50   $ 50 uA tail
+Nfpa   fpa   vctl ftp  vdd pmos_slvt l=20n nfin=20 $ 1.25 uA a fin, weak inversion for gm
+Nfpb   dump  dump ftp  vdd pmos_slvt l=20n nfin=20 $ matches nfpa
+Nfma   fpa   fpa  vss  vss nmos_lvt l=60n nfin=25  $ 1 uA a fin, long for output resistance
+Nfmb   dump  fpa  vss  vss nmos_lvt l=60n nfin=25  $ matches nfma
+Cdump  dump  vss  {500f*cfac}                      $ 40 mV for 100 ps of 200 uA
 
 * ---------------------------------------------------------------- wire loads
-Cw1    pa   vss {0.15f*wire*cfac}
-Cw2    pb0  vss {0.15f*wire*cfac}
-Cw3    pc   vss {0.15f*wire*cfac}
-Cw4    psum vss {0.15f*wire*cfac}
-Cw5    na   vss {0.15f*wire*cfac}
-Cw6    nb0  vss {0.15f*wire*cfac}
-Cw7    nc   vss {0.15f*wire*cfac}
-Cw8    nsum vss {0.15f*wire*cfac}
-Cw9    enb  vss {0.15f*wire*cfac}
-Cw10   g0b  vss {0.15f*wire*cfac}
-Cw11   g1b  vss {0.15f*wire*cfac}
-Cw12   g0   vss {0.15f*wire*cfac}
-Cw13   g1   vss {0.15f*wire*cfac}
+Cw1    gsa   vss {0.15f*wire*cfac}
+Cw2    gsb   vss {0.15f*wire*cfac}
+Cw3    gsc   vss {0.15f*wire*cfac}
+Cw4    gna   vss {0.15f*wire*cfac}
+Cw5    gnb   vss {0.15f*wire*cfac}
+Cw6    gnc   vss {0.15f*wire*cfac}
+Cw7    psum  vss {0.15f*wire*cfac}
+Cw8    nsum  vss {0.15f*wire*cfac}
+Cw9    dump  vss {0.15f*wire*cfac}
+Cw10   nref  vss {0.15f*wire*cfac}
+Cw11   ftn   vss {0.15f*wire*cfac}
+Cw12   fna   vss {0.15f*wire*cfac}
+Cw13   ftp   vss {0.15f*wire*cfac}
+Cw14   fpa   vss {0.15f*wire*cfac}
+Cw15   enb   vss {0.15f*wire*cfac}
+Cw16   g0b   vss {0.15f*wire*cfac}
+Cw17   g1b   vss {0.15f*wire*cfac}
+Cw18   g0    vss {0.15f*wire*cfac}
+Cw19   g1    vss {0.15f*wire*cfac}
 
 .ends prop
