@@ -26,6 +26,9 @@ BIAS_PORTS = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop")
 SLOW_PORTS = BIAS_PORTS + ("vmid",)
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 WORKERS = 3               # ngspice runs side by side, one thread each
+# The fixture's operating point fails at a few settings with one solver or the other,
+# so each setting tries these in turn
+SOLVERS = ("klu", "", "reltol=1e-4")
 
 
 # ----------------------------------------------------------------------------
@@ -120,17 +123,16 @@ def line(name, level):
             f"xi{name} 0 vdd {name}_in {name} {KIT_INVERTER}"]
 
 
-def fixture(vdd):
-    """Bias, DAC, proportional path and ring with their next stages.
+def fixture(vdd, item, solver):
+    """Bias, DAC, proportional path and ring with their next stages, at one setting.
 
     Every setting starts from its own operating point with the ring stopped and the
     divider in reset, so no band or code change disturbs the filtered bias lines.
     """
-    defaults = parameters(setting(0, 0))
     lines = [
         "* ---------------------------------------------------------------- supply and setting",
         supply(vdd),
-        ".param " + " ".join(f"{name}={value}" for name, value in defaults.items()),
+        ".param " + " ".join(f"{name}={value}" for name, value in parameters(item).items()),
         "",
         "* ---------------------------------------------------------------- logic lines",
         "* Static lines share one kit cell per level",
@@ -160,20 +162,20 @@ def fixture(vdd):
         "xtrim ck low low low low low high cko vdd 0 dcc_trim",
         "xdiv ckb div_rst fb div2 vdd 0 div16",
         "",
-        "* KLU fails the operating point of this fixture at some settings, so the default solver is used",
-        ".option method=gear",
+        f".option method=gear {solver}",
     ]
     return "\n".join(lines)
 
 
-def control(name, plan):
-    """One transient a setting, each after its parameters are set and the circuit reset."""
-    lines = [".control", "set num_threads=1"]
-    for index, item in enumerate(plan):
-        lines += [f"alterparam {key}={value}" for key, value in parameters(item).items()]
-        lines += ["reset", f"tran 2p {item['stop'] * 1e9:.3f}n", f"wrdata {name}_{index:02d}.txt v(ck) v(vctl)"]
-    lines += ["echo runs_done = 1", ".endc"]
-    return "\n".join(lines)
+def control(item, wave):
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {item['stop'] * 1e9:.3f}n",
+        f"wrdata {wave} v(ck) v(vctl)",
+        "echo runs_done = 1",
+        ".endc",
+    ])
 
 
 def segments(settings, expected_ghz):
@@ -192,22 +194,27 @@ def segments(settings, expected_ghz):
     return plan
 
 
-def run_plan(name, plan, header, netlist, workdir, vdd, workers=1):
-    """Simulate the settings in up to `workers` ngspice runs side by side, each in its own folder."""
-    chunks = [plan[worker::workers] for worker in range(workers) if plan[worker::workers]]
+def run_setting(name, item, header, netlist, folder, vdd):
+    """One setting in its own folder, trying each solver setting until the operating point solves."""
+    for attempt, solver in enumerate(SOLVERS, 1):
+        try:
+            spice.run(name, fixture(vdd, item, solver) + "\n" + control(item, f"{name}.txt"), folder, header,
+                      netlist, expect=["runs_done"])
+            return read_setting(Path(folder) / f"{name}.txt", item)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error) or attempt == len(SOLVERS):
+                raise
+            print(f"{name}: no operating point with '{solver}', trying the next solver setting", file=sys.stderr)
 
-    def run_chunk(worker):
-        folder = Path(workdir) / f"{name}_{worker}"
-        spice.run(name, fixture(vdd) + "\n" + control(name, chunks[worker]), folder, header, netlist,
-                  expect=["runs_done"])
-        return [read_setting(folder / f"{name}_{index:02d}.txt", item) for index, item in enumerate(chunks[worker])]
 
-    with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
-        results = list(pool.map(run_chunk, range(len(chunks))))
-    merged = [None] * len(plan)
-    for worker, chunk in enumerate(results):
-        merged[worker::len(chunks)] = chunk
-    return merged
+def run_plan(name, plan, header, netlist, workdir, vdd, workers=WORKERS):
+    """Simulate every setting in its own ngspice run, up to `workers` side by side."""
+    def one(index):
+        label = f"{name}_{index:02d}"
+        return run_setting(label, plan[index], header, netlist, Path(workdir) / label, vdd)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, range(len(plan))))
 
 
 def read_setting(path, item):
@@ -232,7 +239,7 @@ def coarse(header, netlist, workdir, vdd):
     """Rate at code 8 of a few bands, fitted against band."""
     plan = segments([setting(band, COARSE_CODE) for band in COARSE_BANDS],
                     lambda item: 2.6 + 0.17 * item["band"])
-    plan = run_plan("ring_coarse", plan, header, netlist, workdir, vdd, workers=2)
+    plan = run_plan("ring_coarse", plan, header, netlist, workdir, vdd)
     fit = tuning.fit_band_line([item["band"] for item in plan], [item["f_ghz"] for item in plan])
     return fit, plan
 

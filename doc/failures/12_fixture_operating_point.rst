@@ -16,5 +16,10 @@ not converge.
 
 **Fix.** The divider is held in reset while the ring is stopped (its reset
 is the complement of the ring enable in the fixture), and both are released
-40 ps into the transient. The fixture then solves its operating point at
-every setting.
+40 ps into the transient.
+
+Even so, the operating point failed at a few settings, with KLU at some and
+with the default sparse solver at others (band 4 at code 8 at tt failed
+with the sparse solver and solved with KLU or with reltol=1e-4). Each setting
+therefore runs in its own ngspice run and tries KLU, then the sparse solver,
+then the sparse solver with reltol=1e-4, and fails only when all three fail.

@@ -17,8 +17,13 @@ transmission gate), so it recovers slowly and the ring's current drifts
 with it.
 
 **Fix.** The ring bench runs every setting as its own transient from its own
-operating point (``alterparam`` and ``reset`` in one ngspice session), so
-no switching precedes the read. The rate then moved by 0.001 to 0.015 MHz
-per ns at tt. The bench prints the worst creep of all settings, held at
-1 MHz per ns by a row of the project's own configuration. The settings run
-in three ngspice runs side by side to keep the bench's wall time down.
+operating point, so no switching precedes the read. The rate then moved by
+0.001 to 0.015 MHz per ns at tt in the mid bands. The bench prints the worst
+creep of all settings, held at 1 MHz per ns by a row of the project's own
+configuration. The settings run three at a time, each in its own folder, to
+keep the bench's wall time down.
+
+The edge times of a run carry a numerical wobble of about 0.015 ps with a
+period of some ten cycles. Over a 1.2 ns window at 8.2 GHz it read as a creep
+of 2.6 MHz per ns although the mean rate did not move, so the read window
+grows as the square of the rate above 6 GHz.
