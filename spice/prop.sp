@@ -39,7 +39,8 @@ Nkb    nsum  gnb  vss  vss nmos_lvt l=60n nfin=50  $ gain0 quarter
 Nkc    nsum  gnc  vss  vss nmos_lvt l=60n nfin=100 $ gain1 quarters
 
 * ---------------------------------------------------------------- steering
-* The PFD's outputs are already exclusive, so one switch pair a side is enough.
+* The PFD keeps the reset overlap off its outputs, so one switch pair a side
+* is enough.
 * The switches are wide because their drop comes out of the sources' headroom
 * at the top of the vctl range and the sinks' at the bottom.
 Nspv   vctl  upb  psum vdd pmos_slvt l=20n nfin=64  $ about 30 mV at 200 uA near vctl 0.55 V
@@ -47,11 +48,34 @@ Nspd   dump  up   psum vdd pmos_slvt l=20n nfin=64  $ same as the vctl side, so 
 Nsnv   vctl  dn   nsum vss nmos_slvt l=20n nfin=48  $ about 30 mV at 200 uA near vctl 0.2 V
 Nsnd   dump  dnb  nsum vss nmos_slvt l=20n nfin=48 $ same as the vctl side, so nsum does not move
 
-* ---------------------------------------------------------------- sink reference
-* The sinks copy a quarter-size source through one local NMOS mirror, so the
-* sink follows the source without a second line from the bias block.
-Nrf    nref  pbias vdd vdd pmos_lvt l=60n nfin=50   $ 50 uA, one quarter of Ip
-Nref   nref  nref vss  vss nmos_lvt l=60n nfin=50   $ 1 uA a fin, as the sinks
+* ---------------------------------------------------------------- sink replica
+* A quarter-size copy of the gain-1 source, its switch and the sink meet at
+* rep. The amplifier sets the sink gate line so that rep sits at vctl, so
+* every sink draws what the sources deliver at vctl's own level, including
+* near the top of the range where the source runs out of headroom. Nothing
+* here depends on the dump node. The copy stays on while en is low, so the
+* sink gate line is already settled when the path is enabled.
+Nrs    rsp   pbias vdd vdd pmos_lvt l=60n nfin=50    $ quarter of the 200-fin gain-1 source
+Nrsw   rep   vss  rsp  vdd pmos_slvt l=20n nfin=16   $ quarter of nspv, always on
+Nrkw   rep   vdd  rkn  vss nmos_slvt l=20n nfin=12   $ quarter of nsnv, always on
+Nrk    rkn   nref vss  vss nmos_lvt l=60n nfin=50    $ quarter of the 200-fin gain-1 sink
+Crep   rep   vss  {300f*cfac}                        $ dominant pole, start-up within 4 ns at ss
+
+* ---------------------------------------------------------------- replica amplifier
+* The rep side current is copied into the nref diode, so nref stays a low
+* impedance node and the only slow pole is at rep. vctl reaches the
+* amplifier through a 1 ns filter, so single proportional pulses do not
+* move the sink gate line.
+Rvf    vctl  vcf  {10k*rfac}
+Cvf    vcf   vss  {100f*cfac}
+Nat    atl   nbias vss vss nmos_lvt l=60n nfin=40    $ 40 uA tail, 1 uA a fin
+Nar    aro   rep   atl vss nmos_slvt l=20n nfin=16   $ low threshold keeps the tail in saturation at vctl 0.25 V
+Nav    avo   vcf   atl vss nmos_slvt l=20n nfin=16   $ matches nar
+Napr   aro   aro   vdd vdd pmos_lvt l=60n nfin=20    $ diode load, 1 uA a fin at balance
+Napv   avo   avo   vdd vdd pmos_lvt l=60n nfin=20    $ matches napr
+Napm   nref  aro   vdd vdd pmos_lvt l=60n nfin=20    $ copies the rep side current
+Nmd    nref  nref  vss vss nmos_lvt l=60n nfin=20    $ 1 uA a fin, puts the nref pole well above the loop's crossover
+Cnref  nref  vss  {50f*cfac}                         $ holds the sink gates through switch edges
 
 * ---------------------------------------------------------------- dump follower
 * Two five-transistor amplifiers in parallel hold dump at vctl, the NMOS pair
@@ -89,5 +113,12 @@ Cw16   g0b   vss {0.15f*wire*cfac}
 Cw17   g1b   vss {0.15f*wire*cfac}
 Cw18   g0    vss {0.15f*wire*cfac}
 Cw19   g1    vss {0.15f*wire*cfac}
+Cw20   rsp   vss {0.15f*wire*cfac}
+Cw21   rep   vss {0.15f*wire*cfac}
+Cw22   rkn   vss {0.15f*wire*cfac}
+Cw23   vcf   vss {0.15f*wire*cfac}
+Cw24   atl   vss {0.15f*wire*cfac}
+Cw25   aro   vss {0.15f*wire*cfac}
+Cw26   avo   vss {0.15f*wire*cfac}
 
 .ends prop
