@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py: block measurements and the closed loop on transistors
+# loop.py: closed loop, fitted settling run and transistor run
 # ----------------------------------------------------------------------------
 
 import csv
 import os
+import re
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,397 +20,937 @@ import numpy as np  # noqa: E402
 import ring  # noqa: E402
 from model import measure, spice  # noqa: E402
 
-# ---------------------------------------------------------------- plan
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
 REF_HZ = 375e6
 RATIO = 16
 TARGET_GHZ = RATIO * REF_HZ / 1e9
-PHASE_ERROR = 100e-12     # fb late at the first comparison of the settling run
-CYCLES = 100              # reference cycles of the settling run
-TRACK_CYCLE = 40          # acquisition gain before, tracking gain after
-LOCK_WINDOW = 32
-IN_LOCK_ERROR = 15e-12    # fb late at the start of the transistor run, inside the lock band
-IN_LOCK_CYCLES = 10       # reference cycles of the transistor run
-SPUR_CYCLES = 8           # whole cycles of the transistor run for spur and power
-SIGN_WINDOW = 150e-12     # vctl bump integrated after the first comparison
-# Integration settings tried in turn. Trapezoidal integration rings on the kit cells'
-# parasitic networks and stalls, and either method can stall on a co-simulation event
-# at the larger step, so a run that stops with a collapsed step is repeated finer.
-# Finer steps were tried on the fitted deck at tt and crawled for over ten minutes
-# without passing the first reference edge, so they are not among the retries.
-TRANSISTOR_SETTINGS = (("gear", "2p"),)
-FITTED_SETTINGS = (("gear", "4p"), ("trap", "4p"))
-PRESET_BAND_CODE = 8      # code at which the bands are compared
-PROP_GAIN = (1, 0)        # gain0, gain1: Ip at its nominal value
-DCC_NEUTRAL = 32
-FIRST_EDGE = 0.6e-9       # first reference edge at the source
-LOAD_EDGES = 1            # reference edges that load the preset
-REFERENCE_EDGE = 20e-12
-VVP = ROOT / "build/rtl/ustrel_integral.vvp"
-
 PERIOD = 1 / REF_HZ
+PROP_GAIN = (1, 0)            # gain0, gain1: Ip at its nominal value
+DCC_NEUTRAL = 32
+CORE = ROOT / "spice/ustrel_core.sp"
+VVP = ROOT / "build/rtl/ustrel_integral.vvp"
+PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
+
+# reference and logic start, common to every loop deck
+EDGE = 20e-12
+LOAD_EDGE = 0.4e-9            # first reference edge, loads the preset code
+RING_START = 20e-12           # ring enabled
+RELEASE = 50e-12              # divider reset released
+
+# settling run (fitted ring and divider)
+SETTLING_ERROR = 100e-12      # fb late at the first comparison
+# 64 cycles, not 100, because the fitted deck costs about 15 s of CPU a simulated ns
+# at 2 ps; the proportional path alone takes a 100 ps error under 4 ps in 32 cycles
+SETTLING_CYCLES = 64
+TRACK_CYCLE = 24
+LOCK_WINDOW = 32
+FITTED_BUFFER = 15e-12        # oscillator crossing to fb through the kit buffer, nominal
+REF_DELAY = 45e-12            # reference source to ref_clk, nominal, for placing the settling run's edges
+# The settling run keeps the transistor decks' 2 ps. At 4 ps it stalled at tt on a
+# reference edge in the detectors' kit cells; further steps may be listed here and
+# are tried in turn, a finer one only after a collapsed step.
+SETTLING_STEPS = ("2p",)
+
+# transistor run and its twin
+START_ERROR = 10e-12          # fb late at the first comparison
+SETTLE_CYCLES = 3
+SPUR_CYCLES = 8
+RESIDUAL = 1.5e-12            # mean phase error over the spur window
+STEP = 30e-12
+STEP_CYCLES = 5               # reference cycles from one step to the next or to the end
+STEP_FIRST = SETTLE_CYCLES + SPUR_CYCLES
+TRANSISTOR_CYCLES = STEP_FIRST + 2 * STEP_CYCLES - 1
+OPEN_STOP = LOAD_EDGE + 1.3 * PERIOD + 0.3e-9
+RESET_CODE = 7                # DAC code from the logic's reset until the first comparison
+
+# filtered lines preset against the start-up kick
+FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
+KICK_TIME = 0.3e-9
+KICK_PASSES = 3
+
+# band search of the loop's own decks, used if the ring bench's sweep fails
+SWEEP_BANDS = (0, 8, 16, 24, 31)
+SWEEP_SETTLE = 0.7e-9
+SWEEP_STOP = 1.6e-9
+
+# pulse check of the fitted oscillator against the transistor ring
+PULSES = (20e-12, 40e-12, 100e-12)
+PULSE_START = 1.0e-9
+PULSE_SPACING = 1.0e-9
+STEP_LENGTH = 1.5e-9
+STEP_SETTLE = 0.4e-9
+PULSE_EDGE = 10e-12
+PULSE_TOLERANCE = 0.2
+
+KIT_INVERTER = "INVx1_ASAP7_75t_R"
+STATS = {"traniter": r"Transient iterations\s*=\s*(\d+)",
+         "tranpoints": r"Transient timepoints\s*=\s*(\d+)",
+         "trantime": r"Transient analysis time\s*=\s*([0-9.eE+-]+)"}
 
 
-# ---------------------------------------------------------------- ring at this corner
-def ring_preset(header, netlist, workdir, vdd, lines):
-    """Band and mean DAC code that put the ring at 16 x f_ref at this corner."""
-    plan = ring.segments(ring.BANDS, (PRESET_BAND_CODE,))
-    spice.run("preset_bands", ring.fixture(plan, vdd, lines) + "\n" + ring.control(plan, "bands.txt"),
-              workdir, header, netlist, expect=["runs_done"])
-    at_code = ring.tuning(workdir / "bands.txt", plan)
-    band = min(ring.BANDS, key=lambda b: abs(at_code[b, PRESET_BAND_CODE][0] - TARGET_GHZ))
+# ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
 
-    plan = ring.segments([band], (0, 15))
-    spice.run("preset_codes", ring.fixture(plan, vdd, lines) + "\n" + ring.control(plan, "codes.txt"),
-              workdir, header, netlist, expect=["runs_done"])
-    ends = ring.tuning(workdir / "codes.txt", plan)
-    (f_low, v_low), (f_high, v_high) = ends[band, 0], ends[band, 15]
-    code = 15 * (TARGET_GHZ - f_low) / (f_high - f_low)
-    return {
-        "band": band,
-        "code": code,
-        "f_code0_ghz": f_low,
-        "f_code15_ghz": f_high,
-        "v_code0": v_low,
-        "v_code15": v_high,
-        "kv_ghz_per_v": (f_high - f_low) / (v_high - v_low),
-    }
+class Runner:
+    """Runs decks in their own folders, at most PARALLEL at a time, and keeps their statistics."""
+
+    def __init__(self, header, netlist, workdir):
+        self.header, self.netlist, self.workdir = header, netlist, Path(workdir)
+        self.records = {}
+        self.pool = ThreadPoolExecutor(max_workers=max(1, PARALLEL))
+
+    def folder(self, name):
+        return self.workdir / name
+
+    def one(self, name, body, expect=()):
+        started = clock.monotonic()
+        _, log = spice.run(name, body, self.folder(name), self.header, self.netlist, includes=[CORE],
+                           expect=expect)
+        record = {"wall_s": clock.monotonic() - started}
+        for key, pattern in STATS.items():
+            match = re.search(pattern, log)
+            if match:
+                record[key] = float(match.group(1))
+        self.records[name] = record
+        return log
+
+    def submit(self, decks):
+        """decks: {name: (body, expect)}; returns their futures, queued behind earlier ones."""
+        return {name: self.pool.submit(self.one, name, body, expect) for name, (body, expect) in decks.items()}
+
+    def figures(self):
+        result = {}
+        for name, record in self.records.items():
+            result[f"wall_s_{name}"] = record["wall_s"]
+            if record.get("tranpoints"):
+                result[f"iterations_per_point_{name}"] = record["traniter"] / record["tranpoints"]
+                result[f"cpu_s_{name}"] = record["trantime"]
+        return result
 
 
-# ---------------------------------------------------------------- loop deck
-def tie(name, level, supply="vdd_b"):
-    cell = "TIEHIx1_ASAP7_75t_R" if level else "TIELOx1_ASAP7_75t_R"
-    return f"xtie_{name} 0 {supply} {name} {cell}"
+def control(stop, saved, wave, step="2p"):
+    return [
+        ".option klu method=gear",
+        f".save {' '.join(saved)}",
+        ".control",
+        "set num_threads=1",
+        f"tran {step} {stop * 1e9:.4f}n 0 {step} uic",
+        "rusage traniter tranpoints trantime",
+        f"wrdata {wave} {' '.join(saved)}",
+        "echo run_done = 1",
+        ".endc",
+    ]
+
+
+def read(runner, name, saved):
+    return measure.read_wrdata(runner.folder(name) / f"{name}.txt", saved)
+
+
+# ----------------------------------------------------------------------------
+# Bench lines
+# ----------------------------------------------------------------------------
+
+def level_pwl(points, vdd, invert=True):
+    """PWL through (time, level) corners, as the complement when a kit inverter follows."""
+    text = " ".join(f"{time * 1e12:.2f}p {vdd * ((1 - level) if invert else level):g}" for time, level in points)
+    return f"pwl({text})"
+
+
+def step_points(before, at, after):
+    return [(0.0, before), (at - EDGE / 2, before), (at + EDGE / 2, after)]
 
 
 def driven(name, points, vdd):
-    """A control line from a PWL source through a kit inverter (source carries the complement)."""
-    text = " ".join(f"{time * 1e12:.1f}p {vdd * (1 - level):g}" for time, level in points)
-    return [f"v{name}_in {name}_in 0 pwl({text})",
-            f"xinv_{name} 0 vdd_b {name}_in {name} INVx1_ASAP7_75t_R"]
+    """A control line from a PWL source through a kit inverter on the bench supply."""
+    return [f"v{name}_in {name}_in 0 {level_pwl(points, vdd)}",
+            f"xi_{name} 0 vdd_b {name}_in {name} {KIT_INVERTER}"]
 
 
-def step(level_before, time, level_after):
-    return [(0.0, level_before), (time, level_before), (time + REFERENCE_EDGE, level_after)]
+def pulse_points(events, edge=EDGE):
+    """Corners of a line that is high over each (start, stop) and low elsewhere."""
+    points = [(0.0, 0)]
+    for start, stop in events:
+        if start <= edge:
+            points = [(0.0, 1)]
+        else:
+            points += [(start - edge / 2, 0), (start + edge / 2, 1)]
+        points += [(stop - edge / 2, 1), (stop + edge / 2, 0)]
+    return points
 
 
-def loop_deck(vdd, preset, lines_preset, timing, closed, fitted=None, wave="loop_wave.txt", method="gear",
-              step_max="2p"):
-    """The IP around the co-simulated integral path: all on transistors, or with a fitted ring and divider."""
-    band = preset["band"]
-    acc = min(int(round(min(max(preset["code"], 0.0), 15.0) * 1024)), 15 * 1024)
-    first_compare, release, stop = timing["first_compare"], timing["release"], timing["stop"]
-    # Before the first fb edge the PFD holds up high, so the loop closes half a cycle after it
-    prop_on = first_compare + 0.5 * PERIOD if closed else stop + 1e-9
-    hold_off = first_compare + 0.5 * PERIOD if closed else stop + 1e-9
-    load_off = FIRST_EDGE + (LOAD_EDGES - 0.5) * PERIOD
-    track_on = first_compare + (timing.get("track_cycle", TRACK_CYCLE) - 0.5) * PERIOD
-    bands = " ".join(f"band{unit}" for unit in range(31))
-    high, low = "dhigh", "dlow"
-    value_bits = " ".join(high if acc >> bit & 1 else low for bit in range(13, -1, -1))
+def reference_points(edges):
+    """Square wave rising at every edge and falling halfway to the next."""
+    points = [(0.0, 0)]
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else edge + PERIOD
+        middle = 0.5 * (edge + following)
+        points += [(edge - EDGE / 2, 0), (edge + EDGE / 2, 1), (middle - EDGE / 2, 1), (middle + EDGE / 2, 0)]
+    return points
 
+
+def static_lines(levels, vdd):
+    """Static logic levels share one kit tie cell per level.
+
+    Every deck starts with uic, since the kit flip-flops have no operating point at
+    the fast corner. The supplies and tie outputs are preset with the bias, because
+    a supply node left at zero would lift every capacitor that hangs from vdd, and
+    the bias lines with it, by the supply voltage at the first step.
+    """
+    return [f".ic v(vdd)={vdd:g} v(vdd_b)={vdd:g} v(tie_high)={vdd:g} v(tie_low)=0",
+            "xtie_high 0 vdd_b tie_high TIEHIx1_ASAP7_75t_R",
+            "xtie_low  0 vdd_b tie_low  TIELOx1_ASAP7_75t_R"], {
+        name: "tie_high" if level else "tie_low" for name, level in levels.items()}
+
+
+def analog_ic(nodes, instances, nets):
+    """One .ic line that places the analog blocks of a deck at their operating point.
+
+    nodes come from analog_op with the op deck's own names; instances and nets map
+    its instance prefixes and port nets to the deck's hierarchical names.
+    """
+    terms = []
+    for name, value in sorted(nodes.items()):
+        prefix, _, rest = name.partition(".")
+        if rest and prefix in instances:
+            terms.append(f"v({instances[prefix]}.{rest})={value:.6f}")
+        elif not rest and name in nets:
+            terms.append(f"v({nets[name]})={value:.6f}")
+    return ".ic " + " ".join(terms)
+
+
+# ----------------------------------------------------------------------------
+# Integral path in co-simulation
+# ----------------------------------------------------------------------------
+
+def logic(vdd, preset_code, hold, track_on, ref_net, load_edge=LOAD_EDGE):
+    """The integral-path logic clocked by the buffered reference, its codes through kit inverters.
+
+    The reference edge at load_edge loads the preset, which reaches the DAC at the
+    next edge. hold is a list of (start, stop) intervals in which the accumulator holds.
+    """
+    acc = min(int(round(min(max(preset_code, 0.0), 15.0) * 1024)), 15 * 1024)
+    value_bits = " ".join("dhigh" if acc >> bit & 1 else "dlow" for bit in range(13, -1, -1))
+    load_off = load_edge + 0.3e-9
     lines = [
-        "* ---------------------------------------------------------------- supplies",
-        "* The IP draws from vdd alone; bench drivers and the ADC input have their own",
-        *ring.supplies_and_presets(lines_preset, vdd),
-        f"vbench vdd_b 0 pwl(0 0 {ring.RAMP} {{vdd}})",
-        "vadc   vmid  0 {vdd/2}",
-        "",
-        "* ---------------------------------------------------------------- reference",
-        f"vref_in ref_src 0 pulse({vdd:g} 0 {FIRST_EDGE * 1e12:.1f}p {REFERENCE_EDGE * 1e12:.0f}p "
-        f"{REFERENCE_EDGE * 1e12:.0f}p {(PERIOD / 2 - REFERENCE_EDGE) * 1e12:.1f}p {PERIOD * 1e12:.3f}p)",
-        "xinv_ref 0 vdd_b ref_src ref_in INVx1_ASAP7_75t_R",
-        "xrefbuf ref_in ref vdd 0 refbuf",
-        "",
-        "* ---------------------------------------------------------------- detectors",
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "xbbpd ref fb bb vdd 0 bbpd",
-        "xload_ref 0 vdd_b ref ref_logic INVx1_ASAP7_75t_R",
-        "xload_bb  0 vdd_b bb  bb_logic  INVx1_ASAP7_75t_R",
-        "xload_fb  0 vdd_b fb  fb_logic  INVx1_ASAP7_75t_R",
-        "",
-        "* ---------------------------------------------------------------- controls",
-    ]
-    lines += driven("div_rst", step(1, release, 0), vdd)
-    lines += driven("prop_en", step(0, prop_on, 1), vdd)
-    lines += [tie("bias_en", 1), tie("settle", 0), tie("gain0", PROP_GAIN[0]), tie("gain1", PROP_GAIN[1])]
-    lines += [
-        "",
         "* ---------------------------------------------------------------- integral path",
         "* Icarus resets only on a falling rst_n, so it starts high and falls at once",
-        f"vrst_in  rst_in  0 pwl(0 {vdd:g} 5p {vdd:g} 7p 0 {(FIRST_EDGE - 0.3e-9) * 1e12:.1f}p 0 "
-        f"{(FIRST_EDGE - 0.28e-9) * 1e12:.1f}p {vdd:g})",
-        f"vload_in load_in 0 pwl(0 {vdd:g} {load_off * 1e12:.1f}p {vdd:g} {load_off * 1e12 + 20:.1f}p 0)",
-        f"vhold_in hold_in 0 pwl(0 {vdd:g} {hold_off * 1e12:.1f}p {vdd:g} {hold_off * 1e12 + 20:.1f}p 0)",
-        f"vtrk_in  trk_in  0 pwl(0 0 {track_on * 1e12:.1f}p 0 {track_on * 1e12 + 20:.1f}p {vdd:g})",
+        f"vrst_in  rst_in  0 pwl(0 {vdd:g} 5p {vdd:g} 7p 0 {(load_edge - 0.15e-9) * 1e12:.1f}p 0 "
+        f"{(load_edge - 0.13e-9) * 1e12:.1f}p {vdd:g})",
+        f"vload_in load_in 0 {level_pwl(step_points(1, load_off, 0), vdd, invert=False)}",
+        f"vhold_in hold_in 0 {level_pwl(pulse_points(hold), vdd, invert=False)}",
+        f"vtrk_in  trk_in  0 {level_pwl(step_points(0, track_on, 1), vdd, invert=False)}",
         f".model to_digital adc_bridge (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
-        "abridge [ref bb rst_in load_in hold_in trk_in] [clk_d bb_d rst_d load_d hold_d trk_d] to_digital",
-        f"ahigh {high} tie_high",
-        f"alow  {low} tie_low",
-        ".model tie_high d_pullup (load=1f)",
-        ".model tie_low  d_pulldown (load=1f)",
+        f"abridge [{ref_net} bb rst_in load_in hold_in trk_in] [clk_d bb_d rst_d load_d hold_d trk_d] to_digital",
+        "ahigh dhigh tie_one",
+        "alow  dlow  tie_zero",
+        ".model tie_one  d_pullup   (load=1f)",
+        ".model tie_zero d_pulldown (load=1f)",
         f".model integral d_cosim (simulation=\"ivlng\" sim_args=[\"{VVP}\"] delay=5p)",
         f"alogic [clk_d rst_d bb_d hold_d trk_d load_d {value_bits}]",
         "+ [d3 d2 d1 d0 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] integral",
-        "* Each code line leaves the logic through a kit inverter, so the bridge carries the complement",
+        "* Each code line leaves through a kit inverter, so the bridge carries the complement",
         f".model to_analog dac_bridge (out_low={vdd:g} out_high=0 out_undef={vdd / 2:g} "
         "input_load=1f t_rise=10p t_fall=10p)",
         "acode [d3 d2 d1 d0] [c3_a c2_a c1_a c0_a] to_analog",
-        "xinv_c0 0 vdd_b c0_a code0 INVx1_ASAP7_75t_R",
-        "xinv_c1 0 vdd_b c1_a code1 INVx1_ASAP7_75t_R",
-        "xinv_c2 0 vdd_b c2_a code2 INVx1_ASAP7_75t_R",
-        "xinv_c3 0 vdd_b c3_a code3 INVx1_ASAP7_75t_R",
+    ]
+    lines += [f"xi_code{bit} 0 vdd_b c{bit}_a dac_code{bit} {KIT_INVERTER}" for bit in range(4)]
+    return lines
+
+
+def loads(names):
+    """The logic's kit inverter input load on every line it reads."""
+    return [f"xload_{name} 0 vdd_b {name} {name}_logic {KIT_INVERTER}" for name in names]
+
+
+# ----------------------------------------------------------------------------
+# Loop decks
+# ----------------------------------------------------------------------------
+
+CORE_INSTANCES = {"xbias": "xcore.xfront.xbias", "xdac": "xcore.xfront.xdac", "xprop": "xcore.xfront.xprop",
+                  "xring": "xcore.xring"}
+CORE_NETS = {"vctl": "xcore.vctl", "vmid": "xcore.vmid", "nbias_ring": "xcore.nbias_ring",
+             "pbias_dac": "xcore.xfront.pbias_dac", "pbias_prop": "xcore.xfront.pbias_prop",
+             "nbias_prop": "xcore.xfront.nbias_prop"}
+FRONT_INSTANCES = {"xbias": "xfront.xbias", "xdac": "xfront.xdac", "xprop": "xfront.xprop"}
+FRONT_NETS = {"vctl": "vctl", "vmid": "vmid", "nbias_ring": "nbias_ring", "pbias_dac": "xfront.pbias_dac",
+              "pbias_prop": "xfront.pbias_prop", "nbias_prop": "xfront.nbias_prop"}
+
+
+def core_deck(vdd, preset, nodes, ref_edges, hold, stop, wave, track_on=None, extra_saves=()):
+    """Every block on transistors: the core with the logic, stimuli and loads."""
+    band = preset["band"]
+    static, net = static_lines({
+        "bias_en": 1, "bias_settle": 0, "prop_en": 1, "prop_gain0": PROP_GAIN[0], "prop_gain1": PROP_GAIN[1],
+        "dcc_swap": 0,
+        **{f"band_therm{unit}": int(unit < band) for unit in range(31)},
+        **{f"dcc_code{bit}": DCC_NEUTRAL >> bit & 1 for bit in range(6)},
+    }, vdd)
+    bands = " ".join(net[f"band_therm{unit}"] for unit in range(31))
+    dcc = " ".join(net[f"dcc_code{bit}"] for bit in range(6))
+    lines = [
+        "* ---------------------------------------------------------------- supplies",
+        "* The IP draws from vdd alone, the bench drivers and loads from vdd_b",
+        ring.supply(vdd),
+        f"vbench vdd_b 0 {vdd:g}",
+        analog_ic(nodes, CORE_INSTANCES, CORE_NETS),
         "",
-        "* ---------------------------------------------------------------- control voltage",
-        "xbias bias_en settle nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
-        "xdac code0 code1 code2 code3 pbias_dac vctl vdd 0 dac",
-        "xprop up upb dn dnb prop_en gain0 gain1 pbias_prop nbias_prop vctl vdd 0 prop",
+        "* ---------------------------------------------------------------- stimuli",
+        f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
+        f"xi_ref 0 vdd_b ref_src ref_in {KIT_INVERTER}",
+        *static,
+        *driven("div_rst", step_points(1, RELEASE, 0), vdd),
+        *driven("ring_en", step_points(0, RING_START, 1), vdd),
+        f"vsclk_in sclk_in 0 pulse({vdd:g} 0 {(LOAD_EDGE + 0.5e-9) * 1e12:.1f}p 20p 20p "
+        f"{4 * PERIOD * 1e12:.1f}p {8 * PERIOD * 1e12:.1f}p)",
+        f"xi_sclk 0 vdd_b sclk_in sclk {KIT_INVERTER}",
+        "",
+        *logic(vdd, preset["code"], hold, stop + 1e-9 if track_on is None else track_on, "ref_clk"),
+        "",
+        "* ---------------------------------------------------------------- core",
+        f"xcore ref_in clk_out ref_clk fb_clk bb duty_cmp {bands}",
+        "+ dac_code0 dac_code1 dac_code2 dac_code3 " + dcc,
+        f"+ {net['prop_gain0']} {net['prop_gain1']} {net['dcc_swap']} sclk {net['bias_en']} {net['bias_settle']}",
+        f"+ ring_en {net['prop_en']} div_rst vdd 0 ustrel_core",
+        "",
+        "* ---------------------------------------------------------------- loads",
+        *loads(["ref_clk", "fb_clk", "bb", "duty_cmp"]),
+        "* ADC sampling switch and its hold capacitor on the clock output",
+        "Nsw   hold clk_out vin 0 nmos_rvt l=20n nfin=16",
+        "chold hold 0 20f",
+        "rin   vin vmid_adc 1k",
+        "vadc  vmid_adc 0 {vdd/2}",
         "",
     ]
-    if fitted is None:
-        lines += driven("ring_en", step(0, 20e-12, 1), vdd)
-        lines += [tie(f"band{unit}", unit < band) for unit in range(31)]
-        lines += [tie(f"dcc{bit}", DCC_NEUTRAL >> bit & 1) for bit in range(6)]
-        lines += [tie("swap", 0)]
+    saved = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xcore.vctl)", "i(vsup)",
+             "v(xcore.xfront.up)", "v(xcore.xfront.dn)", *extra_saves]
+    return "\n".join(lines + control(stop, saved, wave)), saved
+
+
+def fitted_oscillator(fit, gate):
+    """Quadrature pair at the divided rate whose rate follows vctl through the ring's control pole."""
+    return [
+        "* ---------------------------------------------------------------- fitted ring and divider",
+        "* Bench-only stand-in fitted to the transistor ring at this corner. The rate is a quadratic",
+        "* in vctl through the up and down kicks, after a first-order lag for the control pole, and",
+        "* the phase is integrated continuously, so every proportional pulse moves it. The two",
+        "* integrating capacitors are unit values of the model, so they do not follow cfac.",
+        f".param f_zero={fit['f0'] / RATIO:.6e} v_zero={fit['v0']:.6f}",
+        f".param k_lin={fit['k_lin'] / RATIO:.6e} k_quad={fit['k_quad'] / RATIO:.6e} tau={fit['tau']:.4e}",
+        "blag 0 vlag i = 1p*(v(vctl) - v(vlag))/tau",
+        "clag vlag 0 1p",
+        f".func rate() {{6.283185*(f_zero + k_lin*(v(vlag) - v_zero) + k_quad*(v(vlag) - v_zero)^2)*{gate}}}",
+        ".func hold_radius() {1e9*(1 - v(osc_x)*v(osc_x) - v(osc_y)*v(osc_y))}",
+        "bosc_x 0 osc_x i = 1p*(-rate()*v(osc_y) + hold_radius()*v(osc_x))",
+        "bosc_y 0 osc_y i = 1p*(rate()*v(osc_x) + hold_radius()*v(osc_y))",
+        "cosc_x osc_x 0 1p",
+        "cosc_y osc_y 0 1p",
+        "* The first fb edge comes a quarter of a cycle after release",
+        f".ic v(osc_x)=-1 v(osc_y)=0 v(vlag)={fit['v0']:.5f}",
+        "* A kit cell input driven straight from a behavioural source stalls Newton, so a",
+        "* resistor separates them",
+        "bfb fb_a 0 v = {vdd/2}*(1 + tanh(50*v(osc_x)))",
+        "rfb fb_a fb_r 2k",
+        "xbuf_fb 0 vdd fb_r fb_clk BUFx2_ASAP7_75t_R",
+    ]
+
+
+def fitted_deck(vdd, preset, nodes, fit, ref_edges, hold, stop, wave, track_on, step):
+    """The front end on transistors around the fitted ring and divider."""
+    static, net = static_lines({"bias_en": 1, "bias_settle": 0, "prop_en": 1,
+                                "prop_gain0": PROP_GAIN[0], "prop_gain1": PROP_GAIN[1]}, vdd)
+    lines = [
+        "* ---------------------------------------------------------------- supplies",
+        ring.supply(vdd),
+        f"vbench vdd_b 0 {vdd:g}",
+        analog_ic(nodes, FRONT_INSTANCES, FRONT_NETS),
+        "",
+        "* ---------------------------------------------------------------- stimuli",
+        f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
+        f"xi_ref 0 vdd_b ref_src ref_in {KIT_INVERTER}",
+        *static,
+        *driven("div_rst", step_points(1, RELEASE, 0), vdd),
+        "",
+        *logic(vdd, preset["code"], hold, track_on, "ref_clk", ref_edges[0]),
+        "",
+        "* ---------------------------------------------------------------- front end",
+        "xfront ref_in fb_clk ref_clk bb vctl vmid nbias_ring dac_code0 dac_code1 dac_code2 dac_code3",
+        f"+ {net['prop_gain0']} {net['prop_gain1']} {net['bias_en']} {net['bias_settle']} {net['prop_en']} vdd 0 "
+        "ustrel_front",
+        "",
+        *fitted_oscillator(fit, f"0.5*(1 - tanh(40*(v(div_rst) - {vdd / 2:g})))"),
+        "",
+        "* ---------------------------------------------------------------- loads",
+        *loads(["ref_clk", "fb_clk", "bb"]),
+        "",
+    ]
+    saved = ["v(ref_clk)", "v(fb_clk)", "v(vctl)", "i(vsup)", "v(xfront.up)", "v(xfront.dn)"]
+    return "\n".join(lines + control(stop, saved, wave, step)), saved
+
+
+# ----------------------------------------------------------------------------
+# Ring at this corner
+# ----------------------------------------------------------------------------
+
+def ring_preset(runner, vdd):
+    """Band and fractional DAC code that put the ring at 16 x f_ref, from the ring's own sweeps."""
+    started = clock.monotonic()
+    # the ring's sweeps share the bench's limit on simultaneous runs
+    if hasattr(ring, "WORKERS"):
+        ring.WORKERS = min(ring.WORKERS, PARALLEL)
+    try:
+        result = ring.preset(runner.header, runner.netlist, runner.folder("sweep"), vdd, TARGET_GHZ, PROP_GAIN)
+        result["sweep"] = "ring"
+    except spice.SpiceError as error:
+        print(f"ring sweep failed, so the band is found from the loop's own decks: {error}", file=sys.stderr)
+        result = own_preset(runner, vdd)
+        result["sweep"] = "loop"
+    runner.records["sweep"] = {"wall_s": clock.monotonic() - started}
+    result["code_step_hz"] = 1e9 * (result["f_code15_ghz"] - result["f_code0_ghz"]) / 15
+    return result
+
+
+def settings_rates(runner, vdd, settings):
+    """Rate (GHz) and mean vctl of the transistor ring at each (band, code), each from its operating point."""
+    nodes = {item: analog_op(runner, vdd, item[0], item[1], f"op_{item[0]}_{item[1]}") for item in settings}
+    decks, saved = {}, None
+    for band, code in settings:
+        lines, saved = pulse_deck(vdd, {"band": band, "code": code}, nodes[band, code], None, False)
+        decks[f"sweep_{band}_{code}"] = ("\n".join(lines + control(SWEEP_STOP, saved, f"sweep_{band}_{code}.txt")),
+                                         ["run_done"])
+    for job in runner.submit(decks).values():
+        job.result()
+    result = {}
+    for band, code in settings:
+        wave = read(runner, f"sweep_{band}_{code}", saved)
+        level = 0.5 * (wave["v(ck)"].max() + wave["v(ck)"].min())
+        edges = measure.crossings(wave["time"], wave["v(ck)"], level, "rise")
+        inside = wave["time"] > SWEEP_SETTLE
+        result[band, code] = (measure.frequency(edges[edges > SWEEP_SETTLE]) / 1e9,
+                              float(wave["v(vctl)"][inside].mean()))
+    return result
+
+
+def own_preset(runner, vdd):
+    """Band and code from a coarse sweep at mid-code and both ends of the nearest band."""
+    coarse = settings_rates(runner, vdd, [(band, 8) for band in SWEEP_BANDS])
+    fit = np.poly1d(np.polyfit(SWEEP_BANDS, [coarse[band, 8][0] for band in SWEEP_BANDS], 2))
+    band = int(min(range(32), key=lambda item: abs(fit(item) - TARGET_GHZ)))
+    for _ in range(2):
+        ends = settings_rates(runner, vdd, [(band, 0), (band, 15)])
+        (f_low, v_low), (f_high, v_high) = ends[band, 0], ends[band, 15]
+        code = 15 * (TARGET_GHZ - f_low) / (f_high - f_low)
+        if 0 <= code <= 15:
+            break
+        band = min(max(band + (1 if code > 15 else -1), 0), 31)
+    return {"band": band, "code": code, "f_code0_ghz": f_low, "f_code15_ghz": f_high,
+            "v_code0": v_low, "v_code15": v_high, "kv_ghz_per_v": (f_high - f_low) / (v_high - v_low)}
+
+
+def analog_op(runner, vdd, band, code, name):
+    """Start values for the bias, DAC, proportional path and ring at one band and code.
+
+    Each loop deck starts with uic, and the filtered lines recover from any
+    disturbance through their own filters only, within microseconds. The start
+    values are the operating point of these blocks with the ring stopped, except
+    on the filtered lines: the devices' internal nodes cannot be preset and start
+    at zero, which kicks charge onto every line through the gate capacitance of
+    its consumers. A short uic run from the operating point measures each kick,
+    and the lines are preset by the same amount the other way.
+    """
+    static, net = static_lines({
+        "high": 1, "low": 0, "prop_gain0": PROP_GAIN[0], "prop_gain1": PROP_GAIN[1],
+        **{f"band{unit}": int(unit < band) for unit in range(31)},
+        **{f"code{bit}": code >> bit & 1 for bit in range(4)},
+    }, vdd)
+    codes = " ".join(net[f"code{bit}"] for bit in range(4))
+    bands = " ".join(net[f"band{unit}"] for unit in range(31))
+    high, low = net["high"], net["low"]
+    circuit = [
+        ring.supply(vdd),
+        f"vbench vdd_b 0 {vdd:g}",
+        *static[1:],
+        f"xbias {high} {low} nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
+        f"xdac {codes} pbias_dac vctl vmid vdd 0 dac",
+        f"xprop {low} {high} {low} {high} {high} {net['prop_gain0']} {net['prop_gain1']} pbias_prop nbias_prop "
+        "vctl vdd 0 prop",
+        f"xring vctl vmid {low} ck ckb nbias_ring {bands} vdd 0 ring",
+    ]
+    body = "\n".join(circuit + [".control", "set num_threads=1", "op", "print all > nodes.txt",
+                                "echo op_done = 1", ".endc"])
+    runner.one(name, body, expect=["op_done"])
+    nodes = {}
+    for line in (runner.folder(name) / "nodes.txt").read_text().splitlines():
+        key, _, value = line.partition("=")
+        key = key.strip()
+        if value and "#" not in key and "%" not in key and not key.startswith("v("):
+            nodes[key] = float(value)
+    if "vctl" not in nodes or not any(key.startswith("xbias.") for key in nodes):
+        raise measure.MeasureError(f"{name}: the operating point lacks vctl or the bias nodes")
+
+    # kick on each filtered line, measured once the internal nodes have settled
+    identity = {prefix: prefix for prefix in CORE_INSTANCES}
+    operating = {line: nodes[line] for line in FILTERED}
+    for attempt in range(KICK_PASSES):
+        kick = "\n".join(circuit + [
+            static[0],
+            analog_ic(nodes, identity, {line: line for line in FILTERED}),
+            ".option method=gear",
+            ".control",
+            "set num_threads=1",
+            f"tran 1p {KICK_TIME * 1e9:.3f}n 0 1p uic",
+            *[f"meas tran end_{line} find v({line}) at={KICK_TIME * 1e9:.3f}n" for line in FILTERED],
+            "echo kick_done = 1",
+            ".endc",
+        ])
+        figures, _ = spice.run(f"{name}_kick", kick, runner.folder(f"{name}_kick{attempt}"), runner.header,
+                               runner.netlist, expect=["kick_done", *[f"end_{line}" for line in FILTERED]])
+        for line in FILTERED:
+            nodes[line] -= figures[f"end_{line}"] - operating[line]
+    return nodes
+
+
+# ----------------------------------------------------------------------------
+# Pulse decks: proportional pulses and steps into the transistor ring or the fitted oscillator
+# ----------------------------------------------------------------------------
+
+def pulse_plan():
+    """Pulse intervals, then an up step and a down step, each with its measuring windows."""
+    pulses, time = [], PULSE_START
+    for width in PULSES:
+        pulses.append((time, time + width))
+        time += PULSE_SPACING
+    up = (time, time + STEP_LENGTH)
+    down = (up[1] + PULSE_SPACING, up[1] + PULSE_SPACING + STEP_LENGTH)
+    return {"pulses": pulses, "up": up, "down": down, "stop": down[1] + 0.05e-9}
+
+
+def pulse_deck(vdd, preset, nodes, plan, drive, fit=None):
+    """Bias, DAC at the preset code and proportional path with the ring, or with the fitted oscillator.
+
+    drive selects the proportional inputs: pulses and steps, or idle for the twin.
+    """
+    code = int(round(min(max(preset["code"], 0), 15)))
+    static, net = static_lines({
+        "high": 1, "low": 0, "prop_gain0": PROP_GAIN[0], "prop_gain1": PROP_GAIN[1],
+        **{f"band{unit}": int(unit < preset["band"]) for unit in range(31)},
+        **{f"code{bit}": code >> bit & 1 for bit in range(4)},
+    }, vdd)
+    codes = " ".join(net[f"code{bit}"] for bit in range(4))
+    bands = " ".join(net[f"band{unit}"] for unit in range(31))
+    # Each line and its complement come through a kit inverter of their own, so
+    # they cross together as the detector's outputs do
+    up_events, dn_events = (plan["pulses"] + [plan["up"]], [plan["down"]]) if drive else ([], [])
+    lines_drive = []
+    for name, events in (("up", up_events), ("dn", dn_events)):
+        points = pulse_points(events, PULSE_EDGE)
+        lines_drive += driven(name, points, vdd)
+        lines_drive += driven(name + "b", [(time, 1 - level) for time, level in points], vdd)
+    lines = [
+        "* ---------------------------------------------------------------- supplies and static lines",
+        ring.supply(vdd),
+        f"vbench vdd_b 0 {vdd:g}",
+        analog_ic(nodes, {name: name for name in CORE_INSTANCES if fit is None or name != "xring"},
+                  {name: name for name in CORE_NETS}),
+        *static,
+        "",
+        "* ---------------------------------------------------------------- proportional drive",
+        *lines_drive,
+        "",
+        "* ---------------------------------------------------------------- blocks",
+        f"xbias {net['high']} {net['low']} nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
+        f"xdac {codes} pbias_dac vctl vmid vdd 0 dac",
+        f"xprop up upb dn dnb {net['high']} {net['prop_gain0']} {net['prop_gain1']} pbias_prop nbias_prop "
+        "vctl vdd 0 prop",
+    ]
+    if fit is None:
         lines += [
-            f"vsclk_in sclk_in 0 pulse({vdd:g} 0 {FIRST_EDGE * 1e12 + 500:.1f}p 20p 20p "
-            f"{4 * PERIOD * 1e12:.1f}p {8 * PERIOD * 1e12:.1f}p)",
-            "xinv_sclk 0 vdd_b sclk_in sclk INVx1_ASAP7_75t_R",
-            "",
-            "* ---------------------------------------------------------------- ring and output path",
-            f"xring vctl ring_en ck ckb nbias_ring {bands} vdd 0 ring",
-            "xdiv ckb div_rst fb div2 vdd 0 div16",
-            "xtrim ck dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 cko vdd 0 dcc_trim",
-            "xclkbuf cko clk_out vdd 0 clkbuf",
-            "xduty clk_out swap sclk cmp vdd 0 duty_det",
-            "xload_cmp  0 vdd_b cmp  cmp_logic  INVx1_ASAP7_75t_R",
-            "xload_div2 0 vdd_b div2 div2_logic INVx1_ASAP7_75t_R",
-            "",
-            "* ---------------------------------------------------------------- ADC sampling switch",
-            "Nsw   hold clk_out vin 0 nmos_rvt l=20n nfin=16",
-            "chold hold 0 20f",
-            "rin   vin vmid 1k",
+            *driven("ring_en", step_points(0, RING_START, 1), vdd),
+            f"xring vctl vmid ring_en ck ckb nbias_ring {bands} vdd 0 ring",
+            "xtrim ck " + " ".join(net["high"] if DCC_NEUTRAL >> bit & 1 else net["low"] for bit in range(6))
+            + " cko vdd 0 dcc_trim",
+            f"xdiv ckb {net['low']} fb div2 vdd 0 div16",
         ]
-        saved = "v(ref) v(fb) v(clk_out) v(vctl) i(vsup) v(up) v(dn)"
+        saved = ["v(ck)", "v(vctl)"]
     else:
-        lines += [
-            "* ---------------------------------------------------------------- fitted ring and divider",
-            "* Bench-only stand-in fitted to the ring at this corner: a quadrature oscillator at the",
-            "* divided rate, following the measured line through codes 0 and 15, so every proportional",
-            "* pulse is integrated as phase. It is frozen while div_rst is high. The ring's tuning",
-            "* device stays as the load on vctl, and fb keeps the divider's kit output buffer.",
-            "Nvload ps_load vctl st_load 0 nmos_lvt l=20n nfin=16",
-            "vps_load ps_load 0 {vdd*0.6}",
-            "rst_load st_load 0 {18k*rfac}",
-            f".param f_low={fitted['f_low'] / RATIO:.6e} v_low={fitted['v_low']:.6f}",
-            f".param kv_fit={(fitted['f_high'] - fitted['f_low']) / (fitted['v_high'] - fitted['v_low']) / RATIO:.6e}",
-            ".func rate() {6.283185*(f_low + kv_fit*(v(vctl) - v_low))*0.5*(1 - tanh(40*(v(div_rst) - vdd/2)))}",
-            ".func hold_radius() {1e9*(1 - v(osc_x)*v(osc_x) - v(osc_y)*v(osc_y))}",
-            "bosc_x 0 osc_x i = 1p*(-rate()*v(osc_y) + hold_radius()*v(osc_x))",
-            "bosc_y 0 osc_y i = 1p*(rate()*v(osc_x) + hold_radius()*v(osc_y))",
-            "cosc_x osc_x 0 1p",
-            "cosc_y osc_y 0 1p",
-            "* The first fb edge comes a quarter of a cycle after release",
-            ".ic v(osc_x)=-1 v(osc_y)=0",
-            "bfb fb_a 0 v = {vdd/2}*(1 + tanh(50*v(osc_x)))",
-            "xbuf_fb 0 vdd fb_a fb BUFx2_ASAP7_75t_R",
-        ]
-        saved = "v(ref) v(fb) v(vctl) i(vsup) v(up) v(dn)"
-    lines += [
-        "",
-        f".option klu method={method}",
-        f".save {saved}",
-        ".control",
-        "set num_threads=1",
-        f"tran {step_max} {stop * 1e9:.4f}n 0 {step_max} uic",
-        f"wrdata {wave} {saved}",
-        "echo loop_done = 1",
-        ".endc",
-    ]
-    return "\n".join(lines)
+        lines += fitted_oscillator(fit, "1")
+        saved = ["v(osc_x)", "v(osc_y)", "v(vctl)"]
+    return lines, saved
 
 
-WAVES = ["v(ref)", "v(fb)", "v(clk_out)", "v(vctl)", "i(vsup)", "v(up)", "v(dn)"]
-FITTED_WAVES = ["v(ref)", "v(fb)", "v(vctl)", "i(vsup)", "v(up)", "v(dn)"]
+def pulse_run_decks(vdd, preset, nodes, plan, fit=None):
+    prefix = "fitted" if fit else "ring"
+    decks = {}
+    for name, drive in ((f"{prefix}_pulses", True), (f"{prefix}_twin", False)):
+        lines, saved = pulse_deck(vdd, preset, nodes, plan, drive, fit)
+        decks[name] = ("\n".join(lines + control(plan["stop"], saved, f"{name}.txt")), ["run_done"])
+    return decks
 
 
-def waves(fitted):
-    return WAVES if fitted is None else FITTED_WAVES
+def ring_response(runner, plan):
+    """Phase moved by each pulse, both kicks, vctl levels and the control pole, on the transistor ring."""
+    saved = ["v(ck)", "v(vctl)"]
+    pulsed, twin = read(runner, "ring_pulses", saved), read(runner, "ring_twin", saved)
+    level = 0.5 * (twin["v(ck)"].max() + twin["v(ck)"].min())
+    edges = measure.crossings(pulsed["time"], pulsed["v(ck)"], level, "rise")
+    twin_edges = measure.crossings(twin["time"], twin["v(ck)"], level, "rise")
+
+    def lead(start, stop):
+        return float(np.mean(measure.edge_advance(edges, twin_edges, start, stop)[1]))
+
+    moved = []
+    for start, stop in plan["pulses"]:
+        moved.append(lead(stop + 0.5e-9, start + PULSE_SPACING - 0.05e-9) - lead(start - 0.45e-9, start - 0.05e-9))
+
+    vctl_twin = np.interp(pulsed["time"], twin["time"], twin["v(vctl)"])
+    result = {"moved": moved}
+    for name in ("up", "down"):
+        start, stop = plan[name]
+        # paired from before the step, where the runs still agree
+        times, advance = measure.edge_advance(edges, twin_edges, start - 0.45e-9, stop)
+        after = times > start + STEP_SETTLE
+        slope, delay = measure.step_delay(times[after], advance[after] - lead(start - 0.45e-9, start - 0.05e-9),
+                                          start)
+        window = (twin["time"] > start + STEP_SETTLE) & (twin["time"] < stop)
+        f_twin = measure.frequency(twin_edges[(twin_edges > start + STEP_SETTLE) & (twin_edges < stop)])
+        inside = (pulsed["time"] > start + STEP_SETTLE) & (pulsed["time"] < stop)
+        result[name] = {
+            "kick": f_twin * slope / (1 - slope),
+            "vctl": float(pulsed["v(vctl)"][inside].mean()),
+            "delay": delay,
+            "vctl_delay": measure.area_delay(pulsed["time"], pulsed["v(vctl)"], vctl_twin, start, stop),
+        }
+        result.setdefault("f0", f_twin)
+        result.setdefault("v0", float(twin["v(vctl)"][window].mean()))
+    return result
 
 
-def edges(wave, name, vdd):
-    return measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
+def fit_oscillator(response):
+    """Quadratic rate through the idle point and both kicks, and the lag behind vctl."""
+    v0, f0 = response["v0"], response["f0"]
+    dv_up, df_up = response["up"]["vctl"] - v0, response["up"]["kick"]
+    dv_dn, df_dn = response["down"]["vctl"] - v0, response["down"]["kick"]
+    matrix = np.array([[dv_up, dv_up ** 2], [dv_dn, dv_dn ** 2]])
+    k_lin, k_quad = np.linalg.solve(matrix, [df_up, df_dn])
+    delays = [response[name]["delay"] - response[name]["vctl_delay"] for name in ("up", "down")]
+    # A lag under 1 ps is below what the 2 ps step resolves, so it is floored there
+    return {"f0": f0, "v0": v0, "k_lin": float(k_lin), "k_quad": float(k_quad),
+            "tau": max(1e-12, float(np.mean(delays))), "delays": delays}
 
 
-def run_with_retries(name, header, netlist, workdir, make_deck, fitted):
-    """Run a loop deck, finer or with the other method after a collapsed time step."""
-    settings = TRANSISTOR_SETTINGS if fitted is None else FITTED_SETTINGS
-    for attempt, (method, step_max) in enumerate(settings, 1):
-        try:
-            spice.run(name, make_deck(method, step_max), workdir, header, netlist, expect=["loop_done"])
-            return
-        except spice.SpiceError as error:
-            if "imestep too small" not in str(error) or attempt == len(settings):
-                raise
-            print(f"{name}: attempt {attempt} ({method}, {step_max}) stopped, trying again", file=sys.stderr)
+def fitted_moved(runner, plan, fit):
+    saved = ["v(osc_x)", "v(osc_y)", "v(vctl)"]
+    pulsed, twin = read(runner, "fitted_pulses", saved), read(runner, "fitted_twin", saved)
+    rate = fit["f0"] / RATIO
+
+    def lead(start, stop):
+        return measure.quadrature_advance(pulsed["time"], pulsed["v(osc_x)"], pulsed["v(osc_y)"], twin["time"],
+                                          twin["v(osc_x)"], twin["v(osc_y)"], rate, start, stop)
+
+    return [lead(stop + 0.5e-9, start + PULSE_SPACING - 0.05e-9) - lead(start - 0.45e-9, start - 0.05e-9)
+            for start, stop in plan["pulses"]]
 
 
-def start_delays(name, header, netlist, workdir, vdd, preset, lines, fitted=None):
-    """Open loop: delay from divider release to the first fb edge, and from the source to ref."""
-    release = FIRST_EDGE + (LOAD_EDGES + 0.3) * PERIOD
-    timing = {"first_compare": release, "release": release, "stop": release + 3.2e-9}
-    run_with_retries(name, header, netlist, workdir,
-                     lambda method, step_max: loop_deck(vdd, preset, lines, timing, closed=False, fitted=fitted,
-                                                        wave=f"{name}.txt", method=method, step_max=step_max),
-                     fitted)
-    wave = measure.read_wrdata(workdir / f"{name}.txt", waves(fitted))
-    ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
-    fb_first = fb_edges[fb_edges > release][0]
-    delays = {"fb_delay": fb_first - release, "ref_delay": ref_edges[0] - FIRST_EDGE}
-    if fitted is None:
-        # output rate and vctl in this very deck, over the last two reference cycles
-        start = timing["stop"] - 2 * PERIOD
-        out_edges = edges(wave, "v(clk_out)", vdd)
-        delays["f_open_ghz"] = measure.frequency(out_edges[out_edges > start]) / 1e9
-        delays["v_open"] = float(wave["v(vctl)"][wave["time"] > start].mean())
-    return delays
+# ----------------------------------------------------------------------------
+# Open run: start phase, reference delay and rate at the preset code
+# ----------------------------------------------------------------------------
+
+def open_deck(vdd, preset, nodes):
+    """The transistor runs' own start up to their first comparison, with one reference edge only."""
+    extra = [f"v(dac_code{bit})" for bit in range(4)]
+    return core_deck(vdd, preset, nodes, [LOAD_EDGE], [(0.0, OPEN_STOP + 1e-9)], OPEN_STOP, "open.txt",
+                     extra_saves=extra)
 
 
-def closed_run(name, header, netlist, workdir, vdd, preset, lines, delays, phase_error, cycles, fitted=None,
-               track_cycle=TRACK_CYCLE):
-    """Release the divider so the first fb edge trails a reference edge by phase_error."""
-    first_compare = FIRST_EDGE + delays["ref_delay"] + (LOAD_EDGES + 1) * PERIOD
-    timing = {
-        "first_compare": first_compare,
-        "release": first_compare + phase_error - delays["fb_delay"],
-        "stop": first_compare + (cycles + 0.5) * PERIOD,
-        "track_cycle": track_cycle,
+def open_figures(runner, vdd, saved):
+    """First and second fb edges, reference delay, and rate at the code in use before the second fb edge."""
+    wave = read(runner, "open", saved)
+    time = wave["time"]
+    # the buffers start from zero and may rise once before the first reference edge
+    ref_edges = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > LOAD_EDGE]
+    fb_edges = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > RELEASE]
+    if fb_edges.size < 2 or ref_edges.size == 0:
+        raise measure.MeasureError(f"open run: {fb_edges.size} fb edges and {ref_edges.size} reference edges")
+    out_edges = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
+    window = out_edges[(out_edges > fb_edges[0] + 0.6e-9) & (out_edges < fb_edges[1])]
+    inside = (time > fb_edges[0] + 0.6e-9) & (time < fb_edges[1])
+    code = sum(int(np.median(wave[f"v(dac_code{bit})"][inside]) > vdd / 2) << bit for bit in range(4))
+    return {
+        "first_fb": float(fb_edges[0]),
+        "second_fb": float(fb_edges[1]),
+        "ref_delay": float(ref_edges[0] - LOAD_EDGE),
+        "f_open": measure.frequency(window),
+        "code_applied": code,
     }
-    run_with_retries(name, header, netlist, workdir,
-                     lambda method, step_max: loop_deck(vdd, preset, lines, timing, closed=True, fitted=fitted,
-                                                        wave=f"{name}.txt", method=method, step_max=step_max),
-                     fitted)
-    return measure.read_wrdata(workdir / f"{name}.txt", waves(fitted)), timing
 
 
-def compared(wave, timing, vdd):
-    """Reference, fb and output edges from the first comparison on."""
-    ref_edges = edges(wave, "v(ref)", vdd)
-    ref_edges = ref_edges[ref_edges > timing["first_compare"] - 0.25 * PERIOD]
-    return ref_edges, edges(wave, "v(fb)", vdd), edges(wave, "v(clk_out)", vdd)
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+
+def settling_plan(fit, start_vctl):
+    """Reference edges of the settling run from the fitted oscillator's own start.
+
+    The oscillator is released with the divider and gives its first fb edge a
+    quarter of a cycle later at the rate of the start code, so the load edge is
+    placed just before it and the first comparison one cycle on.
+    """
+    offset = start_vctl - fit["v0"]
+    period = RATIO / (fit["f0"] + fit["k_lin"] * offset + fit["k_quad"] * offset ** 2)
+    first_fb = RELEASE + period / 4 + FITTED_BUFFER
+    load_edge = first_fb - START_ERROR - REF_DELAY
+    first_compare = first_fb + period - SETTLING_ERROR - REF_DELAY
+    edges = [load_edge] + [first_compare + cycle * PERIOD for cycle in range(SETTLING_CYCLES + 1)]
+    return {"edges": edges, "compare": first_compare + REF_DELAY,
+            "hold": [(0.0, first_compare + 0.5 * PERIOD)],
+            "track_on": first_compare + (TRACK_CYCLE - 0.5) * PERIOD,
+            "stop": first_compare + (SETTLING_CYCLES + 0.4) * PERIOD}
 
 
-def judge_settling(wave, timing, vdd):
-    """Lock over the last LOCK_WINDOW cycles of the settling run, its output rate taken as 16 x fb."""
-    ref_edges = edges(wave, "v(ref)", vdd)
-    ref_edges = ref_edges[ref_edges > timing["first_compare"] - 0.25 * PERIOD]
-    fb_edges = edges(wave, "v(fb)", vdd)
+def run_settling(runner, make_body):
+    """The settling run at SETTLING_STEPS in turn; a finer step only after a collapsed one."""
+    for attempt, step in enumerate(SETTLING_STEPS, 1):
+        try:
+            runner.one("settling", make_body(step), expect=["run_done"])
+            return step
+        except spice.SpiceError as error:
+            if "imestep too small" not in str(error) or attempt == len(SETTLING_STEPS):
+                raise
+            print(f"settling run stopped at a {step} step, repeated finer", file=sys.stderr)
+
+
+def judge_settling(wave, plan, vdd):
+    ref_edges = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > plan["compare"] - 0.25 * PERIOD]
+    fb_edges = measure.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rise")
     # the fitted deck has no output clock, so fb stands for it at ratio 1
     flag, details = measure.locked(ref_edges, fb_edges, fb_edges, ratio=1, last=LOCK_WINDOW)
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
     return {
-        "settling_locked": int(bool(flag)),
+        "settling_locked": int(flag),
+        "settling_start_error_ps": errors[0] * 1e12,
         "settling_phase_error_ps": details["phase_error"] * 1e12,
         "settling_frequency_error_ppm": details["frequency_error"] * 1e6,
-    }, measure.phase_errors(ref_edges, fb_edges)
+    }, (times, errors)
 
 
-def pulse_width(time, value, level, start, stop):
-    """Time that value spends above level within [start, stop]."""
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise measure.MeasureError(f"no samples between {start:.3e} and {stop:.3e}")
-    return float(np.trapezoid((value[inside] > level).astype(float), time[inside]))
+# ----------------------------------------------------------------------------
+# Transistor run and its twin
+# ----------------------------------------------------------------------------
+
+def transistor_plan(open_run, steps):
+    """Reference edges of the transistor run, its first comparison just before the open run's second fb edge."""
+    first_compare = open_run["second_fb"] - START_ERROR - open_run["ref_delay"]
+    edges = [LOAD_EDGE]
+    for cycle in range(TRANSISTOR_CYCLES + 1):
+        shift = STEP if steps and STEP_FIRST <= cycle < STEP_FIRST + STEP_CYCLES else 0.0
+        edges.append(first_compare + cycle * PERIOD + shift)
+    # The integral path holds from the first step on in both runs, so the modulator
+    # sequence stays the same and their difference is the proportional correction alone
+    hold_from = first_compare + (STEP_FIRST + 0.5) * PERIOD
+    stop = first_compare + (TRANSISTOR_CYCLES + 0.4) * PERIOD
+    return {"edges": edges, "compare": first_compare + open_run["ref_delay"],
+            "hold": [(0.0, first_compare + 0.5 * PERIOD), (hold_from, stop + 1e-9)], "stop": stop}
 
 
-def judge_transistors(wave, timing, vdd):
-    """Count, correction sign, lock, spur and power of the run on transistors alone."""
-    time = wave["time"]
-    ref_edges, fb_edges, out_edges = compared(wave, timing, vdd)
-    fb_edges = fb_edges[fb_edges > ref_edges[0] - 0.5 * PERIOD]
-
-    counts = [int(((out_edges > early) & (out_edges <= late)).sum()) for early, late in zip(fb_edges, fb_edges[1:])]
-    count_ok = bool(counts) and all(count == RATIO for count in counts)
-
-    first = ref_edges[1]
-    net_pulse = (pulse_width(time, wave["v(up)"], vdd / 2, first - 0.1 * PERIOD, first + 0.4 * PERIOD)
-                 - pulse_width(time, wave["v(dn)"], vdd / 2, first - 0.1 * PERIOD, first + 0.4 * PERIOD))
-    before = float(np.interp(first - 10e-12, time, wave["v(vctl)"]))
-    window = (time >= first) & (time <= first + SIGN_WINDOW)
-    bump = float(np.trapezoid(wave["v(vctl)"][window] - before, time[window]))
-    sign_ok = net_pulse > 0 and bump > 0
-
-    flag, details = measure.locked(ref_edges, fb_edges, out_edges, ratio=RATIO, last=len(ref_edges) - 1)
-    window_start = ref_edges[-SPUR_CYCLES - 1]
-    spur = measure.spur_dbc(out_edges, REF_HZ, window_start, SPUR_CYCLES)
-    power = measure.average_power(time, -wave["i(vsup)"], np.full_like(time, vdd),
-                                  window_start, window_start + SPUR_CYCLES * PERIOD)
-    return {
-        "transistor_count_ok": int(count_ok),
-        "transistor_cycles_counted": len(counts),
-        "transistor_sign_ok": int(sign_ok),
-        "transistor_net_pulse_ps": net_pulse * 1e12,
-        "transistor_vctl_bump_mv_ps": bump * 1e15,
-        "transistor_in_lock": int(bool(flag)),
-        "transistor_phase_error_ps": details["phase_error"] * 1e12,
-        "spur_dbc": spur,
-        "power_mw": power * 1e3,
-    }
+def loop_edges(wave, plan, vdd):
+    ref_edges = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > plan["compare"] - 0.25 * PERIOD]
+    fb_edges = measure.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rise")
+    out_edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
+    return ref_edges, fb_edges, out_edges
 
 
-def write_trace(workdir, wave, phase):
-    """Phase error and vctl against time, for the lock-transient plot."""
+def judge_transistors(twin, stepped, plan, vdd, kicks, f_out):
+    ref_edges, fb_edges, out_edges = loop_edges(twin, plan, vdd)
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    if times.size != ref_edges.size:
+        raise measure.MeasureError(f"{ref_edges.size - times.size} reference edges of the twin lack an fb edge")
+    figures = {"transistor_start_error_ps": errors[0] * 1e12}
+
+    # count over every fb cycle after the first comparison
+    fb_loop = fb_edges[fb_edges > ref_edges[0] - 0.5 * PERIOD]
+    counts = measure.edge_counts(fb_loop, out_edges)
+    figures["transistor_count_ok"] = int(bool(np.all(counts == RATIO)))
+    figures["transistor_cycles_counted"] = int(counts.size)
+
+    # lock band over the whole twin, spur and power over the first settled window
+    # The lock band is judged while the loop is whole; from the first step on the
+    # integral path is held, so the drift there is shown but not judged
+    band = 0.01 * PERIOD
+    closed = np.abs(errors[1:STEP_FIRST + 1])
+    figures["transistor_worst_error_ps"] = float(np.max(closed)) * 1e12
+    figures["transistor_held_worst_error_ps"] = float(np.max(np.abs(errors[STEP_FIRST + 1:]))) * 1e12
+    figures["transistor_in_band"] = int(bool(np.all(closed <= band)))
+    last_start = STEP_FIRST - SPUR_CYCLES
+    start = measure.settled_window(errors[:STEP_FIRST], SPUR_CYCLES, RESIDUAL, first=1)
+    figures["spur_window_settled"] = int(start is not None)
+    start = last_start if start is None else start
+    window = slice(start, start + SPUR_CYCLES + 1)
+    figures["spur_window_start_cycle"] = start
+    figures["spur_window_mean_error_ps"] = float(np.mean(errors[start:start + SPUR_CYCLES])) * 1e12
+    figures["spur_window_drift_ps"] = measure.drift(times[window], errors[window]) * 1e12
+    window_start = ref_edges[start]
+    figures["spur_dbc"] = measure.spur_dbc(out_edges, REF_HZ, window_start, SPUR_CYCLES)
+    figures["power_mw"] = 1e3 * measure.average_power(twin["time"], -twin["i(vsup)"], np.full_like(twin["time"], vdd),
+                                                      window_start, window_start + SPUR_CYCLES * PERIOD)
+    figures["net_pulse_ps"] = 1e12 * measure.net_pulse(twin["time"], twin["v(xcore.xfront.up)"],
+                                                       twin["v(xcore.xfront.dn)"], vdd / 2,
+                                                       ref_edges[start:start + SPUR_CYCLES + 1] - 0.25 * PERIOD)
+
+    # steps, read on the fb phase against the twin
+    step_ref, step_fb, _ = loop_edges(stepped, plan, vdd)
+    if step_ref.size != ref_edges.size:
+        raise measure.MeasureError("the stepped run and its twin differ in reference edges")
+    shift = step_ref - ref_edges
+    _, fb_lead = measure.edge_advance(step_fb, fb_edges, ref_edges[0] - 0.25 * PERIOD, ref_edges[-1] + 0.25 * PERIOD)
+    if fb_lead.size != ref_edges.size:
+        raise measure.MeasureError("fb edges of the two runs do not pair one to one")
+    relative = -fb_lead - shift
+    steps_ok = True
+    for label, first, kick in (("plus", STEP_FIRST, kicks["down"]), ("minus", STEP_FIRST + STEP_CYCLES, kicks["up"])):
+        expected = abs(kick) / f_out
+        flag, rates = measure.step_settles(relative[first:first + 5], expected)
+        steps_ok &= flag
+        figures[f"step_{label}_expected_rate"] = expected
+        for cycle, rate in enumerate(rates, 1):
+            figures[f"step_{label}_rate_{cycle}"] = float(rate)
+        figures[f"step_{label}_error_ps"] = float(relative[first]) * 1e12
+        figures[f"step_{label}_ok"] = int(flag)
+    figures["transistor_steps_ok"] = int(steps_ok)
+    return figures, (times, errors)
+
+
+# ----------------------------------------------------------------------------
+# Traces for the lock-transient plot
+# ----------------------------------------------------------------------------
+
+def write_trace(workdir, prefix, wave, phase, vctl_name):
     times, errors = phase
-    with open(workdir / "phase_error.csv", "w", newline="") as table:
+    with open(workdir / f"{prefix}phase_error.csv", "w", newline="") as table:
         out = csv.writer(table)
         out.writerow(["time_ns", "phase_error_ps"])
         for time, error in zip(times, errors):
             out.writerow([f"{time * 1e9:.4f}", f"{error * 1e12:.3f}"])
-    step = max(1, len(wave["time"]) // 20000)
-    with open(workdir / "vctl.csv", "w", newline="") as table:
+    stride = max(1, len(wave["time"]) // 20000)
+    with open(workdir / f"{prefix}vctl.csv", "w", newline="") as table:
         out = csv.writer(table)
         out.writerow(["time_ns", "vctl_v"])
-        for time, value in zip(wave["time"][::step], wave["v(vctl)"][::step]):
+        for time, value in zip(wave["time"][::stride], wave[vctl_name][::stride]):
             out.writerow([f"{time * 1e9:.4f}", f"{value:.5f}"])
 
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 
 def main():
     header, netlist, workdir = spice.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not VVP.is_file():
         raise SystemExit(f"{VVP} is missing: build the logic first (make rtl)")
+    runner = Runner(header, netlist, workdir)
     figures = {}
+    started = clock.monotonic()
 
-    # ring at this corner, then the transistor run started in lock
-    lines = ring.bias_lines(header, netlist, workdir, vdd)
-    preset = ring_preset(header, netlist, workdir, vdd, lines)
-    figures.update({f"preset_{key}": value for key, value in preset.items()})
-    delays = start_delays("open_loop", header, netlist, workdir, vdd, preset, lines)
+    # ring at this corner, then the analog operating points at the reset code and the preset code
+    preset = ring_preset(runner, vdd)
+    code = int(round(min(max(preset["code"], 0.0), 15.0)))
+    figures.update({"preset_band": preset["band"], "preset_code": preset["code"],
+                    "preset_from_ring_bench": int(preset["sweep"] == "ring"),
+                    "preset_kv_ghz_per_v": preset["kv_ghz_per_v"],
+                    "preset_code_step_mhz": preset["code_step_hz"] / 1e6})
+    start_nodes = analog_op(runner, vdd, preset["band"], RESET_CODE, "op_start")
+    preset_nodes = analog_op(runner, vdd, preset["band"], code, "op_preset")
 
-    # The tuning line comes from a sweep whose control nodes settle for a quarter of a
-    # nanosecond only, so the code is corrected by the rate seen in the loop deck itself.
-    code_hz = (preset["f_code15_ghz"] - preset["f_code0_ghz"]) / 15
-    preset["code"] -= (delays["f_open_ghz"] - TARGET_GHZ) / code_hz
-    figures.update({"open_loop_f_ghz": delays["f_open_ghz"], "preset_code_corrected": preset["code"]})
-    wave, timing = closed_run("in_lock", header, netlist, workdir, vdd, preset, lines, delays, IN_LOCK_ERROR,
-                              IN_LOCK_CYCLES, track_cycle=0)
-    transistors = judge_transistors(wave, timing, vdd)
-    figures.update(transistors)
+    # open run on transistors beside the pulse decks on the transistor ring
+    plan = pulse_plan()
+    open_body, open_saved = open_deck(vdd, preset, start_nodes)
+    open_job = runner.submit({"open": (open_body, ["run_done"])})["open"]
+    for job in runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan)).values():
+        job.result()
+    response = ring_response(runner, plan)
+    fit = fit_oscillator(response)
+    kicks = {name: response[name]["kick"] for name in ("up", "down")}
+    figures.update({
+        "kick_up_mhz": kicks["up"] / 1e6, "kick_down_mhz": kicks["down"] / 1e6,
+        "kick_ratio": abs(kicks["up"] / kicks["down"]),
+        "ring_f0_ghz": fit["f0"] / 1e9, "ring_v0": fit["v0"],
+        "control_pole_up_ps": fit["delays"][0] * 1e12, "control_pole_down_ps": fit["delays"][1] * 1e12,
+        "fit_kv_ghz_per_v": fit["k_lin"] / 1e9,
+    })
 
-    # settling run with the ring and divider fitted to their measurements
-    # slope from the sweep, anchored at the rate and vctl of the open-loop run
-    kv = preset["kv_ghz_per_v"] * 1e9
-    fitted = {
-        "v_low": delays["v_open"], "v_high": delays["v_open"] + 0.1,
-        "f_low": delays["f_open_ghz"] * 1e9, "f_high": delays["f_open_ghz"] * 1e9 + 0.1 * kv,
-    }
-    settling_delays = start_delays("open_loop_fitted", header, netlist, workdir, vdd, preset, lines, fitted)
-    wave, timing = closed_run("settling", header, netlist, workdir, vdd, preset, lines, settling_delays,
-                              PHASE_ERROR, CYCLES, fitted)
-    settling, phase = judge_settling(wave, timing, vdd)
-    figures.update(settling)
-    write_trace(workdir, wave, phase)
+    # fitted pulse check, then the settling run while the open run finishes
+    fitted_jobs = runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan, fit))
+    settling = settling_plan(fit, start_nodes["vctl"])
+    fitted_preset = dict(preset, code=code + (TARGET_GHZ * 1e9 - fit["f0"]) / preset["code_step_hz"])
+    figures["settling_preset_code"] = fitted_preset["code"]
+    fitted_saved = fitted_deck(vdd, fitted_preset, start_nodes, fit, settling["edges"], settling["hold"],
+                               settling["stop"], "settling.txt", settling["track_on"], "2p")[1]
+    settling_job = runner.pool.submit(run_settling, runner, lambda step: fitted_deck(
+        vdd, fitted_preset, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"],
+        "settling.txt", settling["track_on"], step)[0])
 
-    figures["locked"] = int(settling["settling_locked"] and transistors["transistor_count_ok"]
-                            and transistors["transistor_sign_ok"] and transistors["transistor_in_lock"])
+    # The sweep's line misses the loop deck's own rate by a few MHz, so the code is
+    # corrected by the rate seen in the open run at the code it applied
+    open_job.result()
+    open_run = open_figures(runner, vdd, open_saved)
+    preset["code"] = open_run["code_applied"] + (TARGET_GHZ * 1e9 - open_run["f_open"]) / preset["code_step_hz"]
+    figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
+                    "ref_delay_ps": open_run["ref_delay"] * 1e12, "preset_code_corrected": preset["code"]})
+
+    # transistor run and its twin
+    transistor = transistor_plan(open_run, steps=False)
+    stepped = transistor_plan(open_run, steps=True)
+    decks = {}
+    for name, item in (("twin", transistor), ("stepped", stepped)):
+        body, core_saved = core_deck(vdd, preset, start_nodes, item["edges"], item["hold"], item["stop"],
+                                     f"{name}.txt")
+        decks[name] = (body, ["run_done"])
+    transistor_jobs = runner.submit(decks)
+    for job in [*fitted_jobs.values(), settling_job, *transistor_jobs.values()]:
+        job.result()
+    figures["settling_step_ps"] = float(settling_job.result().rstrip("p"))
+
+    # fitted oscillator against the transistor ring
+    moved_fit = fitted_moved(runner, plan, fit)
+    ratios = [fitted / actual for fitted, actual in zip(moved_fit, response["moved"])]
+    for width, actual, ratio in zip(PULSES, response["moved"], ratios):
+        figures[f"pulse_{width * 1e12:.0f}ps_moved_ps"] = actual * 1e12
+        figures[f"pulse_{width * 1e12:.0f}ps_ratio"] = ratio
+    fitted_ok = all(abs(ratio - 1) <= PULSE_TOLERANCE for ratio in ratios)
+    figures["fitted_ok"] = int(fitted_ok)
+
+    # A loop that loses lock can leave edges unpaired, which ends its judgement with
+    # locked = 0 rather than a failed bench
+    wave = read(runner, "settling", fitted_saved)
+    try:
+        result, phase = judge_settling(wave, settling, vdd)
+        figures.update(result)
+        write_trace(workdir, "", wave, phase, "v(vctl)")
+    except measure.MeasureError as error:
+        print(f"settling run not judged: {error}", file=sys.stderr)
+        figures["settling_locked"] = 0
+
+    twin, step_wave = read(runner, "twin", core_saved), read(runner, "stepped", core_saved)
+    try:
+        result, phase = judge_transistors(twin, step_wave, transistor, vdd, kicks, TARGET_GHZ * 1e9)
+        figures.update(result)
+        write_trace(workdir, "transistor_", twin, phase, "v(xcore.vctl)")
+    except measure.MeasureError as error:
+        print(f"transistor run not judged: {error}", file=sys.stderr)
+        figures.update(transistor_count_ok=0, transistor_in_band=0, transistor_steps_ok=0)
+
+    figures["locked"] = int(bool(figures["settling_locked"] and fitted_ok and figures["transistor_count_ok"]
+                                 and figures["transistor_in_band"] and figures["transistor_steps_ok"]))
+    figures.update(runner.figures())
+    figures["wall_s_bench"] = clock.monotonic() - started
+    runner.pool.shutdown()
     for key, value in figures.items():
         print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.4f}")
 

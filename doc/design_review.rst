@@ -10,7 +10,8 @@ Ustrel design review
 ===========
 
 The plan was reviewed by reading and hand calculation before any circuit was
-drawn, and a second review of the plan added R13 to R16. Each finding below
+drawn, a second review of the plan added R13 to R16, and the review of the
+first closed loop added R17 to R31. Each finding below
 was worked through a concrete case. The table gives the failing case, its
 severity, the fix that is now in the design, and the test or run that covers
 it. A finding whose cover is "not built yet" has its open part listed in
@@ -146,6 +147,115 @@ it. A finding whose cover is "not built yet" has its open part listed in
        ``duty_det``. A higher trim code gives a higher duty.
      - ``duty_det`` deck at 48.5 % and 51.5 % in both swap states. The
        corrector bench with the RTL search is not built yet.
+   * - R17
+     - The proportional kick (0.28 V) left the ring's tuning window, so a dn
+       pulse cut the tuning current off and the loop gain was 1.5 times
+       larger up than down.
+     - high
+     - DAC resistor of 0.5 kOhm with Imin near 0.7 mA and a 2.25 mV unit,
+       Ip of 200 uA (Ip times R about 0.1 V), and a degenerated pair whose
+       window spans about -0.15 to +0.22 V around mid-code.
+     - ``ring`` bench: ``kick_up_mhz``, ``kick_down_mhz`` and the
+       ``kick_ratio`` row at codes 0 and 15, gain 1.5, at tt, ss and ff.
+   * - R18
+     - vctl followed the PTAT bias while the tuning device's threshold
+       moved the other way, so the window drifted off the DAC span at ss
+       and ff.
+     - high
+     - The tuning pair compares vctl with vmid, a replica of vctl at
+       mid-code from the same bias line and resistor type.
+     - ``ring`` bench at tt, ss and ff (overlap 58.9, 39.9 and 65.5 %).
+       The crossing runs are not built yet.
+   * - R19
+     - The fitted settling deck stalled at its first reference edge.
+     - high
+     - A resistor between the oscillator and the kit buffer, gear at 2 ps.
+     - ``loop`` bench settling run (see section 2).
+   * - R20
+     - Ring settings were read before the ring settled, so Kv, overlap and
+       presets carried a creep of 3 to 5 MHz per ns.
+     - high
+     - Every ring setting starts from its own operating point, and the
+       worst creep is printed.
+     - ``ring_creep`` row: 0.55 MHz/ns at tt, 0.50 at ss, 2.05 at ff (the
+       forced-up kick setting, open).
+   * - R21
+     - The PFD reset overlap (129 to 259 ps) put any source-sink difference
+       on vctl every cycle.
+     - medium
+     - Exclusive pulses (up and not dn, dn and not up) drive the switches,
+       and the idle current is dumped into a node held at vctl.
+     - ``pfd`` deck (net charge in lock 0.04 ps of Ip at tt). The
+       mismatch seeds of the detector bench are not built yet.
+   * - R22
+     - CI took 45 minutes, bounded by the loop bench at ss.
+     - high
+     - Ring and loop benches run their simulations side by side and sweep
+       only the bands near 4 to 6 GHz.
+     - CI wall time in ``doc/cpu_time.rst``.
+   * - R23
+     - Block decks that no row read were never run.
+     - medium
+     - Every listed deck backs a row of the project's own configuration.
+     - Rows ``refbuf_edge``, ``divider_toggles``, ``bbpd_late``,
+       ``bbpd_early``, ``trim_monotonic``, ``trim_step``, ``trim_range``,
+       ``clkbuf_rise``, ``clkbuf_fall`` and ``duty_det_polarity``.
+   * - R24
+     - The spur was taken on a phase that was still drifting.
+     - medium
+     - Spur and power only over whole cycles once the mean residual phase
+       error is under 1.5 ps, with the drift printed.
+     - ``loop`` bench transistor run.
+   * - R25
+     - Ip, the DAC unit and Imin followed absolute temperature in volts.
+     - high
+     - The bias lines carry Vgs over R from a reference device, so the
+       currents times a resistor of the same type are nearly flat in
+       temperature.
+     - ``ring`` bench kicks at tt, ss and ff. The crossing runs at -40 C and
+       125 C are not built yet.
+   * - R26
+     - At Kv 8 to 10 GHz/V the 5 kOhm DAC resistor and Imin gave 2.0 to
+       2.5 ps of vctl noise.
+     - medium-high
+     - 0.5 kOhm resistor, Imin near 0.7 mA, 2.25 mV unit, and a 1 MHz filter
+       on the replica vmid.
+     - Not covered yet: the .noise run of the jitter estimate is not built.
+   * - R27
+     - The kit-flop overlap floor and separate source and sink mirrors give
+       -24 to -18 dBc at mean plus three sigma.
+     - high
+     - Exclusive pulses keep the overlap off vctl, and the sink copies the
+       source through one local mirror.
+     - ``pfd`` deck without mismatch. The detector bench over 16 seeds is
+       not built yet.
+   * - R28
+     - The two-run route could not show the size of the correction.
+     - high
+     - Continuous-phase fitted oscillator checked against the transistor
+       ring for 20, 40 and 100 ps pulses, and reference steps of +30 and
+       -30 ps in the transistor run.
+     - ``loop`` bench (see section 2).
+   * - R29
+     - The CPU plan of the ring and loop benches did not close.
+     - high
+     - Ring bench sweeps only the bands that reach 4 to 6 GHz plus the range
+       ends, and runs three settings at a time.
+     - Wall times in ``doc/cpu_time.rst``.
+   * - R30
+     - No top-level netlist existed.
+     - medium
+     - ``spice/ustrel_core.sp`` holds ``ustrel_front`` and ``ustrel_core``,
+       included by the loop decks.
+     - ``loop`` bench.
+   * - R31
+     - The bias filter's bypass conducted in the operating state.
+     - high
+     - The bypass gate is inverted, so the filters are in circuit while en
+       is high and settle is low.
+     - An operating point of the bias block at tt (bypass 0 V). The row from
+       a short bias deck (20 dB at 1 MHz, settling in the settle state) is
+       not built yet.
 
 Two rules came out of the first review without a finding of their own. Every
 sequencer state has a time-out that sets a failure bit, and a mismatch figure

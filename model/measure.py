@@ -333,3 +333,188 @@ def duty_cycle(time, value, level, t_start, t_stop):
 
     high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
     return 100.0 * np.sum(high) / (rises[-1] - rises[0])
+
+
+# ----------------------------------------------------------------------------
+# Twin runs and step responses
+# ----------------------------------------------------------------------------
+
+def edge_advance(edges, twin_edges, t_start, t_stop):
+    """How far each edge leads its twin, for the twin's edges inside [t_start, t_stop].
+
+    Returns (twin edge times, advance), the advance positive when the edge comes
+    earlier than the twin's. The twin's first edge in the window pairs with the
+    nearest edge, which must lie within half of the twin's median period, and
+    the later edges pair in order from there, so the lead may grow past a period.
+    Twin edges beyond the last edge are left out.
+    """
+    edges = _increasing(edges, "edges")
+    twin_edges = _increasing(twin_edges, "twin edges")
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    twin = twin_edges[(twin_edges >= t_start) & (twin_edges <= t_stop)]
+    if twin.size == 0:
+        raise MeasureError(f"no twin edge between {t_start:.4e} and {t_stop:.4e} s")
+
+    first = int(np.argmin(np.abs(edges - twin[0])))
+    if abs(edges[first] - twin[0]) >= 0.5 * np.median(np.diff(twin_edges)):
+        raise MeasureError("the first edge lies half a period or more from its twin")
+    twin = twin[:edges.size - first]
+    return twin, twin - edges[first:first + twin.size]
+
+
+def quadrature_advance(time, x, y, twin_time, twin_x, twin_y, frequency_hz, t_start, t_stop):
+    """Mean time lead of a quadrature oscillator over its twin within [t_start, t_stop].
+
+    The phase is the unwrapped angle of (x, y), compared on the twin's time
+    points, and turned into time at the given oscillation frequency.
+    """
+    frequency_hz = _number(frequency_hz, "frequency_hz", positive=True)
+    time, twin_time = _increasing(time, "time"), _increasing(twin_time, "twin time")
+    x, y = _samples(x, "x", 2), _samples(y, "y", 2)
+    twin_x, twin_y = _samples(twin_x, "twin x", 2), _samples(twin_y, "twin y", 2)
+    _same_length(time, x, y)
+    _same_length(twin_time, twin_x, twin_y)
+    t_start, t_stop = _number(t_start, "t_start"), _number(t_stop, "t_stop")
+    inside = (twin_time >= t_start) & (twin_time <= t_stop)
+    if not inside.any() or t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError(f"window {t_start:.4e} to {t_stop:.4e} s is empty or outside the record")
+
+    angle = np.interp(twin_time, time, np.unwrap(np.arctan2(y, x)))
+    twin_angle = np.unwrap(np.arctan2(twin_y, twin_x))
+    lead = (angle - twin_angle)[inside]
+    return float(np.mean(lead)) / (2 * np.pi * frequency_hz)
+
+
+def step_delay(times, advance, t_step):
+    """Fractional rate change and delay of a rate step, from the lead it builds up.
+
+    After a step of rate at t_step through a lag, the lead grows along the line
+    slope*(t - t_step - delay). The line is fitted to all points given, which
+    should lie well after the lag has settled.
+    """
+    times = _increasing(times, "times", 3)
+    advance = _samples(advance, "advance", 3)
+    _same_length(times, advance)
+    t_step = _number(t_step, "t_step")
+    slope, intercept = np.polyfit(times, advance, 1)
+    if abs(slope) * (times[-1] - times[0]) <= 1e-9 * np.max(np.abs(advance)):
+        raise MeasureError("the lead does not grow, so there is no rate step")
+    return float(slope), float(-intercept / slope - t_step)
+
+
+def area_delay(time, value, baseline, t_step, t_stop):
+    """Delay of a first-order settling step, from the area it lacks against an ideal step.
+
+    value and baseline share the time points; their difference is taken as zero
+    before t_step and as settled by t_stop, its final value the mean over the
+    last tenth of the window.
+    """
+    time = _increasing(time, "time")
+    value, baseline = _samples(value, "value", 2), _samples(baseline, "baseline", 2)
+    _same_length(time, value, baseline)
+    t_step, t_stop = _number(t_step, "t_step"), _number(t_stop, "t_stop")
+    if not time[0] <= t_step < t_stop <= time[-1]:
+        raise MeasureError(f"window {t_step:.4e} to {t_stop:.4e} s is empty or outside the record")
+
+    inside = (time >= t_step) & (time <= t_stop)
+    t, delta = time[inside], (value - baseline)[inside]
+    if t.size < 10:
+        raise MeasureError(f"{t.size} samples in the step window, 10 needed")
+    final = float(np.mean(delta[t >= t_stop - 0.1 * (t_stop - t_step)]))
+    if final == 0:
+        raise MeasureError("the step has no final value")
+    area = float(np.sum(0.5 * (delta[1:] + delta[:-1]) * np.diff(t)))
+    return (t[-1] - t_step) - area / final
+
+
+def decay_rates(errors):
+    """Fraction of the error removed in each cycle, 1 - e[k+1]/e[k]."""
+    errors = _samples(errors, "errors", 2)
+    if np.any(errors[:-1] == 0):
+        raise MeasureError("a zero error has no decay rate")
+    return 1.0 - errors[1:] / errors[:-1]
+
+
+def step_settles(errors, expected, cycles=4, factor=2.0):
+    """Whether a step's error shrinks toward zero in each of the next cycles at the expected rate.
+
+    errors starts at the cycle of the step. Every one of the next `cycles`
+    rates must lie within a factor of the expected rate, which also keeps the
+    sign of the error. Returns (flag, rates).
+    """
+    errors = _samples(errors, "errors", 2)
+    expected = _number(expected, "expected", positive=True)
+    cycles = _count(cycles, "cycles", 1)
+    factor = _number(factor, "factor", positive=True)
+    if factor < 1:
+        raise MeasureError(f"factor = {factor} must be at least 1")
+    if errors.size < cycles + 1:
+        raise MeasureError(f"{errors.size} errors, {cycles + 1} needed")
+    rates = decay_rates(errors[:cycles + 1])
+    flag = bool(np.all((rates >= expected / factor) & (rates <= expected * factor)))
+    return flag, rates
+
+
+def settled_window(errors, length, tolerance, first=0):
+    """Index of the first run of `length` errors, from `first` on, whose mean lies within tolerance.
+
+    Returns None when no such run exists.
+    """
+    errors = _samples(errors, "errors")
+    length = _count(length, "length", 1)
+    first = _count(first, "first", 0)
+    tolerance = _number(tolerance, "tolerance", positive=True)
+    for start in range(first, errors.size - length + 1):
+        if abs(np.mean(errors[start:start + length])) < tolerance:
+            return start
+    return None
+
+
+def drift(times, errors):
+    """Change of the error over the window along its fitted line (same unit as errors)."""
+    times = _increasing(times, "times", 2)
+    errors = _samples(errors, "errors", 2)
+    _same_length(times, errors)
+    slope = np.polyfit(times, errors, 1)[0]
+    return float(slope * (times[-1] - times[0]))
+
+
+def edge_counts(fb_edges, out_edges):
+    """Output edges inside each feedback cycle (first edge excluded, last included)."""
+    fb_edges = _increasing(fb_edges, "feedback edges")
+    out_edges = _increasing(out_edges, "output edges")
+    if out_edges[0] > fb_edges[0] or out_edges[-1] < fb_edges[-1]:
+        raise MeasureError("output edges do not cover the feedback cycles")
+    return np.diff(np.searchsorted(out_edges, fb_edges, side="right"))
+
+
+def high_time(time, value, level, points):
+    """Time that value has spent above level from time[0] up to each of the points.
+
+    Crossings are interpolated linearly between samples, as in crossings().
+    """
+    time = _increasing(time, "time")
+    value = _samples(value, "value", 2)
+    _same_length(time, value)
+    level = _number(level, "level")
+    points = _samples(points, "points")
+    if points.min() < time[0] or points.max() > time[-1]:
+        raise MeasureError("a point lies outside the record")
+
+    above = value > level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    grid = np.union1d(np.union1d(time, t0 + (level - v0) * (t1 - t0) / (v1 - v0)), points)
+    state = np.interp(0.5 * (grid[1:] + grid[:-1]), time, value) > level
+    total = np.concatenate(([0.0], np.cumsum(state * np.diff(grid))))
+    return total[np.searchsorted(grid, points)]
+
+
+def net_pulse(time, up, dn, level, cycle_edges):
+    """Mean of up width minus dn width over the cycles between successive cycle_edges."""
+    cycle_edges = _increasing(cycle_edges, "cycle edges")
+    up_time = high_time(time, up, level, cycle_edges)
+    dn_time = high_time(time, dn, level, cycle_edges)
+    return float(np.mean(np.diff(up_time - dn_time)))

@@ -7,8 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, average_power, crossings, duty_cycle,
-                           frequency, locked, phase_errors, read_wrdata, spur_dbc)
+from model.measure import (MeasureError, area_delay, average_power, crossings, decay_rates,
+                           drift, duty_cycle, edge_advance, edge_counts, frequency, high_time,
+                           locked, net_pulse, phase_errors, quadrature_advance, read_wrdata,
+                           settled_window, spur_dbc, step_delay, step_settles)
 
 # ----------------------------------------------------------------------------
 # Synthetic signals
@@ -423,3 +425,222 @@ def test_duty_cycle_glitch_raises():
     value = np.where(glitch, 0.0, value)
     with pytest.raises(MeasureError, match="uneven"):
         duty_cycle(time, value, VDD / 2, 1.3 * T_OUT, 17.6 * T_OUT)
+
+
+# ----------------------------------------------------------------------------
+# Twin runs and step responses
+# ----------------------------------------------------------------------------
+
+def test_edge_advance_sign_and_size():
+    twin = T_OUT * np.arange(40)
+    early = twin - np.where(twin > 20 * T_OUT, 3e-12, 0.0)
+    times, advance = edge_advance(early, twin, 10 * T_OUT, 30 * T_OUT)
+    assert times[0] == pytest.approx(10 * T_OUT)
+    assert advance[times <= 20 * T_OUT] == pytest.approx(0.0, abs=1e-18)
+    assert advance[times > 20 * T_OUT] == pytest.approx(3e-12)
+    _, late = edge_advance(twin + 2e-12, twin, 0, 30 * T_OUT)
+    assert late == pytest.approx(-2e-12)
+
+
+def test_edge_advance_past_a_period():
+    twin = T_OUT * np.arange(60)
+    fast = (T_OUT / 1.2) * np.arange(70)
+    times, advance = edge_advance(fast, twin, 0, 50 * T_OUT)
+    assert advance == pytest.approx(times - times / 1.2)
+    assert advance[-1] > T_OUT
+
+
+def test_edge_advance_bad_input_raises():
+    twin = T_OUT * np.arange(20)
+    with pytest.raises(MeasureError):
+        edge_advance(twin + 0.6 * T_OUT, twin, 0, 10 * T_OUT)
+    with pytest.raises(MeasureError):
+        edge_advance(twin, twin, 30 * T_OUT, 40 * T_OUT)
+    times, _ = edge_advance(twin[:10], twin, 0, 15 * T_OUT)
+    assert times.size == 10
+    with pytest.raises(MeasureError):
+        edge_advance(twin[::-1], twin, 0, 10 * T_OUT)
+
+
+def quadrature(time, frequency_hz, lead):
+    angle = 2 * np.pi * frequency_hz * (time + lead)
+    return np.cos(angle), np.sin(angle)
+
+
+def test_quadrature_advance_known_lead():
+    frequency_hz = F_REF
+    time = np.linspace(0, 5 * T_REF, 4001)
+    twin_time = np.linspace(0, 5 * T_REF, 3001)
+    lead = np.where(time > 2 * T_REF, 4e-12, 0.0)
+    x, y = quadrature(time, frequency_hz, lead)
+    twin_x, twin_y = quadrature(twin_time, frequency_hz, 0.0)
+    after = quadrature_advance(time, x, y, twin_time, twin_x, twin_y, frequency_hz, 3 * T_REF, 5 * T_REF)
+    before = quadrature_advance(time, x, y, twin_time, twin_x, twin_y, frequency_hz, 0, T_REF)
+    assert after == pytest.approx(4e-12, rel=1e-3)
+    assert before == pytest.approx(0.0, abs=1e-15)
+    lag = quadrature_advance(twin_time, twin_x, twin_y, time, x, y, frequency_hz, 3 * T_REF, 5 * T_REF)
+    assert lag == pytest.approx(-4e-12, rel=1e-3)
+
+
+def test_quadrature_advance_bad_input_raises():
+    time = np.linspace(0, T_REF, 100)
+    x, y = quadrature(time, F_REF, 0.0)
+    with pytest.raises(MeasureError):
+        quadrature_advance(time, x, y, time, x, y, F_REF, 0, 2 * T_REF)
+    with pytest.raises(MeasureError):
+        quadrature_advance(time, x[:-1], y, time, x, y, F_REF, 0, T_REF)
+    with pytest.raises(MeasureError):
+        quadrature_advance(time, x, y, time, x, y, 0.0, 0, T_REF)
+
+
+def test_step_delay_of_first_order_lag():
+    tau, t_step, fraction = 30e-12, 1e-9, 0.15
+    times = np.linspace(t_step + 10 * tau, t_step + 1e-9, 50)
+    lead = fraction * (times - t_step - tau * (1 - np.exp(-(times - t_step) / tau)))
+    slope, delay = step_delay(times, lead, t_step)
+    assert slope == pytest.approx(fraction, rel=1e-4)
+    assert delay == pytest.approx(tau, rel=1e-3)
+    slope, delay = step_delay(times, -lead, t_step)
+    assert slope == pytest.approx(-fraction, rel=1e-4)
+    assert delay == pytest.approx(tau, rel=1e-3)
+
+
+def test_step_delay_bad_input_raises():
+    with pytest.raises(MeasureError):
+        step_delay([1e-9, 2e-9, 3e-9], [1e-12, 1e-12, 1e-12], 0.0)
+    with pytest.raises(MeasureError):
+        step_delay([1e-9, 2e-9], [1e-12, 2e-12], 0.0)
+    with pytest.raises(MeasureError):
+        step_delay([1e-9, 2e-9, 3e-9], [1e-12, np.nan, 2e-12], 0.0)
+
+
+def test_area_delay_of_rc_step():
+    tau, t_step = 25e-12, 0.5e-9
+    time = np.linspace(0, 1.5e-9, 3001)
+    baseline = np.full_like(time, 0.4)
+    value = baseline + 0.1 * np.where(time > t_step, 1 - np.exp(-(time - t_step) / tau), 0.0)
+    assert area_delay(time, value, baseline, t_step, 1.5e-9) == pytest.approx(tau, rel=1e-2)
+    assert area_delay(time, 2 * baseline - value, baseline, t_step, 1.5e-9) == pytest.approx(tau, rel=1e-2)
+
+
+def test_area_delay_bad_input_raises():
+    time = np.linspace(0, 1e-9, 100)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        area_delay(time, flat, flat, 0.2e-9, 0.9e-9)
+    with pytest.raises(MeasureError):
+        area_delay(time, flat + 1, flat, 0.2e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        area_delay(time, flat[:-1], flat, 0.2e-9, 0.9e-9)
+
+
+def test_decay_rates_known_and_sign():
+    assert decay_rates([-30.0, -25.0, -20.0]) == pytest.approx([1 / 6, 0.2])
+    assert decay_rates([10.0, -5.0]) == pytest.approx([1.5])
+    with pytest.raises(MeasureError):
+        decay_rates([5.0, 0.0, 1.0])
+    with pytest.raises(MeasureError):
+        decay_rates([5.0])
+
+
+def geometric(start, rate, count):
+    return start * (1 - rate) ** np.arange(count)
+
+
+@pytest.mark.parametrize("start", [-30.0, 20.0])
+def test_step_settles_at_expected_rate(start):
+    flag, rates = step_settles(geometric(start, 1 / 6, 6), 1 / 6)
+    assert flag
+    assert rates == pytest.approx([1 / 6] * 4)
+
+
+@pytest.mark.parametrize("rate, expected", [(0.04, 1 / 6), (0.4, 1 / 6), (1 / 6, 0.05), (1 / 6, 0.5)])
+def test_step_settles_outside_factor_two(rate, expected):
+    assert not step_settles(geometric(-30.0, rate, 5), expected)[0]
+
+
+@pytest.mark.parametrize("bad_cycle", [0, 3])
+def test_step_settles_one_bad_cycle_in_either_place(bad_cycle):
+    errors = list(geometric(-30.0, 1 / 6, 5))
+    errors[bad_cycle + 1] = errors[bad_cycle]
+    assert not step_settles(errors, 1 / 6)[0]
+
+
+def test_step_settles_ignoring_ring_and_wrong_sign_fail():
+    assert not step_settles([-30.0] * 5, 1 / 6)[0]
+    assert not step_settles(geometric(-30.0, -1 / 6, 5), 1 / 6)[0]
+
+
+def test_step_settles_bad_input_raises():
+    with pytest.raises(MeasureError):
+        step_settles([-30.0, -25.0, -20.0], 1 / 6)
+    with pytest.raises(MeasureError):
+        step_settles(geometric(-30.0, 1 / 6, 5), 0.0)
+    with pytest.raises(MeasureError):
+        step_settles(geometric(-30.0, 1 / 6, 5), 1 / 6, factor=0.5)
+
+
+def test_settled_window_first_run():
+    errors = [9.0, 6.0, -1.0, 1.0, 0.5, 3.0, 0.2]
+    assert settled_window(errors, 3, 1.5) == 2
+    assert settled_window(errors, 3, 1.5, first=3) == 4
+    assert settled_window(errors, 3, 0.1) is None
+    assert settled_window(errors[::-1], 3, 1.5) == 0
+
+
+def test_settled_window_bad_input_raises():
+    with pytest.raises(MeasureError):
+        settled_window([1.0, "x"], 1, 1.5)
+    with pytest.raises(MeasureError):
+        settled_window([1.0, 2.0], 0, 1.5)
+    with pytest.raises(MeasureError):
+        settled_window([1.0, 2.0], 1, -1.0)
+
+
+def test_drift_along_line():
+    times = T_REF * np.arange(8)
+    assert drift(times, 2.0 + 0.5 * np.arange(8)) == pytest.approx(3.5)
+    assert drift(times, 2.0 - 0.5 * np.arange(8)) == pytest.approx(-3.5)
+    assert drift(times, np.full(8, 4.0)) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        drift(times[:1], [1.0])
+    with pytest.raises(MeasureError):
+        drift(times, np.ones(7))
+
+
+def test_edge_counts_per_feedback_cycle():
+    out = T_OUT * np.arange(100)
+    fb = out[[3, 19, 35, 50]]
+    assert list(edge_counts(fb, out)) == [16, 16, 15]
+    with pytest.raises(MeasureError):
+        edge_counts(fb, out[10:])
+    with pytest.raises(MeasureError):
+        edge_counts(fb[::-1], out)
+
+
+def pulses(time, width, period=T_REF, delay=0.1e-9):
+    """Trapezoid pulses of the given width at half height, one each period."""
+    phase = (time - delay) % period
+    rise = np.clip(phase / T_EDGE + 0.5, 0, 1)
+    fall = np.clip((width - phase) / T_EDGE + 0.5, 0, 1)
+    return VDD * np.minimum(rise, fall) * (phase < period - T_EDGE)
+
+
+def test_high_time_and_net_pulse():
+    time = np.linspace(0, 6 * T_REF, 24001)
+    up, dn = pulses(time, 60e-12), pulses(time, 45e-12)
+    cycles = 0.05e-9 + T_REF * np.arange(6)
+    assert np.diff(high_time(time, up, VDD / 2, cycles)) == pytest.approx([60e-12] * 5, rel=1e-3)
+    assert net_pulse(time, up, dn, VDD / 2, cycles) == pytest.approx(15e-12, rel=1e-2)
+    assert net_pulse(time, dn, up, VDD / 2, cycles) == pytest.approx(-15e-12, rel=1e-2)
+
+
+def test_net_pulse_bad_input_raises():
+    time = np.linspace(0, 2 * T_REF, 1001)
+    up = pulses(time, 60e-12)
+    with pytest.raises(MeasureError):
+        net_pulse(time, up, up[:-1], VDD / 2, [0.1e-9, 1e-9])
+    with pytest.raises(MeasureError):
+        net_pulse(time, up, up, VDD / 2, [0.1e-9, 3 * T_REF])
+    with pytest.raises(MeasureError):
+        net_pulse(time, up, up, VDD / 2, [1e-9, 0.1e-9])
