@@ -43,7 +43,8 @@ RELEASE = 50e-12              # divider reset released
 # settling run (fitted ring and divider)
 SETTLING_ERROR = 100e-12      # fb late at the first comparison
 # 64 cycles, not 100, because the fitted deck costs about 15 s of CPU a simulated ns
-# at 2 ps; the proportional path alone takes a 100 ps error under 4 ps in 32 cycles
+# at 2 ps. At tt the kick removes about a tenth of the error a cycle, which takes
+# 100 ps under 4 ps in 32 cycles, and the last 32 are judged.
 SETTLING_CYCLES = 64
 TRACK_CYCLE = 24
 LOCK_WINDOW = 32

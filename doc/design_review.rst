@@ -11,8 +11,8 @@ Ustrel design review
 
 The plan was reviewed by reading and hand calculation before any circuit was
 drawn, a second review of the plan added R13 to R16, and the review of the
-first closed loop added R17 to R31. Each finding below
-was worked through a concrete case. The table gives the failing case, its
+first closed loop added R17 to R31. Each finding below was worked through a
+concrete case. The table gives the failing case, its
 severity, the fix that is now in the design, and the test or run that covers
 it. A finding whose cover is "not built yet" has its open part listed in
 ``signoff/pending``.
@@ -183,10 +183,14 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The PFD reset overlap (129 to 259 ps) put any source-sink difference
        on vctl every cycle.
      - medium
-     - Exclusive pulses (up and not dn, dn and not up) drive the switches,
-       and the idle current is dumped into a node held at vctl.
-     - ``pfd`` deck (net charge in lock 0.04 ps of Ip at tt). The
-       mismatch seeds of the detector bench are not built yet.
+     - Both PFD pulses close together one buffer after the later flop is
+       set, ahead of the reset, so source and sink conduct together for
+       32 to 68 ps instead of 129 to 259 ps, and the idle current is dumped
+       into a node held at vctl.
+     - ``pfd`` deck, ``pfd_linear`` row (net charge in lock 0.06 ps of Ip at
+       tt, 0.22 ps at ss). The aim of 15 ps of common conduction is missed
+       (see the failure note on the PFD's dead zone). The mismatch seeds of the detector bench are not
+       built yet.
    * - R22
      - CI took 45 minutes, bounded by the loop bench at ss.
      - high
@@ -225,10 +229,11 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The kit-flop overlap floor and separate source and sink mirrors give
        -24 to -18 dBc at mean plus three sigma.
      - high
-     - Exclusive pulses keep the overlap off vctl, and the sink copies the
-       source through one local mirror.
-     - ``pfd`` deck without mismatch. The detector bench over 16 seeds is
-       not built yet.
+     - The early common close keeps the reset overlap off vctl, and the sink
+       gate comes from a replica of the source, switch and sink held at vctl,
+       so the sink follows the source over the whole vctl range.
+     - ``pfd`` deck without mismatch, ``pfd_kick_balance`` row. The detector
+       bench over 16 seeds is not built yet.
    * - R28
      - The two-run route could not show the size of the correction.
      - high
@@ -265,12 +270,12 @@ yet.
 2. Closed loop on transistors
 =============================
 
-A 2 ns slice of the whole IP on transistors costs about 36 s of CPU at tt, so
+The whole IP on transistors costs 21 to 27 s of CPU per simulated ns, so
 100 reference cycles would take over an hour a corner. The loop bench
 therefore uses the two runs that the specification allows, and every figure
-it prints names its run. Neither run gives lock yet: the in-lock run drifts
-out of the lock band and the settling run stalls at its first reference
-edge at tt and ff (see the failure notes).
+it prints names its run. Both are started from the operating point of the
+analog blocks at the corner, with the filtered lines preset against the
+start-up kick of the devices' internal nodes.
 
 .. list-table::
    :header-rows: 1
@@ -278,12 +283,20 @@ edge at tt and ff (see the failure notes).
 
    * - Run
      - Content
-   * - in-lock run
-     - Every block on transistors with the integral path co-simulated, ten
-       reference cycles started near lock with fb 15 ps late. It gives the
-       count of 16, the sign of the first correction, the spur and the power.
+   * - pulse check
+     - Proportional pulses of 20, 40 and 100 ps on the transistor ring and on
+       the fitted oscillator; the phase each moves must agree within 20 %.
+       It also gives the kicks and the control pole that the fit uses.
    * - settling run
      - Reference path, detectors, proportional path, DAC and bias on
-       transistors, the ring and divider replaced by an oscillator fitted to
-       the ring's measured line at the chosen band, 100 cycles from a 100 ps
-       phase error. It gives the lock flag and the settled phase error.
+       transistors (``ustrel_front``), the ring and divider replaced by a
+       continuous-phase quadrature oscillator fitted to the ring at this
+       corner, with the control pole ahead of it, 64 cycles from a 100 ps
+       phase error. It gives the lock flag over the last 32 cycles.
+   * - transistor run and twin
+     - Every block on transistors (``ustrel_core``) with the integral path
+       co-simulated, started near lock with the start phase taken from the
+       first fb edge. The twin has no reference steps, the stepped run takes
+       +30 ps and then -30 ps, and the difference of their fb phases is the
+       step response, judged cycle by cycle against the kick. The twin gives
+       the count, the drift, the spur and the power.

@@ -21,7 +21,8 @@ def main():
     curves = defaultdict(dict)
     with open(source) as table:
         for row in csv.DictReader(table):
-            if row["drive"] == "off":
+            # the coarse code-8 points only locate the bands, so they are left out
+            if row["drive"] == "off" and int(row["code"]) != 8:
                 curves[int(row["band"])][int(row["code"])] = float(row["f_ghz"])
     if not curves:
         raise SystemExit(f"{source} holds no data")
