@@ -345,7 +345,7 @@ def edge_advance(edges, twin_edges, t_start, t_stop):
     Returns (twin edge times, advance), the advance positive when the edge comes
     earlier than the twin's. The twin's first edge in the window pairs with the
     nearest edge, which must lie within half of the twin's median period, and
-    the later edges pair in order from there, so the lead may grow past a period.
+    the later edges pair in order from there, so the advance may grow past a period.
     Twin edges beyond the last edge are left out.
     """
     edges = _increasing(edges, "edges")
@@ -387,9 +387,9 @@ def quadrature_advance(time, x, y, twin_time, twin_x, twin_y, frequency_hz, t_st
 
 
 def step_delay(times, advance, t_step):
-    """Fractional rate change and delay of a rate step, from the lead it builds up.
+    """Fractional rate change and delay of a rate step, from the advance it builds up.
 
-    After a step of rate at t_step through a lag, the lead grows along the line
+    After a step of rate at t_step through a lag, the advance grows along the line
     slope*(t - t_step - delay). The line is fitted to all points given, which
     should lie well after the lag has settled.
     """
@@ -399,7 +399,7 @@ def step_delay(times, advance, t_step):
     t_step = _number(t_step, "t_step")
     slope, intercept = np.polyfit(times, advance, 1)
     if abs(slope) * (times[-1] - times[0]) <= 1e-9 * np.max(np.abs(advance)):
-        raise MeasureError("the lead does not grow, so there is no rate step")
+        raise MeasureError("the advance does not grow, so there is no rate step")
     return float(slope), float(-intercept / slope - t_step)
 
 
