@@ -51,8 +51,9 @@ the recorded times.
 2. Bench limits
 ===============
 
-The ring bench keeps its 30 minutes against its 12-minute runs. The PFD deck
-has 30 minutes against 17. The loop bench's one complete attempt at tt ran to
+In the CI run, with every bench running at once, the ring bench took 26
+minutes and the PFD deck ran out of its 30 minutes at two corners, so the
+ring bench now has 45 minutes and the PFD deck 60. The loop bench's one complete attempt at tt ran to
 its former 45-minute limit inside its 100-cycle settling run, so the settling
 run was cut to 64 cycles (at the kick measured at tt, a tenth of the error
 a cycle, the proportional path alone takes a 100 ps error under 4 ps in 32

@@ -73,4 +73,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 114 passed) and the whole sign-off, then prints `signoff/pending`. On a clean clone of this submission's design with an empty HOME it took 75 min 16 s of wall time and ended in SIGNOFF FAIL with exit code 1, because the PFD deck ran out of its 30-minute limit at two corners while every bench ran at once (its runs alone take 16 to 17 min), and the `pfd_linear` and `pfd_kick_balance` rows were not on the pending list. The limit is now 60 minutes and both rows are listed; that change was not run through CI again. The loop bench bounds the wall time: it took 72 of its 75 minutes at tt and ran out of time at ss. CPU records are in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 114 passed) and the whole sign-off, then prints `signoff/pending`. On a clean clone of this submission's design with an empty HOME it took 75 min 16 s of wall time and ended in SIGNOFF FAIL with exit code 1, because the PFD deck ran out of its 30-minute limit at two corners while every bench ran at once (its runs alone take 16 to 17 min), and the `pfd_linear` and `pfd_kick_balance` rows were not on the pending list. The limit is now 60 minutes and both rows are listed, and the ring bench, which took 26 of its 30 minutes in that run, now has 45; these changes were not run through CI again. The loop bench bounds the wall time: it took 72 of its 75 minutes at tt and ran out of time at ss. CPU records are in `doc/cpu_time.rst`.
