@@ -72,10 +72,6 @@ FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
 KICK_TIME = 0.3e-9
 KICK_PASSES = 3
 
-# band search of the loop's own decks, used if the ring bench's sweep fails
-SWEEP_BANDS = (0, 8, 16, 24, 31)
-SWEEP_SETTLE = 0.7e-9
-SWEEP_STOP = 1.6e-9
 
 # pulse check of the fitted oscillator against the transistor ring
 PULSES = (20e-12, 40e-12, 100e-12)
@@ -397,58 +393,14 @@ def fitted_deck(vdd, preset, nodes, fit, ref_edges, hold, stop, wave, track_on, 
 # ----------------------------------------------------------------------------
 
 def ring_preset(runner, vdd):
-    """Band and fractional DAC code that put the ring at 16 x f_ref, from the ring's own sweeps."""
+    """Band and fractional DAC code that put the ring at 16 x f_ref, from the ring bench's sweep."""
     started = clock.monotonic()
     # the ring's sweeps share the bench's limit on simultaneous runs
-    if hasattr(ring, "WORKERS"):
-        ring.WORKERS = min(ring.WORKERS, PARALLEL)
-    try:
-        result = ring.preset(runner.header, runner.netlist, runner.folder("sweep"), vdd, TARGET_GHZ, PROP_GAIN)
-        result["sweep"] = "ring"
-    except spice.SpiceError as error:
-        print(f"ring sweep failed, so the band is found from the loop's own decks: {error}", file=sys.stderr)
-        result = own_preset(runner, vdd)
-        result["sweep"] = "loop"
+    ring.WORKERS = min(ring.WORKERS, PARALLEL)
+    result = ring.preset(runner.header, runner.netlist, runner.folder("sweep"), vdd, TARGET_GHZ, PROP_GAIN)
     runner.records["sweep"] = {"wall_s": clock.monotonic() - started}
     result["code_step_hz"] = 1e9 * (result["f_code15_ghz"] - result["f_code0_ghz"]) / 15
     return result
-
-
-def settings_rates(runner, vdd, settings):
-    """Rate (GHz) and mean vctl of the transistor ring at each (band, code), each from its operating point."""
-    nodes = {item: analog_op(runner, vdd, item[0], item[1], f"op_{item[0]}_{item[1]}") for item in settings}
-    decks, saved = {}, None
-    for band, code in settings:
-        lines, saved = pulse_deck(vdd, {"band": band, "code": code}, nodes[band, code], None, False)
-        decks[f"sweep_{band}_{code}"] = ("\n".join(lines + control(SWEEP_STOP, saved, f"sweep_{band}_{code}.txt")),
-                                         ["run_done"])
-    for job in runner.submit(decks).values():
-        job.result()
-    result = {}
-    for band, code in settings:
-        wave = read(runner, f"sweep_{band}_{code}", saved)
-        level = 0.5 * (wave["v(ck)"].max() + wave["v(ck)"].min())
-        edges = measure.crossings(wave["time"], wave["v(ck)"], level, "rise")
-        inside = wave["time"] > SWEEP_SETTLE
-        result[band, code] = (measure.frequency(edges[edges > SWEEP_SETTLE]) / 1e9,
-                              float(wave["v(vctl)"][inside].mean()))
-    return result
-
-
-def own_preset(runner, vdd):
-    """Band and code from a coarse sweep at mid-code and both ends of the nearest band."""
-    coarse = settings_rates(runner, vdd, [(band, 8) for band in SWEEP_BANDS])
-    fit = np.poly1d(np.polyfit(SWEEP_BANDS, [coarse[band, 8][0] for band in SWEEP_BANDS], 2))
-    band = int(min(range(32), key=lambda item: abs(fit(item) - TARGET_GHZ)))
-    for _ in range(2):
-        ends = settings_rates(runner, vdd, [(band, 0), (band, 15)])
-        (f_low, v_low), (f_high, v_high) = ends[band, 0], ends[band, 15]
-        code = 15 * (TARGET_GHZ - f_low) / (f_high - f_low)
-        if 0 <= code <= 15:
-            break
-        band = min(max(band + (1 if code > 15 else -1), 0), 31)
-    return {"band": band, "code": code, "f_code0_ghz": f_low, "f_code15_ghz": f_high,
-            "v_code0": v_low, "v_code15": v_high, "kv_ghz_per_v": (f_high - f_low) / (v_high - v_low)}
 
 
 def analog_op(runner, vdd, band, code, name):
@@ -863,7 +815,6 @@ def main():
     preset = ring_preset(runner, vdd)
     code = int(round(min(max(preset["code"], 0.0), 15.0)))
     figures.update({"preset_band": preset["band"], "preset_code": preset["code"],
-                    "preset_from_ring_bench": int(preset["sweep"] == "ring"),
                     "preset_kv_ghz_per_v": preset["kv_ghz_per_v"],
                     "preset_code_step_mhz": preset["code_step_hz"] / 1e6})
     start_nodes = analog_op(runner, vdd, preset["band"], RESET_CODE, "op_start")

@@ -22,8 +22,6 @@ WINDOW = 1.2e-9           # measured part of a run
 MIN_EDGES = 7
 CREEP_LIMIT = 1.0         # MHz per ns
 KICK_GAIN = (1, 1)        # gain0, gain1: the highest proportional gain, 1.5
-BIAS_PORTS = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop")
-SLOW_PORTS = BIAS_PORTS + ("vmid",)
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 WORKERS = 3               # ngspice runs side by side, one thread each
 # The fixture's operating point fails at a few settings with one solver or the other,
@@ -32,72 +30,12 @@ SOLVERS = ("klu", "", "reltol=1e-4")
 
 
 # ----------------------------------------------------------------------------
-# Bias operating point
+# Settings, each simulated from its own operating point
 # ----------------------------------------------------------------------------
-
-def bias_presets(header, netlist, workdir, vdd):
-    """Every slow node of the bias block and the DAC's replica in the operating state.
-
-    The bias block runs with en high and settle low, the DAC at code 8. Bias nodes are
-    keyed by their names inside the subcircuit, the DAC's replica nodes as "dac.NAME",
-    and ports by port name (the four bias lines and vmid).
-    """
-    body = "\n".join([
-        supply(vdd),
-        "xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
-        "xlow  0 vdd low TIELOx1_ASAP7_75t_R",
-        "xbias high low " + " ".join(BIAS_PORTS) + " vdd 0 bias",
-        "xdac low low low high pbias_dac vctl vmid vdd 0 dac",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print all > bias_nodes.txt",
-        "echo bias_op_done = 1",
-        ".endc",
-    ])
-    spice.run("bias_op", body, workdir, header, netlist, expect=["bias_op_done"])
-    presets = {}
-    for line in (Path(workdir) / "bias_nodes.txt").read_text().splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if name.startswith("xbias.") and "#" not in name and name.count(".") == 1:
-            presets[name.split(".", 1)[1]] = float(value)
-        elif name in ("xdac.vrep",):
-            presets["dac.vrep"] = float(value)
-        elif name in SLOW_PORTS:
-            presets[name] = float(value)
-    missing = [port for port in SLOW_PORTS + ("dac.vrep",) if port not in presets]
-    if missing or len(presets) <= len(SLOW_PORTS) + 1:
-        raise measure.MeasureError(f"bias operating point lacks {missing or 'its internal nodes'}")
-    return presets
-
-
-def preset_ic(presets, instance, ports=None, dac_instance="xdac"):
-    """One .ic line that starts the bias block and the DAC's replica at their operating point.
-
-    instance is the bias block's path, dac_instance the DAC's, and ports maps the bias
-    lines and vmid to the deck's nets.
-    """
-    ports = ports or {port: port for port in SLOW_PORTS}
-    terms = []
-    for name, value in sorted(presets.items()):
-        if name in SLOW_PORTS:
-            node = ports[name]
-        elif name.startswith("dac."):
-            node = f"{dac_instance}.{name[4:]}"
-        else:
-            node = f"{instance}.{name}"
-        terms.append(f"v({node})={value:.6f}")
-    return ".ic " + " ".join(terms)
-
 
 def supply(vdd):
     return f"vsup vdd 0 {vdd:g}"
 
-
-# ----------------------------------------------------------------------------
-# Settings, each simulated from its own operating point
-# ----------------------------------------------------------------------------
 
 def setting(band, code, drive="off", gain=(1, 0)):
     """One ring setting: band, DAC code, proportional drive (off, idle, up, down) and gain."""
