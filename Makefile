@@ -8,13 +8,13 @@ LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
 
 RTL_INTEGRAL := rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
 
-.PHONY: all setup rtl test loop ring signoff cosim-smoke loop-behavioural clean
+.PHONY: all setup rtl test loop ring logic model fits signoff cosim-smoke loop-behavioural clean
 
 all: rtl
 
 # ---------------------------------------------------------------- set-up
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib cocotb
 
 # ---------------------------------------------------------------- logic
 rtl: build/rtl/ustrel_integral.vvp
@@ -36,6 +36,18 @@ loop: rtl
 ring:
 	signoff sim $(SIGNOFF) ring --corner tt
 	$(PYTHON) doc/plot_tuning.py build/signoff/ustrel.sim.ring/spec/ring/tt/tuning.csv doc/tuning_curves.png
+
+logic:
+	signoff sim $(SIGNOFF) logic --corner tt
+
+model: rtl
+	signoff sim $(SIGNOFF) model --corner tt
+
+# The committed fits of the logic bench come from the ring bench at each corner
+fits:
+	for corner in tt ss ff; do signoff sim $(SIGNOFF) ring --corner $$corner && \
+	  $(PYTHON) -m model.ringfit build/signoff/ustrel.sim.ring/spec/ring/$$corner/tuning.csv $$corner \
+	  tests/cases/fit_$$corner.json || exit 1; done
 
 cosim-smoke: rtl
 	mkdir -p build

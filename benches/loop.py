@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import ring  # noqa: E402
-from model import measure, spice  # noqa: E402
+from model import measure, spice, zmodel  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Plan
@@ -28,7 +28,8 @@ REF_HZ = 375e6
 RATIO = 16
 TARGET_GHZ = RATIO * REF_HZ / 1e9
 PERIOD = 1 / REF_HZ
-PROP_GAIN = (1, 0)            # gain0, gain1: Ip at its nominal value
+PROP_GAIN = (1, 1)            # gain0, gain1: the highest gain, 1.5 times Ip, as in the ring bench
+PROP_CODE = PROP_GAIN[0] + 2 * PROP_GAIN[1]
 DCC_NEUTRAL = 32
 CORE = ROOT / "spice/ustrel_core.sp"
 VVP = ROOT / "build/rtl/ustrel_integral.vvp"
@@ -51,9 +52,10 @@ LOCK_WINDOW = 32
 FITTED_BUFFER = 15e-12        # oscillator crossing to fb through the kit buffer, nominal
 REF_DELAY = 45e-12            # reference source to ref_clk, nominal, for placing the settling run's edges
 # The settling run keeps the transistor decks' 2 ps. At 4 ps it stalled at tt on a
-# reference edge in the detectors' kit cells; further steps may be listed here and
-# are tried in turn, a finer one only after a collapsed step.
-SETTLING_STEPS = ("2p",)
+# reference edge in the detectors' kit cells. At ff a run at 2 ps collapsed at one
+# reference edge and the same run at 1.9 ps passed it, so a collapsed run is
+# repeated once at 1.9 ps.
+SETTLING_STEPS = ("2p", "1.9p")
 
 # transistor run and its twin
 START_ERROR = 10e-12          # fb late at the first comparison
@@ -83,6 +85,10 @@ PULSE_EDGE = 10e-12
 PULSE_TOLERANCE = 0.2
 
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
+# Source resistance of every bench source that drives a kit cell. Without it the
+# Newton iterations on the cell's internal nodes fail at an edge that follows a long
+# time step.
+SOURCE_OHMS = "1k"
 STATS = {"traniter": r"Transient iterations\s*=\s*(\d+)",
          "tranpoints": r"Transient timepoints\s*=\s*(\d+)",
          "trantime": r"Transient analysis time\s*=\s*([0-9.eE+-]+)"}
@@ -163,7 +169,8 @@ def step_points(before, at, after):
 
 def driven(name, points, vdd):
     """A control line from a PWL source through a kit inverter on the bench supply."""
-    return [f"v{name}_in {name}_in 0 {level_pwl(points, vdd)}",
+    return [f"v{name}_in {name}_src 0 {level_pwl(points, vdd)}",
+            f"r{name}_in {name}_src {name}_in {SOURCE_OHMS}",
             f"xi_{name} 0 vdd_b {name}_in {name} {KIT_INVERTER}"]
 
 
@@ -254,7 +261,9 @@ def logic(vdd, preset_code, hold, track_on, ref_net, load_edge=LOAD_EDGE):
         "input_load=1f t_rise=10p t_fall=10p)",
         "acode [d3 d2 d1 d0] [c3_a c2_a c1_a c0_a] to_analog",
     ]
-    lines += [f"xi_code{bit} 0 vdd_b c{bit}_a dac_code{bit} {KIT_INVERTER}" for bit in range(4)]
+    for bit in range(4):
+        lines += [f"rcode{bit} c{bit}_a c{bit}_r {SOURCE_OHMS}",
+                  f"xi_code{bit} 0 vdd_b c{bit}_r dac_code{bit} {KIT_INVERTER}"]
     return lines
 
 
@@ -297,13 +306,15 @@ def core_deck(vdd, preset, nodes, ref_edges, hold, stop, wave, track_on=None, ex
         "",
         "* ---------------------------------------------------------------- stimuli",
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
-        f"xi_ref 0 vdd_b ref_src ref_in {KIT_INVERTER}",
+        f"rref_in ref_src ref_drive {SOURCE_OHMS}",
+        f"xi_ref 0 vdd_b ref_drive ref_in {KIT_INVERTER}",
         *static,
         *driven("div_rst", step_points(1, RELEASE, 0), vdd),
         *driven("ring_en", step_points(0, RING_START, 1), vdd),
         f"vsclk_in sclk_in 0 pulse({vdd:g} 0 {(LOAD_EDGE + 0.5e-9) * 1e12:.1f}p 20p 20p "
         f"{4 * PERIOD * 1e12:.1f}p {8 * PERIOD * 1e12:.1f}p)",
-        f"xi_sclk 0 vdd_b sclk_in sclk {KIT_INVERTER}",
+        f"rsclk_in sclk_in sclk_drive {SOURCE_OHMS}",
+        f"xi_sclk 0 vdd_b sclk_drive sclk {KIT_INVERTER}",
         "",
         *logic(vdd, preset["code"], hold, stop + 1e-9 if track_on is None else track_on, "ref_clk"),
         "",
@@ -367,7 +378,8 @@ def fitted_deck(vdd, preset, nodes, fit, ref_edges, hold, stop, wave, track_on, 
         "",
         "* ---------------------------------------------------------------- stimuli",
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
-        f"xi_ref 0 vdd_b ref_src ref_in {KIT_INVERTER}",
+        f"rref_in ref_src ref_drive {SOURCE_OHMS}",
+        f"xi_ref 0 vdd_b ref_drive ref_in {KIT_INVERTER}",
         *static,
         *driven("div_rst", step_points(1, RELEASE, 0), vdd),
         "",
@@ -719,7 +731,7 @@ def loop_edges(wave, plan, vdd):
     return ref_edges, fb_edges, out_edges
 
 
-def judge_transistors(twin, stepped, plan, vdd, kicks, f_out):
+def judge_transistors(twin, stepped, plan, vdd, kicks, f_out, model):
     ref_edges, fb_edges, out_edges = loop_edges(twin, plan, vdd)
     times, errors = measure.phase_errors(ref_edges, fb_edges)
     if times.size != ref_edges.size:
@@ -776,7 +788,47 @@ def judge_transistors(twin, stepped, plan, vdd, kicks, f_out):
         figures[f"step_{label}_error_ps"] = float(relative[first]) * 1e12
         figures[f"step_{label}_ok"] = int(flag)
     figures["transistor_steps_ok"] = int(steps_ok)
+    figures["model_error_pct"] = step_model_error(*model, relative, float(errors[0]))
     return figures, (times, errors)
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the z-domain model
+# ----------------------------------------------------------------------------
+
+def model_fit(preset, code, kicks):
+    """A ring fit for the model from this bench's own measurements at the preset band.
+
+    Every band carries the preset band's line through the rate at `code`, since
+    the runs stay in one band. The kicks were measured at PROP_GAIN and the fit
+    holds them at gain 1.
+    """
+    gain = zmodel.GAIN_STEPS[PROP_CODE]
+    slope = preset["code_step_hz"]
+    base = TARGET_GHZ * 1e9 - slope * code
+    return zmodel.RingFit(corner="loop", base_hz=[base] * zmodel.BANDS, slope_hz=[slope] * zmodel.BANDS,
+                          curve_hz=[0.0] * zmodel.BANDS, kv_hz_per_v=preset["kv_ghz_per_v"] * 1e9,
+                          kick_up_hz=abs(kicks["up"]) / gain, kick_down_hz=abs(kicks["down"]) / gain)
+
+
+def step_model_error(fit, code, relative, start_error):
+    """Largest gap between the model's and the transistor run's response to both steps, in % of a step."""
+    shifts = [STEP if STEP_FIRST <= cycle < STEP_FIRST + STEP_CYCLES else 0.0 for cycle in range(len(relative))]
+    predicted = zmodel.response(fit, REF_HZ, 0, code, shifts, PROP_CODE, start_error)
+    gaps = []
+    for first in (STEP_FIRST, STEP_FIRST + STEP_CYCLES):
+        window = slice(first, first + 5)
+        gaps.extend(np.abs(predicted[window] - relative[window]))
+    return 100 * float(np.max(gaps)) / STEP
+
+
+def settling_model_error(fit, code, errors):
+    """Largest gap between the model and the settling run over its acquisition, in % of the start error."""
+    # The model starts from the first comparison, so its k-th error is the run's (k+1)-th
+    cycles = min(TRACK_CYCLE, errors.size) - 1
+    acc = min(int(round(code * 1024)), zmodel.ACC_MAX)
+    run = zmodel.run_locked(fit, REF_HZ, 0, cycles, acc, PROP_CODE, track=False, start_error_s=float(errors[0]))
+    return 100 * float(np.max(np.abs(run.errors - errors[1:cycles + 1]))) / abs(float(errors[0]))
 
 
 # ----------------------------------------------------------------------------
@@ -884,6 +936,8 @@ def main():
     try:
         result, phase = judge_settling(wave, settling, vdd)
         figures.update(result)
+        figures["settling_model_error_pct"] = settling_model_error(
+            model_fit(preset, fitted_preset["code"], kicks), fitted_preset["code"], phase[1])
         write_trace(workdir, "", wave, phase, "v(vctl)")
     except measure.MeasureError as error:
         print(f"settling run not judged: {error}", file=sys.stderr)
@@ -891,7 +945,8 @@ def main():
 
     twin, step_wave = read(runner, "twin", core_saved), read(runner, "stepped", core_saved)
     try:
-        result, phase = judge_transistors(twin, step_wave, transistor, vdd, kicks, TARGET_GHZ * 1e9)
+        model = (model_fit(preset, preset["code"], kicks), preset["code"])
+        result, phase = judge_transistors(twin, step_wave, transistor, vdd, kicks, TARGET_GHZ * 1e9, model)
         figures.update(result)
         write_trace(workdir, "transistor_", twin, phase, "v(xcore.vctl)")
     except measure.MeasureError as error:

@@ -128,6 +128,10 @@ def segments(settings, expected_ghz):
         expected = expected_ghz(item)
         low = max(0.8 * expected - 0.3, 0.5)
         window = max(WINDOW, (MIN_EDGES + 1) / (low * 1e9), WINDOW * (expected / 6.0) ** 2)
+        # A forced drive leaves a period wobble of about 0.05 ps and 1.7 ns at ff,
+        # which a short window reads as creep
+        if item["drive"] in ("up", "down"):
+            window *= 2
         plan.append({**item, "stop": START + SETTLE + window})
     return plan
 

@@ -29,35 +29,54 @@ the recorded times.
      - 4 coarse and about 34 fine settings, three runs side by side: 11 min
        at tt, 12 min at ss and 12 min at ff.
    * - Loop bench, ring sweep for the preset
-     - About 4 min.
+     - About 4 min (216 s at tt on 2026-12-21).
    * - Loop bench, operating points and open run
      - About 30 s for the operating points, 72 to 85 s for the open run.
    * - Loop bench, pulse check
      - About 60 s for each transistor ring deck, 12 to 14 s for each fitted
        oscillator deck.
    * - Loop bench, transistor run and twin
-     - 57.6 ns each, 1235 s and 1574 s, about 21 to 27 s of CPU per simulated
-       ns at 3.84 Newton iterations a time point.
+     - 57.6 ns each, 1151 s and 1180 s at tt on 2026-12-21 (1235 s and
+       1574 s in the earlier CI run), about 20 to 27 s of CPU per simulated
+       ns at 3.8 Newton iterations a time point.
    * - Loop bench, settling run
-     - 120 ns at 2 ps in 1765 s, 14.7 s per simulated ns at 2.97 iterations a
-       time point. At 4 ps it stalled at 11.3 ns on a reference edge.
+     - 173 ns at 2 ps in 2124 s at tt on 2026-12-21, 12.3 s per simulated ns
+       at 3.1 iterations a time point. Larger steps were tried: with a
+       largest step of 5, 10 or 20 ps, gear or trapezoidal, the run stopped
+       with "timestep too small" at the first or second reference edge, and
+       the steps it did take needed 12 to 24 iterations each.
+   * - Loop bench, whole
+     - 2480 s at tt on 2026-12-21, with the ring, model and trim benches
+       and two helpers' runs sharing the machine.
+   * - Model bench
+     - 411 to 508 s a corner with two runs at once on a loaded machine.
+   * - Logic bench
+     - 18 s for 28 cases with two Icarus runs at once.
+   * - Bias deck
+     - 525 to 552 s a corner, three corners side by side. Its start-up run
+       needs a largest step of 10 ps: with 50 ps it stopped at ff in the
+       first 0.1 ns.
    * - PFD deck
      - 16 to 17 min a corner.
-   * - Trim, buffer and duty detector decks
-     - About 3.5 min each at tt.
+   * - Trim deck
+     - 6.7 to 7.8 min a corner with 27 codes, run beside one other ngspice.
+   * - Buffer and duty detector decks
+     - About 3.5 min each at tt; the buffer deck took 1.2 min at tt with the
+       segmented trim.
    * - Reference buffer, BBPD and divider decks
      - 1 to 2 min each.
 
 2. Bench limits
 ===============
 
-In the CI run, with every bench running at once, the ring bench took 26
-minutes and the PFD deck ran out of its 30 minutes at two corners, so the
-ring bench now has 45 minutes and the PFD deck 60. The loop bench's one complete attempt at tt ran to
-its former 45-minute limit inside its 100-cycle settling run, so the settling
-run was cut to 64 cycles (at the kick measured at tt, a tenth of the error
-a cycle, the proportional path alone takes a 100 ps error under 4 ps in 32
-cycles, and the last 32 are judged) and the limit raised to
-75 minutes. At the recorded rates the bench then needs about 45 minutes a
-corner with three runs side by side, which is over the 35 minutes aimed at.
-The CI wall time of this submission is given in the README.
+In the CI run of 2026-12-21, with every bench running at once, the ring
+bench took 26 minutes and the PFD deck ran out of its 30 minutes at two
+corners, so the ring bench has 45 minutes and the PFD deck 60. The loop
+bench took 72 of its 75 minutes at tt in that run and ran out of time at
+ss, inside its 64-cycle settling run. Its settling run alone takes 35
+minutes at tt on a shared machine, and nothing can run beside it that it
+waits for, so the loop bench now has 100 minutes. The CI aim of 30 minutes
+is therefore missed by the loop bench alone, and CI stays inside its
+120-minute limit only because the loop bench bounds it. The bias deck has
+30 minutes and the model bench 15. The CI wall time of this submission is
+given in the README.

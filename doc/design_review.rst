@@ -50,7 +50,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - high
      - Accumulator held at 7.5 codes during search, 256-cycle counts of the
        two bracketing bands, band moves at the clamp.
-     - Not built yet (band search and its cocotb cases).
+     - ``logic`` bench: a target midway between two bands, plus and minus
+       one count, on the tt, ss and ff fits.
    * - R4
      - At full scale a first-order modulator needs code 16, which wraps to 0.
      - high
@@ -71,20 +72,23 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - An unfiltered bias branch adds about 4.6 ps of jitter.
      - high
      - RC filter at 100 kHz on every bias line.
-     - Filter built in ``spice/bias.sp``. Its .noise term is not built yet.
+     - ``bias`` deck, ``bias_filter`` row (at least 20 dB at 1 MHz at every
+       corner, with 2 pF filter capacitors), and the bias-line term of the
+       ``model`` bench's jitter estimate.
    * - R7
      - A proportional kick that is a fixed fraction of frequency changes the
        bandwidth by 1.5 between 4 and 6 GHz.
      - high
      - Additive tuning: band current and tuning current add in the ring.
-     - The ring bench reports Kv at 6 GHz. The model's bandwidth at 4 and
-       6 GHz is not built yet.
+     - The ring bench reports Kv at 4 and 6 GHz, and the ``model`` bench
+       prints the bandwidth at both.
    * - R8
      - Modulator quantisation gives up to 2.4 ps at the worst fraction.
      - medium
      - First-order modulator with one LSB of LFSR dither, 2.5 ps budget.
      - Dither built and its mean tested in ``tests/rtl/tb_modulator_mean.sv``.
-       The model's jitter over 64 fractions is not built yet.
+       The ``model`` bench prints the modulator term as the worst of 64
+       accumulator fractions.
    * - R9
      - The transistor loop takes 15 to 45 minutes a corner.
      - high
@@ -97,21 +101,24 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - medium
      - Trim range covers the raw error plus 3 sigma of offset, failure at a
        code limit.
-     - Not built yet (duty search and corrector bench).
+     - Duty search built with its failure at a code limit, and its cocotb
+       cases pass, including a trim that cannot reach 50 %. The corrector
+       bench on transistors is not built yet.
    * - R11
      - Band search fails only beyond the ring's reach, which moves with the
        corner.
      - medium
      - Failure is defined as beyond the reach. Required cases at 120 and
        900 MHz.
-     - Not built yet (cocotb cases).
+     - ``logic`` bench: references of 120 and 900 MHz on each fit report
+       failure within the time-out.
    * - R12
      - A forced code winds the accumulator up, and release jumps six codes.
      - medium
      - Accumulator and lock detector hold while a code is forced, reload on
        release.
-     - Hold and load tested in ``tests/rtl/tb_hold_load.sv``. The register
-       block and its cocotb case are not built yet.
+     - Hold and load tested in ``tests/rtl/tb_hold_load.sv``, and the
+       ``logic`` bench's forced DAC code released without lol.
    * - R13
      - The proportional path stays on during band search. At 250 MHz and a
        band 840 MHz too high, dn is on for 0.76 of each cycle and the count
@@ -120,8 +127,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - ``prop`` has an enable that removes all proportional current, so vctl
        holds its DAC value. The sequencer must keep it low during band search
        and raise it at acquisition.
-     - Enable built and held low in the ring bench. The sequencer and a
-       transistor run of the free-running fb count are not built yet.
+     - Enable built and held low in the ring bench, and the ``logic`` bench
+       checks prop_en low during every band-search count. A transistor run of
+       the free-running fb count is not built yet.
    * - R14
      - The bias filter bypass opens when bias_en rises, so band search runs on
        lines that are at most 84 % settled.
@@ -129,8 +137,10 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - ``bias`` has a ``settle`` input that keeps the bypass closed after
        bias_en rises. The sequencer must hold it until the lines have settled
        and count the wait in the lock time.
-     - Input built. The sequencer and a settling run on the bias at every
-       corner are not built yet.
+     - The sequencer holds bias_settle for 128 reference cycles, and the
+       ``bias`` deck's ``bias_settle`` row checks every line within 1 mV of
+       its settle-state value after 341 ns (128 cycles at 375 MHz) at tt, ss
+       and ff.
    * - R15
      - Binary band weights switch 15 units off and 16 on at the 15 to 16
        step, so about 9 % of parts have a gap there.
@@ -156,7 +166,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
        Ip of 200 uA (Ip times R about 0.1 V), and a degenerated pair whose
        window spans about -0.15 to +0.22 V around mid-code.
      - ``ring`` bench: ``kick_up_mhz``, ``kick_down_mhz`` and the
-       ``kick_ratio`` row at codes 0 and 15, gain 1.5, at tt, ss and ff.
+       ``kick_ratio`` row at codes 0 and 15, gain 1.5, at tt, ss and ff
+       (0.80 at ss, the least). The loop runs at this gain.
    * - R18
      - vctl followed the PTAT bias while the tuning device's threshold
        moved the other way, so the window drifted off the DAC span at ss
@@ -177,8 +188,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - high
      - Every ring setting starts from its own operating point, and the
        worst creep is printed.
-     - ``ring_creep`` row: 0.55 MHz/ns at tt, 0.50 at ss, 2.05 at ff (the
-       forced-up kick setting, open).
+     - ``ring_creep`` row: 0.55 MHz/ns at tt, 0.51 at ss, 2.23 at ff in the
+       forced-up kick setting, whose vctl holds within 10 uV while the period
+       wobbles by 0.05 ps (open, read window of forced settings now doubled).
    * - R21
      - The PFD reset overlap (129 to 259 ps) put any source-sink difference
        on vctl every cycle.
@@ -202,8 +214,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - medium
      - Every listed deck backs a row of the project's own configuration.
      - Rows ``refbuf_edge``, ``divider_toggles``, ``bbpd_late``,
-       ``bbpd_early``, ``trim_monotonic``, ``trim_step``, ``trim_range``,
-       ``clkbuf_rise``, ``clkbuf_fall`` and ``duty_det_polarity``.
+       ``bbpd_early``, ``pfd_linear``, ``pfd_kick_balance``,
+       ``trim_monotonic``, ``trim_step``, ``trim_range``, ``clkbuf_rise``,
+       ``clkbuf_fall``, ``duty_det_polarity`` and the three bias rows.
    * - R24
      - The spur was taken on a phase that was still drifting.
      - medium
@@ -224,7 +237,7 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - medium-high
      - 0.5 kOhm resistor, Imin near 0.7 mA, 2.25 mV unit, and a 1 MHz filter
        on the replica vmid.
-     - Not covered yet: the .noise run of the jitter estimate is not built.
+     - ``model`` bench, DAC term of the jitter estimate from .noise.
    * - R27
      - The kit-flop overlap floor and separate source and sink mirrors give
        -24 to -18 dBc at mean plus three sigma.
@@ -258,14 +271,14 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - high
      - The bypass gate is inverted, so the filters are in circuit while en
        is high and settle is low.
-     - An operating point of the bias block at tt (bypass 0 V). The row from
-       a short bias deck (20 dB at 1 MHz, settling in the settle state) is
-       not built yet.
+     - ``bias`` deck at tt, ss and ff: ``bias_filter``, ``bias_settle`` and
+       ``bias_line_drop`` rows. The drop row was added after leakage through
+       the filter resistor cut the proportional current to a third at ss.
 
 Two rules came out of the first review without a finding of their own. Every
-sequencer state has a time-out that sets a failure bit, and a mismatch figure
-is the worse of the worst seed and the mean plus three sigma. Neither is built
-yet.
+sequencer state has a time-out that sets a failure bit, which the logic has,
+and a mismatch figure is the worse of the worst seed and the mean plus three
+sigma, which waits for the detector and corrector benches.
 
 2. Closed loop on transistors
 =============================
@@ -292,11 +305,14 @@ start-up kick of the devices' internal nodes.
        transistors (``ustrel_front``), the ring and divider replaced by a
        continuous-phase quadrature oscillator fitted to the ring at this
        corner, with the control pole ahead of it, 64 cycles from a 100 ps
-       phase error. It gives the lock flag over the last 32 cycles.
+       phase error, at the proportional gain of 1.5. It gives the lock flag
+       over the last 32 cycles, and its first 24 cycles are compared with the
+       model started from the same error (``settling_model_error_pct``).
    * - transistor run and twin
      - Every block on transistors (``ustrel_core``) with the integral path
        co-simulated, started near lock with the start phase taken from the
        first fb edge. The twin has no reference steps, the stepped run takes
        +30 ps and then -30 ps, and the difference of their fb phases is the
-       step response, judged cycle by cycle against the kick. The twin gives
-       the count, the drift, the spur and the power.
+       step response, judged cycle by cycle against the kick and compared
+       with the model's response to the same steps (``model_error_pct``).
+       The twin gives the count, the drift, the spur and the power.

@@ -63,15 +63,17 @@ Npdd  rd   rd   vdd  vdd pmos_lvt l=60n nfin=10   $ DAC line diode, 1 uA a fin
 Npdp  rp   rp   vdd  vdd pmos_lvt l=60n nfin=10   $ prop source line diode
 
 * ---------------------------------------------------------------- filters
-* 1.6 MOhm and 1 pF put each pole at 100 kHz; the gates draw no current, so no drop
+* 1.6 MOhm and 2 pF put each pole at 50 kHz at tt and 73 kHz at ff, so the
+* core is at least 20 dB down at 1 MHz at every corner. Gate leakage of the
+* consumers returns through the resistor: 1.7 mV on the DAC line at ss.
 Rfr   rr   nbias_ring {1.6meg*rfac}
-Cfr   nbias_ring vss  {1p*cfac}
+Cfr   nbias_ring vss  {2p*cfac}
 Rfq   rq   nbias_prop {1.6meg*rfac}
-Cfq   nbias_prop vss  {1p*cfac}
+Cfq   nbias_prop vss  {2p*cfac}
 Rfd   rd   pbias_dac  {1.6meg*rfac}
-Cfd   pbias_dac  vdd  {1p*cfac}
+Cfd   pbias_dac  vdd  {2p*cfac}
 Rfp   rp   pbias_prop {1.6meg*rfac}
-Cfp   pbias_prop vdd  {1p*cfac}
+Cfp   pbias_prop vdd  {2p*cfac}
 
 * ---------------------------------------------------------------- bypass
 Nbrn  rr   bypass  nbias_ring vss nmos_lvt l=20n nfin=2

@@ -18,9 +18,12 @@ xg1    vss vdd g1b          g1     INVx1_ASAP7_75t_R
 Npga   pbias en   gsa  vss nmos_slvt l=20n nfin=4    $ low threshold settles the gate to the line
 Npgb   pbias g0   gsb  vss nmos_slvt l=20n nfin=4   $ as npga
 Npgc   pbias g1   gsc  vss nmos_slvt l=20n nfin=4   $ as npga
-Npoa   gsa   en   vdd  vdd pmos_lvt l=20n nfin=2    $ holds a disabled source off
-Npob   gsb   g0   vdd  vdd pmos_lvt l=20n nfin=2   $ as npoa
-Npoc   gsc   g1   vdd  vdd pmos_lvt l=20n nfin=2   $ as npoa
+* The pull-ups leak into the enabled gates, and that leakage returns through
+* the line's 1.6 MOhm filter resistor. At ss and 125 C lvt devices dropped
+* 49 mV there and cut Ip to a third, so they are rvt and long.
+Npoa   gsa   en   vdd  vdd pmos_rvt l=60n nfin=1    $ holds a disabled source off, slowly
+Npob   gsb   g0   vdd  vdd pmos_rvt l=60n nfin=1    $ as npoa
+Npoc   gsc   g1   vdd  vdd pmos_rvt l=60n nfin=1    $ as npoa
 Nnga   nref  en   gna  vss nmos_slvt l=20n nfin=4   $ low threshold settles the gate to the line
 Nngb   nref  g0   gnb  vss nmos_slvt l=20n nfin=4   $ as nnga
 Nngc   nref  g1   gnc  vss nmos_slvt l=20n nfin=4   $ as nnga

@@ -24,7 +24,14 @@ remaining offset at about 0.16 MHz a cycle. The kick at the preset code was
 +579 and -799 MHz at gain 1, which also leaves the proportional path slower
 than planned.
 
-**Fix (not done yet).** Keep the acquisition gain until the phase has
-crossed zero and settled (cycle 40 as before), raise the proportional gain
-so the kick is near 1 GHz, and find the cost to run 100 cycles at ss within
-the bench's limit. This is the third recorded attempt on the lock rows.
+**Fix.** The loop runs at the highest proportional gain, 1.5 times Ip, the
+gain at which the ring bench checks the kick ratio, so the kick is about
+0.86 GHz up and 1.25 GHz down for the loop bench's 1.5 ns steps at tt and
+the proportional path removes about a sixth of the error a cycle. A z-domain
+estimate with this gain and the acquisition gain kept to cycle 24 keeps the
+overshoot near -20 ps. The proportional current at ss also rose from a third
+to the planned value once the leakage on its bias line was removed (see the
+note on the proportional current at ss). In the loop bench of 2026-12-21 at
+tt the settling run fell from +112 ps through zero at cycle 11, reached
+-26 ps at cycle 19 and held within -7.8 ps and 14 ppm over its last 32
+cycles, so ``locked`` is 1. The ss and ff corners have not been rerun.

@@ -1,0 +1,250 @@
+.. ---------------------------------------------------------------------------
+.. model.rst: sampled loop model, bandwidth, jitter estimate and lock time
+.. ---------------------------------------------------------------------------
+
+===========================
+Ustrel loop model
+===========================
+
+1. Model
+========
+
+``model/zmodel.py`` steps the loop one reference cycle at a time. Time runs
+from the reference edge that opens the cycle, and the divided clock is the
+ring's phase divided by the ratio N = 16, continuous from one cycle to the
+next. The ring runs at the rate of its band and DAC code,
+
+.. math::
+
+   f(b, c) = f_b + s_b\,c + k_b\,c^2 ,
+
+which is fitted to the ring's own runs at each corner. The PFD is a
+three-state machine on the reference and fb edges. While it is up the ring
+runs faster by :math:`g K_{up}`, and while it is down slower by
+:math:`g K_{dn}`, where the gain code 0 to 3 gives g = 0.75, 1, 1.25 or
+1.5. The rate follows its control through one pole of time constant
+:math:`\tau`, which moves the edge inside a pulse but keeps the phase each
+pulse adds. An fb edge falls where the phase crosses a whole cycle, so a
+late error e shrinks each cycle to :math:`e\,f/(f + g K_{up})` and an early
+one to :math:`e\,(1 - g K_{dn}/f)`.
+
+The BBPD decides at each reference edge, with bb = 1 when fb is late by
+more than its offset. The integral path is a bit-exact mirror of the RTL.
+The accumulator adds or removes KI (64 in acquisition, 8 in tracking) and
+clamps at 0 and 15 360. The modulator forms
+:math:`s = acc + r + l_0 - l_1` from the residue r and two successive bits
+of its LFSR, and registers the code :math:`\lfloor s/1024 \rfloor` and the
+new residue, saturated at both ends. A decision reaches the accumulator one
+edge after it is taken and the DAC one edge later. A test compares the
+mirror with the RTL in Icarus cycle by cycle.
+
+The fitted ring is kept in a ``RingFit``, saved as JSON, with the fields
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Field
+     - Meaning
+   * - ``base_hz``, ``slope_hz``, ``curve_hz``
+     - :math:`f_b`, :math:`s_b` and :math:`k_b` of each of the 32 bands
+   * - ``kv_hz_per_v``
+     - Rate gained per volt of vctl, from codes 0 and 15 of the band used
+       near 6 GHz
+   * - ``kick_up_hz``, ``kick_down_hz``
+     - :math:`K_{up}` and :math:`K_{dn}` at gain 1
+   * - ``control_tau_s``
+     - :math:`\tau`, 0 where it was not measured
+
+The closed-loop transfer H(f) from reference phase to output phase comes
+from the model's own response to reference steps of +2 and -2 ps, averaged
+so that both kicks count, with the integral path held because the
+proportional path sets the bandwidth. Its -3 dB point is close to
+:math:`g K / (2 \pi N)` at 4 and at 6 GHz, since the kick is nearly the
+same in Hz in every band. ``phase_step()`` gives the per-cycle phase error
+after a reference step from a given band, code and start error, less that
+of the same loop without the step, for comparison with the transistor loop.
+
+2. Model bench
+==============
+
+The model bench (``benches/model.py``) measures the blocks at its own corner
+through the sign-off header and cell netlist, fits the model and prints the
+figures. Every run uses the ring bench's fixture (bias, DAC, proportional
+path and ring, loaded by the trim and the divider), one ngspice thread, and
+at most two runs at once. The runs are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Purpose
+   * - Bands 6, 16 and 26 at code 8
+     - Band line, which picks the bands near 4 and 6 GHz
+   * - Those two bands at codes 0 and 15
+     - Slope, DAC step and Kv
+   * - Those two bands at code 8, proportional path up and down
+     - Kicks at the gain the logic resets to (gain code 1). The idle rate is
+       read from the band's line, because idle and plain settings differed
+       by at most 0.4 MHz in the ring bench, under 0.1 % of a kick.
+   * - Charge kicks into ring node a
+     - Impulse sensitivity function, 20 kicks of 0.3 fC two cycles apart in
+       one transient
+   * - ``.noise`` with the stage nodes held
+     - Noise current into node a at 16 bias points of one cycle
+   * - ``.noise`` of the ring's control
+     - Every source referred to vctl, through the ring's ps and nx lines
+
+The fit of the swept settings is saved as ``fit_CORNER.json`` in the
+bench's folder, and the lock time comes from the logic's cocotb harness
+(``model/cosim.py``), which runs the RTL of ``ustrel_ctrl`` in Icarus
+against the model with that fit from reset release at a 250 MHz reference,
+band search included.
+
+3. Jitter estimate
+==================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the random jitter is an estimate built from simulated
+sensitivities and device noise. No figure here is the jitter of a noiseless
+run.
+
+The ring's own part uses the impulse sensitivity function h (edge delay per
+injected charge, s/C) from the charge kicks. The noise current of the
+stage-one devices into node a comes from ``.noise`` with the three stage
+nodes held at their voltages at 16 points of the cycle, split into a white
+part W and a flicker part F/f. The rate error then has the one-sided
+spectrum
+
+.. math::
+
+   S_{\dot x}(f) = 3 \left[ \overline{h^2 W}
+   + \sum_{d} \overline{h \sqrt{F_d}}^{\,2} / f \right] ,
+
+where the bar is the mean over the cycle, d runs over the devices, and the
+factor 3 counts the three stages, which carry equal loads. The control-line
+part refers every other source to vctl through ``.noise`` and gives
+:math:`S_{\dot x} = K_v^2 S_v / f_0^2`. Both reach the output as
+:math:`S_x = S_{\dot x}/(2\pi f)^2` shaped by :math:`|1 - H|^2`. The
+modulator and dither parts come from the model in lock at 6 GHz, as the
+spectrum of its per-cycle phase error. The modulator term is the worst of
+64 accumulator fractions with the accumulator held. Every part is
+integrated from 1 to 100 MHz and the parts add in power.
+
+The estimate has these limits:
+
+- Node a stands for all three stages, though stage one also carries the
+  enable devices.
+- The bias points are quasi-static, so the noise of the stage devices is
+  taken at each point's operating point, without the charge moving between
+  them.
+- A source seen at both ps and nx counts with the mean of its two referred
+  powers, which overstates a source that reaches the two lines
+  independently by at most 3 dB.
+- The detectors, the divider and the reference are not included.
+
+4. Results
+==========
+
+Every figure in the next table comes from the model bench run at the named
+corner through ``signoff sim`` with the bench's own configuration, so each is
+the model fed by schematic simulations of that corner. The jitter figures
+are estimates, as set out in section 3. At ss only the range of the two
+bandwidths was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench)
+     - tt
+     - ss
+     - ff
+   * - Bandwidth at 4 GHz, 250 MHz reference (MHz)
+     - 6.35
+     - 4.46 to 4.48
+     - 7.74
+   * - Bandwidth at 6 GHz, 375 MHz reference (MHz)
+     - 6.32
+     - 4.46 to 4.48
+     - 7.68
+   * - Kick up and down at gain 1, 6 GHz band (MHz)
+     - 618, 648
+     - 427, 473
+     - 762, 778
+   * - Kv (GHz/V), DAC step at 6 GHz (MHz)
+     - 8.20, 18.4
+     - 6.70, 14.5
+     - 9.40, 21.1
+   * - Jitter, ring stages from the ISF (ps)
+     - 3.20
+     - 3.93
+     - 2.69
+   * - Jitter, ring control current (ps)
+     - 8.39
+     - 10.25
+     - 7.05
+   * - Jitter, bias lines (ps)
+     - 4.33
+     - 4.21
+     - 4.92
+   * - Jitter, DAC on vctl (ps)
+     - 1.54
+     - 1.57
+     - 1.59
+   * - Jitter, proportional path on vctl (ps)
+     - 0.007
+     - 0.009
+     - 0.004
+   * - Jitter, modulator, worst of 64 fractions (ps)
+     - 2.19
+     - 1.74
+     - 2.50
+   * - Jitter, LFSR dither (ps)
+     - 0.003
+     - 0.002
+     - 0.003
+   * - Jitter, bang-bang wander of the integral path (ps)
+     - 0.56
+     - 0.64
+     - 0.63
+   * - Integrated jitter, 1 to 100 MHz at 6 GHz (ps)
+     - 10.3
+     - 12.0
+     - 9.5
+   * - Lock time at 250 MHz, band search included (us)
+     - 4.08
+     - 4.59
+     - 4.08
+   * - Bench wall time, two ngspice runs at once on a loaded machine (s)
+     - 488
+     - 508
+     - 411
+
+The table above was run at the logic's former reset gain of 1. The loop now
+runs at the highest gain, 1.5, and the model bench rerun at tt at that gain
+on 2026-12-21 gave 9.26 and 9.18 MHz of bandwidth at 4 and 6 GHz, 8.5 ps of
+integrated jitter (ring control current 7.0, bias lines 3.1, ring stages
+2.7, modulator 2.1 and DAC 1.1 ps) and a lock time of 4.08 us, in 471 s. The
+ss and ff corners have not been rerun at gain 1.5.
+
+The specification sets jitter at the typical corner, where the estimate of
+10.3 ps at gain 1 and 8.5 ps at gain 1.5 misses the 5 ps limit. The control current of the ring and its bias
+line give most of it, because their noise moves every starver of the ring
+together, while the stages' own noise through the ISF gives 3.2 ps. The
+bandwidth misses its 6 MHz floor at ss, where the kick at gain 1 is
+0.43 GHz. Lock time meets 5 us at all three corners.
+
+5. Committed fits
+=================
+
+``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json`` are made by
+``python3 -m model.ringfit TABLE CORNER OUTPUT`` from the ring bench's tuning
+tables, and each file names its source in its ``generated`` field. The ring
+bench measures its kicks at gain 1.5, so the fit divides them by 1.5. The
+ss fit comes from the ring bench run after the fix to the proportional bias
+line, and holds 0.39 and 0.46 GHz at gain 1. The tt table predates that fix,
+which moved Ip at tt by 2 %. The ring bench does not measure the control
+pole, so those fits carry 0.

@@ -1,6 +1,6 @@
 # Ustrel
 
-Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector, for the ADC of a receiver, built at transistor level in ASAP7 at 0.7 V from -40 to 125 C. The loop is digitally enhanced and has no loop-filter capacitor. A PFD steers a 200 uA proportional current into the 0.5 kOhm DAC resistor for an immediate phase correction, and a bang-bang detector feeds a 14-bit accumulator whose first-order delta-sigma modulator drives a 4-bit DAC on the same node. The control voltage tunes a three-stage current-starved ring through a degenerated pair referenced to a mid-code replica of the DAC, the range is set by 31 equal band units, and a TSPC divide-by-16 closes the loop from a 250 to 375 MHz reference. A switched-load trim, a chopped duty detector and a clock buffer deliver the clock to the ADC's sampling switch.
+Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector, for the ADC of a receiver, built at transistor level in ASAP7 at 0.7 V from -40 to 125 C. The loop is digitally enhanced and has no loop-filter capacitor. A PFD steers a proportional current of 200 uA at gain 1 (the loop runs at gain 1.5) into the 0.5 kOhm DAC resistor for an immediate phase correction, and a bang-bang detector feeds a 14-bit accumulator whose first-order delta-sigma modulator drives a 4-bit DAC on the same node. The control voltage tunes a three-stage current-starved ring through a degenerated pair referenced to a mid-code replica of the DAC, the range is set by 31 equal band units, and a TSPC divide-by-16 closes the loop from a 250 to 375 MHz reference. A switched-load trim, a chopped duty detector and a clock buffer deliver the clock to the ADC's sampling switch.
 
 ## 1. Block diagram
 
@@ -22,7 +22,7 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below are from transistor-level schematics with estimated wire loads, run through `signoff sim` on this submission's blocks (ring bench, block decks) on 2026-12-20 and 2026-12-21, and from the loop and ring benches of the CI run of 2026-12-21 on a clean clone. The ring figures at ss and ff for the kicks and the creep come from that CI run. No figure comes from the model, which is not built yet, and no extraction exists. The table lists each figure against its limit.
+The figures below come from transistor-level schematics with estimated wire loads, run through `signoff sim` on this submission's blocks on 2026-12-21, and from the z-domain model fed by the model bench's own schematic runs at the corner. No extraction exists. The ring bench at ss was run after the fix to the proportional bias line, and at tt before it (the fix moved Ip at tt by 2 %). The loop bench has run at tt only since the proportional path changed. The table lists each figure against its limit and names its run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -32,25 +32,36 @@ The figures below are from transistor-level schematics with estimated wire loads
 | Band step at 6 GHz (MHz) | 172 | 152 | 190 | | ring bench |
 | DAC reach at 6 GHz (band steps) | 1.60 | 1.43 | 1.67 | | ring bench |
 | Kv at 4 / 6 GHz (GHz/V) | 8.22 / 8.19 | 6.65 / 6.70 | 9.43 / 9.40 | | ring bench |
-| Proportional kick up / down at gain 1.5 (MHz) | 845 to 897 / 918 to 942 | 300 to 322 / 335 to 344 | 1084 to 1129 / 1098 to 1148 | | ring bench |
-| Kick ratio, codes 0 and 15 | 0.90 to 0.98 | 0.87 to 0.94 | 0.94 to 1.03 | 0.8 to 1.25 | ring bench |
-| Worst rate creep while read (MHz/ns) | 0.55 | 0.50 | 2.05, unmet | at most 1 | ring bench |
+| Proportional kick up / down at gain 1.5 (MHz) | 845 to 897 / 918 to 942 | 558 to 621 / 696 | 1084 to 1129 / 1098 to 1149 | | ring bench |
+| Kick ratio, codes 0 and 15 | 0.90 to 0.98 | 0.80 to 0.89 | 0.94 to 1.03 | 0.8 to 1.25 | ring bench |
+| Worst rate creep while read (MHz/ns) | 0.55 | 0.51 | 2.23, unmet | at most 1 | ring bench |
+| Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.7 | at least 20 | bias deck |
+| Bias lines after the settle wait, worst (mV) | 0.0006 | 0.093 | 0.00005 | at most 1 | bias deck |
+| Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck |
 | Proportional charge, 20 / 40 / 100 ps late (ps of Ip) | 20.3 / 39.1 / 96.5 | 20.2 / 39.1 / 95.2 | 20.1 / 37.8 / 96.0 | within 20 % | PFD deck |
-| Net proportional charge in lock (ps of Ip) | 0.06 | 0.22 | 0.03 | | PFD deck |
-| Trim step at code 32 (ps) | 0.58 | 0.88, unmet | 0.31 | at most 0.667 | trim deck |
-| Trim range, codes 0 to 63 (%) | 18.6 | 27.8 | 10.5, unmet | at least 16 | trim deck |
-| Buffer edge at the sampling switch, rise / fall (ps) | 7.0 / 6.4 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck |
-| Lock (settling run and transistor run) | 0: settling run not locked | no value (out of time) | no value (settling run stopped) | 1 | loop bench, CI run |
-| Settling run, worst error and frequency error over the last 32 cycles | -37.2 ps, -196 ppm | | | within 26.7 ps and 0.1 % | loop bench, settling run, CI run |
-| Transistor run: count, lock band, reference steps | 16 in 20 of 20 cycles, worst 13.7 ps, both steps pass | | | | loop bench, transistor run, CI run |
-| Reference spur (dBc) | -47.2 | | | at most -33 | loop bench, transistor run, CI run |
-| Power at 6 GHz, IP supply (mW) | 1.75 | | | at most 13 (tt) | loop bench, transistor run, CI run |
+| Trim step at code 32 (ps) | 0.307 | 0.546 | 0.173 | at most 0.667 | trim deck |
+| Trim range, codes 0 to 63 (%) | 33.3 | 58.7 | 18.1 | at least 16 | trim deck |
+| Worst single-code trim step, 27 of 64 codes (% of period) | 0.95 | 1.77 | 0.52 | at most 2.0 | trim deck |
+| Buffer edge at the sampling switch, rise / fall (ps) | 7.1 / 6.3 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck (ss and ff with the earlier trim) |
+| Lock (settling run and transistor run) | 1 | not run | not run | 1 | loop bench |
+| Settling run: start error, worst error and frequency error over the last 32 cycles | 112 ps, -7.8 ps, 14 ppm | | | within 26.7 ps and 0.1 % | loop bench, settling run |
+| Transistor run: count, lock band, reference steps | 16 in 20 of 20 cycles, worst 12.9 ps, both steps pass | | | | loop bench, transistor run |
+| Reference spur (dBc) | -49.0 | | | at most -33 | loop bench, transistor run |
+| Net proportional pulse in lock (ps) | -5.8 | | | | loop bench, transistor run |
+| Power at 6 GHz, IP supply (mW) | 1.89 | | | at most 13 (tt) | loop bench, transistor run |
+| Model against the transistor run, +-30 ps steps (%) | 12.8 | | | at most 20 | loop bench, transistor run and model |
+| Model against the settling run, first 24 cycles (%) | 12.2 | | | | loop bench, settling run and model |
+| Loop bandwidth at 4 / 6 GHz (MHz) | 9.26 / 9.18 | 4.46 to 4.48 at gain 1 | 7.74 / 7.68 at gain 1 | 6 to 20 | model bench (ss and ff at gain 1, before the loop moved to gain 1.5) |
+| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 8.5, unmet | | | at most 5 (tt) | model bench: .noise and ISF estimate |
+| of which ring control current / bias lines / ring stages / modulator / DAC (ps) | 7.0 / 3.1 / 2.7 / 2.1 / 1.1 | | | | model bench |
+| Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.59 at gain 1 | 4.08 at gain 1 | at most 5 | model bench with the RTL in Icarus |
+| Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners. The kick at ss is about a third of that at tt, which would put the loop bandwidth below its row there; it is open. At tt the loop bench's transistor run passes its count, lock band and both reference steps, but its 64-cycle settling run overshoots from +113 ps to -43 ps and is still at about -20 ps after 64 cycles, so `locked` is 0; at ss the bench ran out of its time and at ff the settling run stopped with "timestep too small". The power excludes the logic, which has no netlist yet. The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both runs at tt in `doc/lock_transient.png`, both from the runs named above. Jitter, bandwidth, lock time, duty cycle after correction, static phase error, model agreement and the logic's rows are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners. The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 112 ps through zero at cycle 11, reaches -26 ps at cycle 19 and holds within -7.8 ps over its last 32 cycles, and the transistor run keeps its count, stays within 12.9 ps and corrects both reference steps at 0.14 to 0.18 of the error a cycle. Its step response agrees with the z-domain model within 12.8 % of the step. The model-against-transistor figures at tt were computed from the recorded loop run with the comparison code committed here, which the loop bench now runs itself. The power excludes the logic, which has no netlist yet. The jitter estimate misses its limit because the noise of the ring's control current and of its bias line moves every starver together. The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from the runs named above. Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
-The project needs the `signoff` command, ngspice 45 with its XSPICE code models and OSDI, Icarus Verilog, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT`. On a fresh machine with these tools, the two commands below install the Python packages and run the main job (the loop bench at tt, which measures the ring, runs the loop on transistors and prints its figures, then plots the lock transient) and the tests.
+The project needs the `signoff` command, ngspice 45 with its XSPICE code models and OSDI, Icarus Verilog, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and the last line it prints is the verdict: only SIGNOFF PASS is signed off. On a fresh machine with these tools, the two commands below install the Python packages (pytest, NumPy, Matplotlib and cocotb) and run the main job (the loop bench at tt, which measures the ring, runs the loop on transistors, compares it with the model and prints its figures, then plots the lock transient) and the tests.
 
 ```
 make setup loop
@@ -65,10 +76,10 @@ make setup test
 |---|---|
 | `spice/` | One hand-written subcircuit a block, with the reason for each size, and `ustrel_core.sp` above them |
 | `benches/` | ngspice decks and the bench scripts that signoff runs |
-| `rtl/` | Synthesisable SystemVerilog |
-| `model/` | Measurement code shared by the benches, and the ngspice runner |
+| `rtl/` | Synthesisable SystemVerilog: the control logic `ustrel_ctrl` and its modules, and the integral path that the loop decks co-simulate |
+| `model/` | The z-domain model, the ring fits, the jitter estimate, the duty plant, the cocotb harness entry, measurement code shared by the benches, and the ngspice runner |
 | `signoff/` | Configuration, the locked limits copy and the pending list |
-| `tests/` | pytest and Icarus tests |
+| `tests/` | pytest, Icarus and cocotb tests; `cases/` holds the committed ring fits with their generator named inside |
 | `doc/` | Design review table, design-failure notes, CPU time records, plots and their generators |
 
 ## 5. CI
