@@ -59,7 +59,7 @@ the recorded times.
    * - PFD deck
      - 16 to 17 min a corner.
    * - Trim deck
-     - 6.7 to 7.8 min a corner with 27 codes, run beside one other ngspice.
+     - About 3.5 min a corner.
    * - Buffer and duty detector decks
      - About 3.5 min each at tt; the buffer deck took 1.2 min at tt with the
        segmented trim.

@@ -212,3 +212,13 @@ the other codes were run at ss only. It takes 7 to 8 minutes a corner, about
 half as long again as the deck of the third attempt. The duty-cycle bench
 with seeded offsets and the loop, which both hold the trim, were not rerun
 with the fourth attempt, and neither was the run with doubled wire loads.
+
+**Withdrawn.** In the CI run of 2026-12-21 the ring bench at ff found no
+operating point for its first setting with any of its three solver settings
+(trouble at the kit inverter that drives the static high line), because the
+ring's fixture loads the ring with the trim and its new kit gates. The same
+setting solved with the first trim in place, with KLU and with the default
+solver. The first trim, with its missed step at ss and range at ff, is
+therefore the committed one again, the third and fourth attempts stay in
+the history, and the rows are back on the pending list. A segmented trim
+must also solve in the ring bench's fixture at ff before it returns.

@@ -39,10 +39,9 @@ The figures below come from transistor-level schematics with estimated wire load
 | Bias lines after the settle wait, worst (mV) | 0.0006 | 0.093 | 0.00005 | at most 1 | bias deck |
 | Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck |
 | Proportional charge, 20 / 40 / 100 ps late (ps of Ip) | 20.3 / 39.1 / 96.5 | 20.2 / 39.1 / 95.2 | 20.1 / 37.8 / 96.0 | within 20 % | PFD deck |
-| Trim step at code 32 (ps) | 0.307 | 0.546 | 0.173 | at most 0.667 | trim deck |
-| Trim range, codes 0 to 63 (%) | 33.3 | 58.7 | 18.1 | at least 16 | trim deck |
-| Worst single-code trim step, 27 of 64 codes (% of period) | 0.95 | 1.77 | 0.52 | at most 2.0 | trim deck |
-| Buffer edge at the sampling switch, rise / fall (ps) | 7.1 / 6.3 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck (ss and ff with the earlier trim) |
+| Trim step at code 32 (ps) | 0.58 | 0.88, unmet | 0.31 | at most 0.667 | trim deck (earlier runs, same trim) |
+| Trim range, codes 0 to 63 (%) | 18.6 | 27.8 | 10.5, unmet | at least 16 | trim deck (earlier runs, same trim) |
+| Buffer edge at the sampling switch, rise / fall (ps) | 7.0 / 6.4 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck |
 | Lock (settling run and transistor run) | 1 | not run | not run | 1 | loop bench |
 | Settling run: start error, worst error and frequency error over the last 32 cycles | 112 ps, -7.8 ps, 14 ppm | | | within 26.7 ps and 0.1 % | loop bench, settling run |
 | Transistor run: count, lock band, reference steps | 16 in 20 of 20 cycles, worst 12.9 ps, both steps pass | | | | loop bench, transistor run |
@@ -57,7 +56,7 @@ The figures below come from transistor-level schematics with estimated wire load
 | Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.59 at gain 1 | 4.08 at gain 1 | at most 5 | model bench with the RTL in Icarus |
 | Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners. The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 112 ps through zero at cycle 11, reaches -26 ps at cycle 19 and holds within -7.8 ps over its last 32 cycles, and the transistor run keeps its count, stays within 12.9 ps and corrects both reference steps at 0.14 to 0.18 of the error a cycle. Its step response agrees with the z-domain model within 12.8 % of the step. The model-against-transistor figures at tt were computed from the recorded loop run with the comparison code committed here, which the loop bench now runs itself. The power excludes the logic, which has no netlist yet. The jitter estimate misses its limit because the noise of the ring's control current and of its bias line moves every starver together. The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from the runs named above. Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners. The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 112 ps through zero at cycle 11, reaches -26 ps at cycle 19 and holds within -7.8 ps over its last 32 cycles, and the transistor run keeps its count, stays within 12.9 ps and corrects both reference steps at 0.14 to 0.18 of the error a cycle. Its step response agrees with the z-domain model within 12.8 % of the step. The model-against-transistor figures at tt were computed from the recorded loop run with the comparison code committed here, which the loop bench now runs itself. The power excludes the logic, which has no netlist yet. The jitter estimate misses its limit because the noise of the ring's control current and of its bias line moves every starver together. The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from the runs named above. A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed again and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
@@ -84,4 +83,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 114 passed) and the whole sign-off, then prints `signoff/pending`. On a clean clone of this submission's design with an empty HOME it took 75 min 16 s of wall time and ended in SIGNOFF FAIL with exit code 1, because the PFD deck ran out of its 30-minute limit at two corners while every bench ran at once (its runs alone take 16 to 17 min), and the `pfd_linear` and `pfd_kick_balance` rows were not on the pending list. The limit is now 60 minutes and both rows are listed, and the ring bench, which took 26 of its 30 minutes in that run, now has 45; these changes were not run through CI again. The loop bench bounds the wall time: it took 72 of its 75 minutes at tt and ran out of time at ss. CPU records are in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 238 passed) and the whole sign-off, then prints `signoff/pending`. It was started on a clean clone of this submission's design as it stood before the trim was reverted, with an empty HOME, and stopped after 74 minutes, once its results showed that the segmented trim of that version left the ring bench without an operating point at ff and stopped the bias deck at tt and ff. By then the loop bench at tt had finished inside its limit with `locked = 1` (settling run -7.3 ps and -69 ppm over its last 32 cycles, spur -49.8 dBc, power 1.86 mW, `model_error_pct` 12.7 and `settling_model_error_pct` 12.6), the logic bench had printed `failures = 0`, the ring bench at tt and ss and every block deck other than the bias deck had their rows met, and the loop bench at ss was still in its settling run, which it would not have finished inside its 100 minutes. The model bench ran out of its former 15 minutes at tt under that load, so it now has 30. The trim was then reverted to the first design, and the ring bench at ff and the bias deck at tt and ff were run again through `signoff sim`; `.ci/run` was not repeated after the revert. The loop bench bounds the wall time, so CI misses its 30-minute aim. CPU records are in `doc/cpu_time.rst`.
