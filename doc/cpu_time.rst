@@ -78,5 +78,12 @@ minutes at tt on a shared machine, and nothing can run beside it that it
 waits for, so the loop bench now has 100 minutes. The CI aim of 30 minutes
 is therefore missed by the loop bench alone, and CI stays inside its
 120-minute limit only because the loop bench bounds it. The bias deck has
-30 minutes and the model bench 15. The CI wall time of this submission is
-given in the README.
+30 minutes and the model bench 30.
+
+In the CI run of the next design, stopped after 74 minutes (see the
+README), the loop bench at tt took 4112 s in all: 644 s for its ring sweep,
+2346 and 2397 s for the transistor run and its twin, and 3124 s for the
+settling run, so the settling run bounds it. The PFD deck took about 28
+minutes a corner, the ring bench about 30 minutes at tt and ss, and the
+model bench ran out of its 15 minutes at tt. The CI wall time of this
+submission is given in the README.

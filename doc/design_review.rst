@@ -188,9 +188,10 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - high
      - Every ring setting starts from its own operating point, and the
        worst creep is printed.
-     - ``ring_creep`` row: 0.55 MHz/ns at tt, 0.51 at ss, 2.23 at ff in the
-       forced-up kick setting, whose vctl holds within 10 uV while the period
-       wobbles by 0.05 ps (open, read window of forced settings now doubled).
+     - ``ring_creep`` row: 0.53 MHz/ns at tt, 0.51 at ss and 0.94 at ff. The
+       forced-up setting at ff read 2.23 MHz/ns over the former window, a
+       period wobble of 0.05 ps with vctl flat within 10 uV, so the forced
+       settings are read over twice the window.
    * - R21
      - The PFD reset overlap (129 to 259 ps) put any source-sink difference
        on vctl every cycle.

@@ -34,7 +34,7 @@ The figures below come from transistor-level schematics with estimated wire load
 | Kv at 4 / 6 GHz (GHz/V) | 8.22 / 8.19 | 6.65 / 6.70 | 9.43 / 9.40 | | ring bench |
 | Proportional kick up / down at gain 1.5 (MHz) | 845 to 897 / 918 to 942 | 558 to 621 / 696 | 1084 to 1129 / 1098 to 1149 | | ring bench |
 | Kick ratio, codes 0 and 15 | 0.90 to 0.98 | 0.80 to 0.89 | 0.94 to 1.03 | 0.8 to 1.25 | ring bench |
-| Worst rate creep while read (MHz/ns) | 0.55 | 0.51 | 2.23, unmet | at most 1 | ring bench |
+| Worst rate creep while read (MHz/ns) | 0.53 | 0.51 | 0.94 | at most 1 | ring bench (tt and ss in the stopped CI run, ff after the trim was reverted) |
 | Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.7 | at least 20 | bias deck |
 | Bias lines after the settle wait, worst (mV) | 0.0006 | 0.093 | 0.00005 | at most 1 | bias deck |
 | Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck |
@@ -83,4 +83,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 238 passed) and the whole sign-off, then prints `signoff/pending`. It was started on a clean clone of this submission's design as it stood before the trim was reverted, with an empty HOME, and stopped after 74 minutes, once its results showed that the segmented trim of that version left the ring bench without an operating point at ff and stopped the bias deck at tt and ff. By then the loop bench at tt had finished inside its limit with `locked = 1` (settling run -7.3 ps and -69 ppm over its last 32 cycles, spur -49.8 dBc, power 1.86 mW, `model_error_pct` 12.7 and `settling_model_error_pct` 12.6), the logic bench had printed `failures = 0`, the ring bench at tt and ss and every block deck other than the bias deck had their rows met, and the loop bench at ss was still in its settling run, which it would not have finished inside its 100 minutes. The model bench ran out of its former 15 minutes at tt under that load, so it now has 30. The trim was then reverted to the first design, and the ring bench at ff and the bias deck at tt and ff were run again through `signoff sim`; `.ci/run` was not repeated after the revert. The loop bench bounds the wall time, so CI misses its 30-minute aim. CPU records are in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 238 passed) and the whole sign-off, then prints `signoff/pending`. It was started on a clean clone of this submission's design as it stood before the trim was reverted, with an empty HOME, and stopped after 74 minutes, once its results showed that the segmented trim of that version left the ring bench without an operating point at ff and stopped the bias deck at tt and ff. By then the loop bench at tt had finished inside its limit with `locked = 1` (settling run -7.3 ps and -69 ppm over its last 32 cycles, spur -49.8 dBc, power 1.86 mW, `model_error_pct` 12.7 and `settling_model_error_pct` 12.6), the logic bench had printed `failures = 0`, the ring bench at tt and ss had met its rows, the reference buffer, divider, PFD, BBPD, buffer and duty detector decks had met theirs at tt, ss and ff (the PFD deck in about 28 minutes a corner, so its rows are off the pending list), and the loop bench at ss was still in its settling run, which it would not have finished inside its 100 minutes. The model bench ran out of its former 15 minutes at tt under that load, so it now has 30. The trim was then reverted to the first design, and the ring bench at ff (every row met, creep 0.94 MHz/ns with the doubled window of the forced settings) and the bias deck at tt and ff were run again through `signoff sim`; `.ci/run` was not repeated after the revert. The loop bench bounds the wall time, so CI misses its 30-minute aim. CPU records are in `doc/cpu_time.rst`.
