@@ -53,7 +53,8 @@ the recorded times.
    * - Logic bench
      - 18 s for 28 cases with two Icarus runs at once.
    * - Bias deck
-     - 525 to 552 s a corner, three corners side by side. Its start-up run
+     - 525 to 552 s a corner, three corners side by side, and 10 min at ff
+       beside the ring bench through ``signoff sim``. Its start-up run
        needs a largest step of 10 ps: with 50 ps it stopped at ff in the
        first 0.1 ns.
    * - PFD deck
@@ -78,7 +79,7 @@ minutes at tt on a shared machine, and nothing can run beside it that it
 waits for, so the loop bench now has 100 minutes. The CI aim of 30 minutes
 is therefore missed by the loop bench alone, and CI stays inside its
 120-minute limit only because the loop bench bounds it. The bias deck has
-30 minutes and the model bench 30.
+60 minutes and the model bench 30.
 
 In the CI run of the next design, stopped after 74 minutes (see the
 README), the loop bench at tt took 4112 s in all: 644 s for its ring sweep,
