@@ -43,9 +43,10 @@ RELEASE = 50e-12              # divider reset released
 
 # settling run (fitted ring and divider)
 SETTLING_ERROR = 100e-12      # fb late at the first comparison
-# 64 cycles, not 100, because the fitted deck costs about 15 s of CPU a simulated ns
-# at 2 ps. At tt the kick removes about a tenth of the error a cycle, which takes
-# 100 ps under 4 ps in 32 cycles, and the last 32 are judged.
+# 64 cycles, not 100, because the fitted deck costs 12 to 18 s of CPU a simulated ns
+# at 2 ps. At gain 1.5 the kick removes about a sixth of the error a cycle, and at
+# tt the run crossed zero at cycle 11 and held within 8 ps over the last 32, which
+# are judged.
 SETTLING_CYCLES = 64
 TRACK_CYCLE = 24
 LOCK_WINDOW = 32
@@ -85,9 +86,8 @@ PULSE_EDGE = 10e-12
 PULSE_TOLERANCE = 0.2
 
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
-# Source resistance of every bench source that drives a kit cell. Without it the
-# Newton iterations on the cell's internal nodes fail at an edge that follows a long
-# time step.
+# Source resistance of every bench source that drives a kit cell, so no kit input
+# sees an ideal source. It did not let the decks take steps over 2 ps.
 SOURCE_OHMS = "1k"
 STATS = {"traniter": r"Transient iterations\s*=\s*(\d+)",
          "tranpoints": r"Transient timepoints\s*=\s*(\d+)",

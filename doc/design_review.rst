@@ -71,7 +71,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
    * - R6
      - An unfiltered bias branch adds about 4.6 ps of jitter.
      - high
-     - RC filter at 100 kHz on every bias line.
+     - RC filter on every bias line, 1.6 MOhm and 2 pF (50 kHz at tt,
+       73 kHz at ff).
      - ``bias`` deck, ``bias_filter`` row (at least 20 dB at 1 MHz at every
        corner, with 2 pF filter capacitors), and the bias-line term of the
        ``model`` bench's jitter estimate.
