@@ -32,7 +32,7 @@ iinj    xbiasa.vg 0 dc 0 ac 1u
 * Bias c is enabled with settle high, for the lines' final values in that
 * state. Only bias a carries a ring, with its trim and divider held in reset,
 * because the ring's stopped state is what lets the operating point solve at
-* ff; the ring line's gates are small beside its 2 pF filter capacitor.
+* ff; the ring line's gates are small beside its 8 pF filter capacitor.
 xbiasc  high high nrc pdc ppc npc vdd 0 bias
 xdacc   low low low high pdc vcc vmc vdd 0 dac
 xpropc  low high low high high high high ppc npc vcc vdd 0 prop

@@ -33,8 +33,8 @@ Noffn nb   enb  vss  vss nmos_lvt l=20n nfin=2
 Noffp pb   en   vdd  vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- NMOS lines
-Nmr   rr   pr   vdd  vdd pmos_lvt l=60n nfin=37   $ 37 to 40 trims the ring line to the former tt value
-Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=10   $ ring line diode, 1 uA a fin
+Nmr   rr   pr   vdd  vdd pmos_lvt l=60n nfin=148  $ 148 to 40 (four times 37 to 40): 40 uA charges the ring line's 8 pF within the settle wait
+Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=40   $ ring line diode, 1 uA a fin
 Nmq   rq   pc   vdd  vdd pmos_lvt l=60n nfin=37   $ 37 to 40 trims the sink line to the former tt value
 Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
 
@@ -65,9 +65,11 @@ Npdp  rp   rp   vdd  vdd pmos_lvt l=60n nfin=10   $ prop source line diode
 * ---------------------------------------------------------------- filters
 * 1.6 MOhm and 2 pF put each pole at 50 kHz at tt and 73 kHz at ff, so the
 * core is at least 20 dB down at 1 MHz at every corner. Gate leakage of the
-* consumers returns through the resistor: 1.7 mV on the DAC line at ss.
-Rfr   rr   nbias_ring {1.6meg*rfac}
-Cfr   nbias_ring vss  {2p*cfac}
+* consumers returns through the resistor: 1.7 mV on the DAC line at ss. The
+* ring line has the same pole from 400 kOhm and 8 pF, because the resistor's
+* own noise above the pole, which falls as 1/(R*C^2), moved the ring most.
+Rfr   rr   nbias_ring {400k*rfac}                 $ the ring's 2114 gate fins on the line leak through it
+Cfr   nbias_ring vss  {8p*cfac}                   $ a quarter of the noise of 1.6 MOhm with 2 pF
 Rfq   rq   nbias_prop {1.6meg*rfac}
 Cfq   nbias_prop vss  {2p*cfac}
 Rfd   rd   pbias_dac  {1.6meg*rfac}
@@ -76,8 +78,8 @@ Rfp   rp   pbias_prop {1.6meg*rfac}
 Cfp   pbias_prop vdd  {2p*cfac}
 
 * ---------------------------------------------------------------- bypass
-Nbrn  rr   bypass  nbias_ring vss nmos_lvt l=20n nfin=2
-Nbrp  rr   bypassb nbias_ring vdd pmos_lvt l=20n nfin=2
+Nbrn  rr   bypass  nbias_ring vss nmos_lvt l=20n nfin=8   $ four times the others, for four times the capacitor
+Nbrp  rr   bypassb nbias_ring vdd pmos_lvt l=20n nfin=8
 Nbqn  rq   bypass  nbias_prop vss nmos_lvt l=20n nfin=2
 Nbqp  rq   bypassb nbias_prop vdd pmos_lvt l=20n nfin=2
 Nbdn  rd   bypass  pbias_dac  vss nmos_lvt l=20n nfin=2
