@@ -19,6 +19,7 @@ COARSE_CODE = 8
 START = 40e-12            # ring enable
 SETTLE = 0.5e-9           # start-up of the ring before its edges are read
 WINDOW = 1.2e-9           # measured part of a run
+STEP_PS = 2.0             # largest time step up to 6 GHz
 MIN_EDGES = 7
 CREEP_LIMIT = 1.0         # MHz per ns
 KICK_GAIN = (1, 1)        # gain0, gain1: the highest proportional gain, 1.5
@@ -109,7 +110,7 @@ def control(item, wave):
     return "\n".join([
         ".control",
         "set num_threads=1",
-        f"tran 2p {item['stop'] * 1e9:.3f}n",
+        f"tran {item['step_ps']:.2f}p {item['stop'] * 1e9:.3f}n",
         f"wrdata {wave} v(ck) v(vctl)",
         "echo runs_done = 1",
         ".endc",
@@ -121,7 +122,10 @@ def segments(settings, expected_ghz):
 
     The window holds at least MIN_EDGES edges at a pessimistic rate. The edge times carry
     a numerical wobble of about 0.015 ps, whose effect on the creep grows as the square
-    of the rate, so the window grows with it above 6 GHz.
+    of the rate, so the window grows with it above 6 GHz, and the largest step falls
+    from STEP_PS as the inverse square of the rate there: at ff the setting at band 28
+    and 8.5 GHz drifted by 0.05 ps in period at 2 ps (-2.07 MHz/ns) and not at 1 ps
+    (-0.09 MHz/ns), and its rate moved by 0.35 %.
     """
     plan = []
     for item in settings:
@@ -132,7 +136,8 @@ def segments(settings, expected_ghz):
         # which a short window reads as creep
         if item["drive"] in ("up", "down"):
             window *= 2
-        plan.append({**item, "stop": START + SETTLE + window})
+        step = STEP_PS * min(1.0, (6.0 / expected) ** 2)
+        plan.append({**item, "stop": START + SETTLE + window, "step_ps": step})
     return plan
 
 

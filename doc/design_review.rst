@@ -72,10 +72,12 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - An unfiltered bias branch adds about 4.6 ps of jitter.
      - high
      - RC filter on every bias line, 1.6 MOhm and 2 pF (50 kHz at tt,
-       73 kHz at ff).
+       73 kHz at ff); the ring's line has the same pole from 400 kOhm and
+       8 pF, because its resistor's noise above the pole still gave 3.1 ps
+       (see the failure note on the ring's control noise).
      - ``bias`` deck, ``bias_filter`` row (at least 20 dB at 1 MHz at every
-       corner, with 2 pF filter capacitors), and the bias-line term of the
-       ``model`` bench's jitter estimate.
+       corner), and the bias-line term of the ``model`` bench's jitter
+       estimate (1.78 ps at tt).
    * - R7
      - A proportional kick that is a fixed fraction of frequency changes the
        bandwidth by 1.5 between 4 and 6 GHz.
