@@ -57,6 +57,9 @@ REF_DELAY = 45e-12            # reference source to ref_clk, nominal, for placin
 # reference edge and the same run at 1.9 ps passed it, so a collapsed run is
 # repeated once at 1.9 ps.
 SETTLING_STEPS = ("2p", "1.9p")
+# The transistor run and its twin collapsed together at ff at 18.9 ns with 2 ps, so a
+# collapse of either repeats both at the next step, which keeps their steps equal
+TRANSISTOR_STEPS = ("2p", "1.9p")
 
 # transistor run and its twin
 START_ERROR = 10e-12          # fb late at the first comparison
@@ -286,7 +289,7 @@ FRONT_NETS = {"vctl": "vctl", "vmid": "vmid", "nbias_ring": "nbias_ring", "pbias
               "pbias_prop": "xfront.pbias_prop", "nbias_prop": "xfront.nbias_prop"}
 
 
-def core_deck(vdd, preset, nodes, ref_edges, hold, stop, wave, track_on=None, extra_saves=()):
+def core_deck(vdd, preset, nodes, ref_edges, hold, stop, wave, track_on=None, extra_saves=(), step="2p"):
     """Every block on transistors: the core with the logic, stimuli and loads."""
     band = preset["band"]
     static, net = static_lines({
@@ -335,7 +338,7 @@ def core_deck(vdd, preset, nodes, ref_edges, hold, stop, wave, track_on=None, ex
     ]
     saved = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xcore.vctl)", "i(vsup)",
              "v(xcore.xfront.up)", "v(xcore.xfront.dn)", *extra_saves]
-    return "\n".join(lines + control(stop, saved, wave)), saved
+    return "\n".join(lines + control(stop, saved, wave, step)), saved
 
 
 def fitted_oscillator(fit, gate):
@@ -689,6 +692,24 @@ def run_settling(runner, make_body):
             print(f"settling run stopped at a {step} step, repeated finer", file=sys.stderr)
 
 
+def run_transistors(runner, jobs, make_decks):
+    """Waits for the transistor run and its twin; a collapse of either repeats both finer."""
+    for attempt, step in enumerate(TRANSISTOR_STEPS, 1):
+        errors = []
+        for job in jobs.values():
+            try:
+                job.result()
+            except spice.SpiceError as error:
+                errors.append(error)
+        if not errors:
+            return step
+        if any("imestep too small" not in str(error) for error in errors) or attempt == len(TRANSISTOR_STEPS):
+            raise errors[0]
+        print(f"transistor runs stopped at a {step} step, both repeated finer", file=sys.stderr)
+        jobs = runner.submit(make_decks(TRANSISTOR_STEPS[attempt])[0])
+    raise AssertionError("unreachable")
+
+
 def judge_settling(wave, plan, vdd):
     ref_edges = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > plan["compare"] - 0.25 * PERIOD]
@@ -911,15 +932,22 @@ def main():
     # transistor run and its twin
     transistor = transistor_plan(open_run, steps=False)
     stepped = transistor_plan(open_run, steps=True)
-    decks = {}
-    for name, item in (("twin", transistor), ("stepped", stepped)):
-        body, core_saved = core_deck(vdd, preset, start_nodes, item["edges"], item["hold"], item["stop"],
-                                     f"{name}.txt")
-        decks[name] = (body, ["run_done"])
+
+    def transistor_decks(step):
+        decks = {}
+        for name, item in (("twin", transistor), ("stepped", stepped)):
+            body, saved = core_deck(vdd, preset, start_nodes, item["edges"], item["hold"], item["stop"],
+                                    f"{name}.txt", step=step)
+            decks[name] = (body, ["run_done"])
+        return decks, saved
+
+    decks, core_saved = transistor_decks(TRANSISTOR_STEPS[0])
     transistor_jobs = runner.submit(decks)
-    for job in [*fitted_jobs.values(), settling_job, *transistor_jobs.values()]:
+    for job in fitted_jobs.values():
         job.result()
+    transistor_step = run_transistors(runner, transistor_jobs, transistor_decks)
     figures["settling_step_ps"] = float(settling_job.result().rstrip("p"))
+    figures["transistor_step_ps"] = float(transistor_step.rstrip("p"))
 
     # fitted oscillator against the transistor ring
     moved_fit = fitted_moved(runner, plan, fit)
