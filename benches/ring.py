@@ -19,7 +19,7 @@ COARSE_CODE = 8
 START = 40e-12            # ring enable
 SETTLE = 0.5e-9           # start-up of the ring before its edges are read
 WINDOW = 1.2e-9           # measured part of a run
-STEP_PS = 2.0             # largest time step up to 6 GHz
+STEP_PS = 1.5             # largest time step up to 6 GHz: 2 ps drifted by 0.05 ps in period at ff
 MIN_EDGES = 7
 CREEP_LIMIT = 1.0         # MHz per ns
 KICK_GAIN = (1, 1)        # gain0, gain1: the highest proportional gain, 1.5
@@ -123,9 +123,10 @@ def segments(settings, expected_ghz):
     The window holds at least MIN_EDGES edges at a pessimistic rate. The edge times carry
     a numerical wobble of about 0.015 ps, whose effect on the creep grows as the square
     of the rate, so the window grows with it above 6 GHz, and the largest step falls
-    from STEP_PS as the inverse square of the rate there: at ff the setting at band 28
-    and 8.5 GHz drifted by 0.05 ps in period at 2 ps (-2.07 MHz/ns) and not at 1 ps
-    (-0.09 MHz/ns), and its rate moved by 0.35 %.
+    from STEP_PS as the inverse square of the rate there. At ff with 2 ps, the setting at
+    band 28 and 8.5 GHz drifted by 0.05 ps in period (-2.07 MHz/ns; -0.09 at 1 ps, and its
+    rate moved by 0.35 %), and band 11 code 15 at 5.3 GHz by 0.05 ps (1.08 MHz/ns; 0.10
+    at 1.5 ps).
     """
     plan = []
     for item in settings:

@@ -149,10 +149,12 @@ The estimate has these limits:
 ==========
 
 Every figure in the next table comes from the model bench run at the named
-corner through ``signoff sim`` with the bench's own configuration, so each is
-the model fed by schematic simulations of that corner. The jitter figures
-are estimates, as set out in section 3. At ss only the range of the two
-bandwidths was kept.
+corner through ``signoff sim`` with the bench's own configuration on
+2026-12-21, at the loop's gain of 1.5 and with the ring's control path at
+four times the starver current (see the failure note on the ring's control
+noise), so each is the model fed by schematic simulations of that corner.
+The jitter figures are estimates, as set out in section 3; the jitter row
+is judged at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -163,79 +165,77 @@ bandwidths was kept.
      - ss
      - ff
    * - Bandwidth at 4 GHz, 250 MHz reference (MHz)
-     - 6.35
-     - 4.46 to 4.48
-     - 7.74
+     - 9.41
+     - 6.45
+     - 11.40
    * - Bandwidth at 6 GHz, 375 MHz reference (MHz)
-     - 6.32
-     - 4.46 to 4.48
-     - 7.68
-   * - Kick up and down at gain 1, 6 GHz band (MHz)
-     - 618, 648
-     - 427, 473
-     - 762, 778
+     - 9.50
+     - 6.50
+     - 11.72
+   * - Kick up and down, 6 GHz band, held at gain 1 (MHz)
+     - 612, 654
+     - 399, 472
+     - 775, 785
    * - Kv (GHz/V), DAC step at 6 GHz (MHz)
-     - 8.20, 18.4
-     - 6.70, 14.5
-     - 9.40, 21.1
+     - 8.49, 19.1
+     - 6.79, 14.7
+     - 9.83, 21.9
    * - Jitter, ring stages from the ISF (ps)
-     - 3.20
-     - 3.93
+     - 3.11
+     - 3.60
      - 2.69
    * - Jitter, ring control current (ps)
-     - 8.39
-     - 10.25
-     - 7.05
+     - 2.16
+     - 2.64
+     - 1.85
    * - Jitter, bias lines (ps)
-     - 4.33
-     - 4.21
-     - 4.92
+     - 1.78
+     - 1.74
+     - 2.09
    * - Jitter, DAC on vctl (ps)
-     - 1.54
-     - 1.57
-     - 1.59
+     - 1.16
+     - 1.21
+     - 1.18
    * - Jitter, proportional path on vctl (ps)
      - 0.007
      - 0.009
-     - 0.004
+     - 0.005
    * - Jitter, modulator, worst of 64 fractions (ps)
-     - 2.19
-     - 1.74
-     - 2.50
+     - 2.22
+     - 1.75
+     - 2.54
    * - Jitter, LFSR dither (ps)
      - 0.003
      - 0.002
      - 0.003
    * - Jitter, bang-bang wander of the integral path (ps)
-     - 0.56
-     - 0.64
-     - 0.63
+     - 0.37
+     - 0.45
+     - 0.41
    * - Integrated jitter, 1 to 100 MHz at 6 GHz (ps)
-     - 10.3
-     - 12.0
-     - 9.5
+     - 4.89
+     - 5.26
+     - 4.80
    * - Lock time at 250 MHz, band search included (us)
      - 4.08
-     - 4.59
      - 4.08
-   * - Bench wall time, two ngspice runs at once on a loaded machine (s)
-     - 488
-     - 508
-     - 411
-
-The table above was run at the logic's former reset gain of 1. The loop now
-runs at the highest gain, 1.5, and the model bench rerun at tt at that gain
-on 2026-12-21 gave 9.26 and 9.18 MHz of bandwidth at 4 and 6 GHz, 8.5 ps of
-integrated jitter (ring control current 7.0, bias lines 3.1, ring stages
-2.7, modulator 2.1 and DAC 1.1 ps) and a lock time of 4.08 us, in 471 s. The
-ss and ff corners have not been rerun at gain 1.5.
+     - 4.08
+   * - Bench wall time, with three loop benches sharing the machine (s)
+     - 431
+     - 496
+     - 1399
 
 The specification sets jitter at the typical corner, where the estimate of
-10.3 ps at gain 1 and 8.5 ps at gain 1.5 misses the 5 ps limit. The control current of the ring and its bias
-line give most of it, because their noise moves every starver of the ring
-together, while the stages' own noise through the ISF gives 3.2 ps. The
-bandwidth misses its 6 MHz floor at ss, where the kick at gain 1 is
-0.43 GHz. Lock time meets 5 us at all three corners.
+4.89 ps meets the 5 ps limit by 0.11 ps and misses the 4 ps stretch figure.
+The same estimate was 10.3 ps at gain 1 and 8.5 ps at gain 1.5 with the
+control path at 0.28 times the starver current (ring control current 7.0,
+bias lines 3.1, ring stages 2.7, modulator 2.1 and DAC 1.1 ps). The
+stages' own noise through the ISF is now the largest term. The bandwidth
+meets its 6 to 20 MHz window at every corner, with least margin at ss
+(6.45 MHz), where the kick is 0.4 GHz at gain 1. Lock time meets 5 us at all
+three corners. At ff the noise fixture's operating point needed the third
+solver setting, which with three loop benches beside it took the bench past
+its former 30-minute limit once; the limit is now 60 minutes.
 
 5. Committed fits
 =================
@@ -243,8 +243,8 @@ bandwidth misses its 6 MHz floor at ss, where the kick at gain 1 is
 ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json`` are made by
 ``python3 -m model.ringfit TABLE CORNER OUTPUT`` from the ring bench's tuning
 tables, and each file names its source in its ``generated`` field. The ring
-bench measures its kicks at gain 1.5, so the fit divides them by 1.5. The
-ss fit comes from the ring bench run after the fix to the proportional bias
-line, and holds 0.39 and 0.46 GHz at gain 1. The tt table predates that fix,
-which moved Ip at tt by 2 %. The ring bench does not measure the control
+bench measures its kicks at gain 1.5, so the fit divides them by 1.5. All
+three come from ring bench runs of the committed ring on 2026-12-21: tt
+with the ring bench's former 2 ps step throughout, ss and ff with the step
+that falls above 6 GHz. The ring bench does not measure the control
 pole, so those fits carry 0.
