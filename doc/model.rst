@@ -154,7 +154,9 @@ corner through ``signoff sim`` with the bench's own configuration on
 four times the starver current (see the failure note on the ring's control
 noise), so each is the model fed by schematic simulations of that corner.
 The jitter figures are estimates, as set out in section 3; the jitter row
-is judged at tt only.
+is judged at tt only. These runs swept the ring at the ring bench's former
+2 ps step, before its largest step became 1.5 ps (and less above 6 GHz), so
+the figures of the next run will differ a little.
 
 .. list-table::
    :header-rows: 1
