@@ -1,0 +1,35 @@
+.. ---------------------------------------------------------------------------
+.. 20_two_ps_step_at_ff.rst: a 2 ps step at ff after the control-path change
+.. ---------------------------------------------------------------------------
+
+A 2 ps step at ff after the control-path change
+===============================================
+
+**Seen.** After the ring's control path was scaled up (see the failure note
+on the ring's control noise), two runs at ff went wrong at the 2 ps largest
+step that had served before:
+
+- The ring bench read a creep of -2.07 MHz/ns at band 28 code 8 (8.5 GHz)
+  and, once the step fell above 6 GHz, 1.08 MHz/ns at band 11 code 15
+  (5.3 GHz), against its own 1 MHz/ns row. In both settings the period
+  drifted by about 0.05 ps over the read window, while vctl, vmid, the
+  ring's bias line and its ps and nx lines stayed flat within 10 uV
+  averaged over a period.
+- In the loop bench, the transistor run and its twin both stopped with
+  "timestep too small" at 18.9 ns, after singular-matrix warnings at an
+  internal node of a divider device and at a PFD gate.
+
+**Cause.** The drift is numerical: the same decks rerun at 1 ps (band 28)
+and 1.5 ps (band 11) gave -0.09 and 0.10 MHz/ns, and band 28's rate moved
+by 0.35 % between 2 and 1 ps. The collapse of the transistor runs was not
+analysed beyond the warnings; the settling run had shown the same kind of
+collapse at ff before and passed at 1.9 ps.
+
+**Fix.** The ring bench's largest step is 1.5 ps up to 6 GHz and falls as
+the inverse square of the rate above it (1.33 ps at 7.4 GHz); its limit is
+60 minutes for the extra time. With it the ring bench at ff gave a worst
+creep of 0.33 MHz/ns. A collapsed transistor run now repeats with its twin
+at 1.9 ps, as the settling run does, so the two keep equal steps; the unit
+test ``tests/test_loop_runs.py`` covers the repeat. The loop decks keep
+their 2 ps first step, because a finer step everywhere would cost the CI
+time that the loop bench already lacks.
