@@ -88,3 +88,38 @@ settling run, so the settling run bounds it. The PFD deck took about 28
 minutes a corner, the ring bench about 30 minutes at tt and ss, and the
 model bench ran out of its 15 minutes at tt. The CI wall time of this
 submission is given in the README.
+
+3. Runs of the control-path change
+==================================
+
+The runs below were made through ``signoff sim`` on 2026-12-21 after the
+ring's control path was scaled up, with eight to fourteen single-threaded
+ngspice runs sharing the eight cores, so each is slower than on an idle
+machine. The control path's larger devices add no devices, so the cost per
+time point is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Run
+     - Recorded time
+   * - Loop bench at tt
+     - 3019 s in all: 242 s for the ring sweep, 183 s for the open run,
+       1740 and 1734 s for the transistor run and its twin, 2573 s for the
+       settling run at 2 ps.
+   * - Loop bench at ss
+     - 4868 s in all (81 of its 100 minutes): 249 s for the ring sweep,
+       1630 and 1640 s for the transistor runs, 4412 s for the settling run.
+   * - Loop bench at ff
+     - Stopped after about 55 minutes: the transistor runs collapsed at
+       2 ps and passed at 1.9 ps (1276 s of CPU each), and the settling run
+       collapsed at 2 ps and again at 1.9 ps at 77.9 ns.
+   * - Model bench
+     - 431 s at tt, 496 s at ss and 1399 s at ff, where the noise fixture
+       needed its third solver setting; a first run at ff ran out of the
+       former 30 minutes, so the limit is 60.
+   * - Ring bench
+     - About 25 minutes a corner at the former 2 ps step beside three loop
+       benches; about 10 minutes at ff at the 1.5 ps step with fewer runs
+       beside it. Its limit is 60 minutes for the finer step.

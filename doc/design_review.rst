@@ -183,8 +183,12 @@ it. A finding whose cover is "not built yet" has its open part listed in
    * - R19
      - The fitted settling deck stalled at its first reference edge.
      - high
-     - A resistor between the oscillator and the kit buffer, gear at 2 ps.
-     - ``loop`` bench settling run (see section 2).
+     - A resistor between the oscillator and the kit buffer, gear at 2 ps,
+       and a repeat at 1.9 ps after a collapse.
+     - ``loop`` bench settling run (see section 2): completes at tt and ss;
+       at ff it stopped at 2 ps and at 1.9 ps (77.9 ns) in the run of
+       2026-12-21, so it is not covered there (see the failure note on the
+       2 ps step at ff).
    * - R20
      - Ring settings were read before the ring settled, so Kv, overlap and
        presets carried a creep of 3 to 5 MHz per ns.

@@ -22,41 +22,41 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from transistor-level schematics with estimated wire loads, run through `signoff sim` on this submission's blocks on 2026-12-21, and from the z-domain model fed by the model bench's own schematic runs at the corner. No extraction exists. The ring bench at ss was run after the fix to the proportional bias line, and at tt before it (the fix moved Ip at tt by 2 %). The loop bench has run at tt only since the proportional path changed. The table lists each figure against its limit and names its run.
+The figures below come from transistor-level schematics with estimated wire loads, run through `signoff sim` on this submission's blocks on 2026-12-21, and from the z-domain model fed by the model bench's own schematic runs at the corner. No extraction exists. The ring's control path now carries four times the starver current and its bias line is filtered by 400 kOhm and 8 pF (see the failure note on the ring's control noise); every figure below is from that design. The table lists each figure against its limit and names its run. The full sign-off run of this submission is described after the table.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency, band 0 code 1 (GHz) | 2.62 | 2.31 | 2.99 | at most 4.0 | ring bench |
-| Highest output frequency, band 31 code 14 (GHz) | 8.19 | 7.23 | 9.12 | at least 6.0 | ring bench |
-| Least band overlap over 4 to 6 GHz (%) | 58.9 | 39.9 | 65.5 | at least 15 | ring bench |
-| Band step at 6 GHz (MHz) | 172 | 152 | 190 | | ring bench |
-| DAC reach at 6 GHz (band steps) | 1.60 | 1.43 | 1.67 | | ring bench |
-| Kv at 4 / 6 GHz (GHz/V) | 8.22 / 8.19 | 6.65 / 6.70 | 9.43 / 9.40 | | ring bench |
-| Proportional kick up / down at gain 1.5 (MHz) | 845 to 897 / 918 to 942 | 558 to 621 / 696 | 1084 to 1129 / 1098 to 1149 | | ring bench |
-| Kick ratio, codes 0 and 15 | 0.90 to 0.98 | 0.80 to 0.89 | 0.94 to 1.03 | 0.8 to 1.25 | ring bench |
-| Worst rate creep while read (MHz/ns) | 0.53 | 0.51 | 0.94 | at most 1 | ring bench (tt and ss in the stopped CI run, ff after the trim was reverted) |
+| Lowest output frequency, band 0 code 1 (GHz) | RING_TT_FLOW | RING_SS_FLOW | 2.83 | at most 4.0 | ring bench |
+| Highest output frequency, band 31 code 14 (GHz) | RING_TT_FHIGH | RING_SS_FHIGH | 9.22 | at least 6.0 | ring bench |
+| Least band overlap over 4 to 6 GHz (%) | RING_TT_OVL | RING_SS_OVL | 65.7 | at least 15 | ring bench |
+| Band step at 6 GHz (MHz) | RING_TT_STEP | RING_SS_STEP | 200 | | ring bench |
+| DAC reach at 6 GHz (band steps) | RING_TT_REACH | RING_SS_REACH | 1.66 | | ring bench |
+| Kv at 4 / 6 GHz (GHz/V) | RING_TT_KV | RING_SS_KV | 9.52 / 9.87 | | ring bench |
+| Proportional kick up / down at gain 1.5 (MHz) | RING_TT_KICK | RING_SS_KICK | 1144 to 1188 / 1139 to 1197 | | ring bench |
+| Kick ratio, codes 0 and 15 | RING_TT_RATIO | RING_SS_RATIO | 0.96 to 1.04 | 0.8 to 1.25 | ring bench |
+| Worst rate creep while read (MHz/ns) | RING_TT_CREEP | RING_SS_CREEP | 0.33 | at most 1 | ring bench |
 | Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.7 | at least 20 | bias deck |
-| Bias lines after the settle wait, worst (mV) | 0.0006 | 0.093 | 0.00005 | at most 1 | bias deck |
-| Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck |
-| Proportional charge, 20 / 40 / 100 ps late (ps of Ip) | 20.3 / 39.1 / 96.5 | 20.2 / 39.1 / 95.2 | 20.1 / 37.8 / 96.0 | within 20 % | PFD deck |
+| Bias lines after the settle wait, worst (mV) | 0.0006 | 0.093 | 0.00005 | at most 1 | bias deck (ss with the control path at seven times its former size, an intermediate step; the bias deck's ring carries no line the check reads) |
+| Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck (ss as above) |
+| Proportional charge, 20 / 40 / 100 ps late (ps of Ip) | 20.3 / 39.1 / 96.5 | 20.2 / 39.1 / 95.2 | 20.1 / 37.8 / 96.0 | within 20 % | PFD deck (earlier runs; the PFD and proportional path did not change) |
 | Trim step at code 32 (ps) | 0.58 | 0.88, unmet | 0.31 | at most 0.667 | trim deck (earlier runs, same trim) |
 | Trim range, codes 0 to 63 (%) | 18.6 | 27.8 | 10.5, unmet | at least 16 | trim deck (earlier runs, same trim) |
-| Buffer edge at the sampling switch, rise / fall (ps) | 7.0 / 6.4 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck |
-| Lock (settling run and transistor run) | 1 | not run | not run | 1 | loop bench |
-| Settling run: start error, worst error and frequency error over the last 32 cycles | 112 ps, -7.8 ps, 14 ppm | | | within 26.7 ps and 0.1 % | loop bench, settling run |
-| Transistor run: count, lock band, reference steps | 16 in 20 of 20 cycles, worst 12.9 ps, both steps pass | | | | loop bench, transistor run |
-| Reference spur (dBc) | -49.0 | | | at most -33 | loop bench, transistor run |
-| Net proportional pulse in lock (ps) | -5.8 | | | | loop bench, transistor run |
-| Power at 6 GHz, IP supply (mW) | 1.89 | | | at most 13 (tt) | loop bench, transistor run |
-| Model against the transistor run, +-30 ps steps (%) | 12.8 | | | at most 20 | loop bench, transistor run and model |
-| Model against the settling run, first 24 cycles (%) | 12.2 | | | | loop bench, settling run and model |
-| Loop bandwidth at 4 / 6 GHz (MHz) | 9.26 / 9.18 | 4.46 to 4.48 at gain 1 | 7.74 / 7.68 at gain 1 | 6 to 20 | model bench (ss and ff at gain 1, before the loop moved to gain 1.5) |
-| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 8.5, unmet | | | at most 5 (tt) | model bench: .noise and ISF estimate |
-| of which ring control current / bias lines / ring stages / modulator / DAC (ps) | 7.0 / 3.1 / 2.7 / 2.1 / 1.1 | | | | model bench |
-| Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.59 at gain 1 | 4.08 at gain 1 | at most 5 | model bench with the RTL in Icarus |
-| Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
+| Buffer edge at the sampling switch, rise / fall (ps) | 7.0 / 6.4 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck (earlier runs, same buffer) |
+| Lock (settling run and transistor run) | 1 | 1 | no figure | 1 | loop bench |
+| Settling run: start error, then worst error and frequency error over the last 32 of 64 cycles | 110 ps; -15.9 ps, -218 ppm | 102 ps; -24.4 ps, -196 ppm | stopped at 2 ps and at 1.9 ps (77.9 ns) | within 26.7 ps and 0.1 % | loop bench, settling run |
+| Transistor run: count, worst error, reference steps | 16 in 20 of 20 cycles, 16.6 ps, both steps pass | 16 in 20 of 20 cycles, 14.5 ps, both steps pass | completed at 1.9 ps, not judged | | loop bench, transistor run |
+| Reference spur (dBc) | -53.2 | -47.0 | | at most -33 | loop bench, transistor run |
+| Net proportional pulse in lock (ps) | -9.5 | 2.3 | | | loop bench, transistor run |
+| Power at 6 GHz, IP supply (mW) | 3.27 | 2.75 | | at most 13 (tt) | loop bench, transistor run |
+| Model against the transistor run, +-30 ps steps (%) | 16.9 | 9.9 | | at most 20 | loop bench, transistor run and model |
+| Model against the settling run, first 24 cycles (%) | 15.5 | 15.3 | | | loop bench, settling run and model |
+| Loop bandwidth at 4 / 6 GHz (MHz) | 9.41 / 9.50 | 6.45 / 6.50 | 11.40 / 11.72 | 6 to 20 | model bench |
+| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 4.89 | 5.26 | 4.80 | at most 5 (tt) | model bench: .noise and ISF estimate |
+| of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 3.11 / 2.16 / 2.22 / 1.78 / 1.16 | 3.60 / 2.64 / 1.75 / 1.74 / 1.21 | 2.69 / 1.85 / 2.54 / 2.09 / 1.18 | | model bench |
+| Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.08 | at most 5 | model bench with the RTL in Icarus |
+| Logic bench, failed cases | LOGIC_FAILS | | | 0 | logic bench (tt, ss and ff fits) |
 
-The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners. The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 112 ps through zero at cycle 11, reaches -26 ps at cycle 19 and holds within -7.8 ps over its last 32 cycles, and the transistor run keeps its count, stays within 12.9 ps and corrects both reference steps at 0.14 to 0.18 of the error a cycle. Its step response agrees with the z-domain model within 12.8 % of the step. The model-against-transistor figures at tt were computed from the recorded loop run with the comparison code committed here, which the loop bench now runs itself. The power excludes the logic, which has no netlist yet. The jitter estimate misses its limit because the noise of the ring's control current and of its bias line moves every starver together. The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from the runs named above. A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed again and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners (earlier runs; those blocks did not change). The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 110 ps through zero at cycle 12, undershoots to -31.7 ps at cycle 21 and recovers on the tracking gain from cycle 24; at ss it undershoots to -29.3 ps and is still at -24.4 ps when its last 32 cycles begin, so it passes the lock band with 2.3 ps to spare. In the transistor run at tt the error settles at -16.6 ps for seven cycles with the DAC code unchanged, which points to a bang-bang threshold about 16 ps from the edges' mid-points in that deck; this was not analysed further. The model-against-transistor figures come from the loop bench itself. The power excludes the logic, which has no netlist yet; the control path's larger current adds about 1.2 mW. At ff the loop bench gave no figures: its settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (see the failure note on the 2 ps step at ff). The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from runs of the former control path (not remade). A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
