@@ -246,7 +246,6 @@ its former 30-minute limit once; the limit is now 60 minutes.
 ``python3 -m model.ringfit TABLE CORNER OUTPUT`` from the ring bench's tuning
 tables, and each file names its source in its ``generated`` field. The ring
 bench measures its kicks at gain 1.5, so the fit divides them by 1.5. All
-three come from ring bench runs of the committed ring on 2026-12-21: tt
-with the ring bench's former 2 ps step throughout, ss and ff with the step
-that falls above 6 GHz. The ring bench does not measure the control
+three come from ring bench runs of the committed ring on 2026-12-21 at its
+1.5 ps step (finer above 6 GHz). The ring bench does not measure the control
 pole, so those fits carry 0.

@@ -22,19 +22,19 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from transistor-level schematics with estimated wire loads, run through `signoff sim` on this submission's blocks on 2026-12-21, and from the z-domain model fed by the model bench's own schematic runs at the corner. No extraction exists. The ring's control path now carries four times the starver current and its bias line is filtered by 400 kOhm and 8 pF (see the failure note on the ring's control noise); every figure below is from that design. The table lists each figure against its limit and names its run. The full sign-off run of this submission is described after the table.
+The figures below come from transistor-level schematics with estimated wire loads, run through `signoff sim` on this submission's blocks on 2026-12-21, and from the z-domain model fed by the model bench's own schematic runs at the corner. No extraction exists. The ring's control path now carries four times the starver current and its bias line is filtered by 400 kOhm and 8 pF (see the failure note on the ring's control noise); every figure below is from that design. The ring bench figures come from its runs at its 1.5 ps step (finer above 6 GHz); the model and loop benches swept the ring at the former 2 ps step. The table lists each figure against its limit and names its run. The full sign-off run of this submission is described after the table.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency, band 0 code 1 (GHz) | RING_TT_FLOW | RING_SS_FLOW | 2.83 | at most 4.0 | ring bench |
-| Highest output frequency, band 31 code 14 (GHz) | RING_TT_FHIGH | RING_SS_FHIGH | 9.22 | at least 6.0 | ring bench |
-| Least band overlap over 4 to 6 GHz (%) | RING_TT_OVL | RING_SS_OVL | 65.7 | at least 15 | ring bench |
-| Band step at 6 GHz (MHz) | RING_TT_STEP | RING_SS_STEP | 200 | | ring bench |
-| DAC reach at 6 GHz (band steps) | RING_TT_REACH | RING_SS_REACH | 1.66 | | ring bench |
-| Kv at 4 / 6 GHz (GHz/V) | RING_TT_KV | RING_SS_KV | 9.52 / 9.87 | | ring bench |
-| Proportional kick up / down at gain 1.5 (MHz) | RING_TT_KICK | RING_SS_KICK | 1144 to 1188 / 1139 to 1197 | | ring bench |
-| Kick ratio, codes 0 and 15 | RING_TT_RATIO | RING_SS_RATIO | 0.96 to 1.04 | 0.8 to 1.25 | ring bench |
-| Worst rate creep while read (MHz/ns) | RING_TT_CREEP | RING_SS_CREEP | 0.33 | at most 1 | ring bench |
+| Lowest output frequency, band 0 code 1 (GHz) | 2.50 | 2.24 | 2.83 | at most 4.0 | ring bench |
+| Highest output frequency, band 31 code 14 (GHz) | 8.23 | 7.21 | 9.22 | at least 6.0 | ring bench |
+| Least band overlap over 4 to 6 GHz (%) | 59.0 | 40.1 | 65.7 | at least 15 | ring bench |
+| Band step at 6 GHz (MHz) | 180 | 155 | 200 | | ring bench |
+| DAC reach at 6 GHz (band steps) | 1.60 | 1.42 | 1.66 | | ring bench |
+| Kv at 4 / 6 GHz (GHz/V) | 8.38 / 8.52 | 6.73 / 6.81 | 9.52 / 9.87 | | ring bench |
+| Proportional kick up / down at gain 1.5 (MHz) | 892 to 948 / 965 to 993 | 567 to 632 / 708 | 1144 to 1188 / 1139 to 1197 | | ring bench |
+| Kick ratio, codes 0 and 15 | 0.90 to 0.98 | 0.8006 to 0.89 | 0.96 to 1.04 | 0.8 to 1.25 | ring bench |
+| Worst rate creep while read (MHz/ns) | 0.28 | 0.18 | 0.33 | at most 1 | ring bench |
 | Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.7 | at least 20 | bias deck |
 | Bias lines after the settle wait, worst (mV) | 0.0006 | 0.093 | 0.00005 | at most 1 | bias deck (ss with the control path at seven times its former size, an intermediate step; the bias deck's ring carries no line the check reads) |
 | Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck (ss as above) |
@@ -54,9 +54,9 @@ The figures below come from transistor-level schematics with estimated wire load
 | Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 4.89 | 5.26 | 4.80 | at most 5 (tt) | model bench: .noise and ISF estimate |
 | of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 3.11 / 2.16 / 2.22 / 1.78 / 1.16 | 3.60 / 2.64 / 1.75 / 1.74 / 1.21 | 2.69 / 1.85 / 2.54 / 2.09 / 1.18 | | model bench |
 | Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.08 | at most 5 | model bench with the RTL in Icarus |
-| Logic bench, failed cases | LOGIC_FAILS | | | 0 | logic bench (tt, ss and ff fits) |
+| Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners (earlier runs; those blocks did not change). The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 110 ps through zero at cycle 12, undershoots to -31.7 ps at cycle 21 and recovers on the tracking gain from cycle 24; at ss it undershoots to -29.3 ps and is still at -24.4 ps when its last 32 cycles begin, so it passes the lock band with 2.3 ps to spare. In the transistor run at tt the error settles at -16.6 ps for seven cycles with the DAC code unchanged, which points to a bang-bang threshold about 16 ps from the edges' mid-points in that deck; this was not analysed further. The model-against-transistor figures come from the loop bench itself. The power excludes the logic, which has no netlist yet; the control path's larger current adds about 1.2 mW. At ff the loop bench gave no figures: its settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (see the failure note on the 2 ps step at ff). The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from runs of the former control path (not remade). A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners (earlier runs; those blocks did not change). The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 110 ps through zero at cycle 12, undershoots to -31.7 ps at cycle 21 and recovers on the tracking gain from cycle 24; at ss it undershoots to -29.3 ps and is still at -24.4 ps when its last 32 cycles begin, so it passes the lock band with 2.3 ps to spare. In the transistor run at tt the error settles at -16.6 ps for seven cycles with the DAC code unchanged, which points to a bang-bang threshold about 16 ps from the edges' mid-points in that deck; this was not analysed further. The model-against-transistor figures come from the loop bench itself. The power excludes the logic, which has no netlist yet; the control path's larger current adds about 1.2 mW. At ff the loop bench gave no figures: its settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (see the failure note on the 2 ps step at ff). The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both remade from the runs named above. A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
