@@ -33,7 +33,7 @@ Noffn nb   enb  vss  vss nmos_lvt l=20n nfin=2
 Noffp pb   en   vdd  vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- NMOS lines
-Nmr   rr   pr   vdd  vdd pmos_lvt l=60n nfin=148  $ 148 to 40 (four times 37 to 40): 40 uA charges the ring line's 8 pF within the settle wait
+Nmr   rr   pr   vdd  vdd pmos_lvt l=60n nfin=148  $ 148 to 40 (four times 37 to 40): 37 uA charges the ring line's 8 pF within the settle wait
 Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=40   $ ring line diode, 1 uA a fin
 Nmq   rq   pc   vdd  vdd pmos_lvt l=60n nfin=37   $ 37 to 40 trims the sink line to the former tt value
 Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
