@@ -56,7 +56,7 @@ The figures below come from transistor-level schematics with estimated wire load
 | Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.08 | at most 5 | model bench with the RTL in Icarus |
 | Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners (earlier runs; those blocks did not change). The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 110 ps through zero at cycle 12, undershoots to -31.7 ps at cycle 21 and recovers on the tracking gain from cycle 24; at ss it undershoots to -29.3 ps and is still at -24.4 ps when its last 32 cycles begin, so it passes the lock band with 2.3 ps to spare. In the transistor run at tt the error settles at -16.6 ps for seven cycles with the DAC code unchanged, which points to a bang-bang threshold about 16 ps from the edges' mid-points in that deck; this was not analysed further. The model-against-transistor figures come from the loop bench itself. The power excludes the logic, which has no netlist yet; the control path's larger current adds about 1.2 mW. At ff the loop bench gave no figures: its settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (see the failure note on the 2 ps step at ff). The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both remade from the runs named above. A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners (earlier runs; those blocks did not change). The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 110 ps through zero at cycle 12, undershoots to -31.7 ps at cycle 21 and recovers on the tracking gain from cycle 24; at ss it undershoots to -29.3 ps and is still at -24.4 ps when its last 32 cycles begin, so it passes the lock band with 2.3 ps to spare. In the transistor run at tt the error stays at -16.6 ps for seven cycles with the DAC code unchanged and a net down pulse of about 20 ps each cycle (up 40 ps, dn 60 ps, read from the saved waves at the run's 2 ps resolution): the proportional path holds the phase while the accumulator moves within one DAC code, and the code falls by one only at the seventh cycle. This was not analysed further. The model-against-transistor figures come from the loop bench itself. The power excludes the logic, which has no netlist yet; the control path's larger current adds about 1.2 mW. At ff the loop bench gave no figures: its settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (see the failure note on the 2 ps step at ff). The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both remade from the runs named above. A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
