@@ -123,3 +123,16 @@ time point is unchanged.
      - About 25 minutes a corner at the former 2 ps step beside three loop
        benches; about 10 minutes at ff at the 1.5 ps step with fewer runs
        beside it. Its limit is 60 minutes for the finer step.
+
+4. CI run of the control-path change
+====================================
+
+``.ci/run`` on a clean clone of commit 788b33c on 2026-12-21 took 6017 s
+and ended in SIGNOFF OPEN. signoff started the loop, ring and model benches
+first, so the load stood at 20 to 21 for the first 35 minutes and fell to
+9 to 14 after that. Recorded in that run: the loop bench at tt 4122 s in
+all (452 s for the ring sweep, 2475 s for the twin, 3427 s for the settling
+run), at ss out of its 100 minutes with the settling run at about 149 of
+175 ns, at ff stopped in its settling run (2 ps, then 1.9 ps at 72.7 ns);
+the model bench 1122, 994 and 1195 s at tt, ss and ff; the ring bench about
+30 minutes a corner at its 1.5 ps step.

@@ -83,4 +83,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 238 passed) and the whole sign-off, then prints `signoff/pending`. It was started on a clean clone of this submission's design as it stood before the trim was reverted, with an empty HOME, and stopped after 74 minutes, once its results showed that the segmented trim of that version left the ring bench without an operating point at ff and stopped the bias deck at tt and ff. By then the loop bench at tt had finished inside its limit with `locked = 1` (settling run -7.3 ps and -69 ppm over its last 32 cycles, spur -49.8 dBc, power 1.86 mW, `model_error_pct` 12.7 and `settling_model_error_pct` 12.6), the logic bench had printed `failures = 0`, the ring bench at tt and ss had met its rows, the reference buffer, divider, PFD, BBPD, buffer and duty detector decks had met theirs at tt, ss and ff (the PFD deck in about 28 minutes a corner, so its rows are off the pending list), and the loop bench at ss was still in its settling run, which it would not have finished inside its 100 minutes. The model bench ran out of its former 15 minutes at tt under that load, so it now has 30. The trim was then reverted to the first design, and the ring bench at ff (every row met, creep 0.94 MHz/ns with the doubled window of the forced settings) and the bias deck at tt and ff were run again through `signoff sim`; `.ci/run` was not repeated after the revert. The loop bench bounds the wall time, so CI misses its 30-minute aim. CPU records are in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 243 passed) and the whole sign-off, then prints `signoff/pending`. It was run on 2026-12-21 on a clean clone of commit 788b33c (the committed design; later commits change only records and comments) with an empty HOME: it ended in SIGNOFF OPEN with exit 0 after 6017 s, 24 of 35 spec items passed and every failing item on the pending list. In that run the ring bench met every row at tt, ss and ff (kick ratio 0.8006 at ss, creep at most 0.33 MHz/ns), the model bench met the jitter row at tt (4.89 ps) and the bandwidth (9.41 / 9.53, 6.46 / 6.52 and 11.41 / 11.74 MHz) and lock-time rows at every corner, the loop bench at tt gave `locked = 1` in 4122 s (settling run -7.3 ps and -16 ppm over its last 32 cycles, transistor run worst 17.6 ps, spur -54.9 dBc, power 3.27 mW, `model_error_pct` 16.6), the loop bench at ss ran out of its 100 minutes with its settling run at about 149 of 175 ns, and at ff the settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (72.7 ns) while the transistor runs passed at 1.9 ps. The logic bench, the bias deck and the block decks met their rows except the two trim rows. The loop bench bounds the wall time, so CI misses its 30-minute aim; the loop bench at ss would need about 110 minutes beside the others, which the 120-minute CI limit does not leave. CPU records are in `doc/cpu_time.rst`.
