@@ -76,7 +76,9 @@ it at tt. The last column is the committed design; with it the ring bench
 at tt gave 2.50 to 8.20 GHz, 59.1 % overlap, Kv 8.49 GHz/V at 6 GHz, a reach
 of 1.60 band steps, kicks of 889 to 991 MHz at gain 1.5 (ratio 0.90 to
 0.98) and a worst creep of 0.82 MHz/ns (0.34 with the intermediate step),
-all rows met. The stages' ISF term rose a little with each step (the ISF
+all rows met (ring bench at its former 2 ps step; at its 1.5 ps step, after
+the failure note on the 2 ps step at ff, tt gave 2.50 to 8.23 GHz and a creep
+of 0.28 MHz/ns, and ss and ff met every row too). The stages' ISF term rose a little with each step (the ISF
 peak went from 6.1 to 8.0 ps/fC), which was not analysed.
 
 A ring line of 200 kOhm and 16 pF, with eight-times switches, was also
