@@ -25,6 +25,16 @@ by 0.35 % between 2 and 1 ps. The collapse of the transistor runs was not
 analysed beyond the warnings; the settling run had shown the same kind of
 collapse at ff before and passed at 1.9 ps.
 
+**Later runs.** The CI run's settling deck at ff stopped at 1.9 ps at
+72.7094 ns. The same deck, run again with ngspice's per-point iteration
+limit (itl4) raised to 40 and to 100, stopped at exactly the same time,
+and at 2 ps with itl4 = 100 it stopped at 30.0 ns. The saved waves show the
+reference and fb edges rising within about 2 ps of each other at 72.69 ns,
+so the BBPD's flop is most likely resolving a near-metastable sample there
+when Newton gives up; this was not checked further. A settling run that
+locks brings such coincident edges often, so a finer step alone is not
+a fix.
+
 **Fix.** The ring bench's largest step is 1.5 ps up to 6 GHz and falls as
 the inverse square of the rate above it (1.33 ps at 7.4 GHz); its limit is
 60 minutes for the extra time. With it the ring bench at ff gave a worst
