@@ -27,13 +27,15 @@ collapse at ff before and passed at 1.9 ps.
 
 **Later runs.** The CI run's settling deck at ff stopped at 1.9 ps at
 72.7094 ns. The same deck, run again with ngspice's per-point iteration
-limit (itl4) raised to 40 and to 100, stopped at exactly the same time,
-and at 2 ps with itl4 = 100 it stopped at 30.0 ns. The saved waves show the
-reference and fb edges rising within about 2 ps of each other at 72.69 ns,
-so the BBPD's flop is most likely resolving a near-metastable sample there
-when Newton gives up; this was not checked further. A settling run that
-locks brings such coincident edges often, so a finer step alone is not
-a fix.
+limit (itl4) raised to 40 and to 100, and with gmin at 1e-10, stopped at
+exactly the same time; at 2 ps with itl4 = 100 it stopped at 30.0 ns, and
+with backward Euler (maxord = 1) at 0.74 ns. The saved waves show the
+reference and fb edges rising within about 2 ps of each other at 72.69 ns.
+Two causes fit and neither was checked: the BBPD's flop resolving a
+near-metastable sample, or a clash between the reference source's
+breakpoints and the co-simulated logic's events, which would explain why
+the instant does not move with the Newton settings. A settling run that
+locks brings coincident edges often, so a finer step alone is not a fix.
 
 **Fix.** The ring bench's largest step is 1.5 ps up to 6 GHz and falls as
 the inverse square of the rate above it (1.33 ps at 7.4 GHz); its limit is
