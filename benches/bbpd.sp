@@ -3,12 +3,18 @@ bbpd bench: decision sign and clock-to-output delay at 375 MHz
 * bbpd.sp: BBPD sign at six fb offsets and clk-to-q
 * ----------------------------------------------------------------------------
 
-.option method=trap
+.option method=gear chgtol=1e-16
+
+* The default charge tolerance (1e-14 C) exceeds the charge on every node of
+* the detector, which leaves the step unchecked through the StrongARM's
+* decision. At 1e-16 C, the charge on one 0.15 fF wire, the step follows the
+* decision. That adds time points at the edges, which the 2 ps largest step
+* (1 ps before) more than repays.
 
 .param tref   = {1/375e6}
 .param tedge  = 20p
-.param tstart = 1n
-.param tlook  = {tstart+2.4*tref}
+.param tstart = 0.3n
+.param tlook  = {tstart+2.1*tref}
 
 * ---------------------------------------------------------------- one offset
 * Every offset gets its own drivers, detector and load, so the cases run side
@@ -86,8 +92,8 @@ xtg  reft bbt vdd 0 bbtoggle
 
 .control
 set num_threads=1
-* Stop time is tstart plus 2.5 reference periods.
-tran 1p 7.67n
+* Stop time is tstart plus 2.14 reference periods.
+tran 1p 6n 0 2p
 quit
 .endc
 

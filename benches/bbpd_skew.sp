@@ -1,0 +1,160 @@
+Ustrel bbpd skew bench: decision threshold over 81 fb offsets at the loop decks' steps
+* ----------------------------------------------------------------------------
+* bbpd_skew.sp: BBPD decisions over a 0.25 ps fb sweep
+* ----------------------------------------------------------------------------
+
+.option klu method=gear
+
+* ngspice's default charge tolerance (1e-14 C) is larger than the charge on any
+* node of this design, so the truncation error never limits the step and the
+* StrongARM decides within one step. The two sweeps run as the loop decks do.
+* The transistor deck keeps the default tolerance, which would cost it four
+* times the CPU, and a 1 ps largest step: at 2 and at 1.5 ps this deck stopped
+* at ff. The settling deck runs at 5 ps with 1e-16 C, the charge on one
+* 0.15 fF wire, at which the step follows the decision.
+
+* ---------------------------------------------------------------- sweep
+* fb runs at a period 0.25 ps longer than the reference, so each fb edge
+* lands 0.25 ps later against its reference edge than the one before. The
+* reference runs at 1.67 GHz, not 375 MHz, to keep the deck short. The PFD's
+* reset ends 480 ps after its edge at ss and the BBPD precharges within
+* 80 ps of the falling edge, so a 600 ps period leaves both settled.
+.param tref   = 600p
+.param tstep  = 0.25p
+.param edges  = 81
+.param tedge  = 20p
+.param tstart = 0.3n
+.param tstop  = {tstart + edges*tref}
+* The thresholds lie 6.2 ps early at ss, 3.5 ps at tt and 1.8 ps at ff. The
+* fb driver is 3.3 ps faster than the reference path at ff, 2.1 ps at tt
+* and 1.5 ps slower at ss, so fb starts 13 ps early at its source. That
+* keeps every threshold at least 5 ps inside the 20 ps sweep, which runs
+* from 15 ps early to 5 ps late at tt.
+.param early  = 13p
+
+.csparam vdd    = {vdd}
+.csparam tref   = {tref}
+.csparam edges  = {edges}
+.csparam tstart = {tstart}
+.csparam tstop  = {tstop}
+
+* ---------------------------------------------------------------- supply
+* The supply ramps up from zero, because ngspice finds no operating point
+* for the PFD's kit flip-flops at the fast corner.
+vsup    vdd      0  pwl(0 0 40p {vdd})
+
+* ---------------------------------------------------------------- reference
+vref    ref_src  0  pulse({vdd} 0 {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
+rref    ref_src  ref_drive {1k*rfac}
+xi_ref  0 vdd ref_drive ref_in INVx1_ASAP7_75t_R
+xrefbuf ref_in ref_clk vdd 0 refbuf
+
+* ---------------------------------------------------------------- fb
+* The divider's last stage is a one-fin lvt inverter on a 1 fF route into
+* the kit buffer. INVxp67 stands in for it. With the same route and buffer
+* fb rises in 12.6 ps and falls in 10.6 ps (20 to 80 %) at tt, within 0.4 ps
+* of the divider's own fb under the loop's loads at tt, ss and ff.
+vfb     fb_src   0  pulse({vdd} 0 {tstart-early} {tedge} {tedge} {(tref+tstep)/2-tedge} {tref+tstep})
+rfb     fb_src   fb_drive {1k*rfac}
+xi_fb   0 vdd fb_drive fb_last INVxp67_ASAP7_75t_R
+cfb_last fb_last 0  {1f*wire*cfac}
+xbuf_fb 0 vdd fb_last fb_clk BUFx2_ASAP7_75t_R
+cfb     fb_clk   0  {1f*wire*cfac}
+
+* ---------------------------------------------------------------- detectors
+xpfd    ref_clk fb_clk up upb dn dnb vdd 0 pfd
+xbbpd   ref_clk fb_clk bb vdd 0 bbpd
+
+* ---------------------------------------------------------------- logic loads
+xload_ref 0 vdd ref_clk ref_logic INVx1_ASAP7_75t_R
+xload_fb  0 vdd fb_clk  fb_logic  INVx1_ASAP7_75t_R
+xload_bb  0 vdd bb      bb_logic  INVx1_ASAP7_75t_R
+
+.control
+set num_threads=1
+let half = vdd/2
+set swept = 0
+let sweep = 0
+
+* ---------------------------------------------------------------- both sweeps
+* Each sweep reads every edge's skew at the pins and its decision 270 ps
+* after the reference source's edge. A measure that fails keeps its old
+* value, so each one is preset out of range and an edge counts as decided
+* only when all three were found.
+foreach step 1p 5p
+  if sweep eq 0
+    option chgtol=1e-14
+  else
+    option chgtol=1e-16
+  end
+  tran $step $&tstop 0 $step
+
+  let decided = 0
+  let flips = 0
+  let rises = 0
+  let threshold = 0
+  let previous = 0
+  let skew_before = 0
+  let k = 0
+  while k < edges
+    let t0 = tstart + k*tref
+    let ta = t0 - tref/4
+    let tb = t0 + tref/4
+    let tc = t0 + 0.45*tref
+    let t_ref = -1
+    let t_fb = -1
+    let v_bb = -1
+    meas tran t_ref when v(ref_clk)=$&half rise=1 from=$&ta to=$&tb > /dev/null
+    meas tran t_fb  when v(fb_clk)=$&half  rise=1 from=$&ta to=$&tb > /dev/null
+    meas tran v_bb  find v(bb) at=$&tc > /dev/null
+    if t_ref gt 0
+      if t_fb gt 0
+        if v_bb gt -half
+          let decided = decided + 1
+        end
+      end
+    end
+    let skew = 1e12*(t_fb - t_ref)
+    let bit = v_bb gt half
+    if k eq 0
+      let first = bit
+      let skew_first = skew
+    else
+      if bit ne previous
+        let flips = flips + 1
+      end
+      if bit gt previous
+        let rises = rises + 1
+        let threshold = (skew + skew_before)/2
+      end
+    end
+    let previous = bit
+    let skew_before = skew
+    let k = k + 1
+  end
+
+  * one rise from 0 to 1 and no other change
+  let monotonic = (first eq 0) and (previous eq 1) and (flips eq 1) and (rises eq 1)
+  let complete = decided eq edges
+  let reached = $swept + complete
+  set swept = "$&reached"
+  set threshold_$step = "$&threshold"
+  set monotonic_$step = "$&monotonic"
+  set skew_first_$step = "$&skew_first"
+  set skew_last_$step = "$&skew_before"
+  let sweep = sweep + 1
+end
+
+* ---------------------------------------------------------------- figures
+let bbpd_threshold_1p_ps = $threshold_1p
+let bbpd_threshold_5p_ps = $threshold_5p
+let bbpd_skew_first_ps = $skew_first_1p
+let bbpd_skew_last_ps = $skew_last_1p
+let sweeps_ok = $swept eq 2
+let monotonic = $monotonic_1p and $monotonic_5p
+let step_shift_ps = abs(bbpd_threshold_5p_ps - bbpd_threshold_1p_ps)
+print bbpd_threshold_1p_ps bbpd_threshold_5p_ps step_shift_ps bbpd_skew_first_ps bbpd_skew_last_ps
+print sweeps_ok monotonic
+.endc
+
+.end

@@ -1,0 +1,105 @@
+.. ---------------------------------------------------------------------------
+.. 21_bbpd_collapse.rst: the BBPD's numerical collapse
+.. ---------------------------------------------------------------------------
+
+The BBPD's numerical collapse
+=============================
+
+**Seen.** The closed-loop decks stopped with "timestep too small" at ff, at a
+2 ps largest step (30.04 ns) and at 1.9 ps (72.71 ns), 16.2 to 16.6 ps after
+a reference edge on which fb led by 5 to 7 ps. The instant did not move with
+the iteration limit, gmin, the linear solver or the integration method. The
+BBPD skew deck reproduces it with the loop's options (``klu method=gear``).
+At ff and a 2 ps step it stopped at 23.76 ns, on its 40th edge with fb
+6.6 ps early, 16.4 ps after the ref_clk crossing, after 197 CPU seconds. At
+a 5 ps step it stopped on its second edge at tt.
+
+**Cause.** ngspice bounds the charge error of a step by about
+trtol x reltol x max(q, chgtol). Its default chgtol of 1e-14 C is a hundred
+times the charge on a StrongARM node (0.15 fF of wire at 0.7 V holds
+0.1 fC) and larger than the charge on any node of the design, so the
+truncation error never limits the step. The following runs show it.
+
+- In a stopping run at ff every step within 60 ps of each of the 28
+  reference edges was exactly 2.00 ps. The same deck with chgtol = 1e-17
+  took steps of 0.20 to 0.27 ps at the shortest through each decision and
+  passed the edge.
+- The StrongARM's nodes move faster than the step. In the resolved run
+  the tail fell from 0.62 to 0.25 V in 2.2 ps and x1 from 0.79 to 0.29 V in
+  1.7 ps. The 2 ps run crossed each of these swings in one or two steps.
+- The last accepted point before the stop agreed with the resolved run
+  within 50 mV on every StrongARM node and input. The next step then failed
+  at every length down to 2.5e-24 s and used 42,700 Newton iterations. At
+  the stop the circuit matrix held NaN in 1191 of its 4552 rows, and every
+  transistor's current read NaN. A Newton iteration across the decision
+  went non-finite. ngspice evaluates its OSDI devices at the previous
+  iterate, and a rejected step does not restore the last accepted
+  solution, so every shorter retry started from NaN. That is why no Newton
+  setting moved the instant.
+
+The same bound explains why reltol = 1e-4 or chgtol = 1e-16 removed the
+stop before. The StrongARM is where the fastest swing meets the smallest
+nodes: the ASAP7 cards carry no junction or fringe capacitance, so its inner
+nodes hold their 0.15 fF of wire and little else. It is not the only place.
+The kit's drawn cells carry about 0.02 fF per source or drain fin from
+extraction (0.016 to 0.032 fF on the outputs of INVx1 to INVx4 and on the
+stack node of NAND2x2). With that estimate added to the StrongARM (0.4 fF on
+tail, 0.25 fF on x1 and x2, 0.15 fF on outn and outp) the 2 ps sweep passed
+at tt and ff, but the 5 ps sweep still stopped on the first edge at ff and
+on the third at tt. The stop at tt came before the StrongARM fired, while
+ref and fb switched the PFD's flops and the detector's input inverters, and
+the same deck passed 12 edges with either detector removed. Without the
+capacitance the BBPD alone stopped at 5 ps on the second edge at tt. Any
+fast edge can diverge once the step goes unchecked, so the fault lies in
+the tolerance, not in one node of the circuit.
+
+**Fix.** The BBPD's circuit is unchanged. The capacitance estimate above is
+not added, because it moved the decision threshold 2.0 ps later at tt (from
+3.28 to 1.27 ps early, 5 ps step, chgtol = 1e-16), against the 0.5 ps
+allowed. The fix lies in the decks' numerics, and each loop deck takes the
+cheaper of two settings that the skew deck shows to hold.
+
+- The settling deck sets chgtol = 1e-16 C, the charge on one 0.15 fF local
+  wire at 0.7 V, so the truncation error follows every node of the front
+  end and the deck runs at a 5 ps largest step. At tt it took 49,666 time
+  points (2.6 ps on average) and 1129 CPU seconds for its 48 cycles, where
+  2 ps without the tolerance would take about 1590 s at the 12.2 s a
+  simulated ns that the earlier runs recorded.
+- The transistor deck keeps the default tolerance and a 1 ps largest step.
+  With the tolerance its open run at tt took 9178 time points and 294 CPU
+  seconds against 2161 and 78 without it (the ring's nodes then set the
+  step), and 1e-15 C took 148 s but did not cure the stop. Without the
+  tolerance the skew deck at ff stopped at 2 ps (edge 40) and at 1.5 ps
+  (36.9 ns) and passed at 1 ps; at tt and ss it passed at 2 ps.
+- The BBPD deck sets chgtol = 1e-16 at a 2 ps largest step instead of
+  1 ps, and with a shorter stop time costs 95 CPU seconds at tt instead of
+  186.
+
+The skew deck runs its 81 edges twice, as each loop deck runs: at a 1 ps
+largest step with the default tolerance, and at 5 ps with 1e-16 C. The
+tolerance moved one decision next to the threshold at tt in a 2 ps sweep
+(3.24 against 3.51 ps early, 3.42 ps with chgtol = 1e-17) and none at ss. The
+next table lists the thresholds as fb minus ref at the detector's pins
+(negative when fb is early), the range swept and the deck's CPU time, from
+``signoff sim`` of 2026-12-21 on a machine shared with other runs.
+
+======  =================  =================  ================  =======
+Corner  Threshold at 1 ps  Threshold at 5 ps  Range swept       CPU
+======  =================  =================  ================  =======
+tt      -3.25 ps           -3.28 ps           -14.9 to 5.1 ps   1035 s
+ss      SS1                SS5                SSRANGE           SSCPU
+ff      -1.69 ps           -1.65 ps           -16.3 to 3.7 ps   1137 s
+======  =================  =================  ================  =======
+
+The edges next to the threshold, where the loop sits in lock, were run
+apart from the deck. At 5 ps with the tolerance, 81 edges 0.025 ps apart
+across the threshold passed at tt, ss and ff (347 to 515 CPU seconds each).
+A 10 ps largest step passed the 81 edges at ff, but at tt it stopped at
+29.21 ns on an edge 3.4 ps early, at the threshold; it was not run at ss. Of
+the steps tried, 5 ps is the largest that passed at every corner.
+
+The deck costs 17 to 19 CPU minutes a corner, against the 2 minutes planned
+for a block deck. The PFD's 200 transistors carry about five sixths of it
+(2.5 ns at ff took 17.4 CPU seconds with the PFD and 3.0 without), the
+600 ps period is as short as its reset allows at ss, and the 1 ps sweep
+alone took 820 CPU seconds at ff.
