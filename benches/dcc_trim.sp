@@ -99,21 +99,24 @@ Rin63   vin63  vmid 1k
 set num_threads=1
 
 * Start from zero (uic). The operating point of many chains of kit cells in
-* parallel did not converge reliably, and every figure is taken 2 ns in.
-tran 1p 3n uic
+* parallel did not converge reliably, and every figure is taken about
+* 1.5 ns in.
+tran 1p 2n uic
 
 * ---------------------------------------------------------------- duty cycles
-* Each duty cycle is taken over the cycle that starts at rise 12, about 2 ns
-* in, once the banks have reached their periodic state.
+* Each duty cycle is taken over the cycle that starts at rise 10, about
+* 1.5 ns in. The duty cycles still creep up by about 0.02 % a cycle while
+* the detectors' averages charge, but the step and the range move by under
+* 0.6 % from rise 10 to rise 16.
 let mid = v(vdd)[0]/2
-meas tran ckrise when v(ck32)=mid rise=12
+meas tran ckrise when v(ck32)=mid rise=10
 meas tran ckfall when v(ck32)=mid fall=1 td=$&ckrise
 meas tran ckend  when v(ck32)=mid rise=1 td=$&ckfall
 let duty_ck = 100*(ckfall - ckrise)/(ckend - ckrise)
 echo "duty_ck = $&duty_ck"
 
 foreach code 0 15 16 31 32 33 48 63
-  meas tran rise$code when v(clk$code)=mid rise=12
+  meas tran rise$code when v(clk$code)=mid rise=10
   let start = rise$code
   meas tran fall$code when v(clk$code)=mid fall=1 td=$&start
   let start = fall$code

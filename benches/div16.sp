@@ -33,7 +33,8 @@ cfb    fb 0  {1f*wire*cfac}
 xd2    0 vdd div2 d2 INVx1_ASAP7_75t_R
 
 * KLU is used because the default solver stalls on the kit flip-flops at the
-* fast corner with steps of 4 ps.
+* fast corner with steps of 4 ps. With KLU, steps of 5 ps still stopped the
+* 2 and 4 GHz runs at ff.
 .option method=trap klu
 
 .control
@@ -45,13 +46,15 @@ foreach f 2 4 6 8 10 12
   alterparam tck = $&tck
   reset
 
-  * two fb periods from the first edge after release, one at 2 GHz
+  * two fb periods from the first edge after release, one at 2 GHz. The
+  * first fb edge comes 0.3 to 0.45 ns after release at ss, inside the two
+  * spare cycles and 250 ps, and a missing fb edge fails the check.
   let periods = 2
   if $f < 3
     let periods = 1
   end
   let t0 = 2.7*tck
-  let tstop = t0 + (periods*16 + 2)*tck + 500p
+  let tstop = t0 + (periods*16 + 2)*tck + 250p
   let tmax = tck/50
   if tmax > 4p
     let tmax = 4p
@@ -80,7 +83,7 @@ foreach f 2 4 6 8 10 12
 
   * ck edges over a window of the same length, placed between ck edges
   let ratio = 0
-  if fbn > 1.5
+  if abs(fbn - periods - 1) < 0.5
     let ckprev = vecmax(ckt*ckup*(ckt le first))
     let w0 = ckprev + tck/2
     let w1 = w0 + last - first

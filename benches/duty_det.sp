@@ -19,11 +19,12 @@ Vmid    vmid    0     {vdd/2}
 
 * ---------------------------------------------------------------- stimuli
 * The kit inverters stand in for the clock buffer and carry its output wire.
-* swap is 0 for the decision at 20 ns and 1 for the decision at 40 ns.
+* swap is 0 for the decision at 20 ns and rises at 23 ns, 10 ns before the
+* decision at 33 ns, so the averages recover from the chopper's kickback.
 Vbelow  srcbelow 0    pulse(0 {vdd} 0 {edge} {edge} {below} {period})
 Vabove  srcabove 0    pulse(0 {vdd} 0 {edge} {edge} {above} {period})
-Vsclk   srcsclk  0    pulse({vdd} 0 20n {edge} {edge} 10n 20n)
-Vswap   srcswap  0    pwl(0 0 30n 0 {30n + edge} {vdd})
+Vsclk   srcsclk  0    pulse({vdd} 0 20n {edge} {edge} 2.5n 13n)
+Vswap   srcswap  0    pwl(0 0 23n 0 {23n + edge} {vdd})
 xsclk   0 vdd srcsclk sclk  INVx2_ASAP7_75t_R
 xswap   0 vdd srcswap swap  BUFx2_ASAP7_75t_R
 xbelow  0 vdd srcbelow clkbelow INVx4_ASAP7_75t_R
@@ -54,7 +55,7 @@ Rinabove  vinabove vmid 1k
 
 .control
 set num_threads=1
-tran 2p 46n
+tran 2p 35.5n
 
 * ---------------------------------------------------------------- duty at the detector inputs
 * The clocks start high, so fall 100 precedes rise 100 by the low time.
@@ -90,11 +91,11 @@ echo "sep_d485_mv = $&sepbelowmv"
 echo "sep_d515_mv = $&sepabovemv"
 
 * ---------------------------------------------------------------- decisions
-* Read each decision while the latch holds it, 5 ns after the sclk edge.
-meas tran below0 find v(cmpbelow) at=25n
-meas tran above0 find v(cmpabove) at=25n
-meas tran below1 find v(cmpbelow) at=45n
-meas tran above1 find v(cmpabove) at=45n
+* Read each decision while the latch holds it, 2 ns after the sclk edge.
+meas tran below0 find v(cmpbelow) at=22n
+meas tran above0 find v(cmpabove) at=22n
+meas tran below1 find v(cmpbelow) at=35n
+meas tran above1 find v(cmpabove) at=35n
 let cmp_d485_s0 = below0 gt mid
 let cmp_d515_s0 = above0 gt mid
 let cmp_d485_s1 = below1 gt mid
