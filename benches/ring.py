@@ -3,7 +3,9 @@
 # ring.py: ring tuning curves, range, overlap, Kv and kicks
 # ----------------------------------------------------------------------------
 
+import math
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +26,7 @@ MIN_EDGES = 7
 CREEP_LIMIT = 1.0         # MHz per ns
 KICK_GAIN = (1, 1)        # gain0, gain1: the highest proportional gain, 1.5
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
-WORKERS = 3               # ngspice runs side by side, one thread each
+WORKERS = 1               # ngspice runs at once: signoff counts a command bench as one core
 # The fixture's operating point fails at a few settings with one solver or the other,
 # so each setting tries these in turn
 SOLVERS = ("klu", "", "reltol=1e-4")
@@ -38,9 +40,16 @@ def supply(vdd):
     return f"vsup vdd 0 {vdd:g}"
 
 
-def setting(band, code, drive="off", gain=(1, 0)):
-    """One ring setting: band, DAC code, proportional drive (off, idle, up, down) and gain."""
-    return {"band": band, "code": code, "drive": drive, "gain": gain}
+def setting(band, code, drive="off", gain=(1, 0), start="operating"):
+    """One ring setting: band, DAC code, proportional drive (off, idle, up, down), gain and starting state.
+
+    start "operating" holds the bias in its operating state from the operating point
+    on, and "settle" holds it in the settle state through the operating point and
+    leaves it as the ring starts, as the bypass opens at the end of the settle wait.
+    """
+    if start not in ("operating", "settle"):
+        raise ValueError(f"starting state {start!r} must be 'operating' or 'settle'")
+    return {"band": band, "code": code, "drive": drive, "gain": gain, "start": start}
 
 
 def parameters(item):
@@ -90,9 +99,16 @@ def fixture(vdd, item, solver):
     lines += [
         f"xiupb 0 vdd up upb {KIT_INVERTER}",
         f"xidnb 0 vdd dn dnb {KIT_INVERTER}",
+    ]
+    settle = "low"
+    if item.get("start", "operating") == "settle":
+        settle = "settle"
+        lines += ["* Settle state through the operating point, left as the ring starts",
+                  f"xisettle 0 vdd ring_en settle {KIT_INVERTER}"]
+    lines += [
         "",
         "* ---------------------------------------------------------------- blocks",
-        "xbias high low nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
+        f"xbias high {settle} nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
         "xdac code0 code1 code2 code3 pbias_dac vctl vmid vdd 0 dac",
         "xprop up upb dn dnb prop_en gain0 gain1 pbias_prop nbias_prop vctl vdd 0 prop",
         "xring vctl vmid ring_en ck ckb nbias_ring " + " ".join(f"band{unit}" for unit in range(31)) + " vdd 0 ring",
@@ -180,7 +196,7 @@ def read_setting(path, item):
 
 
 # ----------------------------------------------------------------------------
-# The two sweeps
+# Coarse line and preset
 # ----------------------------------------------------------------------------
 
 def coarse(header, netlist, workdir, vdd):
@@ -192,69 +208,8 @@ def coarse(header, netlist, workdir, vdd):
     return fit, plan
 
 
-def bands_in_range(fit):
-    """Bands whose reach may touch 4 to 6 GHz, with one spare band at each side."""
-    chosen = []
-    for band in range(32):
-        step = abs(fit(min(band + 1, 31)) - fit(max(band - 1, 0))) / 2
-        if fit(band) - step <= TARGET_HIGH_GHZ and fit(band) + step >= TARGET_LOW_GHZ:
-            chosen.append(band)
-    if not chosen:
-        raise measure.MeasureError("no band reaches 4 to 6 GHz on the coarse fit")
-    return list(range(max(chosen[0] - 1, 0), min(chosen[-1] + 1, 31) + 1))
-
-
 def nearest_band(fit, target, bands):
     return min(bands, key=lambda band: abs(fit(band) - target))
-
-
-def fine_settings(fit):
-    bands = bands_in_range(fit)
-    kick_band = nearest_band(fit, TARGET_HIGH_GHZ, bands)
-    settings = [setting(0, 1), setting(31, 14)]
-    settings += [setting(band, code) for band in bands for code in (0, 15)]
-    settings += [setting(kick_band, code, drive, KICK_GAIN)
-                 for code in (0, 15) for drive in ("idle", "up", "down")]
-    return settings, bands, kick_band
-
-
-def figures(plan, bands, kick_band):
-    point = {(item["band"], item["code"], item["drive"]): item for item in plan}
-    f = {(band, code): point[band, code, "off"]["f_ghz"] for band in bands for code in (0, 15)}
-    v = {(band, code): point[band, code, "off"]["vctl"] for band in bands for code in (0, 15)}
-
-    overlaps = tuning.band_overlaps({band: f[band, 0] for band in bands}, {band: f[band, 15] for band in bands},
-                                    TARGET_LOW_GHZ, TARGET_HIGH_GHZ)
-
-    def used(target):
-        inner = [band for band in bands if band + 1 in bands]
-        return min(inner, key=lambda band: abs(0.5 * (f[band, 0] + f[band, 15]) - target))
-
-    result = {
-        "f_low_ghz": [point[0, 1, "off"]["f_ghz"]],
-        "f_high_ghz": [point[31, 14, "off"]["f_ghz"]],
-        "overlap_pct": [min(overlaps.values())],
-    }
-    for label, target in (("6g", TARGET_HIGH_GHZ), ("4g", TARGET_LOW_GHZ)):
-        band = used(target)
-        step = f[band + 1, 0] - f[band, 0]
-        result[f"band_{label}"] = [band]
-        result[f"kv_{label}_ghz_per_v"] = [(f[band, 15] - f[band, 0]) / (v[band, 15] - v[band, 0])]
-        result[f"band_step_{label}_mhz"] = [1e3 * step]
-        result[f"reach_{label}_steps"] = [(f[band, 15] - f[band, 0]) / step]
-    result["vctl_code0_v"] = [v[kick_band, 0]]
-    result["vctl_code15_v"] = [v[kick_band, 15]]
-
-    result.update(kick_band=[kick_band], kick_up_mhz=[], kick_down_mhz=[], kick_ratio=[])
-    for code in (0, 15):
-        up, down, ratio = tuning.kick_ratio(point[kick_band, code, "idle"]["f_ghz"],
-                                            point[kick_band, code, "up"]["f_ghz"],
-                                            point[kick_band, code, "down"]["f_ghz"])
-        result["kick_up_mhz"].append(1e3 * up)
-        result["kick_down_mhz"].append(1e3 * down)
-        result["kick_ratio"].append(ratio)
-    result["creep_mhz_per_ns"] = [abs(tuning.worst_creep(item["creep"] for item in plan))]
-    return result
 
 
 def preset(header, netlist, workdir, vdd, target_ghz, gain=(1, 0)):
@@ -282,26 +237,172 @@ def preset(header, netlist, workdir, vdd, target_ghz, gain=(1, 0)):
     }
 
 
-def write_table(path, plan):
+# ----------------------------------------------------------------------------
+# The bench: a walk over the bands, the range ends and the kicks
+# ----------------------------------------------------------------------------
+
+def read_edges(f_ghz):
+    """Rising edges read at a rate of f_ghz.
+
+    The edge times carry the wobble of the time step, which reads as creep that
+    grows with the rate, so faster settings read more edges. Within the 1.5 ps
+    runs at tt, any 7 edges in a row read up to 0.96 MHz/ns at 6.1 GHz and any 8
+    up to 0.57, against 0.47 for 8 edges below 5.1 GHz and 0.04 for 7 at 2.5 GHz.
+    Above 6 GHz the step falls, so 10 edges serve up to band 31.
+    """
+    return int(min(10, max(MIN_EDGES, math.ceil(7.5 * (f_ghz / 5.0) ** 1.2))))
+
+
+def read_plan(item, f_ghz, f_read, f_band):
+    """A setting read over read_edges(f_ghz) edges at f_read, a rate it should not fall below.
+
+    The step follows the band's mid-code rate f_band, as in segments.
+    """
+    window = read_edges(f_ghz) / (f_read * 1e9)
+    step = STEP_PS * min(1.0, (6.0 / f_band) ** 2)
+    return {**item, "stop": START + SETTLE + window, "step_ps": step}
+
+
+def nominal_ghz(band, code=7.5):
+    """Rate on a nominal line, for settings run before any other."""
+    return 2.6 + 0.17 * band + 0.25 * (code - 7.5) / 15
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Bench:
+    """Runs settings one at a time, each predicted from those run before it."""
+
+    def __init__(self, header, netlist, workdir, vdd):
+        self.header, self.netlist, self.workdir, self.vdd = header, netlist, Path(workdir), vdd
+        self.runs = []
+        self.off = {}
+
+    def run(self, item, f_ghz, f_read, f_band):
+        name = f"ring_{len(self.runs):02d}"
+        before = children_cpu()
+        result = run_setting(name, read_plan(item, f_ghz, f_read, f_band), self.header, self.netlist,
+                             self.workdir / name, self.vdd)
+        result["cpu_s"] = children_cpu() - before
+        self.runs.append(result)
+        return result
+
+    def predict(self, band, code):
+        if not self.off:
+            estimate, uncertainty = nominal_ghz(band, code), 0.25
+        else:
+            estimate, uncertainty = tuning.predict_rate(self.off, band, code)
+        return estimate, estimate * (1 - uncertainty)
+
+    def rate(self, band, code):
+        """Rate (GHz) of one band and code with the proportional path off."""
+        estimate, low = self.predict(band, code)
+        mid, _ = self.predict(band, 7.5)
+        self.off[band, code] = self.run(setting(band, code), estimate, low, mid)["f_ghz"]
+        return self.off[band, code]
+
+    def kicks(self, band, start):
+        """Idle, up and down rates at codes 0 and 15 of band at the highest gain."""
+        mid, _ = self.predict(band, 7.5)
+        result = {}
+        for code in (tuning.CODE_LOW, tuning.CODE_HIGH):
+            # The settle state moves vctl by a few mV, so the idle rate gets a margin
+            off = self.off[band, code]
+            idle = self.run(setting(band, code, "idle", KICK_GAIN, start), off, 0.95 * off, mid)["f_ghz"]
+            up = self.run(setting(band, code, "up", KICK_GAIN, start), 1.15 * idle, idle, mid)["f_ghz"]
+            # A down kick up to 1.5 times the up kick still fills the window
+            kick = abs(up - idle)
+            down = self.run(setting(band, code, "down", KICK_GAIN, start), idle - kick,
+                            max(idle - 1.5 * kick, 0.5 * idle), mid)["f_ghz"]
+            result[code] = tuning.kick_ratio(idle, up, down)
+        return result
+
+
+def split_codes(off):
+    low = {band: f for (band, code), f in off.items() if code == tuning.CODE_LOW}
+    high = {band: f for (band, code), f in off.items() if code == tuning.CODE_HIGH}
+    return low, high
+
+
+def used_band(off, target):
+    """The band, measured at both codes and with the next band at code 0, whose mid-code rate is nearest target."""
+    low, high = split_codes(off)
+    inner = [band for band in high if band in low and band + 1 in low]
+    if not inner:
+        raise measure.MeasureError("no band with its upper neighbour was measured")
+    return min(inner, key=lambda band: abs(0.5 * (low[band] + high[band]) - target))
+
+
+def figures(off, range_low, range_high, kicks, runs):
+    """Rows and the figures that the documents quote, from the walk, the range ends and the kicks."""
+    low, high = split_codes(off)
+    overlaps = tuning.band_overlaps(low, high, TARGET_LOW_GHZ, TARGET_HIGH_GHZ)
+    vctl = {(item["band"], item["code"]): item["vctl"] for item in runs if item["drive"] == "off"}
+
+    result = {
+        "f_low_ghz": [range_low],
+        "f_high_ghz": [range_high],
+        "overlap_pct": [min(overlaps.values())],
+    }
+    for label, target in (("6g", TARGET_HIGH_GHZ), ("4g", TARGET_LOW_GHZ)):
+        band = used_band(off, target)
+        step = low[band + 1] - low[band]
+        result[f"band_{label}"] = [band]
+        result[f"kv_{label}_ghz_per_v"] = [(high[band] - low[band]) / (vctl[band, tuning.CODE_HIGH]
+                                                                      - vctl[band, tuning.CODE_LOW])]
+        result[f"band_step_{label}_mhz"] = [1e3 * step]
+        result[f"reach_{label}_steps"] = [(high[band] - low[band]) / step]
+    kick_band = used_band(off, TARGET_HIGH_GHZ)
+    result["vctl_code0_v"] = [vctl[kick_band, tuning.CODE_LOW]]
+    result["vctl_code15_v"] = [vctl[kick_band, tuning.CODE_HIGH]]
+
+    # Operating state first, then the settle state, each at code 0 then 15
+    result.update(kick_band=[kick_band], kick_up_mhz=[], kick_down_mhz=[], kick_ratio=[])
+    for start in ("operating", "settle"):
+        for code in (tuning.CODE_LOW, tuning.CODE_HIGH):
+            up, down, ratio = kicks[start][code]
+            result["kick_up_mhz"].append(1e3 * up)
+            result["kick_down_mhz"].append(1e3 * down)
+            result["kick_ratio"].append(ratio)
+    result["creep_mhz_per_ns"] = [abs(tuning.worst_creep(item["creep"] for item in runs))]
+    return result
+
+
+def write_table(path, runs):
     with open(path, "w") as table:
-        table.write("band,code,drive,f_ghz,creep_mhz_per_ns,vctl_v\n")
-        for item in plan:
-            table.write(f"{item['band']},{item['code']},{item['drive']},{item['f_ghz']:.5f},"
-                        f"{item['creep']:.3f},{item['vctl']:.5f}\n")
+        table.write("band,code,drive,start,f_ghz,creep_mhz_per_ns,vctl_v,stop_ns,step_ps,cpu_s\n")
+        for item in runs:
+            table.write(f"{item['band']},{item['code']},{item['drive']},{item['start']},{item['f_ghz']:.5f},"
+                        f"{item['creep']:.3f},{item['vctl']:.5f},{item['stop'] * 1e9:.3f},{item['step_ps']:.2f},"
+                        f"{item['cpu_s']:.1f}\n")
 
 
 def main():
     header, netlist, workdir = spice.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fit, coarse_plan = coarse(header, netlist, workdir, vdd)
-    settings, bands, kick_band = fine_settings(fit)
-    plan = segments(settings, lambda item: float(fit(item["band"])))
-    plan = run_plan("ring_fine", plan, header, netlist, workdir, vdd, workers=WORKERS)
-    write_table(Path(workdir) / "tuning.csv", coarse_plan + plan)
+    bench = Bench(header, netlist, workdir, vdd)
 
-    result = figures(plan, bands, kick_band)
-    result["creep_mhz_per_ns"] = [max(result["creep_mhz_per_ns"][0],
-                                      abs(tuning.worst_creep(item["creep"] for item in coarse_plan)))]
+    # Bands from the one nearest 5 GHz on the nominal line outwards
+    start = min(range(32), key=lambda band: abs(nominal_ghz(band) - 0.5 * (TARGET_LOW_GHZ + TARGET_HIGH_GHZ)))
+    tuning.walk_bands(bench.rate, start, TARGET_LOW_GHZ, TARGET_HIGH_GHZ)
+
+    ends = []
+    for band, code in ((0, 1), (31, 14)):
+        estimate, low = bench.predict(band, code)
+        mid, _ = bench.predict(band, 7.5)
+        ends.append(bench.run(setting(band, code), estimate, low, mid)["f_ghz"])
+
+    off = dict(bench.off)
+    kick_band = used_band(off, TARGET_HIGH_GHZ)
+    kicks = {start: bench.kicks(kick_band, start) for start in ("operating", "settle")}
+
+    write_table(Path(workdir) / "tuning.csv", bench.runs)
+    result = figures(off, ends[0], ends[1], kicks, bench.runs)
+    result["settings"] = [len(bench.runs)]
+    result["cpu_s"] = [sum(item["cpu_s"] for item in bench.runs)]
     for name, values in result.items():
         for value in values:
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")

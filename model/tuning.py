@@ -82,3 +82,87 @@ def kick_ratio(f_idle, f_up, f_down):
     if up <= 0 or down <= 0:
         raise MeasureError(f"kick of the wrong sign: up {up:.4g}, down {down:.4g}")
     return up, down, up / down
+
+
+# ----------------------------------------------------------------------------
+# Walk over the bands
+# ----------------------------------------------------------------------------
+
+CODE_LOW = 0
+CODE_HIGH = 15
+
+
+def walk_bands(rate, start, f_min, f_max, last=31):
+    """Rates at codes 0 and 15 of every band whose pair with a neighbour can touch [f_min, f_max].
+
+    rate(band, code) measures one setting. The walk starts with both codes of band
+    start, goes down while the next band's highest code reaches f_min and up while
+    the next band's lowest code stays at or below f_max, and measures both codes of
+    every band it enters. It ends at each side on one code of the first band outside
+    the range. Each code must rise with the band, which the walk checks, so no pair
+    beyond that band can count in band_overlaps. Returns {(band, code): GHz}.
+    """
+    if not 0 <= start <= last:
+        raise MeasureError(f"start band {start} lies outside 0 to {last}")
+    f_min, f_max = _number(f_min, "f_min"), _number(f_max, "f_max")
+    if f_max <= f_min:
+        raise MeasureError("f_max must lie above f_min")
+    known = {}
+
+    def get(band, code):
+        if (band, code) not in known:
+            known[band, code] = _number(rate(band, code), f"rate of band {band} code {code}", positive=True)
+        return known[band, code]
+
+    get(start, CODE_LOW)
+    get(start, CODE_HIGH)
+    band = start
+    while band > 0 and get(band - 1, CODE_HIGH) >= f_min:
+        band -= 1
+        get(band, CODE_LOW)
+    band = start
+    while band < last and get(band + 1, CODE_LOW) <= f_max:
+        band += 1
+        get(band, CODE_HIGH)
+
+    for code in (CODE_LOW, CODE_HIGH):
+        bands = sorted(band for band, measured in known if measured == code)
+        if any(known[upper, code] <= known[lower, code] for lower, upper in zip(bands, bands[1:])):
+            raise MeasureError(f"code {code} does not rise with the band")
+    for band, code in known:
+        if code == CODE_LOW and (band, CODE_HIGH) in known and known[band, CODE_HIGH] <= known[band, CODE_LOW]:
+            raise MeasureError(f"band {band} is not faster at code {CODE_HIGH} than at code {CODE_LOW}")
+    return known
+
+
+def predict_rate(known, band, code, slope=0.17, span=0.25):
+    """Rate (GHz) expected at band and code from the settings measured so far, and its relative uncertainty.
+
+    The rate is taken as linear in band and code. The slope per band comes from the
+    two measured bands nearest the one asked for and the span from code 0 to 15 from
+    the bands measured at both, each replaced by the default given until measured.
+    The uncertainty grows with the distance to the nearest measured band.
+    """
+    if not known:
+        raise MeasureError("no measured setting to predict from")
+    points = {(int(b), float(c)): _number(f, f"rate of band {b} code {c}", positive=True) for (b, c), f in known.items()}
+    spans = [points[b, CODE_HIGH] - points[b, CODE_LOW] for b, c in points
+             if c == CODE_LOW and (b, CODE_HIGH) in points]
+    span_known = bool(spans)
+    span = float(np.mean(spans)) if spans else _number(span, "span")
+
+    level = {}
+    for (b, c), f in points.items():
+        level.setdefault(b, []).append(f - span * (c - CODE_LOW) / (CODE_HIGH - CODE_LOW))
+    level = {b: float(np.mean(values)) for b, values in level.items()}
+    nearest = sorted(level, key=lambda b: (abs(b - band), b))
+    slope_known = len(nearest) >= 2
+    if slope_known:
+        slope = (level[nearest[1]] - level[nearest[0]]) / (nearest[1] - nearest[0])
+    slope = _number(slope, "slope")
+
+    estimate = level[nearest[0]] + slope * (band - nearest[0]) + span * (code - CODE_LOW) / (CODE_HIGH - CODE_LOW)
+    if estimate <= 0:
+        raise MeasureError(f"band {band} code {code} extrapolates to {estimate:.3g} GHz")
+    uncertainty = 0.04 + 0.01 * abs(band - nearest[0]) + 0.06 * (not slope_known) + 0.06 * (not span_known)
+    return estimate, uncertainty

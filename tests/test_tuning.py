@@ -98,3 +98,86 @@ def test_kick_ratio_known_values_and_sign():
         tuning.kick_ratio(6.0, 5.2, 7.0)
     with pytest.raises(MeasureError):
         tuning.kick_ratio(6.0, None, 5.0)
+
+
+# ---------------------------------------------------------------- walk over the bands
+def linear_ring(offset=2.5, slope=0.18, span=0.3):
+    """Rate (GHz) of a ring linear in band and code, and the list of settings asked for."""
+    asked = []
+
+    def rate(band, code):
+        asked.append((band, code))
+        return offset + slope * band + span * code / 15
+
+    return rate, asked
+
+
+def test_walk_measures_every_band_that_can_touch_the_range():
+    rate, asked = linear_ring()
+    known = tuning.walk_bands(rate, 14, 4.0, 6.0)
+    # band 7 tops out at 4.06 GHz and band 6 at 3.88; band 20 starts at 6.10 GHz
+    assert (6, 15) in known and (6, 0) not in known
+    assert (20, 0) in known and (20, 15) not in known
+    assert all((band, code) in known for band in range(7, 20) for code in (0, 15))
+    assert len(asked) == len(set(asked)) == 2 * 13 + 2
+    low = {band: f for (band, code), f in known.items() if code == 0}
+    high = {band: f for (band, code), f in known.items() if code == 15}
+    every = {band: rate(band, 0) for band in range(32)}, {band: rate(band, 15) for band in range(32)}
+    assert tuning.band_overlaps(low, high, 4.0, 6.0) == tuning.band_overlaps(*every, 4.0, 6.0)
+
+
+@pytest.mark.parametrize("start", [2, 14, 29])
+def test_walk_finds_the_same_bands_from_any_start(start):
+    rate, _ = linear_ring()
+    reference = tuning.walk_bands(linear_ring()[0], 14, 4.0, 6.0)
+    known = tuning.walk_bands(rate, start, 4.0, 6.0)
+    assert {key for key in reference} <= set(known)
+
+
+def test_walk_stops_at_the_ends_of_the_bands():
+    rate, _ = linear_ring(offset=4.5, slope=0.01)
+    known = tuning.walk_bands(rate, 3, 4.0, 6.0)
+    assert {band for band, _ in known} == set(range(32))
+
+
+def test_walk_rejects_a_ring_that_does_not_rise_or_a_bad_rate():
+    with pytest.raises(MeasureError):
+        tuning.walk_bands(lambda band, code: 6.0 - 0.1 * band + 0.02 * code, 14, 4.0, 6.0)
+    with pytest.raises(MeasureError):
+        tuning.walk_bands(lambda band, code: 2.5 + 0.18 * band - 0.02 * code, 14, 4.0, 6.0)
+    with pytest.raises(MeasureError):
+        tuning.walk_bands(lambda band, code: float("nan"), 14, 4.0, 6.0)
+    with pytest.raises(MeasureError):
+        tuning.walk_bands(linear_ring()[0], 32, 4.0, 6.0)
+    with pytest.raises(MeasureError):
+        tuning.walk_bands(linear_ring()[0], 14, 6.0, 4.0)
+
+
+# ---------------------------------------------------------------- predicted rate
+def test_prediction_is_exact_on_a_linear_ring_once_slope_and_span_are_measured():
+    rate, _ = linear_ring()
+    known = {(14, 0): rate(14, 0), (14, 15): rate(14, 15), (13, 15): rate(13, 15)}
+    for band, code in ((12, 0), (16, 15), (0, 1), (31, 14)):
+        estimate, uncertainty = tuning.predict_rate(known, band, code)
+        assert estimate == pytest.approx(rate(band, code))
+        assert uncertainty == pytest.approx(0.04 + 0.01 * min(abs(band - 13), abs(band - 14)))
+
+
+def test_prediction_uses_the_defaults_and_widens_until_measured():
+    rate, _ = linear_ring()
+    estimate, uncertainty = tuning.predict_rate({(14, 0): rate(14, 0)}, 12, 15)
+    # two bands at the default 0.17 a band below, plus the default span of 0.25
+    assert estimate == pytest.approx(rate(14, 0) - 2 * 0.17 + 0.25)
+    assert uncertainty == pytest.approx(0.04 + 0.02 + 0.12)
+    lower, _ = tuning.predict_rate({(14, 0): rate(14, 0), (14, 15): rate(14, 15)}, 13, 0)
+    upper, _ = tuning.predict_rate({(14, 0): rate(14, 0), (14, 15): rate(14, 15)}, 15, 0)
+    assert lower < rate(14, 0) < upper
+
+
+def test_prediction_needs_a_measured_setting():
+    with pytest.raises(MeasureError):
+        tuning.predict_rate({}, 3, 0)
+    with pytest.raises(MeasureError):
+        tuning.predict_rate({(3, 0): "fast"}, 3, 15)
+    with pytest.raises(MeasureError):
+        tuning.predict_rate({(30, 0): 0.5, (31, 0): 0.6}, 0, 0)

@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# test_ring_bench.py: read windows, starting states and figures of the ring bench
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from model.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
+ring = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(ring)
+
+
+# ---------------------------------------------------------------- read windows
+def test_faster_settings_read_more_edges_up_to_ten():
+    counts = [ring.read_edges(f) for f in (2.5, 4.0, 4.8, 5.5, 6.0, 9.0)]
+    assert counts == [7, 7, 8, 9, 10, 10]
+
+
+def test_read_plan_holds_the_edges_at_the_lower_rate_and_steps_with_the_band():
+    plan = ring.read_plan(ring.setting(10, 0), 5.0, 4.0, 5.0)
+    assert plan["stop"] == pytest.approx(ring.START + ring.SETTLE + 8 / 4.0e9)
+    assert plan["step_ps"] == pytest.approx(ring.STEP_PS)
+    fast = ring.read_plan(ring.setting(31, 14), 8.0, 7.0, 8.0)
+    assert fast["step_ps"] == pytest.approx(ring.STEP_PS * (6.0 / 8.0) ** 2)
+    assert fast["stop"] == pytest.approx(ring.START + ring.SETTLE + 10 / 7.0e9)
+
+
+# ---------------------------------------------------------------- starting states
+def test_settle_start_drives_the_bias_settle_pin_from_the_ring_enable():
+    operating = ring.fixture(0.7, ring.setting(19, 15, "up", (1, 1)), "klu")
+    settle = ring.fixture(0.7, ring.setting(19, 15, "up", (1, 1), "settle"), "klu")
+    assert "xbias high low " in operating and "xisettle" not in operating
+    assert "xbias high settle " in settle
+    assert "xisettle 0 vdd ring_en settle INVx1_ASAP7_75t_R" in settle
+    with pytest.raises(ValueError):
+        ring.setting(19, 15, "up", (1, 1), "bypass")
+
+
+# ---------------------------------------------------------------- figures
+def sweep():
+    """Off settings of a ring linear in band and code, as the walk leaves them."""
+    off = {(band, code): 2.55 + 0.18 * band + 0.3 * code / 15 for band in range(7, 20) for code in (0, 15)}
+    off[6, 15] = 2.55 + 0.18 * 6 + 0.3
+    off[20, 0] = 2.55 + 0.18 * 20
+    return off
+
+
+def runs(off, vctl_span=0.04):
+    return [{"band": band, "code": code, "drive": "off", "creep": 0.1, "vctl": 0.37 + vctl_span * code / 15}
+            for band, code in off]
+
+
+def test_figures_of_a_known_ring():
+    off = sweep()
+    kicks = {"operating": {0: (0.9, 1.0, 0.9), 15: (0.8, 1.0, 0.8)},
+             "settle": {0: (0.85, 1.0, 0.85), 15: (0.7, 1.0, 0.7)}}
+    result = ring.figures(off, 2.5, 8.2, kicks, runs(off) + [{"drive": "up", "creep": -0.4, "vctl": 0.5}])
+    # overlap (0.3 - 0.18) / 0.18, Kv 0.3 GHz over 40 mV
+    assert result["overlap_pct"] == [pytest.approx(100 * 0.12 / 0.18)]
+    assert result["kv_6g_ghz_per_v"] == [pytest.approx(7.5)]
+    # mid codes at 5.94 and 6.12 GHz for bands 18 and 19, 3.96 and 4.14 for bands 7 and 8
+    assert result["band_6g"] == [18] and result["band_4g"] == [7]
+    assert result["kick_band"] == [18]
+    assert result["kick_ratio"] == [0.9, 0.8, 0.85, 0.7]
+    assert result["kick_up_mhz"] == [pytest.approx(900), pytest.approx(800), pytest.approx(850), pytest.approx(700)]
+    assert result["creep_mhz_per_ns"] == [pytest.approx(0.4)]
+
+
+def test_figures_need_the_bands_that_the_walk_measures():
+    off = sweep()
+    kicks = {"operating": {0: (0.9, 1.0, 0.9), 15: (0.8, 1.0, 0.8)},
+             "settle": {0: (0.85, 1.0, 0.85), 15: (0.7, 1.0, 0.7)}}
+    with pytest.raises(MeasureError):
+        ring.figures({(10, 0): 4.3}, 2.5, 8.2, kicks, runs({(10, 0): 4.3}))
+    with pytest.raises(KeyError):
+        ring.figures(off, 2.5, 8.2, {"operating": kicks["operating"]}, runs(off))
+
+
+# ---------------------------------------------------------------- the whole bench on a model ring
+def model_ring(monkeypatch, slope, kick_up, kick_down):
+    """Replace the simulator with a ring linear in band and code; returns the settings run."""
+    runs = []
+
+    def run_setting(name, item, header, netlist, folder, vdd):
+        f = 2.3 + slope * item["band"] + 0.3 * item["code"] / 15
+        f += {"off": 0.0, "idle": 0.0, "up": kick_up, "down": -kick_down}[item["drive"]]
+        runs.append((item, f))
+        return {**item, "f_ghz": f, "creep": 0.01, "vctl": 0.37 + 0.04 * item["code"] / 15}
+
+    monkeypatch.setattr(ring, "run_setting", run_setting)
+    return runs
+
+
+@pytest.mark.parametrize("slope, kick_up, kick_down", [(0.16, 0.56, 0.73), (0.18, 0.9, 0.97), (0.21, 1.19, 1.14)])
+def test_every_run_holds_its_edges_and_the_kicks_come_from_both_states(monkeypatch, slope, kick_up, kick_down):
+    runs = model_ring(monkeypatch, slope, kick_up, kick_down)
+    bench = ring.Bench("header", "netlist", "folder", 0.7)
+    ring.tuning.walk_bands(bench.rate, 14, 4.0, 6.0)
+    ends = [bench.run(ring.setting(band, code), *bench.predict(band, code), bench.predict(band, 7.5)[0])["f_ghz"]
+            for band, code in ((0, 1), (31, 14))]
+    band = ring.used_band(bench.off, 6.0)
+    kicks = {start: bench.kicks(band, start) for start in ("operating", "settle")}
+    result = ring.figures(bench.off, ends[0], ends[1], kicks, bench.runs)
+
+    for item, f in runs:
+        edges = (item["stop"] - ring.START - ring.SETTLE) * f * 1e9
+        # a window of W at rate f holds at least floor(W f) rising edges
+        assert edges >= ring.read_edges(f) - 1 and edges >= ring.MIN_EDGES
+    assert [item["start"] for item, _ in runs[-12:]] == ["operating"] * 6 + ["settle"] * 6
+    assert result["kick_ratio"] == [pytest.approx(kick_up / kick_down)] * 4
+    assert result["f_low_ghz"] == [pytest.approx(2.32)]
+    assert result["overlap_pct"] == [pytest.approx(100 * (0.3 - slope) / slope)]
