@@ -7,9 +7,9 @@ import dataclasses
 import math
 import os
 import re
+import resource
 import sys
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,20 +25,30 @@ from model import jitter, measure, ringfit, spice, tuning, zmodel  # noqa: E402
 # Plan
 # ----------------------------------------------------------------------------
 
-WORKERS = 2                   # ngspice runs side by side, one thread each
 RATIO = 16
 PROP_GAIN = 3                 # the logic's reset value, 1.5 times Ip
 TARGETS = {"6g": (6e9, 375e6), "4g": (4e9, 250e6)}
 KICK_CODE = 8
-COARSE_BANDS = (6, 16, 26)
+COARSE_BANDS = (16, 6, 26)    # run in this order, the first one scaling the nominal line for the others
+COARSE_FLOOR = 0.8            # first coarse run's floor on the nominal line, which the corners ran at 0.90 to 1.15 of
 LOCK_REF_HZ = 250e6
 BAND = (1e6, 100e6)
+
+# ring settings, one ngspice run at a time
+SKIP_EDGES = 2                # clock edges after the enable left out as start-up
+READ_EDGES = 5                # clock edges read for a rate
+# Lowest rate of a run as a share of its predicted rate at code 8, by proportional drive.
+# In the runs of tt, ss and ff code 0 ran at 0.957 of the band line or more, an up kick
+# at 1.10 or more and a down kick at 0.714 or more, and the last edge read came 6.85 to
+# 7.08 periods after the enable.
+FLOORS = {"off": 0.92, "up": 1.0, "down": 0.65}
 
 # impulse sensitivity: kicks into ring node a of the 6 GHz setting
 KICKS = 20
 KICK_SPACING = 2              # ring cycles from one kick to the next
 KICK_WIDTH = 10e-12
 KICK_CHARGE = 0.3e-15         # about 2 % of the node's swing charge
+KICK_START = 0.54e-9          # ring start-up before the settled cycles
 KICK_LEAD = 4                 # settled cycles before the first kick
 KICK_SETTLE = 1.0             # cycles after a kick before its edges are read
 BIAS_POINTS = 16
@@ -50,11 +60,19 @@ NOISE_SWEEP = "dec 5 1e5 1e10"
 NODE_SWEEP = "dec 1 1e6 1e8"
 FLICKER_AT = 1e6
 WHITE_AT = 100e6
-NOISE_SOLVERS = ("", "reltol=1e-4", "gmin=1e-10 itl1=500")    # KLU breaks .noise
-# The fixture's operating point failed at ff with every ring bench setting in one
-# case, and solved with a larger gmin and more iterations
-EXTRA_SOLVERS = ("klu gmin=1e-10 itl1=500", "gmin=1e-10 itl1=500")
 GROUPS = {"xring": "ring_control", "xbias": "bias", "xdac": "dac", "xprop": "prop"}
+
+# Solver settings, tried in turn until the operating point solves. At the default
+# pivot threshold of 1e-3 KLU turned the operating point into NaN at one or two
+# settings a corner, each failure costing 25 to 55 s, because the trim's switch nodes
+# float at DC behind their capacitors. At 1e-2 every ring and kick deck of tt, ss and
+# ff solved, at 1e-1 all but one, and the ring's edges moved by at most 0.1 fs. The
+# gmin settings change the transient a little and are kept for a setting that still
+# fails. KLU breaks .noise, and with the sparse solver at 1e-1 a bias point of ff
+# failed, where the default and 1e-2 solved every point of every corner.
+TRAN_SOLVERS = ("klu pivrel=1e-2", "klu pivrel=1e-1", "pivrel=1e-2", "klu pivrel=1e-2 gmin=1e-10 itl1=500",
+                "pivrel=1e-2 gmin=1e-10 itl1=500")
+NOISE_SOLVERS = ("", "pivrel=1e-2", "gmin=1e-10 itl1=500")
 
 # modulator runs of the model
 FRACTIONS = 64
@@ -68,63 +86,186 @@ ESTIMATE = ("jitter_ps is an estimate: the ring's random part comes from .noise 
 
 
 # ----------------------------------------------------------------------------
+# Runs, one at a time
+# ----------------------------------------------------------------------------
+
+CPU_S = {}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def solve(name, make_body, folder, header, netlist, expect, solvers, group, includes=()):
+    """Run a deck with each solver setting in turn until its operating point solves.
+
+    The CPU seconds of every attempt are added to CPU_S[group].
+    """
+    for attempt, solver in enumerate(solvers, 1):
+        before = children_cpu()
+        try:
+            return spice.run(name, make_body(solver), folder, header, netlist, includes=includes, expect=expect)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error) or attempt == len(solvers):
+                raise
+            print(f"{name}: no operating point with '{solver}', trying the next solver setting", file=sys.stderr)
+        finally:
+            seconds = children_cpu() - before
+            CPU_S[group] = CPU_S.get(group, 0.0) + seconds
+            print(f"{name} '{solver}': {seconds:.1f} s CPU", file=sys.stderr)
+
+
+def shared_lines(deck):
+    """The fixture with the band lines on one driver per level, and the code lines too.
+
+    The fixture drives every band and code line from a kit inverter of its own, and
+    each inverter adds 36 nodes, so the 35 of them took about a third of every time
+    point. The shared drivers are kit inverters of their own, apart from the high and
+    low lines of the bias and trim inputs.
+    """
+    values = None
+    for line in deck.splitlines():
+        if line.startswith(".param "):
+            values = {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    if values is None:
+        raise measure.MeasureError("the fixture sets no .param line")
+    levels = {}
+    for name, group, condition in re.findall(r"^v((band|code)\d+)_in \1_in 0 \{\((.+)\) \? 0 : vdd\}$", deck, re.M):
+        try:
+            level = eval(condition, {"__builtins__": {}, "floor": math.floor}, dict(values))
+        except Exception as error:
+            raise measure.MeasureError(f"line {name}: cannot read its level {condition!r} ({error})") from None
+        levels[name] = f"{group}_{'high' if level else 'low'}"
+    cells = dict(re.findall(r"^xi(\w+) 0 vdd \1_in \1 (\S+)$", deck, re.M))
+    drivers = {f"v{name}_in" for name in levels} | {f"xi{name}" for name in levels}
+    kept, kept_nets, netlist = [], set(), True
+    for line in deck.splitlines():
+        words = line.split()
+        if netlist and line.lower().startswith(".control"):
+            netlist = False
+        if netlist and words and words[0] in drivers:
+            if words[0].startswith("xi"):
+                net = levels[words[0][2:]]
+                if net not in kept_nets:
+                    kept_nets.add(net)
+                    kept += [f"v{net}_in {net}_in 0 {{({int(net.endswith('high'))}) ? 0 : vdd}}",
+                             f"xi{net} 0 vdd {net}_in {net} {cells[words[0][2:]]}"]
+            continue
+        if netlist and words and not line.startswith(("*", ".")):
+            line = " ".join(levels.get(word, word) for word in words)
+        kept.append(line)
+    return "\n".join(kept)
+
+
+# ----------------------------------------------------------------------------
 # Ring settings on transistors
 # ----------------------------------------------------------------------------
 
+def nominal_ghz(band):
+    return 2.6 + 0.17 * band
+
+
+def planned(item, step_ghz, floor_ghz):
+    """A setting's stop time, long enough for its edges at floor_ghz, and its largest step.
+
+    The step follows the ring bench's rule at the rate step_ghz: its STEP_PS up to 6 GHz
+    and less above.
+    """
+    if floor_ghz <= 0:
+        raise measure.MeasureError(f"band {item['band']}: a floor rate of {floor_ghz} GHz")
+    return {**item, "stop": ring.START + (SKIP_EDGES + READ_EDGES + 0.5) / (floor_ghz * 1e9),
+            "step_ps": ring.STEP_PS * min(1.0, (6.0 / step_ghz) ** 2)}
+
+
+def read_rate(path, item):
+    """Rate (GHz), creep (MHz per ns) and mean vctl (V) over READ_EDGES rising clock
+    edges after the first SKIP_EDGES.
+
+    In the ring runs of tt, ss and ff the first period after the enable was up to
+    1.0 ps from its settled value and the second up to 0.11 ps, and every later one
+    within 0.04 ps.
+    """
+    wave = measure.read_wrdata(path, ["v(ck)", "v(vctl)"])
+    time, clock_wave, vctl = wave["time"], wave["v(ck)"], wave["v(vctl)"]
+    edges = measure.crossings(time, clock_wave, 0.5 * (clock_wave.max() + clock_wave.min()), "rise")
+    edges = edges[edges > ring.START]
+    if edges.size < SKIP_EDGES + READ_EDGES:
+        raise measure.MeasureError(f"band {item['band']} code {item['code']} {item['drive']}: {edges.size} edges, "
+                                   f"{SKIP_EDGES + READ_EDGES} needed")
+    read = edges[SKIP_EDGES:SKIP_EDGES + READ_EDGES]
+    rate, creep = tuning.segment_rate(read, READ_EDGES)
+    inside = (time >= read[0]) & (time <= read[-1])
+    return {**item, "f_ghz": rate / 1e9, "creep": creep / 1e15, "vctl": float(vctl[inside].mean())}
+
+
+def run_ring(name, item, header, netlist, folder, vdd):
+    """One ring setting in its own folder."""
+    deck = lambda solver: shared_lines(ring.fixture(vdd, item, solver)) + "\n" + ring.control(item, f"{name}.txt")
+    solve(name, deck, folder, header, netlist, ["runs_done"], TRAN_SOLVERS, "ring")
+    return read_rate(Path(folder) / f"{name}.txt", item)
+
+
 def band_line(header, netlist, workdir, vdd):
-    """Coarse band line and the bands swept near 4 and 6 GHz."""
-    plan = ring.segments([ring.setting(band, KICK_CODE) for band in COARSE_BANDS],
-                         lambda item: 2.6 + 0.17 * item["band"])
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        coarse = list(pool.map(lambda pair: run_ring(f"ring_coarse_{pair[0]:02d}", pair[1], header, netlist,
-                                                     Path(workdir) / f"ring_coarse_{pair[0]:02d}", vdd),
-                               enumerate(plan)))
+    """Coarse band line and the bands swept near 4 and 6 GHz.
+
+    The first band runs with a floor under the nominal line, and the others under
+    that line scaled to the first one's rate.
+    """
+    coarse = []
+    for index, band in enumerate(COARSE_BANDS):
+        if coarse:
+            floor = FLOORS["off"] * nominal_ghz(band) * coarse[0]["f_ghz"] / nominal_ghz(COARSE_BANDS[0])
+        else:
+            floor = COARSE_FLOOR * nominal_ghz(band)
+        name = f"ring_coarse_{index:02d}"
+        item = planned(ring.setting(band, KICK_CODE), nominal_ghz(band), floor)
+        coarse.append(run_ring(name, item, header, netlist, Path(workdir) / name, vdd))
+    coarse.sort(key=lambda item: item["band"])
     line = tuning.fit_band_line([item["band"] for item in coarse], [item["f_ghz"] for item in coarse])
     bands = {label: ring.nearest_band(line, target / 1e9, range(31)) for label, (target, _) in TARGETS.items()}
     return line, bands, coarse
 
 
-def sweep(header, netlist, workdir, vdd, pool, line, bands):
-    """The swept bands at codes 0 and 15, and the kicks there at the gain in use."""
+def sweep(header, netlist, workdir, vdd, line, bands):
+    """Codes 0 and 15 of the band swept near 6 GHz, for its line and Kv, code 8 of the one
+    near 4 GHz, and the kicks at code 8 of both at the gain in use.
+
+    The 4 GHz band takes its slope from the fit. Refitting the runs of tt, ss and ff with
+    its codes 0 and 15 replaced by code 8 read from their line left the bandwidths, Kv
+    and lock time the same to 0.1 kHz, 0.1 MHz/V and 1 ns, and moved the 4 GHz code by
+    at most 0.11.
+    """
     gain = (PROP_GAIN & 1, PROP_GAIN >> 1)
-    settings = []
-    for band in bands.values():
-        settings += [ring.setting(band, 0), ring.setting(band, 15)]
-        settings += [ring.setting(band, KICK_CODE, drive, gain) for drive in ("up", "down")]
-    plan = ring.segments(settings, lambda item: float(line(item["band"])))
-    return [pool.submit(run_ring, f"ring_{index:02d}", item, header, netlist, Path(workdir) / f"ring_{index:02d}",
-                        vdd) for index, item in enumerate(plan)]
-
-
-def run_ring(name, item, header, netlist, folder, vdd):
-    """One ring setting with the ring bench's solver settings, then the extra ones."""
-    try:
-        return ring.run_setting(name, item, header, netlist, folder, vdd)
-    except spice.SpiceError as error:
-        if "operating point" not in str(error):
-            raise
-    for attempt, solver in enumerate(EXTRA_SOLVERS, 1):
-        print(f"{name}: trying '{solver}'", file=sys.stderr)
-        try:
-            spice.run(name, ring.fixture(vdd, item, solver) + "\n" + ring.control(item, f"{name}.txt"), folder,
-                      header, netlist, expect=["runs_done"])
-            return ring.read_setting(Path(folder) / f"{name}.txt", item)
-        except spice.SpiceError as error:
-            if "operating point" not in str(error) or attempt == len(EXTRA_SOLVERS):
-                raise
+    settings = [ring.setting(bands["6g"], 0), ring.setting(bands["6g"], 15)]
+    settings += [ring.setting(bands["6g"], KICK_CODE, drive, gain) for drive in ("up", "down")]
+    settings += [ring.setting(bands["4g"], KICK_CODE)]
+    settings += [ring.setting(bands["4g"], KICK_CODE, drive, gain) for drive in ("up", "down")]
+    measured = []
+    for index, item in enumerate(settings):
+        expected = float(line(item["band"]))
+        floor = FLOORS[item["drive"]] * expected
+        name = f"ring_{index:02d}"
+        measured.append(run_ring(name, planned(item, expected, floor), header, netlist, Path(workdir) / name, vdd))
+    return measured
 
 
 def rows(plan):
-    """Measured settings as fit rows, with the idle rate of each kick setting taken from
-    its band's line through codes 0 and 15.
+    """Measured settings as fit rows, with an idle row for each kick setting.
 
-    The ring bench measured idle and plain settings within 0.4 MHz of each other, far
-    below the kick, so no idle run is made.
+    The idle rate is that of the band's plain run at the kick's code where there is one,
+    and otherwise read from the band's line through codes 0 and 15. The ring bench
+    measured idle and plain settings within 0.4 MHz of each other, far below the kick,
+    so no idle run is made.
     """
     measured = [{"band": item["band"], "code": item["code"], "drive": item["drive"],
                  "f_hz": 1e9 * float(item["f_ghz"]), "vctl_v": float(item["vctl"])} for item in plan]
     plain = {(row["band"], row["code"]): row for row in measured if row["drive"] == "off"}
     for row in [row for row in measured if row["drive"] == "up"]:
+        twin = plain.get((row["band"], row["code"]))
+        if twin:
+            measured.append(dict(row, drive="idle", f_hz=twin["f_hz"], vctl_v=twin["vctl_v"]))
+            continue
         low, high = plain[row["band"], 0], plain[row["band"], 15]
         share = row["code"] / 15
         measured.append(dict(row, drive="idle", f_hz=low["f_hz"] + share * (high["f_hz"] - low["f_hz"]),
@@ -193,17 +334,6 @@ def probed_fixture(vdd, item, solver, enabled=None, vctl="vctl"):
     return "\n".join(lines)
 
 
-def run_solved(name, make_body, folder, header, netlist, probe, expect, solvers=ring.SOLVERS + EXTRA_SOLVERS):
-    """Run a deck, trying each solver setting in turn until its operating point solves."""
-    for attempt, solver in enumerate(solvers, 1):
-        try:
-            return spice.run(name, make_body(solver), folder, header, netlist, includes=[probe], expect=expect)
-        except spice.SpiceError as error:
-            if "operating point" not in str(error) or attempt == len(solvers):
-                raise
-            print(f"{name}: no operating point with '{solver}', trying the next solver setting", file=sys.stderr)
-
-
 def read_table(path):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
@@ -229,7 +359,7 @@ def devices(table):
 
 def isf_plan(rate_hz):
     period = 1 / rate_hz
-    first = ring.START + ring.SETTLE + KICK_LEAD * period
+    first = KICK_START + KICK_LEAD * period
     kicks = [first + index * KICK_SPACING * period + (index % KICKS) / KICKS * period for index in range(KICKS)]
     return {"period": period, "kicks": kicks, "stop": kicks[-1] + (KICK_SPACING + 0.5) * period}
 
@@ -260,7 +390,7 @@ def isf_result(path, plan, vdd):
     time = wave["time"]
     clock_level = 0.5 * (wave["v(ck)"].max() + wave["v(ck)"].min())
     edges = measure.crossings(time, wave["v(ck)"], clock_level, "rise")
-    edges = edges[edges > ring.START + ring.SETTLE]
+    edges = edges[edges > KICK_START]
     node_edges = measure.crossings(time, wave["v(ring_a)"], vdd / 2, "rise")
     kicks = np.array(plan["kicks"])
     shifts = jitter.kick_shifts(edges, kicks, KICK_SETTLE * plan["period"])
@@ -279,6 +409,12 @@ def isf_result(path, plan, vdd):
 
 
 def node_noise_deck(vdd, item, points, solver):
+    """Noise at every bias point, each from its own operating point.
+
+    The run ends at the first operating point that fails, so the next solver setting
+    starts at once: one failure at ff took about 110 s, and the rest of the points would
+    have repeated it.
+    """
     lines = [
         probed_fixture(vdd, item, solver, enabled=True),
         "* ---------------------------------------------------------------- stage nodes held",
@@ -286,6 +422,7 @@ def node_noise_deck(vdd, item, points, solver):
         "hmeas meas_a 0 vhold_a 1",
         ".control",
         "set num_threads=1",
+        "set strict_errorhandling",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -330,6 +467,7 @@ def control_deck(vdd, item, solver):
         "vinj vctl vctl_ring dc 0 ac 1",
         ".control",
         "set num_threads=1",
+        "set strict_errorhandling",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -415,15 +553,6 @@ def modulator_terms(fit, band, code):
 # ----------------------------------------------------------------------------
 
 def main():
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
-    try:
-        bench(pool)
-    finally:
-        # a failed run leaves the queued ones unstarted, so the bench ends promptly
-        pool.shutdown(cancel_futures=True)
-
-
-def bench(pool):
     header, netlist, workdir = spice.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER") or Path(header).read_text().split("\n", 1)[0].lstrip("* ").strip()
@@ -431,22 +560,20 @@ def bench(pool):
     figures = {}
     probe = probe_ring(netlist, workdir)
 
-    # ring sweep, with the kick run at 6 GHz queued first because it is the longest
+    # ring settings, then the kicks into node a and the noise decks
     line, swept, coarse = band_line(header, netlist, workdir, vdd)
+    measured = rows(coarse + sweep(header, netlist, workdir, vdd, line, swept))
     isf_item = ring.setting(swept["6g"], KICK_CODE)
     plan = isf_plan(1e9 * float(line(swept["6g"])))
-    isf_job = pool.submit(run_solved, "isf", lambda solver: isf_deck(vdd, isf_item, plan, solver),
-                          workdir / "isf", header, netlist, probe, ["isf_done"])
-    jobs = sweep(header, netlist, workdir, vdd, pool, line, swept)
-    control_job = pool.submit(run_solved, "control_noise",
-                              lambda solver: control_deck(vdd, dict(isf_item, drive="idle"), solver),
-                              workdir / "control_noise", header, netlist, probe, ["noise_done"], NOISE_SOLVERS)
-    isf_job.result()
+    solve("isf", lambda solver: shared_lines(isf_deck(vdd, isf_item, plan, solver)), workdir / "isf", header,
+          netlist, ["isf_done"], TRAN_SOLVERS, "isf", [probe])
     isf = isf_result(workdir / "isf" / "isf.txt", plan, vdd)
-    node_job = pool.submit(run_solved, "node_noise",
-                           lambda solver: node_noise_deck(vdd, isf_item, isf["points"], solver),
-                           workdir / "node_noise", header, netlist, probe, ["noise_done"], NOISE_SOLVERS)
-    measured = rows(coarse + [job.result() for job in jobs])
+    solve("node_noise", lambda solver: shared_lines(node_noise_deck(vdd, isf_item, isf["points"], solver)),
+          workdir / "node_noise", header, netlist, ["noise_done"], NOISE_SOLVERS, "noise", [probe])
+
+    # The line group is the noise of the fixture's own drivers, so this deck keeps one per line
+    solve("control_noise", lambda solver: control_deck(vdd, dict(isf_item, drive="idle"), solver),
+          workdir / "control_noise", header, netlist, ["noise_done"], NOISE_SOLVERS, "noise", [probe])
 
     # fits, saved for the logic's run
     fit = ringfit.fit_rows(measured, corner, zmodel.GAIN_STEPS[PROP_GAIN])
@@ -469,11 +596,9 @@ def bench(pool):
     transfer, local, band, code = transfers["6g"]
     grid = jitter.offsets(*BAND)
     f_out = TARGETS["6g"][0]
-    node_job.result()
     white, flicker = node_noise(workdir / "node_noise")
     rate_white, rate_flicker = jitter.isf_rates(isf["sensitivity"], white, flicker)
     terms = {"ring_isf": shaped(transfer, grid, NODES * jitter.free_running(grid, rate_white, rate_flicker))}
-    control_job.result()
     frequency, spectra = control_noise(workdir / "control_noise")
     for group, spectrum in sorted(spectra.items()):
         vctl_psd = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(spectrum + 1e-60)))
@@ -495,6 +620,8 @@ def bench(pool):
     random = math.sqrt(sum(terms[name] ** 2 for name in terms if name not in ("modulator", "dither", "integral")))
     figures["jitter_random_ps"] = random * 1e12
     total = 1e12 * math.sqrt(sum(value ** 2 for value in terms.values()))
+    for group in ("ring", "isf", "noise"):
+        figures[f"cpu_s_{group}"] = CPU_S.get(group, 0.0)
     figures["wall_s_measure"] = clock.monotonic() - started
 
     print(ESTIMATE)
@@ -509,6 +636,8 @@ def bench(pool):
     from model import cosim
     seconds = cosim.lock_time(fit_path, LOCK_REF_HZ, workdir / "lock")
     print(f"lock_time_us = {seconds * 1e6:.4f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s_bench = {own.ru_utime + own.ru_stime + children_cpu():.4f}")
     print(f"wall_s_bench = {clock.monotonic() - started:.4f}")
 
 

@@ -72,8 +72,10 @@ of the same loop without the step, for comparison with the transistor loop.
 The model bench (``benches/model.py``) measures the blocks at its own corner
 through the sign-off header and cell netlist, fits the model and prints the
 figures. Every run uses the ring bench's fixture (bias, DAC, proportional
-path and ring, loaded by the trim and the divider), one ngspice thread, and
-at most two runs at once. The runs are listed in the next table.
+path and ring, loaded by the trim and the divider), with the static band and
+code lines sharing one kit inverter per level, one ngspice thread, and one
+run at a time. A ring setting leaves out the first two clock edges after the
+enable and reads the next five. The runs are listed in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -83,19 +85,24 @@ at most two runs at once. The runs are listed in the next table.
      - Purpose
    * - Bands 6, 16 and 26 at code 8
      - Band line, which picks the bands near 4 and 6 GHz
-   * - Those two bands at codes 0 and 15
+   * - The 6 GHz band at codes 0 and 15
      - Slope, DAC step and Kv
-   * - Those two bands at code 8, proportional path up and down
-     - Kicks at the gain the logic resets to (gain code 1). The idle rate is
-       read from the band's line, because idle and plain settings differed
-       by at most 0.4 MHz in the ring bench, under 0.1 % of a kick.
+   * - The 4 GHz band at code 8
+     - Its rate; its slope comes from the band line's fit
+   * - Both bands at code 8, proportional path up and down
+     - Kicks at the gain the logic resets to (gain code 3, 1.5 times Ip).
+       The idle rate is read from the band's line, because idle and plain
+       settings differed by at most 0.4 MHz in the ring bench, under 0.1 %
+       of a kick.
    * - Charge kicks into ring node a
      - Impulse sensitivity function, 20 kicks of 0.3 fC two cycles apart in
        one transient
    * - ``.noise`` with the stage nodes held
      - Noise current into node a at 16 bias points of one cycle
    * - ``.noise`` of the ring's control
-     - Every source referred to vctl, through the ring's ps and nx lines
+     - Every source referred to vctl, through the ring's ps and nx lines,
+       with a kit inverter of its own on every line, since their noise is
+       the lines term
 
 The fit of the swept settings is saved as ``fit_CORNER.json`` in the
 bench's folder, and the lock time comes from the logic's cocotb harness
