@@ -8,7 +8,7 @@ LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
 
 RTL_INTEGRAL := rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
 
-.PHONY: all setup rtl test loop ring logic model fits signoff cosim-smoke loop-behavioural clean
+.PHONY: all setup rtl test loop loop-step-check ring logic model fits signoff cosim-smoke loop-behavioural clean
 
 all: rtl
 
@@ -32,6 +32,10 @@ test: rtl
 loop: rtl
 	signoff sim $(SIGNOFF) loop --corner tt
 	$(PYTHON) doc/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
+
+# The settling run's first cycles again at 2 ps, against the step it ran at
+loop-step-check:
+	$(PYTHON) benches/loop_step_check.py $(LOOP_RUN) 0.7
 
 ring:
 	signoff sim $(SIGNOFF) ring --corner tt

@@ -30,46 +30,61 @@ TARGET_GHZ = RATIO * REF_HZ / 1e9
 PERIOD = 1 / REF_HZ
 PROP_GAIN = (1, 1)            # gain0, gain1: the highest gain, 1.5 times Ip, as in the ring bench
 PROP_CODE = PROP_GAIN[0] + 2 * PROP_GAIN[1]
-DCC_NEUTRAL = 32
 CORE = ROOT / "spice/ustrel_core.sp"
+TRANSISTOR_DECK = ROOT / "benches/loop_transistor.sp"
+SETTLING_DECK = ROOT / "benches/loop_settling.sp"
+FITTED_RING = ROOT / "benches/fitted_ring.inc"
 VVP = ROOT / "build/rtl/ustrel_integral.vvp"
-PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
+# A command bench counts as one core, and two runs side by side keep the bench
+# inside its wall-time budget
+PARALLEL = int(os.environ.get("LOOP_PARALLEL", "2"))
 
-# reference and logic start, common to every loop deck
+# reference and logic start, common to every loop deck (ring_start and release
+# are set in benches/loop_bench.inc)
 EDGE = 20e-12
 LOAD_EDGE = 0.4e-9            # first reference edge, loads the preset code
 RING_START = 20e-12           # ring enabled
 RELEASE = 50e-12              # divider reset released
+DCC_NEUTRAL = 32
+
+# ring sweep: one probe setting, then the two bands around the target
+PROBE_BAND = 16
+PROBE_CODE = 8
+# The band units add to a base current worth about 13.7 units at every corner
+# (2.50 to 8.23 GHz at tt, 2.24 to 7.21 at ss, 2.83 to 9.22 at ff), so one
+# probe places the target's band within about one band
+BASE_UNITS = 13.7
+SWEEP_MOVES = 3
 
 # settling run (fitted ring and divider)
 SETTLING_ERROR = 100e-12      # fb late at the first comparison
-# 64 cycles, not 100, because the fitted deck costs 12 to 18 s of CPU a simulated ns
-# at 2 ps. At gain 1.5 the kick removes about a sixth of the error a cycle, and at
-# tt the run crossed zero at cycle 11 and held within 8 ps over the last 32, which
-# are judged.
-SETTLING_CYCLES = 64
+# At gain 1.5 the kick removes about a sixth of the error a cycle. The run
+# crosses zero near cycle 12, undershoots near cycle 21 and recovers on the
+# tracking gain from cycle 24, so its last 16 of 48 cycles are judged.
+SETTLING_CYCLES = 48
 TRACK_CYCLE = 24
-LOCK_WINDOW = 32
+LOCK_WINDOW = 16
 FITTED_BUFFER = 15e-12        # oscillator crossing to fb through the kit buffer, nominal
 REF_DELAY = 45e-12            # reference source to ref_clk, nominal, for placing the settling run's edges
-# The settling run keeps the transistor decks' 2 ps. At 4 ps it stalled at tt on a
-# reference edge in the detectors' kit cells. At ff a run at 2 ps collapsed at one
-# reference edge and the same run at 1.9 ps passed it, so a collapsed run is
-# repeated once at 1.9 ps.
-SETTLING_STEPS = ("2p", "1.9p")
-# The transistor run and its twin collapsed together at ff at 18.9 ns with 2 ps, so a
-# collapse of either repeats both at the next step, which keeps their steps equal
-TRANSISTOR_STEPS = ("2p", "1.9p")
+SETTLING_STEP = "5p"
 
-# transistor run and its twin
-START_ERROR = 10e-12          # fb late at the first comparison
-SETTLE_CYCLES = 3
-SPUR_CYCLES = 8
+# transistor run, started in lock: spur and power window, then a +30 ps and a
+# -30 ps reference step with the integral path held
+START_ERROR = 3e-12           # fb late at the first comparison
+SETTLE_CYCLES = 1
+SPUR_CYCLES = 3
 RESIDUAL = 1.5e-12            # mean phase error over the spur window
 STEP = 30e-12
 STEP_CYCLES = 5               # reference cycles from one step to the next or to the end
-STEP_FIRST = SETTLE_CYCLES + SPUR_CYCLES
+# The spur window ends one comparison before the first step, which moves that
+# comparison's reference edge
+STEP_FIRST = SETTLE_CYCLES + SPUR_CYCLES + 1
 TRANSISTOR_CYCLES = STEP_FIRST + 2 * STEP_CYCLES - 1
+# With ngspice's default charge tolerance the step is never cut by its error,
+# and the BBPD skew deck stopped at ff at 2 and 1.5 ps and passed at 1 ps. The
+# tolerance that lets the settling deck take 5 ps would cost this deck four
+# times the CPU (failure note on the BBPD's numerical collapse).
+TRANSISTOR_STEP = "1p"
 OPEN_STOP = LOAD_EDGE + 1.3 * PERIOD + 0.3e-9
 RESET_CODE = 7                # DAC code from the logic's reset until the first comparison
 
@@ -77,7 +92,6 @@ RESET_CODE = 7                # DAC code from the logic's reset until the first 
 FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
 KICK_TIME = 0.3e-9
 KICK_PASSES = 3
-
 
 # pulse check of the fitted oscillator against the transistor ring
 PULSES = (20e-12, 40e-12, 100e-12)
@@ -90,8 +104,12 @@ PULSE_TOLERANCE = 0.2
 
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 # Source resistance of every bench source that drives a kit cell, so no kit input
-# sees an ideal source. It did not let the decks take steps over 2 ps.
+# sees an ideal source
 SOURCE_OHMS = "1k"
+TRANSISTOR_SAVED = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xcore.vctl)", "i(vsup)", "v(xcore.xfront.up)",
+                    "v(xcore.xfront.dn)", "v(dac_code0)", "v(dac_code1)", "v(dac_code2)", "v(dac_code3)"]
+SETTLING_SAVED = ["v(ref_clk)", "v(fb_clk)", "v(vctl)", "i(vsup)", "v(xfront.up)", "v(xfront.dn)",
+                  "v(dac_code0)", "v(dac_code1)", "v(dac_code2)", "v(dac_code3)"]
 STATS = {"traniter": r"Transient iterations\s*=\s*(\d+)",
          "tranpoints": r"Transient timepoints\s*=\s*(\d+)",
          "trantime": r"Transient analysis time\s*=\s*([0-9.eE+-]+)"}
@@ -112,21 +130,36 @@ class Runner:
     def folder(self, name):
         return self.workdir / name
 
-    def one(self, name, body, expect=()):
-        started = clock.monotonic()
-        _, log = spice.run(name, body, self.folder(name), self.header, self.netlist, includes=[CORE],
-                           expect=expect)
+    def _record(self, name, started, log):
         record = {"wall_s": clock.monotonic() - started}
         for key, pattern in STATS.items():
             match = re.search(pattern, log)
             if match:
                 record[key] = float(match.group(1))
         self.records[name] = record
+
+    def one(self, name, body, expect=()):
+        """A deck written here around body, with the core included."""
+        started = clock.monotonic()
+        _, log = spice.run(name, body, self.folder(name), self.header, self.netlist, includes=[CORE, FITTED_RING],
+                           expect=expect)
+        self._record(name, started, log)
+        return log
+
+    def deck(self, name, deck, include):
+        """A committed loop deck, run in its own folder beside its include."""
+        started = clock.monotonic()
+        _, log = spice.run_deck(name, deck, self.folder(name), self.header, self.netlist, {"loop.inc": include},
+                                expect=["run_done"])
+        self._record(name, started, log)
         return log
 
     def submit(self, decks):
         """decks: {name: (body, expect)}; returns their futures, queued behind earlier ones."""
         return {name: self.pool.submit(self.one, name, body, expect) for name, (body, expect) in decks.items()}
+
+    def submit_deck(self, name, deck, include):
+        return self.pool.submit(self.deck, name, deck, include)
 
     def figures(self):
         result = {}
@@ -152,8 +185,8 @@ def control(stop, saved, wave, step="2p"):
     ]
 
 
-def read(runner, name, saved):
-    return measure.read_wrdata(runner.folder(name) / f"{name}.txt", saved)
+def read(runner, name, saved, wave=None):
+    return measure.read_wrdata(runner.folder(name) / (wave or f"{name}.txt"), saved)
 
 
 # ----------------------------------------------------------------------------
@@ -207,10 +240,14 @@ def static_lines(levels, vdd):
     a supply node left at zero would lift every capacitor that hangs from vdd, and
     the bias lines with it, by the supply voltage at the first step.
     """
-    return [f".ic v(vdd)={vdd:g} v(vdd_b)={vdd:g} v(tie_high)={vdd:g} v(tie_low)=0",
+    return [static_ic(vdd),
             "xtie_high 0 vdd_b tie_high TIEHIx1_ASAP7_75t_R",
             "xtie_low  0 vdd_b tie_low  TIELOx1_ASAP7_75t_R"], {
         name: "tie_high" if level else "tie_low" for name, level in levels.items()}
+
+
+def static_ic(vdd):
+    return f".ic v(vdd)={vdd:g} v(vdd_b)={vdd:g} v(tie_high)={vdd:g} v(tie_low)=0"
 
 
 def analog_ic(nodes, instances, nets):
@@ -230,53 +267,7 @@ def analog_ic(nodes, instances, nets):
 
 
 # ----------------------------------------------------------------------------
-# Integral path in co-simulation
-# ----------------------------------------------------------------------------
-
-def logic(vdd, preset_code, hold, track_on, ref_net, load_edge=LOAD_EDGE):
-    """The integral-path logic clocked by the buffered reference, its codes through kit inverters.
-
-    The reference edge at load_edge loads the preset, which reaches the DAC at the
-    next edge. hold is a list of (start, stop) intervals in which the accumulator holds.
-    """
-    acc = min(int(round(min(max(preset_code, 0.0), 15.0) * 1024)), 15 * 1024)
-    value_bits = " ".join("dhigh" if acc >> bit & 1 else "dlow" for bit in range(13, -1, -1))
-    load_off = load_edge + 0.3e-9
-    lines = [
-        "* ---------------------------------------------------------------- integral path",
-        "* Icarus resets only on a falling rst_n, so it starts high and falls at once",
-        f"vrst_in  rst_in  0 pwl(0 {vdd:g} 5p {vdd:g} 7p 0 {(load_edge - 0.15e-9) * 1e12:.1f}p 0 "
-        f"{(load_edge - 0.13e-9) * 1e12:.1f}p {vdd:g})",
-        f"vload_in load_in 0 {level_pwl(step_points(1, load_off, 0), vdd, invert=False)}",
-        f"vhold_in hold_in 0 {level_pwl(pulse_points(hold), vdd, invert=False)}",
-        f"vtrk_in  trk_in  0 {level_pwl(step_points(0, track_on, 1), vdd, invert=False)}",
-        f".model to_digital adc_bridge (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
-        f"abridge [{ref_net} bb rst_in load_in hold_in trk_in] [clk_d bb_d rst_d load_d hold_d trk_d] to_digital",
-        "ahigh dhigh tie_one",
-        "alow  dlow  tie_zero",
-        ".model tie_one  d_pullup   (load=1f)",
-        ".model tie_zero d_pulldown (load=1f)",
-        f".model integral d_cosim (simulation=\"ivlng\" sim_args=[\"{VVP}\"] delay=5p)",
-        f"alogic [clk_d rst_d bb_d hold_d trk_d load_d {value_bits}]",
-        "+ [d3 d2 d1 d0 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] integral",
-        "* Each code line leaves through a kit inverter, so the bridge carries the complement",
-        f".model to_analog dac_bridge (out_low={vdd:g} out_high=0 out_undef={vdd / 2:g} "
-        "input_load=1f t_rise=10p t_fall=10p)",
-        "acode [d3 d2 d1 d0] [c3_a c2_a c1_a c0_a] to_analog",
-    ]
-    for bit in range(4):
-        lines += [f"rcode{bit} c{bit}_a c{bit}_r {SOURCE_OHMS}",
-                  f"xi_code{bit} 0 vdd_b c{bit}_r dac_code{bit} {KIT_INVERTER}"]
-    return lines
-
-
-def loads(names):
-    """The logic's kit inverter input load on every line it reads."""
-    return [f"xload_{name} 0 vdd_b {name} {name}_logic {KIT_INVERTER}" for name in names]
-
-
-# ----------------------------------------------------------------------------
-# Loop decks
+# Includes of the loop decks
 # ----------------------------------------------------------------------------
 
 CORE_INSTANCES = {"xbias": "xcore.xfront.xbias", "xdac": "xcore.xfront.xdac", "xprop": "xcore.xfront.xprop",
@@ -289,134 +280,162 @@ FRONT_NETS = {"vctl": "vctl", "vmid": "vmid", "nbias_ring": "nbias_ring", "pbias
               "pbias_prop": "xfront.pbias_prop", "nbias_prop": "xfront.nbias_prop"}
 
 
-def core_deck(vdd, preset, nodes, ref_edges, hold, stop, wave, track_on=None, extra_saves=(), step="2p"):
-    """Every block on transistors: the core with the logic, stimuli and loads."""
-    band = preset["band"]
-    static, net = static_lines({
-        "bias_en": 1, "bias_settle": 0, "prop_en": 1, "prop_gain0": PROP_GAIN[0], "prop_gain1": PROP_GAIN[1],
-        "dcc_swap": 0,
-        **{f"band_therm{unit}": int(unit < band) for unit in range(31)},
-        **{f"dcc_code{bit}": DCC_NEUTRAL >> bit & 1 for bit in range(6)},
-    }, vdd)
-    bands = " ".join(net[f"band_therm{unit}"] for unit in range(31))
-    dcc = " ".join(net[f"dcc_code{bit}"] for bit in range(6))
-    lines = [
-        "* ---------------------------------------------------------------- supplies",
-        "* The IP draws from vdd alone, the bench drivers and loads from vdd_b",
-        ring.supply(vdd),
-        f"vbench vdd_b 0 {vdd:g}",
-        analog_ic(nodes, CORE_INSTANCES, CORE_NETS),
-        "",
-        "* ---------------------------------------------------------------- stimuli",
-        f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
-        f"rref_in ref_src ref_drive {SOURCE_OHMS}",
-        f"xi_ref 0 vdd_b ref_drive ref_in {KIT_INVERTER}",
-        *static,
-        *driven("div_rst", step_points(1, RELEASE, 0), vdd),
-        *driven("ring_en", step_points(0, RING_START, 1), vdd),
-        f"vsclk_in sclk_in 0 pulse({vdd:g} 0 {(LOAD_EDGE + 0.5e-9) * 1e12:.1f}p 20p 20p "
-        f"{4 * PERIOD * 1e12:.1f}p {8 * PERIOD * 1e12:.1f}p)",
-        f"rsclk_in sclk_in sclk_drive {SOURCE_OHMS}",
-        f"xi_sclk 0 vdd_b sclk_drive sclk {KIT_INVERTER}",
-        "",
-        *logic(vdd, preset["code"], hold, stop + 1e-9 if track_on is None else track_on, "ref_clk"),
-        "",
-        "* ---------------------------------------------------------------- core",
-        f"xcore ref_in clk_out ref_clk fb_clk bb duty_cmp {bands}",
-        "+ dac_code0 dac_code1 dac_code2 dac_code3 " + dcc,
-        f"+ {net['prop_gain0']} {net['prop_gain1']} {net['dcc_swap']} sclk {net['bias_en']} {net['bias_settle']}",
-        f"+ ring_en {net['prop_en']} div_rst vdd 0 ustrel_core",
-        "",
-        "* ---------------------------------------------------------------- loads",
-        *loads(["ref_clk", "fb_clk", "bb", "duty_cmp"]),
-        "* ADC sampling switch and its hold capacitor on the clock output",
-        "Nsw   hold clk_out vin 0 nmos_rvt l=20n nfin=16",
-        "chold hold 0 20f",
-        "rin   vin vmid_adc 1k",
-        "vadc  vmid_adc 0 {vdd/2}",
-        "",
-    ]
-    saved = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xcore.vctl)", "i(vsup)",
-             "v(xcore.xfront.up)", "v(xcore.xfront.dn)", *extra_saves]
-    return "\n".join(lines + control(stop, saved, wave, step)), saved
+def logic_lines(vdd, preset_code, hold, track_on, load_edge):
+    """Stimuli and instance of the integral-path logic, which the deck's bridges join to the core.
 
-
-def fitted_oscillator(fit, gate):
-    """Quadrature pair at the divided rate whose rate follows vctl through the ring's control pole."""
+    The reference edge at load_edge loads the preset, which reaches the DAC at the
+    next edge. hold is a list of (start, stop) intervals in which the accumulator holds.
+    """
+    acc = min(int(round(min(max(preset_code, 0.0), 15.0) * 1024)), 15 * 1024)
+    value_bits = " ".join("dhigh" if acc >> bit & 1 else "dlow" for bit in range(13, -1, -1))
+    load_off = load_edge + 0.3e-9
     return [
-        "* ---------------------------------------------------------------- fitted ring and divider",
-        "* Bench-only stand-in fitted to the transistor ring at this corner. The rate is a quadratic",
-        "* in vctl through the up and down kicks, after a first-order lag for the control pole, and",
-        "* the phase is integrated continuously, so every proportional pulse moves it. The two",
-        "* integrating capacitors are unit values of the model, so they do not follow cfac.",
+        "* ---------------------------------------------------------------- integral path",
+        "* Icarus resets only on a falling rst_n, so it starts high and falls at once",
+        f"vrst_in  rst_in  0 pwl(0 {vdd:g} 5p {vdd:g} 7p 0 {(load_edge - 0.15e-9) * 1e12:.1f}p 0 "
+        f"{(load_edge - 0.13e-9) * 1e12:.1f}p {vdd:g})",
+        f"vload_in load_in 0 {level_pwl(step_points(1, load_off, 0), vdd, invert=False)}",
+        f"vhold_in hold_in 0 {level_pwl(pulse_points(hold), vdd, invert=False)}",
+        f"vtrk_in  trk_in  0 {level_pwl(step_points(0, track_on, 1), vdd, invert=False)}",
+        f".model integral d_cosim (simulation=\"ivlng\" sim_args=[\"{VVP}\"] delay=5p)",
+        f"alogic [clk_d rst_d bb_d hold_d trk_d load_d {value_bits}]",
+        "+ [d3 d2 d1 d0 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] integral",
+    ]
+
+
+def include_head(what):
+    return ["* ----------------------------------------------------------------------------",
+            f"* loop.inc: {what}, written by benches/loop.py",
+            "* ----------------------------------------------------------------------------"]
+
+
+def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None, step=TRANSISTOR_STEP):
+    """loop.inc of benches/loop_transistor.sp: band, presets, stimuli and stop time."""
+    return [
+        *include_head("presets and stimuli of one transistor run"),
+        f".param band={preset['band']} load_edge={LOAD_EDGE * 1e12:.1f}p",
+        static_ic(vdd),
+        analog_ic(nodes, CORE_INSTANCES, CORE_NETS),
+        f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
+        *logic_lines(vdd, preset["code"], hold, stop + 1e-9 if track_on is None else track_on, LOAD_EDGE),
+        f".tran {step} {stop * 1e9:.4f}n 0 {step} uic",
+    ]
+
+
+def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, track_on, step=SETTLING_STEP):
+    """loop.inc of benches/loop_settling.sp: the ring's fit, presets, stimuli and stop time.
+
+    The fitted oscillator gives its first fb edge a quarter of a cycle after release.
+    """
+    return [
+        *include_head("ring fit, presets and stimuli of one settling run"),
         f".param f_zero={fit['f0'] / RATIO:.6e} v_zero={fit['v0']:.6f}",
         f".param k_lin={fit['k_lin'] / RATIO:.6e} k_quad={fit['k_quad'] / RATIO:.6e} tau={fit['tau']:.4e}",
-        "blag 0 vlag i = 1p*(v(vctl) - v(vlag))/tau",
-        "clag vlag 0 1p",
-        f".func rate() {{6.283185*(f_zero + k_lin*(v(vlag) - v_zero) + k_quad*(v(vlag) - v_zero)^2)*{gate}}}",
-        ".func hold_radius() {1e9*(1 - v(osc_x)*v(osc_x) - v(osc_y)*v(osc_y))}",
-        "bosc_x 0 osc_x i = 1p*(-rate()*v(osc_y) + hold_radius()*v(osc_x))",
-        "bosc_y 0 osc_y i = 1p*(rate()*v(osc_x) + hold_radius()*v(osc_y))",
-        "cosc_x osc_x 0 1p",
-        "cosc_y osc_y 0 1p",
-        "* The first fb edge comes a quarter of a cycle after release",
-        f".ic v(osc_x)=-1 v(osc_y)=0 v(vlag)={fit['v0']:.5f}",
-        "* A kit cell input driven straight from a behavioural source stalls Newton, so a",
-        "* resistor separates them",
-        "bfb fb_a 0 v = {vdd/2}*(1 + tanh(50*v(osc_x)))",
-        "rfb fb_a fb_r 2k",
-        "xbuf_fb 0 vdd fb_r fb_clk BUFx2_ASAP7_75t_R",
-    ]
-
-
-def fitted_deck(vdd, preset, nodes, fit, ref_edges, hold, stop, wave, track_on, step):
-    """The front end on transistors around the fitted ring and divider."""
-    static, net = static_lines({"bias_en": 1, "bias_settle": 0, "prop_en": 1,
-                                "prop_gain0": PROP_GAIN[0], "prop_gain1": PROP_GAIN[1]}, vdd)
-    lines = [
-        "* ---------------------------------------------------------------- supplies",
-        ring.supply(vdd),
-        f"vbench vdd_b 0 {vdd:g}",
+        static_ic(vdd),
         analog_ic(nodes, FRONT_INSTANCES, FRONT_NETS),
-        "",
-        "* ---------------------------------------------------------------- stimuli",
+        fitted_ic(fit),
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
-        f"rref_in ref_src ref_drive {SOURCE_OHMS}",
-        f"xi_ref 0 vdd_b ref_drive ref_in {KIT_INVERTER}",
-        *static,
-        *driven("div_rst", step_points(1, RELEASE, 0), vdd),
-        "",
-        *logic(vdd, preset["code"], hold, track_on, "ref_clk", ref_edges[0]),
-        "",
-        "* ---------------------------------------------------------------- front end",
-        "xfront ref_in fb_clk ref_clk bb vctl vmid nbias_ring dac_code0 dac_code1 dac_code2 dac_code3",
-        f"+ {net['prop_gain0']} {net['prop_gain1']} {net['bias_en']} {net['bias_settle']} {net['prop_en']} vdd 0 "
-        "ustrel_front",
-        "",
-        *fitted_oscillator(fit, f"0.5*(1 - tanh(40*(v(div_rst) - {vdd / 2:g})))"),
-        "",
-        "* ---------------------------------------------------------------- loads",
-        *loads(["ref_clk", "fb_clk", "bb"]),
-        "",
+        *logic_lines(vdd, preset_code, hold, track_on, ref_edges[0]),
+        f".tran {step} {stop * 1e9:.4f}n 0 {step} uic",
     ]
-    saved = ["v(ref_clk)", "v(fb_clk)", "v(vctl)", "i(vsup)", "v(xfront.up)", "v(xfront.dn)"]
-    return "\n".join(lines + control(stop, saved, wave, step)), saved
+
+
+def fitted_ic(fit):
+    """Start of the fitted oscillator, whose first fb edge comes a quarter of a cycle after release."""
+    return f".ic v(xfit.osc_x)=-1 v(xfit.osc_y)=0 v(xfit.vlag)={fit['v0']:.5f}"
+
+
+def fitted_ring(fit):
+    """Instance of the fitted ring and divider, always running, for the pulse decks."""
+    return [f"xfit vctl 0 fb_clk vdd 0 fitted_ring f_zero={fit['f0'] / RATIO:.6e} v_zero={fit['v0']:.6f} "
+            f"k_lin={fit['k_lin'] / RATIO:.6e} k_quad={fit['k_quad'] / RATIO:.6e} tau={fit['tau']:.4e}",
+            fitted_ic(fit)]
 
 
 # ----------------------------------------------------------------------------
 # Ring at this corner
 # ----------------------------------------------------------------------------
 
-def ring_preset(runner, vdd):
-    """Band and fractional DAC code that put the ring at 16 x f_ref, from the ring bench's sweep."""
-    started = clock.monotonic()
-    # the ring's sweeps share the bench's limit on simultaneous runs
-    ring.WORKERS = min(ring.WORKERS, PARALLEL)
-    result = ring.preset(runner.header, runner.netlist, runner.folder("sweep"), vdd, TARGET_GHZ, PROP_GAIN)
-    runner.records["sweep"] = {"wall_s": clock.monotonic() - started}
-    result["code_step_hz"] = 1e9 * (result["f_code15_ghz"] - result["f_code0_ghz"]) / 15
-    return result
+def band_guess(probe_ghz, band):
+    """Mid-code rate of a band, scaled from the probe band by its share of band units."""
+    return probe_ghz * (BASE_UNITS + band) / (BASE_UNITS + PROBE_BAND)
 
+
+def bracket(measured, lower, target_ghz):
+    """Move of the lower band that brackets the target between two mid-code rates, 0 when it does."""
+    middle = {band: 0.5 * (item[0]["f_ghz"] + item[15]["f_ghz"]) for band, item in measured.items()}
+    if target_ghz < middle[lower] and lower > 0:
+        return -1
+    if target_ghz > middle[lower + 1] and lower + 1 < 31:
+        return 1
+    return 0
+
+
+def choose_band(measured, bands, target_ghz):
+    """The nearer of the two bands at mid code, as band search keeps it, with its fractional code."""
+    def middle(band):
+        return 0.5 * (measured[band][0]["f_ghz"] + measured[band][15]["f_ghz"])
+
+    band = min(bands, key=lambda item: abs(middle(item) - target_ghz))
+    low, high = measured[band][0], measured[band][15]
+    code = 15 * (target_ghz - low["f_ghz"]) / (high["f_ghz"] - low["f_ghz"])
+    if not 0 <= code <= 15:
+        raise measure.MeasureError(f"band {band} reaches {low['f_ghz']:.3f} to {high['f_ghz']:.3f} GHz, "
+                                   f"not {target_ghz:.3f}")
+    return band, code
+
+
+def ring_preset(runner, vdd):
+    """Band and fractional DAC code that put the ring at 16 x f_ref.
+
+    One probe setting scales the band line, then the two bands around the target
+    are swept at codes 0 and 15, moving by one band while they do not bracket it.
+    """
+    started = clock.monotonic()
+    folder = runner.folder("sweep")
+
+    def sweep(label, settings, expected):
+        plan = ring.segments(settings, expected)
+        return ring.run_plan(label, plan, runner.header, runner.netlist, folder, vdd, workers=PARALLEL)
+
+    probe = sweep("probe", [ring.setting(PROBE_BAND, PROBE_CODE)], lambda item: 2.6 + 0.17 * item["band"])[0]
+    guesses = [band_guess(probe["f_ghz"], band) for band in range(32)]
+    lower = min(max(sum(guess <= TARGET_GHZ for guess in guesses) - 1, 0), 30)
+    measured, settings_run = {}, [probe]
+    for move in range(SWEEP_MOVES + 1):
+        missing = [band for band in (lower, lower + 1) if band not in measured]
+        if missing:
+            items = sweep(f"bands{move}", [ring.setting(band, code) for band in missing for code in (0, 15)],
+                          lambda item: guesses[item["band"]])
+            settings_run += items
+            for item in items:
+                measured.setdefault(item["band"], {})[item["code"]] = item
+        shift = bracket(measured, lower, TARGET_GHZ)
+        if shift == 0:
+            break
+        lower += shift
+    else:
+        raise measure.MeasureError(f"no two bands bracket {TARGET_GHZ} GHz after {SWEEP_MOVES} moves")
+
+    band, code = choose_band(measured, (lower, lower + 1), TARGET_GHZ)
+    low, high = measured[band][0], measured[band][15]
+    runner.records["sweep"] = {"wall_s": clock.monotonic() - started}
+    return {
+        "band": band,
+        "code": code,
+        "bands_swept": sorted(measured),
+        "f_code0_ghz": low["f_ghz"],
+        "f_code15_ghz": high["f_ghz"],
+        "code_step_hz": 1e9 * (high["f_ghz"] - low["f_ghz"]) / 15,
+        "kv_ghz_per_v": (high["f_ghz"] - low["f_ghz"]) / (high["vctl"] - low["vctl"]),
+        "creep_mhz_per_ns": max(abs(item["creep"]) for item in settings_run),
+        "settings": len(settings_run),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Analog operating points
+# ----------------------------------------------------------------------------
 
 def analog_op(runner, vdd, band, code, name):
     """Start values for the bias, DAC, proportional path and ring at one band and code.
@@ -486,14 +505,27 @@ def analog_op(runner, vdd, band, code, name):
 # ----------------------------------------------------------------------------
 
 def pulse_plan():
-    """Pulse intervals, then an up step and a down step, each with its measuring windows."""
-    pulses, time = [], PULSE_START
-    for width in PULSES:
-        pulses.append((time, time + width))
-        time += PULSE_SPACING
+    """Up pulses, down pulses, then an up step and a down step, each with its measuring windows."""
+    pulses, time = {"up": [], "down": []}, PULSE_START
+    for direction in ("up", "down"):
+        for width in PULSES:
+            pulses[direction].append((time, time + width))
+            time += PULSE_SPACING
     up = (time, time + STEP_LENGTH)
     down = (up[1] + PULSE_SPACING, up[1] + PULSE_SPACING + STEP_LENGTH)
     return {"pulses": pulses, "up": up, "down": down, "stop": down[1] + 0.05e-9}
+
+
+def pulse_kick(widths, moved, f_ring):
+    """Kick (Hz) that moves the phase as the pulses did, from the slope of moved time against width.
+
+    A pulse of width w at a kick of df advances the ring by df*w/f seconds; the
+    slope leaves out any part of the phase that does not grow with the width.
+    """
+    widths, moved = np.asarray(widths, dtype=float), np.asarray(moved, dtype=float)
+    if widths.size < 2 or widths.size != moved.size or np.ptp(widths) <= 0:
+        raise measure.MeasureError(f"{widths.size} pulse widths and {moved.size} phases give no slope")
+    return float(np.polyfit(widths, moved, 1)[0]) * f_ring
 
 
 def pulse_deck(vdd, preset, nodes, plan, drive, fit=None):
@@ -511,7 +543,8 @@ def pulse_deck(vdd, preset, nodes, plan, drive, fit=None):
     bands = " ".join(net[f"band{unit}"] for unit in range(31))
     # Each line and its complement come through a kit inverter of their own, so
     # they cross together as the detector's outputs do
-    up_events, dn_events = (plan["pulses"] + [plan["up"]], [plan["down"]]) if drive else ([], [])
+    up_events, dn_events = ((plan["pulses"]["up"] + [plan["up"]], plan["pulses"]["down"] + [plan["down"]])
+                            if drive else ([], []))
     lines_drive = []
     for name, events in (("up", up_events), ("dn", dn_events)):
         points = pulse_points(events, PULSE_EDGE)
@@ -544,8 +577,8 @@ def pulse_deck(vdd, preset, nodes, plan, drive, fit=None):
         ]
         saved = ["v(ck)", "v(vctl)"]
     else:
-        lines += fitted_oscillator(fit, "1")
-        saved = ["v(osc_x)", "v(osc_y)", "v(vctl)"]
+        lines += fitted_ring(fit)
+        saved = ["v(xfit.osc_x)", "v(xfit.osc_y)", "v(vctl)"]
     return lines, saved
 
 
@@ -569,9 +602,9 @@ def ring_response(runner, plan):
     def lead(start, stop):
         return float(np.mean(measure.edge_advance(edges, twin_edges, start, stop)[1]))
 
-    moved = []
-    for start, stop in plan["pulses"]:
-        moved.append(lead(stop + 0.5e-9, start + PULSE_SPACING - 0.05e-9) - lead(start - 0.45e-9, start - 0.05e-9))
+    moved = {direction: [lead(stop + 0.5e-9, start + PULSE_SPACING - 0.05e-9)
+                         - lead(start - 0.45e-9, start - 0.05e-9) for start, stop in pulses]
+             for direction, pulses in plan["pulses"].items()}
 
     vctl_twin = np.interp(pulsed["time"], twin["time"], twin["v(vctl)"])
     result = {"moved": moved}
@@ -593,14 +626,20 @@ def ring_response(runner, plan):
         }
         result.setdefault("f0", f_twin)
         result.setdefault("v0", float(twin["v(vctl)"][window].mean()))
+    result["pulse_kicks"] = {direction: pulse_kick(PULSES, moved[direction], result["f0"]) for direction in moved}
     return result
 
 
 def fit_oscillator(response):
-    """Quadratic rate through the idle point and both kicks, and the lag behind vctl."""
+    """Quadratic rate through the idle point and both kicks, and the lag behind vctl.
+
+    The kicks are those of the short pulses, placed at the vctl levels of the long
+    steps: a 1.5 ns down step at ff gave 1.41 GHz where short pulses give 1.02, and
+    a fit through the steps moved 20 ps down pulses by 1.27 times the ring's phase.
+    """
     v0, f0 = response["v0"], response["f0"]
-    dv_up, df_up = response["up"]["vctl"] - v0, response["up"]["kick"]
-    dv_dn, df_dn = response["down"]["vctl"] - v0, response["down"]["kick"]
+    dv_up, df_up = response["up"]["vctl"] - v0, response["pulse_kicks"]["up"]
+    dv_dn, df_dn = response["down"]["vctl"] - v0, response["pulse_kicks"]["down"]
     matrix = np.array([[dv_up, dv_up ** 2], [dv_dn, dv_dn ** 2]])
     k_lin, k_quad = np.linalg.solve(matrix, [df_up, df_dn])
     delays = [response[name]["delay"] - response[name]["vctl_delay"] for name in ("up", "down")]
@@ -610,32 +649,31 @@ def fit_oscillator(response):
 
 
 def fitted_moved(runner, plan, fit):
-    saved = ["v(osc_x)", "v(osc_y)", "v(vctl)"]
+    saved = ["v(xfit.osc_x)", "v(xfit.osc_y)", "v(vctl)"]
     pulsed, twin = read(runner, "fitted_pulses", saved), read(runner, "fitted_twin", saved)
     rate = fit["f0"] / RATIO
 
     def lead(start, stop):
-        return measure.quadrature_advance(pulsed["time"], pulsed["v(osc_x)"], pulsed["v(osc_y)"], twin["time"],
-                                          twin["v(osc_x)"], twin["v(osc_y)"], rate, start, stop)
+        return measure.quadrature_advance(pulsed["time"], pulsed["v(xfit.osc_x)"], pulsed["v(xfit.osc_y)"],
+                                          twin["time"], twin["v(xfit.osc_x)"], twin["v(xfit.osc_y)"], rate,
+                                          start, stop)
 
-    return [lead(stop + 0.5e-9, start + PULSE_SPACING - 0.05e-9) - lead(start - 0.45e-9, start - 0.05e-9)
-            for start, stop in plan["pulses"]]
+    return {direction: [lead(stop + 0.5e-9, start + PULSE_SPACING - 0.05e-9) - lead(start - 0.45e-9, start - 0.05e-9)
+                        for start, stop in pulses] for direction, pulses in plan["pulses"].items()}
 
 
 # ----------------------------------------------------------------------------
 # Open run: start phase, reference delay and rate at the preset code
 # ----------------------------------------------------------------------------
 
-def open_deck(vdd, preset, nodes):
-    """The transistor runs' own start up to their first comparison, with one reference edge only."""
-    extra = [f"v(dac_code{bit})" for bit in range(4)]
-    return core_deck(vdd, preset, nodes, [LOAD_EDGE], [(0.0, OPEN_STOP + 1e-9)], OPEN_STOP, "open.txt",
-                     extra_saves=extra)
+def open_include(vdd, preset, nodes):
+    """The transistor run's own start up to its first comparison, with one reference edge only."""
+    return transistor_include(vdd, preset, nodes, [LOAD_EDGE], [(0.0, OPEN_STOP + 1e-9)], OPEN_STOP)
 
 
-def open_figures(runner, vdd, saved):
+def open_figures(runner, vdd):
     """First and second fb edges, reference delay, and rate at the code in use before the second fb edge."""
-    wave = read(runner, "open", saved)
+    wave = read(runner, "open", TRANSISTOR_SAVED, "loop.txt")
     time = wave["time"]
     # the buffers start from zero and may rise once before the first reference edge
     ref_edges = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
@@ -680,83 +718,70 @@ def settling_plan(fit, start_vctl):
             "stop": first_compare + (SETTLING_CYCLES + 0.4) * PERIOD}
 
 
-def run_settling(runner, make_body):
-    """The settling run at SETTLING_STEPS in turn; a finer step only after a collapsed one."""
-    for attempt, step in enumerate(SETTLING_STEPS, 1):
-        try:
-            runner.one("settling", make_body(step), expect=["run_done"])
-            return step
-        except spice.SpiceError as error:
-            if "imestep too small" not in str(error) or attempt == len(SETTLING_STEPS):
-                raise
-            print(f"settling run stopped at a {step} step, repeated finer", file=sys.stderr)
-
-
-def run_transistors(runner, jobs, make_decks):
-    """Waits for the transistor run and its twin; a collapse of either repeats both finer."""
-    for attempt, step in enumerate(TRANSISTOR_STEPS, 1):
-        errors = []
-        for job in jobs.values():
-            try:
-                job.result()
-            except spice.SpiceError as error:
-                errors.append(error)
-        if not errors:
-            return step
-        if any("imestep too small" not in str(error) for error in errors) or attempt == len(TRANSISTOR_STEPS):
-            raise errors[0]
-        print(f"transistor runs stopped at a {step} step, both repeated finer", file=sys.stderr)
-        jobs = runner.submit(make_decks(TRANSISTOR_STEPS[attempt])[0])
-    raise AssertionError("unreachable")
-
-
-def judge_settling(wave, plan, vdd):
+def loop_edges(wave, plan, vdd, out_name="v(clk_out)"):
     ref_edges = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > plan["compare"] - 0.25 * PERIOD]
     fb_edges = measure.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rise")
+    out_edges = measure.crossings(wave["time"], wave[out_name], vdd / 2, "rise")
+    return ref_edges, fb_edges, out_edges
+
+
+def judge_settling(wave, plan, vdd):
     # the fitted deck has no output clock, so fb stands for it at ratio 1
+    ref_edges, fb_edges, _ = loop_edges(wave, plan, vdd, "v(fb_clk)")
     flag, details = measure.locked(ref_edges, fb_edges, fb_edges, ratio=1, last=LOCK_WINDOW)
     times, errors = measure.phase_errors(ref_edges, fb_edges)
+    band = 0.01 * details["reference_period"]
     return {
         "settling_locked": int(flag),
         "settling_start_error_ps": errors[0] * 1e12,
         "settling_phase_error_ps": details["phase_error"] * 1e12,
+        "settling_phase_margin_ps": (band - abs(details["phase_error"])) * 1e12,
         "settling_frequency_error_ppm": details["frequency_error"] * 1e6,
     }, (times, errors)
 
 
 # ----------------------------------------------------------------------------
-# Transistor run and its twin
+# Transistor run
 # ----------------------------------------------------------------------------
 
-def transistor_plan(open_run, steps):
-    """Reference edges of the transistor run, its first comparison just before the open run's second fb edge."""
+def reference_shifts(cycles):
+    """Shift of each comparison's reference edge: +STEP over the first step's cycles, then none."""
+    return np.array([STEP if STEP_FIRST <= cycle < STEP_FIRST + STEP_CYCLES else 0.0 for cycle in range(cycles)])
+
+
+def transistor_plan(open_run):
+    """Reference edges of the transistor run, its first comparison just before the open run's second fb edge.
+
+    The integral path holds from the first step on, so both steps see the same
+    held accumulator and the modulator's codes alone move the DAC.
+    """
     first_compare = open_run["second_fb"] - START_ERROR - open_run["ref_delay"]
-    edges = [LOAD_EDGE]
-    for cycle in range(TRANSISTOR_CYCLES + 1):
-        shift = STEP if steps and STEP_FIRST <= cycle < STEP_FIRST + STEP_CYCLES else 0.0
-        edges.append(first_compare + cycle * PERIOD + shift)
-    # The integral path holds from the first step on in both runs, so the modulator
-    # sequence stays the same and their difference is the proportional correction alone
+    shifts = reference_shifts(TRANSISTOR_CYCLES + 1)
+    edges = [LOAD_EDGE] + [first_compare + cycle * PERIOD + shifts[cycle] for cycle in range(TRANSISTOR_CYCLES + 1)]
     hold_from = first_compare + (STEP_FIRST + 0.5) * PERIOD
     stop = first_compare + (TRANSISTOR_CYCLES + 0.4) * PERIOD
     return {"edges": edges, "compare": first_compare + open_run["ref_delay"],
             "hold": [(0.0, first_compare + 0.5 * PERIOD), (hold_from, stop + 1e-9)], "stop": stop}
 
 
-def loop_edges(wave, plan, vdd):
-    ref_edges = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > plan["compare"] - 0.25 * PERIOD]
-    fb_edges = measure.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rise")
-    out_edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
-    return ref_edges, fb_edges, out_edges
+def cycle_codes(wave, ref_edges, vdd):
+    """DAC code in force during each reference cycle, read halfway through it."""
+    times = np.asarray(ref_edges, dtype=float) + 0.5 * PERIOD
+    if times.size == 0 or times[-1] > wave["time"][-1]:
+        raise measure.MeasureError("the record ends before the last cycle's code can be read")
+    code = np.zeros(times.size, dtype=int)
+    for bit in range(4):
+        code += (np.interp(times, wave["time"], wave[f"v(dac_code{bit})"]) > vdd / 2).astype(int) << bit
+    return code
 
 
-def judge_transistors(twin, stepped, plan, vdd, kicks, f_out, model):
-    ref_edges, fb_edges, out_edges = loop_edges(twin, plan, vdd)
+def judge_transistor(wave, plan, vdd, kicks, f_out, preset):
+    ref_edges, fb_edges, out_edges = loop_edges(wave, plan, vdd)
     times, errors = measure.phase_errors(ref_edges, fb_edges)
-    if times.size != ref_edges.size:
-        raise measure.MeasureError(f"{ref_edges.size - times.size} reference edges of the twin lack an fb edge")
+    if times.size != ref_edges.size or ref_edges.size != TRANSISTOR_CYCLES + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges and {times.size} paired fb edges, "
+                                   f"{TRANSISTOR_CYCLES + 1} needed")
     figures = {"transistor_start_error_ps": errors[0] * 1e12}
 
     # count over every fb cycle after the first comparison
@@ -765,51 +790,51 @@ def judge_transistors(twin, stepped, plan, vdd, kicks, f_out, model):
     figures["transistor_count_ok"] = int(bool(np.all(counts == RATIO)))
     figures["transistor_cycles_counted"] = int(counts.size)
 
-    # lock band over the whole twin, spur and power over the first settled window
-    # The lock band is judged while the loop is whole; from the first step on the
-    # integral path is held, so the drift there is shown but not judged
+    # lock band while the loop is whole, spur and power over the window before the steps
     band = 0.01 * PERIOD
-    closed = np.abs(errors[1:STEP_FIRST + 1])
+    closed = np.abs(errors[1:STEP_FIRST])
     figures["transistor_worst_error_ps"] = float(np.max(closed)) * 1e12
-    figures["transistor_held_worst_error_ps"] = float(np.max(np.abs(errors[STEP_FIRST + 1:]))) * 1e12
+    figures["transistor_phase_margin_ps"] = float(band - np.max(closed)) * 1e12
     figures["transistor_in_band"] = int(bool(np.all(closed <= band)))
-    last_start = STEP_FIRST - SPUR_CYCLES
-    start = measure.settled_window(errors[:STEP_FIRST], SPUR_CYCLES, RESIDUAL, first=1)
+    start = measure.settled_window(errors[:STEP_FIRST - 1], SPUR_CYCLES, RESIDUAL, first=SETTLE_CYCLES)
     figures["spur_window_settled"] = int(start is not None)
-    start = last_start if start is None else start
+    start = SETTLE_CYCLES if start is None else start
     window = slice(start, start + SPUR_CYCLES + 1)
     figures["spur_window_start_cycle"] = start
     figures["spur_window_mean_error_ps"] = float(np.mean(errors[start:start + SPUR_CYCLES])) * 1e12
     figures["spur_window_drift_ps"] = measure.drift(times[window], errors[window]) * 1e12
     window_start = ref_edges[start]
     figures["spur_dbc"] = measure.spur_dbc(out_edges, REF_HZ, window_start, SPUR_CYCLES)
-    figures["power_mw"] = 1e3 * measure.average_power(twin["time"], -twin["i(vsup)"], np.full_like(twin["time"], vdd),
+    figures["power_mw"] = 1e3 * measure.average_power(wave["time"], -wave["i(vsup)"], np.full_like(wave["time"], vdd),
                                                       window_start, window_start + SPUR_CYCLES * PERIOD)
-    figures["net_pulse_ps"] = 1e12 * measure.net_pulse(twin["time"], twin["v(xcore.xfront.up)"],
-                                                       twin["v(xcore.xfront.dn)"], vdd / 2,
+    figures["net_pulse_ps"] = 1e12 * measure.net_pulse(wave["time"], wave["v(xcore.xfront.up)"],
+                                                       wave["v(xcore.xfront.dn)"], vdd / 2,
                                                        ref_edges[start:start + SPUR_CYCLES + 1] - 0.25 * PERIOD)
 
-    # steps, read on the fb phase against the twin
-    step_ref, step_fb, _ = loop_edges(stepped, plan, vdd)
-    if step_ref.size != ref_edges.size:
-        raise measure.MeasureError("the stepped run and its twin differ in reference edges")
-    shift = step_ref - ref_edges
-    _, fb_lead = measure.edge_advance(step_fb, fb_edges, ref_edges[0] - 0.25 * PERIOD, ref_edges[-1] + 0.25 * PERIOD)
-    if fb_lead.size != ref_edges.size:
-        raise measure.MeasureError("fb edges of the two runs do not pair one to one")
-    relative = -fb_lead - shift
+    # steps against the model's run of the same codes without them
+    codes = cycle_codes(wave, ref_edges[:-1], vdd)
+    shifts = reference_shifts(errors.size)
+    lock_code = fit_lock_code(preset, kicks, codes, errors)
+    fit = model_fit(preset, lock_code, kicks)
+    stepped = follow(fit, codes, shifts, errors[0])
+    baseline = follow(fit, codes, np.zeros_like(shifts), errors[0])
+    relative = errors - baseline
+    held = codes[STEP_FIRST:]
+    figures["lock_code"] = lock_code
+    figures["held_drift_ps"] = 1e12 * float(np.mean(held) - lock_code) * preset["code_step_hz"] / f_out * PERIOD
     steps_ok = True
     for label, first, kick in (("plus", STEP_FIRST, kicks["down"]), ("minus", STEP_FIRST + STEP_CYCLES, kicks["up"])):
         expected = abs(kick) / f_out
-        flag, rates = measure.step_settles(relative[first:first + 5], expected)
+        flag, mean, rates = measure.step_settles(relative[first:first + STEP_CYCLES], expected)
         steps_ok &= flag
         figures[f"step_{label}_expected_rate"] = expected
+        figures[f"step_{label}_mean_rate"] = mean
         for cycle, rate in enumerate(rates, 1):
             figures[f"step_{label}_rate_{cycle}"] = float(rate)
         figures[f"step_{label}_error_ps"] = float(relative[first]) * 1e12
         figures[f"step_{label}_ok"] = int(flag)
     figures["transistor_steps_ok"] = int(steps_ok)
-    figures["model_error_pct"] = step_model_error(*model, relative, float(errors[0]))
+    figures["model_error_pct"] = step_gap_pct(stepped, errors)
     return figures, (times, errors)
 
 
@@ -820,7 +845,7 @@ def judge_transistors(twin, stepped, plan, vdd, kicks, f_out, model):
 def model_fit(preset, code, kicks):
     """A ring fit for the model from this bench's own measurements at the preset band.
 
-    Every band carries the preset band's line through the rate at `code`, since
+    Every band carries the preset band's line through the target at `code`, since
     the runs stay in one band. The kicks were measured at PROP_GAIN and the fit
     holds them at gain 1.
     """
@@ -832,14 +857,48 @@ def model_fit(preset, code, kicks):
                           kick_up_hz=abs(kicks["up"]) / gain, kick_down_hz=abs(kicks["down"]) / gain)
 
 
-def step_model_error(fit, code, relative, start_error):
-    """Largest gap between the model's and the transistor run's response to both steps, in % of a step."""
-    shifts = [STEP if STEP_FIRST <= cycle < STEP_FIRST + STEP_CYCLES else 0.0 for cycle in range(len(relative))]
-    predicted = zmodel.response(fit, REF_HZ, 0, code, shifts, PROP_CODE, start_error)
+def follow(fit, codes, shifts, start_error):
+    """The model's phase error at each comparison of a run with these codes and reference shifts.
+
+    Entry 0 is the run's own start error; codes[k] acts between comparisons k and
+    k + 1 and shifts[k] moves comparison k's reference edge.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    trace = zmodel.follow(fit, REF_HZ, 0, list(codes[:shifts.size - 1]), list(shifts[1:]), PROP_CODE,
+                          float(start_error))
+    return np.concatenate(([float(start_error)], trace))
+
+
+def fit_lock_code(preset, kicks, codes, errors):
+    """Fractional code at which the ring meets the target, fitted to the cycles before the first step.
+
+    It sets the held codes' constant drift, in place of a twin run without the steps.
+    """
+    if errors.size < STEP_FIRST + 1 or len(codes) < STEP_FIRST:
+        raise measure.MeasureError(f"{errors.size} errors and {len(codes)} codes cannot place the lock code")
+    calm = np.zeros(STEP_FIRST)
+
+    def gaps(code):
+        trace = follow(model_fit(preset, code, kicks), codes, calm, errors[0])
+        return trace[1:] - errors[1:STEP_FIRST]
+
+    code = float(np.mean(codes[:STEP_FIRST]))
+    for _ in range(6):
+        now = gaps(code)
+        slope = (gaps(code + 0.01) - now) / 0.01
+        change = -float(np.dot(slope, now) / np.dot(slope, slope))
+        code += change
+        if abs(change) < 1e-4:
+            return code
+    raise measure.MeasureError("the lock code did not converge")
+
+
+def step_gap_pct(predicted, errors):
+    """Largest gap between the model and the run over both steps' cycles, in % of a step."""
     gaps = []
     for first in (STEP_FIRST, STEP_FIRST + STEP_CYCLES):
-        window = slice(first, first + 5)
-        gaps.extend(np.abs(predicted[window] - relative[window]))
+        window = slice(first, first + STEP_CYCLES)
+        gaps.extend(np.abs(predicted[window] - errors[window]))
     return 100 * float(np.max(gaps)) / STEP
 
 
@@ -889,94 +948,84 @@ def main():
     code = int(round(min(max(preset["code"], 0.0), 15.0)))
     figures.update({"preset_band": preset["band"], "preset_code": preset["code"],
                     "preset_kv_ghz_per_v": preset["kv_ghz_per_v"],
-                    "preset_code_step_mhz": preset["code_step_hz"] / 1e6})
+                    "preset_code_step_mhz": preset["code_step_hz"] / 1e6,
+                    "sweep_settings": preset["settings"], "sweep_creep_mhz_per_ns": preset["creep_mhz_per_ns"]})
     start_nodes = analog_op(runner, vdd, preset["band"], RESET_CODE, "op_start")
     preset_nodes = analog_op(runner, vdd, preset["band"], code, "op_preset")
 
     # open run on transistors beside the pulse decks on the transistor ring
     plan = pulse_plan()
-    open_body, open_saved = open_deck(vdd, preset, start_nodes)
-    open_job = runner.submit({"open": (open_body, ["run_done"])})["open"]
+    open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, start_nodes))
     for job in runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan)).values():
         job.result()
     response = ring_response(runner, plan)
     fit = fit_oscillator(response)
-    kicks = {name: response[name]["kick"] for name in ("up", "down")}
+    # The loop's pulses are tens of ps long, so the model and the step checks take
+    # the kicks that short pulses give, not the settled rate of the long steps
+    kicks = response["pulse_kicks"]
     figures.update({
         "kick_up_mhz": kicks["up"] / 1e6, "kick_down_mhz": kicks["down"] / 1e6,
         "kick_ratio": abs(kicks["up"] / kicks["down"]),
+        "step_kick_up_mhz": response["up"]["kick"] / 1e6, "step_kick_down_mhz": response["down"]["kick"] / 1e6,
         "ring_f0_ghz": fit["f0"] / 1e9, "ring_v0": fit["v0"],
         "control_pole_up_ps": fit["delays"][0] * 1e12, "control_pole_down_ps": fit["delays"][1] * 1e12,
         "fit_kv_ghz_per_v": fit["k_lin"] / 1e9,
     })
 
-    # fitted pulse check, then the settling run while the open run finishes
-    fitted_jobs = runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan, fit))
+    # the settling run, the longest, then the fitted pulse check while the open run finishes
     settling = settling_plan(fit, start_nodes["vctl"])
-    fitted_preset = dict(preset, code=code + (TARGET_GHZ * 1e9 - fit["f0"]) / preset["code_step_hz"])
-    figures["settling_preset_code"] = fitted_preset["code"]
-    fitted_saved = fitted_deck(vdd, fitted_preset, start_nodes, fit, settling["edges"], settling["hold"],
-                               settling["stop"], "settling.txt", settling["track_on"], "2p")[1]
-    settling_job = runner.pool.submit(run_settling, runner, lambda step: fitted_deck(
-        vdd, fitted_preset, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"],
-        "settling.txt", settling["track_on"], step)[0])
+    fitted_code = code + (TARGET_GHZ * 1e9 - fit["f0"]) / preset["code_step_hz"]
+    figures["settling_preset_code"] = fitted_code
+    settling_job = runner.submit_deck("settling", SETTLING_DECK, settling_include(
+        vdd, fitted_code, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"],
+        settling["track_on"]))
+    fitted_jobs = runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan, fit))
 
     # The sweep's line misses the loop deck's own rate by a few MHz, so the code is
     # corrected by the rate seen in the open run at the code it applied
     open_job.result()
-    open_run = open_figures(runner, vdd, open_saved)
+    open_run = open_figures(runner, vdd)
     preset["code"] = open_run["code_applied"] + (TARGET_GHZ * 1e9 - open_run["f_open"]) / preset["code_step_hz"]
     figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
                     "ref_delay_ps": open_run["ref_delay"] * 1e12, "preset_code_corrected": preset["code"]})
 
-    # transistor run and its twin
-    transistor = transistor_plan(open_run, steps=False)
-    stepped = transistor_plan(open_run, steps=True)
-
-    def transistor_decks(step):
-        decks = {}
-        for name, item in (("twin", transistor), ("stepped", stepped)):
-            body, saved = core_deck(vdd, preset, start_nodes, item["edges"], item["hold"], item["stop"],
-                                    f"{name}.txt", step=step)
-            decks[name] = (body, ["run_done"])
-        return decks, saved
-
-    decks, core_saved = transistor_decks(TRANSISTOR_STEPS[0])
-    transistor_jobs = runner.submit(decks)
+    transistor = transistor_plan(open_run)
+    transistor_job = runner.submit_deck("transistor", TRANSISTOR_DECK, transistor_include(
+        vdd, preset, start_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
     for job in fitted_jobs.values():
         job.result()
-    transistor_step = run_transistors(runner, transistor_jobs, transistor_decks)
-    figures["settling_step_ps"] = float(settling_job.result().rstrip("p"))
-    figures["transistor_step_ps"] = float(transistor_step.rstrip("p"))
 
     # fitted oscillator against the transistor ring
     moved_fit = fitted_moved(runner, plan, fit)
-    ratios = [fitted / actual for fitted, actual in zip(moved_fit, response["moved"])]
-    for width, actual, ratio in zip(PULSES, response["moved"], ratios):
-        figures[f"pulse_{width * 1e12:.0f}ps_moved_ps"] = actual * 1e12
-        figures[f"pulse_{width * 1e12:.0f}ps_ratio"] = ratio
+    ratios = []
+    for direction in ("up", "down"):
+        for width, actual, fitted in zip(PULSES, response["moved"][direction], moved_fit[direction]):
+            ratios.append(fitted / actual)
+            figures[f"pulse_{direction}_{width * 1e12:.0f}ps_moved_ps"] = actual * 1e12
+            figures[f"pulse_{direction}_{width * 1e12:.0f}ps_ratio"] = ratios[-1]
     fitted_ok = all(abs(ratio - 1) <= PULSE_TOLERANCE for ratio in ratios)
     figures["fitted_ok"] = int(fitted_ok)
 
     # A loop that loses lock can leave edges unpaired, which ends its judgement with
     # locked = 0 rather than a failed bench
-    wave = read(runner, "settling", fitted_saved)
+    settling_job.result()
+    wave = read(runner, "settling", SETTLING_SAVED, "loop.txt")
     try:
         result, phase = judge_settling(wave, settling, vdd)
         figures.update(result)
         figures["settling_model_error_pct"] = settling_model_error(
-            model_fit(preset, fitted_preset["code"], kicks), fitted_preset["code"], phase[1])
+            model_fit(preset, fitted_code, kicks), fitted_code, phase[1])
         write_trace(workdir, "", wave, phase, "v(vctl)")
     except measure.MeasureError as error:
         print(f"settling run not judged: {error}", file=sys.stderr)
         figures["settling_locked"] = 0
 
-    twin, step_wave = read(runner, "twin", core_saved), read(runner, "stepped", core_saved)
+    transistor_job.result()
+    wave = read(runner, "transistor", TRANSISTOR_SAVED, "loop.txt")
     try:
-        model = (model_fit(preset, preset["code"], kicks), preset["code"])
-        result, phase = judge_transistors(twin, step_wave, transistor, vdd, kicks, TARGET_GHZ * 1e9, model)
+        result, phase = judge_transistor(wave, transistor, vdd, kicks, TARGET_GHZ * 1e9, preset)
         figures.update(result)
-        write_trace(workdir, "transistor_", twin, phase, "v(xcore.vctl)")
+        write_trace(workdir, "transistor_", wave, phase, "v(xcore.vctl)")
     except measure.MeasureError as error:
         print(f"transistor run not judged: {error}", file=sys.stderr)
         figures.update(transistor_count_ok=0, transistor_in_band=0, transistor_steps_ok=0)

@@ -10,8 +10,9 @@ Ustrel design review
 ===========
 
 The plan was reviewed by reading and hand calculation before any circuit was
-drawn, a second review of the plan added R13 to R16, and the review of the
-first closed loop added R17 to R31. Each finding below was worked through a
+drawn, a second review of the plan added R13 to R16, the review of the
+first closed loop added R17 to R31, and the review of the corners work added
+R32 to R37. Each finding below was worked through a
 concrete case. The table gives the failing case, its
 severity, the fix that is now in the design, and the test or run that covers
 it. A finding whose cover is "not built yet" has its open part listed in
@@ -33,9 +34,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - Bands of about 200 MHz and a DAC reach of about 1.4 steps. The tuning
        resistor and the DAC resistor are of one type, so the ratio does not
        follow the resistor corner.
-     - ``ring`` bench, ``band_overlap`` at tt, ss and ff: met at tt and ff,
-       0.9 % at ss (open, see the failure notes). The crossing runs are not
-       built yet.
+     - ``ring`` bench, ``band_overlap`` at tt, ss and ff: 59.0, 40.1 and
+       65.7 % (signoff sim of 2026-12-21). The crossing runs are not built
+       yet.
    * - R2
      - With 4.0 GHz only at band 0 code 0 at ff, band search held at mid-code
        reports failure at 250 MHz.
@@ -65,7 +66,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - A flop sampling fb reads 0 when fb is late, against the logic's bb = 1.
      - high
      - bb is the inverted sample.
-     - ``bbpd`` deck at +20, +5, +1, -1, -5 and -20 ps, tt, ss and ff, and the
+     - ``bbpd`` deck at +20, +5, +1, -1, -5 and -20 ps, tt, ss and ff, the
+       ``bbpd_skew`` deck's decisions over 81 offsets 0.25 ps apart, and the
        correction sign of the transistor loop run. The 16-seed detector bench
        is not built yet.
    * - R6
@@ -183,12 +185,11 @@ it. A finding whose cover is "not built yet" has its open part listed in
    * - R19
      - The fitted settling deck stalled at its first reference edge.
      - high
-     - A resistor between the oscillator and the kit buffer, gear at 2 ps,
-       and a repeat at 1.9 ps after a collapse.
-     - ``loop`` bench settling run (see section 2): completes at tt and ss;
-       at ff it stopped at 2 ps and at 1.9 ps (77.9 ns) in the run of
-       2026-12-21, so it is not covered there (see the failure note on the
-       2 ps step at ff).
+     - A resistor between the oscillator and the kit buffer, gear, and the
+       charge tolerance of 1e-16 C that lets the deck run at a 5 ps largest
+       step (see R37). The repeat at 1.9 ps after a collapse is gone.
+     - ``loop`` bench settling run (see section 2) at tt, ss and ff, with its
+       CPU time in ``doc/cpu_time.rst``.
    * - R20
      - Ring settings were read before the ring settled, so Kv, overlap and
        presets carried a creep of 3 to 5 MHz per ns.
@@ -214,8 +215,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
    * - R22
      - CI took 45 minutes, bounded by the loop bench at ss.
      - high
-     - Ring and loop benches run their simulations side by side and sweep
-       only the bands near 4 to 6 GHz.
+     - Ring and loop benches sweep only the bands they need. Superseded by
+       R32.
      - CI wall time in ``doc/cpu_time.rst``.
    * - R23
      - Block decks that no row read were never run.
@@ -259,14 +260,15 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The two-run route could not show the size of the correction.
      - high
      - Continuous-phase fitted oscillator checked against the transistor
-       ring for 20, 40 and 100 ps pulses, and reference steps of +30 and
-       -30 ps in the transistor run.
+       ring for up and down pulses of 20, 40 and 100 ps, and reference steps
+       of +30 and -30 ps in the transistor run, judged against the kicks of
+       the short pulses (see the failure note on the loop bench's kicks).
      - ``loop`` bench (see section 2).
    * - R29
      - The CPU plan of the ring and loop benches did not close.
      - high
      - Ring bench sweeps only the bands that reach 4 to 6 GHz plus the range
-       ends, and runs three settings at a time.
+       ends. Superseded by R32.
      - Wall times in ``doc/cpu_time.rst``.
    * - R30
      - No top-level netlist existed.
@@ -282,6 +284,61 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - ``bias`` deck at tt, ss and ff: ``bias_filter``, ``bias_settle`` and
        ``bias_line_drop`` rows. The drop row was added after leakage through
        the filter resistor cut the proportional current to a third at ss.
+   * - R32
+     - CI took 6017 s of its 7200 s. Command benches ran three ngspice runs
+       at once while counted as one core, and the loop bench cost about
+       100 CPU-minutes a corner.
+     - high
+     - A CPU budget per bench, one ngspice run at a time for every command
+       bench but the loop bench (two), a single transistor run of 14
+       cycles, a settling run of 48 cycles at a 5 ps step, a sweep of the
+       two bands around the target, and cheaper block decks.
+     - ``doc/cpu_time.rst`` (plan against measured) and the CI run's wall
+       time in the README. The ring bench, the BBPD skew deck and the loop
+       bench stay over their budgets, with the reasons there.
+   * - R33
+     - The trim's range at 4 GHz and ff (about 7 % of a period) may not
+       cover the raw duty error plus three sigma of detector offset.
+     - high
+     - Not fixed yet.
+     - The corrector bench at 4 GHz and ff, not built yet.
+   * - R34
+     - When the bypass opens after the settle wait, the lines sit about
+       15 mV off their operating-state values at ss, which no bench saw.
+     - medium
+     - The ring bench also reads its kicks from the lines held at their
+       settle-state values. The ratio is 0.7716 at ss code 15 from there
+       (0.8006 from the operating state), because vctl sits 8 mV higher
+       and the proportional source loses headroom. A smaller DAC-line
+       resistor with a larger capacitor did not raise it (0.7716), so the
+       row is open.
+     - ``ring`` bench, ``kick_ratio`` row from both starting states; listed
+       in ``signoff/pending``.
+   * - R35
+     - The DAC's binary 7-to-8 step has about 0.8 LSB of sigma and can be
+       non-monotonic at three sigma, where the loop dithers.
+     - high
+     - Not fixed yet.
+     - The ring mismatch run and the model bench's modulator term with
+       measured steps, not built yet.
+   * - R36
+     - The PFD's common pulse against source and sink mismatch may reach
+       about 19 ps of net pulse at ss at three sigma.
+     - medium
+     - Not fixed yet.
+     - The detector bench's net pulse over 16 seeds, not built yet.
+   * - R37
+     - The loop decks stopped with "timestep too small" near lock at ff, a
+       chance per edge near the BBPD's threshold.
+     - high
+     - Cause: ngspice's default charge tolerance (1e-14 C) exceeds the
+       charge on any node, so the step is never cut by its error and the
+       StrongARM's Newton iteration went non-finite. The settling deck runs
+       at 5 ps with 1e-16 C, the transistor deck at 1 ps with the default
+       tolerance, which the skew deck showed to hold at every corner (at
+       2 and 1.5 ps it stopped at ff).
+     - ``bbpd_skew_sweeps`` and ``bbpd_skew_monotonic`` rows at tt, ss and
+       ff, and the ``loop`` bench at ff in CI.
 
 Two rules came out of the first review without a finding of their own. Every
 sequencer state has a time-out that sets a failure bit, which the logic has,
@@ -291,12 +348,16 @@ sigma, which waits for the detector and corrector benches.
 2. Closed loop on transistors
 =============================
 
-The whole IP on transistors costs 21 to 27 s of CPU per simulated ns, so
-100 reference cycles would take over an hour a corner. The loop bench
+The whole IP on transistors costs 20 to 25 s of CPU per simulated ns, so
+100 reference cycles would take over half an hour a corner. The loop bench
 therefore uses the two runs that the specification allows, and every figure
-it prints names its run. Both are started from the operating point of the
-analog blocks at the corner, with the filtered lines preset against the
-start-up kick of the devices' internal nodes.
+it prints names its run. Both are plain decks in ``benches/``
+(``loop_settling.sp`` and ``loop_transistor.sp``) that include
+``spice/ustrel_core.sp`` and a small ``loop.inc`` that the bench writes with
+the band, the presets, the initial conditions and the stimuli. Both start
+from the operating point of the analog blocks at the corner, with the
+filtered lines preset against the start-up kick of the devices' internal
+nodes. The runs are listed in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -304,23 +365,33 @@ start-up kick of the devices' internal nodes.
 
    * - Run
      - Content
+   * - ring sweep
+     - One probe setting (band 16, code 8) places the target's band, then
+       the two bands around 6.0 GHz are read at codes 0 and 15, moving by
+       one band while they do not bracket it. The band kept is the nearer
+       at mid code, as band search keeps it.
    * - pulse check
-     - Proportional pulses of 20, 40 and 100 ps on the transistor ring and on
-       the fitted oscillator; the phase each moves must agree within 20 %.
-       It also gives the kicks and the control pole that the fit uses.
+     - Up and down proportional pulses of 20, 40 and 100 ps on the
+       transistor ring and on the fitted oscillator; the phase each moves
+       must agree within 20 %. The slope of the moved phase against the
+       width gives the kicks that the model and the step checks use, and
+       1.5 ns steps give the vctl levels and the control pole of the fit.
    * - settling run
      - Reference path, detectors, proportional path, DAC and bias on
        transistors (``ustrel_front``), the ring and divider replaced by a
        continuous-phase quadrature oscillator fitted to the ring at this
-       corner, with the control pole ahead of it, 64 cycles from a 100 ps
+       corner, with the control pole ahead of it, 48 cycles from a 100 ps
        phase error, at the proportional gain of 1.5. It gives the lock flag
-       over the last 32 cycles, and its first 24 cycles are compared with the
+       over the last 16 cycles, and its first 24 cycles are compared with the
        model started from the same error (``settling_model_error_pct``).
-   * - transistor run and twin
+   * - transistor run
      - Every block on transistors (``ustrel_core``) with the integral path
-       co-simulated, started near lock with the start phase taken from the
-       first fb edge. The twin has no reference steps, the stepped run takes
-       +30 ps and then -30 ps, and the difference of their fb phases is the
-       step response, judged cycle by cycle against the kick and compared
-       with the model's response to the same steps (``model_error_pct``).
-       The twin gives the count, the drift, the spur and the power.
+       co-simulated, started in lock with the start phase taken from the
+       first fb edge of a short open run. It gives the count, the lock band,
+       the spur and the power over three cycles, then takes a +30 ps and a
+       -30 ps reference step with the integral path held. The model, run
+       with the run's own DAC codes and a lock code fitted to the cycles
+       before the first step, gives the baseline that each step's
+       correction is judged against (within a factor of two of the kick's,
+       keeping its sign) and the response that the run is compared with
+       (``model_error_pct``).

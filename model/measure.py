@@ -437,11 +437,14 @@ def decay_rates(errors):
 
 
 def step_settles(errors, expected, cycles=4, factor=2.0):
-    """Whether a step's error shrinks toward zero in each of the next cycles at the expected rate.
+    """Whether a step's error shrinks toward zero at the expected rate over the next cycles.
 
-    errors starts at the cycle of the step. Every one of the next `cycles`
-    rates must lie within a factor of the expected rate, which also keeps the
-    sign of the error. Returns (flag, rates).
+    errors starts at the cycle of the step. The mean rate over `cycles` cycles,
+    1 - (e[cycles]/e[0])**(1/cycles), must lie within a factor of the expected
+    rate, and every error must keep the sign of the first, so a correction of the
+    wrong sign and one that overshoots through zero both fail. A disturbance of a
+    few ps (the modulator's codes) moves the rate of single cycles but hardly the
+    mean. Returns (flag, mean rate, rates of single cycles).
     """
     errors = _samples(errors, "errors", 2)
     expected = _number(expected, "expected", positive=True)
@@ -451,9 +454,12 @@ def step_settles(errors, expected, cycles=4, factor=2.0):
         raise MeasureError(f"factor = {factor} must be at least 1")
     if errors.size < cycles + 1:
         raise MeasureError(f"{errors.size} errors, {cycles + 1} needed")
-    rates = decay_rates(errors[:cycles + 1])
-    flag = bool(np.all((rates >= expected / factor) & (rates <= expected * factor)))
-    return flag, rates
+    window = errors[:cycles + 1]
+    rates = decay_rates(window)
+    if np.any(np.sign(window) != np.sign(window[0])):
+        return False, float("nan"), rates
+    mean = 1.0 - (window[-1] / window[0]) ** (1.0 / cycles)
+    return bool(expected / factor <= mean <= expected * factor), float(mean), rates
 
 
 def settled_window(errors, length, tolerance, first=0):

@@ -45,16 +45,36 @@ def run(name, body, workdir, header, netlist, includes=(), expect=()):
     """Write NAME.sp around BODY, run it in WORKDIR, return (figures, log text)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
-
     lines = [f"* {name}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     lines += [f".include {Path(extra).resolve()}" for extra in includes]
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
+    return _simulate(name, deck.name, workdir, expect)
 
+
+def run_deck(name, deck, workdir, header, netlist, include, expect=()):
+    """Run a committed deck in WORKDIR beside the two files that it includes.
+
+    corner.inc carries the corner's models and cells and INCLUDE (name: lines)
+    the run's own presets and stimuli, so the deck itself stays as committed.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = Path(deck).resolve()
+    if not deck.is_file():
+        raise SpiceError(f"{name}: the deck {deck} does not exist")
+    (workdir / "corner.inc").write_text(f"* corner of this run\n.include {Path(header).resolve()}\n"
+                                        f".include {Path(netlist).resolve()}\n")
+    for file_name, lines in include.items():
+        (workdir / file_name).write_text("\n".join(lines).rstrip() + "\n")
+    return _simulate(name, str(deck), workdir, expect)
+
+
+def _simulate(name, deck, workdir, expect):
+    (workdir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
     log = workdir / f"{name}.log"
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=output,
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=output,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
 

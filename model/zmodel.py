@@ -396,20 +396,30 @@ def run_locked(fit, ref_hz, band, cycles, acc_start, prop_gain=1, track=True, ho
     return Run(errors, codes, decisions, values)
 
 
+def follow(fit, ref_hz, band, codes, shifts, prop_gain=1, start_error_s=0.0, ratio=16):
+    """Phase error at each comparison of a loop whose DAC code is given cycle by cycle.
+
+    codes[k] holds over the k-th cycle and may be fractional, and shifts[k] moves the
+    reference edge that ends it, so entry k is the error at the (k+1)-th comparison.
+    The integral path acts only through the codes.
+    """
+    if len(codes) != len(shifts):
+        raise ModelError(f"{len(codes)} codes and {len(shifts)} shifts")
+    loop = Loop(fit, ref_hz, ratio, start_error_s)
+    trace, previous = [], 0.0
+    for code, shift in zip(codes, shifts):
+        loop.delay_reference(shift - previous)
+        previous = shift
+        trace.append(loop.step_at(fit.frequency(band, code), True, prop_gain).phase_error_s)
+    return np.array(trace)
+
+
 def response(fit, ref_hz, band, code, shifts, prop_gain=1, start_error_s=0.0, ratio=16):
     """Phase error at each comparison with the reference shifted by shifts[k] there,
     less that of an unshifted twin, with the integral path held at a fractional code."""
-    rate = fit.frequency(band, code)
-    errors = []
-    for moves in ([0.0] * len(shifts), list(shifts)):
-        loop = Loop(fit, ref_hz, ratio, start_error_s)
-        trace, previous = [], 0.0
-        for shift in moves:
-            loop.delay_reference(shift - previous)
-            previous = shift
-            trace.append(loop.step_at(rate, True, prop_gain).phase_error_s)
-        errors.append(np.array(trace))
-    return errors[1] - errors[0]
+    codes = [code] * len(shifts)
+    calm = follow(fit, ref_hz, band, codes, [0.0] * len(shifts), prop_gain, start_error_s, ratio)
+    return follow(fit, ref_hz, band, codes, list(shifts), prop_gain, start_error_s, ratio) - calm
 
 
 def phase_step(fit, ref_hz, band, code, step_s, cycles, prop_gain=1, start_error_s=0.0, settle=0, ratio=16):

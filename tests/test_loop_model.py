@@ -11,18 +11,22 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop  # noqa: E402
-from model import zmodel  # noqa: E402
+from model import measure, zmodel  # noqa: E402
 
 PRESET = {"code_step_hz": 18e6, "kv_ghz_per_v": 8.2}
 KICKS = {"up": 0.9e9, "down": -1.0e9}
 CODE = 7.3
+COMPARISONS = loop.TRANSISTOR_CYCLES + 1
 
 
-def predicted(fit, start=5e-12):
-    cycles = loop.STEP_FIRST + 2 * loop.STEP_CYCLES + 1
-    shifts = [loop.STEP if loop.STEP_FIRST <= cycle < loop.STEP_FIRST + loop.STEP_CYCLES else 0.0
-              for cycle in range(cycles)]
-    return zmodel.response(fit, loop.REF_HZ, 0, CODE, shifts, loop.PROP_CODE, start)
+def dithered():
+    """Codes 7 and 8 in the first-order pattern of a 7.3 mean."""
+    return np.array([8 if (cycle * 3) % 10 < 3 else 7 for cycle in range(COMPARISONS - 1)])
+
+
+def stepped_run(lock_code=CODE, start=2e-12):
+    fit = loop.model_fit(PRESET, lock_code, KICKS)
+    return loop.follow(fit, dithered(), loop.reference_shifts(COMPARISONS), start)
 
 
 def test_fit_holds_target_and_gain_one_kicks():
@@ -34,24 +38,70 @@ def test_fit_holds_target_and_gain_one_kicks():
     assert fit.kick_down_hz == pytest.approx(1.0e9 / gain)
 
 
-def test_step_error_zero_for_the_model_itself():
-    fit = loop.model_fit(PRESET, CODE, KICKS)
-    assert loop.step_model_error(fit, CODE, predicted(fit), 5e-12) == pytest.approx(0.0, abs=1e-6)
+def test_shifts_step_the_second_window_back():
+    shifts = loop.reference_shifts(COMPARISONS)
+    assert shifts[loop.STEP_FIRST - 1] == 0 and shifts[loop.STEP_FIRST] == pytest.approx(30e-12)
+    assert shifts[loop.STEP_FIRST + loop.STEP_CYCLES - 1] == pytest.approx(30e-12)
+    assert shifts[loop.STEP_FIRST + loop.STEP_CYCLES] == 0 and shifts.size == COMPARISONS
 
 
-def test_step_error_catches_a_halved_correction():
+def test_follow_starts_at_the_start_error_and_stays_at_lock():
     fit = loop.model_fit(PRESET, CODE, KICKS)
-    model = predicted(fit)
-    # a loop whose correction is half the model's: error stays nearer the step
+    calm = loop.follow(fit, np.full(COMPARISONS - 1, CODE), np.zeros(COMPARISONS), 0.0)
+    assert calm[0] == 0 and np.max(np.abs(calm)) < 1e-15
+
+
+def test_follow_matches_the_twin_response():
+    fit = loop.model_fit(PRESET, CODE, KICKS)
+    shifts = loop.reference_shifts(COMPARISONS)
+    codes = np.full(COMPARISONS - 1, CODE)
+    difference = loop.follow(fit, codes, shifts, 4e-12) - loop.follow(fit, codes, np.zeros_like(shifts), 4e-12)
+    twin = zmodel.response(fit, loop.REF_HZ, 0, CODE, list(shifts[1:]), loop.PROP_CODE, 4e-12)
+    assert np.allclose(difference[1:], twin, atol=1e-16)
+    # a reference step later makes fb early by the step, then the down kick corrects it
+    first = loop.STEP_FIRST
+    assert difference[first] == pytest.approx(-30e-12, abs=0.5e-12)
+    rate = 1 - difference[first + 1] / difference[first]
+    assert rate == pytest.approx(1.0e9 / (loop.TARGET_GHZ * 1e9), rel=0.35)
+
+
+def test_a_code_above_lock_drifts_fb_early():
+    fit = loop.model_fit(PRESET, CODE, KICKS)
+    errors = loop.follow(fit, np.full(COMPARISONS - 1, CODE + 1), np.zeros(COMPARISONS), 0.0)
+    # 18 MHz fast gives about 8 ps a cycle before the proportional path holds it
+    assert errors[1] == pytest.approx(-18e6 / 6e9 * loop.PERIOD, rel=0.1)
+    assert np.all(errors[1:] < 0)
+
+
+@pytest.mark.parametrize("lock_code", [7.1, 7.45])
+def test_lock_code_is_found_from_the_cycles_before_the_step(lock_code):
+    errors = stepped_run(lock_code)
+    found = loop.fit_lock_code(PRESET, KICKS, dithered(), errors)
+    assert found == pytest.approx(lock_code, abs=1e-3)
+
+
+def test_lock_code_needs_the_cycles_before_the_step():
+    with pytest.raises(measure.MeasureError):
+        loop.fit_lock_code(PRESET, KICKS, dithered()[:3], np.zeros(4))
+
+
+def test_step_gap_is_zero_for_the_model_itself():
+    errors = stepped_run()
+    assert loop.step_gap_pct(errors, errors) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_gap_catches_a_halved_correction():
+    model = stepped_run()
     slow = model.copy()
     for first in (loop.STEP_FIRST, loop.STEP_FIRST + loop.STEP_CYCLES):
-        slow[first:first + 5] = model[first] + 0.5 * (model[first:first + 5] - model[first])
-    assert loop.step_model_error(fit, CODE, slow, 5e-12) > 20
+        window = slice(first, first + loop.STEP_CYCLES)
+        slow[window] = model[first] + 0.5 * (model[window] - model[first])
+    assert loop.step_gap_pct(model, slow) > 20
 
 
-def test_step_error_catches_a_swapped_sign():
-    fit = loop.model_fit(PRESET, CODE, KICKS)
-    assert loop.step_model_error(fit, CODE, -predicted(fit), 5e-12) > 100
+def test_step_gap_catches_a_swapped_sign():
+    model = stepped_run()
+    assert loop.step_gap_pct(model, -model) > 100
 
 
 def test_settling_error_zero_for_the_model_itself():
@@ -65,9 +115,10 @@ def test_settling_error_zero_for_the_model_itself():
     assert loop.settling_model_error(fit, CODE, np.full_like(errors, 100e-12)) > 50
 
 
-def test_short_or_garbled_responses_raise():
-    fit = loop.model_fit(PRESET, CODE, KICKS)
+def test_short_or_garbled_inputs_raise():
     with pytest.raises((ValueError, IndexError)):
-        loop.step_model_error(fit, CODE, np.zeros(3), 5e-12)
+        loop.step_gap_pct(np.zeros(3), np.zeros(3))
     with pytest.raises(ValueError):
         loop.model_fit({"code_step_hz": float("nan"), "kv_ghz_per_v": 8.2}, CODE, KICKS)
+    with pytest.raises(zmodel.ModelError):
+        zmodel.follow(loop.model_fit(PRESET, CODE, KICKS), loop.REF_HZ, 0, [7, 7], [0.0], loop.PROP_CODE)

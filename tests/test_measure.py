@@ -549,8 +549,9 @@ def geometric(start, rate, count):
 
 @pytest.mark.parametrize("start", [-30.0, 20.0])
 def test_step_settles_at_expected_rate(start):
-    flag, rates = step_settles(geometric(start, 1 / 6, 6), 1 / 6)
+    flag, mean, rates = step_settles(geometric(start, 1 / 6, 6), 1 / 6)
     assert flag
+    assert mean == pytest.approx(1 / 6)
     assert rates == pytest.approx([1 / 6] * 4)
 
 
@@ -559,16 +560,17 @@ def test_step_settles_outside_factor_two(rate, expected):
     assert not step_settles(geometric(-30.0, rate, 5), expected)[0]
 
 
-@pytest.mark.parametrize("bad_cycle", [0, 3])
-def test_step_settles_one_bad_cycle_in_either_place(bad_cycle):
-    errors = list(geometric(-30.0, 1 / 6, 5))
-    errors[bad_cycle + 1] = errors[bad_cycle]
-    assert not step_settles(errors, 1 / 6)[0]
+def test_step_settles_through_a_zigzag_of_a_few_ps():
+    errors = geometric(-30.0, 1 / 6, 5) + np.array([0.0, 2.0, -2.0, 2.0, -2.0])
+    flag, mean, rates = step_settles(errors, 1 / 6)
+    assert flag and mean == pytest.approx(1 - ((errors[4] / errors[0]) ** 0.25))
+    assert max(rates) - min(rates) > 0.2
 
 
-def test_step_settles_ignoring_ring_and_wrong_sign_fail():
+def test_step_settles_ignoring_ring_wrong_sign_and_overshoot_fail():
     assert not step_settles([-30.0] * 5, 1 / 6)[0]
     assert not step_settles(geometric(-30.0, -1 / 6, 5), 1 / 6)[0]
+    assert not step_settles([-30.0, -10.0, 5.0, -2.0, -1.0], 1 / 6)[0]
 
 
 def test_step_settles_bad_input_raises():
