@@ -14,8 +14,8 @@ xrdm  vss vdd ref  refx  INVx1_ASAP7_75t_R
 * fb passes one stage more than the clock. That stage, with the sizes below,
 * cancels part of the time from the clock edge to the latch decision. With
 * equal drivers on ref and fb, bb flips between 1 ps early and 1 ps late.
-* With the loop's drivers and loads it flips with fb 3.5 ps early at tt,
-* 6.2 ps early at ss and 1.8 ps early at ff (BBPD skew deck, 2 ps step).
+* With the loop's drivers and loads it flips with fb 3.3 ps early at tt,
+* 6.3 ps early at ss and 1.7 ps early at ff (BBPD skew deck, 1 ps step).
 xfd   vss vdd fb   fbd   INVx2_ASAP7_75t_R
 xfn1  vss vdd fbd  fbi   INVx2_ASAP7_75t_R
 xfn2  vss vdd fbi  fbn   INVx2_ASAP7_75t_R
@@ -25,8 +25,9 @@ xfp   vss vdd fbt  fbp   INVx2_ASAP7_75t_R
 
 * ---------------------------------------------------------------- StrongARM
 * The inner nodes hold about 0.1 fC, a hundredth of ngspice's default charge
-* tolerance, so a deck must set chgtol to 1e-16 or less for its step to
-* follow the decision (failure note on the BBPD's numerical collapse).
+* tolerance, so the error never cuts a deck's step through the decision. A
+* deck sets chgtol to 1e-16 or keeps its largest step at 1 ps (failure note
+* on the BBPD's numerical collapse).
 Ntail tail clk  vss  vss nmos_lvt l=20n nfin=8  $ lvt decides 1 ps sooner than rvt
 Nin1  x1   fbp  tail vss nmos_rvt l=20n nfin=6  $ 10 mV sigma, 0.05 ps at 5 ps/V
 Nin2  x2   fbn  tail vss nmos_rvt l=20n nfin=6  $ same as Nin1

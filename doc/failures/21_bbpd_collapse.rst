@@ -87,7 +87,7 @@ next table lists the thresholds as fb minus ref at the detector's pins
 Corner  Threshold at 1 ps  Threshold at 5 ps  Range swept       CPU
 ======  =================  =================  ================  =======
 tt      -3.25 ps           -3.28 ps           -14.9 to 5.1 ps   1035 s
-ss      SS1                SS5                SSRANGE           SSCPU
+ss      -6.26 ps           -6.47 ps           -11.4 to 8.7 ps   1084 s
 ff      -1.69 ps           -1.65 ps           -16.3 to 3.7 ps   1137 s
 ======  =================  =================  ================  =======
 
