@@ -34,8 +34,8 @@ one figure is given it holds at every corner within the range shown.
        decks, open run, settling run, transistor run
      - 2
      - 30 (20 wall)
-     - LOOPCPU
-     - LOOPWALL
+     - about 55 / 45 / 54 min
+     - 27 to 31 min
    * - ``ring``
      - 40 to 44 ring settings
      - 1
@@ -136,8 +136,8 @@ one figure is given it holds at every corner within the range shown.
      - 
 
 The plan sums to about 400 CPU minutes over the three corners, 50 minutes
-of the eight cores. The benches built so far measure MEASUREDSUM CPU minutes
-over the three corners, against 186 planned for them, so the detector and
+of the eight cores. The benches built so far measure about 357 CPU minutes
+over the three corners, against 225 planned for them, so the detector and
 corrector benches, the flow and the faults cannot be added without
 exceeding the 60-minute aim until the ring bench, the skew deck and the
 loop bench come down.
@@ -162,7 +162,47 @@ collapse). The settling run at 5 ps with that tolerance takes about
 1130 CPU seconds a corner. The next table splits the loop bench's cost by
 run, from the ``signoff sim`` runs named in section 1.
 
-LOOPTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Loop bench run (CPU s)
+     - tt
+     - ss
+     - ff
+   * - Ring sweep: probe and two bands, two at once (wall)
+     - 212 (7 settings)
+     - 81 (5 settings)
+     - 90 (5 settings)
+   * - Operating points and their kick runs (wall)
+     - 15
+     - 9
+     - 7
+   * - Pulse check: two transistor ring decks, two fitted decks
+     - 253
+     - 188
+     - 244
+   * - Open run (1 ps; at tt 2 ps)
+     - 99
+     - 135
+     - 170
+   * - Settling run, 48 cycles, 5 ps, chgtol 1e-16
+     - 1129
+     - 939
+     - 1141
+   * - Transistor run, 14 cycles (1 ps; at tt 2 ps)
+     - 886
+     - 1289
+     - 1494
+   * - Whole bench, wall
+     - 1592
+     - 1581
+     - 1849
+
+The ss and ff figures are those of the committed bench. The tt run was made
+before the transistor deck's step fell from 2 to 1 ps, which cost the
+transistor run 1.5 to 1.6 times as much at ss and ff. The sweep's CPU is
+about twice its wall time.
 
 3. CI run
 =========

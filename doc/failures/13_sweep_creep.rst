@@ -20,8 +20,8 @@ with it.
 operating point, so no switching precedes the read. The rate then moved by
 0.001 to 0.015 MHz per ns at tt in the mid bands. The bench prints the worst
 creep of all settings, held at 1 MHz per ns by a row of the project's own
-configuration. The settings run three at a time, each in its own folder, to
-keep the bench's wall time down.
+configuration. Each setting runs in its own folder, one at a time, since a
+command bench counts as one core (see the note on the ring bench's CPU).
 
 The edge times of a run carry a numerical wobble of about 0.015 ps with a
 period of some ten cycles. Over a 1.2 ns window at 8.2 GHz it read as a creep

@@ -38,10 +38,9 @@ the instant does not move with the Newton settings. A settling run that
 locks brings coincident edges often, so a finer step alone is not a fix.
 
 **Fix.** The ring bench's largest step is 1.5 ps up to 6 GHz and falls as
-the inverse square of the rate above it (1.33 ps at 7.4 GHz); its limit is
-60 minutes for the extra time. With it the ring bench at ff gave a worst
-creep of 0.33 MHz/ns. A collapsed transistor run now repeats with its twin
-at 1.9 ps, as the settling run does, so the two keep equal steps; the unit
-test ``tests/test_loop_runs.py`` covers the repeat. The loop decks keep
-their 2 ps first step, because a finer step everywhere would cost the CI
-time that the loop bench already lacks.
+the inverse square of the rate above it (1.33 ps at 7.4 GHz). With it the
+ring bench at ff gave a worst creep of 0.33 MHz/ns. A collapsed transistor
+run was then repeated with its twin at 1.9 ps, which the later note on the
+BBPD's numerical collapse replaced: the loop decks stopped because ngspice's
+default charge tolerance never cut their step, and the transistor deck now
+runs at 1 ps and the settling deck at 5 ps with a tighter tolerance.
