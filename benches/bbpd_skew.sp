@@ -9,17 +9,20 @@ Ustrel bbpd skew bench: decision threshold over 81 fb offsets at the loop decks'
 * node of this design, so the truncation error never limits the step and the
 * StrongARM decides within one step. The two sweeps run as the loop decks do.
 * The transistor deck keeps the default tolerance, which would cost it four
-* times the CPU, and a 1 ps largest step: at 2 and at 1.5 ps this deck stopped
-* at ff. The settling deck runs at 5 ps with 1e-16 C, the charge on one
-* 0.15 fF wire, at which the step follows the decision.
+* times the CPU, and a largest step of 2 ps, or 1 ps above the nominal
+* supply, where the edges are fastest: at 2 and at 1.5 ps this deck stopped
+* at ff. benches/loop.py takes its step by the same rule. The settling deck
+* runs at 5 ps with 1e-16 C, the charge on one 0.15 fF wire, at which the
+* step follows the decision.
 
 * ---------------------------------------------------------------- sweep
 * fb runs at a period 0.25 ps longer than the reference, so each fb edge
 * lands 0.25 ps later against its reference edge than the one before. The
-* reference runs at 1.67 GHz, not 375 MHz, to keep the deck short. The PFD's
-* reset ends 480 ps after its edge at ss and the BBPD precharges within
-* 80 ps of the falling edge, so a 600 ps period leaves both settled.
-.param tref   = 600p
+* reference runs at 3.33 GHz, not 375 MHz, to keep the deck short. The BBPD
+* precharges within 80 ps of the falling edge and its SR latch holds the
+* decision through the precharge, so a 300 ps period leaves it settled and
+* the decision is read just before the next edge.
+.param tref   = 300p
 .param tstep  = 0.25p
 .param edges  = 81
 .param tedge  = 20p
@@ -62,8 +65,20 @@ xbuf_fb 0 vdd fb_last fb_clk BUFx2_ASAP7_75t_R
 cfb     fb_clk   0  {1f*wire*cfac}
 
 * ---------------------------------------------------------------- detectors
-xpfd    ref_clk fb_clk up upb dn dnb vdd 0 pfd
 xbbpd   ref_clk fb_clk bb vdd 0 bbpd
+* The PFD's two flip-flops load ref_clk and fb_clk as in the PFD: the same
+* kit cell on each net, with D and set tied high. Their reset is tied high
+* too, so each output falls once and holds while the clock pins switch as
+* in the loop. The PFD's reset path and output stages, which neither net
+* sees, are left out, and with them five sixths of the deck's CPU. Without
+* them the deck still stops at ff at a 2 ps step with the default tolerance
+* (failure note on the BBPD's numerical collapse).
+xtie_pfd 0 vdd pfd_high TIEHIx1_ASAP7_75t_R
+xpfd_ref 0 vdd ref_clk pfd_high pfd_high pfd_high pfd_qn_ref DFFASRHQNx1_ASAP7_75t_R
+xpfd_fb  0 vdd fb_clk  pfd_high pfd_high pfd_high pfd_qn_fb  DFFASRHQNx1_ASAP7_75t_R
+cw_high pfd_high   0 {0.15f*wire*cfac}
+cw_qref pfd_qn_ref 0 {0.15f*wire*cfac}
+cw_qfb  pfd_qn_fb  0 {0.15f*wire*cfac}
 
 * ---------------------------------------------------------------- logic loads
 xload_ref 0 vdd ref_clk ref_logic INVx1_ASAP7_75t_R
@@ -81,7 +96,12 @@ let sweep = 0
 * after the reference source's edge. A measure that fails keeps its old
 * value, so each one is preset out of range and an edge counts as decided
 * only when all three were found.
-foreach step 1p 5p
+if vdd > 0.7005
+  set transistor_step = 1p
+else
+  set transistor_step = 2p
+end
+foreach step $transistor_step 5p
   if sweep eq 0
     option chgtol=1e-14
   else
@@ -98,9 +118,9 @@ foreach step 1p 5p
   let k = 0
   while k < edges
     let t0 = tstart + k*tref
-    let ta = t0 - tref/4
-    let tb = t0 + tref/4
-    let tc = t0 + 0.45*tref
+    let ta = t0 - 0.1*tref
+    let tb = t0 + 0.45*tref
+    let tc = t0 + 0.9*tref
     let t_ref = -1
     let t_fb = -1
     let v_bb = -1
@@ -138,23 +158,29 @@ foreach step 1p 5p
   let complete = decided eq edges
   let reached = $swept + complete
   set swept = "$&reached"
-  set threshold_$step = "$&threshold"
-  set monotonic_$step = "$&monotonic"
-  set skew_first_$step = "$&skew_first"
-  set skew_last_$step = "$&skew_before"
+  if sweep eq 0
+    set threshold_transistor = "$&threshold"
+    set monotonic_transistor = "$&monotonic"
+    set skew_first = "$&skew_first"
+    set skew_last = "$&skew_before"
+  else
+    set threshold_settling = "$&threshold"
+    set monotonic_settling = "$&monotonic"
+  end
   let sweep = sweep + 1
 end
 
 * ---------------------------------------------------------------- figures
-let bbpd_threshold_1p_ps = $threshold_1p
-let bbpd_threshold_5p_ps = $threshold_5p
-let bbpd_skew_first_ps = $skew_first_1p
-let bbpd_skew_last_ps = $skew_last_1p
+let transistor_step_ps = 1e12*$transistor_step
+let bbpd_threshold_transistor_ps = $threshold_transistor
+let bbpd_threshold_settling_ps = $threshold_settling
+let bbpd_skew_first_ps = $skew_first
+let bbpd_skew_last_ps = $skew_last
 let sweeps_ok = $swept eq 2
-let monotonic = $monotonic_1p and $monotonic_5p
-let step_shift_ps = abs(bbpd_threshold_5p_ps - bbpd_threshold_1p_ps)
-print bbpd_threshold_1p_ps bbpd_threshold_5p_ps step_shift_ps bbpd_skew_first_ps bbpd_skew_last_ps
-print sweeps_ok monotonic
+let monotonic = $monotonic_transistor and $monotonic_settling
+let step_shift_ps = abs(bbpd_threshold_settling_ps - bbpd_threshold_transistor_ps)
+print transistor_step_ps bbpd_threshold_transistor_ps bbpd_threshold_settling_ps step_shift_ps
+print bbpd_skew_first_ps bbpd_skew_last_ps sweeps_ok monotonic
 .endc
 
 .end

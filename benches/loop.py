@@ -83,8 +83,11 @@ TRANSISTOR_CYCLES = STEP_FIRST + 2 * STEP_CYCLES - 1
 # With ngspice's default charge tolerance the step is never cut by its error,
 # and the BBPD skew deck stopped at ff at 2 and 1.5 ps and passed at 1 ps. The
 # tolerance that lets the settling deck take 5 ps would cost this deck four
-# times the CPU (failure note on the BBPD's numerical collapse).
-TRANSISTOR_STEP = "1p"
+# times the CPU (failure note on the BBPD's numerical collapse). The edges are
+# fastest above the nominal supply, so the step is 1 ps there and 2 ps
+# elsewhere; the skew deck sweeps the step that this rule gives at its corner.
+NOMINAL_VDD = 0.7
+
 OPEN_STOP = LOAD_EDGE + 1.3 * PERIOD + 0.3e-9
 RESET_CODE = 7                # DAC code from the logic's reset until the first comparison
 
@@ -309,7 +312,12 @@ def include_head(what):
             "* ----------------------------------------------------------------------------"]
 
 
-def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None, step=TRANSISTOR_STEP):
+def transistor_step(vdd):
+    """Largest step of the transistor deck: 1 ps above the nominal supply, else 2 ps."""
+    return "1p" if vdd > NOMINAL_VDD + 5e-4 else "2p"
+
+
+def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None):
     """loop.inc of benches/loop_transistor.sp: band, presets, stimuli and stop time."""
     return [
         *include_head("presets and stimuli of one transistor run"),
@@ -318,7 +326,7 @@ def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None,
         analog_ic(nodes, CORE_INSTANCES, CORE_NETS),
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
         *logic_lines(vdd, preset["code"], hold, stop + 1e-9 if track_on is None else track_on, LOAD_EDGE),
-        f".tran {step} {stop * 1e9:.4f}n 0 {step} uic",
+        f".tran {transistor_step(vdd)} {stop * 1e9:.4f}n 0 {transistor_step(vdd)} uic",
     ]
 
 
@@ -825,7 +833,8 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset):
     steps_ok = True
     for label, first, kick in (("plus", STEP_FIRST, kicks["down"]), ("minus", STEP_FIRST + STEP_CYCLES, kicks["up"])):
         expected = abs(kick) / f_out
-        flag, mean, rates = measure.step_settles(relative[first:first + STEP_CYCLES], expected)
+        flag, mean, rates = measure.step_settles(relative[first:first + STEP_CYCLES], expected,
+                                                 cycles=STEP_CYCLES - 1)
         steps_ok &= flag
         figures[f"step_{label}_expected_rate"] = expected
         figures[f"step_{label}_mean_rate"] = mean
@@ -946,6 +955,7 @@ def main():
     # ring at this corner, then the analog operating points at the reset code and the preset code
     preset = ring_preset(runner, vdd)
     code = int(round(min(max(preset["code"], 0.0), 15.0)))
+    figures["transistor_step_ps"] = float(transistor_step(vdd)[:-1])
     figures.update({"preset_band": preset["band"], "preset_code": preset["code"],
                     "preset_kv_ghz_per_v": preset["kv_ghz_per_v"],
                     "preset_code_step_mhz": preset["code_step_hz"] / 1e6,

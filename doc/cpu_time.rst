@@ -62,10 +62,11 @@ one figure is given it holds at every corner within the range shown.
      - 3.4 / 3.8 / 3.9 min
      - same
    * - ``bbpd_skew``
-     - Two sweeps of 81 edges (1 ps, and 5 ps with chgtol 1e-16)
+     - Two sweeps of 81 edges (2 ps, 1 ps at ff, and 5 ps with chgtol
+       1e-16), the PFD's flip-flops as its input load
      - 1
      - 2
-     - 17.3 / 18.1 / 19.0 min
+     - 4.3 / 4.1 / 5.8 min
      - same
    * - ``bbpd``
      - One transient of six offsets
@@ -148,9 +149,11 @@ loop bench come down.
 The ring bench reads every band that touches 4 to 6 GHz from its own
 operating point at a 1.5 ps largest step, about 39 CPU seconds a setting,
 and needs 40 to 44 settings (see the failure note on the ring bench's CPU).
-The BBPD skew deck runs 81 edges twice with the PFD as a load, and the PFD
-carries about five sixths of its cost (see the failure note on the BBPD's
-numerical collapse). The PFD deck is within 30 % of its budget at ff and
+The BBPD skew deck runs 81 edges twice. With the whole PFD as a load and a
+600 ps period it took 17 to 19 CPU minutes a corner; loading the inputs
+with the PFD's two flip-flops alone at a 300 ps period brought it to 4 to
+6, of which the sweep at the transistor deck's step takes about two
+thirds (see the failure note on the BBPD's numerical collapse). The PFD deck is within 30 % of its budget at ff and
 the divider deck within 10 %, both on a loaded machine.
 
 The loop bench's transistor run is its largest part. With ngspice's default

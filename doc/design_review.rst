@@ -292,7 +292,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - A CPU budget per bench, one ngspice run at a time for every command
        bench but the loop bench (two), a single transistor run of 14
        cycles, a settling run of 48 cycles at a 5 ps step, a sweep of the
-       two bands around the target, and cheaper block decks.
+       two bands around the target, a skew deck that loads the detector's
+       inputs with the PFD's flip-flops alone, and cheaper block decks.
      - ``doc/cpu_time.rst`` (plan against measured) and the CI run's wall
        time in the README. The ring bench, the BBPD skew deck and the loop
        bench stay over their budgets, with the reasons there.
@@ -334,9 +335,10 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - Cause: ngspice's default charge tolerance (1e-14 C) exceeds the
        charge on any node, so the step is never cut by its error and the
        StrongARM's Newton iteration went non-finite. The settling deck runs
-       at 5 ps with 1e-16 C, the transistor deck at 1 ps with the default
-       tolerance, which the skew deck showed to hold at every corner (at
-       2 and 1.5 ps it stopped at ff).
+       at 5 ps with 1e-16 C, the transistor deck with the default
+       tolerance at 2 ps, and 1 ps above the nominal supply (ff), where at
+       2 and 1.5 ps the skew deck stopped. The skew deck sweeps, at each
+       corner, the steps that the loop decks take there.
      - ``bbpd_skew_sweeps`` and ``bbpd_skew_monotonic`` rows at tt, ss and
        ff, and the ``loop`` bench at ff in CI.
 

@@ -122,3 +122,9 @@ def test_short_or_garbled_inputs_raise():
         loop.model_fit({"code_step_hz": float("nan"), "kv_ghz_per_v": 8.2}, CODE, KICKS)
     with pytest.raises(zmodel.ModelError):
         zmodel.follow(loop.model_fit(PRESET, CODE, KICKS), loop.REF_HZ, 0, [7, 7], [0.0], loop.PROP_CODE)
+
+
+def test_transistor_step_is_fine_only_above_the_nominal_supply():
+    assert loop.transistor_step(0.735) == "1p"
+    assert loop.transistor_step(0.700) == "2p"
+    assert loop.transistor_step(0.665) == "2p"

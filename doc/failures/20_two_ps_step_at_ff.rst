@@ -43,4 +43,5 @@ ring bench at ff gave a worst creep of 0.33 MHz/ns. A collapsed transistor
 run was then repeated with its twin at 1.9 ps, which the later note on the
 BBPD's numerical collapse replaced: the loop decks stopped because ngspice's
 default charge tolerance never cut their step, and the transistor deck now
-runs at 1 ps and the settling deck at 5 ps with a tighter tolerance.
+runs at 2 ps (1 ps above the nominal supply, that is at ff) and the settling
+deck at 5 ps with a tighter tolerance.

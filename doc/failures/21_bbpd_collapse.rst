@@ -65,41 +65,66 @@ cheaper of two settings that the skew deck shows to hold.
   points (2.6 ps on average) and 1129 CPU seconds for its 48 cycles, where
   2 ps without the tolerance would take about 1590 s at the 12.2 s a
   simulated ns that the earlier runs recorded.
-- The transistor deck keeps the default tolerance and a 1 ps largest step.
-  With the tolerance its open run at tt took 9178 time points and 294 CPU
-  seconds against 2161 and 78 without it (the ring's nodes then set the
-  step), and 1e-15 C took 148 s but did not cure the stop. Without the
-  tolerance the skew deck at ff stopped at 2 ps (edge 40) and at 1.5 ps
-  (36.9 ns) and passed at 1 ps; at tt and ss it passed at 2 ps.
+- The transistor deck keeps the default tolerance. With the tolerance its
+  open run at tt took 9178 time points and 294 CPU seconds against 2161 and
+  78 without it (the ring's nodes then set the step), and 1e-15 C took
+  148 s but did not cure the stop. Without the tolerance the skew deck at
+  ff stopped at 2 ps (edge 40) and at 1.5 ps (36.9 ns) and passed at 1 ps;
+  at tt and ss it passed at 2 ps. The deck's largest step is therefore
+  2 ps, and 1 ps where the supply lies above its nominal 0.7 V, which of
+  the three corners is ff alone. The rule follows the supply because the
+  edges, and with them the StrongARM's swings, are fastest there; the skew
+  deck applies the same rule, so at any corner it sweeps the step that the
+  transistor deck takes there.
 - The BBPD deck sets chgtol = 1e-16 at a 2 ps largest step instead of
   1 ps, and with a shorter stop time costs 95 CPU seconds at tt instead of
   186.
 
-The skew deck runs its 81 edges twice, as each loop deck runs: at a 1 ps
-largest step with the default tolerance, and at 5 ps with 1e-16 C. The
-tolerance moved one decision next to the threshold at tt in a 2 ps sweep
-(3.24 against 3.51 ps early, 3.42 ps with chgtol = 1e-17) and none at ss. The
-next table lists the thresholds as fb minus ref at the detector's pins
-(negative when fb is early), the range swept and the deck's CPU time, from
-``signoff sim`` of 2026-12-21 on a machine shared with other runs.
+The skew deck runs its 81 edges twice, as each loop deck runs: at the
+transistor deck's step with the default tolerance, and at 5 ps with
+1e-16 C. The tolerance moved one decision next to the threshold at tt in a
+2 ps sweep (3.24 against 3.51 ps early, 3.42 ps with chgtol = 1e-17) and
+none at ss.
 
-======  =================  =================  ================  =======
-Corner  Threshold at 1 ps  Threshold at 5 ps  Range swept       CPU
-======  =================  =================  ================  =======
-tt      -3.25 ps           -3.28 ps           -14.9 to 5.1 ps   1035 s
-ss      -6.26 ps           -6.47 ps           -11.4 to 8.7 ps   1084 s
-ff      -1.69 ps           -1.65 ps           -16.3 to 3.7 ps   1137 s
-======  =================  =================  ================  =======
+The first skew deck carried the whole PFD at a 600 ps period and cost 17 to
+19 CPU minutes a corner, against the 2 minutes planned for a block deck:
+the PFD's 200 transistors carried about five sixths of it (2.5 ns at ff
+took 17.4 CPU seconds with the PFD and 3.0 without), and the period was as
+short as the PFD's reset allows at ss. Neither input net sees the PFD's
+reset path or output stages, only the clock pins of its two flip-flops, so
+the deck now loads ref_clk and fb_clk with two copies of the same kit
+flip-flop, with D, set and reset tied high, and runs at a 300 ps period, in
+which the BBPD precharges and its SR latch holds the decision until it is
+read 270 ps after the edge. The first version read each edge's skew within
+a quarter period of the reference source's edge, which at 300 ps missed the
+last fb edges at ss (every sweep then reports "not decided"); the window now
+runs from 0.1 to 0.45 of a period after it.
+
+With the 2 ps sweep's step and the default tolerance this deck still stops
+at ff, at 14.46 ns on edge 47, after 206 CPU seconds, so it reproduces the
+collapse in a few minutes. The next table lists the thresholds as fb minus
+ref at the detector's pins (negative when fb is early) from the present
+deck, run by hand with the corner's models and cells on 2026-12-22 with
+seven to ten other runs on the eight cores (ss also by ``signoff sim``,
+same figures), with the first deck's thresholds at 1 ps beside them.
+Without the PFD's reset path the thresholds moved by 0.24 ps at tt and ss
+and not at ff.
+
+======  ==========  ==========  ==========  =================  ===========  ========
+Corner  1 ps        2 ps        5 ps        First deck, 1 ps   Range swept  CPU
+======  ==========  ==========  ==========  =================  ===========  ========
+tt      -3.49 ps    -3.24 ps    -3.55 ps    -3.25 ps           -15 to 5 ps  256 s
+ss      -6.50 ps    -6.46 ps    -6.47 ps    -6.26 ps           -11 to 9 ps  244 s
+ff      -1.69 ps    stops       -1.82 ps    -1.69 ps           -16 to 4 ps  348 s
+======  ==========  ==========  ==========  =================  ===========  ========
+
+The CPU column is the deck as configured at each corner: 2 and 5 ps at tt
+and ss, 1 and 5 ps at ff. The 1 ps sweeps at tt and ss ran in a separate
+deck (335 and 342 CPU seconds with the 5 ps sweep).
 
 The edges next to the threshold, where the loop sits in lock, were run
-apart from the deck. At 5 ps with the tolerance, 81 edges 0.025 ps apart
-across the threshold passed at tt, ss and ff (347 to 515 CPU seconds each).
-A 10 ps largest step passed the 81 edges at ff, but at tt it stopped at
-29.21 ns on an edge 3.4 ps early, at the threshold; it was not run at ss. Of
-the steps tried, 5 ps is the largest that passed at every corner.
-
-The deck costs 17 to 19 CPU minutes a corner, against the 2 minutes planned
-for a block deck. The PFD's 200 transistors carry about five sixths of it
-(2.5 ns at ff took 17.4 CPU seconds with the PFD and 3.0 without), the
-600 ps period is as short as its reset allows at ss, and the 1 ps sweep
-alone took 820 CPU seconds at ff.
+apart from the first deck. At 5 ps with the tolerance, 81 edges 0.025 ps
+apart across the threshold passed at tt, ss and ff (347 to 515 CPU seconds
+each). A 10 ps largest step passed the 81 edges at ff, but at tt it stopped
+at 29.21 ns on an edge 3.4 ps early, at the threshold; it was not run at ss.
+Of the steps tried, 5 ps is the largest that passed at every corner.

@@ -37,4 +37,24 @@ down pulses at ff by 1.27 times the ring's phase; with the pulse kicks by
 phase by a few ps a cycle (code 5 and 6 in turn at ss), which the model
 follows only in part, so each step is judged by its mean rate over four
 cycles, within a factor of two of the kick's, with every error keeping the
-step's sign, and the cycle rates are printed for the record.
+step's sign, and the cycle rates are printed for the record. In the
+14-cycle runs at tt, ss and ff every single cycle's rate lay within 0.58 to
+1.57 times the kick's.
+
+**A shorter run.** To save CPU the transistor run was cut to 12 cycles,
+four a step, each judged by its mean rate over three cycles. At tt (2 ps)
+and ff (1 ps) both steps passed, but at ss (2 ps, ``signoff sim`` of
+2026-12-22) the -30 ps step read single-cycle rates of 0.010, 0.150 and
+-0.010 against 0.108 expected, a mean of 0.053 against the 0.054 that a
+factor of two allows, so ``locked`` read 0. The held codes sat 0.63 codes
+off the fitted lock code and moved the raw error by about 4 ps a cycle,
+which the model's baseline removes only as well as it fits the four
+cycles before the first step; the shorter window began 13 ps off zero
+instead of 17 ps, so the same few ps of residual weigh more. The run went
+back to 14 cycles and four-cycle means. At ss and 2 ps the 14-cycle run
+then passed (``signoff sim`` of 2026-12-22): the -30 ps step's mean rate was
+0.080 against 0.108 expected, but its single cycles alternated between
+0.14 to 0.15 and 0.00 to 0.02 as the held codes alternated, where the
+1 ps run at ss had read 0.070 to 0.080 in every cycle. The residual of the
+baseline is therefore larger at 2 ps at ss, and the four-cycle mean is
+what keeps the check steady.
