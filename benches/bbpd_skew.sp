@@ -28,11 +28,11 @@ Ustrel bbpd skew bench: decision threshold over 81 fb offsets at the loop decks'
 .param tedge  = 20p
 .param tstart = 0.3n
 .param tstop  = {tstart + edges*tref}
-* The thresholds lie 6.2 ps early at ss, 3.5 ps at tt and 1.8 ps at ff. The
-* fb driver is 3.3 ps faster than the reference path at ff, 2.1 ps at tt
-* and 1.5 ps slower at ss, so fb starts 13 ps early at its source. That
-* keeps every threshold at least 5 ps inside the 20 ps sweep, which runs
-* from 15 ps early to 5 ps late at tt.
+* The thresholds lie 6.5 ps early at ss, 3.2 to 3.5 ps at tt and 1.7 to
+* 1.8 ps at ff, by the step. The fb driver is 3.3 ps faster than the
+* reference path at ff, 2.1 ps at tt and 1.5 ps slower at ss, so fb starts
+* 13 ps early at its source. That keeps every threshold at least 5 ps inside
+* the 20 ps sweep, which runs from 15 ps early to 5 ps late at tt.
 .param early  = 13p
 
 .csparam vdd    = {vdd}

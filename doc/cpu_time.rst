@@ -14,102 +14,108 @@ counts a command bench as one core, so every command bench runs one ngspice
 process at a time, except the loop bench, which runs two so that its
 settling run and transistor run overlap. The next table gives each bench's
 planned CPU budget a corner (on an idle machine) against its measured cost.
-The measured figures come from ``signoff sim`` of each bench on 2026-12-21
-on the schematic, with one to eight other single-threaded runs sharing the
-machine (load 3 to 8), so an idle machine would give somewhat less. Where
-one figure is given it holds at every corner within the range shown.
+The measured CPU comes from ``signoff sim`` of each bench on 2026-12-21 on
+the schematic, with one to eight other single-threaded runs sharing the
+machine (load 3 to 8), so an idle machine would give somewhat less; the
+BBPD skew deck's and the loop bench's figures are from 2026-12-22, as
+noted. The last column is each bench corner's wall time in the CI run of
+section 3, where eight bench corners and the loop bench's second process
+shared the eight cores for most of the run; a one-process bench's CPU is
+at most its wall time there. Where one figure is given it holds at every
+corner within the range shown.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 8 10 22 14
+   :widths: 14 28 7 9 24 18
 
    * - Bench
      - Runs a corner
      - At once
      - Plan (CPU min)
      - Measured CPU (tt / ss / ff)
-     - Wall
+     - Wall in CI (tt / ss / ff)
    * - ``loop``
      - 5 to 7 ring settings, 2 operating points with 6 kick runs, 4 pulse
        decks, open run, settling run, transistor run
      - 2
      - 30 (20 wall)
-     - about 55 / 45 / 54 min
-     - 27 to 31 min
+     - about 33 min at ss alone on the machine (19 min wall, 2026-12-22);
+       in CI about 55 / 51 / 67 min
+     - 31.0 / 28.5 / 38.2 min
    * - ``ring``
      - 40 to 44 ring settings
      - 1
      - 12
-     - 27.5 / 27.6 / 28.3 min
-     - same
+     - 27.5 / 27.6 / 28.3 min; in CI 25.1 / 24.3 / 25.1
+     - 32.9 / 31.4 / 32.9 min
    * - ``model``
      - 10 ring settings, ISF transient, 16 ``.noise`` bias points, control
        ``.noise``, modulator and Icarus lock runs
      - 1
      - 8
-     - 5.4 / 6.0 / 7.7 min
-     - same
+     - 5.4 / 6.0 / 7.7 min; in CI 6.0 / 5.6 / 6.0
+     - 8.1 / 7.4 / 8.4 min
    * - ``pfd``
      - DC sweep of held paths, one transient of the pulse cases
      - 1
      - 3
      - 3.1 / 2.9 / 3.9 min
-     - same
+     - 4.6 / 4.3 / 5.1 min
    * - ``bias``
      - Operating points, AC, one start-up transient
      - 1
      - 5
      - 3.4 / 3.8 / 3.9 min
-     - same
+     - 2.8 / 3.0 / 2.9 min
    * - ``bbpd_skew``
      - Two sweeps of 81 edges (2 ps, 1 ps at ff, and 5 ps with chgtol
        1e-16), the PFD's flip-flops as its input load
      - 1
      - 2
-     - 4.3 / 4.1 / 5.8 min
-     - same
+     - 4.3 / 4.1 / 5.8 min (by hand, 2026-12-22, load 7 to 10)
+     - 4.2 / 3.5 / 5.0 min
    * - ``bbpd``
      - One transient of six offsets
      - 1
      - 2
      - 1.6 / 1.6 / 1.7 min
-     - same
+     - 2.6 / 2.1 / 2.0 min
    * - ``div16``
      - Transients at 2 to 12 GHz
      - 1
      - 2
      - 2.1 / 2.1 / 2.2 min
-     - same
+     - 2.4 / 2.5 / 2.6 min
    * - ``dcc_trim``
      - One transient of the trim codes
      - 1
      - 2
      - 1.8 / 1.7 / 1.8 min
-     - same
+     - 1.4 / 1.5 / 1.5 min
    * - ``duty_det``
      - One transient, both chopper states
      - 1
      - 2
      - 1.6 / 1.7 / 1.8 min
-     - same
+     - 1.4 / 1.4 / 1.3 min
    * - ``clkbuf``
      - One transient at 4 and 6 GHz
      - 1
      - 2
      - 0.7 / 0.8 / 0.8 min
-     - same
+     - 0.6 / 0.7 / 0.7 min
    * - ``refbuf``
      - One transient
      - 1
      - 2
      - 0.3 / 0.3 / 0.2 min
-     - same
+     - 0.3 / 0.2 / 0.3 min
    * - ``logic``
      - 28 cocotb cases and the Icarus reset test, no corners
      - 1
      - 3
      - 0.3 min
-     - same
+     - 0.3 min
    * - ``detector`` (not built)
      - 16 mismatch seeds of the detector and proportional decks
      - 1
@@ -137,11 +143,18 @@ one figure is given it holds at every corner within the range shown.
      - 
 
 The plan sums to about 400 CPU minutes over the three corners, 50 minutes
-of the eight cores. The benches built so far measure about 357 CPU minutes
-over the three corners, against 225 planned for them, so the detector and
-corrector benches, the flow and the faults cannot be added without
-exceeding the 60-minute aim until the ring bench, the skew deck and the
-loop bench come down.
+of the eight cores. In the CI run of section 3 the benches built so far used
+about 325 CPU minutes at that run's load, against about 220 planned for
+them. The loop bench's runs took 1.3 to 1.6 times the CPU there that they
+take alone on the machine (the ss transistor run 1086 s against 671 s, its
+settling run 1321 s against 835 s), so figures on an idle machine are
+lower. Even so the loop bench, the ring bench, the skew deck and the PFD
+deck stay over their budgets (section 2).
+The whole CI took 38.5 minutes: the ff loop bench, started first, ended
+last, and every other bench fitted beside the three loop benches. The
+detector and corrector benches (180 CPU minutes planned), the flow and the
+faults cannot be added within 55 or 60 minutes of CI until the ring bench
+and the loop bench come down further.
 
 2. Benches over budget
 ======================
@@ -152,62 +165,85 @@ and needs 40 to 44 settings (see the failure note on the ring bench's CPU).
 The BBPD skew deck runs 81 edges twice. With the whole PFD as a load and a
 600 ps period it took 17 to 19 CPU minutes a corner; loading the inputs
 with the PFD's two flip-flops alone at a 300 ps period brought it to 4 to
-6, of which the sweep at the transistor deck's step takes about two
-thirds (see the failure note on the BBPD's numerical collapse). The PFD deck is within 30 % of its budget at ff and
-the divider deck within 10 %, both on a loaded machine.
+6 (see the failure note on the BBPD's numerical collapse), still two to
+three times its budget. The PFD deck exceeds its budget by up to 30 %
+at ff and the divider deck by up to 10 %, both measured on a loaded
+machine.
 
-The loop bench's transistor run is its largest part. With ngspice's default
-charge tolerance its step is pinned at its largest value everywhere, so its
-cost is inversely proportional to that step, and the BBPD needs 1 ps at ff
-(2 ps at tt and ss) to hold; a tolerance that lets the error set the step
-costs it four times as much (see the failure note on the BBPD's numerical
-collapse). The settling run at 5 ps with that tolerance takes about
-1130 CPU seconds a corner. The next table splits the loop bench's cost by
-run, from the ``signoff sim`` runs named in section 1.
+The loop bench's settling and transistor runs are its largest parts. With
+ngspice's default charge tolerance the transistor run's step is pinned at
+its largest value everywhere, so its cost falls with that step, and the
+BBPD needs 1 ps at ff (2 ps at tt and ss) to hold; a tolerance that lets
+the error set the step costs it four times as much (see the failure note on
+the BBPD's numerical collapse). At 2 ps at ss the transistor run cost
+671 CPU seconds alone on the machine, against 1289 at 1 ps in an earlier
+run beside other work. The settling run at 5 ps with the tighter tolerance
+took 835 s at ss alone. A transistor run of 12 cycles in place of 14 would
+have saved about a seventh of its cost but failed its step check at ss
+(see the failure note on the loop's step kicks). The next table splits the
+loop bench's cost by run, from the CI run of section 3 and from one
+``signoff sim`` at ss alone on the machine on 2026-12-22. The ff bench
+ends last in CI: its transistor run at 1 ps starts after the sweep, the
+open run and the two fitted pulse decks, about 490 s into the bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 36 16 16 16 16
 
    * - Loop bench run (CPU s)
-     - tt
-     - ss
-     - ff
+     - tt, CI
+     - ss, CI
+     - ff, CI
+     - ss, alone
    * - Ring sweep: probe and two bands, two at once (wall)
-     - 212 (7 settings)
-     - 81 (5 settings)
-     - 90 (5 settings)
+     - 223 (7 settings)
+     - 130 (5 settings)
+     - 184 (5 settings)
+     - 130 (5 settings)
    * - Operating points and their kick runs (wall)
-     - 15
+     - 14
+     - 13
      - 9
-     - 7
+     - 9
    * - Pulse check: two transistor ring decks, two fitted decks
-     - 253
-     - 188
-     - 244
-   * - Open run (1 ps; at tt 2 ps)
-     - 99
-     - 135
-     - 170
+     - 288
+     - 304
+     - 300
+     - 210
+   * - Open run (2 ps; at ff 1 ps)
+     - 110
+     - 118
+     - 218
+     - 90
    * - Settling run, 48 cycles, 5 ps, chgtol 1e-16
-     - 1129
-     - 939
-     - 1141
-   * - Transistor run, 14 cycles (1 ps; at tt 2 ps)
-     - 886
-     - 1289
-     - 1494
+     - 1384
+     - 1321
+     - 1485
+     - 835
+   * - Transistor run, 14 cycles (2 ps; at ff 1 ps)
+     - 1166
+     - 1086
+     - 1776
+     - 671
    * - Whole bench, wall
-     - 1592
-     - 1581
-     - 1849
+     - 1863
+     - 1708
+     - 2293
+     - 1149
 
-The ss and ff figures are those of the committed bench. The tt run was made
-before the transistor deck's step fell from 2 to 1 ps, which cost the
-transistor run 1.5 to 1.6 times as much at ss and ff. The sweep's CPU is
-about twice its wall time.
+The sweep's CPU is up to twice its wall time, as it runs two settings at
+once.
 
 3. CI run
 =========
 
-CIRUN
+``.ci/run`` ran on 2026-12-22 on a clean clone of commit 1340341 with an
+empty HOME, on this eight-core machine with nothing else running. It
+passed (exit 0) in 2309 s, 38.5 minutes, of which ``signoff run`` took
+2296 s; it ended in SIGNOFF OPEN with 28 of 37 spec items passed and every
+failing item on the pending list. signoff started the three loop benches,
+the three ring benches and two model benches first, and ran the block decks
+in the slots that the model benches left. The loop bench at ff, the last to
+end, set the wall time: 2293 s from the start of the sign-off, against
+1973 s for the slowest ring bench and 2116 s for the last block deck.
+

@@ -295,8 +295,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
        two bands around the target, a skew deck that loads the detector's
        inputs with the PFD's flip-flops alone, and cheaper block decks.
      - ``doc/cpu_time.rst`` (plan against measured) and the CI run's wall
-       time in the README. The ring bench, the BBPD skew deck and the loop
-       bench stay over their budgets, with the reasons there.
+       time in the README: 2309 s in the CI run of commit 1340341. The ring
+       bench, the BBPD skew deck, the PFD deck and the loop bench stay over
+       their budgets, with the reasons there.
    * - R33
      - The trim's range at 4 GHz and ff (about 7 % of a period) may not
        cover the raw duty error plus three sigma of detector offset.
@@ -340,7 +341,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
        2 and 1.5 ps the skew deck stopped. The skew deck sweeps, at each
        corner, the steps that the loop decks take there.
      - ``bbpd_skew_sweeps`` and ``bbpd_skew_monotonic`` rows at tt, ss and
-       ff, and the ``loop`` bench at ff in CI.
+       ff, and the ``loop`` bench at ff in CI; all met in the CI run of
+       commit 1340341.
 
 Two rules came out of the first review without a finding of their own. Every
 sequencer state has a time-out that sets a failure bit, which the logic has,

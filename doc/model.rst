@@ -155,15 +155,12 @@ The estimate has these limits:
 4. Results
 ==========
 
-Every figure in the next table comes from the model bench run at the named
-corner through ``signoff sim`` with the bench's own configuration on
-2026-12-21, at the loop's gain of 1.5 and with the ring's control path at
-four times the starver current (see the failure note on the ring's control
-noise), so each is the model fed by schematic simulations of that corner.
-The jitter figures are estimates, as set out in section 3; the jitter row
-is judged at tt only. These runs swept the ring at the ring bench's former
-2 ps step, before its largest step became 1.5 ps (and less above 6 GHz), so
-the figures of the next run will differ a little.
+Every figure in the next table comes from the model bench in the CI run of
+commit 1340341 on 2026-12-22 (``signoff run`` on a clean clone, with the
+other benches sharing the machine), at the loop's gain of 1.5, so each is
+the model fed by schematic simulations of that corner. The jitter figures
+are estimates, as set out in section 3; the jitter row is judged at tt
+only.
 
 .. list-table::
    :header-rows: 1
@@ -174,37 +171,37 @@ the figures of the next run will differ a little.
      - ss
      - ff
    * - Bandwidth at 4 GHz, 250 MHz reference (MHz)
-     - 9.41
-     - 6.45
-     - 11.40
+     - 9.42
+     - 6.46
+     - 11.41
    * - Bandwidth at 6 GHz, 375 MHz reference (MHz)
-     - 9.50
-     - 6.50
-     - 11.72
+     - 9.54
+     - 6.52
+     - 11.74
    * - Kick up and down, 6 GHz band, held at gain 1 (MHz)
-     - 612, 654
-     - 399, 472
-     - 775, 785
+     - 615, 656
+     - 400, 474
+     - 779, 785
    * - Kv (GHz/V), DAC step at 6 GHz (MHz)
-     - 8.49, 19.1
-     - 6.79, 14.7
-     - 9.83, 21.9
+     - 8.51, 19.1
+     - 6.81, 14.7
+     - 9.86, 22.1
    * - Jitter, ring stages from the ISF (ps)
-     - 3.11
-     - 3.60
-     - 2.69
+     - 3.09
+     - 3.68
+     - 2.76
    * - Jitter, ring control current (ps)
-     - 2.16
+     - 2.17
      - 2.64
-     - 1.85
+     - 1.84
    * - Jitter, bias lines (ps)
      - 1.78
      - 1.74
-     - 2.09
+     - 2.05
    * - Jitter, DAC on vctl (ps)
      - 1.16
      - 1.21
-     - 1.18
+     - 1.19
    * - Jitter, proportional path on vctl (ps)
      - 0.007
      - 0.009
@@ -212,7 +209,7 @@ the figures of the next run will differ a little.
    * - Jitter, modulator, worst of 64 fractions (ps)
      - 2.22
      - 1.75
-     - 2.54
+     - 2.55
    * - Jitter, LFSR dither (ps)
      - 0.003
      - 0.002
@@ -222,29 +219,27 @@ the figures of the next run will differ a little.
      - 0.45
      - 0.41
    * - Integrated jitter, 1 to 100 MHz at 6 GHz (ps)
-     - 4.89
-     - 5.26
-     - 4.80
+     - 4.88
+     - 5.32
+     - 4.83
    * - Lock time at 250 MHz, band search included (us)
      - 4.08
      - 4.08
      - 4.08
-   * - Bench wall time, with three loop benches sharing the machine (s)
-     - 431
-     - 496
-     - 1399
+   * - Bench CPU, and wall time in the CI run (s)
+     - 362, 487
+     - 339, 445
+     - 362, 502
 
 The specification sets jitter at the typical corner, where the estimate of
-4.89 ps meets the 5 ps limit by 0.11 ps and misses the 4 ps stretch figure.
+4.88 ps meets the 5 ps limit by 0.12 ps and misses the 4 ps stretch figure.
 The same estimate was 10.3 ps at gain 1 and 8.5 ps at gain 1.5 with the
 control path at 0.28 times the starver current (ring control current 7.0,
 bias lines 3.1, ring stages 2.7, modulator 2.1 and DAC 1.1 ps). The
 stages' own noise through the ISF is now the largest term. The bandwidth
 meets its 6 to 20 MHz window at every corner, with least margin at ss
-(6.45 MHz), where the kick is 0.4 GHz at gain 1. Lock time meets 5 us at all
-three corners. At ff the noise fixture's operating point needed the third
-solver setting, which with three loop benches beside it took the bench past
-its former 30-minute limit once; the limit is now 60 minutes.
+(6.46 MHz), where the kick is 0.4 GHz at gain 1. Lock time meets 5 us at all
+three corners.
 
 5. Committed fits
 =================

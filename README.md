@@ -22,45 +22,47 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from transistor-level schematics with estimated wire loads, run through `signoff sim` on this submission's blocks on 2026-12-21, and from the z-domain model fed by the model bench's own schematic runs at the corner. No extraction exists. The ring's control path now carries four times the starver current and its bias line is filtered by 400 kOhm and 8 pF (see the failure note on the ring's control noise); every figure below is from that design. The ring bench figures come from its runs at its 1.5 ps step (finer above 6 GHz); the model and loop benches swept the ring at the former 2 ps step. The table lists each figure against its limit and names its run. The full sign-off run of this submission is described after the table.
+The figures below come from transistor-level schematics with estimated wire loads, run by the CI run of commit 1340341 on 2026-12-22 (`signoff run` on a clean clone, described in section 5), and from the z-domain model fed by the model bench's own schematic runs at the same corner. No extraction exists. The table lists each figure against its limit and names the bench that made it in that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest output frequency, band 0 code 1 (GHz) | 2.50 | 2.24 | 2.83 | at most 4.0 | ring bench |
 | Highest output frequency, band 31 code 14 (GHz) | 8.23 | 7.21 | 9.22 | at least 6.0 | ring bench |
 | Least band overlap over 4 to 6 GHz (%) | 59.0 | 40.1 | 65.7 | at least 15 | ring bench |
-| Band step at 6 GHz (MHz) | 180 | 155 | 200 | | ring bench |
+| Band step at 6 GHz (MHz) | 179 | 155 | 200 | | ring bench |
 | DAC reach at 6 GHz (band steps) | 1.60 | 1.42 | 1.66 | | ring bench |
-| Kv at 4 / 6 GHz (GHz/V) | 8.38 / 8.52 | 6.73 / 6.81 | 9.52 / 9.87 | | ring bench |
-| Proportional kick up / down at gain 1.5 (MHz) | 892 to 948 / 965 to 993 | 567 to 632 / 708 | 1144 to 1188 / 1139 to 1197 | | ring bench |
-| Kick ratio, codes 0 and 15 | 0.90 to 0.98 | 0.8006 to 0.89 | 0.96 to 1.04 | 0.8 to 1.25 | ring bench |
-| Worst rate creep while read (MHz/ns) | 0.28 | 0.18 | 0.33 | at most 1 | ring bench |
+| Kv at 4 / 6 GHz (GHz/V) | 8.38 / 8.52 | 6.73 / 6.81 | 9.52 / 9.86 | | ring bench |
+| Proportional kick up / down at gain 1.5, codes 0 and 15, both starting states of the bias (MHz) | 892 to 951 / 965 to 1003 | 560 to 632 / 708 to 729 | 1144 to 1195 / 1142 to 1209 | | ring bench |
+| Kick ratio, codes 0 and 15, both starting states | 0.889 to 0.983 | 0.7716, unmet, to 0.892 | 0.951 to 1.041 | 0.8 to 1.25 | ring bench |
+| Worst rate creep while read (MHz/ns) | 0.51 | 0.18 | 0.53 | at most 1 | ring bench |
+| Reference buffer rising edge (ps) | 7.4 | 11.5 | 5.1 | at most 20 | reference buffer deck |
 | Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.7 | at least 20 | bias deck |
-| Bias lines after the settle wait, worst (mV) | 0.0006 | 0.093 | 0.00005 | at most 1 | bias deck (tt and ff by signoff sim; ss inside the CI run of commit 788b33c) |
-| Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck (ss inside the CI run, as above) |
-| Proportional charge, 20 / 40 / 100 ps late (ps of Ip) | 20.3 / 39.1 / 96.5 | 20.2 / 39.1 / 95.2 | 20.1 / 37.8 / 96.0 | within 20 % | PFD deck (earlier runs; the PFD and proportional path did not change) |
-| Trim step at code 32 (ps) | 0.58 | 0.88, unmet | 0.31 | at most 0.667 | trim deck (earlier runs, same trim) |
-| Trim range, codes 0 to 63 (%) | 18.6 | 27.8 | 10.5, unmet | at least 16 | trim deck (earlier runs, same trim) |
-| Buffer edge at the sampling switch, rise / fall (ps) | 7.0 / 6.4 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck (earlier runs, same buffer) |
-| Lock (settling run and transistor run) | 1 | 1 | no figure | 1 | loop bench |
-| Settling run: start error, then worst error and frequency error over the last 32 of 64 cycles | 110 ps; -15.9 ps, -218 ppm | 102 ps; -24.4 ps, -196 ppm | stopped at 2 ps and at 1.9 ps (77.9 ns) | within 26.7 ps and 0.1 % | loop bench, settling run |
-| Transistor run: count, worst error, reference steps | 16 in 20 of 20 cycles, 16.6 ps, both steps pass | 16 in 20 of 20 cycles, 14.5 ps, both steps pass | completed at 1.9 ps, not judged | | loop bench, transistor run |
-| Reference spur (dBc) | -53.2 | -47.0 | | at most -33 | loop bench, transistor run |
-| Net proportional pulse in lock (ps) | -9.5 | 2.3 | | | loop bench, transistor run |
-| Power at 6 GHz, IP supply (mW) | 3.27 | 2.75 | | at most 13 (tt) | loop bench, transistor run |
-| Model against the transistor run, +-30 ps steps (%) | 16.9 | 9.9 | | at most 20 | loop bench, transistor run and model |
-| Model against the settling run, first 24 cycles (%) | 15.5 | 15.3 | | | loop bench, settling run and model |
-| Loop bandwidth at 4 / 6 GHz (MHz) | 9.41 / 9.50 | 6.45 / 6.50 | 11.40 / 11.72 | 6 to 20 | model bench |
-| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 4.89 | 5.26 | 4.80 | at most 5 (tt) | model bench: .noise and ISF estimate |
-| of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 3.11 / 2.16 / 2.22 / 1.78 / 1.16 | 3.60 / 2.64 / 1.75 / 1.74 / 1.21 | 2.69 / 1.85 / 2.54 / 2.09 / 1.18 | | model bench |
+| Bias lines after the settle wait, worst (mV) | 0.0042 | 0.093 | 0.0021 | at most 1 | bias deck |
+| Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck |
+| Proportional charge, 20 / 40 / 100 ps late (ps of Ip) | 20.8 / 39.2 / 96.5 | 21.5 / 40.2 / 95.8 | 20.0 / 37.6 / 96.1 | within 20 % | PFD deck |
+| BBPD threshold, fb minus ref, at the transistor deck's step / at 5 ps (ps) | -3.24 (2 ps) / -3.55 | -6.46 (2 ps) / -6.47 | -1.69 (1 ps) / -1.82 | every edge simulates and decides | BBPD skew deck |
+| Trim step at code 32 (ps) | 0.58 | 0.88, unmet | 0.31 | at most 0.667 | trim deck |
+| Trim range, codes 0 to 63 (%) | 18.6 | 27.8 | 10.5, unmet | at least 16 | trim deck |
+| Buffer edge at the sampling switch, rise / fall (ps) | 7.0 / 6.4 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck |
+| Lock (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench |
+| Settling run: start error; worst error, its margin to the lock band and frequency error over the last 16 of 48 cycles | 111 ps; -7.3 ps, 19.3 ps, -53 ppm | 103 ps; -23.9 ps, 2.8 ps, -190 ppm | 117 ps; 4.7 ps, 22.0 ps, 69 ppm | within 26.7 ps and 0.1 % | loop bench, settling run |
+| Transistor run: largest step; count; worst error and its margin before the steps; reference steps | 2 ps; 16 in 14 of 14 cycles; 5.5 ps, 21.2 ps; both pass | 2 ps; 16 in 14 of 14; 5.1 ps, 21.6 ps; both pass | 1 ps; 16 in 14 of 14; 4.7 ps, 21.9 ps; both pass | | loop bench, transistor run |
+| Reference spur (dBc) | -50.5 | -40.9 | -44.4 | at most -33 | loop bench, transistor run |
+| Net proportional pulse in lock (ps) | 0.89 | 2.53 | 0.12 | | loop bench, transistor run |
+| Power at 6 GHz, IP supply (mW) | 3.27 | 2.75 | 4.07 | at most 13 (tt) | loop bench, transistor run |
+| Model against the transistor run, +-30 ps steps (%) | 9.1 | 12.0 | 17.4 | at most 20 | loop bench, transistor run and model |
+| Model against the settling run, first 24 cycles (%) | 10.9 | 13.4 | 12.6 | | loop bench, settling run and model |
+| Loop bandwidth at 4 / 6 GHz (MHz) | 9.42 / 9.54 | 6.46 / 6.52 | 11.41 / 11.74 | 6 to 20 | model bench |
+| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 4.88 | 5.32 | 4.83 | at most 5 (tt) | model bench: .noise and ISF estimate |
+| of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 3.09 / 2.17 / 2.22 / 1.78 / 1.16 | 3.68 / 2.64 / 1.75 / 1.74 / 1.21 | 2.76 / 1.84 / 2.55 / 2.05 / 1.19 | | model bench |
 | Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.08 | at most 5 | model bench with the RTL in Icarus |
 | Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners (earlier runs; those blocks did not change). The loop runs at the highest proportional gain, 1.5 times Ip. At tt the 64-cycle settling run falls from 110 ps through zero at cycle 12, undershoots to -31.7 ps at cycle 21 and recovers on the tracking gain from cycle 24; at ss it undershoots to -29.3 ps and is still at -24.4 ps when its last 32 cycles begin, so it passes the lock band with 2.3 ps to spare. In the transistor run at tt the error stays at -16.6 ps for seven cycles with the DAC code unchanged and a net down pulse of about 20 ps each cycle (up 40 ps, dn 60 ps, read from the saved waves at the run's 2 ps resolution): the proportional path holds the phase while the accumulator moves within one DAC code, and the code falls by one only at the seventh cycle. This was not analysed further. The model-against-transistor figures come from the loop bench itself. The power excludes the logic, which has no netlist yet; the control path's larger current adds about 1.2 mW. At ff the loop bench gave no figures: its settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (see the failure note on the 2 ps step at ff). The tuning curves at tt are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both remade from the runs named above. A segmented trim that met the trim rows at every corner left the ring bench's operating point unsolvable at ff, so the first trim is committed and its rows are open (see the failure note on the trim's corner spread). Duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners, in the same run. The loop runs at the highest proportional gain, 1.5 times Ip. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, and starts about 100 ps from lock: at tt it crosses zero at cycle 13, undershoots to -24.5 ps at cycle 23 and recovers on the tracking gain; at ss it undershoots to -28.1 ps and is still at -23.9 ps in its last 16 cycles, so it passes the lock band with 2.8 ps to spare. The transistor run starts in lock, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held; each step's mean correction rate over four cycles lies within a factor of two of the kick measured with short pulses, against the model's baseline of the same DAC codes. Its largest step is 2 ps, and 1 ps at ff, where the BBPD skew deck stopped with "timestep too small" when run by hand at 2 ps (see the failure note on the BBPD's numerical collapse). The power excludes the logic, which has no netlist yet. The tuning curves at tt (ring bench) are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from the CI run above. The ss kick ratio from the bias lines as the settle wait leaves them (0.7716) is below its row, the trim's step and range rows are open (see the failure note on the trim's corner spread), and duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
-The project needs the `signoff` command, ngspice 45 with its XSPICE code models and OSDI, Icarus Verilog, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and the last line it prints is the verdict: only SIGNOFF PASS is signed off. On a fresh machine with these tools, the two commands below install the Python packages (pytest, NumPy, Matplotlib and cocotb) and run the main job (the loop bench at tt, which measures the ring, runs the loop on transistors, compares it with the model and prints its figures, then plots the lock transient) and the tests.
+The project needs the `signoff` command, ngspice 45 with its XSPICE code models and OSDI, Icarus Verilog, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and the last line it prints is the verdict: only SIGNOFF PASS is signed off. On a fresh machine with these tools, the two commands below install the Python packages (pytest, NumPy, Matplotlib and cocotb) and run the main job (the loop bench at tt, which measures the ring, runs the plain loop decks `benches/loop_settling.sp` and `benches/loop_transistor.sp`, compares them with the model and prints its figures, then plots the lock transient; about 20 to 30 minutes on an eight-core machine, two ngspice processes at once) and the tests.
 
 ```
 make setup loop
@@ -83,4 +85,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 243 passed) and the whole sign-off, then prints `signoff/pending`. It was run on 2026-12-21 on a clean clone of commit 788b33c (the committed design; later commits change only records and comments) with an empty HOME: it ended in SIGNOFF OPEN with exit 0 after 6017 s, 24 of 35 spec items passed and every failing item on the pending list. In that run the ring bench met every row at tt, ss and ff (kick ratio 0.8006 at ss, creep at most 0.33 MHz/ns), the model bench met the jitter row at tt (4.89 ps) and the bandwidth (9.41 / 9.53, 6.46 / 6.52 and 11.41 / 11.74 MHz) and lock-time rows at every corner, the loop bench at tt gave `locked = 1` in 4122 s (settling run -7.3 ps and -16 ppm over its last 32 cycles, transistor run worst 17.6 ps, spur -54.9 dBc, power 3.27 mW, `model_error_pct` 16.6), the loop bench at ss ran out of its 100 minutes with its settling run at about 149 of 175 ns, and at ff the settling run stopped with "timestep too small" at 2 ps and at 1.9 ps (72.7 ns) while the transistor runs passed at 1.9 ps. The logic bench, the bias deck and the block decks met their rows except the two trim rows. The loop bench bounds the wall time, so CI misses its 30-minute aim; the loop bench at ss would need about 110 minutes beside the others, which the 120-minute CI limit does not leave. CPU records are in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 285 passed) and the whole sign-off, then prints `signoff/pending`. It was run on 2026-12-22 on a clean clone of commit 1340341 with an empty HOME: it ended in SIGNOFF OPEN with exit 0 after 2309 s (38.5 minutes on the eight cores), 28 of 37 spec items passed and every failing item on the pending list. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and both BBPD skew rows were met at tt, ss and ff. The loop bench at ff, which ran 38 minutes beside the other benches, set the wall time. Each bench's CPU against its budget is in `doc/cpu_time.rst`; the loop bench, the ring bench, the skew deck and the PFD deck are still over theirs.
