@@ -64,10 +64,12 @@ cheaper of two settings that the skew deck shows to hold.
   end and the deck runs at a 5 ps largest step. At tt it took 49,666 time
   points (2.6 ps on average) and 1129 CPU seconds for its 48 cycles, where
   2 ps without the tolerance would take about 1590 s at the 12.2 s a
-  simulated ns that the earlier runs recorded. ``make loop-step-check``
-  reran the tt settling deck's first 8 cycles at a 2 ps largest step with
-  the same tolerance (2026-12-22): its fb edges agreed with the 5 ps run's
-  within 0.40 ps and its phase errors within 0.43 ps.
+  simulated ns that the earlier runs recorded. ``benches/loop_step_check.py``
+  (``make loop-step-check`` at tt) reran each corner's settling deck over
+  its first 8 cycles at a 2 ps largest step with the same tolerance, from
+  the ``signoff sim`` runs of 2026-12-22: the fb edges agreed with the 5 ps
+  runs' within 0.40, 0.55 and 0.41 ps at tt, ss and ff, and the phase
+  errors within 0.43, 0.53 and 0.37 ps.
 - The transistor deck keeps the default tolerance. With the tolerance its
   open run at tt took 9178 time points and 294 CPU seconds against 2161 and
   78 without it (the ring's nodes then set the step), and 1e-15 C took
