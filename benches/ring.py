@@ -16,8 +16,6 @@ from model import measure, spice, tuning  # noqa: E402
 
 TARGET_LOW_GHZ = 4.0
 TARGET_HIGH_GHZ = 6.0
-COARSE_BANDS = (4, 12, 20, 28)
-COARSE_CODE = 8
 START = 40e-12            # ring enable
 SETTLE = 0.5e-9           # start-up of the ring before its edges are read
 WINDOW = 1.2e-9           # measured part of a run
@@ -196,45 +194,11 @@ def read_setting(path, item):
 
 
 # ----------------------------------------------------------------------------
-# Coarse line and preset
+# Band nearest a target rate
 # ----------------------------------------------------------------------------
-
-def coarse(header, netlist, workdir, vdd):
-    """Rate at code 8 of a few bands, fitted against band."""
-    plan = segments([setting(band, COARSE_CODE) for band in COARSE_BANDS],
-                    lambda item: 2.6 + 0.17 * item["band"])
-    plan = run_plan("ring_coarse", plan, header, netlist, workdir, vdd)
-    fit = tuning.fit_band_line([item["band"] for item in plan], [item["f_ghz"] for item in plan])
-    return fit, plan
-
 
 def nearest_band(fit, target, bands):
     return min(bands, key=lambda band: abs(fit(band) - target))
-
-
-def preset(header, netlist, workdir, vdd, target_ghz, gain=(1, 0)):
-    """Band and fractional DAC code for target_ghz, with the line through codes 0 and 15 and the kicks there."""
-    fit, _ = coarse(header, netlist, workdir, vdd)
-    band = nearest_band(fit, target_ghz, range(32))
-    settings = [setting(band, 0), setting(band, 15)]
-    settings += [setting(band, 8, drive, gain) for drive in ("idle", "up", "down")]
-    plan = segments(settings, lambda item: float(fit(item["band"])))
-    point = {item["code"] if item["drive"] == "off" else item["drive"]: item
-             for item in run_plan("preset", plan, header, netlist, workdir, vdd, workers=WORKERS)}
-    low, high = point[0], point[15]
-    up, down, _ = tuning.kick_ratio(point["idle"]["f_ghz"], point["up"]["f_ghz"], point["down"]["f_ghz"])
-    return {
-        "band": band,
-        "code": 15 * (target_ghz - low["f_ghz"]) / (high["f_ghz"] - low["f_ghz"]),
-        "f_code0_ghz": low["f_ghz"],
-        "f_code15_ghz": high["f_ghz"],
-        "v_code0": low["vctl"],
-        "v_code15": high["vctl"],
-        "kv_ghz_per_v": (high["f_ghz"] - low["f_ghz"]) / (high["vctl"] - low["vctl"]),
-        "kick_up_ghz": up,
-        "kick_down_ghz": down,
-        "creep_mhz_per_ns": abs(tuning.worst_creep(item["creep"] for item in point.values())),
-    }
 
 
 # ----------------------------------------------------------------------------
