@@ -85,4 +85,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 285 passed) and the whole sign-off, then prints `signoff/pending`. It was run on 2026-12-22 on a clean clone of commit 1340341 (later commits change only records and comments) with an empty HOME: it ended in SIGNOFF OPEN with exit 0 after 2309 s (38.5 minutes on the eight cores), 28 of 37 spec items passed and every failing item on the pending list. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and both BBPD skew rows were met at tt, ss and ff. The loop bench at ff, which ran 38 minutes beside the other benches, set the wall time. Each bench's CPU against its budget is in `doc/cpu_time.rst`; the loop bench, the ring bench, the skew deck and the PFD deck are still over theirs.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 285 passed) and the whole sign-off, then prints `signoff/pending`. It was run on 2026-12-22 on a clean clone of commit 1340341 (later commits change only records, comments and two functions that no bench called) with an empty HOME: it ended in SIGNOFF OPEN with exit 0 after 2309 s (38.5 minutes on the eight cores), 28 of 37 spec items passed and every failing item on the pending list. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and both BBPD skew rows were met at tt, ss and ff. The loop bench at ff, which ran 38 minutes beside the other benches, set the wall time. Each bench's CPU against its budget is in `doc/cpu_time.rst`; the loop bench, the ring bench, the skew deck and the PFD deck are still over theirs.
