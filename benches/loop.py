@@ -966,7 +966,22 @@ def main():
     # open run on transistors beside the pulse decks on the transistor ring
     plan = pulse_plan()
     open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, start_nodes))
-    for job in runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan)).values():
+    pulse_jobs = runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan))
+    pulse_preset = dict(preset)
+
+    # The transistor run is the longest, so it takes the first free worker once the
+    # open run has set its code. The sweep's line misses the loop deck's own rate by
+    # a few MHz, so the code is corrected by the rate seen in the open run.
+    open_job.result()
+    open_run = open_figures(runner, vdd)
+    preset["code"] = open_run["code_applied"] + (TARGET_GHZ * 1e9 - open_run["f_open"]) / preset["code_step_hz"]
+    figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
+                    "ref_delay_ps": open_run["ref_delay"] * 1e12, "preset_code_corrected": preset["code"]})
+    transistor = transistor_plan(open_run)
+    transistor_job = runner.submit_deck("transistor", TRANSISTOR_DECK, transistor_include(
+        vdd, preset, start_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
+
+    for job in pulse_jobs.values():
         job.result()
     response = ring_response(runner, plan)
     fit = fit_oscillator(response)
@@ -982,26 +997,14 @@ def main():
         "fit_kv_ghz_per_v": fit["k_lin"] / 1e9,
     })
 
-    # the settling run, the longest, then the fitted pulse check while the open run finishes
+    # the settling run, then the fitted pulse check
     settling = settling_plan(fit, start_nodes["vctl"])
     fitted_code = code + (TARGET_GHZ * 1e9 - fit["f0"]) / preset["code_step_hz"]
     figures["settling_preset_code"] = fitted_code
     settling_job = runner.submit_deck("settling", SETTLING_DECK, settling_include(
         vdd, fitted_code, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"],
         settling["track_on"]))
-    fitted_jobs = runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan, fit))
-
-    # The sweep's line misses the loop deck's own rate by a few MHz, so the code is
-    # corrected by the rate seen in the open run at the code it applied
-    open_job.result()
-    open_run = open_figures(runner, vdd)
-    preset["code"] = open_run["code_applied"] + (TARGET_GHZ * 1e9 - open_run["f_open"]) / preset["code_step_hz"]
-    figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
-                    "ref_delay_ps": open_run["ref_delay"] * 1e12, "preset_code_corrected": preset["code"]})
-
-    transistor = transistor_plan(open_run)
-    transistor_job = runner.submit_deck("transistor", TRANSISTOR_DECK, transistor_include(
-        vdd, preset, start_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
+    fitted_jobs = runner.submit(pulse_run_decks(vdd, pulse_preset, preset_nodes, plan, fit))
     for job in fitted_jobs.values():
         job.result()
 
