@@ -8,7 +8,8 @@ LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
 
 RTL_INTEGRAL := rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
 
-.PHONY: all setup rtl test loop loop-step-check ring logic model fits signoff cosim-smoke loop-behavioural clean
+.PHONY: all setup rtl test loop loop-step-check ring logic model fits signoff cosim-smoke loop-behavioural wire-doubled \
+        wire-doubled-runs clean
 
 all: rtl
 
@@ -65,6 +66,41 @@ loop-behavioural: rtl
 	mv loop_behavioural.data build/loop_behavioural.data
 	grep -E '^[a-z_]+ = ' build/loop_behavioural.log
 	grep -q '^locked = 1$$' build/loop_behavioural.log
+
+# ---------------------------------------------------------------- doubled wire loads
+# Every bench at every corner at wire = 1 and wire = 2, one signoff sim in a copy
+# of the tree each, because signoff sim empties its bench's build folder on every
+# call. The loop bench runs two ngspice processes, so the default of 4 jobs keeps
+# the run within 8 cores. The whole run costs about 480 CPU-minutes (ring about
+# 25 and loop about 50 CPU-minutes a corner and wire load, divider and buffer
+# about 2) and is not part of CI.
+WIRE_DIR     ?= build/wire_doubled
+WIRE_JOBS    ?= 4
+WIRE_BENCHES := loop ring div16 clkbuf
+WIRE_CORNERS := tt ss ff
+WIRE_LOADS   := 1 2
+WIRE_NAMES   ?= $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),$(foreach load,$(WIRE_LOADS),\
+                  $(bench)_$(corner)_w$(load))))
+
+wire-doubled:
+	rm -rf $(WIRE_DIR)
+	$(MAKE) -j$(WIRE_JOBS) wire-doubled-runs
+	$(PYTHON) doc/wire_doubled.py $(WIRE_DIR) doc/wire_doubled.rst $(WIRE_NAMES)
+
+wire-doubled-runs: $(WIRE_NAMES:%=$(WIRE_DIR)/%/run.log)
+
+# A run that fails leaves its exit code beside its log and lets the others go
+# on, so the report lists it as failed
+$(WIRE_DIR)/%/run.log:
+	rm -rf $(WIRE_DIR)/$*
+	mkdir -p $(WIRE_DIR)/$*
+	git log -1 --format='%H %cI' > $(WIRE_DIR)/$*/commit
+	git status --porcelain --untracked-files=no > $(WIRE_DIR)/$*/changes
+	rsync -a --exclude build --exclude .git ./ $(WIRE_DIR)/$*/tree/
+	set -- $(subst _, ,$*); cd $(WIRE_DIR)/$* && \
+	  /usr/bin/time -f 'cpu_s = %U %S' -o cpu sh -c \
+	  "cd tree && make -s rtl && signoff sim $(SIGNOFF) $$1 --corner $$2 --at wire=$${3#w}" > run.tmp 2>&1; \
+	  echo $$? > status; mv run.tmp run.log
 
 # ---------------------------------------------------------------- sign-off
 signoff: rtl

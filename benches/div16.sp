@@ -47,14 +47,15 @@ foreach f 2 4 6 8 10 12
   reset
 
   * two fb periods from the first edge after release, one at 2 GHz. The
-  * first fb edge comes 0.3 to 0.45 ns after release at ss, inside the two
-  * spare cycles and 250 ps, and a missing fb edge fails the check.
+  * first fb edge comes 0.3 to 0.45 ns after release at ss, and 0.47 ns with
+  * doubled wire loads, inside the two spare cycles and 400 ps, and a missing
+  * fb edge fails the check.
   let periods = 2
   if $f < 3
     let periods = 1
   end
   let t0 = 2.7*tck
-  let tstop = t0 + (periods*16 + 2)*tck + 250p
+  let tstop = t0 + (periods*16 + 2)*tck + 400p
   let tmax = tck/50
   if tmax > 4p
     let tmax = 4p
