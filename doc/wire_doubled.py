@@ -7,6 +7,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
@@ -17,6 +18,7 @@ CONFIGURATION = ROOT / "signoff/ustrel.toml"
 BENCHES = ("ring", "div16", "clkbuf", "loop")
 CORNERS = ("tt", "ss", "ff")
 LOADS = (1, 2)
+TITLES = {"ring": "Ring bench", "div16": "Divider deck", "clkbuf": "Buffer deck", "loop": "Loop bench"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FAILED = "failed"
 
@@ -332,6 +334,13 @@ def render(runs, rows):
                      f"{run.cpu_minutes:.1f}" if run.cpu_minutes is not None else "not measured",
                      f"{FAILED}: {run.failure}" if run.failure else "printed its figures"] for run in runs],
                    [6, 8, 7, 5, 13, 17, 8, 36])
+    made = {run.name for run in runs}
+    left = [f"{bench}_{corner}_w{load}" for bench in BENCHES for corner in CORNERS for load in LOADS
+            if f"{bench}_{corner}_w{load}" not in made]
+    if left:
+        lines += textwrap.wrap("These runs of the full set were not made, so their figures are not in this "
+                               "report: " + ", ".join(f"``{name}``" for name in left) + ".", 80,
+                               break_on_hyphens=False) + [""]
     changed = sorted({change for run in runs for change in run.changes})
     if changed:
         lines += ["The tree of "
@@ -366,7 +375,7 @@ def render(runs, rows):
               "value.", ""]
     for section, bench in enumerate(sorted({entry["bench"] for entry in figure_entries},
                                            key=lambda item: BENCHES.index(item) if item in BENCHES else 99), 1):
-        lines += heading(f"3.{section} {bench}", "-")
+        lines += heading(f"3.{section} {TITLES.get(bench, bench)} ({bench})", "-")
         lines += [f"The figures of the {bench} bench are given in the next table.", ""]
         body = []
         for entry in [entry for entry in figure_entries if entry["bench"] == bench]:
