@@ -68,12 +68,13 @@ loop-behavioural: rtl
 	grep -q '^locked = 1$$' build/loop_behavioural.log
 
 # ---------------------------------------------------------------- doubled wire loads
-# Every bench at every corner at wire = 1 and wire = 2, one signoff sim in a copy
-# of the tree each, because signoff sim empties its bench's build folder on every
-# call. The loop bench runs two ngspice processes, so the default of 4 jobs keeps
-# the run within 8 cores. The whole run costs about 480 CPU-minutes (ring about
-# 25 and loop about 50 CPU-minutes a corner and wire load, divider and buffer
-# about 2) and is not part of CI.
+# The ring, divider, buffer and loop benches at every corner at wire = 1 and 2,
+# each signoff sim in its own copy of the tree, because signoff sim empties its
+# bench's build folder on every call. The loop bench runs two ngspice processes,
+# so 4 jobs fill 8 cores (WIRE_JOBS=2 on a shared machine), and its runs are
+# started first. The whole run costs about 480 CPU-minutes (ring about 25 and
+# loop about 50 a corner and wire load, divider and buffer about 2) and is not
+# part of CI.
 WIRE_DIR     ?= build/wire_doubled
 WIRE_JOBS    ?= 4
 WIRE_BENCHES := loop ring div16 clkbuf
@@ -95,7 +96,7 @@ $(WIRE_DIR)/%/run.log:
 	rm -rf $(WIRE_DIR)/$*
 	mkdir -p $(WIRE_DIR)/$*
 	git log -1 --format='%H %cI' > $(WIRE_DIR)/$*/commit
-	git status --porcelain --untracked-files=no > $(WIRE_DIR)/$*/changes
+	git status --porcelain > $(WIRE_DIR)/$*/changes
 	rsync -a --exclude build --exclude .git ./ $(WIRE_DIR)/$*/tree/
 	set -- $(subst _, ,$*); cd $(WIRE_DIR)/$* && \
 	  /usr/bin/time -f 'cpu_s = %U %S' -o cpu sh -c \
