@@ -238,7 +238,8 @@ def row_entry(row, single, doubled):
                            "missed at both" if entry["single"][1] < 0 else "met at wire = 2 only")
     else:
         entry["movement"] = None
-        entry["result"] = "run failed"
+        failed = [run for run in (single, doubled) if run is not None and run.failure]
+        entry["result"] = "run failed" if failed else "not run"
     return entry
 
 
@@ -313,12 +314,15 @@ def render(runs, rows):
         "",
         *heading("Ustrel with doubled wire loads", "="),
         *heading("1. Runs", "="),
-        "Every wire load of the blocks and of the benches' own fixtures is a capacitor",
-        "scaled by the corner parameters ``wire`` and ``cfac``. Nothing analog is drawn",
-        "on ASAP7, so the estimated wire loads stand in for the layout, and these runs",
+        "Nothing analog is drawn on ASAP7, so estimated wire loads stand in for the",
+        "layout. Every wire load of the blocks and of the benches' clock fixtures is a",
+        "capacitor scaled by the corner parameters ``wire`` and ``cfac``, and these runs",
         "repeat the ring, divider, buffer and loop benches with every wire load",
-        "doubled. The loop bench takes its presets and its fitted oscillator from its",
-        "own two-band sweep of the ring in the same run, at the same wire load.",
+        "doubled. The loop bench takes its band, its preset code and its fitted",
+        "oscillator from its own sweep of the ring in the same run, at the same wire",
+        "load. Note that the fitted oscillator of the loop's settling run drives fb",
+        "through a kit buffer with no wire load, where the divider's fb net carries",
+        "1 fF, so the doubled fb wire reaches only the transistor decks of the loop.",
         "Every figure below comes from the transistor schematic.",
         "",
         "Each run is ``signoff sim signoff/ustrel.toml BENCH --corner CORNER --at",
@@ -361,9 +365,11 @@ def render(runs, rows):
     for entry in row_entries:
         row = entry["row"]
         cells = [row.name + (" (stretch)" if row.stretch else ""), entry["corner"], row.limit()]
-        for key in ("single", "doubled"):
-            cells += ([show(entry[key][0]), show(entry[key][1])] if entry[key] else [FAILED, FAILED])
-        cells += [show(entry["movement"]) if entry["movement"] is not None else FAILED, entry["result"],
+        for key, run in zip(("single", "doubled"), entry["runs"]):
+            blank = "not run" if run is None else FAILED
+            cells += [show(entry[key][0]), show(entry[key][1])] if entry[key] else [blank, blank]
+        unknown = FAILED if entry["result"] == "run failed" else "not run"
+        cells += [show(entry["movement"]) if entry["movement"] is not None else unknown, entry["result"],
                   run_ids(entry["runs"], labels)]
         body.append(cells)
     lines += table(["Row", "Corner", "Limit", "Wire 1", "Margin", "Wire 2", "Margin", "Movement", "Result", "Runs"],
@@ -383,8 +389,10 @@ def render(runs, rows):
             if single and doubled:
                 change = (" / ".join(show(after - before) for before, after in zip(single, doubled))
                           if len(single) == len(doubled) else "count differs")
+            elif None in entry["runs"]:
+                change = "not run"
             else:
-                change = FAILED
+                change = FAILED if any(run.failure for run in entry["runs"]) else "not printed"
             body.append([entry["figure"], entry["corner"], show_values(single, entry["runs"][0]),
                          show_values(doubled, entry["runs"][1]), change, run_ids(entry["runs"], labels)])
         lines += table(["Figure", "Corner", "Wire 1", "Wire 2", "Change", "Runs"], body, [34, 8, 16, 16, 12, 10])

@@ -134,6 +134,16 @@ def test_verdict_that_disagrees_with_the_limit_fails_the_run(tmp_path):
     assert "other way" in report.read_run(tmp_path / "clkbuf_tt_w2", "clkbuf_tt_w2", ROWS).failure
 
 
+def test_run_left_out_reads_not_run(tmp_path):
+    clkbuf_run(tmp_path, "clkbuf_tt_w2", 6.0, 5.0)
+    runs = [report.read_run(tmp_path / "clkbuf_tt_w2", "clkbuf_tt_w2", ROWS)]
+    text, failed, _ = report.render(runs, ROWS)
+    lines = [line.strip() for line in text.splitlines()]
+    start = lines.index("* - clkbuf_rise")
+    assert lines[start + 3:start + 9] == ["- not run", "- not run", "- 6", "- 9", "- not run", "- not run"]
+    assert failed == [] and "``clkbuf_tt_w1``" in text
+
+
 def test_missing_values_file_fails_the_run(tmp_path):
     write_run(tmp_path, "clkbuf_tt_w2", clkbuf_figures(6.0, 5.0), None)
     run = report.read_run(tmp_path / "clkbuf_tt_w2", "clkbuf_tt_w2", ROWS)
