@@ -23,4 +23,7 @@ runs of the buffer deck at ss with doubled wires).
 of one on the trim's 8-fin output stage. At ss with doubled wires the edges
 are 12.42 and 10.55 ps, and with single wires 8.27 and 7.02 ps at ss, 5.03
 and 4.43 ps at tt and 3.38 and 3.10 ps at ff. The buffer deck's power at tt
-rose from 301.7 to 305.6 uW.
+rose from 301.7 to 305.6 uW. The trim deck, which loads every trim with the
+buffer, gave the same trim step and range with both buffers at ss and ff
+(0.873 and 0.325 ps, 27.72 and 10.54 %) and a step of 0.575 ps in place of
+0.580 ps at tt (signoff sim of dcc_trim, single wires, 2026-12-22).
