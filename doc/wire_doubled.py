@@ -89,7 +89,6 @@ class Run:
     corner: str
     load: int
     folder: Path
-    label: str = ""
     figures: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
     finished: str = ""
@@ -158,13 +157,13 @@ def read_values(path, corner, load):
         raise ReportError(f"{path} does not start with {','.join(VALUES_HEADER)}")
     places = (f"{corner} wire={load:.1f}", corner) if load == 1 else (f"{corner} wire={load:.1f}",)
     values = {}
-    for number_, line in enumerate(lines[1:], 2):
+    for line_number, line in enumerate(lines[1:], 2):
         if len(line) != len(VALUES_HEADER):
-            raise ReportError(f"{path} line {number_} has {len(line)} fields")
+            raise ReportError(f"{path} line {line_number} has {len(line)} fields")
         row, place, value = line[:3]
         if place not in places:
-            raise ReportError(f"{path} line {number_} is at {place!r}, the run is at {places[0]!r}")
-        values.setdefault(row, []).append(number(value, f"{path} line {number_}"))
+            raise ReportError(f"{path} line {line_number} is at {place!r}, the run is at {places[0]!r}")
+        values.setdefault(row, []).append(number(value, f"{path} line {line_number}"))
     return values
 
 
