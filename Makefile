@@ -73,8 +73,8 @@ loop-behavioural: rtl
 # bench's build folder on every call. The loop bench runs two ngspice processes,
 # so 4 jobs fill 8 cores (WIRE_JOBS=2 on a shared machine), and its runs are
 # started first. The whole run costs about 480 CPU-minutes (ring about 25 and
-# loop about 50 a corner and wire load, divider and buffer about 2) and is not
-# part of CI.
+# loop about 50 a corner and wire load, divider 1.6 and buffer 0.5), about 1.5
+# hours on eight cores, and is not part of CI.
 WIRE_DIR     ?= build/wire_doubled
 WIRE_JOBS    ?= 4
 WIRE_BENCHES := loop ring div16 clkbuf

@@ -239,6 +239,10 @@ def row_entry(row, single, doubled):
         entry["movement"] = None
         failed = [run for run in (single, doubled) if run is not None and run.failure]
         entry["result"] = "run failed" if failed else "not run"
+        for key, load, other in (("single", 1, 2), ("doubled", 2, 1)):
+            if entry[key] and not failed:
+                verdict = "met" if entry[key][1] >= 0 else "missed"
+                entry["result"] = f"{verdict} at wire = {load} (wire = {other} not run)"
     return entry
 
 
@@ -356,9 +360,12 @@ def render(runs, rows):
               "row's unit, and is negative where the row is missed. The movement is the",
               "margin at wire = 2 less the margin at wire = 1, so a negative movement means",
               "the doubled wire loads take margin away.", ""]
-    if lost:
-        lines += ["These rows are met at wire = 1 and missed at wire = 2: "
-                  + ", ".join(f"{entry['row'].name} at {entry['corner']}" for entry in lost) + ".", ""]
+    missed = [entry for entry in row_entries if entry["doubled"] and entry["doubled"][1] < 0]
+    for text, entries in (("met at wire = 1 and missed at wire = 2", lost), ("missed at wire = 2", missed)):
+        if entries:
+            lines += textwrap.wrap(f"These rows are {text}: "
+                                   + ", ".join(f"{entry['row'].name} at {entry['corner']}" for entry in entries)
+                                   + ".", 80) + [""]
     lines += ["Every specification row of the four benches is compared in the next table.", ""]
     body = []
     for entry in row_entries:

@@ -140,8 +140,9 @@ def test_run_left_out_reads_not_run(tmp_path):
     text, failed, _ = report.render(runs, ROWS)
     lines = [line.strip() for line in text.splitlines()]
     start = lines.index("* - clkbuf_rise")
-    assert lines[start + 3:start + 9] == ["- not run", "- not run", "- 6", "- 9", "- not run", "- not run"]
+    assert lines[start + 3:start + 8] == ["- not run", "- not run", "- 6", "- 9", "- not run"]
     assert failed == [] and "``clkbuf_tt_w1``" in text
+    assert lines[start + 8] == "- met at wire = 2 (wire = 1 not run)"
 
 
 def test_missing_values_file_fails_the_run(tmp_path):
@@ -215,6 +216,7 @@ def test_main_writes_the_report_and_fails_on_a_failed_run(tmp_path):
     clkbuf_run(tmp_path / "second", "clkbuf_tt_w2", 16.0, 5.0)
     assert report.main([str(tmp_path / "second"), str(output), "clkbuf_tt_w1", "clkbuf_tt_w2"]) == 0
     assert "lost at wire = 2" in output.read_text()
+    assert "These rows are missed at wire = 2: clkbuf_rise at tt." in output.read_text()
 
 
 def test_rows_of_the_project_configuration_carry_their_limits():
