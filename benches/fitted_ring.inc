@@ -24,4 +24,5 @@ cosc_y osc_y vss 1p
 bfb     fb_a vss v = {vdd/2}*(1 + tanh(50*v(osc_x)))
 rfb     fb_a fb_r 2k
 xbuf_fb vss vdd fb_r fb BUFx2_ASAP7_75t_R
+cwfb    fb   vss {1f*wire*cfac}                  $ the divider's fb wire
 .ends fitted_ring
