@@ -46,10 +46,18 @@ WINDOW_START = 50e-12                  # charge window opens before the first ed
 # trapezoidal integration and trtol 1, because gear at 5 ps read the net charge
 # 1.5 ps of Ip low at tt against a 0.25 ps run; this setting stays within
 # 0.2 ps at tt, ss and ff.
-DECISION_OPTIONS = ".option klu method=gear chgtol=1e-16"
-DECISION_STEP = "5p"
-CHARGE_OPTIONS = ".option klu method=trap chgtol=1e-16 trtol=1 rshunt=1e10 abstol=1e-10"
-CHARGE_STEP = "5p"
+DECISION = (".option klu method=gear chgtol=1e-16", "5p")
+CHARGE = (".option klu method=trap chgtol=1e-16 trtol=1 rshunt=1e10 abstol=1e-10", "5p")
+
+# A run that still stops with "timestep too small" is run again once at the
+# transistor deck's numerics (default charge tolerance, 2 ps, or 1 ps above
+# the nominal supply), which decided every edge of the skew deck at each
+# corner. At ff the first search of the bench stopped 46 ps after ref_clk on
+# an edge 0.04 ps from the threshold. The charge run falls back to gear at 1 ps,
+# which read the net charge within 0.11 ps of the 0.25 ps run at tt.
+NOMINAL_VDD = 0.7
+DECISION_FALLBACK = ".option klu method=gear"
+CHARGE_FALLBACK = (".option klu method=gear rshunt=1e10 abstol=1e-10", "1p")
 
 # The loop runs the proportional path at its highest gain (1.5 times Ip), and
 # the net pulse is its charge over the gain-1 current, the unit of the spur
@@ -146,7 +154,11 @@ def drivers(ref, fb):
     ]
 
 
-def decision_deck(definitions, edges, vdd, offset_source):
+def transistor_step(vdd):
+    return "1p" if vdd > NOMINAL_VDD + 5e-4 else "2p"
+
+
+def decision_deck(definitions, edges, vdd, offset_source, numerics=DECISION):
     """One ref edge and one fb edge OFFSET_SOURCE later at the sources, after a supply ramp.
 
     The ramp starts every run from the same state, so no decision depends on
@@ -165,10 +177,10 @@ def decision_deck(definitions, edges, vdd, offset_source):
         "* The PFD's outputs are left open, since only its clock pins load the edges",
         f"xedges ref_in q4 ref_clk fb_clk bb up upb dn dnb vdd 0 {edges}",
         "",
-        DECISION_OPTIONS,
+        numerics[0],
         ".control",
         "set num_threads=1",
-        f"tran {DECISION_STEP} {DECISION_STOP * 1e12:.0f}p 0 {DECISION_STEP}",
+        f"tran {numerics[1]} {DECISION_STOP * 1e12:.0f}p 0 {numerics[1]}",
         f"wrdata decision.txt {' '.join(DECISION_SAVED)}",
         "echo run_done = 1",
         ".endc",
@@ -208,7 +220,7 @@ def static_lines(vdd):
     ]
 
 
-def charge_deck(definitions, front, vdd, offset_source, start=None):
+def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHARGE):
     """One reference cycle from the operating point, the fb edge OFFSET_SOURCE after ref's.
 
     START ({node: volts}) places .nodeset lines. Without it the run writes its
@@ -230,11 +242,11 @@ def charge_deck(definitions, front, vdd, offset_source, start=None):
         "vprop prop_out vctl 0",
         "",
         *nodeset(start),
-        CHARGE_OPTIONS,
+        numerics[0],
         ".control",
         "set num_threads=1",
         *(["op", "print all > operating.txt"] if start is None else []),
-        f"tran {CHARGE_STEP} {stop * 1e12:.1f}p 0 {CHARGE_STEP}",
+        f"tran {numerics[1]} {stop * 1e12:.1f}p 0 {numerics[1]}",
         "let vctl_idle = v(vctl)[0]",
         "let up_idle = v(xfront.up)[0]",
         "let dn_idle = v(xfront.dn)[0]",
@@ -437,17 +449,29 @@ class Bench:
         self.netlist_text = Path(netlist).read_text()
         self.count = 0
         self.start = None
+        self.fallbacks = []
 
-    def run(self, label, body, expect=("run_done",)):
+    def run(self, label, body, expect=("run_done",), fallback=None):
+        """One deck; on a collapse of the step, FALLBACK once in its place."""
         self.count += 1
         name = f"{label}_{self.count:04d}"
         folder = self.workdir / name
-        figures, _ = spice.run(name, body, folder, self.header, self.netlist, expect=expect)
+        try:
+            figures, _ = spice.run(name, body, folder, self.header, self.netlist, expect=expect)
+        except spice.SpiceError as error:
+            if fallback is None or "imestep too small" not in str(error):
+                raise
+            self.fallbacks.append(name)
+            print(f"{name}: step collapsed, run again at the transistor deck's numerics", file=sys.stderr)
+            folder = self.workdir / f"{name}_fallback"
+            figures, _ = spice.run(f"{name}_fallback", fallback, folder, self.header, self.netlist, expect=expect)
         return figures, folder
 
     def decide(self, label, definitions, edges, offset_source):
         """bb and the edge times of one decision run."""
-        _, folder = self.run(label, decision_deck(definitions, edges, self.vdd, offset_source))
+        fallback = (DECISION_FALLBACK, transistor_step(self.vdd))
+        _, folder = self.run(label, decision_deck(definitions, edges, self.vdd, offset_source),
+                             fallback=decision_deck(definitions, edges, self.vdd, offset_source, fallback))
         wave = measure.read_wrdata(folder / "decision.txt", DECISION_SAVED)
         times = edge_times(wave["time"], wave, DECISION_SAVED[:4], self.vdd)
         bit = decision(wave["v(xedges.xbbpd.outn)"][-1], wave["v(xedges.xbbpd.outp)"][-1],
@@ -462,7 +486,9 @@ class Bench:
         operating point unsolved at tt without it.
         """
         figures, folder = self.run(label, charge_deck(definitions, front, self.vdd, offset_source, self.start),
-                                   expect=("run_done", "vctl_idle", "up_idle", "dn_idle"))
+                                   expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
+                                   fallback=charge_deck(definitions, front, self.vdd, offset_source, self.start,
+                                                        CHARGE_FALLBACK))
 
         # A flip-flop holds either state at DC, and a PFD output held high at
         # the start would add its whole wait to the cycle's charge
@@ -548,6 +574,8 @@ def main():
 
     results = [seed_run(bench, f"seed{seed:02d}", seed, nominal["threshold"], skew_ps) for seed in SEEDS]
     report(nominal, results, current)
+    print(f"fallback_runs = {len(bench.fallbacks)}")
+    print(f"runs = {bench.count}")
     print(f"cpu_s = {children_cpu():.1f}")
 
 
