@@ -205,3 +205,9 @@ def test_operating_point_fails_on_garbled_or_empty_text():
         detector.operating_point("bb = high\n")
     with pytest.raises(MeasureError):
         detector.operating_point("vsup#branch = 1e-3\n")
+
+
+def test_fallback_step_follows_the_supply_as_in_the_transistor_deck():
+    assert detector.transistor_step(0.735) == "1p"
+    assert detector.transistor_step(0.70) == "2p"
+    assert detector.transistor_step(0.665) == "2p"
