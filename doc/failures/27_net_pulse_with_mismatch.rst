@@ -31,7 +31,12 @@ as follows.
 - Mismatch on the proportional path alone gave a net pulse sigma of
   4.2 ps (|mean| + 3 sigma 15.8 ps), so the source and sink mirrors and the
   replica are not the main part.
+- Mismatch on the PFD alone gave 9.6 ps (33.1 ps).
 - The same six seeds with every block drawn gave 21.0 ps of sigma.
+
+A draw limited to one part takes other values from the generator, so these
+runs share seed numbers but not draws, and six seeds give sigma within
+about 30 %.
 
 The static phase error carries the paths' delays. The reference buffer's
 two cells take 36.2 ps at tt and the divider's output buffer 27.3 ps, so
@@ -45,11 +50,15 @@ committed design. Neither was kept.
 
 - A full-size replica (200, 64, 48 and 200 fins, with 1.2 pF in place of
   300 fF to keep its pole) gave +4.4, +2.8, -9.3, +25.5, +23.7 and -9.8 ps,
-  a sigma of 15.4 ps. The two largest seeds stayed above the 22 ps row.
+  a sigma of 15.4 ps. The two largest seeds stayed above the 22 ps row. The
+  PFD deck still met both its rows at ss (21.5 ps of charge for fb 20 ps
+  late, -19.2 ps for 20 ps early).
 - The full-size replica with the window-closing buffer removed, so that
   close is both_n itself, gave a sigma of 20.7 ps over the six seeds. The
   draw order changed with the removed cell, so its seeds differ from the
-  others.
+  others. The PFD deck missed its linearity row at ss with it (37.2 ps of
+  charge for fb 20 ps late, 118.96 ps for 100 ps), so the shorter window
+  does not pass the output stages.
 
 **Fix.** None is committed. The net pulse needs the PFD's zero and the
 BBPD's threshold to move together, for example with larger devices in the
