@@ -41,11 +41,11 @@ SOURCE_EDGE = 100e-12                  # falling edge of the reference source
 DECISION_STOP = 400e-12                # bb settles 170 ps after ref_clk at ss near the threshold
 WINDOW_START = 50e-12                  # charge window opens before the first edges
 
-# Decision runs take the BBPD skew deck's settling numerics, which decide
-# every edge near the threshold at tt, ss and ff. The charge runs add
-# trapezoidal integration and trtol 1, because gear at 5 ps read the net charge
-# 1.5 ps of Ip low at tt against a 0.25 ps run; this setting stays within
-# 0.2 ps at tt, ss and ff.
+# Decision runs take the BBPD skew deck's settling numerics, with which that
+# deck decided every edge near the threshold at tt, ss and ff. The charge runs
+# add trapezoidal integration and trtol 1. Gear at 5 ps read the net charge
+# 1.5 ps of Ip low at tt against a run at 0.25 ps, and this setting stays
+# within 0.2 ps of runs at 0.25 ps (tt) and 0.5 ps (ss, ff).
 DECISION = (".option klu method=gear chgtol=1e-16", "5p")
 CHARGE = (".option klu method=trap chgtol=1e-16 trtol=1 rshunt=1e10 abstol=1e-10", "5p")
 

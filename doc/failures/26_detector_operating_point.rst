@@ -20,7 +20,7 @@ failed to find any point for seed 6 at tt.
 
 **Fix.** The nominal charge run writes its operating point, and every seed
 starts from it as a ``.nodeset``, so its solution is sought next to the
-idle state. The same seed 6 at tt then solved in a few iterations. Each
+idle state. The same seed 6 at tt then solved. Each
 charge run also prints up and dn at its first point and fails when either
 is above a tenth of the supply, so a held PFD output can never pass as a
 net charge.
