@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* dac.sp: 4-bit current DAC into the control resistor, with mid-code replica
+* dac.sp: 4-bit thermometer current DAC into the control resistor
 * ----------------------------------------------------------------------------
 
 .subckt dac code0 code1 code2 code3 pbias vctl vmid vdd vss
@@ -14,45 +14,76 @@ xinv3 vss vdd code3 codeb3 INVx1_ASAP7_75t_R
 Nmin  vctl  pbias vdd  vdd pmos_lvt l=60n nfin=899  $ about 0.74 mA, vctl near 0.37 V at code 0
 
 * ---------------------------------------------------------------- unit sources
-* Bit k repeats the 6-fin unit 2^k times, each with its own series switch
-Nus0a  d0a  pbias  vdd  vdd pmos_lvt l=60n nfin=6    $ about 5 uA unit, 2.4 mV a code across the resistor
-Nuw0a  vctl codeb0 d0a  vdd pmos_lvt l=20n nfin=6    $ as wide as the source, so its drop stays a few mV
-Nus1a  d1a  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw1a  vctl codeb1 d1a  vdd pmos_lvt l=20n nfin=6
-Nus1b  d1b  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw1b  vctl codeb1 d1b  vdd pmos_lvt l=20n nfin=6
-Nus2a  d2a  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw2a  vctl codeb2 d2a  vdd pmos_lvt l=20n nfin=6
-Nus2b  d2b  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw2b  vctl codeb2 d2b  vdd pmos_lvt l=20n nfin=6
-Nus2c  d2c  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw2c  vctl codeb2 d2c  vdd pmos_lvt l=20n nfin=6
-Nus2d  d2d  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw2d  vctl codeb2 d2d  vdd pmos_lvt l=20n nfin=6
-Nus3a  d3a  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3a  vctl codeb3 d3a  vdd pmos_lvt l=20n nfin=6
-Nus3b  d3b  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3b  vctl codeb3 d3b  vdd pmos_lvt l=20n nfin=6
-Nus3c  d3c  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3c  vctl codeb3 d3c  vdd pmos_lvt l=20n nfin=6
-Nus3d  d3d  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3d  vctl codeb3 d3d  vdd pmos_lvt l=20n nfin=6
-Nus3e  d3e  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3e  vctl codeb3 d3e  vdd pmos_lvt l=20n nfin=6
-Nus3f  d3f  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3f  vctl codeb3 d3f  vdd pmos_lvt l=20n nfin=6
-Nus3g  d3g  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3g  vctl codeb3 d3g  vdd pmos_lvt l=20n nfin=6
-Nus3h  d3h  pbias  vdd  vdd pmos_lvt l=60n nfin=6
-Nuw3h  vctl codeb3 d3h  vdd pmos_lvt l=20n nfin=6
+* Fifteen equal units, unit k on for codes k and above, so every code step adds
+* exactly one unit and the 7-to-8 carry cannot reverse. 20 fins at four times the
+* length carry what 6 fins at 60 nm did with about half the current sigma. Longer
+* or wider units would leak more gate current through the DAC line's filter.
+Nu1   d1   pbias vdd  vdd pmos_lvt l=240n nfin=20  $ about 4.5 uA, 2.25 mV a code across the resistor
+Nu2   d2   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu3   d3   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu4   d4   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu5   d5   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu6   d6   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu7   d7   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu8   d8   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu9   d9   pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu10  d10  pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu11  d11  pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu12  d12  pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu13  d13  pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu14  d14  pbias vdd  vdd pmos_lvt l=240n nfin=20
+Nu15  d15  pbias vdd  vdd pmos_lvt l=240n nfin=20
+
+* ---------------------------------------------------------------- thermometer switch tree
+* The decode sits in the current path as series and parallel PMOS switches, which
+* costs 32 devices against about 80 for static gates. Units 8 to 15 share the
+* code3 switch and units 1 to 7 each bypass to vctl on code3; the same split
+* repeats on code2, code1 and code0 inside each half. A switch is 6 fins for every
+* unit that it carries, so no path drops more than a few mV.
+Ns3_d8   vctl codeb3 d8   vdd pmos_lvt l=20n nfin=48
+Ns3_d1   vctl codeb3 d1   vdd pmos_lvt l=20n nfin=6
+Ns3_d2   vctl codeb3 d2   vdd pmos_lvt l=20n nfin=6
+Ns3_d3   vctl codeb3 d3   vdd pmos_lvt l=20n nfin=6
+Ns3_d4   vctl codeb3 d4   vdd pmos_lvt l=20n nfin=6
+Ns3_d5   vctl codeb3 d5   vdd pmos_lvt l=20n nfin=6
+Ns3_d6   vctl codeb3 d6   vdd pmos_lvt l=20n nfin=6
+Ns3_d7   vctl codeb3 d7   vdd pmos_lvt l=20n nfin=6
+
+Ns2_d12  d8   codeb2 d12  vdd pmos_lvt l=20n nfin=24
+Ns2_d9   d8   codeb2 d9   vdd pmos_lvt l=20n nfin=6
+Ns2_d10  d8   codeb2 d10  vdd pmos_lvt l=20n nfin=6
+Ns2_d11  d8   codeb2 d11  vdd pmos_lvt l=20n nfin=6
+Ns2_d4   vctl codeb2 d4   vdd pmos_lvt l=20n nfin=24
+Ns2_d1   vctl codeb2 d1   vdd pmos_lvt l=20n nfin=6
+Ns2_d2   vctl codeb2 d2   vdd pmos_lvt l=20n nfin=6
+Ns2_d3   vctl codeb2 d3   vdd pmos_lvt l=20n nfin=6
+
+Ns1_d14  d12  codeb1 d14  vdd pmos_lvt l=20n nfin=12
+Ns1_d13  d12  codeb1 d13  vdd pmos_lvt l=20n nfin=6
+Ns1_d10  d8   codeb1 d10  vdd pmos_lvt l=20n nfin=12
+Ns1_d9   d8   codeb1 d9   vdd pmos_lvt l=20n nfin=6
+Ns1_d6   d4   codeb1 d6   vdd pmos_lvt l=20n nfin=12
+Ns1_d5   d4   codeb1 d5   vdd pmos_lvt l=20n nfin=6
+Ns1_d2   vctl codeb1 d2   vdd pmos_lvt l=20n nfin=12
+Ns1_d1   vctl codeb1 d1   vdd pmos_lvt l=20n nfin=6
+
+Ns0_d15  d14  codeb0 d15  vdd pmos_lvt l=20n nfin=6
+Ns0_d13  d12  codeb0 d13  vdd pmos_lvt l=20n nfin=6
+Ns0_d11  d10  codeb0 d11  vdd pmos_lvt l=20n nfin=6
+Ns0_d9   d8   codeb0 d9   vdd pmos_lvt l=20n nfin=6
+Ns0_d7   d6   codeb0 d7   vdd pmos_lvt l=20n nfin=6
+Ns0_d5   d4   codeb0 d5   vdd pmos_lvt l=20n nfin=6
+Ns0_d3   d2   codeb0 d3   vdd pmos_lvt l=20n nfin=6
+Ns0_d1   vctl codeb0 d1   vdd pmos_lvt l=20n nfin=6
 
 * ---------------------------------------------------------------- load resistor
 Rdac  vctl  vss  {500*rfac}
 
 * ---------------------------------------------------------------- mid-code replica
 * One eighth of Imin plus 7.5 units, (899 + 45) / 8 = 118 fins, into eight times
-* the resistor. The RC filter keeps the replica's own noise, which is eight times
-* that of vctl in power, out of the ring above 1 MHz.
+* the resistor. A 20-fin unit at 240 nm carries what 6 fins at 60 nm carry, so the
+* replica keeps its 60 nm devices. The RC filter keeps the replica's own noise,
+* which is eight times that of vctl in power, out of the ring above 1 MHz.
 Nrep  vrep  pbias vdd  vdd pmos_lvt l=60n nfin=118  $ mid-code current over eight
 Rrep  vrep  vss  {4k*rfac}                        $ eight times Rdac, same type
 Rmid  vrep  vmid {200k*rfac}                      $ filter, 0.8 MHz pole, settles in about 1.5 us
@@ -66,20 +97,20 @@ Cwb0    codeb0 vss {0.15f*wire*cfac}
 Cwb1    codeb1 vss {0.15f*wire*cfac}
 Cwb2    codeb2 vss {0.15f*wire*cfac}
 Cwb3    codeb3 vss {0.15f*wire*cfac}
-Cwd0a   d0a    vss {0.15f*wire*cfac}
-Cwd1a   d1a    vss {0.15f*wire*cfac}
-Cwd1b   d1b    vss {0.15f*wire*cfac}
-Cwd2a   d2a    vss {0.15f*wire*cfac}
-Cwd2b   d2b    vss {0.15f*wire*cfac}
-Cwd2c   d2c    vss {0.15f*wire*cfac}
-Cwd2d   d2d    vss {0.15f*wire*cfac}
-Cwd3a   d3a    vss {0.15f*wire*cfac}
-Cwd3b   d3b    vss {0.15f*wire*cfac}
-Cwd3c   d3c    vss {0.15f*wire*cfac}
-Cwd3d   d3d    vss {0.15f*wire*cfac}
-Cwd3e   d3e    vss {0.15f*wire*cfac}
-Cwd3f   d3f    vss {0.15f*wire*cfac}
-Cwd3g   d3g    vss {0.15f*wire*cfac}
-Cwd3h   d3h    vss {0.15f*wire*cfac}
+Cwd1    d1     vss {0.15f*wire*cfac}
+Cwd2    d2     vss {0.15f*wire*cfac}
+Cwd3    d3     vss {0.15f*wire*cfac}
+Cwd4    d4     vss {0.15f*wire*cfac}
+Cwd5    d5     vss {0.15f*wire*cfac}
+Cwd6    d6     vss {0.15f*wire*cfac}
+Cwd7    d7     vss {0.15f*wire*cfac}
+Cwd8    d8     vss {0.15f*wire*cfac}
+Cwd9    d9     vss {0.15f*wire*cfac}
+Cwd10   d10    vss {0.15f*wire*cfac}
+Cwd11   d11    vss {0.15f*wire*cfac}
+Cwd12   d12    vss {0.15f*wire*cfac}
+Cwd13   d13    vss {0.15f*wire*cfac}
+Cwd14   d14    vss {0.15f*wire*cfac}
+Cwd15   d15    vss {0.15f*wire*cfac}
 
 .ends dac
