@@ -8,7 +8,7 @@ LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
 
 RTL_INTEGRAL := rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
 
-.PHONY: all setup rtl test loop loop-step-check ring logic model fits signoff cosim-smoke loop-behavioural clean
+.PHONY: all setup rtl test loop loop-step-check ring ring-mismatch logic model fits signoff cosim-smoke loop-behavioural clean
 
 all: rtl
 
@@ -40,6 +40,14 @@ loop-step-check:
 ring:
 	signoff sim $(SIGNOFF) ring --corner tt
 	$(PYTHON) doc/plot_tuning.py build/signoff/ustrel.sim.ring/spec/ring/tt/tuning.csv doc/tuning_curves.png
+
+# signoff sim empties the bench's folder, so each corner's summary is kept aside
+ring-mismatch:
+	for corner in tt ss ff; do signoff sim $(SIGNOFF) ring_mismatch --corner $$corner && \
+	  mkdir -p build/ring_mismatch/$$corner && \
+	  cp build/signoff/ustrel.sim.ring_mismatch/spec/ring_mismatch/$$corner/ring_mismatch.json \
+	  build/ring_mismatch/$$corner/ || exit 1; done
+	$(PYTHON) benches/ring_mismatch.py --report build/ring_mismatch/tt build/ring_mismatch/ss build/ring_mismatch/ff
 
 logic:
 	signoff sim $(SIGNOFF) logic --corner tt

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import ring  # noqa: E402
-from model import jitter, measure, ringfit, spice, tuning, zmodel  # noqa: E402
+from model import dcmismatch, jitter, measure, mismatch, ringfit, spice, steps, tuning, zmodel  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Plan
@@ -81,7 +81,9 @@ MOD_SETTLE = 512
 
 ESTIMATE = ("jitter_ps is an estimate: the ring's random part comes from .noise at the cycle's bias points "
             "and an impulse sensitivity function from charge kicks in one transient, the control-line part "
-            "from .noise through the measured Kv, and the modulator and dither parts from the model; "
+            "from .noise through the measured Kv, and the modulator and dither parts from the model with the "
+            "DAC step scaled to the worst step around the operating code over 16 mismatch seeds "
+            f"(sigma {1e3 * mismatch.SIGMA_VT:g} mV times sqrt(nfin)); "
             "the detectors, divider and reference are not included")
 
 
@@ -513,6 +515,35 @@ def shaped(transfer, frequencies, psd):
     return jitter.integrate(frequencies, psd * transfer.error_gain(frequencies) ** 2, *BAND)
 
 
+def with_step(fit, band, code, ratio):
+    """The fit with the code step of one band scaled by ratio about the operating code,
+    whose rate stays as it was."""
+    ratio = float(ratio)
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise measure.MeasureError(f"a step ratio of {ratio} cannot scale the DAC")
+    rate = fit.frequency(band, code)
+    slope, curve, base = list(fit.slope_hz), list(fit.curve_hz), list(fit.base_hz)
+    slope[band] *= ratio
+    curve[band] *= ratio
+    base[band] = rate - slope[band] * code - curve[band] * code ** 2
+    return dataclasses.replace(fit, base_hz=base, slope_hz=slope, curve_hz=curve)
+
+
+def dac_step_ratio(netlist, workdir, header, code):
+    """Worst DAC step around the operating code over the mismatch seeds, in nominal steps.
+
+    Each seed gives its largest step among those that the loop crosses at code, and
+    the figure is the worse of the worst seed and |mean| + 3 sigma.
+    """
+    before = children_cpu()
+    nominal, seeded = dcmismatch.dac_levels(netlist, workdir, header)
+    CPU_S["mismatch"] = children_cpu() - before
+    step = steps.nominal_step(nominal)
+    used = steps.used_steps(code)
+    largest = [steps.largest_step(steps.relative_steps(levels, step), used) for levels in seeded.values()]
+    return steps.worst_of(largest, "high"), step
+
+
 def modulator_terms(fit, band, code):
     """Worst modulator jitter over the accumulator fractions, and the dither's own share.
 
@@ -607,8 +638,12 @@ def main():
     figures["isf_peak_ps_per_fc"] = float(np.max(np.abs(isf["sensitivity"]))) * 1e-3
     figures["isf_mean_ps_per_fc"] = float(np.mean(isf["sensitivity"])) * 1e-3
 
-    # deterministic part from the model
-    modulator_ps, fraction, dither_ps, integral_ps = modulator_terms(local, band, code)
+    # deterministic part from the model, at the worst DAC step over the seeds
+    step_ratio, nominal_step = dac_step_ratio(netlist, workdir, header, code)
+    figures["dac_step_worst_lsb"] = step_ratio
+    figures["dac_step_nominal_mv"] = nominal_step * 1e3
+    modulator_ps, fraction, dither_ps, integral_ps = modulator_terms(with_step(local, band, code, step_ratio),
+                                                                     band, code)
     terms.update(modulator=modulator_ps, dither=dither_ps, integral=integral_ps)
     figures["modulator_worst_fraction"] = fraction
 
@@ -620,7 +655,7 @@ def main():
     random = math.sqrt(sum(terms[name] ** 2 for name in terms if name not in ("modulator", "dither", "integral")))
     figures["jitter_random_ps"] = random * 1e12
     total = 1e12 * math.sqrt(sum(value ** 2 for value in terms.values()))
-    for group in ("ring", "isf", "noise"):
+    for group in ("ring", "isf", "noise", "mismatch"):
         figures[f"cpu_s_{group}"] = CPU_S.get(group, 0.0)
     figures["wall_s_measure"] = clock.monotonic() - started
 
