@@ -103,6 +103,9 @@ enable and reads the next five. The runs are listed in the next table.
      - Every source referred to vctl, through the ring's ps and nx lines,
        with a kit inverter of its own on every line, since their noise is
        the lines term
+   * - DC sweeps of the bias block and DAC over codes 0 to 15
+     - vctl at every code, once without mismatch and once for each of 16
+       mismatch seeds, for the DAC step that the modulator term uses
 
 The fit of the swept settings is saved as ``fit_CORNER.json`` in the
 bench's folder, and the lock time comes from the logic's cocotb harness
@@ -137,7 +140,20 @@ part refers every other source to vctl through ``.noise`` and gives
 :math:`S_x = S_{\dot x}/(2\pi f)^2` shaped by :math:`|1 - H|^2`. The
 modulator and dither parts come from the model in lock at 6 GHz, as the
 spectrum of its per-cycle phase error. The modulator term is the worst of
-64 accumulator fractions with the accumulator held. Every part is
+64 accumulator fractions with the accumulator held.
+
+The model's DAC is ideal, so its step in the band used is scaled to the
+worst step measured with mismatch. Every device of the bias block and the
+DAC takes a threshold shift of 25 mV over the square root of its fins (one
+sigma, seeds 1 to 16), and a DC sweep gives vctl at every code. Each seed
+gives its largest step among the three from floor(c) - 1 to floor(c) + 2
+around the operating code c, because the modulator alternates between
+floor(c) and the code above, its dither can reach one code lower, and the
+bang-bang path moves less than a code. The figure is the worse of the
+worst seed and the mean plus three sigma, in units of the nominal step.
+The held loop is linear in the step, so the modulator term grows by
+exactly that ratio. The scaled fit keeps the rate at the operating code,
+and the dither and wander terms use it too. Every part is
 integrated from 1 to 100 MHz and the parts add in power.
 
 The estimate has these limits:
@@ -155,12 +171,12 @@ The estimate has these limits:
 4. Results
 ==========
 
-Every figure in the next table comes from the model bench in the CI run of
-commit 1340341 on 2026-12-22 (``signoff run`` on a clean clone, with the
-other benches sharing the machine), at the loop's gain of 1.5, so each is
-the model fed by schematic simulations of that corner. The jitter figures
-are estimates, as set out in section 3; the jitter row is judged at tt
-only.
+Every figure in the next table comes from the model bench run by
+``signoff sim signoff/ustrel.toml model --corner CORNER`` on 2026-12-22,
+one corner at a time beside other work on the machine, with the
+thermometer DAC, at the loop's gain of 1.5, so each is the model fed by
+schematic simulations of that corner. The jitter figures are estimates, as
+set out in section 3; the jitter row is judged at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -171,75 +187,84 @@ only.
      - ss
      - ff
    * - Bandwidth at 4 GHz, 250 MHz reference (MHz)
-     - 9.42
-     - 6.46
-     - 11.41
+     - 9.44
+     - 6.58
+     - 11.40
    * - Bandwidth at 6 GHz, 375 MHz reference (MHz)
-     - 9.54
-     - 6.52
-     - 11.74
+     - 9.56
+     - 6.64
+     - 11.75
    * - Kick up and down, 6 GHz band, held at gain 1 (MHz)
-     - 615, 656
-     - 400, 474
-     - 779, 785
+     - 620, 654
+     - 413, 476
+     - 781, 784
    * - Kv (GHz/V), DAC step at 6 GHz (MHz)
-     - 8.51, 19.1
-     - 6.81, 14.7
-     - 9.86, 22.1
+     - 7.63, 17.3
+     - 5.76, 13.2
+     - 9.28, 20.5
+   * - Worst DAC step around the operating code over 16 seeds (nominal steps)
+     - 1.51
+     - 1.34
+     - 1.92
    * - Jitter, ring stages from the ISF (ps)
-     - 3.09
-     - 3.68
-     - 2.76
+     - 3.10
+     - 3.64
+     - 2.77
    * - Jitter, ring control current (ps)
-     - 2.17
-     - 2.64
-     - 1.84
-   * - Jitter, bias lines (ps)
-     - 1.78
-     - 1.74
-     - 2.05
-   * - Jitter, DAC on vctl (ps)
-     - 1.16
-     - 1.21
-     - 1.19
-   * - Jitter, proportional path on vctl (ps)
-     - 0.007
-     - 0.009
-     - 0.005
-   * - Jitter, modulator, worst of 64 fractions (ps)
+     - 1.94
      - 2.22
-     - 1.75
-     - 2.55
+     - 1.74
+   * - Jitter, bias lines (ps)
+     - 1.58
+     - 1.44
+     - 1.93
+   * - Jitter, DAC on vctl (ps)
+     - 1.05
+     - 1.02
+     - 1.12
+   * - Jitter, proportional path on vctl (ps)
+     - 0.006
+     - 0.008
+     - 0.004
+   * - Jitter, modulator at the worst DAC step, worst of 64 fractions (ps)
+     - 3.05
+     - 2.11
+     - 4.52
    * - Jitter, LFSR dither (ps)
+     - 0.004
      - 0.003
-     - 0.002
-     - 0.003
+     - 0.006
    * - Jitter, bang-bang wander of the integral path (ps)
-     - 0.37
-     - 0.45
-     - 0.41
+     - 0.50
+     - 0.54
+     - 0.73
    * - Integrated jitter, 1 to 100 MHz at 6 GHz (ps)
-     - 4.88
-     - 5.32
-     - 4.83
+     - 5.15
+     - 5.10
+     - 6.06
    * - Lock time at 250 MHz, band search included (us)
      - 4.08
      - 4.08
      - 4.08
-   * - Bench CPU, and wall time in the CI run (s)
-     - 362, 487
-     - 339, 445
-     - 362, 502
+   * - Bench CPU (s), of which the DAC mismatch sweeps
+     - 472, 84
+     - 516, 117
+     - 633, 126
 
 The specification sets jitter at the typical corner, where the estimate of
-4.88 ps meets the 5 ps limit by 0.12 ps and misses the 4 ps stretch figure.
-The same estimate was 10.3 ps at gain 1 and 8.5 ps at gain 1.5 with the
-control path at 0.28 times the starver current (ring control current 7.0,
-bias lines 3.1, ring stages 2.7, modulator 2.1 and DAC 1.1 ps). The
-stages' own noise through the ISF is now the largest term. The bandwidth
-meets its 6 to 20 MHz window at every corner, with least margin at ss
-(6.46 MHz), where the kick is 0.4 GHz at gain 1. Lock time meets 5 us at all
-three corners.
+5.15 ps misses the 5 ps limit. With the ideal DAC the same run's modulator
+term would be 2.02 ps and the total 4.60 ps, so the DAC's mismatch adds
+about 1 ps (see the failure note on the modulator term with measured DAC
+steps). The DAC's step in Hz is taken from DC settings, which carry the
+reach lost to the units' gate leakage, so the modulator's fast code
+changes see a step about 10 % larger than the one used here. The same
+estimate was 4.88 ps at tt with the binary DAC and an ideal modulator step
+(CI run of commit 1340341), 10.3 ps at gain 1 and 8.5 ps at gain 1.5 with
+the control path at 0.28 times the starver current. The bandwidth meets
+its 6 to 20 MHz window at every corner, with least margin at ss, and lock
+time meets 5 us at all three corners. At ff the operating code sits near 3.3,
+where the worst step over the seeds is 1.92 nominal steps, and the estimate
+there is 6.06 ps.
 
 5. Committed fits
 =================
