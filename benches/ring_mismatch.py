@@ -66,14 +66,12 @@ def corner_figures(per_seed):
 # One corner through signoff sim
 # ----------------------------------------------------------------------------
 
-def sweep_bands(fit, margin=0.2e9):
-    """Consecutive bands whose pairs can touch 4 to 6 GHz on the committed fit, with
-    a margin for the fit's age and the seeds' spread."""
-    bands = [band for band in range(zmodel.BANDS)
-             if fit.frequency(band, 15) >= TARGET_LOW_HZ - margin and fit.frequency(band, 0) <= TARGET_HIGH_HZ + margin]
-    if not bands:
-        raise SystemExit("no band of the committed fit touches 4 to 6 GHz")
-    return list(range(bands[0], min(bands[-1] + 2, zmodel.BANDS)))
+def sweep_bands(fit):
+    """Every band. A seed can move the control current by about 30 %, and at ff
+    seed 7 left a sweep of the bands near 4 to 6 GHz on the fit with no pair
+    in the range."""
+    return list(range(zmodel.BANDS))
+
 
 def run_corner():
     header, netlist, workdir = spice.environment()
@@ -98,6 +96,7 @@ def run_corner():
     result = corner_figures(per_seed)
     result.update({
         "dac_band": dac_band,
+        "bands_swept": f"{swept[0]} to {swept[-1]}",
         "nominal_step_mhz": nominal_code_step * slope / 1e6,
         "nominal_overlap_pct": seed_figures(bands, codes, slope, offset, nominal_code_step)["overlap_pct"],
         "seeds": len(per_seed),
@@ -111,7 +110,10 @@ def run_corner():
           f"{dcmismatch.SEEDS[-1]}, DC operating points of the stopped ring turned into Hz by the nominal "
           f"line through the committed fit of {corner}")
     for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        if isinstance(value, str):
+            print(f"{name}: {value}")
+        else:
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
 # ----------------------------------------------------------------------------
@@ -158,7 +160,7 @@ def report(folders, output):
         f"threshold shift from a seeded normal draw of {summaries[0]['sigma_vt_v'] * 1e3:g} mV over the square",
         f"root of its fins, for seeds {dcmismatch.SEEDS[0]} to {dcmismatch.SEEDS[-1]}, the same seeds at every corner.",
         "The ring is stopped, and DC operating points give the current of its",
-        "sum diode at codes 0 and 15 of every band and at every code of the band",
+        "sum diode at codes 0 and 15 of the bands swept and at every code of the band",
         "nearest 6 GHz. The currents become rates through a line fitted to the",
         "nominal currents against the committed ring fit of the same corner, so",
         "the figures are schematic DC results turned into Hz by the measured",
@@ -187,6 +189,9 @@ def report(folders, output):
     for key, label, form in ROWS:
         lines.append(f"   * - {label}")
         lines += [f"     - {form.format(item['figures'][key])}" for item in summaries]
+    # Runs before the bench swept every band read only those within 0.2 GHz of 4 to 6 GHz on the fit
+    lines.append("   * - Bands swept")
+    lines += [f"     - {item['figures'].get('bands_swept', 'near 4 to 6 GHz')}" for item in summaries]
     lines.append("")
     Path(output).write_text("\n".join(lines))
 

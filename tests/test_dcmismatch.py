@@ -189,10 +189,6 @@ def test_with_step_scales_the_step_and_keeps_the_operating_rate():
 
 
 # ---------------------------------------------------------------- swept bands
-def test_sweep_bands_cover_4_to_6_ghz_on_the_fit():
+def test_sweep_bands_cover_every_band():
     fit = zmodel.RingFit.load(ROOT / "tests" / "cases" / "fit_tt.json")
-    bands = ring_bench.sweep_bands(fit)
-    assert bands == list(range(bands[0], bands[-1] + 1))
-    assert bands[0] == 0 or fit.frequency(bands[0] - 1, 15) < 4e9
-    assert fit.frequency(bands[-1], 0) > 6e9
-    assert fit.band_for(6e9) in bands and fit.band_for(4e9) in bands
+    assert ring_bench.sweep_bands(fit) == list(range(32))
