@@ -14,7 +14,9 @@ parts have gaps between bands at 4 to 6 GHz. At ss the nominal overlap is
 25.8 % (ring bench 25.8 %), 10 seeds fall below 15 % and the worst seed
 reaches -37 %. The ff run stopped at seed 7, whose bands had all moved out
 of the 4 to 6 GHz window of the bands that it swept, so ff has no figures
-yet and the bench now sweeps every band. The same seeds show the DAC's reach in the ring's control
+yet and the bench now sweeps every band. The tt and ss figures come from
+the bands within 0.2 GHz of 4 to 6 GHz on the committed fit, so a seed whose
+bands moved further may hide a pair that overlaps less. The same seeds show the DAC's reach in the ring's control
 current at 0.31 to 0.85 of nominal, with each seed's steps spread around
 its own reduced value (0.26 to 0.39 nominal steps at seed 7), so the whole
 tuning gain moves with the seed. At
