@@ -58,8 +58,7 @@ def seeded(netlist_text, wrapper, top, seed):
     if seed is None:
         return "", top
     definitions, name, _ = mismatch.mismatched(netlist_text + wrapper, top, seed)
-    tag = f"__s{seed}m"
-    return re.sub(r"__mm(\d+)\b", tag + r"\1", definitions), re.sub(r"__mm(\d+)\b", tag + r"\1", name)
+    return definitions, name
 
 
 def code_sources(drive=None):

@@ -88,7 +88,7 @@ def mismatched(netlist_text, top, seed, sigma=SIGMA_VT, select=None):
     """Copies of TOP and everything below it, each device with its own draw.
 
     Returns (definitions, name, draws): the text of the copied subcircuits to
-    append after NETLIST_TEXT, the name of TOP's copy, and a list of
+    append after NETLIST_TEXT, named after the seed so that seeds can share a deck, the name of TOP's copy, and a list of
     (instance path, model, nfin, delvtrand in V). SELECT, a function of the
     dotted instance path, limits the draw to the devices it accepts.
     """
@@ -134,7 +134,7 @@ def mismatched(netlist_text, top, seed, sigma=SIGMA_VT, select=None):
         if not changed:
             return name
         count[0] += 1
-        copy = f"{name}__mm{count[0]}"
+        copy = f"{name}__s{seed}m{count[0]}"
         head = header.split()
         head[1] = copy
         copies.append("\n".join([" ".join(head)] + lines + [f".ends {copy}"]))

@@ -51,10 +51,18 @@ def test_every_device_of_every_instance_draws():
     paths = [draw[0] for draw in draws]
     assert paths == ["xp.x1.Np", "xp.x1.Nn", "xp.x2.Np", "xp.x2.Nn", "xp.Nk", "xi.Np", "xi.Nn"]
     assert len({draw[3] for draw in draws}) == len(draws)
-    assert name.startswith("dut__mm")
-    assert definitions.count(".subckt inv__mm") == 3
+    assert name.startswith("dut__s3m")
+    assert definitions.count(".subckt inv__s3m") == 3
     assert definitions.count("delvtrand=") == 7
     assert "$" not in definitions
+
+
+def test_seeds_share_a_deck():
+    first = mismatch.mismatched(CELLS, "dut", 1)[0]
+    second = mismatch.mismatched(CELLS, "dut", 2)[0]
+    names = [set(line.split()[1] for line in text.splitlines() if line.startswith(".subckt"))
+             for text in (first, second)]
+    assert names[0] and not names[0] & names[1]
 
 
 def test_sample_sigma_within_ten_percent():
