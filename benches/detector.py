@@ -76,13 +76,12 @@ CHARGE_SAVED = ["v(ref_in)", "v(q4)", "v(ref_clk)", "v(fb_clk)", "i(vprop)"]
 # Blocks under test
 # ----------------------------------------------------------------------------
 
-# The divider's output buffer and its fb route are copied from div16, so that
-# they carry mismatch while its TSPC stages stay out of the deck.
+# The divider's output stage is div16's own, so that it carries mismatch while
+# its TSPC stages stay out of the deck.
 WRAPPERS = """
 .subckt detector_edges ref_in q4 ref_clk fb_clk bb up upb dn dnb vdd vss
 xrefbuf ref_in ref_clk vdd vss refbuf
-xfbbuf  vss vdd q4 fb_clk BUFx2_ASAP7_75t_R
-cfb     fb_clk vss {1f*wire*cfac}
+xfbbuf  q4 fb_clk vdd vss div16_fb
 xpfd    ref_clk fb_clk up upb dn dnb vdd vss pfd
 xbbpd   ref_clk fb_clk bb vdd vss bbpd
 .ends detector_edges

@@ -23,6 +23,5 @@ cosc_y osc_y vss 1p
 * a resistor separates them
 bfb     fb_a vss v = {vdd/2}*(1 + tanh(50*v(osc_x)))
 rfb     fb_a fb_r 2k
-xbuf_fb vss vdd fb_r fb BUFx2_ASAP7_75t_R
-cwfb    fb   vss {1f*wire*cfac}                  $ the divider's fb wire
+xbuf_fb fb_r fb vdd vss div16_fb
 .ends fitted_ring

@@ -71,7 +71,7 @@ Np4g q4   qb4 vdd  vdd pmos_lvt l=20n nfin=1  $ q4 route and the fb buffer input
 Nn4g q4   qb4 vss  vss nmos_lvt l=20n nfin=1  $ q4 route and the fb buffer input
 
 * ---------------------------------------------------------------- outputs
-xfb   vss vdd q4 fb   BUFx2_ASAP7_75t_R  $ two PFD flop clocks, the BBPD input and the logic
+xfb   q4 fb vdd vss div16_fb
 xdiv2 vss vdd q1 div2 BUFx2_ASAP7_75t_R  $ keeps the div2 load off stage 2's clock
 
 * ---------------------------------------------------------------- wire loads
@@ -84,7 +84,6 @@ cq1   q1   vss {1f*wire*cfac}
 cq2   q2   vss {1f*wire*cfac}
 cq3   q3   vss {1f*wire*cfac}
 cq4   q4   vss {1f*wire*cfac}
-cfb   fb   vss {1f*wire*cfac}
 cdiv2 div2 vss {1f*wire*cfac}
 
 crst  rst  vss {0.15f*wire*cfac}
@@ -114,3 +113,15 @@ cy3   y3   vss {0.15f*wire*cfac}
 cy4   y4   vss {0.15f*wire*cfac}
 
 .ends div16
+
+* ---------------------------------------------------------------- fb output stage
+* The reference buffer's two cells are about 9 ps slower than this buffer, so
+* without the pad the loop settles with q4 3 to 5 ps late on ref_in. The pad
+* delays fb by about 2, 3.4 and 1.1 ps at tt, ss and ff, which centres the settled
+* phase between the corners. Its own subcircuit lets the fitted ring and the
+* detector bench carry the same stage.
+.subckt div16_fb q4 fb vdd vss
+xbuf  vss vdd q4 fb BUFx2_ASAP7_75t_R  $ two PFD flop clocks, the BBPD input and the logic
+cfb   fb  vss {1f*wire*cfac}
+cpad  fb  vss {0.55f*cfac}           $ about 3.6 ps a fF at tt on this buffer
+.ends div16_fb

@@ -164,7 +164,7 @@ def test_offsets_at_the_sources_and_pins():
 
 STUBS = "\n".join(
     f".subckt {name} {ports}\nN1 a b vss vss nmos_lvt l=20n nfin=4\n.ends {name}"
-    for name, ports in (("refbuf", "ref_in ref vdd vss"), ("BUFx2_ASAP7_75t_R", "vss vdd a y"),
+    for name, ports in (("refbuf", "ref_in ref vdd vss"), ("div16_fb", "q4 fb vdd vss"),
                         ("pfd", "ref fb up upb dn dnb vdd vss"), ("bbpd", "ref fb bb vdd vss"),
                         ("prop", "up upb dn dnb en gain0 gain1 pbias nbias vctl vdd vss")))
 
