@@ -42,14 +42,16 @@ RING_START = 0.15e-9      # first edges of the ring after its enable at 40 ps
 # Cycle counts of the runs
 TRIM_SETTLE = 2           # trim chains: the differences between codes settle within two cycles
 TRIM_READ = 2
+CHAIN_GROUP = 4           # chains a deck: nine in one deck took a quarter more CPU than three of three
 RAW_SETTLE = 2            # ring run at the neutral code
-RAW_READ = 3
+RAW_READ = 2
 FINAL_SETTLE = 3
-FINAL_READ = 3
+FINAL_READ = 2
 
 # Detector offsets: DC levels on clk_out, in volts from vdd/2, one decision a deck
 POLARITY_LEVEL = 0.040
 BISECTIONS = 8
+DETECTOR_GROUP = 2
 SCLK_RISE = 20e-12
 DETECTOR_STOP = 0.15e-9
 DETECTOR_STEP_PS = 2      # a 5 ps step lost Newton convergence as the StrongARM decided
@@ -207,14 +209,13 @@ def detector_body(seeds, keys, levels, vdd, nodesets):
     return "\n".join(lines)
 
 
-def detector_nodesets(runner, seeds, keys):
-    """Operating point of one seed's two detectors, copied as nodesets to every detector.
+def detector_nodesets(runner, seeds, seed):
+    """Operating point of one seed's two detectors, as nodesets for any list of detectors.
 
     A deck of 32 detectors found no operating point with any stepping method,
     while one of two solved with gmin stepping, and the copies differ only in
     their draws and inputs.
     """
-    seed = keys[0][0]
     pair = [(seed, 0), (seed, 1)]
     body = detector_body(seeds, pair, {key: 0.0 for key in pair}, runner.vdd, "")
     runner.batch("detector_start", body, ["v(cmp0)", "v(cmp1)"], DETECTOR_STOP, DETECTOR_STEP_PS,
@@ -234,10 +235,13 @@ def detector_nodesets(runner, seeds, keys):
             shared.append(f".nodeset v({name})={value}")
     if not own[0] or not own[1]:
         raise dcc.DccError("the detector operating point holds no detector nodes")
-    lines = list(shared)
-    for index, (_, state) in enumerate(keys):
-        lines += [f".nodeset v({prefix}{index}{rest})={value}" for prefix, rest, value in own[state]]
-    return "\n".join(lines)
+
+    def render(keys):
+        lines = list(shared)
+        for index, (_, state) in enumerate(keys):
+            lines += [f".nodeset v({prefix}{index}{rest})={value}" for prefix, rest, value in own[state]]
+        return "\n".join(lines)
+    return render
 
 
 def detector_offsets(runner, seeds):
@@ -246,44 +250,51 @@ def detector_offsets(runner, seeds):
     Every decision is a deck of its own that starts from the operating point
     with the inputs at their DC levels, so the 24 to 65 MHz average needs no
     settling. A threshold of x volts on clk_out sits at an area duty of
-    0.5 + x/vdd.
+    0.5 + x/vdd. The seeds go DETECTOR_GROUP to a deck, because a deck of all
+    32 detectors took about 0.5 s an iteration, against about 4 ms for four.
     """
-    keys = [(seed, state) for seed in seeds for state in (0, 1)]
-    vectors = [f"v(cmp{index})" for index in range(len(keys))]
-    definitions = sorted({seeds[seed].definitions for seed, _ in keys})
-    nodesets = detector_nodesets(runner, seeds, keys)
+    order = list(seeds)
+    render = detector_nodesets(runner, seeds, order[0])
+    thresholds, polarity, ordered, unsettled = {}, {}, True, 0
+    for first in range(0, len(order), DETECTOR_GROUP):
+        group = order[first:first + DETECTOR_GROUP]
+        keys = [(seed, state) for seed in group for state in (0, 1)]
+        vectors = [f"v(cmp{index})" for index in range(len(keys))]
+        definitions = [seeds[seed].definitions for seed in group]
+        nodesets = render(keys)
+        tag = f"s{group[0]:02d}"
 
-    def decide(name, levels):
-        wave = runner.batch(name, detector_body(seeds, keys, levels, runner.vdd, nodesets), vectors,
-                            DETECTOR_STOP, DETECTOR_STEP_PS, definitions)
-        return [dcc.decision(wave[vector][-1], runner.vdd) for vector in vectors]
+        def decide(name, levels):
+            wave = runner.batch(f"detector_{tag}_{name}", detector_body(seeds, keys, levels, runner.vdd, nodesets),
+                                vectors, DETECTOR_STOP, DETECTOR_STEP_PS, definitions)
+            return [dcc.decision(wave[vector][-1], runner.vdd) for vector in vectors]
 
-    below = decide("detector_below", {key: -POLARITY_LEVEL for key in keys})
-    above = decide("detector_above", {key: POLARITY_LEVEL for key in keys})
-    polarity = {key: (low, high) for key, low, high in zip(keys, below, above)}
+        below = decide("below", {key: -POLARITY_LEVEL for key in keys})
+        above = decide("above", {key: POLARITY_LEVEL for key in keys})
+        history = {}
+        for key, low, high in zip(keys, below, above):
+            polarity[key] = (low, high)
+            history[key] = ([-POLARITY_LEVEL, POLARITY_LEVEL], [low, high])
+        brackets = {key: (-POLARITY_LEVEL, POLARITY_LEVEL) for key in keys}
+        unsettled += sum(value is None for value in below + above)
+        for step in range(BISECTIONS):
+            levels = {key: 0.5 * sum(brackets[key]) for key in keys}
+            for key, decided in zip(keys, decide(f"{step:02d}", levels)):
+                if decided is None:
+                    # Unresolved after 0.1 ns means the level sits on the threshold
+                    unsettled += 1
+                    decided = 1
+                low, high = brackets[key]
+                brackets[key] = (low, levels[key]) if decided else (levels[key], high)
+                history[key][0].append(levels[key])
+                history[key][1].append(decided)
 
-    history = {key: ([-POLARITY_LEVEL, POLARITY_LEVEL], [low, high]) for key, low, high in zip(keys, below, above)}
-    brackets = {key: (-POLARITY_LEVEL, POLARITY_LEVEL) for key in keys}
-    unsettled = sum(value is None for value in below + above)
-    for step in range(BISECTIONS):
-        levels = {key: 0.5 * sum(brackets[key]) for key in keys}
-        for key, decided in zip(keys, decide(f"detector_{step:02d}", levels)):
-            if decided is None:
-                # Unresolved after 0.1 ns means the level sits on the threshold
-                unsettled += 1
-                decided = 1
-            low, high = brackets[key]
-            brackets[key] = (low, levels[key]) if decided else (levels[key], high)
-            history[key][0].append(levels[key])
-            history[key][1].append(decided)
-
-    thresholds, ordered = {}, True
-    for key in keys:
-        levels, decisions = history[key]
-        pairs = [(level, decided) for level, decided in zip(levels, decisions) if decided is not None]
-        level, consistent = dcc.threshold([pair[0] for pair in pairs], [pair[1] for pair in pairs])
-        ordered = ordered and consistent
-        thresholds[key] = 0.5 + dcc.offset_duty(level, runner.vdd)
+        for key in keys:
+            levels, decisions = history[key]
+            pairs = [(level, decided) for level, decided in zip(levels, decisions) if decided is not None]
+            level, consistent = dcc.threshold([pair[0] for pair in pairs], [pair[1] for pair in pairs])
+            ordered = ordered and consistent
+            thresholds[key] = 0.5 + dcc.offset_duty(level, runner.vdd)
     return thresholds, polarity, ordered, unsettled
 
 
@@ -492,8 +503,11 @@ def main():
     trims = {}
     for seed in SEEDS:
         for target in TARGETS:
-            duties = chain_duties(runner, seeds[seed], target, dcc.CURVE_CODES,
-                                  f"trim_s{seed:02d}_{LABEL[target]}")
+            duties = {}
+            for first in range(0, len(dcc.CURVE_CODES), CHAIN_GROUP):
+                codes = dcc.CURVE_CODES[first:first + CHAIN_GROUP]
+                duties.update(chain_duties(runner, seeds[seed], target, codes,
+                                           f"trim_s{seed:02d}_{LABEL[target]}_{first // CHAIN_GROUP}"))
             trims[seed, target] = {kind: {code: value[kind] for code, value in duties.items()}
                                    for kind in ("area", "crossing")}
     cpu["trim"] = children_cpu() - before

@@ -16,7 +16,7 @@ NEUTRAL_CODE = 32
 # Codes of the trim chains. The duty between them is interpolated in code,
 # because bit weights taken at the neutral code missed the duty at code 26 by
 # 0.8 % of a period at 6 GHz: the weights shrink towards the ends of the range.
-CURVE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+CURVE_CODES = (0, 11, 22, 32, 42, 53, 63)
 
 
 class DccError(ValueError):
@@ -86,12 +86,17 @@ def area_duty(time, value, vdd, t_start, t_stop, minimum=2):
 
 
 def duty_drift(time, value, vdd, t_start, t_stop):
-    """Crossing duty of the last two whole periods minus that of the first two."""
-    rises = whole_periods(time, value, 0.5 * _number(vdd, "vdd"), t_start, t_stop, 3)
-    margin = 0.25 * float(np.min(np.diff(rises)))
-    first = crossing_duty(time, value, vdd, rises[0] - margin, rises[2] + margin)
-    last = crossing_duty(time, value, vdd, rises[-3] - margin, rises[-1] + margin)
-    return last - first
+    """Crossing duty of the last whole period minus that of the first."""
+    vdd = _number(vdd, "vdd")
+    rises = whole_periods(time, value, 0.5 * vdd, t_start, t_stop, 2)
+    falls = measure.crossings(time, value, 0.5 * vdd, "fall")
+
+    def period(start, end):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise DccError(f"{inside.size} falling crossings in the period from {start:.4e} s")
+        return (inside[0] - start) / (end - start)
+    return period(rises[-2], rises[-1]) - period(rises[0], rises[1])
 
 
 # ----------------------------------------------------------------------------
