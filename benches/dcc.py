@@ -190,7 +190,7 @@ class PipeRun:
 # Detector offsets with DC inputs
 # ----------------------------------------------------------------------------
 
-def detector_body(seeds, keys, levels, vdd, nodesets):
+def detector_body(seeds, keys, levels, vdd, initial):
     """A detector for each (seed, state) with its clk_out held at vdd/2 plus its level."""
     lines = [
         f"vsup vdd 0 {vdd:g}",
@@ -203,21 +203,23 @@ def detector_body(seeds, keys, levels, vdd, nodesets):
             f"vin{index} in{index} 0 {0.5 * vdd + levels[seed, state]:.9g}",
             f"xsclk{index} 0 vdd sclk_src sclk{index} {KIT_BUFFER}",
             f"xd{index} in{index} {'high' if state else 'low'} sclk{index} cmp{index} vdd 0 {seeds[seed].detector}",
-            f".ic v(xd{index}.q)=0 v(xd{index}.qb)={vdd:g}",
         ]
-    lines += [nodesets, ".option method=trap abstol=1e-10"]
+    lines += [initial, ".option method=trap abstol=1e-10"]
     return "\n".join(lines)
 
 
-def detector_nodesets(runner, seeds, seed):
-    """Operating point of one seed's two detectors, as nodesets for any list of detectors.
+def detector_start(runner, seeds, seed):
+    """Operating point of one seed's two detectors, as the starting state of any list of detectors.
 
-    A deck of 32 detectors found no operating point with any stepping method,
-    while one of two solved with gmin stepping, and the copies differ only in
-    their draws and inputs.
+    The detector's operating point needs gmin stepping, and at ff it did so
+    in every deck even with nodesets, so the decisions start from this state
+    instead (uic). Its average and comparator inputs are moved to each
+    detector's level, which is a DC state of the RC average. The latch starts
+    in a state, not balanced between its two.
     """
     pair = [(seed, 0), (seed, 1)]
-    body = detector_body(seeds, pair, {key: 0.0 for key in pair}, runner.vdd, "")
+    latch = "\n".join(f".ic v(xd{index}.q)=0 v(xd{index}.qb)={runner.vdd:g}" for index in range(2))
+    body = detector_body(seeds, pair, {key: 0.0 for key in pair}, runner.vdd, latch)
     runner.batch("detector_start", body, ["v(cmp0)", "v(cmp1)"], DETECTOR_STOP, DETECTOR_STEP_PS,
                  [seeds[seed].definitions], ["op", "wrnodev nodes.txt"])
     saved = (runner.workdir / "detector_start" / "nodes.txt").read_text().splitlines()
@@ -232,14 +234,19 @@ def detector_nodesets(runner, seeds, seed):
         if local:
             own[int(local.group(2))].append((local.group(1), local.group(3) or "", value))
         else:
-            shared.append(f".nodeset v({name})={value}")
+            shared.append(f".ic v({name})={value}")
     if not own[0] or not own[1]:
         raise dcc.DccError("the detector operating point holds no detector nodes")
 
-    def render(keys):
+    def render(keys, levels):
         lines = list(shared)
-        for index, (_, state) in enumerate(keys):
-            lines += [f".nodeset v({prefix}{index}{rest})={value}" for prefix, rest, value in own[state]]
+        for index, (seed, state) in enumerate(keys):
+            moved = {"in": "", "xd": (".avg1", ".avg", ".inn" if state else ".inp")}
+            level = f"{0.5 * runner.vdd + levels[seed, state]:.9g}"
+            for prefix, rest, value in own[state]:
+                if (prefix == "in") or (prefix == "xd" and rest in moved["xd"]):
+                    value = level
+                lines.append(f".ic v({prefix}{index}{rest})={value}")
         return "\n".join(lines)
     return render
 
@@ -247,26 +254,26 @@ def detector_nodesets(runner, seeds, seed):
 def detector_offsets(runner, seeds):
     """Threshold (duty fraction) of each seed's detector in both chopper states, with its checks.
 
-    Every decision is a deck of its own that starts from the operating point
-    with the inputs at their DC levels, so the 24 to 65 MHz average needs no
-    settling. A threshold of x volts on clk_out sits at an area duty of
-    0.5 + x/vdd. The seeds go DETECTOR_GROUP to a deck, because a deck of all
-    32 detectors took about 0.5 s an iteration, against about 4 ms for four.
+    Every decision is a deck of its own that starts in the DC state of its
+    inputs, so the 24 to 65 MHz average needs no settling. A threshold of x
+    volts on clk_out sits at an area duty of 0.5 + x/vdd. The seeds go
+    DETECTOR_GROUP to a deck, because a deck of all 32 detectors took about
+    0.5 s an iteration, against about 4 ms for four.
     """
     order = list(seeds)
-    render = detector_nodesets(runner, seeds, order[0])
+    render = detector_start(runner, seeds, order[0])
     thresholds, polarity, ordered, unsettled = {}, {}, True, 0
     for first in range(0, len(order), DETECTOR_GROUP):
         group = order[first:first + DETECTOR_GROUP]
         keys = [(seed, state) for seed in group for state in (0, 1)]
         vectors = [f"v(cmp{index})" for index in range(len(keys))]
         definitions = [seeds[seed].definitions for seed in group]
-        nodesets = render(keys)
         tag = f"s{group[0]:02d}"
 
         def decide(name, levels):
-            wave = runner.batch(f"detector_{tag}_{name}", detector_body(seeds, keys, levels, runner.vdd, nodesets),
-                                vectors, DETECTOR_STOP, DETECTOR_STEP_PS, definitions)
+            body = detector_body(seeds, keys, levels, runner.vdd, render(keys, levels))
+            wave = runner.batch(f"detector_{tag}_{name}", body, vectors, DETECTOR_STOP, DETECTOR_STEP_PS,
+                                definitions, uic=True)
             return [dcc.decision(wave[vector][-1], runner.vdd) for vector in vectors]
 
         below = decide("below", {key: -POLARITY_LEVEL for key in keys})
@@ -281,7 +288,7 @@ def detector_offsets(runner, seeds):
             levels = {key: 0.5 * sum(brackets[key]) for key in keys}
             for key, decided in zip(keys, decide(f"{step:02d}", levels)):
                 if decided is None:
-                    # Unresolved after 0.1 ns means the level sits on the threshold
+                    # Unresolved 0.1 ns after sclk means the level sits on the threshold
                     unsettled += 1
                     decided = 1
                 low, high = brackets[key]
@@ -338,7 +345,7 @@ def chain_duties(runner, seed, target, codes, name, input_duty=0.5):
     stop = CLOCK_DELAY + (TRIM_SETTLE + TRIM_READ + 1.5) * period
     vectors = [f"v(clkc{code})" for code in codes]
     # Start from zero (uic) as the trim deck does: the operating point of several chains of
-    # kit cells took every stepping method and failed, and the duties moved by 0.1 % at most
+    # kit cells took every stepping method and failed, and the duties moved by 0.13 % at most
     wave = runner.batch(name, "\n".join(lines), vectors, stop, STEP_PS, [seed.definitions], uic=True)
     start = CLOCK_DELAY + TRIM_SETTLE * period
     result = {}

@@ -1,0 +1,26 @@
+.. ---------------------------------------------------------------------------
+.. 32_kit_buffer_on_dc_source.rst: ring runs that stalled at their start
+.. ---------------------------------------------------------------------------
+
+Ring runs that stalled at their start
+=====================================
+
+**Seen.** The corrector bench's ring run (bias, DAC, proportional path,
+ring, divider, trim, buffer, detector and ADC switch) took femtosecond steps
+from its first time point and reached 28 fs in three CPU minutes. The same
+fixture had run at about 700 points a nanosecond before two changes: the
+trim code lines came from ideal DC sources through kit buffers, so that they
+could be altered mid-run, and the detector's latch was preset with ``.ic``.
+
+**Cause.** A 0.1 ns run with the code lines on ideal sources and no kit
+buffers took 81 points, and with the buffers but without the proportional
+path it did not finish within two minutes, so the kit buffers held by ideal
+DC sources set the stall. The latch preset alone also stalled the deck.
+Neither was traced further inside the kit cells.
+
+**Fix.** The trim code lines come from ideal levels, as in the trim deck,
+and the detector's latch is left to the operating point in the ring run,
+where its sclk stays low. The trim chains of the bench start from zero
+(``uic``), because their operating point failed with every stepping method,
+and a chain's duties then moved by at most 0.13 % against a chain started
+from a forced operating point.
