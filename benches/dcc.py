@@ -365,10 +365,14 @@ def ring_body(seed, band, dac_code, vdd):
     tie = lambda on: "high" if on else "low"  # noqa: E731
     dac_bits = " ".join(tie((dac_code >> bit) & 1) for bit in range(4))
     bands = " ".join(tie(unit < band) for unit in range(31))
+    # Static lines come from kit inverters on DC sources, as in the ring bench, whose
+    # fixture solves at ff; with tie cells the operating point failed there
     lines = [
         f"vsup vdd 0 {vdd:g}",
-        "xtieh 0 vdd high TIEHIx1_ASAP7_75t_R",
-        "xtiel 0 vdd low TIELOx1_ASAP7_75t_R",
+        "vhigh_in high_in 0 0",
+        f"xihigh 0 vdd high_in high {KIT_INVERTER}",
+        f"vlow_in low_in 0 {vdd:g}",
+        f"xilow 0 vdd low_in low {KIT_INVERTER}",
         f"vstart_in start_in 0 pwl(0 {vdd:g} 20p {vdd:g} 40p 0)",
         f"xistart 0 vdd start_in ring_en {KIT_INVERTER}",
         f"xidrst 0 vdd ring_en div_rst {KIT_INVERTER}",

@@ -7,7 +7,7 @@ Detector offset decks that did not converge
 
 **Seen.** The corrector bench measures each seed's detector threshold with
 DC levels on clk_out, one decision a deck, bisecting between -40 and +40 mV.
-Four things stopped or slowed the first versions.
+Five things stopped or slowed the first versions.
 
 - The operating point of the detector needs gmin stepping, because its
   NAND latch balances between its two states while sclk is low. With the
@@ -22,6 +22,9 @@ Four things stopped or slowed the first versions.
 - With nodesets, the deck of 32 detectors solved but took about 0.5 s an
   iteration (151 s for 295 iterations), against about 4 ms for a deck of
   four.
+- With one solved pair's node voltages as nodesets, the decks of two seeds
+  solved directly at tt, but at ff every deck still went through gmin
+  stepping, about 14 CPU seconds a deck.
 
 **Cause.** The latch and the StrongARM's decision need steps of a few
 picoseconds, and a bisection through the detector's own 24 and 65 MHz
@@ -29,9 +32,15 @@ average needs tens of nanoseconds a step, so the transient route spends most
 of its time waiting. The cost a device grew with the size of the deck for a
 reason that was not found.
 
-**Fix.** Each decision is a deck of two seeds (four detectors) that starts
-from the operating point with the DC levels applied, so the average needs no
-settling, and reads cmp 0.13 ns after sclk rises at a 2 ps largest step.
-The latch starts in a state (``.ic``). One seed's pair is solved once with
-gmin stepping, and its node voltages serve every deck as nodesets. The
-sixteen seeds take about two CPU minutes a corner on a loaded machine.
+**Fix.** Each decision is a deck of two seeds (four detectors) with the DC
+levels applied, read 0.13 ns after sclk rises at a 2 ps largest step. One
+seed's pair is solved once from its operating point (gmin stepping, latch
+preset by ``.ic``), and every deck starts from that state (``uic``) with each
+detector's input, average and comparator input moved to its own level, so
+the average needs no settling. The sixteen seeds take about 1.5 CPU minutes
+a corner on a loaded machine. Against decks that each solved their own
+operating point, the thresholds of seeds 1 and 2 at tt moved by 0.04 to
+0.14 % of duty (about 1 mV), in opposite directions in the two chopper
+states, so the mean of a seed's two thresholds moved by less than 0.03 %.
+The start leaves nodes such as the comparator's tail at their level-0
+values, and the kick that this gives the average may be the cause.
