@@ -11,8 +11,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -39,7 +37,10 @@ EDGE = 20e-12
 CLOCK_DELAY = 50e-12
 RING_START = 0.15e-9      # first edges of the ring after its enable at 40 ps
 
-# Cycle counts of the runs
+# Cycle counts of the runs. The trim's open plates settle over about 4 ns from the
+# operating point, so the neutral-code read of a ring run sits about 0.1 to 0.2 %
+# of duty above its settled value at 6 GHz, and the read after the code change
+# about 0.05 % from it; each run prints its drift over the last read.
 TRIM_SETTLE = 2           # trim chains: the differences between codes settle within two cycles
 TRIM_READ = 2
 CHAIN_GROUP = 4           # chains a deck: nine in one deck took a quarter more CPU than three of three
