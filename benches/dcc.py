@@ -63,6 +63,9 @@ UNREACHABLE_SEED = SEEDS[0]
 UNREACHABLE_TARGET = 4.0e9
 UNREACHABLE_BEYOND = 0.03
 
+# The ring run's operating point at ff solved with KLU and failed with the default solver
+SOLVERS = ("klu", "", "reltol=1e-4")
+
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 KIT_DRIVER = "INVx2_ASAP7_75t_R"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
@@ -362,7 +365,7 @@ def chain_duties(runner, seed, target, codes, name, input_duty=0.5):
 # Ring, trim and buffer on transistors
 # ----------------------------------------------------------------------------
 
-def ring_body(seed, band, dac_code, vdd):
+def ring_body(seed, band, dac_code, vdd, solver):
     tie = lambda on: "high" if on else "low"  # noqa: E731
     dac_bits = " ".join(tie((dac_code >> bit) & 1) for bit in range(4))
     bands = " ".join(tie(unit < band) for unit in range(31))
@@ -396,13 +399,28 @@ def ring_body(seed, band, dac_code, vdd):
         f"vadc vmid_adc 0 {0.5 * vdd:g}",
         "* The detector's average sits near vdd/2 in operation, so it starts there",
         f".ic v(xpath.xduty.avg1)={0.5 * vdd:g} v(xpath.xduty.avg)={0.5 * vdd:g}",
-        ".option method=gear",
+        f".option method=gear {solver}",
     ]
     return "\n".join(lines)
 
 
 def ring_run(runner, seed, band, dac_code, target, choose):
-    """Neutral code, then the code that choose(raw) returns, in one run that stops between them."""
+    """Neutral code, then the code that choose(raw) returns, in one run that stops between them.
+
+    As in the ring bench, the operating point fails at a few settings with one
+    solver or the other, so each run tries SOLVERS in turn.
+    """
+    for attempt, solver in enumerate(SOLVERS, 1):
+        try:
+            return ring_attempt(runner, seed, band, dac_code, target, choose, solver)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error) or attempt == len(SOLVERS):
+                raise
+            print(f"ring_s{seed.seed:02d}_{LABEL[target]}: no operating point with '{solver}', "
+                  "trying the next solver setting", file=sys.stderr)
+
+
+def ring_attempt(runner, seed, band, dac_code, target, choose, solver):
     vdd = runner.vdd
     period = 1.0 / target
     pause = RING_START + (RAW_SETTLE + RAW_READ + 1) * period
@@ -412,7 +430,7 @@ def ring_run(runner, seed, band, dac_code, target, choose):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", f".include {Path(runner.header).resolve()}",
                                f".include {Path(runner.netlist).resolve()}", seed.definitions,
-                               ring_body(seed, band, dac_code, vdd), ".end"]) + "\n")
+                               ring_body(seed, band, dac_code, vdd, solver), ".end"]) + "\n")
     vectors = ["v(xpath.ck)", "v(clk_out)"]
     run = PipeRun(folder)
     runner.count += 1
