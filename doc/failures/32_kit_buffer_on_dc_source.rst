@@ -28,8 +28,12 @@ failure note on the trim's corner spread).
 and the detector's latch is left to the operating point in the ring run,
 where its sclk stays low. The static band, DAC and enable lines come from
 two kit inverters on DC sources, as in the ring bench, and the same deck at
-ff then solved with dynamic gmin stepping. The tt run of 2026-12-22 was
-made with the tie cells, the ff run with the inverters.
+ff then solved with dynamic gmin stepping. Seed 5 at 4 GHz still found no
+operating point at ff (trouble at the drain of the inverter that holds the
+high line) with ngspice's default solver, and solved with KLU, so the ring
+runs try KLU, the default solver and reltol = 1e-4 in turn, as the ring
+bench does. The tt run of 2026-12-22 was made with the tie cells and the
+default solver, the ss and ff runs with the inverters and KLU.
 
 The trim chains of the bench start from zero (``uic``), because their
 operating point failed with every stepping method, and a chain's duties then
