@@ -35,7 +35,7 @@ MISMATCHED = ("xtrim", "xclkbuf", "xduty")
 STEP_PS = 1.5             # largest step of every clocked run, as the ring bench
 EDGE = 20e-12
 CLOCK_DELAY = 50e-12
-RING_START = 0.15e-9      # first edges of the ring after its enable at 40 ps
+RING_START = 0.3e-9       # first edges at clk_out after the ring's enable at 40 ps (0.31 ns at ss)
 
 # Cycle counts of the runs. The trim's open plates settle over about 4 ns from the
 # operating point, so the neutral-code read of a ring run sits about 0.1 to 0.2 %
@@ -404,6 +404,20 @@ def ring_body(seed, band, dac_code, vdd, solver):
     return "\n".join(lines)
 
 
+def last_periods(wave, vdd, earliest, latest, count, period):
+    """Start of a window that holds the last count whole periods of clk_out before latest.
+
+    The ring starts later at ss, so the window is set by the edges, and it must
+    not begin before earliest.
+    """
+    rises = dcc.whole_periods(wave["time"], wave["v(clk_out)"], 0.5 * vdd, 0.0, latest, count)
+    start = rises[-count - 1] - 0.25 * period
+    if start < earliest - 0.25 * period:
+        raise dcc.DccError(f"the last {count} periods before {latest:.4e} s begin at {start:.4e} s, "
+                           f"before {earliest:.4e} s")
+    return start
+
+
 def ring_run(runner, seed, band, dac_code, target, choose):
     """Neutral code, then the code that choose(raw) returns, in one run that stops between them.
 
@@ -441,7 +455,7 @@ def ring_attempt(runner, seed, band, dac_code, target, choose, solver):
         if "condition met" not in text:
             raise spice.SpiceError(f"{name}: the run did not stop at the neutral code")
         wave = measure.read_wrdata(folder / "raw.txt", vectors)
-        start = RING_START + RAW_SETTLE * period
+        start = last_periods(wave, vdd, RING_START + RAW_SETTLE * period, pause, RAW_READ, period)
         raw = {
             "area": dcc.area_duty(wave["time"], wave["v(clk_out)"], vdd, start, pause, RAW_READ - 1),
             "crossing": dcc.crossing_duty(wave["time"], wave["v(clk_out)"], vdd, start, pause, RAW_READ - 1),
@@ -457,7 +471,7 @@ def ring_attempt(runner, seed, band, dac_code, target, choose, solver):
     wave = measure.read_wrdata(folder / "final.txt", vectors)
     if wave["time"][-1] < stop - 2 * STEP_PS * 1e-12:
         raise spice.SpiceError(f"{name}: the run ended at {wave['time'][-1]:.4e} s, before {stop:.4e} s")
-    start = pause + FINAL_SETTLE * period
+    start = last_periods(wave, vdd, pause + FINAL_SETTLE * period, stop, FINAL_READ, period)
     rises = dcc.whole_periods(wave["time"], wave["v(clk_out)"], 0.5 * vdd, start, stop, FINAL_READ - 1)
     final = {
         "code": code,
