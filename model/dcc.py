@@ -15,8 +15,10 @@ NEUTRAL_CODE = 32
 
 # Codes of the trim chains. The duty between them is interpolated in code,
 # because bit weights taken at the neutral code missed the duty at code 26 by
-# 0.8 % of a period at 6 GHz: the weights shrink towards the ends of the range.
-CURVE_CODES = (0, 11, 22, 32, 42, 53, 63)
+# 0.8 % of a period at 6 GHz. The trim is segmented (one unit a code from 16 to
+# 47, five outside), so the chains sit at both ends of every segment, where the
+# slope of the code law changes.
+CURVE_CODES = (0, 15, 16, 32, 47, 48, 63)
 
 
 class DccError(ValueError):
