@@ -101,7 +101,7 @@ class Seed:
         definitions, name, draws = mismatch.mismatched(netlist_text + WRAPPER, "dcc_path", seed,
                                                        sigma=SIGMA, select=selected)
         self.seed = seed
-        self.definitions, self.path = dcc.rename_copies(definitions, name, seed)
+        self.definitions, self.path = definitions, name
         copies = dcc.instances(self.definitions, self.path)
         self.trim, self.clkbuf, self.detector = copies["xtrim"], copies["xclkbuf"], copies["xduty"]
         self.draws = draws

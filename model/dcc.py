@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
 
 import numpy as np
 
@@ -268,20 +267,6 @@ def trim_margin(reaches, raw_errors, offsets):
 # ----------------------------------------------------------------------------
 # Seeded copies
 # ----------------------------------------------------------------------------
-
-COPY = re.compile(r"__mm(\d+)\b")
-
-
-def rename_copies(definitions, name, seed):
-    """Give the mismatch module's copies a seed tag, so several seeds share a deck."""
-    if not isinstance(seed, int) or seed < 0:
-        raise DccError(f"seed {seed!r} must be a non-negative integer")
-    tag = rf"__s{seed}m\1"
-    renamed = COPY.sub(tag, definitions)
-    if renamed == definitions:
-        raise DccError("the definitions hold no mismatched copy")
-    return renamed, COPY.sub(tag, name)
-
 
 def instances(definitions, name):
     """Subcircuit of each instance in the copy NAME, {instance: subcircuit}."""

@@ -195,15 +195,10 @@ xk a z vdd vss keep
 """
 
 
-def test_copies_get_the_seed_tag_and_instances_are_found():
-    text, name = dcc.rename_copies(DEFINITIONS, "top__mm2", 3)
-    assert name == "top__s3m2"
-    assert "inv__s3m1" in text and "__mm" not in text
-    assert dcc.instances(text, name) == {"xi": "inv__s3m1", "xk": "keep"}
+def test_instances_are_found():
+    assert dcc.instances(DEFINITIONS, "top__mm2") == {"xi": "inv__mm1", "xk": "keep"}
 
 
-def test_copies_bad_input():
-    with pytest.raises(dcc.DccError):
-        dcc.rename_copies(".subckt a x\n.ends a\n", "a", 1)
+def test_instances_bad_input():
     with pytest.raises(dcc.DccError):
         dcc.instances(DEFINITIONS, "missing")
