@@ -68,8 +68,10 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - bb is the inverted sample.
      - ``bbpd`` deck at +20, +5, +1, -1, -5 and -20 ps, tt, ss and ff, the
        ``bbpd_skew`` deck's decisions over 81 offsets 0.25 ps apart, and the
-       correction sign of the transistor loop run. The 16-seed detector bench
-       is not built yet.
+       correction sign of the transistor loop run. The ``detector`` bench's
+       ``bbpd_sign_mismatch`` row: bb = 1 at +20 ps and 0 at -20 ps for the
+       nominal circuit and 16 mismatch seeds at tt, ss and ff (signoff sim of
+       2026-12-22).
    * - R6
      - An unfiltered bias branch adds about 4.6 ps of jitter.
      - high
@@ -152,8 +154,14 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - high
      - 31 equal band units, one per step, on a thermometer code from the
        logic.
-     - Units built in ``spice/ring.sp``. The overlap run with fixed mismatch
-       seeds, and the DAC's 7 to 8 step, are not built yet.
+     - Units built in ``spice/ring.sp``. ``make ring-mismatch`` runs the
+       band overlap and every DAC code step over 16 seeds at tt, ss and ff
+       (``doc/ring_mismatch.rst``, 2026-12-22). Not covered: 6 or more of 16
+       seeds leave gaps between bands at every corner (worst -106, -59 and
+       -138 % at tt, ss and ff), because the whole tuning gain moves with the
+       seed (0.31 to 1.25 of nominal at tt), most likely through the mid-code
+       replica's offset against the DAC span. Open in the failure note on
+       the tuning reach with mismatch.
    * - R16
      - If both the detector and the logic restore the chopped polarity, the
        second duty search runs away from 50 %.
@@ -208,8 +216,12 @@ it. A finding whose cover is "not built yet" has its open part listed in
        set, ahead of the reset, so source and sink conduct together for
        32 to 68 ps instead of 129 to 259 ps, and the idle current is dumped
        into a node held at vctl.
-     - ``pfd`` deck, ``pfd_linear`` row (net charge in lock 0.06 ps of Ip at
-       tt, 0.22 ps at ss). The aim of 15 ps of common conduction is missed
+     - ``detector`` bench, ``net_pulse`` row over 16 seeds at each seed's
+       settled phase: 53.5, 57.0 and 48.8 ps at tt, ss and ff against 22 ps
+       (budget 6 ps), unmet and listed in ``signoff/pending``; the ``pfd``
+       deck, ``pfd_linear`` row, holds the nominal circuit at gain 1 and zero
+       skew, which is not the operating point in lock. The aim of 15 ps of
+       common conduction is missed
        (see the failure note on the PFD's dead zone). The mismatch seeds of the detector bench are not
        built yet.
    * - R22
@@ -254,8 +266,11 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The early common close keeps the reset overlap off vctl, and the sink
        gate comes from a replica of the source, switch and sink held at vctl,
        so the sink follows the source over the whole vctl range.
-     - ``pfd`` deck without mismatch, ``pfd_kick_balance`` row. The detector
-       bench over 16 seeds is not built yet.
+     - ``pfd`` deck without mismatch, ``pfd_kick_balance`` row, and the
+       ``detector`` bench's ``net_pulse`` row over 16 seeds (53.5, 57.0 and
+       48.8 ps at tt, ss and ff, unmet). Without mismatch the settled phase
+       gives +2.6, -0.8 and +2.5 ps. Most of the spread comes from the
+       PFD's kit flip-flops (failure note on the net pulse with mismatch).
    * - R28
      - The two-run route could not show the size of the correction.
      - high
@@ -320,15 +335,27 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The DAC's binary 7-to-8 step has about 0.8 LSB of sigma and can be
        non-monotonic at three sigma, where the loop dithers.
      - high
-     - Not fixed yet.
-     - The ring mismatch run and the model bench's modulator term with
-       measured steps, not built yet.
+     - 15 equal thermometer units of 20 fins at 240 nm, decoded by a
+       32-switch PMOS tree in the current path, so every step is one unit
+       (unit sigma 8.9 % at tt). The units' code-dependent gate leakage
+       costs about 10 % of the reach at DC.
+     - ``make ring-mismatch``: the 7-to-8 step over 16 seeds is 0.15 to
+       1.69, 0.49 to 1.42 and -0.09 to 1.95 LSB at tt, ss and ff, the last
+       with the replica's leakage shift. The ``model`` bench scales the
+       modulator term by the worst step around the operating code over 16
+       seeds (1.51 at tt, 3.05 ps), so the jitter estimate at tt is 5.15 ps,
+       unmet and listed in ``signoff/pending`` (signoff sim of
+       2026-12-22).
    * - R36
      - The PFD's common pulse against source and sink mismatch may reach
        about 19 ps of net pulse at ss at three sigma.
      - medium
-     - Not fixed yet.
-     - The detector bench's net pulse over 16 seeds, not built yet.
+     - Not fixed. A full-size replica took six seeds at ss from 21.0 to
+       15.4 ps of sigma with the PFD deck's rows met, and a shorter common
+       pulse failed the PFD deck's linearity at ss. Neither is kept, because
+       the PFD's own timing mismatch carries most of the spread.
+     - ``detector`` bench, ``net_pulse`` row: 53.5, 57.0 and 48.8 ps at tt,
+       ss and ff, unmet (signoff sim of 2026-12-22).
    * - R37
      - The loop decks stopped with "timestep too small" near lock at ff, a
        chance per edge near the BBPD's threshold.
