@@ -85,4 +85,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`: 285 passed) and the whole sign-off, then prints `signoff/pending`. It was run on 2026-12-22 on a clean clone of commit 1340341 (later commits change only records, comments and two functions that no bench called) with an empty HOME: it ended in SIGNOFF OPEN with exit 0 after 2309 s (38.5 minutes on the eight cores), 28 of 37 spec items passed and every failing item on the pending list. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and both BBPD skew rows were met at tt, ss and ff. The loop bench at ff, which ran 38 minutes beside the other benches, set the wall time. Each bench's CPU against its budget is in `doc/cpu_time.rst`; the loop bench, the ring bench, the skew deck and the PFD deck are still over theirs.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-22 on a clean clone of commit c815c46 with an empty HOME, ended in SIGNOFF FAIL with exit 1 after 3539 s (59 minutes on the eight cores, over the 55-minute aim). The closed loop lost lock at ss and ff after the thermometer DAC, the segmented trim, the wider clock buffer and the fb pad came in together (settling run at ss and ff, transistor run at ff), so `lock_corners`, `ref_spur` at ff (-32.1 dBc) and `model_agreement` at ff (59.3 %) failed; their cause is not found and they now stand in `signoff/pending`, which was not in that run's list. The detector bench (static phase error 6.84, 6.82 and 6.74 ps at tt, ss and ff, met; net pulse 53.5 to 57.0 ps, unmet) and the corrector bench (stopped at tt and ff with the segmented trim, 2.34 % duty error at ss) ran in it. CI was not rerun after the pending list changed. Each bench's CPU against its budget is in `doc/cpu_time.rst`, whose figures predate these benches.
