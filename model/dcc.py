@@ -7,10 +7,7 @@ import math
 import numpy as np
 
 from model import measure
-
-CODE_BITS = 6
-CODE_MAX = (1 << CODE_BITS) - 1
-NEUTRAL_CODE = 32
+from model.duty import CODE_MAX, NEUTRAL_CODE
 
 # Codes of the trim chains. The duty between them is interpolated in code,
 # because bit weights taken at the neutral code missed the duty at code 26 by
