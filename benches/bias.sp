@@ -31,8 +31,10 @@ xring   vc vm low ck ckb nr
 + high high high high high high high high high high high high high high high high
 + low low low low low low low low low low low low low low low vdd 0 ring
 
-* A small AC current into the Vgs reference node stands for the core's noise
-iinj    xbias.vg 0 dc 0 ac 1u
+* A small AC current into each Vgs reference node stands for the core's noise.
+* The DAC line has a reference of its own, which the shared one does not reach.
+iinj    xbias.vg  0 dc 0 ac 1u
+iinjd   xbias.vgd 0 dc 0 ac 1u
 
 .option method=gear
 

@@ -529,8 +529,25 @@ def with_step(fit, band, code, ratio):
     return dataclasses.replace(fit, base_hz=base, slope_hz=slope, curve_hz=curve)
 
 
+def gain_sigma(seeded):
+    """Sample sigma of the DAC's whole gain (code 15 less code 0) over the seeds, in %
+    of its mean."""
+    spans = []
+    for seed, levels in seeded.items():
+        levels = steps.code_levels(levels)
+        spans.append(levels[-1] - levels[0])
+    spans = np.asarray(spans)
+    if spans.size < 2:
+        raise measure.MeasureError("the DAC gain spread needs at least two seeds")
+    mean = float(np.mean(spans))
+    if mean <= 0:
+        raise measure.MeasureError(f"the DAC's mean span over the seeds is {mean:.4g} V")
+    return 100 * float(np.std(spans, ddof=1)) / mean
+
+
 def dac_step_ratio(netlist, workdir, header, code):
-    """Worst DAC step around the operating code over the mismatch seeds, in nominal steps.
+    """Worst DAC step around the operating code over the mismatch seeds, in nominal
+    steps, the nominal step and the sigma of the DAC's gain over the seeds.
 
     Each seed gives its largest step among those that the loop crosses at code, and
     the figure is the worse of the worst seed and |mean| + 3 sigma.
@@ -541,7 +558,7 @@ def dac_step_ratio(netlist, workdir, header, code):
     step = steps.nominal_step(nominal)
     used = steps.used_steps(code)
     largest = [steps.largest_step(steps.relative_steps(levels, step), used) for levels in seeded.values()]
-    return steps.worst_of(largest, "high"), step
+    return steps.worst_of(largest, "high"), step, gain_sigma(seeded)
 
 
 def modulator_terms(fit, band, code):
@@ -639,9 +656,10 @@ def main():
     figures["isf_mean_ps_per_fc"] = float(np.mean(isf["sensitivity"])) * 1e-3
 
     # deterministic part from the model, at the worst DAC step over the seeds
-    step_ratio, nominal_step = dac_step_ratio(netlist, workdir, header, code)
+    step_ratio, nominal_step, spread = dac_step_ratio(netlist, workdir, header, code)
     figures["dac_step_worst_lsb"] = step_ratio
     figures["dac_step_nominal_mv"] = nominal_step * 1e3
+    figures["dac_gain_sigma_pct"] = spread
     modulator_ps, fraction, dither_ps, integral_ps = modulator_terms(with_step(local, band, code, step_ratio),
                                                                      band, code)
     terms.update(modulator=modulator_ps, dither=dither_ps, integral=integral_ps)

@@ -43,13 +43,11 @@ Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
 * resistor of the same type stays nearly flat over temperature. The DAC span, the
 * proportional kick in volts, the band unit and the tuning slope then all scale
 * as 1/R, and the DAC reach in band steps holds at every corner. Four followers
-* share Rv's current by their fin counts, one for each line. The DAC line takes
-* about 30 % of its current from the PTAT core, which offsets the fall of the DAC
-* span and the tuning slope at 125 C.
+* share Rv's current by their fin counts, one for each line.
 Nvp   vd   pb   vdd  vdd pmos_lvt l=60n nfin=8    $ 10 uA of the core biases the reference device
 Nvr   vd   vg   vss  vss nmos_lvt l=60n nfin=16   $ low density keeps vd under the supply at ss
 Rv    vg   vss  {8.1k*rfac}                      $ lines match the former PTAT lines at tt
-Nvfd  rd   vd   vg   vss nmos_slvt l=60n nfin=7   $ seven tenths of a share, the core adds the rest
+Nvfx  vdd  vd   vg   vss nmos_slvt l=60n nfin=7   $ former DAC share, kept so the other lines keep theirs
 Nvfp  rp   vd   vg   vss nmos_slvt l=60n nfin=10  $ followers: low threshold for headroom on vd
 Nvfq  pc   vd   vg   vss nmos_slvt l=60n nfin=10
 Nvfr  pr   vd   vg   vss nmos_slvt l=60n nfin=10
@@ -57,10 +55,23 @@ Npc   pc   pc   vdd  vdd pmos_lvt l=60n nfin=40   $ turns the sink line's share 
 Npr   pr   pr   vdd  vdd pmos_lvt l=60n nfin=40   $ turns the ring line's share round
 Noffv vd   enb  vss  vss nmos_lvt l=20n nfin=2    $ holds the reference off while disabled
 
+* ---------------------------------------------------------------- DAC line reference
+* The DAC line has a Vgs/R reference of its own, because a share of Rv's current
+* moves with the other followers and with the core. Nvrd takes three quarters of
+* its current from the line itself and a quarter from the core, which also starts
+* it, so the core's spread reaches the line only through the log of a quarter of
+* it. A tenth from the core left the ring fixture's operating point unsolved at
+* band 6, with the self-biased loop near its zero-current state.
+Nvpd  vdr  pb   vdd  vdd pmos_lvt l=60n  nfin=6    $ 7.5 uA from the core, start-up and a quarter of the bias
+Nvsd  vdr  rd   vdd  vdd pmos_lvt l=480n nfin=90   $ about 20 uA mirrored back from the line diode
+Nvrd  vdr  vgd  vss  vss nmos_lvt l=120n nfin=72   $ sigma 2.9 mV, about 1 % of its Vgs
+Rvd   vgd  vss  {1.78k*rfac}                       $ 154 uA, the unit's 4.5 uA at the diode's density
+Nvfd  rd   vdr  vgd  vss nmos_slvt l=60n nfin=64   $ follower inside the loop, so its own Vt drops out
+Noffd vdr  enb  vss  vss nmos_lvt l=20n nfin=2     $ holds the DAC line off while disabled
+
 * ---------------------------------------------------------------- PMOS lines
-Nmd   rd   nb   vss  vss nmos_lvt l=60n nfin=1    $ PTAT share of the DAC line, about 30 % at tt
-Npdd  rd   rd   vdd  vdd pmos_lvt l=60n nfin=10   $ DAC line diode, 1 uA a fin
-Npdp  rp   rp   vdd  vdd pmos_lvt l=60n nfin=10   $ prop source line diode
+Npdd  rd   rd   vdd  vdd pmos_lvt l=480n nfin=620  $ DAC line diode at the units' density, sigma 1 mV
+Npdp  rp   rp   vdd  vdd pmos_lvt l=60n nfin=10    $ prop source line diode
 
 * ---------------------------------------------------------------- filters
 * 1.6 MOhm and 2 pF put each pole at 50 kHz at tt and 73 kHz at ff, so the
@@ -72,8 +83,8 @@ Rfr   rr   nbias_ring {400k*rfac}                 $ the ring's 2114 gate fins on
 Cfr   nbias_ring vss  {8p*cfac}                   $ a quarter of the noise of 1.6 MOhm with 2 pF
 Rfq   rq   nbias_prop {1.6meg*rfac}
 Cfq   nbias_prop vss  {2p*cfac}
-Rfd   rd   pbias_dac  {1.6meg*rfac}
-Cfd   pbias_dac  vdd  {2p*cfac}
+Rfd   rd   pbias_dac  {400k*rfac}                 $ the consumers' leakage drop stays under 2 mV at ss
+Cfd   pbias_dac  vdd  {8p*cfac}                   $ same pole as the ring line, a quarter of the noise
 Rfp   rp   pbias_prop {1.6meg*rfac}
 Cfp   pbias_prop vdd  {2p*cfac}
 
@@ -82,8 +93,8 @@ Nbrn  rr   bypass  nbias_ring vss nmos_lvt l=20n nfin=8   $ four times the other
 Nbrp  rr   bypassb nbias_ring vdd pmos_lvt l=20n nfin=8
 Nbqn  rq   bypass  nbias_prop vss nmos_lvt l=20n nfin=2
 Nbqp  rq   bypassb nbias_prop vdd pmos_lvt l=20n nfin=2
-Nbdn  rd   bypass  pbias_dac  vss nmos_lvt l=20n nfin=2
-Nbdp  rd   bypassb pbias_dac  vdd pmos_lvt l=20n nfin=2
+Nbdn  rd   bypass  pbias_dac  vss nmos_lvt l=20n nfin=8
+Nbdp  rd   bypassb pbias_dac  vdd pmos_lvt l=20n nfin=8
 Nbpn  rp   bypass  pbias_prop vss nmos_lvt l=20n nfin=2
 Nbpp  rp   bypassb pbias_prop vdd pmos_lvt l=20n nfin=2
 
@@ -104,5 +115,7 @@ Cw13  vd   vss {0.15f*wire*cfac}
 Cw14  vg   vss {0.15f*wire*cfac}
 Cw15  pc   vss {0.15f*wire*cfac}
 Cw16  pr   vss {0.15f*wire*cfac}
+Cw17  vdr  vss {0.15f*wire*cfac}
+Cw18  vgd  vss {0.15f*wire*cfac}
 
 .ends bias

@@ -11,28 +11,30 @@ xinv2 vss vdd code2 codeb2 INVx1_ASAP7_75t_R
 xinv3 vss vdd code3 codeb3 INVx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------- minimum current
-Nmin  vctl  pbias vdd  vdd pmos_lvt l=60n nfin=899  $ about 0.74 mA, vctl near 0.37 V at code 0
+Nmin  vctl  pbias vdd  vdd pmos_lvt l=60n nfin=420   $ about 0.72 mA, vctl near 0.36 V at code 0
 
 * ---------------------------------------------------------------- unit sources
 * Fifteen equal units, unit k on for codes k and above, so every code step adds
-* exactly one unit and the 7-to-8 carry cannot reverse. 20 fins at four times the
-* length carry what 6 fins at 60 nm did with about half the current sigma. Longer
-* or wider units would leak more gate current through the DAC line's filter.
-Nu1   d1   pbias vdd  vdd pmos_lvt l=240n nfin=20  $ about 4.5 uA, 2.25 mV a code across the resistor
-Nu2   d2   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu3   d3   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu4   d4   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu5   d5   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu6   d6   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu7   d7   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu8   d8   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu9   d9   pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu10  d10  pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu11  d11  pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu12  d12  pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu13  d13  pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu14  d14  pbias vdd  vdd pmos_lvt l=240n nfin=20
-Nu15  d15  pbias vdd  vdd pmos_lvt l=240n nfin=20
+* exactly one unit and the 7-to-8 carry cannot reverse. The units sit at 480 nm,
+* where 4.5 uA in 20 fins needs about 0.35 V of gate drive and gm/Id falls to
+* about 14 /V, so a unit's threshold spread moves its current less. Their gate
+* leakage into the DAC line grows with the area, which the line's 400 kOhm
+* filter resistor keeps under 20 uV a code.
+Nu1   d1   pbias vdd  vdd pmos_lvt l=480n nfin=20  $ about 4.5 uA, 2.26 mV a code across the resistor
+Nu2   d2   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu3   d3   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu4   d4   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu5   d5   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu6   d6   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu7   d7   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu8   d8   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu9   d9   pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu10  d10  pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu11  d11  pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu12  d12  pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu13  d13  pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu14  d14  pbias vdd  vdd pmos_lvt l=480n nfin=20
+Nu15  d15  pbias vdd  vdd pmos_lvt l=480n nfin=20
 
 * ---------------------------------------------------------------- thermometer switch tree
 * The decode sits in the current path as series and parallel PMOS switches, which
@@ -80,14 +82,14 @@ Ns0_d1   vctl codeb0 d1   vdd pmos_lvt l=20n nfin=6
 Rdac  vctl  vss  {500*rfac}
 
 * ---------------------------------------------------------------- mid-code replica
-* One eighth of Imin plus 7.5 units, (899 + 45) / 8 = 118 fins, into eight times
-* the resistor. A 20-fin unit at 240 nm carries what 6 fins at 60 nm carry, so the
-* replica keeps its 60 nm devices. The RC filter keeps the replica's own noise,
-* which is eight times that of vctl in power, out of the ring above 1 MHz.
-Nrep  vrep  pbias vdd  vdd pmos_lvt l=60n nfin=118  $ mid-code current over eight
+* One eighth of Imin plus 7.5 units into eight times the resistor. A unit at
+* 480 nm carries what about 2.7 fins at 60 nm carry, so (420 + 20) / 8 = 55 fins.
+* The RC filter keeps the replica's own noise, which is eight times that of vctl
+* in power, out of the ring above 1 MHz.
+Nrep  vrep  pbias vdd  vdd pmos_lvt l=60n nfin=55    $ mid-code current over eight
 Rrep  vrep  vss  {4k*rfac}                        $ eight times Rdac, same type
-Rmid  vrep  vmid {200k*rfac}                      $ filter, 0.8 MHz pole, settles in about 1.5 us
-Cmid  vmid  vss  {1p*cfac}
+Rmid  vrep  vmid {50k*rfac}                       $ filter, 0.8 MHz pole, settles in about 1.5 us
+Cmid  vmid  vss  {4p*cfac}                        $ four times the capacitor for a quarter of the resistor's noise
 
 * ---------------------------------------------------------------- wire loads
 Cwv     vctl   vss {0.15f*wire*cfac}

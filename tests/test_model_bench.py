@@ -259,3 +259,30 @@ def test_solver_failures_raise(monkeypatch, tmp_path, message, calls):
     with pytest.raises(bench.spice.SpiceError):
         bench.solve("deck", lambda solver: solver, tmp_path, "h", "n", [], ("a", "b"), "test")
     assert len(tried) == calls
+
+
+# ---------------------------------------------------------------- DAC gain over seeds
+def test_gain_sigma_of_known_spans():
+    codes = np.arange(16)
+    seeded = {1: 0.36 + 0.002 * codes, 2: 0.36 + 0.0022 * codes, 3: 0.37 + 0.0018 * codes}
+    assert bench.gain_sigma(seeded) == pytest.approx(10.0, rel=1e-9)
+    swapped = {1: seeded[3], 2: seeded[1], 3: seeded[2]}
+    assert bench.gain_sigma(swapped) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_gain_sigma_ignores_the_offset_and_scale_of_the_levels():
+    codes = np.arange(16)
+    seeded = {1: 0.30 + 0.002 * codes, 2: 0.45 + 0.002 * codes}
+    assert bench.gain_sigma(seeded) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("seeded", [
+    {1: np.arange(16) * 1e-3},
+    {1: np.arange(16) * 1e-3, 2: np.arange(15) * 1e-3},
+    {1: np.arange(16) * 1e-3, 2: np.full(16, np.nan)},
+    {1: -np.arange(16) * 1e-3, 2: -np.arange(16) * 1e-3},
+    {1: "levels", 2: np.arange(16) * 1e-3},
+])
+def test_gain_sigma_of_garbled_levels_raises(seeded):
+    with pytest.raises(MeasureError):
+        bench.gain_sigma(seeded)
