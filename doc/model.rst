@@ -266,6 +266,54 @@ time meets 5 us at all three corners. At ff the operating code sits near 3.3,
 where the worst step over the seeds is 1.92 nominal steps, and the estimate
 there is 6.06 ps.
 
+4.1. DAC line and ring stages reworked
+-------------------------------------
+
+The DAC line now has its own Vgs/R reference and a 620-fin diode, the DAC
+units sit at 480 nm, and the ring's three stages are three times their former
+width at the same control current. The next table gives the model bench at tt
+for that design (``signoff sim signoff/ustrel.toml model --corner tt`` on
+2026-12-22). The figures are estimates from the model fed by schematic
+simulations. The model bench was not run at ss and ff on this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Figure (model bench, tt)
+     - Value
+   * - Bandwidth at 4 and 6 GHz (MHz)
+     - 9.82, 10.00
+   * - Kv (GHz/V), DAC step at 6 GHz (MHz)
+     - 8.93, 20.3
+   * - Band and code at 6 GHz
+     - 17, 5.03
+   * - DAC gain sigma over 16 seeds (%)
+     - 2.14
+   * - Worst DAC step around the operating code over 16 seeds (nominal steps)
+     - 1.20
+   * - Jitter, ring stages from the ISF (ps)
+     - 1.92
+   * - Jitter, ring control current (ps)
+     - 2.18
+   * - Jitter, bias lines (ps)
+     - 1.46
+   * - Jitter, DAC on vctl (ps)
+     - 0.73
+   * - Jitter, modulator at the worst DAC step (ps)
+     - 2.82
+   * - Jitter, bang-bang wander of the integral path (ps)
+     - 0.47
+   * - Integrated jitter, 1 to 100 MHz at 6 GHz (ps)
+     - 4.39
+   * - Lock time at 250 MHz (us)
+     - 4.08
+
+The estimate meets the 5 ps row with the 10 % margin of 4.5 ps. The DAC step
+in Hz rose from 17.3 to 20.3 MHz because the units' gate leakage no longer
+pulls the step down at DC. Of the control-line sources, the ring line's
+filter resistor and the ring's control path now carry most of the power.
+
 5. Committed fits
 =================
 

@@ -1,0 +1,26 @@
+.. ---------------------------------------------------------------------------
+.. 57_ring_bench_operating_point.rst: ring bench stop at band 18, code 15, up kick
+.. ---------------------------------------------------------------------------
+
+Ring bench stop at band 18, code 15, up kick
+============================================
+
+**Seen.** The ring bench at tt (``signoff sim signoff/ustrel.toml ring
+--corner tt`` of 2026-12-22) with the reworked DAC line and the ring stages
+at twice their width stopped at its setting of band 18, code 15 and an up
+kick at the highest gain. Every solver setting reported "timestep too
+small" at the initial time point, with trouble at the fixture's high-level
+tie inverter, as in the failure note on the DAC line reference's operating
+point.
+
+**Cause.** Not settled. The same deck, run by hand with KLU at a pivot
+threshold of 1e-2, solved with the stages at three times their width, and
+also with twice the width and the DAC reference's core share at 12 fins in
+place of 6. The self-biased loop of the DAC line reference is the likely
+cause.
+
+**Fix.** Not made. The committed design (stages at three times their width,
+core share of 6 fins) solves this deck, but the ring bench has not been
+run on it. A larger core share or a nodeset-free start-up device for the
+reference would make the operating point robust, at some cost in the DAC
+gain spread.
