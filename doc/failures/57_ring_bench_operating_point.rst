@@ -1,9 +1,9 @@
 .. ---------------------------------------------------------------------------
-.. 57_ring_bench_operating_point.rst: ring bench stop at band 18, code 15, up kick
+.. 57_ring_bench_operating_point.rst: operating points with the self-biased DAC reference
 .. ---------------------------------------------------------------------------
 
-Ring bench stop at band 18, code 15, up kick
-============================================
+Operating points with the self-biased DAC reference
+===================================================
 
 **Seen.** The ring bench at tt (``signoff sim signoff/ustrel.toml ring
 --corner tt`` of 2026-12-22) with the reworked DAC line and the ring stages
@@ -13,6 +13,13 @@ small" at the initial time point, with trouble at the fixture's high-level
 tie inverter, as in the failure note on the DAC line reference's operating
 point.
 
+The bias deck at ff (``signoff sim signoff/ustrel.toml bias --corner ff``
+of 2026-12-22, stages at three times their width) found every line near
+0 V in its settle-state operating point, so bias_settle missed at 406 mV,
+although the power-up transient brought the lines to 0.298 V (ring) and
+0.368 V (DAC) within the wait. The bias deck met its rows at tt and ss
+(26.1 and 28.9 dB, 0.0034 and 0.085 mV, 0.76 and 2.05 mV).
+
 **Cause.** Not settled. The same deck, run by hand with KLU at a pivot
 threshold of 1e-2, solved with the stages at three times their width, and
 also with twice the width and the DAC reference's core share at 12 fins in
@@ -20,7 +27,7 @@ place of 6. The self-biased loop of the DAC line reference is the likely
 cause.
 
 **Fix.** Not made. The committed design (stages at three times their width,
-core share of 6 fins) solves this deck, but the ring bench has not been
-run on it. A larger core share or a nodeset-free start-up device for the
+core share of 6 fins) solves the ring deck, but the ring bench has not been
+run on it, and its bias deck at ff still lands in the zero-current state. A larger core share or a nodeset-free start-up device for the
 reference would make the operating point robust, at some cost in the DAC
 gain spread.
