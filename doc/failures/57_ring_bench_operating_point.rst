@@ -19,6 +19,8 @@ of 2026-12-22, stages at three times their width) found every line near
 although the power-up transient brought the lines to 0.298 V (ring) and
 0.368 V (DAC) within the wait. The bias deck met its rows at tt and ss
 (26.1 and 28.9 dB, 0.0034 and 0.085 mV, 0.76 and 2.05 mV).
+ The model bench at ff on the same design stopped at its node noise deck,
+whose operating point no solver setting found.
 
 **Cause.** Not settled. The same deck, run by hand with KLU at a pivot
 threshold of 1e-2, solved with the stages at three times their width, and
