@@ -33,8 +33,8 @@ Noffn nb   enb  vss  vss nmos_lvt l=20n nfin=2
 Noffp pb   en   vdd  vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- NMOS lines
-Nmr   rr   pr   vdd  vdd pmos_lvt l=60n nfin=148  $ 148 to 40 (four times 37 to 40): 37 uA charges the ring line's 8 pF within the settle wait
-Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=40   $ ring line diode, 1 uA a fin
+Nmr   rr   pr   vdd  vdd pmos_lvt l=240n nfin=640 $ 1 to 1 with Npr, 1.0 mV sigma: long so its offset moves little current
+Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=160  $ ring line diode, 1 uA a fin, 2.0 mV sigma on every consumer
 Nmq   rq   pc   vdd  vdd pmos_lvt l=60n nfin=37   $ 37 to 40 trims the sink line to the former tt value
 Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
 
@@ -52,9 +52,16 @@ Rv    vg   vss  {8.1k*rfac}                      $ lines match the former PTAT l
 Nvfd  rd   vd   vg   vss nmos_slvt l=60n nfin=7   $ seven tenths of a share, the core adds the rest
 Nvfp  rp   vd   vg   vss nmos_slvt l=60n nfin=10  $ followers: low threshold for headroom on vd
 Nvfq  pc   vd   vg   vss nmos_slvt l=60n nfin=10
-Nvfr  pr   vd   vg   vss nmos_slvt l=60n nfin=10
+Nvfr  vdd  vd   vg   vss nmos_slvt l=60n nfin=10  $ keeps its share of Rv, so the other lines stay as they were
 Npc   pc   pc   vdd  vdd pmos_lvt l=60n nfin=40   $ turns the sink line's share round
-Npr   pr   pr   vdd  vdd pmos_lvt l=60n nfin=40   $ turns the ring line's share round
+
+* ---------------------------------------------------------------- ring line reference
+* The ring line takes Vgs/R from a follower of its own into Rvr rather than a
+* share of Rv. A 10-fin share moved the ring's control current by about 20 % in
+* one sigma, while the follower's offset here is 2.0 mV against about 0.3 V on Rvr.
+Nvfs  pr   vd   vr   vss nmos_slvt l=60n nfin=160 $ same density as the shared followers, so vr sits near vg
+Rvr   vr   vss  {2.03k*rfac}                     $ 148 uA at tt, the ring line's former 37 uA times four for Ndr
+Npr   pr   pr   vdd  vdd pmos_lvt l=240n nfin=640 $ turns the ring line round, 1.0 mV sigma
 Noffv vd   enb  vss  vss nmos_lvt l=20n nfin=2    $ holds the reference off while disabled
 
 * ---------------------------------------------------------------- PMOS lines
@@ -104,5 +111,6 @@ Cw13  vd   vss {0.15f*wire*cfac}
 Cw14  vg   vss {0.15f*wire*cfac}
 Cw15  pc   vss {0.15f*wire*cfac}
 Cw16  pr   vss {0.15f*wire*cfac}
+Cw17  vr   vss {0.15f*wire*cfac}
 
 .ends bias
