@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# ring_mismatch.py: band overlap and DAC steps over mismatch seeds
+# ring_mismatch.py: band overlap and range ends over mismatch seeds
 # ----------------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import json
 import os
 import resource
@@ -16,13 +17,18 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from model import dcmismatch, mismatch, spice, steps, tuning, zmodel  # noqa: E402
+from model import dcmismatch, mismatch, spice, steps, tuning  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 
 TARGET_LOW_HZ = 4.0e9
 TARGET_HIGH_HZ = 6.0e9
-FITS = ROOT / "tests" / "cases"
+BANDS = 32
 SUMMARY = "ring_mismatch.json"
-CORNERS = ("tt", "ss", "ff")
+RANGE_LOW = (0, 1)
+RANGE_HIGH = (31, 14)
+# Rising bands and both code ends, so the quadratic spans the whole current range
+CALIBRATION = ((0, 0), (8, 15), (16, 0), (24, 15), (31, 15))
+RESIDUAL_LIMIT = 0.02
 
 
 def children_cpu():
@@ -30,90 +36,142 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def sweep_settings():
+    """Every band at codes 0 and 15, then the two range ends."""
+    return ([(band, tuning.CODE_LOW) for band in range(BANDS)] + [(band, tuning.CODE_HIGH) for band in range(BANDS)]
+            + [RANGE_LOW, RANGE_HIGH])
+
+
 # ----------------------------------------------------------------------------
-# Figures of one seed
+# Current to rate
 # ----------------------------------------------------------------------------
 
-def seed_figures(bands, codes, slope, offset, nominal_code_step):
-    """Least overlap (%) over the bands that touch 4 to 6 GHz, and the DAC steps in LSB."""
-    rate = {key: offset + slope * current for key, current in bands.items()}
-    low = {band: value for (band, code), value in rate.items() if code == 0}
-    high = {band: value for (band, code), value in rate.items() if code == 15}
+def rate_line(currents, rates):
+    """Quadratic of rate (Hz) against control current (A) through the calibration points.
+
+    Fails when a point lies more than RESIDUAL_LIMIT of its rate off the curve.
+    """
+    current = np.asarray(currents, dtype=float)
+    rate = np.asarray(rates, dtype=float)
+    if current.shape != rate.shape or current.size < 4:
+        raise MeasureError("the rate line needs at least four calibration points")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(rate))) or np.any(rate <= 0):
+        raise MeasureError("a calibration point is not a finite positive rate")
+    if np.any(np.diff(current[np.argsort(rate)]) <= 0):
+        raise MeasureError("the calibration rates do not rise with the control current")
+    coefficients = np.polyfit(current, rate, 2)
+    residual = float(np.max(np.abs(np.polyval(coefficients, current) / rate - 1)))
+    if residual > RESIDUAL_LIMIT:
+        raise MeasureError(f"the calibration points lie {100 * residual:.1f} % off their quadratic")
+    return (lambda value: float(np.polyval(coefficients, value))), residual
+
+
+# ----------------------------------------------------------------------------
+# Figures of one seed and of the corner
+# ----------------------------------------------------------------------------
+
+def seed_figures(currents, to_hz, nominal, reach_band):
+    """Least overlap (%), range ends (GHz), and reach and current at reach_band against nominal."""
+    missing = [key for key in sweep_settings() if key not in currents]
+    if missing:
+        raise MeasureError(f"no current at band {missing[0][0]} code {missing[0][1]}")
+    low = {band: to_hz(currents[band, tuning.CODE_LOW]) for band in range(BANDS)}
+    high = {band: to_hz(currents[band, tuning.CODE_HIGH]) for band in range(BANDS)}
     overlaps = tuning.band_overlaps(low, high, TARGET_LOW_HZ, TARGET_HIGH_HZ)
-    relative = steps.relative_steps(codes, nominal_code_step)
+    reach = lambda table: table[reach_band, tuning.CODE_HIGH] - table[reach_band, tuning.CODE_LOW]
+    middle = lambda table: 0.5 * (table[reach_band, tuning.CODE_HIGH] + table[reach_band, tuning.CODE_LOW])
     return {
         "overlap_pct": min(overlaps.values()),
         "overlap_band": min(overlaps, key=overlaps.get),
-        "largest_step_lsb": float(relative.max()),
-        "smallest_step_lsb": float(relative.min()),
-        "carry_step_lsb": float(relative[7]),
+        "f_low_ghz": to_hz(currents[RANGE_LOW]) / 1e9,
+        "f_high_ghz": to_hz(currents[RANGE_HIGH]) / 1e9,
+        "reach_ratio": reach(currents) / reach(nominal),
+        "current_ratio": middle(currents) / middle(nominal),
     }
 
 
 def corner_figures(per_seed):
-    """Worst of each figure over the seeds, by the mismatch rule."""
+    """Worst of each figure over the seeds: overlap and reach by the mismatch rule, range ends at every seed."""
     column = lambda name: [item[name] for item in per_seed]
+    currents = np.asarray(column("current_ratio"), dtype=float)
     return {
-        "overlap_worst_pct": steps.worst_of(column("overlap_pct"), "low"),
-        "step_largest_lsb": steps.worst_of(column("largest_step_lsb"), "high"),
-        "step_smallest_lsb": steps.worst_of(column("smallest_step_lsb"), "low"),
-        "carry_largest_lsb": steps.worst_of(column("carry_step_lsb"), "high"),
-        "carry_smallest_lsb": steps.worst_of(column("carry_step_lsb"), "low"),
+        "overlap_pct": steps.worst_of(column("overlap_pct"), "low"),
+        "overlap_worst_seed_pct": float(min(column("overlap_pct"))),
+        "f_low_ghz": float(max(column("f_low_ghz"))),
+        "f_high_ghz": float(min(column("f_high_ghz"))),
+        "reach_low_ratio": steps.worst_of(column("reach_ratio"), "low"),
+        "reach_high_ratio": steps.worst_of(column("reach_ratio"), "high"),
+        "current_sigma_pct": 100 * float(np.std(currents, ddof=1)),
+        "current_low_ratio": float(currents.min()),
+        "current_high_ratio": float(currents.max()),
     }
+
+
+def reach_band_of(nominal, to_hz):
+    """The band whose mid-code rate lies nearest 6 GHz without mismatch."""
+    middle = lambda band: 0.5 * (to_hz(nominal[band, tuning.CODE_LOW]) + to_hz(nominal[band, tuning.CODE_HIGH]))
+    return min(range(BANDS), key=lambda band: abs(middle(band) - TARGET_HIGH_HZ))
 
 
 # ----------------------------------------------------------------------------
 # One corner through signoff sim
 # ----------------------------------------------------------------------------
 
-def sweep_bands(fit):
-    """Every band. A seed can move the control current by about 30 %, and at ff
-    seed 7 left a sweep of the bands near 4 to 6 GHz on the fit with no pair
-    in the range."""
-    return list(range(zmodel.BANDS))
+def ring_bench():
+    spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def calibrate(header, netlist, workdir, vdd):
+    """Rates (Hz) of the nominal ring at the calibration settings, each run in transient."""
+    ring = ring_bench()
+    bench = ring.Bench(header, netlist, Path(workdir) / "calibration", vdd)
+    rates = [bench.rate(band, code) * 1e9 for band, code in CALIBRATION]
+    return rates, bench.runs
 
 
 def run_corner():
     header, netlist, workdir = spice.environment()
     corner = os.environ.get("SIGNOFF_CORNER") or Path(header).read_text().split("\n", 1)[0].lstrip("* ").strip()
+    vdd = float(os.environ["SIGNOFF_VDD"])
     started = clock.monotonic()
-    fit = zmodel.RingFit.load(FITS / f"fit_{corner}.json")
-    dac_band = fit.band_for(TARGET_HIGH_HZ)
-    swept = sweep_bands(fit)
+    settings = sweep_settings()
 
-    # nominal currents and the line that turns them into Hz
-    bands, codes = dcmismatch.ring_currents(netlist, workdir, header, None, swept, dac_band, "nominal")
-    keys = sorted(bands)
-    slope, offset = steps.current_to_hz([bands[key] for key in keys], [fit.frequency(*key) for key in keys])
-    nominal_code_step = steps.nominal_step(codes)
+    # nominal currents and the quadratic that turns them into Hz
+    nominal = dcmismatch.ring_currents(netlist, workdir, header, None, settings, "nominal")
+    rates, runs = calibrate(header, netlist, workdir, vdd)
+    to_hz, residual = rate_line([nominal[key] for key in CALIBRATION], rates)
+    reach_band = reach_band_of(nominal, to_hz)
 
     per_seed = []
     for seed in dcmismatch.SEEDS:
-        seed_bands, seed_codes = dcmismatch.ring_currents(netlist, workdir, header, seed, swept, dac_band,
-                                                          f"seed_{seed:02d}")
-        per_seed.append({"seed": seed, **seed_figures(seed_bands, seed_codes, slope, offset, nominal_code_step)})
+        currents = dcmismatch.ring_currents(netlist, workdir, header, seed, settings, f"seed_{seed:02d}")
+        per_seed.append({"seed": seed, **seed_figures(currents, to_hz, nominal, reach_band)})
 
+    without = seed_figures(nominal, to_hz, nominal, reach_band)
     result = corner_figures(per_seed)
     result.update({
-        "dac_band": dac_band,
-        "bands_swept": f"{swept[0]} to {swept[-1]}",
-        "nominal_step_mhz": nominal_code_step * slope / 1e6,
-        "nominal_overlap_pct": seed_figures(bands, codes, slope, offset, nominal_code_step)["overlap_pct"],
+        "nominal_overlap_pct": without["overlap_pct"],
+        "nominal_f_low_ghz": without["f_low_ghz"],
+        "nominal_f_high_ghz": without["f_high_ghz"],
+        "calibration_residual_pct": 100 * residual,
+        "reach_band": reach_band,
         "seeds": len(per_seed),
         "cpu_s": children_cpu(),
         "wall_s": clock.monotonic() - started,
     })
+    calibration = [{"band": item["band"], "code": item["code"], "f_ghz": item["f_ghz"],
+                    "current_ua": 1e6 * nominal[item["band"], item["code"]]} for item in runs]
     summary = {"corner": corner, "sigma_vt_v": mismatch.SIGMA_VT, "figures": result, "per_seed": per_seed,
-               "date": clock.strftime("%Y-%m-%d", clock.gmtime())}
+               "calibration": calibration, "date": clock.strftime("%Y-%m-%d", clock.gmtime())}
     (Path(workdir) / SUMMARY).write_text(json.dumps(summary, indent=2) + "\n")
-    print(f"mismatch sigma {mismatch.SIGMA_VT * 1e3:g} mV times sqrt(nfin), seeds {dcmismatch.SEEDS[0]} to "
-          f"{dcmismatch.SEEDS[-1]}, DC operating points of the stopped ring turned into Hz by the nominal "
-          f"line through the committed fit of {corner}")
+    print(f"mismatch sigma {mismatch.SIGMA_VT * 1e3:g} mV over sqrt(nfin), seeds {dcmismatch.SEEDS[0]} to "
+          f"{dcmismatch.SEEDS[-1]}, DC operating points of the stopped ring turned into Hz by a quadratic "
+          f"through {len(CALIBRATION)} nominal transient runs at {corner}")
     for name, value in result.items():
-        if isinstance(value, str):
-            print(f"{name}: {value}")
-        else:
-            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
 # ----------------------------------------------------------------------------
@@ -121,14 +179,20 @@ def run_corner():
 # ----------------------------------------------------------------------------
 
 ROWS = (
-    ("overlap_worst_pct", "Least band overlap over 4 to 6 GHz, worst of seeds (%)", "{:.1f}"),
+    ("overlap_pct", "Least band overlap over 4 to 6 GHz, worse of worst seed and mean less 3 sigma (%)", "{:.1f}"),
+    ("overlap_worst_seed_pct", "Least band overlap, worst seed (%)", "{:.1f}"),
     ("nominal_overlap_pct", "Least band overlap without mismatch, same method (%)", "{:.1f}"),
-    ("carry_largest_lsb", "7-to-8 step, largest (LSB)", "{:.3f}"),
-    ("carry_smallest_lsb", "7-to-8 step, smallest (LSB)", "{:.3f}"),
-    ("step_largest_lsb", "Largest code step of the 15 (LSB)", "{:.3f}"),
-    ("step_smallest_lsb", "Smallest code step of the 15 (LSB)", "{:.3f}"),
-    ("nominal_step_mhz", "Nominal code step (MHz)", "{:.1f}"),
-    ("dac_band", "Band of the code steps, nearest 6 GHz", "{}"),
+    ("f_low_ghz", "Band 0 code 1, highest seed (GHz)", "{:.3f}"),
+    ("nominal_f_low_ghz", "Band 0 code 1 without mismatch (GHz)", "{:.3f}"),
+    ("f_high_ghz", "Band 31 code 14, lowest seed (GHz)", "{:.3f}"),
+    ("nominal_f_high_ghz", "Band 31 code 14 without mismatch (GHz)", "{:.3f}"),
+    ("reach_low_ratio", "DAC reach in control current, low side, of nominal", "{:.3f}"),
+    ("reach_high_ratio", "DAC reach in control current, high side, of nominal", "{:.3f}"),
+    ("current_sigma_pct", "Control current at mid-code, one sigma (%)", "{:.1f}"),
+    ("current_low_ratio", "Control current, lowest seed, of nominal", "{:.3f}"),
+    ("current_high_ratio", "Control current, highest seed, of nominal", "{:.3f}"),
+    ("reach_band", "Band of the reach and current figures", "{}"),
+    ("calibration_residual_pct", "Largest calibration point off the quadratic (%)", "{:.2f}"),
     ("cpu_s", "CPU time of the run (s)", "{:.0f}"),
 )
 
@@ -140,11 +204,15 @@ def report(folders, output):
         if not path.is_file():
             raise SystemExit(f"no {SUMMARY} in {folder}: the corner did not run")
         summaries.append(json.loads(path.read_text()))
+    for item in summaries:
+        missing = [key for key, _, _ in ROWS if key not in item.get("figures", {})]
+        if missing:
+            raise SystemExit(f"{item.get('corner', 'a corner')} has no figure {missing[0]}: rerun the bench")
     corners = [item["corner"] for item in summaries]
     dates = sorted({item["date"] for item in summaries})
     lines = [
         ".. " + "-" * 75,
-        ".. ring_mismatch.rst: band overlap and DAC steps over mismatch seeds",
+        ".. ring_mismatch.rst: band overlap and range ends over mismatch seeds",
         ".. " + "-" * 75,
         "",
         ".. Generated by benches/ring_mismatch.py through make ring-mismatch.",
@@ -160,15 +228,17 @@ def report(folders, output):
         f"threshold shift from a seeded normal draw of {summaries[0]['sigma_vt_v'] * 1e3:g} mV over the square",
         f"root of its fins, for seeds {dcmismatch.SEEDS[0]} to {dcmismatch.SEEDS[-1]}, the same seeds at every corner.",
         "The ring is stopped, and DC operating points give the current of its",
-        "sum diode at codes 0 and 15 of the bands swept and at every code of the band",
-        "nearest 6 GHz. The currents become rates through a line fitted to the",
-        "nominal currents against the committed ring fit of the same corner, so",
-        "the figures are schematic DC results turned into Hz by the measured",
-        "nominal tuning, and no transient runs per seed. The starvers' own",
+        "sum diode at codes 0 and 15 of every band and at the two range ends",
+        "(band 0 code 1, band 31 code 14). The currents become rates through a",
+        f"quadratic fitted to {len(CALIBRATION)} transient runs of the nominal ring at the same",
+        "corner, from band 0 to band 31, so the figures are schematic DC results",
+        "turned into Hz by the measured nominal tuning. The starvers' own",
         "mismatch scales every band of a seed alike and is not seen here.",
         "",
-        "A figure is the worse of the worst seed and the mean plus or minus",
-        "three sigma over the seeds. Steps are in units of the nominal code step.",
+        "The overlap and the reach are the worse of the worst seed and the mean",
+        "less (or plus) three sigma over the seeds. The range ends are the worst",
+        "seed. The reach and current ratios are taken at the band whose",
+        "mid-code rate lies nearest 6 GHz without mismatch.",
         "",
         "2. Results",
         "=" * 10,
@@ -176,8 +246,7 @@ def report(folders, output):
         "The figures below come from the ``ring_mismatch`` bench, run by",
         "``signoff sim signoff/ustrel.toml ring_mismatch --corner CORNER`` at",
         "each corner (``make ring-mismatch`` runs the three in turn), on the",
-        f"schematic on {', '.join(dates)}. A negative overlap is a gap between",
-        "bands, and a negative step a code step that reverses.",
+        f"schematic on {', '.join(dates)}. A negative overlap is a gap between bands.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -189,9 +258,6 @@ def report(folders, output):
     for key, label, form in ROWS:
         lines.append(f"   * - {label}")
         lines += [f"     - {form.format(item['figures'][key])}" for item in summaries]
-    # Runs before the bench swept every band read only those within 0.2 GHz of 4 to 6 GHz on the fit
-    lines.append("   * - Bands swept")
-    lines += [f"     - {item['figures'].get('bands_swept', 'near 4 to 6 GHz')}" for item in summaries]
     lines.append("")
     Path(output).write_text("\n".join(lines))
 

@@ -159,47 +159,45 @@ def level_column(table, seed, prefix):
 # Ring control current
 # ----------------------------------------------------------------------------
 
-def setting_drive(bands, dac_band):
-    """B-sources that step vb and vc through the settings as the swept source vs counts.
+def setting_drive(settings):
+    """B-sources that step vb and vc through the (band, code) settings as the swept source vs counts."""
+    if not settings:
+        raise MeasureError("a ring sweep needs at least one setting")
+    lines = ["vs vs 0 0"]
+    for node, column in (("vb", 0), ("vc", 1)):
+        values = [int(item[column]) for item in settings]
+        terms = [str(values[0])]
+        terms += [f"{after - before} * (v(vs) > {index - 0.5} ? 1 : 0)"
+                  for index, (before, after) in enumerate(zip(values, values[1:]), 1) if after != before]
+        lines.append(f"b{node} {node} 0 v = " + " + ".join(terms))
+    return lines
 
-    Every band at code 0, then every band at code 15, then codes 0 to 15 of dac_band,
-    so that most steps toggle one band line and the code lines seldom.
-    """
-    first, count = bands[0], len(bands)
-    if list(bands) != list(range(first, first + count)):
-        raise MeasureError("the bands of a ring sweep must be consecutive")
-    return ["vs vs 0 0",
-            f"bvb vb 0 v = v(vs) < {2 * count - 0.5} ? {first} + v(vs) - {count} * floor(v(vs)/{count} + 0.001)"
-            f" : {dac_band}",
-            f"bvc vc 0 v = v(vs) < {count - 0.5} ? 0 : (v(vs) < {2 * count - 0.5} ? 15 : v(vs) - {2 * count})"]
 
-
-def ring_deck(netlist_text, seed, bands, dac_band, solver):
-    """Control current of each band at codes 0 and 15, then every code of dac_band."""
+def ring_deck(netlist_text, seed, settings, solver):
+    """Control current at each (band, code) setting in turn."""
     text, name = seeded(netlist_text, RING_WRAPPER, "mm_ring", seed)
     lines = " ".join(f"band{unit}" for unit in range(UNITS))
     body = [
-        f"dc vs 0 {2 * len(bands) + 15} 1",
+        f"dc vs 0 {len(settings) - 1} 1",
         "wrdata ring_points.txt v(vb) v(vc) i(v.xfix.xring.vpd)",
         "echo ring_done = 1",
     ]
-    return "\n".join([RING_WRAPPER, text, "vsup vdd 0 {vdd}", *code_sources(setting_drive(bands, dac_band)),
+    return "\n".join([RING_WRAPPER, text, "vsup vdd 0 {vdd}", *code_sources(setting_drive(settings)),
                       f"xfix code0 code1 code2 code3 {lines} high low vdd 0 {name}",
                       f".option {solver}" if solver else "", *control_lines(body)])
 
 
-def ring_currents(netlist, workdir, header, seed, bands, dac_band, label):
-    """Control current (A) of the stopped ring: {(band, code): I} for the bands at codes
-    0 and 15, and the 16 codes of dac_band as an array."""
+def ring_currents(netlist, workdir, header, seed, settings, label):
+    """Control current (A) of the stopped ring at each (band, code) setting, as a dict."""
     cells = Path(netlist).read_text()
     probe = probed_ring(cells)
     folder = Path(workdir) / label
     folder.mkdir(parents=True, exist_ok=True)
     extra = folder / "ring_dc.sp"
     extra.write_text(probe + "\n")
-    run_solved(label, lambda solver: ring_deck(cells + "\n" + probe, seed, bands, dac_band, solver), folder,
+    run_solved(label, lambda solver: ring_deck(cells + "\n" + probe, seed, settings, solver), folder,
                header, netlist, ["ring_done"], RING_SOLVERS, includes=[extra])
-    return split_points(read_columns(folder / "ring_points.txt"), bands, dac_band)
+    return split_points(read_columns(folder / "ring_points.txt"), settings)
 
 
 def _current(table):
@@ -209,17 +207,17 @@ def _current(table):
     raise MeasureError("the ring sweep printed no probe current")
 
 
-def split_points(table, bands, dac_band):
-    """The sweep's points as ({(band, code): I} at codes 0 and 15, I at codes 0 to 15 of dac_band)."""
+def split_points(table, settings):
+    """The sweep's points as {(band, code): I}, checked against the planned settings."""
     current = _current(table)
     if "v(vb)" not in table or "v(vc)" not in table:
         raise MeasureError("the ring sweep printed no band or code")
-    count = len(bands)
-    if current.size != 2 * count + 16:
-        raise MeasureError(f"the ring sweep gave {current.size} points, {2 * count + 16} expected")
+    expected = [(int(band), int(code)) for band, code in settings]
+    if current.size != len(expected):
+        raise MeasureError(f"the ring sweep gave {current.size} points, {len(expected)} expected")
     band_of, code_of = np.rint(table["v(vb)"]).astype(int), np.rint(table["v(vc)"]).astype(int)
-    expected = [(band, 0) for band in bands] + [(band, 15) for band in bands] + [(dac_band, code) for code in range(16)]
     if list(zip(band_of.tolist(), code_of.tolist())) != expected:
         raise MeasureError("the ring sweep did not step through the planned bands and codes")
-    result = {key: float(value) for key, value in zip(expected[:2 * count], current[:2 * count])}
-    return result, current[2 * count:]
+    if len(set(expected)) != len(expected):
+        raise MeasureError("a ring sweep visits a setting twice")
+    return {key: float(value) for key, value in zip(expected, current)}

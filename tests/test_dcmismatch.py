@@ -96,8 +96,8 @@ def test_tables_reject_garbled_files(tmp_path):
         dcmismatch.level_column(codes, None, "vctl")
 
 
-def sweep_table(bands, dac_band, order=None):
-    keys = [(band, 0) for band in bands] + [(band, 15) for band in bands] + [(dac_band, code) for code in range(16)]
+def sweep_table(settings, order=None):
+    keys = list(settings)
     if order:
         keys = order(keys)
     band_of = np.array([key[0] for key in keys], dtype=float)
@@ -106,71 +106,129 @@ def sweep_table(bands, dac_band, order=None):
     return {"v(vb)": band_of, "v(vc)": code_of, "i(v.xfix.xring.vpd)": current}
 
 
+PLAN = [(3, 0), (4, 0), (5, 0), (3, 15), (4, 15), (5, 15), (0, 1), (31, 14)]
+
+
 def test_split_points_takes_the_planned_settings_with_a_positive_current():
-    bands, codes = dcmismatch.split_points(sweep_table([3, 4, 5], 4), [3, 4, 5], 4)
-    assert bands[3, 15] == pytest.approx(100e-6 + 84e-6 + 30e-6)
-    assert bands[5, 0] == pytest.approx(100e-6 + 140e-6)
-    assert codes[7] == pytest.approx(100e-6 + 112e-6 + 14e-6)
-    assert set(bands) == {(3, 0), (4, 0), (5, 0), (3, 15), (4, 15), (5, 15)}
+    currents = dcmismatch.split_points(sweep_table(PLAN), PLAN)
+    assert currents[3, 15] == pytest.approx(100e-6 + 84e-6 + 30e-6)
+    assert currents[5, 0] == pytest.approx(100e-6 + 140e-6)
+    assert currents[31, 14] == pytest.approx(100e-6 + 868e-6 + 28e-6)
+    assert set(currents) == set(PLAN)
 
 
 def test_split_points_rejects_a_short_or_reordered_sweep():
-    table = sweep_table([3, 4, 5], 4)
+    table = sweep_table(PLAN)
     with pytest.raises(MeasureError):
-        dcmismatch.split_points({name: column[:-1] for name, column in table.items()}, [3, 4, 5], 4)
+        dcmismatch.split_points({name: column[:-1] for name, column in table.items()}, PLAN)
     with pytest.raises(MeasureError):
-        dcmismatch.split_points(sweep_table([3, 4, 5], 4, order=lambda keys: keys[::-1]), [3, 4, 5], 4)
+        dcmismatch.split_points(sweep_table(PLAN, order=lambda keys: keys[::-1]), PLAN)
     with pytest.raises(MeasureError):
-        dcmismatch.split_points({"v(vb)": table["v(vb)"], "v(vc)": table["v(vc)"]}, [3, 4, 5], 4)
+        dcmismatch.split_points({"v(vb)": table["v(vb)"], "v(vc)": table["v(vc)"]}, PLAN)
 
 
-def test_setting_drive_needs_consecutive_bands():
-    assert len(dcmismatch.setting_drive([3, 4, 5], 4)) == 3
+def test_setting_drive_steps_to_each_setting():
+    lines = dcmismatch.setting_drive([(3, 0), (4, 0), (4, 15), (0, 1)])
+    band, code = lines[1], lines[2]
+    assert band.startswith("bvb vb 0 v = 3 + 1 * (v(vs) > 0.5 ? 1 : 0)")
+    assert "-4 * (v(vs) > 2.5 ? 1 : 0)" in band
+    assert code == "bvc vc 0 v = 0 + 15 * (v(vs) > 1.5 ? 1 : 0) + -14 * (v(vs) > 2.5 ? 1 : 0)"
     with pytest.raises(MeasureError):
-        dcmismatch.setting_drive([3, 5], 4)
+        dcmismatch.setting_drive([])
 
 
 # ---------------------------------------------------------------- seed figures
-def ideal_ring(step=28e-6, reach=1.5, unit=None):
+def ideal_ring(step=28e-6, reach=1.5, base=100e-6):
     """Currents of a ring whose DAC spans reach band steps, one unit a code."""
-    unit = unit or step * reach / 15
-    bands = {(band, code): 100e-6 + step * band + unit * code for band in range(4, 18) for code in (0, 15)}
-    codes = 100e-6 + step * 10 + unit * np.arange(16)
-    return bands, codes, unit
+    unit = step * reach / 15
+    return {(band, code): base + step * band + unit * code
+            for band, code in ring_bench.sweep_settings()}
 
 
 # 7.5 MHz per uA from 1.85 GHz puts band k at 2.6 + 0.21 k GHz at code 0
-SLOPE, OFFSET = 7.5e12, 1.85e9
+LINE = lambda current: 1.85e9 + 7.5e12 * current  # noqa: E731
 
 
 def test_seed_figures_of_an_ideal_ring():
-    bands, codes, unit = ideal_ring()
-    figures = ring_bench.seed_figures(bands, codes, SLOPE, OFFSET, unit)
+    nominal = ideal_ring()
+    figures = ring_bench.seed_figures(nominal, LINE, nominal, 16)
     assert figures["overlap_pct"] == pytest.approx(50.0)
-    assert figures["largest_step_lsb"] == pytest.approx(1.0)
-    assert figures["carry_step_lsb"] == pytest.approx(1.0)
+    assert figures["f_low_ghz"] == pytest.approx(2.6 + 0.21 * 1.5 / 15)
+    assert figures["f_high_ghz"] == pytest.approx(2.6 + 0.21 * 31 + 0.21 * 1.5 * 14 / 15)
+    assert figures["reach_ratio"] == pytest.approx(1.0)
+    assert figures["current_ratio"] == pytest.approx(1.0)
 
 
-def test_seed_figures_find_a_short_band_and_a_reversed_carry():
-    bands, codes, unit = ideal_ring()
-    bands[8, 15] -= 0.3 * 28e-6       # band 8 reaches 20 % past band 9 in place of 50 %
-    codes = codes.copy()
-    codes[8:] -= 1.5 * unit           # code 8 falls half a unit below code 7
-    figures = ring_bench.seed_figures(bands, codes, SLOPE, OFFSET, unit)
+def test_seed_figures_find_a_short_band_a_lost_reach_and_a_low_current():
+    nominal = ideal_ring()
+    currents = dict(nominal)
+    currents[8, 15] -= 0.3 * 28e-6       # band 8 reaches 20 % past band 9 in place of 50 %
+    figures = ring_bench.seed_figures(currents, LINE, nominal, 8)
     assert figures["overlap_pct"] == pytest.approx(20.0)
     assert figures["overlap_band"] == 8
-    assert figures["carry_step_lsb"] == pytest.approx(-0.5)
-    assert figures["smallest_step_lsb"] == pytest.approx(-0.5)
+    assert figures["reach_ratio"] == pytest.approx(0.8)
+    low = ideal_ring(base=50e-6)
+    figures = ring_bench.seed_figures(low, LINE, nominal, 8)
+    middle = 100e-6 + 28e-6 * 8 + 28e-6 * 0.75
+    assert figures["current_ratio"] == pytest.approx((middle - 50e-6) / middle)
+    assert figures["f_high_ghz"] == pytest.approx(2.6 + 0.21 * 31 + 0.21 * 1.5 * 14 / 15 - 0.375)
+
+
+def test_seed_figures_need_every_setting():
+    nominal = ideal_ring()
+    currents = dict(nominal)
+    del currents[31, 14]
+    with pytest.raises(MeasureError):
+        ring_bench.seed_figures(currents, LINE, nominal, 8)
+
+
+def seed(overlap, low, high, reach=1.0, current=1.0):
+    return {"overlap_pct": overlap, "f_low_ghz": low, "f_high_ghz": high, "reach_ratio": reach,
+            "current_ratio": current}
 
 
 def test_corner_figures_keep_the_worst_seed_in_both_orders():
-    good = {"overlap_pct": 50.0, "largest_step_lsb": 1.1, "smallest_step_lsb": 0.9, "carry_step_lsb": 1.0}
-    bad = {"overlap_pct": 10.0, "largest_step_lsb": 2.0, "smallest_step_lsb": -0.2, "carry_step_lsb": -0.2}
+    good = seed(50.0, 3.0, 7.0)
+    bad = seed(-10.0, 4.2, 5.8, reach=0.4, current=0.7)
     for seeds in ([good] * 15 + [bad], [bad] + [good] * 15):
         figures = ring_bench.corner_figures(seeds)
-        assert figures["overlap_worst_pct"] == pytest.approx(10.0)
-        assert figures["step_largest_lsb"] == pytest.approx(2.0)
-        assert figures["carry_smallest_lsb"] == pytest.approx(-0.2)
+        # mean 46.25 less three sigma of 15 is 1.25, so the worst seed decides
+        assert figures["overlap_pct"] == pytest.approx(-10.0)
+        assert figures["overlap_worst_seed_pct"] == pytest.approx(-10.0)
+        assert figures["f_low_ghz"] == pytest.approx(4.2)
+        assert figures["f_high_ghz"] == pytest.approx(5.8)
+        assert figures["current_low_ratio"] == pytest.approx(0.7)
+        assert figures["current_high_ratio"] == pytest.approx(1.0)
+
+
+def test_corner_figures_take_the_mean_less_three_sigma_when_it_is_worse():
+    seeds = [seed(value, 3.0, 7.0) for value in (20.0, 40.0) * 8]
+    figures = ring_bench.corner_figures(seeds)
+    sigma = float(np.std([20.0, 40.0] * 8, ddof=1))
+    assert figures["overlap_pct"] == pytest.approx(30.0 - 3 * sigma)
+    assert figures["overlap_worst_seed_pct"] == pytest.approx(20.0)
+
+
+# ---------------------------------------------------------------- rate line
+def test_rate_line_returns_the_known_quadratic():
+    currents = np.array([300e-6, 500e-6, 700e-6, 900e-6, 1100e-6])
+    rates = 1e9 + 7e12 * currents - 1e15 * currents ** 2
+    to_hz, residual = ring_bench.rate_line(currents, rates)
+    assert to_hz(800e-6) == pytest.approx(5.96e9, rel=1e-9)
+    assert residual == pytest.approx(0.0, abs=1e-9)
+
+
+def test_rate_line_rejects_garbled_points():
+    currents = [300e-6, 500e-6, 700e-6, 900e-6, 1100e-6]
+    rates = [3e9, 4e9, 5e9, 6e9, 7e9]
+    with pytest.raises(MeasureError):
+        ring_bench.rate_line(currents[:3], rates[:3])
+    with pytest.raises(MeasureError):
+        ring_bench.rate_line(currents, rates[:4] + [float("nan")])
+    with pytest.raises(MeasureError):
+        ring_bench.rate_line(currents[::-1], rates)
+    with pytest.raises(MeasureError):
+        ring_bench.rate_line(currents, [3e9, 4e9, 6e9, 6e9, 7e9])
 
 
 # ---------------------------------------------------------------- model bench step
@@ -188,7 +246,9 @@ def test_with_step_scales_the_step_and_keeps_the_operating_rate():
     assert dataclasses.asdict(fit) != dataclasses.asdict(scaled)
 
 
-# ---------------------------------------------------------------- swept bands
-def test_sweep_bands_cover_every_band():
-    fit = zmodel.RingFit.load(ROOT / "tests" / "cases" / "fit_tt.json")
-    assert ring_bench.sweep_bands(fit) == list(range(32))
+# ---------------------------------------------------------------- swept settings
+def test_sweep_settings_cover_every_band_and_the_range_ends():
+    settings = ring_bench.sweep_settings()
+    assert len(settings) == len(set(settings)) == 66
+    assert {(band, code) for band in range(32) for code in (0, 15)} < set(settings)
+    assert settings[-2:] == [(0, 1), (31, 14)]
