@@ -1,0 +1,75 @@
+.. ---------------------------------------------------------------------------
+.. 58_ring_line_and_dac_level.rst: cause of the lost reach and ring current
+.. ---------------------------------------------------------------------------
+
+Lost reach and ring current over the mismatch seeds
+===================================================
+
+**Seen.** The ring mismatch run found gaps between bands at every corner and a
+DAC reach in the ring's control current of 0.31 to 0.85 of nominal (see the
+failure note on band overlap lost over the mismatch seeds). DC sweeps of vctl
+against the seed's own vmid were made at tt for seeds 7 and 16, with bias, DAC
+and the stopped ring drawn as the bench draws them, band 19 and the DAC held
+at code 8 for vmid. A script outside the project ran them on 2026-12-22 with
+the committed header of the tt corner.
+
+The sweeps gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - nominal
+     - seed 7
+     - seed 16
+   * - vmid (mV)
+     - 378.9
+     - 226.9
+     - 521.2
+   * - vctl at code 8 (mV)
+     - 378.7
+     - 230.9
+     - 536.0
+   * - nbias_ring (mV)
+     - 287.8
+     - 293.2
+     - 273.4
+   * - Control current with vctl at vmid (uA)
+     - 870
+     - about 1075
+     - 578
+   * - Tuning slope near vctl = vmid (mS)
+     - 1.17
+     - 0.81
+     - 1.15
+   * - Tail node sr near vctl = vmid (V)
+     - 0.194
+     - 0.055
+     - 0.341
+
+**Cause.** Two faults add up. First, the DAC line current moves to 0.60 and
+1.38 of nominal at these seeds. Imin, the units and the mid-code replica share
+it, so vctl and vmid move together by -152 and +142 mV while the DAC's span
+scales with the line. The common move is absorbed by the pair, but the span is not,
+so the reach follows the DAC line. At seed 7 the common level of about 0.23 V
+also leaves the pair's tails with 55 to 70 mV across them, so they leave
+saturation and the tuning slope falls by 31 %. Together they give the
+0.31 of nominal reach. Second, the ring's control current follows the ring
+line, which took its current as a 10-fin share of Rv (7.9 mV in one sigma on
+a follower in weak inversion) and passed it through 40-fin mirrors. Over the
+16 seeds at band 19 code 8 it moved by 21 % in one sigma (0.68 to 1.45 of
+nominal). The pair's own offset and degeneration contribute little, as
+estimated before.
+
+**Fix.** The ring line now takes Vgs/R from its own 160-fin follower into
+Rvr, turned round by 640-fin mirrors at 240 nm and fed into a 160-fin diode
+(four times the former current at the same density). The former follower
+keeps its share of Rv, so the other lines are unchanged. At tt the control
+current at band 19 code 8 moves by 5.9 % in one sigma over the 16 seeds
+(0.90 to 1.12 of nominal), from the same script. The rest of the spread
+follows the DAC line's common level through the tails' output conductance.
+The reach still follows the DAC line (0.35 to 1.26 of nominal, 29 % in one
+sigma, in the same run), so the overlap with mismatch waits on a DAC line
+that holds its gain within 3 %. The band units (28 fins, 4.7 mV in one sigma)
+are unchanged.
