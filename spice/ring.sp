@@ -14,11 +14,11 @@
 
 * ---------------------------------------------------------------- control current
 Npd   ps   ps    vdd  vdd pmos_lvt l=40n nfin=1008  $ sum diode, 1008 to 256 against a starver
-Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=798   $ covers the transconductor's share and puts band 0 near 2.6 GHz, 0.9 mV sigma
+Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=884   $ covers the transconductor's share, and keeps band 31 code 14 above 6 GHz at ss with mismatch, 0.8 mV sigma
 
 * ---------------------------------------------------------------- tuning transconductor
 * A degenerated pair compares vctl with the DAC's mid-code replica vmid. The vmid
-* side's drain current falls as vctl rises, and 1.75 times it is sourced into ps, so
+* side's drain current falls as vctl rises, and 1.875 times it is sourced into ps, so
 * the ring's control current rises with vctl. The vctl side's drain goes to vdd,
 * which leaves it all the headroom at the top of the window.
 Ntl   sl   nbias vss  vss nmos_lvt l=60n nfin=224   $ tails: about 200 uA a side, 1.7 times the largest swing current, 1.7 mV sigma
@@ -26,8 +26,8 @@ Ntr   sr   nbias vss  vss nmos_lvt l=60n nfin=224
 Nil   vdd  vctl  sl   vss nmos_slvt l=20n nfin=256  $ input pair: low threshold and weak inversion keep sl above the tail's knee, 1.6 mV sigma
 Nir   td   vmid  sr   vss nmos_slvt l=20n nfin=256
 Rdeg  sl   sr    {1.0k*rfac}                      $ same type as the DAC resistor, so the reach follows no resistor corner
-Ntd   td   td    vdd  vdd pmos_lvt l=60n nfin=224   $ mirror up 224 to 392, 1.7 mV sigma
-Ntm   ps   td    vdd  vdd pmos_lvt l=60n nfin=392   $ 1.75 times the vmid side into ps, in step with the sum diode, 1.3 mV sigma
+Ntd   td   td    vdd  vdd pmos_lvt l=60n nfin=224   $ mirror up 224 to 420, 1.7 mV sigma
+Ntm   ps   td    vdd  vdd pmos_lvt l=60n nfin=420   $ 1.875 times the vmid side into ps, for 1.3 band steps of reach at ss, 1.2 mV sigma
 
 * ---------------------------------------------------------------- band units
 * One unit of about 28 uA a step (28 fins at 1 uA a fin), so a step never depends on matching many units.
