@@ -44,7 +44,8 @@ ring:
 
 # signoff sim empties the bench's folder, so each corner's summary is kept aside
 ring-mismatch:
-	for corner in tt ss ff; do signoff sim $(SIGNOFF) ring_mismatch --corner $$corner && \
+	# A missed row exits non-zero, so only a missing summary stops the loop
+	for corner in tt ss ff; do signoff sim $(SIGNOFF) ring_mismatch --corner $$corner; \
 	  mkdir -p build/ring_mismatch/$$corner && \
 	  cp build/signoff/ustrel.sim.ring_mismatch/spec/ring_mismatch/$$corner/ring_mismatch.json \
 	  build/ring_mismatch/$$corner/ || exit 1; done

@@ -26,8 +26,11 @@ BANDS = 32
 SUMMARY = "ring_mismatch.json"
 RANGE_LOW = (0, 1)
 RANGE_HIGH = (31, 14)
-# Rising bands and both code ends, so the quadratic spans the whole current range
-CALIBRATION = ((0, 0), (8, 15), (16, 0), (24, 15), (31, 15))
+# Rising bands and both code ends, so the quadratic spans the whole current range.
+# At ff band 24 code 15 stopped with timestep too small in the bias block's bypass
+# gate, so a run that stops is replaced by the spare.
+CALIBRATION = ((0, 0), (8, 15), (16, 0), (24, 15), (31, 14))
+SPARE = (20, 0)
 RESIDUAL_LIMIT = 0.02
 
 
@@ -125,11 +128,24 @@ def ring_bench():
 
 
 def calibrate(header, netlist, workdir, vdd):
-    """Rates (Hz) of the nominal ring at the calibration settings, each run in transient."""
+    """Settings and rates (Hz) of the nominal ring at the calibration settings, each run in transient."""
     ring = ring_bench()
     bench = ring.Bench(header, netlist, Path(workdir) / "calibration", vdd)
-    rates = [bench.rate(band, code) * 1e9 for band, code in CALIBRATION]
-    return rates, bench.runs
+    settings, rates, spare = [], [], [SPARE]
+    for band, code in CALIBRATION:
+        try:
+            rates.append(bench.rate(band, code) * 1e9)
+            settings.append((band, code))
+        except spice.SpiceError as error:
+            if not spare or (band, code) in (CALIBRATION[0], CALIBRATION[-1]):
+                raise
+            print(f"calibration at band {band} code {code} stopped ({error}), the spare takes its place",
+                  file=sys.stderr)
+            band, code = spare.pop()
+            rates.append(bench.rate(band, code) * 1e9)
+            settings.append((band, code))
+    order = np.argsort(rates)
+    return [settings[index] for index in order], [rates[index] for index in order], bench.runs
 
 
 def run_corner():
@@ -141,8 +157,8 @@ def run_corner():
 
     # nominal currents and the quadratic that turns them into Hz
     nominal = dcmismatch.ring_currents(netlist, workdir, header, None, settings, "nominal")
-    rates, runs = calibrate(header, netlist, workdir, vdd)
-    to_hz, residual = rate_line([nominal[key] for key in CALIBRATION], rates)
+    calibrated, rates, runs = calibrate(header, netlist, workdir, vdd)
+    to_hz, residual = rate_line([nominal[key] for key in calibrated], rates)
     reach_band = reach_band_of(nominal, to_hz)
 
     per_seed = []
@@ -157,6 +173,7 @@ def run_corner():
         "nominal_f_low_ghz": without["f_low_ghz"],
         "nominal_f_high_ghz": without["f_high_ghz"],
         "calibration_residual_pct": 100 * residual,
+        "calibration_points": len(calibrated),
         "reach_band": reach_band,
         "seeds": len(per_seed),
         "cpu_s": children_cpu(),

@@ -252,3 +252,16 @@ def test_sweep_settings_cover_every_band_and_the_range_ends():
     assert len(settings) == len(set(settings)) == 66
     assert {(band, code) for band in range(32) for code in (0, 15)} < set(settings)
     assert settings[-2:] == [(0, 1), (31, 14)]
+
+
+# ---------------------------------------------------------------- record
+def test_report_needs_every_corner_and_figure(tmp_path):
+    with pytest.raises(SystemExit):
+        ring_bench.report([tmp_path / "absent"], tmp_path / "out.rst")
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / ring_bench.SUMMARY).write_text('{"corner": "tt", "date": "x", "sigma_vt_v": 0.025, '
+                                             '"figures": {"overlap_pct": 1.0}}')
+    with pytest.raises(SystemExit):
+        ring_bench.report([folder], tmp_path / "out.rst")
+    assert not (tmp_path / "out.rst").exists()

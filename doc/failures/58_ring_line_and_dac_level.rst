@@ -66,10 +66,21 @@ estimated before.
 Rvr, turned round by 640-fin mirrors at 240 nm and fed into a 160-fin diode
 (four times the former current at the same density). The former follower
 keeps its share of Rv, so the other lines are unchanged. At tt the control
-current at band 19 code 8 moves by 5.9 % in one sigma over the 16 seeds
-(0.90 to 1.12 of nominal), from the same script. The rest of the spread
+current at band 19 code 8 then moved by 5.9 % in one sigma over the 16 seeds
+(0.90 to 1.12 of nominal), from the same script. The rest of that spread
 follows the DAC line's common level through the tails' output conductance.
-The reach still follows the DAC line (0.35 to 1.26 of nominal, 29 % in one
-sigma, in the same run), so the overlap with mismatch waits on a DAC line
-that holds its gain within 3 %. The band units (28 fins, 4.7 mV in one sigma)
-are unchanged.
+
+With the new line alone the ring bench at ss gave a DAC reach of 1.296 band
+steps at 4 GHz, below the 1.3 that band search needs, and 29.6 % overlap. The
+tuning mirror was therefore raised from 224:392 to 224:420, which adds 7 % of
+reach, and the base from 798 to 884 fins, which keeps band 31 code 14 above
+6 GHz at the seed with the lowest control current. The ring bench at ss then
+gave 1.389 steps, 38.9 % overlap, 2.46 to 7.23 GHz and a kick ratio of 0.789
+to 0.923 (``signoff sim signoff/ustrel.toml ring --corner ss`` on
+2026-12-22, schematic).
+
+**Still open.** The reach follows the DAC line, so the overlap with mismatch
+stays below zero (-97.7 % at tt and -53.3 % at ss by the ring mismatch
+bench, worst seeds -50.3 % and -37.0 %), although the range ends now hold at
+every seed. It waits on a DAC line that holds its gain within 3 %. The band
+units (28 fins, 4.7 mV in one sigma) are unchanged.
