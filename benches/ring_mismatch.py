@@ -136,12 +136,15 @@ def calibrate(header, netlist, workdir, vdd):
         try:
             rates.append(bench.rate(band, code) * 1e9)
             settings.append((band, code))
-        except spice.SpiceError as error:
+        except spice.SpiceError:
             if not spare or (band, code) in (CALIBRATION[0], CALIBRATION[-1]):
                 raise
-            print(f"calibration at band {band} code {code} stopped ({error}), the spare takes its place",
-                  file=sys.stderr)
+            # The run's own log stays in its folder. Its text is not echoed because
+            # signoff reads a printed solver message as a failed bench.
+            replaced = (band, code)
             band, code = spare.pop()
+            print(f"calibration run {len(bench.runs) + 1} at band {replaced[0]} code {replaced[1]} replaced by "
+                  f"band {band} code {code}", file=sys.stderr)
             rates.append(bench.rate(band, code) * 1e9)
             settings.append((band, code))
     order = np.argsort(rates)

@@ -79,8 +79,13 @@ gave 1.389 steps, 38.9 % overlap, 2.46 to 7.23 GHz and a kick ratio of 0.789
 to 0.923 (``signoff sim signoff/ustrel.toml ring --corner ss`` on
 2026-12-22, schematic).
 
-**Still open.** The reach follows the DAC line, so the overlap with mismatch
-stays below zero (-97.7 % at tt and -53.3 % at ss by the ring mismatch
-bench, worst seeds -50.3 % and -37.0 %), although the range ends now hold at
-every seed. It waits on a DAC line that holds its gain within 3 %. The band
-units (28 fins, 4.7 mV in one sigma) are unchanged.
+**Still open.** The overlap with mismatch stays below zero (-97.7 % at tt
+and -53.3 % at ss by the ring mismatch bench, worst seeds -50.3 % and
+-37.0 %), although the range ends now hold at every seed. At ss the reach
+falls to 0.43 to 0.65 of nominal at seeds 5, 8, 13 and 14. The same script
+with the DAC and the DAC line's own devices (Nvr, Nvp, Nvfd, Nmd, Npdd) drawn
+without mismatch still left seed 14 at 0.45 of its reach at tt, so part of
+the loss is not explained yet. The PTAT core and the shared followers, which
+also set the DAC line, were drawn in that run, and a run with only the ring
+and its line drawn was not made. The band units (28 fins, 4.7 mV in one
+sigma) are unchanged.
