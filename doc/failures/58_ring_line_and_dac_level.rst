@@ -84,7 +84,8 @@ and -53.3 % at ss by the ring mismatch bench, worst seeds -50.3 % and
 -37.0 %), although the range ends now hold at every seed. At ss the reach
 falls to 0.43 to 0.65 of nominal at seeds 5, 8, 13 and 14. The same script
 with the DAC and the DAC line's own devices (Nvr, Nvp, Nvfd, Nmd, Npdd) drawn
-without mismatch still left seed 14 at 0.45 of its reach at tt, so part of
+without mismatch still left seed 14 at 0.45 of its reach at tt (new ring line, former
+mirror), so part of
 the loss is not explained yet. The PTAT core and the shared followers, which
 also set the DAC line, were drawn in that run, and a run with only the ring
 and its line drawn was not made. The band units (28 fins, 4.7 mV in one
