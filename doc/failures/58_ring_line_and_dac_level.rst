@@ -79,14 +79,15 @@ gave 1.389 steps, 38.9 % overlap, 2.46 to 7.23 GHz and a kick ratio of 0.789
 to 0.923 (``signoff sim signoff/ustrel.toml ring --corner ss`` on
 2026-12-22, schematic).
 
-**Still open.** The overlap with mismatch stays below zero (-97.7 % at tt
-and -53.3 % at ss by the ring mismatch bench, worst seeds -50.3 % and
--37.0 %), although the range ends now hold at every seed. At ss the reach
-falls to 0.43 to 0.65 of nominal at seeds 5, 8, 13 and 14. The same script
-with the DAC and the DAC line's own devices (Nvr, Nvp, Nvfd, Nmd, Npdd) drawn
-without mismatch still left seed 14 at 0.45 of its reach at tt (new ring line, former
-mirror), so part of
-the loss is not explained yet. The PTAT core and the shared followers, which
-also set the DAC line, were drawn in that run, and a run with only the ring
-and its line drawn was not made. The band units (28 fins, 4.7 mV in one
-sigma) are unchanged.
+**Still open.** The overlap with mismatch stays below zero (-97.7, -53.3 and
+-138.4 % at tt, ss and ff by the ring mismatch bench). The range ends hold at
+every seed at tt and ss, but at ff band 0 code 1 reaches 4.35 GHz at the seed
+with the highest control current (1.15 of nominal, 7.8 % in one sigma there),
+so the raised base costs the low end at ff. At ss the reach falls to 0.43 to
+0.65 of nominal at seeds 5, 8, 13 and 14. The same script with the DAC and
+the DAC line's own devices (Nvr, Nvp, Nvfd, Nmd, Npdd) drawn without
+mismatch still left seed 14 at 0.45 of its reach at tt (new ring line,
+former mirror), so part of the loss is not explained yet. The PTAT core and
+the shared followers, which also set the DAC line, were drawn in that run,
+and a run with only the ring and its line drawn was not made. The band units
+(28 fins, 4.7 mV in one sigma) are unchanged.
