@@ -6,7 +6,7 @@ SIGNOFF  := signoff/ustrel.toml
 PYTHON   := python3
 LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
 
-RTL_INTEGRAL := rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
+RTL_INTEGRAL := rtl/ustrel_gain_schedule.sv rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
 
 .PHONY: all setup rtl test loop loop-step-check ring ring-mismatch logic model fits signoff cosim-smoke loop-behavioural \
         wire-doubled wire-doubled-runs clean

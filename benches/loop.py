@@ -58,11 +58,13 @@ SWEEP_MOVES = 3
 
 # settling run (fitted ring and divider)
 SETTLING_ERROR = 100e-12      # fb late at the first comparison
-# At gain 1.5 the kick removes about a sixth of the error a cycle. The run
-# crosses zero near cycle 12, undershoots near cycle 21 and recovers on the
-# tracking gain from cycle 24, so its last 16 of 48 cycles are judged.
-SETTLING_CYCLES = 48
-TRACK_CYCLE = 24
+# The run lasts for the model's own settle at this corner, a margin and the
+# judged window, within a cap by count. The logic's gain schedule sets KI, and
+# the deck never drives the gain.
+SETTLE_FRACTION = 0.005       # settled within half the lock band, 0.5 % of the period
+SETTLE_MARGIN = 8
+SETTLING_CAP = 64
+MODEL_CYCLES = 24             # cycles compared with the model
 LOCK_WINDOW = 16
 FITTED_BUFFER = 15e-12        # oscillator crossing to fb through the kit buffer, nominal
 REF_DELAY = 45e-12            # reference source to ref_clk, nominal, for placing the settling run's edges
@@ -288,6 +290,7 @@ def logic_lines(vdd, preset_code, hold, track_on, load_edge):
 
     The reference edge at load_edge loads the preset, which reaches the DAC at the
     next edge. hold is a list of (start, stop) intervals in which the accumulator holds.
+    track_on None keeps the logic in acquisition for the whole run.
     """
     acc = min(int(round(min(max(preset_code, 0.0), 15.0) * 1024)), 15 * 1024)
     value_bits = " ".join("dhigh" if acc >> bit & 1 else "dlow" for bit in range(13, -1, -1))
@@ -299,7 +302,8 @@ def logic_lines(vdd, preset_code, hold, track_on, load_edge):
         f"{(load_edge - 0.13e-9) * 1e12:.1f}p {vdd:g})",
         f"vload_in load_in 0 {level_pwl(step_points(1, load_off, 0), vdd, invert=False)}",
         f"vhold_in hold_in 0 {level_pwl(pulse_points(hold), vdd, invert=False)}",
-        f"vtrk_in  trk_in  0 {level_pwl(step_points(0, track_on, 1), vdd, invert=False)}",
+        f"vtrk_in  trk_in  0 {level_pwl(step_points(0, track_on, 1), vdd, invert=False)}"
+        if track_on is not None else f"vtrk_in  trk_in  0 {level_pwl([(0.0, 0)], vdd, invert=False)}",
         f".model integral d_cosim (simulation=\"ivlng\" sim_args=[\"{VVP}\"] delay=5p)",
         f"alogic [clk_d rst_d bb_d hold_d trk_d load_d {value_bits}]",
         "+ [d3 d2 d1 d0 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] integral",
@@ -330,7 +334,7 @@ def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None)
     ]
 
 
-def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, track_on, step=SETTLING_STEP):
+def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, step=SETTLING_STEP):
     """loop.inc of benches/loop_settling.sp: the ring's fit, presets, stimuli and stop time.
 
     The fitted oscillator gives its first fb edge a quarter of a cycle after release.
@@ -343,7 +347,7 @@ def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, track_
         analog_ic(nodes, FRONT_INSTANCES, FRONT_NETS),
         fitted_ic(fit),
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
-        *logic_lines(vdd, preset_code, hold, track_on, ref_edges[0]),
+        *logic_lines(vdd, preset_code, hold, None, ref_edges[0]),
         f".tran {step} {stop * 1e9:.4f}n 0 {step} uic",
     ]
 
@@ -707,23 +711,25 @@ def open_figures(runner, vdd):
 # Settling run
 # ----------------------------------------------------------------------------
 
-def settling_plan(fit, start_vctl):
+def settling_plan(fit, start_vctl, cycles):
     """Reference edges of the settling run from the fitted oscillator's own start.
 
     The oscillator is released with the divider and gives its first fb edge a
     quarter of a cycle later at the rate of the start code, so the load edge is
     placed just before it and the first comparison one cycle on.
     """
+    cycles = int(cycles)
+    if not LOCK_WINDOW < cycles <= SETTLING_CAP:
+        raise ValueError(f"{cycles} settling cycles lie outside {LOCK_WINDOW + 1} to {SETTLING_CAP}")
     offset = start_vctl - fit["v0"]
     period = RATIO / (fit["f0"] + fit["k_lin"] * offset + fit["k_quad"] * offset ** 2)
     first_fb = RELEASE + period / 4 + FITTED_BUFFER
     load_edge = first_fb - START_ERROR - REF_DELAY
     first_compare = first_fb + period - SETTLING_ERROR - REF_DELAY
-    edges = [load_edge] + [first_compare + cycle * PERIOD for cycle in range(SETTLING_CYCLES + 1)]
+    edges = [load_edge] + [first_compare + cycle * PERIOD for cycle in range(cycles + 1)]
     return {"edges": edges, "compare": first_compare + REF_DELAY,
             "hold": [(0.0, first_compare + 0.5 * PERIOD)],
-            "track_on": first_compare + (TRACK_CYCLE - 0.5) * PERIOD,
-            "stop": first_compare + (SETTLING_CYCLES + 0.4) * PERIOD}
+            "cycles": cycles, "stop": first_compare + (cycles + 0.4) * PERIOD}
 
 
 def loop_edges(wave, plan, vdd, out_name="v(clk_out)"):
@@ -911,13 +917,40 @@ def step_gap_pct(predicted, errors):
     return 100 * float(np.max(gaps)) / STEP
 
 
+def settling_model(fit, code, start_error, cycles):
+    """The model's settling run: errors at every comparison, the start error first."""
+    acc = min(int(round(code * 1024)), zmodel.ACC_MAX)
+    run = zmodel.run_locked(fit, REF_HZ, 0, cycles, acc, PROP_CODE, start_error_s=float(start_error),
+                            schedule=zmodel.GainSchedule())
+    return np.concatenate(([float(start_error)], run.errors))
+
+
+def settle_cycle(errors, limit):
+    """First comparison from which every error stays within limit, or None if the last does not."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or not limit > 0:
+        raise measure.MeasureError("no errors or no limit to settle within")
+    outside = np.flatnonzero(np.abs(errors) > limit)
+    if outside.size == 0:
+        return 0
+    return None if outside[-1] == errors.size - 1 else int(outside[-1] + 1)
+
+
+def settling_cycles(fit, code):
+    """Length of the settling run: the model's settle at this corner, a margin and the judged window."""
+    errors = settling_model(fit, code, SETTLING_ERROR, SETTLING_CAP)
+    settled = settle_cycle(errors, SETTLE_FRACTION * PERIOD)
+    if settled is None:
+        return SETTLING_CAP, None
+    return min(settled + SETTLE_MARGIN + LOCK_WINDOW, SETTLING_CAP), settled
+
+
 def settling_model_error(fit, code, errors):
     """Largest gap between the model and the settling run over its acquisition, in % of the start error."""
     # The model starts from the first comparison, so its k-th error is the run's (k+1)-th
-    cycles = min(TRACK_CYCLE, errors.size) - 1
-    acc = min(int(round(code * 1024)), zmodel.ACC_MAX)
-    run = zmodel.run_locked(fit, REF_HZ, 0, cycles, acc, PROP_CODE, track=False, start_error_s=float(errors[0]))
-    return 100 * float(np.max(np.abs(run.errors - errors[1:cycles + 1]))) / abs(float(errors[0]))
+    cycles = min(MODEL_CYCLES, errors.size) - 1
+    model = settling_model(fit, code, errors[0], cycles)
+    return 100 * float(np.max(np.abs(model[1:] - errors[1:cycles + 1]))) / abs(float(errors[0]))
 
 
 # ----------------------------------------------------------------------------
@@ -997,13 +1030,16 @@ def main():
         "fit_kv_ghz_per_v": fit["k_lin"] / 1e9,
     })
 
-    # the settling run, then the fitted pulse check
-    settling = settling_plan(fit, start_nodes["vctl"])
+    # the settling run, for as long as the model takes to settle here, then the fitted pulse check
     fitted_code = code + (TARGET_GHZ * 1e9 - fit["f0"]) / preset["code_step_hz"]
+    settling_fit = model_fit(preset, fitted_code, kicks)
+    cycles, model_settled = settling_cycles(settling_fit, fitted_code)
+    settling = settling_plan(fit, start_nodes["vctl"], cycles)
     figures["settling_preset_code"] = fitted_code
+    figures["settling_cycles"] = cycles
+    figures["settling_model_settle_cycle"] = -1 if model_settled is None else model_settled
     settling_job = runner.submit_deck("settling", SETTLING_DECK, settling_include(
-        vdd, fitted_code, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"],
-        settling["track_on"]))
+        vdd, fitted_code, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"]))
     fitted_jobs = runner.submit(pulse_run_decks(vdd, pulse_preset, preset_nodes, plan, fit))
     for job in fitted_jobs.values():
         job.result()
@@ -1026,8 +1062,10 @@ def main():
     try:
         result, phase = judge_settling(wave, settling, vdd)
         figures.update(result)
-        figures["settling_model_error_pct"] = settling_model_error(
-            model_fit(preset, fitted_code, kicks), fitted_code, phase[1])
+        settled = settle_cycle(phase[1], SETTLE_FRACTION * PERIOD)
+        figures["settling_settle_cycle"] = -1 if settled is None else settled
+        figures["settling_overshoot_ps"] = float(np.max(-np.sign(phase[1][0]) * phase[1])) * 1e12
+        figures["settling_model_error_pct"] = settling_model_error(settling_fit, fitted_code, phase[1])
         write_trace(workdir, "", wave, phase, "v(vctl)")
     except measure.MeasureError as error:
         print(f"settling run not judged: {error}", file=sys.stderr)

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH_DIR = ROOT / "tests" / "cocotb"
 TOP = "ustrel_ctrl"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
+    "ustrel_gain_schedule",
     "ustrel_accumulator",
     "ustrel_modulator",
     "ustrel_fb_counter",

@@ -19,6 +19,8 @@ ACC_MAX = 15 << FRACTION_BITS
 ACC_RESET = 7680
 KI_ACQUIRE = 64
 KI_TRACK = 8
+RUN_LIMIT = 24
+SCHEDULE_STEPS = 3
 LFSR_SEED = 0xACE1
 CODE_RESET = 7
 
@@ -311,8 +313,9 @@ class Accumulator:
         self.ki_track = _integer(ki_track, "ki_track", 0, 255)
         self.value = ACC_RESET
 
-    def clock(self, bb, hold=False, track=False, load=False, load_value=0):
-        ki = self.ki_track if track else self.ki_acquire
+    def clock(self, bb, hold=False, track=False, load=False, load_value=0, ki=None):
+        if ki is None:
+            ki = self.ki_track if track else self.ki_acquire
         if load:
             self.value = min(_integer(load_value, "load_value", 0, (1 << 14) - 1), ACC_MAX)
         elif hold:
@@ -330,6 +333,41 @@ class Accumulator:
     @property
     def at_high(self):
         return self.value == ACC_MAX
+
+
+class GainSchedule:
+    """KI of each cycle: the tracking KI at every start of acquisition, raised to the
+    acquisition KI once bb has held one sign for RUN_LIMIT cycles, and halved at each
+    later change of bb until it is back at the tracking KI."""
+
+    def __init__(self, ki_acquire=KI_ACQUIRE, ki_track=KI_TRACK, run_limit=RUN_LIMIT):
+        self.ki_acquire = _integer(ki_acquire, "ki_acquire", 0, 255)
+        self.ki_track = _integer(ki_track, "ki_track", 0, 255)
+        self.run_limit = _integer(run_limit, "run_limit", 1, 31)
+        self.step = 0
+        self.run = 0
+        self.bb_last = 0
+
+    def ki(self, track=False):
+        if track or self.step == 0:
+            return self.ki_track
+        return max(self.ki_acquire >> (self.step - 1), self.ki_track)
+
+    def clock(self, bb, hold=False, track=False, load=False):
+        bb = int(bool(bb))
+        if load or track:
+            self.step, self.run = 0, 0
+        elif hold:
+            return
+        elif bb == self.bb_last:
+            if self.run + 1 == self.run_limit:
+                self.step = 1
+            self.run = min(self.run + 1, self.run_limit)
+        else:
+            self.run = 0
+            if self.step:
+                self.step = 0 if self.step == SCHEDULE_STEPS else self.step + 1
+        self.bb_last = bb
 
 
 class Modulator:
@@ -370,16 +408,19 @@ class Run:
 
 
 def run_locked(fit, ref_hz, band, cycles, acc_start, prop_gain=1, track=True, hold=False, quantise=True,
-               dither=True, start_error_s=0.0, ratio=16, bb_offset_s=0.0):
+               dither=True, start_error_s=0.0, ratio=16, bb_offset_s=0.0, schedule=None):
     """The loop with its integral path: BBPD, accumulator and modulator as in the RTL.
 
     The decision taken at a reference edge reaches the accumulator at the next edge
     and the code register one edge later. With quantise false the DAC takes the
-    accumulator as a fractional code, which leaves the bang-bang path alone.
+    accumulator as a fractional code, which leaves the bang-bang path alone. A
+    GainSchedule, started as on a load, sets KI in place of the track flag.
     """
     cycles = _integer(cycles, "cycles", 1, 10 ** 7)
     loop = Loop(fit, ref_hz, ratio, start_error_s, bb_offset_s)
     accumulator, modulator = Accumulator(), Modulator(dither)
+    if schedule is not None:
+        schedule.clock(0, load=True)
     accumulator.value = _integer(acc_start, "acc_start", 0, ACC_MAX)
     for _ in range(3):
         modulator.clock(accumulator.value)
@@ -391,7 +432,11 @@ def run_locked(fit, ref_hz, band, cycles, acc_start, prop_gain=1, track=True, ho
         errors[index], codes[index], decisions[index], values[index] = (
             cycle.phase_error_s, code, cycle.bb, accumulator.value)
         modulator.clock(accumulator.value)
-        accumulator.clock(held, hold=hold, track=track)
+        if schedule is None:
+            accumulator.clock(held, hold=hold, track=track)
+        else:
+            accumulator.clock(held, hold=hold, ki=schedule.ki())
+            schedule.clock(held, hold=hold)
         held = cycle.bb
     return Run(errors, codes, decisions, values)
 

@@ -8,9 +8,7 @@ module ustrel_accumulator (
     input  logic        rst_n,
     input  logic        bb,
     input  logic        hold,
-    input  logic        track,
-    input  logic [7:0]  ki_acq,
-    input  logic [7:0]  ki_track,
+    input  logic [7:0]  ki,
     input  logic        load,
     input  logic [13:0] load_value,
     output logic [13:0] acc,
@@ -21,14 +19,11 @@ module ustrel_accumulator (
   localparam logic [13:0] ACC_MAX   = 14'd15360;
   localparam logic [13:0] ACC_RESET = 14'd7680;
 
-  logic [7:0]  ki;
   logic [14:0] raised;
   logic [13:0] up_value;
   logic [13:0] down_value;
   logic [13:0] loaded_value;
   logic [13:0] acc_next;
-
-  assign ki = track ? ki_track : ki_acq;
 
   // Steps clamped at both ends
   // A load above full scale is clamped too, so the modulator never needs code 16.

@@ -69,6 +69,7 @@ module ustrel_ctrl (
 
   logic        acc_hold;
   logic        acc_track;
+  logic [7:0]  ki;
   logic        acc_load;
   logic [13:0] acc_load_value;
   logic [13:0] acc;
@@ -157,14 +158,24 @@ module ustrel_ctrl (
       .last_count   (search_count)
   );
 
-  ustrel_accumulator accumulator (
+  ustrel_gain_schedule schedule (
       .clk        (clk),
       .rst_n      (rst_sync_n),
       .bb         (bb),
       .hold       (acc_hold),
       .track      (acc_track),
-      .ki_acq     (ki_acquire),
+      .load       (acc_load),
+      .ki_acquire (ki_acquire),
       .ki_track   (ki_track),
+      .ki         (ki)
+  );
+
+  ustrel_accumulator accumulator (
+      .clk        (clk),
+      .rst_n      (rst_sync_n),
+      .bb         (bb),
+      .hold       (acc_hold),
+      .ki         (ki),
       .load       (acc_load),
       .load_value (acc_load_value),
       .acc        (acc),

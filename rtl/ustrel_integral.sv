@@ -18,8 +18,23 @@ module ustrel_integral (
   localparam logic [7:0] KI_ACQUIRE = 8'd64;
   localparam logic [7:0] KI_TRACK   = 8'd8;
 
-  logic at_low;
-  logic at_high;
+  logic [7:0] ki;
+  logic       at_low;
+  logic       at_high;
+
+  // The loop decks drive track low through acquisition, as the sequencer
+  // does, so the gain comes from the schedule alone.
+  ustrel_gain_schedule schedule (
+      .clk        (clk),
+      .rst_n      (rst_n),
+      .bb         (bb),
+      .hold       (hold),
+      .track      (track),
+      .load       (load),
+      .ki_acquire (KI_ACQUIRE),
+      .ki_track   (KI_TRACK),
+      .ki         (ki)
+  );
 
   // The detector decides on the same rising edge of clk, so the edge that
   // updates acc samples the decision of the previous edge (one cycle of
@@ -30,9 +45,7 @@ module ustrel_integral (
       .rst_n      (rst_n),
       .bb         (bb),
       .hold       (hold),
-      .track      (track),
-      .ki_acq     (KI_ACQUIRE),
-      .ki_track   (KI_TRACK),
+      .ki         (ki),
       .load       (load),
       .load_value (load_value),
       .acc        (acc),

@@ -63,8 +63,6 @@ module ustrel_sequencer (
   localparam logic [12:0] SEARCH_TIMEOUT  = 13'd2048;
   localparam logic [12:0] ACQUIRE_TIMEOUT = 13'd4096;
   localparam logic [12:0] DUTY_TIMEOUT    = 13'd4096;
-  localparam logic [12:0] GEAR_GUARD      = 13'd32;
-  localparam logic [2:0]  GEAR_TOGGLES    = 3'd4;
   localparam logic [1:0]  HOPS_MAX        = 2'd3;
   localparam logic [13:0] ACC_MID         = 14'd7680;
   localparam logic [13:0] ACC_MAX         = 14'd15360;
@@ -90,9 +88,6 @@ module ustrel_sequencer (
   logic        clamp_high;
   logic        duty_calibrated;
   logic        acquire_entry;
-  logic        bb_last;
-  logic        geared;
-  logic [2:0]  gear_toggles;
   logic        force_band_last;
   logic        force_dac_last;
   logic        fail_range;
@@ -206,12 +201,9 @@ module ustrel_sequencer (
     end
   end
 
-  // Acquisition drops to the tracking KI at the GEAR_TOGGLES-th change of bb,
-  // once the phase has crossed zero and the integral path has settled. Changes
-  // in the first GEAR_GUARD cycles are ignored, because the proportional path
-  // is still pulling in the start phase.
+  // The gain schedule sets KI within acquisition and restarts on every load
   assign acc_hold  = forced || !closed_loop;
-  assign acc_track = (state != S_ACQUIRE) || geared;
+  assign acc_track = (state != S_ACQUIRE);
   // The detector restarts on every entry to acquisition, so a lock verdict
   // from before a forced code or a band move is never reused.
   assign lock_enable = closed_loop && !acquire_entry;
@@ -239,9 +231,6 @@ module ustrel_sequencer (
       duty_start      <= 1'b0;
       duty_abort      <= 1'b0;
       acquire_entry   <= 1'b0;
-      bb_last         <= 1'b0;
-      geared          <= 1'b0;
-      gear_toggles    <= 3'd0;
     end else begin
       state           <= state_next;
       force_band_last <= force_band;
@@ -251,18 +240,6 @@ module ustrel_sequencer (
       duty_abort      <= (state == S_DUTY) && (state_next != S_DUTY);
 
       acquire_entry   <= (state_next == S_ACQUIRE) && (state != S_ACQUIRE);
-      bb_last         <= bb;
-
-      // Gear shift
-      if (state != S_ACQUIRE || state_next != S_ACQUIRE || (hop_due && hop_possible)) begin
-        geared       <= 1'b0;
-        gear_toggles <= 3'd0;
-      end else if (!forced && timer >= GEAR_GUARD && bb != bb_last) begin
-        if (gear_toggles == GEAR_TOGGLES - 3'd1)
-          geared <= 1'b1;
-        else
-          gear_toggles <= gear_toggles + 3'd1;
-      end
 
       // Cycle count of the state, frozen while a code is forced
       if (state_next != state || (hop_due && hop_possible))

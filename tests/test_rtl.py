@@ -10,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH_DIR = ROOT / "tests" / "rtl"
 RTL = [ROOT / "rtl" / name for name in (
+    "ustrel_gain_schedule.sv",
     "ustrel_accumulator.sv",
     "ustrel_modulator.sv",
     "ustrel_integral.sv",
