@@ -52,6 +52,34 @@ def test_lock_time_on_stand_in_fit(tmp_path):
     assert 2.0e-6 < seconds < 5.0e-6
 
 
+# Fits of the three corners with the DAC gain at plus and minus three sigma
+# (9 %) and at three of the measured sigma (44 %), the 4 GHz target placed at a
+# code of its band, near the middle and at both ends
+LOCK_LIMIT_S = 5e-6
+
+
+def placed_fit(corner, gain, code, path):
+    fit = zmodel.RingFit.load(Path(__file__).resolve().parent / "cases" / f"fit_{corner}.json")
+    fit.slope_hz = [slope * gain for slope in fit.slope_hz]
+    fit.curve_hz = [curve * gain for curve in fit.curve_hz]
+    shift = 4e9 - fit.frequency(fit.band_for(4e9), code)
+    fit.base_hz = [base + shift for base in fit.base_hz]
+    fit.save(path)
+    return path
+
+
+LOCK_CASES = [(corner, gain, code) for corner in ("tt", "ss", "ff") for gain in (0.91, 1.09)
+              for code in (6.5, 8.5)]
+LOCK_CASES += [(corner, gain, code) for corner in ("tt", "ss", "ff") for gain in (0.56, 1.44)
+               for code in (0.5, 14.5)]
+
+
+@pytest.mark.parametrize("corner, gain, code", LOCK_CASES)
+def test_lock_time_with_dac_gain_spread(tmp_path, corner, gain, code):
+    seconds = cosim.lock_time(placed_fit(corner, gain, code, tmp_path / "fit.json"), 250e6, tmp_path / "run")
+    assert seconds <= LOCK_LIMIT_S
+
+
 def test_lock_time_without_fit_raises(tmp_path):
     with pytest.raises(cosim.CosimError):
         cosim.lock_time(tmp_path / "missing.json", 250e6, tmp_path)

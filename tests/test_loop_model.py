@@ -107,8 +107,8 @@ def test_step_gap_catches_a_swapped_sign():
 def test_settling_error_zero_for_the_model_itself():
     fit = loop.model_fit(PRESET, CODE, KICKS)
     acc = int(round(CODE * 1024))
-    run = zmodel.run_locked(fit, loop.REF_HZ, 0, loop.TRACK_CYCLE - 1, acc, loop.PROP_CODE, track=False,
-                            start_error_s=100e-12)
+    run = zmodel.run_locked(fit, loop.REF_HZ, 0, loop.MODEL_CYCLES - 1, acc, loop.PROP_CODE,
+                            start_error_s=100e-12, schedule=zmodel.GainSchedule())
     errors = np.concatenate(([100e-12], run.errors))
     assert loop.settling_model_error(fit, CODE, errors) == pytest.approx(0.0, abs=1e-6)
     # a loop that ignores its error keeps the start error
@@ -128,3 +128,77 @@ def test_transistor_step_is_fine_only_above_the_nominal_supply():
     assert loop.transistor_step(0.735) == "1p"
     assert loop.transistor_step(0.700) == "2p"
     assert loop.transistor_step(0.665) == "2p"
+
+
+# ---------------------------------------------------------------- settling run length
+def test_settle_cycle_known_answers():
+    errors = np.array([100, 60, -20, 12, -5, 3, 1]) * 1e-12
+    assert loop.settle_cycle(errors, 13.3e-12) == 3
+    assert loop.settle_cycle(errors, 25e-12) == 2
+    assert loop.settle_cycle(-errors, 13.3e-12) == 3
+    assert loop.settle_cycle(errors, 200e-12) == 0
+    assert loop.settle_cycle(np.array([100, 1, 20]) * 1e-12, 13.3e-12) is None
+
+
+@pytest.mark.parametrize("errors", [np.array([]), np.array([1e-12, np.nan])])
+def test_settle_cycle_garbled_raises(errors):
+    with pytest.raises(measure.MeasureError):
+        loop.settle_cycle(errors, 13.3e-12)
+
+
+def test_settling_run_covers_the_model_settle_and_the_window():
+    fit = loop.model_fit(PRESET, CODE, KICKS)
+    cycles, settled = loop.settling_cycles(fit, CODE)
+    assert settled is not None and 5 < settled <= 32
+    assert cycles == settled + loop.SETTLE_MARGIN + loop.LOCK_WINDOW
+    # a loop without its proportional kick never settles, so the run takes the cap
+    weak = loop.model_fit(PRESET, CODE, {"up": 1e6, "down": -1e6})
+    assert loop.settling_cycles(weak, CODE) == (loop.SETTLING_CAP, None)
+
+
+def test_settling_plan_rejects_a_run_shorter_than_the_window():
+    fit = {"f0": 6e9, "v0": 0.35, "k_lin": 8e9, "k_quad": 0.0, "tau": 1e-11}
+    plan = loop.settling_plan(fit, 0.35, 40)
+    assert len(plan["edges"]) == 42
+    with pytest.raises(ValueError):
+        loop.settling_plan(fit, 0.35, loop.LOCK_WINDOW)
+    with pytest.raises(ValueError):
+        loop.settling_plan(fit, 0.35, loop.SETTLING_CAP + 1)
+
+
+# ---------------------------------------------------------------- gain schedule at each corner
+# Kicks at gain 1.5, low and high ends of the loop bench's range, and the code
+# step from the band step and the DAC reach at 6 GHz
+CORNERS = {
+    "tt": {"up": (892e6, 951e6), "down": (965e6, 1003e6), "step": 179e6 * 1.60 / 15},
+    "ss": {"up": (560e6, 632e6), "down": (708e6, 729e6), "step": 155e6 * 1.42 / 15},
+    "ff": {"up": (1144e6, 1195e6), "down": (1142e6, 1209e6), "step": 200e6 * 1.66 / 15},
+}
+HALF_BAND = 0.005 / loop.REF_HZ
+
+
+def settling_cases():
+    for corner, figures in CORNERS.items():
+        for up, down in ((figures["up"][0], figures["down"][1]), (figures["up"][1], figures["down"][0])):
+            for gain in (0.91, 1.0, 1.09):
+                for start in (110e-12, -110e-12):
+                    yield pytest.param(up, down, figures["step"] * gain, start,
+                                       id=f"{corner}-{up / 1e6:.0f}-{down / 1e6:.0f}-{gain}-{start * 1e12:+.0f}")
+
+
+@pytest.mark.parametrize("up, down, step, start", list(settling_cases()))
+def test_schedule_settles_a_110ps_start(up, down, step, start):
+    fit = loop.model_fit({"code_step_hz": step, "kv_ghz_per_v": 8.0}, CODE, {"up": up, "down": -down})
+    errors = loop.settling_model(fit, CODE, start, 64)
+    settled = loop.settle_cycle(errors, HALF_BAND)
+    overshoot = float(np.max(-np.sign(start) * errors))
+    assert settled is not None and settled <= 32
+    assert overshoot < 20e-12
+
+
+def test_fixed_acquisition_gain_winds_up():
+    fit = loop.model_fit({"code_step_hz": CORNERS["ss"]["step"], "kv_ghz_per_v": 8.0}, CODE,
+                         {"up": 596e6, "down": -718e6})
+    run = zmodel.run_locked(fit, loop.REF_HZ, 0, 40, int(CODE * 1024), loop.PROP_CODE, track=False,
+                            start_error_s=110e-12)
+    assert -np.min(run.errors) > 20e-12

@@ -200,6 +200,51 @@ def test_accumulator_clamps_at_both_ends():
     assert accumulator.value == zmodel.ACC_MAX
 
 
+def test_schedule_starts_low_and_raises_after_a_long_run():
+    schedule = zmodel.GainSchedule()
+    schedule.clock(1, load=True)
+    gains = []
+    for _ in range(30):
+        gains.append(schedule.ki())
+        schedule.clock(1)
+    assert gains[:zmodel.RUN_LIMIT] == [zmodel.KI_TRACK] * zmodel.RUN_LIMIT
+    assert gains[zmodel.RUN_LIMIT:] == [zmodel.KI_ACQUIRE] * (30 - zmodel.RUN_LIMIT)
+
+
+def test_schedule_halves_at_each_change_and_restarts_on_load():
+    schedule = zmodel.GainSchedule()
+    for _ in range(zmodel.RUN_LIMIT + 1):
+        schedule.clock(0)
+    gains = []
+    for bit in (1, 0, 1, 0, 1):
+        gains.append(schedule.ki())
+        schedule.clock(bit)
+    assert gains == [64, 32, 16, 8, 8]
+    for _ in range(zmodel.RUN_LIMIT + 1):
+        schedule.clock(1)
+    assert schedule.ki() == 64 and schedule.ki(track=True) == 8
+    schedule.clock(1, hold=True)
+    assert schedule.ki() == 64
+    schedule.clock(1, load=True)
+    assert schedule.ki() == 8
+
+
+def test_schedule_never_below_the_tracking_gain():
+    schedule = zmodel.GainSchedule(ki_acquire=12, ki_track=8)
+    for _ in range(zmodel.RUN_LIMIT + 1):
+        schedule.clock(1)
+    assert schedule.ki() == 12
+    schedule.clock(0)
+    assert schedule.ki() == 8
+
+
+def test_schedule_rejects_garbled_settings():
+    with pytest.raises(zmodel.ModelError):
+        zmodel.GainSchedule(ki_acquire=300)
+    with pytest.raises(zmodel.ModelError):
+        zmodel.GainSchedule(run_limit=0)
+
+
 @pytest.mark.parametrize("acc", [0, 1, 5 * 1024 + 37, 7680, 15 * 1024])
 def test_modulator_mean_is_the_accumulator(acc):
     modulator = zmodel.Modulator()
@@ -219,20 +264,26 @@ def test_locked_run_holds_its_mean_code():
 MIRROR_BENCH = """
 `timescale 1ns/1ps
 module tb_mirror;
-  logic clk = 0, rst_n = 1, bb = 0, track = 0;
+  logic clk = 0, rst_n = 1, bb = 0, hold = 0, track = 0, load = 0;
+  logic [7:0] ki;
   logic [13:0] acc;
   logic [3:0] code;
   logic at_low, at_high;
   logic [0:{last}] pattern = {count}'b{bits};
-  ustrel_accumulator accumulator (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(1'b0), .track(track),
-      .ki_acq(8'd64), .ki_track(8'd8), .load(1'b0), .load_value(14'd0), .acc(acc),
-      .at_low(at_low), .at_high(at_high));
+  logic [0:{last}] holds = {count}'b{holds};
+  logic [0:{last}] loads = {count}'b{loads};
+  ustrel_gain_schedule schedule (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .track(track), .load(load),
+      .ki_acquire(8'd64), .ki_track(8'd8), .ki(ki));
+  ustrel_accumulator accumulator (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .ki(ki), .load(load),
+      .load_value(14'd{load_value}), .acc(acc), .at_low(at_low), .at_high(at_high));
   ustrel_modulator modulator (.clk(clk), .rst_n(rst_n), .acc(acc), .code(code));
   initial begin
     #1 rst_n = 0;
     #1 rst_n = 1;
     for (int index = 0; index < {count}; index++) begin
       bb = pattern[index];
+      hold = holds[index];
+      load = loads[index];
       track = index >= {track_from};
       #1 clk = 1;
       #1 clk = 0;
@@ -243,29 +294,45 @@ module tb_mirror;
 endmodule
 """
 
+LOAD_VALUE = 5000
+
 
 def test_mirror_matches_the_rtl(tmp_path):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("Icarus Verilog is not on PATH")
     rng = np.random.default_rng(7)
-    bits = [int(value) for value in (rng.random(600) < 0.55)]
+    count = 900
+    bits = [int(value) for value in (rng.random(count) < 0.55)]
     bits[100:330] = [1] * 230
+    bits[420:470] = [0] * 50
+    holds = [0] * count
+    holds[350:360] = [1] * 10
+    holds[480:490] = [1] * 10
+    loads = [0] * count
+    loads[400] = loads[600] = 1
     bench = tmp_path / "tb_mirror.sv"
-    bench.write_text(MIRROR_BENCH.format(last=len(bits) - 1, count=len(bits), bits="".join(map(str, bits)),
-                                         track_from=400))
+    bench.write_text(MIRROR_BENCH.format(last=count - 1, count=count, bits="".join(map(str, bits)),
+                                         holds="".join(map(str, holds)), loads="".join(map(str, loads)),
+                                         load_value=LOAD_VALUE, track_from=700))
     binary = tmp_path / "tb_mirror.vvp"
-    sources = [ROOT / "rtl/ustrel_accumulator.sv", ROOT / "rtl/ustrel_modulator.sv", bench]
+    sources = [ROOT / "rtl/ustrel_gain_schedule.sv", ROOT / "rtl/ustrel_accumulator.sv",
+               ROOT / "rtl/ustrel_modulator.sv", bench]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "tb_mirror", *map(str, sources)],
                    check=True, capture_output=True)
     lines = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
                            text=True).stdout.split("\n")
     rtl = [tuple(map(int, line.split())) for line in lines if line.strip() and line.split()[0].isdigit()]
 
-    accumulator, modulator, mirror = zmodel.Accumulator(), zmodel.Modulator(), []
+    schedule, accumulator, modulator, mirror = zmodel.GainSchedule(), zmodel.Accumulator(), zmodel.Modulator(), []
     for index, bit in enumerate(bits):
+        track = index >= 700
         modulator.clock(accumulator.value)
-        accumulator.clock(bit, track=index >= 400)
+        accumulator.clock(bit, hold=holds[index], load=loads[index], load_value=LOAD_VALUE,
+                          ki=schedule.ki(track))
+        schedule.clock(bit, hold=holds[index], track=track, load=loads[index])
         mirror.append((accumulator.value, modulator.code))
     assert len(rtl) == len(bits)
     assert rtl == mirror
     assert max(value for value, _ in mirror) == zmodel.ACC_MAX
+    steps = {abs(later[0] - earlier[0]) for earlier, later in zip(mirror, mirror[1:])}
+    assert {8, 16, 32, 64} <= steps

@@ -7,6 +7,8 @@ module tb_clamp;
 
   localparam int ACC_MAX = 15360;
   localparam int KI      = 64;
+  localparam int KI_LOW  = 8;
+  localparam int RUN     = 24;
   localparam int CYCLES  = 2000;
 
   logic        clk = 1'b0;
@@ -15,6 +17,9 @@ module tb_clamp;
   logic [3:0]  dac_code;
   logic [13:0] acc;
   int          errors = 0;
+  int          level = 0;
+  int          run = 0;
+  logic        bb_last = 1'b0;
 
   ustrel_integral dut (
       .clk        (clk),
@@ -39,8 +44,28 @@ module tb_clamp;
   // A first-order modulator on a ramp steps back by one code now and then, so
   // a fall is an error only when it goes below the running extreme minus one
   // (a wrap) or happens after acc has reached its clamp.
+  // The gain follows the schedule: the low KI at the start, the full KI after
+  // RUN edges of one sign, halved at each change of bb.
+  function automatic int scheduled_ki();
+    int ki;
+    ki = (level == 0) ? KI_LOW : KI >> (level - 1);
+    return (ki < KI_LOW) ? KI_LOW : ki;
+  endfunction
+
+  task automatic schedule_edge(input logic decision);
+    if (decision == bb_last) begin
+      if (run == RUN - 1) level = 1;
+      if (run != RUN) run++;
+    end else begin
+      run = 0;
+      if (level == 3) level = 0;
+      else if (level != 0) level++;
+    end
+    bb_last = decision;
+  endtask
+
   task automatic run_to_clamp(input logic rising);
-    int previous_acc, previous_code, extreme_code, clamp_cycles, expected_step;
+    int previous_acc, previous_code, extreme_code, clamp_cycles, expected_step, ki;
     bit reached;
     previous_acc  = acc;
     previous_code = dac_code;
@@ -57,9 +82,11 @@ module tb_clamp;
       if (dac_code > 15)
         fail($sformatf("dac_code %0d above 15 at cycle %0d", dac_code, cycle));
 
-      // acc moves by KI until it meets the clamp
-      if (rising) expected_step = (previous_acc + KI > ACC_MAX) ? ACC_MAX - previous_acc : KI;
-      else        expected_step = (previous_acc < KI) ? -previous_acc : -KI;
+      // acc moves by the scheduled KI until it meets the clamp
+      ki = scheduled_ki();
+      schedule_edge(rising);
+      if (rising) expected_step = (previous_acc + ki > ACC_MAX) ? ACC_MAX - previous_acc : ki;
+      else        expected_step = (previous_acc < ki) ? -previous_acc : -ki;
       if (int'(acc) - previous_acc != expected_step)
         fail($sformatf("acc stepped %0d to %0d at cycle %0d, expected a step of %0d",
                        previous_acc, acc, cycle, expected_step));

@@ -80,12 +80,25 @@ module tb_latency;
     // One cycle from decision to acc
     edge_then(1'b0, 1'b1, 1'b0, 1'b1, 5120);
     edge_then(1'b0, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("loaded 5120", 5120, -1);
-    edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("old decision used", 5056, -1);
+    edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("old decision used", 5112, -1);
     edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("new decision used", 5120, -1);
-    edge_then(1'b0, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("acquisition step", 5184, -1);
-    edge_then(1'b0, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("tracking step down", 5176, -1);
-    edge_then(1'b1, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("tracking step down", 5168, -1);
-    edge_then(1'b1, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("tracking step up", 5176, -1);
+    edge_then(1'b0, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("start gain step", 5128, -1);
+    edge_then(1'b0, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("tracking step down", 5120, -1);
+    edge_then(1'b1, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("tracking step down", 5112, -1);
+    edge_then(1'b1, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("tracking step up", 5120, -1);
+
+    // Raised after 24 cycles of one sign, halved at each change of bb
+    edge_then(1'b1, 1'b0, 1'b0, 1'b1, 5120);
+    edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("loaded again", 5120, -1);
+    repeat (24) edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);
+    expect_outputs("start gain run", 5312, -1);
+    edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("raised step", 5376, -1);
+    edge_then(1'b0, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("raised step", 5440, -1);
+    edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("step at the change", 5376, -1);
+    edge_then(1'b0, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("halved step", 5408, -1);
+    edge_then(1'b1, 1'b0, 1'b0, 1'b0, 0);      expect_outputs("quartered step", 5392, -1);
+    edge_then(1'b1, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("back at the start gain", 5400, -1);
+    edge_then(1'b1, 1'b0, 1'b1, 1'b0, 0);      expect_outputs("tracking step", 5408, -1);
 
     if (errors == 0) $display("PASS latency");
     $finish;
