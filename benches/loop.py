@@ -63,7 +63,12 @@ SETTLING_ERROR = 100e-12      # fb late at the first comparison
 # the deck never drives the gain.
 SETTLE_FRACTION = 0.005       # settled within half the lock band, 0.5 % of the period
 SETTLE_MARGIN = 8
-SETTLING_CAP = 64
+SETTLING_CAP = 96
+# The fitted ring's preset has missed its lock code by up to about 1.5 codes
+# (ff, 810 ppm after 35 cycles), and the schedule slews such an error only
+# after 24 cycles of one sign, so the run lasts for the slowest of the
+# presets within this spread.
+PRESET_SPREAD = 1.5
 MODEL_CYCLES = 24             # cycles compared with the model
 LOCK_WINDOW = 16
 FITTED_BUFFER = 15e-12        # oscillator crossing to fb through the kit buffer, nominal
@@ -937,12 +942,20 @@ def settle_cycle(errors, limit):
 
 
 def settling_cycles(fit, code):
-    """Length of the settling run: the model's settle at this corner, a margin and the judged window."""
-    errors = settling_model(fit, code, SETTLING_ERROR, SETTLING_CAP)
-    settled = settle_cycle(errors, SETTLE_FRACTION * PERIOD)
-    if settled is None:
-        return SETTLING_CAP, None
-    return min(settled + SETTLE_MARGIN + LOCK_WINDOW, SETTLING_CAP), settled
+    """Length of the settling run and the model's settle at the preset.
+
+    The length covers the model's slowest settle over presets within
+    PRESET_SPREAD of the lock code, a margin and the judged window.
+    """
+    settles = []
+    for offset in (0.0, -PRESET_SPREAD, PRESET_SPREAD):
+        moved = zmodel.RingFit(**{**fit.__dict__, "base_hz": [base - offset * slope for base, slope
+                                                               in zip(fit.base_hz, fit.slope_hz)]})
+        errors = settling_model(moved, code, SETTLING_ERROR, SETTLING_CAP)
+        settles.append(settle_cycle(errors, SETTLE_FRACTION * PERIOD))
+    if None in settles:
+        return SETTLING_CAP, settles[0]
+    return min(max(settles) + SETTLE_MARGIN + LOCK_WINDOW, SETTLING_CAP), settles[0]
 
 
 def settling_model_error(fit, code, errors):

@@ -73,7 +73,7 @@ a cycle count, and a time-out sets ``fail_timeout``.
      - Search done, or failure beyond the ring's reach, time-out 2048 cycles
    * - 3
      - acquire
-     - ``prop_en`` high, accumulator on the acquisition KI, band hop at the
+     - ``prop_en`` high, accumulator on the gain schedule, band hop at the
        clamp
      - Lock detected, time-out 4096 cycles
    * - 4
@@ -132,13 +132,58 @@ one, which is 3.0 us and 4.0 us at 250 MHz.
 4. Integral path and band hops
 ==============================
 
-The accumulator adds ``bb`` decisions with ``ki_acquire`` in acquisition
-and ``ki_track`` elsewhere, clamped to 0 and 15360 so the modulator never
-needs code 16. Acquisition changes to the tracking KI at the fourth change
-of ``bb`` after its first 32 cycles, once the phase has crossed zero and the
-integral path has settled into its limit cycle. An earlier change leaves
-the overshoot of the slew to the small tracking KI, and a weak proportional
-path then holds it as a static phase error of a few hundred ps.
+The accumulator adds ``bb`` decisions with a KI set by the gain schedule
+(``ustrel_gain_schedule``), clamped to 0 and 15360 so the modulator never
+needs code 16. The same module serves ``ustrel_ctrl`` and the integral path
+``ustrel_integral`` that the loop decks co-simulate, so the settling run
+shows the product's own schedule.
+
+Every acquisition and every band move starts on ``ki_track``, because each
+of them loads the accumulator and a load restarts the schedule. The
+schedule raises KI to ``ki_acquire`` once ``bb`` has held one sign for 24
+cycles in a row, which is longer than the proportional path takes to pull
+in a start phase of about 110 ps (13 to 20 cycles). A phase error alone
+therefore never winds the integral up, while a frequency error, which
+holds ``bb`` at one sign for good, still slews at the full KI. Each later
+change of ``bb`` halves KI until it is back at ``ki_track``, as listed in
+the next table. A new run of 24 cycles raises it again. Outside
+acquisition KI is ``ki_track``, and a hold freezes the schedule with the
+accumulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Step
+     - KI (defaults)
+     - Next step
+   * - 0
+     - ``ki_track`` (8)
+     - 1 after 24 cycles of one sign
+   * - 1
+     - ``ki_acquire`` (64)
+     - 2 at a change of ``bb``
+   * - 2
+     - ``ki_acquire``/2 (32)
+     - 3 at a change of ``bb``
+   * - 3
+     - ``ki_acquire``/4 (16)
+     - 0 at a change of ``bb``
+
+No step goes below ``ki_track``. A load, a hold and the tracking states
+act as described above at every step.
+
+The run length of 24 cycles was chosen with the z-domain model on the loop
+bench's kicks and code steps at tt, ss and ff (``tests/test_loop_model.py``,
+both ends of each corner's kick range, code step at nominal and plus and
+minus 9 %, starts of +110 and -110 ps). Every case settles within 13.3 ps
+(half the lock band at the 375 MHz reference) in 10 to 21 cycles with an
+overshoot of 6.6 to 13.2 ps. A fixed acquisition KI overshoots by 20 to
+25 ps in the same model, and a run length of 16 cycles raises KI during
+the pull-in at ss and leaves it unsettled after 60 cycles. The model has no
+BBPD offset, and the loop bench's own figures are in the model's
+description.
+
 Sitting at a clamp for 64 cycles during acquisition moves the band by one
 (up at 15360, down at 0) and reloads the accumulator at the far end. After
 three moves the band search is repeated once, and the next move that is
@@ -245,12 +290,12 @@ given in the next table.
    * - 0x6
      - KI_ACQUIRE
      - RW
-     - [7:0] acquisition KI in LSB of 14 bits
+     - [7:0] raised KI of the gain schedule, in LSB of 14 bits
      - 64
    * - 0x7
      - KI_TRACK
      - RW
-     - [7:0] tracking KI
+     - [7:0] tracking KI, also the start KI of every acquisition
      - 8
    * - 0x8
      - ACC
@@ -324,6 +369,40 @@ every cycle of a band-search count.
    * - ``duty_unreachable``
      - Raw duty 60 % against a trim of -8 to +7.75 % sets ``fail`` and
        ``fail_duty``
+
+``tests/test_ctrl.py`` also runs the lock-time case of ``model/cosim.py``
+on the committed fits of tt, ss and ff with the DAC gain scaled and the
+4 GHz target placed at a chosen code of its band, at a 250 MHz reference.
+Every case must lock within 5 us of reset release. The cases and the lock
+times of the gain schedule (run on 2026-12-22, model with the RTL in
+Icarus) are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - DAC gain
+     - Target code
+     - Lock time tt / ss / ff (us)
+   * - 0.91 and 1.09
+     - 6.5, 7.5 and 8.5
+     - 4.08 / 4.08 / 4.08
+   * - 0.91 to 1.44
+     - 0.5 and 14.5
+     - 4.08 / 4.08 / 4.08
+   * - 0.56
+     - 0.5
+     - 4.33 / 4.33 / 4.59
+   * - 0.56
+     - 14.5
+     - 4.33 / 4.59 / 4.33
+   * - 0.56
+     - 6.5 to 8.5
+     - 4.08 / 4.08 / 4.08
+
+At the band edges the search mostly picks the neighbouring band, so
+acquisition starts near the target. At a DAC gain of 0.56 it cannot, and
+the acquisition adds one or two 256-cycle lock-detector windows.
 
 The bench was first run on fits whose ss kick was a third of the tt kick,
 because leakage on the proportional bias line cut the current at ss, and at a

@@ -30,13 +30,17 @@ one to :math:`e\,(1 - g K_{dn}/f)`.
 
 The BBPD decides at each reference edge, with bb = 1 when fb is late by
 more than its offset. The integral path is a bit-exact mirror of the RTL.
-The accumulator adds or removes KI (64 in acquisition, 8 in tracking) and
-clamps at 0 and 15 360. The modulator forms
+The accumulator adds or removes the KI of the gain schedule and clamps at
+0 and 15 360. ``GainSchedule`` mirrors ``ustrel_gain_schedule``: KI starts
+at 8 after every load, rises to 64 after 24 cycles of one sign, and halves
+at each later change of bb until it is back at 8. ``run_locked`` takes a
+schedule in place of the fixed tracking flag. The modulator forms
 :math:`s = acc + r + l_0 - l_1` from the residue r and two successive bits
 of its LFSR, and registers the code :math:`\lfloor s/1024 \rfloor` and the
 new residue, saturated at both ends. A decision reaches the accumulator one
 edge after it is taken and the DAC one edge later. A test compares the
-mirror with the RTL in Icarus cycle by cycle.
+mirror of the schedule, accumulator and modulator with the RTL in Icarus
+cycle by cycle, with holds, loads and the tracking state.
 
 The fitted ring is kept in a ``RingFit``, saved as JSON, with the fields
 listed in the next table.

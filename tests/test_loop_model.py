@@ -150,7 +150,10 @@ def test_settling_run_covers_the_model_settle_and_the_window():
     fit = loop.model_fit(PRESET, CODE, KICKS)
     cycles, settled = loop.settling_cycles(fit, CODE)
     assert settled is not None and 5 < settled <= 32
-    assert cycles == settled + loop.SETTLE_MARGIN + loop.LOCK_WINDOW
+    assert settled + loop.SETTLE_MARGIN + loop.LOCK_WINDOW <= cycles <= loop.SETTLING_CAP
+    # a preset off by the spread settles later than one at the lock code
+    late = loop.settling_model(fit, CODE - loop.PRESET_SPREAD, loop.SETTLING_ERROR, loop.SETTLING_CAP)
+    assert loop.settle_cycle(late, loop.SETTLE_FRACTION * loop.PERIOD) in (None, *range(settled + 1, 97))
     # a loop without its proportional kick never settles, so the run takes the cap
     weak = loop.model_fit(PRESET, CODE, {"up": 1e6, "down": -1e6})
     assert loop.settling_cycles(weak, CODE) == (loop.SETTLING_CAP, None)
