@@ -404,6 +404,10 @@ At the band edges the search mostly picks the neighbouring band, so
 acquisition starts near the target. At a DAC gain of 0.56 it cannot, and
 the acquisition adds one or two 256-cycle lock-detector windows.
 
+With the gain schedule in place the logic bench
+(``signoff sim signoff/ustrel.toml logic --corner tt``, 2026-12-22) printed
+``failures = 0`` for all 28 cases.
+
 The bench was first run on fits whose ss kick was a third of the tt kick,
 because leakage on the proportional bias line cut the current at ss, and at a
 reset gain of 1. The reset test and 26 of the 27 cocotb cases passed then,

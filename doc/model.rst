@@ -280,3 +280,82 @@ bench measures its kicks at gain 1.5, so the fit divides them by 1.5. All
 three come from ring bench runs of the committed ring on 2026-12-21 at its
 1.5 ps step (finer above 6 GHz). The ring bench does not measure the control
 pole, so those fits carry 0.
+
+6. Gain schedule and the settling run
+=====================================
+
+The loop bench's settling run co-simulates ``ustrel_integral``, which holds
+the same gain schedule as the controller. The deck drives only what the
+sequencer drives: reset, the load of the preset, the hold before the first
+comparison and the acquisition state for the whole run. Its length comes
+from the model. ``settling_model`` runs ``run_locked`` with a
+``GainSchedule`` on the bench's own kicks and code step, and the run lasts
+for the model's slowest settle within 13.3 ps (0.5 % of the 375 MHz period)
+over presets at the lock code and 1.5 codes either side, plus 8 cycles and
+the 16 judged cycles, at most 96 cycles. The spread is needed because the
+fitted ring's preset missed its lock code at ff by about 1.5 codes, and
+the schedule slews such an error only after 24 cycles of one sign. In
+practice the run therefore takes the full 96 cycles. The bench prints
+``settling_cycles``, the model's settle at the preset
+(``settling_model_settle_cycle``), the run's own (``settling_settle_cycle``,
+-1 when the last comparison is outside) and ``settling_overshoot_ps``.
+``settling_model_error_pct`` compares the first 24 cycles with the same
+schedule in the model.
+
+The loop bench was run with the schedule by
+``signoff sim signoff/ustrel.toml loop --corner C`` on 2026-12-22 (fitted
+ring around the front end on transistors, the logic in Icarus). The first
+two runs used the model's settle at the preset alone. Their settling
+figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss (40 cycles)
+     - ff (35 cycles)
+     - ff (96 cycles)
+   * - Start error (ps)
+     - 108.4
+     - 119.5
+     - FF2_START
+   * - Model's settle at the preset (cycle)
+     - 16
+     - 11
+     - FF2_MODEL
+   * - Run's settle within 13.3 ps (cycle)
+     - 40
+     - not settled
+     - FF2_SETTLE
+   * - Overshoot (ps)
+     - 18.2
+     - none
+     - FF2_OVER
+   * - Worst error over the last 16 cycles (ps)
+     - -18.2
+     - 58.5
+     - FF2_ERROR
+   * - Frequency error over the last 16 cycles (ppm)
+     - 6.1
+     - 810
+     - FF2_PPM
+   * - Locked
+     - 1
+     - 0
+     - FF2_LOCKED
+   * - Model against the run, first 24 cycles (%)
+     - 12.5
+     - 51.2
+     - FF2_MODELERR
+
+At ss the pull-in reaches 0.8 ps at cycle 16 with no overshoot from the
+integral path. The phase then sits 12 to 18 ps early, because the BBPD
+flips about 6.5 ps early at ss (BBPD skew deck) and each one-code step of
+the modulator moves the phase by about 7 ps. The model with that offset
+gives the same trace (worst -18.7 ps, a run of ``run_locked`` with
+``bb_offset_s`` at -6.5 ps), so the half-band target of 32 cycles
+is missed at ss for the detector's offset, not for wind-up. At ff the
+preset was about 1.5 codes from lock, so the proportional path held the
+phase near 70 ps until the schedule raised KI at cycle 24, and the 35-cycle
+run ended before the slew was done.
