@@ -305,8 +305,8 @@ schedule in the model.
 The loop bench was run with the schedule by
 ``signoff sim signoff/ustrel.toml loop --corner C`` on 2026-12-22 (fitted
 ring around the front end on transistors, the logic in Icarus). The first
-two runs used the model's settle at the preset alone. Their settling
-figures are given in the next table.
+two runs used the model's settle at the preset alone, and the third the
+spread of presets. Their settling figures are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -315,39 +315,39 @@ figures are given in the next table.
    * - Figure
      - ss (40 cycles)
      - ff (35 cycles)
-     - ff (96 cycles)
+     - ff (95 cycles)
    * - Start error (ps)
      - 108.4
      - 119.5
-     - FF2_START
+     - 119.5
    * - Model's settle at the preset (cycle)
      - 16
      - 11
-     - FF2_MODEL
+     - 11
    * - Run's settle within 13.3 ps (cycle)
      - 40
      - not settled
-     - FF2_SETTLE
+     - 47
    * - Overshoot (ps)
      - 18.2
      - none
-     - FF2_OVER
+     - 15.5
    * - Worst error over the last 16 cycles (ps)
      - -18.2
      - 58.5
-     - FF2_ERROR
+     - 6.0
    * - Frequency error over the last 16 cycles (ppm)
      - 6.1
      - 810
-     - FF2_PPM
+     - 8.4
    * - Locked
      - 1
      - 0
-     - FF2_LOCKED
+     - 1
    * - Model against the run, first 24 cycles (%)
      - 12.5
      - 51.2
-     - FF2_MODELERR
+     - 51.2
 
 At ss the pull-in reaches 0.8 ps at cycle 16 with no overshoot from the
 integral path. The phase then sits 12 to 18 ps early, because the BBPD
@@ -358,4 +358,8 @@ gives the same trace (worst -18.7 ps, a run of ``run_locked`` with
 is missed at ss for the detector's offset, not for wind-up. At ff the
 preset was about 1.5 codes from lock, so the proportional path held the
 phase near 70 ps until the schedule raised KI at cycle 24, and the 35-cycle
-run ended before the slew was done.
+run ended before the slew was done. The 95-cycle run, with the same preset
+and waves to cycle 35, settled at cycle 47 after an overshoot of 15.5 ps
+and held within 6.0 ps over its last 16 cycles. Its model error of 51.2 %
+comes from the same preset error, since the model starts at its lock code.
+The loop bench was not run at tt with the schedule.
