@@ -23,7 +23,11 @@ run with the preset 1.5 codes off the phase settles at cycles 64 to 73.
 
 **Fix.** The run now lasts for the slowest model settle over presets at
 the lock code and 1.5 codes either side, plus 8 cycles and the judged 16,
-at most 96 cycles. The preset's own error is not fixed here.
+at most 96 cycles. The preset's own error is not fixed here. The rerun at
+ff (95 cycles, same command and date) settled within 13.3 ps at cycle 47
+with an overshoot of 15.5 ps, and gave 6.0 ps and 8.4 ppm over its last 16
+cycles, so ``settling_locked`` was 1. The longer run costs about 1070 s of
+CPU at ff against 370 s before.
 
 **Open.** At ss the run locked (margin 8.5 ps) but did not settle within
 13.3 ps by cycle 32, because the BBPD flips about 6.5 ps early there and a
