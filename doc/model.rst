@@ -363,3 +363,8 @@ and waves to cycle 35, settled at cycle 47 after an overshoot of 15.5 ps
 and held within 6.0 ps over its last 16 cycles. Its model error of 51.2 %
 comes from the same preset error, since the model starts at its lock code.
 The loop bench was not run at tt with the schedule.
+
+The model bench with the schedule in the RTL
+(``signoff sim signoff/ustrel.toml model --corner tt``, 2026-12-22) gave a
+lock time of 4.078 us at 250 MHz and a bandwidth of 9.44 and 9.56 MHz at
+4 and 6 GHz, both as before. It was not run at ss or ff.
