@@ -91,6 +91,17 @@ NOMINAL_VDD = 0.7
 OPEN_STOP = LOAD_EDGE + 1.3 * PERIOD + 0.3e-9
 RESET_CODE = 7                # DAC code from the logic's reset until the first comparison
 
+# rate runs at the two codes around the preset, proportional path off
+# The thermometer DAC's steps differ from nominal by 10 % or more, so the preset
+# is interpolated between two measured codes, never scaled from one. A run whose
+# rate still creeps is repeated longer, up to the last stop.
+RATE_CODE_EDGE = LOAD_EDGE + 0.25e-9   # second reference edge, which puts the loaded code on the DAC
+RATE_STOPS = (8e-9, 14e-9, 20e-9)
+RATE_EDGES = 32                        # two divider cycles of clk_out
+RATE_CREEP = 0.2e6 / 1e-9              # Hz a second
+BRACKET_MOVES = 2
+DRIFT_LIMIT = 1e-12                    # mean gap a cycle against the model before the first step
+
 # filtered lines preset against the start-up kick
 FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
 KICK_TIME = 0.3e-9
@@ -317,11 +328,12 @@ def transistor_step(vdd):
     return "1p" if vdd > NOMINAL_VDD + 5e-4 else "2p"
 
 
-def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None):
+def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None, proportional=True):
     """loop.inc of benches/loop_transistor.sp: band, presets, stimuli and stop time."""
     return [
         *include_head("presets and stimuli of one transistor run"),
         f".param band={preset['band']} load_edge={LOAD_EDGE * 1e12:.1f}p",
+        f"rprop_en prop_en {'tie_high' if proportional else 'tie_low'} 1",
         static_ic(vdd),
         analog_ic(nodes, CORE_INSTANCES, CORE_NETS),
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
@@ -704,6 +716,91 @@ def open_figures(runner, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Rate runs: the loop deck's own rate at whole codes
+# ----------------------------------------------------------------------------
+
+def rate_include(vdd, band, code, nodes, stop):
+    """The transistor deck held at one code, with the proportional path off.
+
+    The PFD holds dn from the first fb edge that no reference edge answers, so
+    the path is disabled at prop_en rather than left idle. Its steering switches
+    then sit at the dump node's level, as they do between pulses. Two reference
+    edges load the code and put it on the DAC, and the logic is not clocked again,
+    so the modulator cannot dither the code.
+    """
+    return transistor_include(vdd, {"band": band, "code": code}, nodes, [LOAD_EDGE, RATE_CODE_EDGE],
+                              [(0.0, stop + 1e-9)], stop, proportional=False)
+
+
+def rate_figures(runner, name, vdd, code):
+    """Rate and creep over the last RATE_EDGES clk_out edges of one rate run."""
+    wave = read(runner, name, TRANSISTOR_SAVED, "loop.txt")
+    time = wave["time"]
+    applied = sum(int(wave[f"v(dac_code{bit})"][-1] > vdd / 2) << bit for bit in range(4))
+    if applied != code:
+        raise measure.MeasureError(f"{name}: the DAC ends at code {applied}, not {code}")
+    edges = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
+    rate, creep = measure.rate_creep(edges[edges > RATE_CODE_EDGE], RATE_EDGES)
+    return {"rate": rate, "creep": creep, "stop": float(time[-1])}
+
+
+def settled_rates(runner, vdd, band, codes, nodes_at):
+    """Rate at each code, each run repeated at the next stop while it creeps by RATE_CREEP or more."""
+    found = {}
+    waiting = list(codes)
+    for stop in RATE_STOPS:
+        jobs = {code: runner.submit_deck(f"rate_code{code}", TRANSISTOR_DECK,
+                                         rate_include(vdd, band, code, nodes_at(code), stop))
+                for code in waiting}
+        for code, job in jobs.items():
+            job.result()
+            found[code] = rate_figures(runner, f"rate_code{code}", vdd, code)
+            found[code]["settled"] = abs(found[code]["creep"]) < RATE_CREEP
+        waiting = [code for code in waiting if not found[code]["settled"]]
+        if not waiting:
+            break
+    return found
+
+
+def bracket_code(rates, lower, target_hz):
+    """Code between lower and lower + 1 at which the measured rates meet the target, and the move of lower.
+
+    The move is -1 or +1 when the target lies outside the pair's rates and a
+    further code exists on that side, else 0.
+    """
+    if lower not in rates or lower + 1 not in rates:
+        raise measure.MeasureError(f"no rates at codes {lower} and {lower + 1}")
+    low, high = float(rates[lower]), float(rates[lower + 1])
+    if not (np.isfinite(low) and np.isfinite(high) and low > 0):
+        raise measure.MeasureError(f"rates {rates[lower]} and {rates[lower + 1]} at codes {lower} and {lower + 1}")
+    if high <= low:
+        raise measure.MeasureError(f"the rate falls from {low / 1e9:.4f} GHz at code {lower} "
+                                   f"to {high / 1e9:.4f} GHz at code {lower + 1}")
+    code = lower + (target_hz - low) / (high - low)
+    if code < lower and lower > 0:
+        return code, -1
+    if code > lower + 1 and lower + 1 < 15:
+        return code, 1
+    return code, 0
+
+
+def open_rates(runner, vdd, preset, nodes_at):
+    """Preset code interpolated between the rate runs at the two codes around it."""
+    lower = min(max(int(np.floor(preset["code"])), 0), 14)
+    found = {}
+    for _ in range(BRACKET_MOVES + 1):
+        missing = [code for code in (lower, lower + 1) if code not in found]
+        found.update(settled_rates(runner, vdd, preset["band"], missing, nodes_at))
+        code, move = bracket_code({item: found[item]["rate"] for item in found}, lower, TARGET_GHZ * 1e9)
+        if move == 0:
+            return {"code": code, "lower": lower, "step_hz": found[lower + 1]["rate"] - found[lower]["rate"],
+                    "low": found[lower], "high": found[lower + 1],
+                    "settled": found[lower]["settled"] and found[lower + 1]["settled"]}
+        lower += move
+    raise measure.MeasureError(f"no two codes bracket {TARGET_GHZ} GHz after {BRACKET_MOVES} moves")
+
+
+# ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
 
@@ -819,8 +916,19 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset):
                                                        wave["v(xcore.xfront.dn)"], vdd / 2,
                                                        ref_edges[start:start + SPUR_CYCLES + 1] - 0.25 * PERIOD)
 
-    # steps against the model's run of the same codes without them
+    # drift before the first step against the model on the run's own codes
+    # The model meets the target at the rate runs' interpolated code, with their
+    # measured step, both read before the loop closes. A lock code fitted to these
+    # cycles, as the step checks use, would take a steady drift into the code and
+    # hide it.
     codes = cycle_codes(wave, ref_edges[:-1], vdd)
+    drift_fit = model_fit(dict(preset, code_step_hz=preset["open_step_hz"]), preset["code"], kicks)
+    free = follow(drift_fit, codes, np.zeros(STEP_FIRST), errors[0])
+    gap = measure.gap_per_cycle(errors[:STEP_FIRST], free)
+    figures["transistor_drift_ps_per_cycle"] = gap * 1e12
+    figures["transistor_drift_ok"] = int(abs(gap) < DRIFT_LIMIT)
+
+    # steps against the model's run of the same codes without them
     shifts = reference_shifts(errors.size)
     lock_code = fit_lock_code(preset, kicks, codes, errors)
     fit = model_fit(preset, lock_code, kicks)
@@ -963,23 +1071,42 @@ def main():
     start_nodes = analog_op(runner, vdd, preset["band"], RESET_CODE, "op_start")
     preset_nodes = analog_op(runner, vdd, preset["band"], code, "op_preset")
 
-    # open run on transistors beside the pulse decks on the transistor ring
+    # rate runs at the codes around the sweep's code
+    # The sweep's line misses the loop deck's own rate by a few MHz, so the
+    # transistor run takes its code from these runs alone
+    nodes = {RESET_CODE: start_nodes, code: preset_nodes}
+
+    def nodes_at(level):
+        if level not in nodes:
+            nodes[level] = analog_op(runner, vdd, preset["band"], level, f"op_code{level}")
+        return nodes[level]
+
+    pulse_preset = dict(preset)
+    rates = open_rates(runner, vdd, preset, nodes_at)
+    preset["code"] = rates["code"]
+    preset["open_step_hz"] = rates["step_hz"]
+    figures.update({"preset_code_corrected": preset["code"], "open_rates_settled": int(rates["settled"]),
+                    "open_code_step_mhz": rates["step_hz"] / 1e6})
+    for label, level in (("low", rates["lower"]), ("high", rates["lower"] + 1)):
+        figures.update({f"open_{label}_code": level, f"open_{label}_ghz": rates[label]["rate"] / 1e9,
+                        f"open_{label}_creep_mhz_per_ns": rates[label]["creep"] / 1e15,
+                        f"open_{label}_stop_ns": rates[label]["stop"] * 1e9})
+
+    # open run for the start phase, beside the first pulse deck
     plan = pulse_plan()
     open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, start_nodes))
-    pulse_jobs = runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan))
-    pulse_preset = dict(preset)
+    pulse_decks = pulse_run_decks(vdd, pulse_preset, preset_nodes, plan)
+    pulse_jobs = runner.submit({"ring_pulses": pulse_decks["ring_pulses"]})
 
-    # The transistor run is the longest, so it takes the first free worker once the
-    # open run has set its code. The sweep's line misses the loop deck's own rate by
-    # a few MHz, so the code is corrected by the rate seen in the open run.
+    # the transistor run is the longest, so it is queued ahead of the twin deck
     open_job.result()
     open_run = open_figures(runner, vdd)
-    preset["code"] = open_run["code_applied"] + (TARGET_GHZ * 1e9 - open_run["f_open"]) / preset["code_step_hz"]
     figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
-                    "ref_delay_ps": open_run["ref_delay"] * 1e12, "preset_code_corrected": preset["code"]})
+                    "ref_delay_ps": open_run["ref_delay"] * 1e12})
     transistor = transistor_plan(open_run)
     transistor_job = runner.submit_deck("transistor", TRANSISTOR_DECK, transistor_include(
         vdd, preset, start_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
+    pulse_jobs.update(runner.submit({"ring_twin": pulse_decks["ring_twin"]}))
 
     for job in pulse_jobs.values():
         job.result()
@@ -1041,10 +1168,11 @@ def main():
         write_trace(workdir, "transistor_", wave, phase, "v(xcore.vctl)")
     except measure.MeasureError as error:
         print(f"transistor run not judged: {error}", file=sys.stderr)
-        figures.update(transistor_count_ok=0, transistor_in_band=0, transistor_steps_ok=0)
+        figures.update(transistor_count_ok=0, transistor_in_band=0, transistor_steps_ok=0, transistor_drift_ok=0)
 
     figures["locked"] = int(bool(figures["settling_locked"] and fitted_ok and figures["transistor_count_ok"]
-                                 and figures["transistor_in_band"] and figures["transistor_steps_ok"]))
+                                 and figures["transistor_in_band"] and figures["transistor_steps_ok"]
+                                 and figures["transistor_drift_ok"] and figures["open_rates_settled"]))
     figures.update(runner.figures())
     figures["wall_s_bench"] = clock.monotonic() - started
     runner.pool.shutdown()

@@ -3,7 +3,8 @@ Ustrel loop on transistors: the core with its integral-path logic
 * loop_transistor.sp: whole loop on transistors, started near lock
 * ----------------------------------------------------------------------------
 * The loop bench writes corner.inc (the corner's models and cells) and loop.inc
-* (band, presets, initial conditions, reference and logic stimuli, stop time)
+* (band, proportional enable, presets, initial conditions, reference and logic
+* stimuli, stop time)
 * into the run folder and runs this deck from there.
 
 .include corner.inc
@@ -73,7 +74,7 @@ xcore ref_in clk_out ref_clk fb_clk bb duty_cmp
 + band_therm30
 + dac_code0 dac_code1 dac_code2 dac_code3
 + tie_low tie_low tie_low tie_low tie_low tie_high
-+ tie_high tie_high tie_low sclk tie_high tie_low ring_en tie_high div_rst
++ tie_high tie_high tie_low sclk tie_high tie_low ring_en prop_en div_rst
 + vdd 0 ustrel_core
 
 * ---------------------------------------------------------------- output load

@@ -486,6 +486,37 @@ def drift(times, errors):
     return float(slope * (times[-1] - times[0]))
 
 
+def rate_creep(edges, count):
+    """Rate at the last of `count` edges and its creep in Hz a second.
+
+    The cycle count over the window is fitted as a quadratic in time, so a rate
+    that moves linearly is read at the window's end.
+    """
+    edges = _increasing(edges, "edges", 3)
+    count = _count(count, "count", 3)
+    if edges.size < count:
+        raise MeasureError(f"{edges.size} edges, {count} needed")
+    window = edges[-count:]
+    span = window[-1] - window[0]
+    scaled = (window - window[-1]) / span
+    curve, slope, _ = np.polyfit(scaled, np.arange(count, dtype=float), 2)
+    return float(slope / span), float(2 * curve / span ** 2)
+
+
+def gap_per_cycle(errors, model):
+    """Mean growth a cycle of the gap between a run's errors and the model's, in the errors' unit.
+
+    The gap is taken from its value at entry 0, where both start, and its
+    least-squares slope through that point against the cycle count is returned.
+    """
+    errors = _samples(errors, "errors", 2)
+    model = _samples(model, "model", 2)
+    _same_length(errors, model)
+    gap = (errors - model) - (errors[0] - model[0])
+    cycles = np.arange(gap.size, dtype=float)
+    return float(np.dot(cycles, gap) / np.dot(cycles, cycles))
+
+
 def edge_counts(fb_edges, out_edges):
     """Output edges inside each feedback cycle (first edge excluded, last included)."""
     fb_edges = _increasing(fb_edges, "feedback edges")

@@ -128,3 +128,16 @@ def test_transistor_step_is_fine_only_above_the_nominal_supply():
     assert loop.transistor_step(0.735) == "1p"
     assert loop.transistor_step(0.700) == "2p"
     assert loop.transistor_step(0.665) == "2p"
+
+
+def test_drift_check_sees_a_preset_off_by_most_of_a_code():
+    free = np.zeros(loop.STEP_FIRST)
+    codes = dithered()
+    run = loop.follow(loop.model_fit(PRESET, CODE, KICKS), codes, free, 2e-12)
+    exact = loop.follow(loop.model_fit(PRESET, CODE, KICKS), codes, free, 2e-12)
+    assert measure.gap_per_cycle(run, exact) == pytest.approx(0.0, abs=1e-15)
+    # a ring that meets the target 0.7 of a code higher than the model's is slow, so fb falls behind
+    low = loop.follow(loop.model_fit(PRESET, CODE - 0.7, KICKS), codes, free, 2e-12)
+    high = loop.follow(loop.model_fit(PRESET, CODE + 0.7, KICKS), codes, free, 2e-12)
+    assert measure.gap_per_cycle(high, exact) > loop.DRIFT_LIMIT
+    assert measure.gap_per_cycle(low, exact) < -loop.DRIFT_LIMIT

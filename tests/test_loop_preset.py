@@ -88,3 +88,49 @@ def test_kick_needs_two_widths():
         loop.pulse_kick([40e-12], [1e-12], 6e9)
     with pytest.raises(measure.MeasureError):
         loop.pulse_kick([40e-12, 40e-12], [1e-12, 1.1e-12], 6e9)
+
+
+def test_code_is_interpolated_between_the_measured_rates():
+    rates = {4: 5.98e9, 5: 6.01e9}
+    code, move = loop.bracket_code(rates, 4, 6.0e9)
+    assert move == 0
+    assert code == pytest.approx(4 + 0.02 / 0.03)
+    # the same pair given in the other order
+    code, move = loop.bracket_code({5: 6.01e9, 4: 5.98e9}, 4, 6.0e9)
+    assert (code, move) == (pytest.approx(4 + 0.02 / 0.03), 0)
+
+
+@pytest.mark.parametrize("target, move", [(5.97e9, -1), (6.02e9, 1)])
+def test_a_target_outside_the_pair_moves_it(target, move):
+    code, found = loop.bracket_code({4: 5.98e9, 5: 6.01e9}, 4, target)
+    assert found == move
+    assert code == pytest.approx(4 + (target - 5.98e9) / 0.03e9)
+
+
+def test_the_pair_does_not_move_past_the_codes():
+    assert loop.bracket_code({0: 5.98e9, 1: 6.01e9}, 0, 5.9e9)[1] == 0
+    assert loop.bracket_code({14: 5.98e9, 15: 6.01e9}, 14, 6.1e9)[1] == 0
+
+
+def test_missing_or_falling_rates_raise():
+    with pytest.raises(measure.MeasureError):
+        loop.bracket_code({4: 5.98e9}, 4, 6.0e9)
+    with pytest.raises(measure.MeasureError):
+        loop.bracket_code({4: 6.01e9, 5: 5.98e9}, 4, 6.0e9)
+    with pytest.raises(measure.MeasureError):
+        loop.bracket_code({4: 6.0e9, 5: 6.0e9}, 4, 6.0e9)
+    with pytest.raises(measure.MeasureError):
+        loop.bracket_code({4: float("nan"), 5: 6.01e9}, 4, 6.0e9)
+
+
+def test_rate_run_holds_the_code_with_the_proportional_path_off():
+    nodes = {"vctl": 0.4, "xbias.n1": 0.3}
+    lines = loop.rate_include(0.7, 20, 5, nodes, 8e-9)
+    assert "rprop_en prop_en tie_low 1" in lines
+    assert any(line.startswith(".tran 2p 8.0000n") for line in lines)
+    # 5 x 1024 is loaded, bits 13 to 0
+    logic = next(line for line in lines if line.startswith("alogic"))
+    bits = logic.split("[")[1].split()[6:20]
+    assert int("".join("1" if bit == "dhigh" else "0" for bit in bits), 2) == 5 * 1024
+    closed = loop.transistor_include(0.7, {"band": 20, "code": 5}, nodes, [loop.LOAD_EDGE], [(0.0, 9e-9)], 8e-9)
+    assert "rprop_en prop_en tie_high 1" in closed

@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from model.measure import (MeasureError, area_delay, average_power, crossings, decay_rates,
-                           drift, duty_cycle, edge_advance, edge_counts, frequency, high_time,
-                           locked, net_pulse, phase_errors, quadrature_advance, read_wrdata,
-                           settled_window, spur_dbc, step_delay, step_settles)
+                           drift, duty_cycle, edge_advance, edge_counts, frequency, gap_per_cycle,
+                           high_time, locked, net_pulse, phase_errors, quadrature_advance, rate_creep,
+                           read_wrdata, settled_window, spur_dbc, step_delay, step_settles)
 
 # ----------------------------------------------------------------------------
 # Synthetic signals
@@ -608,6 +608,63 @@ def test_drift_along_line():
         drift(times[:1], [1.0])
     with pytest.raises(MeasureError):
         drift(times, np.ones(7))
+
+
+def chirp(rate, creep, count):
+    """Edge times of a clock whose rate starts at rate and moves by creep (Hz a second)."""
+    cycles = np.arange(count, dtype=float)
+    if creep == 0:
+        return cycles / rate
+    return (np.sqrt(rate ** 2 + 2 * creep * cycles) - rate) / creep
+
+
+@pytest.mark.parametrize("creep", [2e14, -2e14, 0.0])
+def test_rate_creep_reads_the_end_of_a_chirp(creep):
+    edges = chirp(F_OUT, creep, 200)
+    rate, measured = rate_creep(edges, 32)
+    assert rate == pytest.approx(F_OUT + creep * edges[-1], abs=2e3)
+    assert measured == pytest.approx(creep, abs=2e11)
+
+
+def test_rate_creep_of_a_steady_clock_is_zero():
+    rate, creep = rate_creep(T_OUT * np.arange(40) + 1e-9, 32)
+    assert rate == pytest.approx(F_OUT, rel=1e-9)
+    assert creep == pytest.approx(0.0, abs=1e9)
+
+
+def test_rate_creep_bad_input_raises():
+    with pytest.raises(MeasureError):
+        rate_creep(T_OUT * np.arange(10), 32)
+    with pytest.raises(MeasureError):
+        rate_creep([0.0, 2e-10, 1e-10, 3e-10], 3)
+    with pytest.raises(MeasureError):
+        rate_creep([0.0, 1e-10, float("nan"), 3e-10], 3)
+    with pytest.raises(MeasureError):
+        rate_creep(T_OUT * np.arange(10), 2)
+
+
+def test_gap_per_cycle_of_a_steady_drift():
+    model = np.array([3.0, -5.0, 4.0, -2.0, 6.0])
+    cycles = np.arange(5)
+    assert gap_per_cycle(model + 0.8 * cycles, model) == pytest.approx(0.8)
+    assert gap_per_cycle(model - 0.8 * cycles, model) == pytest.approx(-0.8)
+    assert gap_per_cycle(model, model) == pytest.approx(0.0, abs=1e-12)
+    # a common offset is no drift
+    assert gap_per_cycle(model + 2.0, model) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_gap_per_cycle_weighs_the_later_cycles():
+    gap = np.array([0.0, 1.0, 1.0, 1.0, 1.0])
+    assert gap_per_cycle(gap, np.zeros(5)) == pytest.approx(10.0 / 30.0)
+
+
+def test_gap_per_cycle_bad_input_raises():
+    with pytest.raises(MeasureError):
+        gap_per_cycle([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        gap_per_cycle([1.0], [1.0])
+    with pytest.raises(MeasureError):
+        gap_per_cycle([1.0, "x"], [1.0, 2.0])
 
 
 def test_edge_counts_per_feedback_cycle():
