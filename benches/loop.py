@@ -1093,8 +1093,13 @@ def main():
                         f"open_{label}_stop_ns": rates[label]["stop"] * 1e9})
 
     # open run for the start phase, beside the first pulse deck
+    # Both runs start from the operating point at the lock code, although the
+    # first cycle runs at the reset code. The filtered lines settle over
+    # microseconds, and from the reset code's levels they held vctl 2.5 mV (about
+    # 23 MHz) below the rate runs' level at ff for the whole run.
+    lock_nodes = nodes_at(int(round(min(max(preset["code"], 0.0), 15.0))))
     plan = pulse_plan()
-    open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, start_nodes))
+    open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, lock_nodes))
     pulse_decks = pulse_run_decks(vdd, pulse_preset, preset_nodes, plan)
     pulse_jobs = runner.submit({"ring_pulses": pulse_decks["ring_pulses"]})
 
@@ -1105,7 +1110,7 @@ def main():
                     "ref_delay_ps": open_run["ref_delay"] * 1e12})
     transistor = transistor_plan(open_run)
     transistor_job = runner.submit_deck("transistor", TRANSISTOR_DECK, transistor_include(
-        vdd, preset, start_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
+        vdd, preset, lock_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
     pulse_jobs.update(runner.submit({"ring_twin": pulse_decks["ring_twin"]}))
 
     for job in pulse_jobs.values():
