@@ -35,12 +35,15 @@ corner within the range shown.
      - Measured CPU (tt / ss / ff)
      - Wall in CI (tt / ss / ff)
    * - ``loop``
-     - 5 to 7 ring settings, 2 operating points with 6 kick runs, 4 pulse
-       decks, open run, settling run, transistor run
+     - 5 to 7 ring settings, 3 or 4 operating points with their kick runs,
+       2 rate runs of 8 to 20 ns, 4 pulse decks, open run, settling run,
+       transistor run
      - 2
      - 30 (20 wall)
      - about 33 min at ss alone on the machine (19 min wall, 2026-12-22);
-       in CI about 55 / 51 / 67 min
+       about 33 min at ff with the rate runs, which took 4.6 min of it
+       (18.2 min wall, 2026-12-22, load from other benches); in CI about
+       55 / 51 / 67 min before the rate runs
      - 31.0 / 28.5 / 38.2 min
    * - ``ring``
      - 40 to 44 ring settings
