@@ -14,7 +14,7 @@ but its phase before the first step went 2.94, -0.95, -1.78, -2.54 and
 -3.25 ps, a gap of -1.65 ps a cycle against the model, and its spur window
 was not settled. The step checks' fitted lock code was 4.70
 (``signoff sim signoff/ustrel.toml loop --corner ss`` on 2026-12-22,
-commit 0eda80b, transistors).
+commit f7ea9e1, transistors).
 
 **Cause, not yet found.** The preset is not the cause. Between the
 proportional pulses the run's ring ran at 6.0000 to 6.0004 GHz at code 5
