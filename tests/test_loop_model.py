@@ -205,3 +205,16 @@ def test_fixed_acquisition_gain_winds_up():
     run = zmodel.run_locked(fit, loop.REF_HZ, 0, 40, int(CODE * 1024), loop.PROP_CODE, track=False,
                             start_error_s=110e-12)
     assert -np.min(run.errors) > 20e-12
+
+
+def test_drift_check_sees_a_preset_off_by_most_of_a_code():
+    free = np.zeros(loop.STEP_FIRST)
+    codes = dithered()
+    run = loop.follow(loop.model_fit(PRESET, CODE, KICKS), codes, free, 2e-12)
+    exact = loop.follow(loop.model_fit(PRESET, CODE, KICKS), codes, free, 2e-12)
+    assert measure.gap_per_cycle(run, exact) == pytest.approx(0.0, abs=1e-15)
+    # a ring that meets the target 0.7 of a code higher than the model's is slow, so fb falls behind
+    low = loop.follow(loop.model_fit(PRESET, CODE - 0.7, KICKS), codes, free, 2e-12)
+    high = loop.follow(loop.model_fit(PRESET, CODE + 0.7, KICKS), codes, free, 2e-12)
+    assert measure.gap_per_cycle(high, exact) > loop.DRIFT_LIMIT
+    assert measure.gap_per_cycle(low, exact) < -loop.DRIFT_LIMIT
