@@ -931,13 +931,21 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset):
     # The model meets the target at the rate runs' interpolated code, with their
     # measured step, both read before the loop closes. A lock code fitted to these
     # cycles, as the step checks use, would take a steady drift into the code and
-    # hide it.
+    # hide it. The PFD's own offset comes from its pulse widths against the phase
+    # errors, which a rate error leaves alone, and the settle cycle is left out as
+    # in the spur window.
     codes = cycle_codes(wave, ref_edges[:-1], vdd)
     drift_fit = model_fit(dict(preset, code_step_hz=preset["open_step_hz"]), preset["code"], kicks)
-    free = follow(drift_fit, codes, np.zeros(STEP_FIRST), errors[0])
-    gap = measure.gap_per_cycle(errors[:STEP_FIRST], free)
+    judged = slice(SETTLE_CYCLES, STEP_FIRST)
+    offset = pfd_offset(wave, ref_edges[SETTLE_CYCLES:STEP_FIRST + 1], errors[judged], vdd)
+    figures["pfd_offset_ps"] = offset * 1e12
+    free = follow_offset(drift_fit, codes[judged], errors[SETTLE_CYCLES], offset)
+    gap = measure.gap_per_cycle(errors[judged], free)
     figures["transistor_drift_ps_per_cycle"] = gap * 1e12
     figures["transistor_drift_ok"] = int(abs(gap) < DRIFT_LIMIT)
+    # from the first comparison with an ideal PFD, printed only
+    ideal = follow(drift_fit, codes, np.zeros(STEP_FIRST), errors[0])
+    figures["transistor_drift_ideal_pfd_ps_per_cycle"] = measure.gap_per_cycle(errors[:STEP_FIRST], ideal) * 1e12
 
     # steps against the model's run of the same codes without them
     shifts = reference_shifts(errors.size)
@@ -995,6 +1003,30 @@ def follow(fit, codes, shifts, start_error):
     trace = zmodel.follow(fit, REF_HZ, 0, list(codes[:shifts.size - 1]), list(shifts[1:]), PROP_CODE,
                           float(start_error))
     return np.concatenate(([float(start_error)], trace))
+
+
+def pfd_offset(wave, ref_edges, errors, vdd):
+    """Mean of up width less dn width less the phase error, over the cycles that start at ref_edges[:-1].
+
+    An ideal PFD gives a net up pulse equal to the phase error (fb late is
+    positive); what is left is the PFD's own offset, as if it saw fb that much later.
+    """
+    cycle_edges = np.asarray(ref_edges, dtype=float) - 0.25 * PERIOD
+    if cycle_edges.size != len(errors) + 1:
+        raise measure.MeasureError(f"{cycle_edges.size} cycle edges for {len(errors)} phase errors")
+    up = measure.high_time(wave["time"], wave["v(xcore.xfront.up)"], vdd / 2, cycle_edges)
+    dn = measure.high_time(wave["time"], wave["v(xcore.xfront.dn)"], vdd / 2, cycle_edges)
+    return float(np.mean(np.diff(up - dn) - np.asarray(errors, dtype=float)))
+
+
+def follow_offset(fit, codes, start_error, offset):
+    """follow() for a PFD that sees fb offset later than the comparison does.
+
+    The PFD's frame is the reference moved earlier by offset at every edge, so the
+    model runs in that frame and its errors are moved back.
+    """
+    calm = np.zeros(len(codes))
+    return follow(fit, codes, calm, start_error + offset) - offset
 
 
 def fit_lock_code(preset, kicks, codes, errors):

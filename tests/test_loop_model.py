@@ -218,3 +218,50 @@ def test_drift_check_sees_a_preset_off_by_most_of_a_code():
     high = loop.follow(loop.model_fit(PRESET, CODE + 0.7, KICKS), codes, free, 2e-12)
     assert measure.gap_per_cycle(high, exact) > loop.DRIFT_LIMIT
     assert measure.gap_per_cycle(low, exact) < -loop.DRIFT_LIMIT
+
+
+# ---------------------------------------------------------------- PFD offset in the drift check
+def pulse_wave(up_widths, dn_widths, vdd=0.7):
+    """up and dn lines of a few reference cycles, each pulse starting 0.2 ns after its edge."""
+    edges = np.arange(len(up_widths) + 1) * loop.PERIOD + 1e-9
+    time = np.arange(0.0, edges[-1] + loop.PERIOD, 0.25e-12)
+    up, dn = np.zeros_like(time), np.zeros_like(time)
+    for edge, high_up, high_dn in zip(edges, up_widths, dn_widths):
+        up[(time >= edge + 0.2e-9) & (time < edge + 0.2e-9 + high_up)] = vdd
+        dn[(time >= edge + 0.2e-9) & (time < edge + 0.2e-9 + high_dn)] = vdd
+    return {"time": time, "v(xcore.xfront.up)": up, "v(xcore.xfront.dn)": dn}, edges
+
+
+def test_pfd_offset_known_answer_and_sign():
+    errors = np.array([3e-12, -1e-12, -2e-12, 0.5e-12])
+    common = 70e-12
+    offset = 4.9e-12
+    up = common + np.maximum(errors + offset, 0)
+    dn = common + np.maximum(-(errors + offset), 0)
+    wave, edges = pulse_wave(up, dn)
+    assert loop.pfd_offset(wave, edges, errors, 0.7) == pytest.approx(offset, abs=0.3e-12)
+    swapped = {"time": wave["time"], "v(xcore.xfront.up)": wave["v(xcore.xfront.dn)"],
+               "v(xcore.xfront.dn)": wave["v(xcore.xfront.up)"]}
+    assert loop.pfd_offset(swapped, edges, -errors, 0.7) == pytest.approx(-offset, abs=0.3e-12)
+
+
+def test_pfd_offset_garbled_input_fails():
+    errors = np.array([3e-12, -1e-12])
+    wave, edges = pulse_wave([75e-12, 70e-12], [70e-12, 72e-12])
+    with pytest.raises(measure.MeasureError):
+        loop.pfd_offset(wave, edges[:-1], errors, 0.7)
+    with pytest.raises(KeyError):
+        loop.pfd_offset({"time": wave["time"]}, edges, errors, 0.7)
+
+
+def test_follow_offset_zero_is_follow_and_late_pfd_runs_fast():
+    fit = loop.model_fit(PRESET, CODE, KICKS)
+    codes = dithered()[:6]
+    plain = loop.follow(fit, codes, np.zeros(codes.size), 2e-12)
+    assert np.allclose(loop.follow_offset(fit, codes, 2e-12, 0.0), plain, atol=1e-16)
+    late = loop.follow_offset(fit, codes, 2e-12, 5e-12)
+    assert late[0] == pytest.approx(2e-12)
+    # a PFD that sees fb late pumps up, so the ring gains on the reference
+    assert np.all(np.diff(late - plain) < 0)
+    early = loop.follow_offset(fit, codes, 2e-12, -5e-12)
+    assert np.all(np.diff(early - plain) > 0)

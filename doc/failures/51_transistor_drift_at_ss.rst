@@ -16,12 +16,21 @@ was not settled. The step checks' fitted lock code was 4.70
 (``signoff sim signoff/ustrel.toml loop --corner ss`` on 2026-12-22,
 commit f7ea9e1, transistors).
 
-**Cause, not yet found.** The preset is not the cause. Between the
-proportional pulses the run's ring ran at 6.0000 to 6.0004 GHz at code 5
-with vctl at 0.3796 V, against 5.9996 GHz and 0.3795 V in the rate run at
-code 5. The gap therefore builds while the PFD and the proportional path
-act, which the model takes as ideal. A net pulse from the PFD's edge offset
-at ss is the first suspect and has not been checked.
+**Cause.** The preset is not the cause. Between the proportional pulses
+the run's ring ran at 6.0000 to 6.0004 GHz at code 5 with vctl at
+0.3796 V, against 5.9996 GHz and 0.3795 V in the rate run at code 5. The
+gap builds while the PFD acts. In every cycle before the step the PFD's up
+width less its dn width exceeds the phase error at the detector pair's
+inputs by 4.7 to 5.5 ps, so the PFD pumps up as if fb came about 4.9 ps
+later than it does, and the ring gains on the reference. The model's PFD
+was ideal. A common pulse of about 70 ps with the up kick 7 % below the down
+kick was checked too and pushes the other way.
 
-**Fix.** Open. The drift check stays at 1 ps a cycle and fails the
-transistor run at ss until the cause is found.
+**Fix.** The drift check takes the PFD's offset from the run's own pulse
+widths against its phase errors (``pfd_offset_ps``), which a rate error
+leaves alone, runs the model in the PFD's frame, and leaves out the settle
+cycle as the spur window does. Rejudged on the saved waves of the same ss
+run, the gap is -0.45 ps a cycle, against the limit of 1 ps, which is
+unchanged. The figure from the first comparison with an ideal PFD
+(-1.65 ps a cycle there) is still printed, as
+``transistor_drift_ideal_pfd_ps_per_cycle``, and gates nothing.
