@@ -58,11 +58,18 @@ SWEEP_MOVES = 3
 
 # settling run (fitted ring and divider)
 SETTLING_ERROR = 100e-12      # fb late at the first comparison
-# At gain 1.5 the kick removes about a sixth of the error a cycle. The run
-# crosses zero near cycle 12, undershoots near cycle 21 and recovers on the
-# tracking gain from cycle 24, so its last 16 of 48 cycles are judged.
-SETTLING_CYCLES = 48
-TRACK_CYCLE = 24
+# The run lasts for the model's own settle at this corner, a margin and the
+# judged window, within a cap by count. The logic's gain schedule sets KI, and
+# the deck never drives the gain.
+SETTLE_FRACTION = 0.005       # settled within half the lock band, 0.5 % of the period
+SETTLE_MARGIN = 8
+SETTLING_CAP = 96
+# The fitted ring's preset has missed its lock code by up to about 1.5 codes
+# (ff, 810 ppm after 35 cycles), and the schedule slews such an error only
+# after 24 cycles of one sign, so the run lasts for the slowest of the
+# presets within this spread.
+PRESET_SPREAD = 1.5
+MODEL_CYCLES = 24             # cycles compared with the model
 LOCK_WINDOW = 16
 FITTED_BUFFER = 15e-12        # oscillator crossing to fb through the kit buffer, nominal
 REF_DELAY = 45e-12            # reference source to ref_clk, nominal, for placing the settling run's edges
@@ -90,6 +97,17 @@ NOMINAL_VDD = 0.7
 
 OPEN_STOP = LOAD_EDGE + 1.3 * PERIOD + 0.3e-9
 RESET_CODE = 7                # DAC code from the logic's reset until the first comparison
+
+# rate runs at the two codes around the preset, proportional path off
+# The thermometer DAC's steps differ from nominal by 10 % or more, so the preset
+# is interpolated between two measured codes, never scaled from one. A run whose
+# rate still creeps is repeated longer, up to the last stop.
+RATE_CODE_EDGE = LOAD_EDGE + 0.25e-9   # second reference edge, which puts the loaded code on the DAC
+RATE_STOPS = (8e-9, 14e-9, 20e-9)
+RATE_EDGES = 32                        # two divider cycles of clk_out
+RATE_CREEP = 0.2e6 / 1e-9              # Hz a second
+BRACKET_MOVES = 2
+DRIFT_LIMIT = 1e-12                    # mean gap a cycle against the model before the first step
 
 # filtered lines preset against the start-up kick
 FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
@@ -288,6 +306,7 @@ def logic_lines(vdd, preset_code, hold, track_on, load_edge):
 
     The reference edge at load_edge loads the preset, which reaches the DAC at the
     next edge. hold is a list of (start, stop) intervals in which the accumulator holds.
+    track_on None keeps the logic in acquisition for the whole run.
     """
     acc = min(int(round(min(max(preset_code, 0.0), 15.0) * 1024)), 15 * 1024)
     value_bits = " ".join("dhigh" if acc >> bit & 1 else "dlow" for bit in range(13, -1, -1))
@@ -299,7 +318,8 @@ def logic_lines(vdd, preset_code, hold, track_on, load_edge):
         f"{(load_edge - 0.13e-9) * 1e12:.1f}p {vdd:g})",
         f"vload_in load_in 0 {level_pwl(step_points(1, load_off, 0), vdd, invert=False)}",
         f"vhold_in hold_in 0 {level_pwl(pulse_points(hold), vdd, invert=False)}",
-        f"vtrk_in  trk_in  0 {level_pwl(step_points(0, track_on, 1), vdd, invert=False)}",
+        f"vtrk_in  trk_in  0 {level_pwl(step_points(0, track_on, 1), vdd, invert=False)}"
+        if track_on is not None else f"vtrk_in  trk_in  0 {level_pwl([(0.0, 0)], vdd, invert=False)}",
         f".model integral d_cosim (simulation=\"ivlng\" sim_args=[\"{VVP}\"] delay=5p)",
         f"alogic [clk_d rst_d bb_d hold_d trk_d load_d {value_bits}]",
         "+ [d3 d2 d1 d0 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] integral",
@@ -317,11 +337,12 @@ def transistor_step(vdd):
     return "1p" if vdd > NOMINAL_VDD + 5e-4 else "2p"
 
 
-def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None):
+def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None, proportional=True):
     """loop.inc of benches/loop_transistor.sp: band, presets, stimuli and stop time."""
     return [
         *include_head("presets and stimuli of one transistor run"),
         f".param band={preset['band']} load_edge={LOAD_EDGE * 1e12:.1f}p",
+        f"rprop_en prop_en {'tie_high' if proportional else 'tie_low'} 1",
         static_ic(vdd),
         analog_ic(nodes, CORE_INSTANCES, CORE_NETS),
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
@@ -330,7 +351,7 @@ def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None)
     ]
 
 
-def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, track_on, step=SETTLING_STEP):
+def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, step=SETTLING_STEP):
     """loop.inc of benches/loop_settling.sp: the ring's fit, presets, stimuli and stop time.
 
     The fitted oscillator gives its first fb edge a quarter of a cycle after release.
@@ -343,7 +364,7 @@ def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, track_
         analog_ic(nodes, FRONT_INSTANCES, FRONT_NETS),
         fitted_ic(fit),
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
-        *logic_lines(vdd, preset_code, hold, track_on, ref_edges[0]),
+        *logic_lines(vdd, preset_code, hold, None, ref_edges[0]),
         f".tran {step} {stop * 1e9:.4f}n 0 {step} uic",
     ]
 
@@ -704,26 +725,113 @@ def open_figures(runner, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Rate runs: the loop deck's own rate at whole codes
+# ----------------------------------------------------------------------------
+
+def rate_include(vdd, band, code, nodes, stop):
+    """The transistor deck held at one code, with the proportional path off.
+
+    The PFD holds dn from the first fb edge that no reference edge answers, so
+    the path is disabled at prop_en rather than left idle. Its steering switches
+    then sit at the dump node's level, as they do between pulses. Two reference
+    edges load the code and put it on the DAC, and the logic is not clocked again,
+    so the modulator cannot dither the code.
+    """
+    return transistor_include(vdd, {"band": band, "code": code}, nodes, [LOAD_EDGE, RATE_CODE_EDGE],
+                              [(0.0, stop + 1e-9)], stop, proportional=False)
+
+
+def rate_figures(runner, name, vdd, code):
+    """Rate and creep over the last RATE_EDGES clk_out edges of one rate run."""
+    wave = read(runner, name, TRANSISTOR_SAVED, "loop.txt")
+    time = wave["time"]
+    applied = sum(int(wave[f"v(dac_code{bit})"][-1] > vdd / 2) << bit for bit in range(4))
+    if applied != code:
+        raise measure.MeasureError(f"{name}: the DAC ends at code {applied}, not {code}")
+    edges = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
+    rate, creep = measure.rate_creep(edges[edges > RATE_CODE_EDGE], RATE_EDGES)
+    return {"rate": rate, "creep": creep, "stop": float(time[-1])}
+
+
+def settled_rates(runner, vdd, band, codes, nodes_at):
+    """Rate at each code, each run repeated at the next stop while it creeps by RATE_CREEP or more."""
+    found = {}
+    waiting = list(codes)
+    for stop in RATE_STOPS:
+        jobs = {code: runner.submit_deck(f"rate_code{code}", TRANSISTOR_DECK,
+                                         rate_include(vdd, band, code, nodes_at(code), stop))
+                for code in waiting}
+        for code, job in jobs.items():
+            job.result()
+            found[code] = rate_figures(runner, f"rate_code{code}", vdd, code)
+            found[code]["settled"] = abs(found[code]["creep"]) < RATE_CREEP
+        waiting = [code for code in waiting if not found[code]["settled"]]
+        if not waiting:
+            break
+    return found
+
+
+def bracket_code(rates, lower, target_hz):
+    """Code between lower and lower + 1 at which the measured rates meet the target, and the move of lower.
+
+    The move is -1 or +1 when the target lies outside the pair's rates and a
+    further code exists on that side, else 0.
+    """
+    if lower not in rates or lower + 1 not in rates:
+        raise measure.MeasureError(f"no rates at codes {lower} and {lower + 1}")
+    low, high = float(rates[lower]), float(rates[lower + 1])
+    if not (np.isfinite(low) and np.isfinite(high) and low > 0):
+        raise measure.MeasureError(f"rates {rates[lower]} and {rates[lower + 1]} at codes {lower} and {lower + 1}")
+    if high <= low:
+        raise measure.MeasureError(f"the rate falls from {low / 1e9:.4f} GHz at code {lower} "
+                                   f"to {high / 1e9:.4f} GHz at code {lower + 1}")
+    code = lower + (target_hz - low) / (high - low)
+    if code < lower and lower > 0:
+        return code, -1
+    if code > lower + 1 and lower + 1 < 15:
+        return code, 1
+    return code, 0
+
+
+def open_rates(runner, vdd, preset, nodes_at):
+    """Preset code interpolated between the rate runs at the two codes around it."""
+    lower = min(max(int(np.floor(preset["code"])), 0), 14)
+    found = {}
+    for _ in range(BRACKET_MOVES + 1):
+        missing = [code for code in (lower, lower + 1) if code not in found]
+        found.update(settled_rates(runner, vdd, preset["band"], missing, nodes_at))
+        code, move = bracket_code({item: found[item]["rate"] for item in found}, lower, TARGET_GHZ * 1e9)
+        if move == 0:
+            return {"code": code, "lower": lower, "step_hz": found[lower + 1]["rate"] - found[lower]["rate"],
+                    "low": found[lower], "high": found[lower + 1],
+                    "settled": found[lower]["settled"] and found[lower + 1]["settled"]}
+        lower += move
+    raise measure.MeasureError(f"no two codes bracket {TARGET_GHZ} GHz after {BRACKET_MOVES} moves")
+
+
+# ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
 
-def settling_plan(fit, start_vctl):
+def settling_plan(fit, start_vctl, cycles):
     """Reference edges of the settling run from the fitted oscillator's own start.
 
     The oscillator is released with the divider and gives its first fb edge a
     quarter of a cycle later at the rate of the start code, so the load edge is
     placed just before it and the first comparison one cycle on.
     """
+    cycles = int(cycles)
+    if not LOCK_WINDOW < cycles <= SETTLING_CAP:
+        raise ValueError(f"{cycles} settling cycles lie outside {LOCK_WINDOW + 1} to {SETTLING_CAP}")
     offset = start_vctl - fit["v0"]
     period = RATIO / (fit["f0"] + fit["k_lin"] * offset + fit["k_quad"] * offset ** 2)
     first_fb = RELEASE + period / 4 + FITTED_BUFFER
     load_edge = first_fb - START_ERROR - REF_DELAY
     first_compare = first_fb + period - SETTLING_ERROR - REF_DELAY
-    edges = [load_edge] + [first_compare + cycle * PERIOD for cycle in range(SETTLING_CYCLES + 1)]
+    edges = [load_edge] + [first_compare + cycle * PERIOD for cycle in range(cycles + 1)]
     return {"edges": edges, "compare": first_compare + REF_DELAY,
             "hold": [(0.0, first_compare + 0.5 * PERIOD)],
-            "track_on": first_compare + (TRACK_CYCLE - 0.5) * PERIOD,
-            "stop": first_compare + (SETTLING_CYCLES + 0.4) * PERIOD}
+            "cycles": cycles, "stop": first_compare + (cycles + 0.4) * PERIOD}
 
 
 def loop_edges(wave, plan, vdd, out_name="v(clk_out)"):
@@ -819,8 +927,27 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset):
                                                        wave["v(xcore.xfront.dn)"], vdd / 2,
                                                        ref_edges[start:start + SPUR_CYCLES + 1] - 0.25 * PERIOD)
 
-    # steps against the model's run of the same codes without them
+    # drift before the first step against the model on the run's own codes
+    # The model meets the target at the rate runs' interpolated code, with their
+    # measured step, both read before the loop closes. A lock code fitted to these
+    # cycles, as the step checks use, would take a steady drift into the code and
+    # hide it. The PFD's own offset comes from its pulse widths against the phase
+    # errors, which a rate error leaves alone, and the settle cycle is left out as
+    # in the spur window.
     codes = cycle_codes(wave, ref_edges[:-1], vdd)
+    drift_fit = model_fit(dict(preset, code_step_hz=preset["open_step_hz"]), preset["code"], kicks)
+    judged = slice(SETTLE_CYCLES, STEP_FIRST)
+    offset = pfd_offset(wave, ref_edges[SETTLE_CYCLES:STEP_FIRST + 1], errors[judged], vdd)
+    figures["pfd_offset_ps"] = offset * 1e12
+    free = follow_offset(drift_fit, codes[judged], errors[SETTLE_CYCLES], offset)
+    gap = measure.gap_per_cycle(errors[judged], free)
+    figures["transistor_drift_ps_per_cycle"] = gap * 1e12
+    figures["transistor_drift_ok"] = int(abs(gap) < DRIFT_LIMIT)
+    # from the first comparison with an ideal PFD, printed only
+    ideal = follow(drift_fit, codes, np.zeros(STEP_FIRST), errors[0])
+    figures["transistor_drift_ideal_pfd_ps_per_cycle"] = measure.gap_per_cycle(errors[:STEP_FIRST], ideal) * 1e12
+
+    # steps against the model's run of the same codes without them
     shifts = reference_shifts(errors.size)
     lock_code = fit_lock_code(preset, kicks, codes, errors)
     fit = model_fit(preset, lock_code, kicks)
@@ -878,6 +1005,30 @@ def follow(fit, codes, shifts, start_error):
     return np.concatenate(([float(start_error)], trace))
 
 
+def pfd_offset(wave, ref_edges, errors, vdd):
+    """Mean of up width less dn width less the phase error, over the cycles that start at ref_edges[:-1].
+
+    An ideal PFD gives a net up pulse equal to the phase error (fb late is
+    positive); what is left is the PFD's own offset, as if it saw fb that much later.
+    """
+    cycle_edges = np.asarray(ref_edges, dtype=float) - 0.25 * PERIOD
+    if cycle_edges.size != len(errors) + 1:
+        raise measure.MeasureError(f"{cycle_edges.size} cycle edges for {len(errors)} phase errors")
+    up = measure.high_time(wave["time"], wave["v(xcore.xfront.up)"], vdd / 2, cycle_edges)
+    dn = measure.high_time(wave["time"], wave["v(xcore.xfront.dn)"], vdd / 2, cycle_edges)
+    return float(np.mean(np.diff(up - dn) - np.asarray(errors, dtype=float)))
+
+
+def follow_offset(fit, codes, start_error, offset):
+    """follow() for a PFD that sees fb offset later than the comparison does.
+
+    The PFD's frame is the reference moved earlier by offset at every edge, so the
+    model runs in that frame and its errors are moved back.
+    """
+    calm = np.zeros(len(codes))
+    return follow(fit, codes, calm, start_error + offset) - offset
+
+
 def fit_lock_code(preset, kicks, codes, errors):
     """Fractional code at which the ring meets the target, fitted to the cycles before the first step.
 
@@ -911,13 +1062,48 @@ def step_gap_pct(predicted, errors):
     return 100 * float(np.max(gaps)) / STEP
 
 
+def settling_model(fit, code, start_error, cycles):
+    """The model's settling run: errors at every comparison, the start error first."""
+    acc = min(int(round(code * 1024)), zmodel.ACC_MAX)
+    run = zmodel.run_locked(fit, REF_HZ, 0, cycles, acc, PROP_CODE, start_error_s=float(start_error),
+                            schedule=zmodel.GainSchedule())
+    return np.concatenate(([float(start_error)], run.errors))
+
+
+def settle_cycle(errors, limit):
+    """First comparison from which every error stays within limit, or None if the last does not."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or not limit > 0:
+        raise measure.MeasureError("no errors or no limit to settle within")
+    outside = np.flatnonzero(np.abs(errors) > limit)
+    if outside.size == 0:
+        return 0
+    return None if outside[-1] == errors.size - 1 else int(outside[-1] + 1)
+
+
+def settling_cycles(fit, code):
+    """Length of the settling run and the model's settle at the preset.
+
+    The length covers the model's slowest settle over presets within
+    PRESET_SPREAD of the lock code, a margin and the judged window.
+    """
+    settles = []
+    for offset in (0.0, -PRESET_SPREAD, PRESET_SPREAD):
+        moved = zmodel.RingFit(**{**fit.__dict__, "base_hz": [base - offset * slope for base, slope
+                                                               in zip(fit.base_hz, fit.slope_hz)]})
+        errors = settling_model(moved, code, SETTLING_ERROR, SETTLING_CAP)
+        settles.append(settle_cycle(errors, SETTLE_FRACTION * PERIOD))
+    if None in settles:
+        return SETTLING_CAP, settles[0]
+    return min(max(settles) + SETTLE_MARGIN + LOCK_WINDOW, SETTLING_CAP), settles[0]
+
+
 def settling_model_error(fit, code, errors):
     """Largest gap between the model and the settling run over its acquisition, in % of the start error."""
     # The model starts from the first comparison, so its k-th error is the run's (k+1)-th
-    cycles = min(TRACK_CYCLE, errors.size) - 1
-    acc = min(int(round(code * 1024)), zmodel.ACC_MAX)
-    run = zmodel.run_locked(fit, REF_HZ, 0, cycles, acc, PROP_CODE, track=False, start_error_s=float(errors[0]))
-    return 100 * float(np.max(np.abs(run.errors - errors[1:cycles + 1]))) / abs(float(errors[0]))
+    cycles = min(MODEL_CYCLES, errors.size) - 1
+    model = settling_model(fit, code, errors[0], cycles)
+    return 100 * float(np.max(np.abs(model[1:] - errors[1:cycles + 1]))) / abs(float(errors[0]))
 
 
 # ----------------------------------------------------------------------------
@@ -963,23 +1149,47 @@ def main():
     start_nodes = analog_op(runner, vdd, preset["band"], RESET_CODE, "op_start")
     preset_nodes = analog_op(runner, vdd, preset["band"], code, "op_preset")
 
-    # open run on transistors beside the pulse decks on the transistor ring
-    plan = pulse_plan()
-    open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, start_nodes))
-    pulse_jobs = runner.submit(pulse_run_decks(vdd, preset, preset_nodes, plan))
-    pulse_preset = dict(preset)
+    # rate runs at the codes around the sweep's code
+    # The sweep's line misses the loop deck's own rate by a few MHz, so the
+    # transistor run takes its code from these runs alone
+    nodes = {RESET_CODE: start_nodes, code: preset_nodes}
 
-    # The transistor run is the longest, so it takes the first free worker once the
-    # open run has set its code. The sweep's line misses the loop deck's own rate by
-    # a few MHz, so the code is corrected by the rate seen in the open run.
+    def nodes_at(level):
+        if level not in nodes:
+            nodes[level] = analog_op(runner, vdd, preset["band"], level, f"op_code{level}")
+        return nodes[level]
+
+    pulse_preset = dict(preset)
+    rates = open_rates(runner, vdd, preset, nodes_at)
+    preset["code"] = rates["code"]
+    preset["open_step_hz"] = rates["step_hz"]
+    figures.update({"preset_code_corrected": preset["code"], "open_rates_settled": int(rates["settled"]),
+                    "open_code_step_mhz": rates["step_hz"] / 1e6})
+    for label, level in (("low", rates["lower"]), ("high", rates["lower"] + 1)):
+        figures.update({f"open_{label}_code": level, f"open_{label}_ghz": rates[label]["rate"] / 1e9,
+                        f"open_{label}_creep_mhz_per_ns": rates[label]["creep"] / 1e15,
+                        f"open_{label}_stop_ns": rates[label]["stop"] * 1e9})
+
+    # open run for the start phase, beside the first pulse deck
+    # Both runs start from the operating point at the lock code, although the
+    # first cycle runs at the reset code. The filtered lines settle over
+    # microseconds, and from the reset code's levels they held vctl 2.5 mV (about
+    # 23 MHz) below the rate runs' level at ff for the whole run.
+    lock_nodes = nodes_at(int(round(min(max(preset["code"], 0.0), 15.0))))
+    plan = pulse_plan()
+    open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, lock_nodes))
+    pulse_decks = pulse_run_decks(vdd, pulse_preset, preset_nodes, plan)
+    pulse_jobs = runner.submit({"ring_pulses": pulse_decks["ring_pulses"]})
+
+    # the transistor run is the longest, so it is queued ahead of the twin deck
     open_job.result()
     open_run = open_figures(runner, vdd)
-    preset["code"] = open_run["code_applied"] + (TARGET_GHZ * 1e9 - open_run["f_open"]) / preset["code_step_hz"]
     figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
-                    "ref_delay_ps": open_run["ref_delay"] * 1e12, "preset_code_corrected": preset["code"]})
+                    "ref_delay_ps": open_run["ref_delay"] * 1e12})
     transistor = transistor_plan(open_run)
     transistor_job = runner.submit_deck("transistor", TRANSISTOR_DECK, transistor_include(
-        vdd, preset, start_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
+        vdd, preset, lock_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
+    pulse_jobs.update(runner.submit({"ring_twin": pulse_decks["ring_twin"]}))
 
     for job in pulse_jobs.values():
         job.result()
@@ -997,13 +1207,16 @@ def main():
         "fit_kv_ghz_per_v": fit["k_lin"] / 1e9,
     })
 
-    # the settling run, then the fitted pulse check
-    settling = settling_plan(fit, start_nodes["vctl"])
+    # the settling run, for as long as the model takes to settle here, then the fitted pulse check
     fitted_code = code + (TARGET_GHZ * 1e9 - fit["f0"]) / preset["code_step_hz"]
+    settling_fit = model_fit(preset, fitted_code, kicks)
+    cycles, model_settled = settling_cycles(settling_fit, fitted_code)
+    settling = settling_plan(fit, start_nodes["vctl"], cycles)
     figures["settling_preset_code"] = fitted_code
+    figures["settling_cycles"] = cycles
+    figures["settling_model_settle_cycle"] = -1 if model_settled is None else model_settled
     settling_job = runner.submit_deck("settling", SETTLING_DECK, settling_include(
-        vdd, fitted_code, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"],
-        settling["track_on"]))
+        vdd, fitted_code, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"]))
     fitted_jobs = runner.submit(pulse_run_decks(vdd, pulse_preset, preset_nodes, plan, fit))
     for job in fitted_jobs.values():
         job.result()
@@ -1026,8 +1239,10 @@ def main():
     try:
         result, phase = judge_settling(wave, settling, vdd)
         figures.update(result)
-        figures["settling_model_error_pct"] = settling_model_error(
-            model_fit(preset, fitted_code, kicks), fitted_code, phase[1])
+        settled = settle_cycle(phase[1], SETTLE_FRACTION * PERIOD)
+        figures["settling_settle_cycle"] = -1 if settled is None else settled
+        figures["settling_overshoot_ps"] = float(np.max(-np.sign(phase[1][0]) * phase[1])) * 1e12
+        figures["settling_model_error_pct"] = settling_model_error(settling_fit, fitted_code, phase[1])
         write_trace(workdir, "", wave, phase, "v(vctl)")
     except measure.MeasureError as error:
         print(f"settling run not judged: {error}", file=sys.stderr)
@@ -1041,10 +1256,11 @@ def main():
         write_trace(workdir, "transistor_", wave, phase, "v(xcore.vctl)")
     except measure.MeasureError as error:
         print(f"transistor run not judged: {error}", file=sys.stderr)
-        figures.update(transistor_count_ok=0, transistor_in_band=0, transistor_steps_ok=0)
+        figures.update(transistor_count_ok=0, transistor_in_band=0, transistor_steps_ok=0, transistor_drift_ok=0)
 
     figures["locked"] = int(bool(figures["settling_locked"] and fitted_ok and figures["transistor_count_ok"]
-                                 and figures["transistor_in_band"] and figures["transistor_steps_ok"]))
+                                 and figures["transistor_in_band"] and figures["transistor_steps_ok"]
+                                 and figures["transistor_drift_ok"] and figures["open_rates_settled"]))
     figures.update(runner.figures())
     figures["wall_s_bench"] = clock.monotonic() - started
     runner.pool.shutdown()
