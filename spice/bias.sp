@@ -65,16 +65,26 @@ Noffv vd   enb  vss  vss nmos_lvt l=20n nfin=2    $ holds the reference off whil
 * ---------------------------------------------------------------- DAC line reference
 * The DAC line has a Vgs/R reference of its own, because a share of Rv's current
 * moves with the other followers and with the core. Nvrd takes three quarters of
-* its current from the line itself and a quarter from the core, which also starts
-* it, so the core's spread reaches the line only through the log of a quarter of
-* it. A tenth from the core left the ring fixture's operating point unsolved at
-* band 6, with the self-biased loop near its zero-current state.
-Nvpd  vdr  pb   vdd  vdd pmos_lvt l=60n  nfin=6    $ 7.5 uA from the core, start-up and a quarter of the bias
+* its current from the line itself and a quarter from the core, so the core's
+* spread reaches the line only through the log of a quarter of it. A tenth from
+* the core left the ring fixture's operating point unsolved at band 6, with the
+* self-biased loop near its zero-current state.
+Nvpd  vdr  pb   vdd  vdd pmos_lvt l=60n  nfin=6    $ 7.5 uA from the core, a quarter of the bias
 Nvsd  vdr  rd   vdd  vdd pmos_lvt l=480n nfin=90   $ about 20 uA mirrored back from the line diode
 Nvrd  vdr  vgd  vss  vss nmos_lvt l=120n nfin=72   $ sigma 2.9 mV, about 1 % of its Vgs
 Rvd   vgd  vss  {1.78k*rfac}                       $ 154 uA, the unit's 4.5 uA at the diode's density
 Nvfd  rd   vdr  vgd  vss nmos_slvt l=60n nfin=64   $ follower inside the loop, so its own Vt drops out
 Noffd vdr  enb  vss  vss nmos_lvt l=20n nfin=2     $ holds the DAC line off while disabled
+
+* ---------------------------------------------------------------- DAC line start-up
+* The self-biased loop also has a state with vgd near 0 V, in which the settle-state
+* operating point at ff landed. The inverter senses vgd and pulls vdr up only while
+* vgd sits below about 0.2 V. In operation stdac stays under 40 mV at every corner,
+* so Nkid is off with its gate 0.5 V under its source.
+Nsud  stdac vgd  vdd  vdd pmos_lvt l=100n nfin=1   $ weak pull-up, low trip point
+Nsdd  stdac vgd  vss  vss nmos_lvt l=20n  nfin=4
+Nsod  stdac enb  vss  vss nmos_lvt l=20n  nfin=2   $ no kick while disabled
+Nkid  vdd   stdac vdr vss nmos_lvt l=20n  nfin=1   $ lifts vdr and so the follower out of the dead state
 
 * ---------------------------------------------------------------- PMOS lines
 Npdd  rd   rd   vdd  vdd pmos_lvt l=480n nfin=620  $ DAC line diode at the units' density, sigma 1 mV
@@ -125,5 +135,6 @@ Cw16  pr   vss {0.15f*wire*cfac}
 Cw17  vdr  vss {0.15f*wire*cfac}
 Cw18  vgd  vss {0.15f*wire*cfac}
 Cw19  vr   vss {0.15f*wire*cfac}
+Cw20  stdac vss {0.15f*wire*cfac}
 
 .ends bias
