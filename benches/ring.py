@@ -26,8 +26,9 @@ KICK_GAIN = (1, 1)        # gain0, gain1: the highest proportional gain, 1.5
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 WORKERS = 1               # ngspice runs at once: signoff counts a command bench as one core
 # The fixture's operating point fails at a few settings with one solver or the other,
-# so each setting tries these in turn
-SOLVERS = ("klu", "", "reltol=1e-4")
+# so each setting tries these in turn. At ff, band 14 with code 8 or 15 failed the
+# first three and solved with the stricter pivot threshold that the model bench uses.
+SOLVERS = ("klu", "", "reltol=1e-4", "klu pivrel=1e-2")
 
 
 # ----------------------------------------------------------------------------
