@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The control current into the PMOS diode ps is the sum of a base current, the
 * band units that are on (thermometer code, about 28 uA each) and the tuning
-* current. The stages mirror it 768 to 1008, so frequency follows it almost
+* current. The stages mirror it 256 to 1008, so frequency follows it almost
 * linearly. The control path carries about four times the starver current, because
 * its devices' thermal noise, mirrored into every starver at once, set most of
 * the ring's jitter when the stages mirrored it up 256 to 72. The tuning slope,
@@ -101,24 +101,24 @@ Nnx   nx   nx    vss  vss nmos_lvt l=40n nfin=896   $ NMOS diode, 896 to 256 aga
 
 * ---------------------------------------------------------------- stage 1, held by en
 * With en low, a is pulled high and the ring rests in a defined state
-Nps1  sp1  ps    vdd  vdd pmos_lvt l=40n nfin=768   $ starvers: twice minimum length for flicker
-Np1   a    c     sp1  vdd pmos_lvt l=20n nfin=384   $ switches: 2 to 1 against the starvers
-Npe1  a    en    vdd  vdd pmos_lvt l=20n nfin=12    $ hold-high while disabled
-Nn1   a    c     se1  vss nmos_lvt l=20n nfin=384
-Nne1  se1  en    sn1  vss nmos_lvt l=20n nfin=768   $ wide so the series gate costs little speed
-Nns1  sn1  nx    vss  vss nmos_lvt l=40n nfin=768
+Nps1  sp1  ps    vdd  vdd pmos_lvt l=40n nfin=256   $ starvers: twice minimum length for flicker
+Np1   a    c     sp1  vdd pmos_lvt l=20n nfin=128   $ switches: 2 to 1 against the starvers
+Npe1  a    en    vdd  vdd pmos_lvt l=20n nfin=4     $ hold-high while disabled
+Nn1   a    c     se1  vss nmos_lvt l=20n nfin=128
+Nne1  se1  en    sn1  vss nmos_lvt l=20n nfin=256   $ wide so the series gate costs little speed
+Nns1  sn1  nx    vss  vss nmos_lvt l=40n nfin=256
 
 * ---------------------------------------------------------------- stage 2
-Nps2  sp2  ps    vdd  vdd pmos_lvt l=40n nfin=768
-Np2   b    a     sp2  vdd pmos_lvt l=20n nfin=384
-Nn2   b    a     sn2  vss nmos_lvt l=20n nfin=384
-Nns2  sn2  nx    vss  vss nmos_lvt l=40n nfin=768
+Nps2  sp2  ps    vdd  vdd pmos_lvt l=40n nfin=256
+Np2   b    a     sp2  vdd pmos_lvt l=20n nfin=128
+Nn2   b    a     sn2  vss nmos_lvt l=20n nfin=128
+Nns2  sn2  nx    vss  vss nmos_lvt l=40n nfin=256
 
 * ---------------------------------------------------------------- stage 3
-Nps3  sp3  ps    vdd  vdd pmos_lvt l=40n nfin=768
-Np3   c    b     sp3  vdd pmos_lvt l=20n nfin=384
-Nn3   c    b     sn3  vss nmos_lvt l=20n nfin=384
-Nns3  sn3  nx    vss  vss nmos_lvt l=40n nfin=768
+Nps3  sp3  ps    vdd  vdd pmos_lvt l=40n nfin=256
+Np3   c    b     sp3  vdd pmos_lvt l=20n nfin=128
+Nn3   c    b     sn3  vss nmos_lvt l=20n nfin=128
+Nns3  sn3  nx    vss  vss nmos_lvt l=40n nfin=256
 
 * ---------------------------------------------------------------- restorers
 * Every ring node carries the same two restorer inputs, so the stages stay matched
