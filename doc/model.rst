@@ -270,18 +270,15 @@ time meets 5 us at all three corners. At ff the operating code sits near 3.3,
 where the worst step over the seeds is 1.92 nominal steps, and the estimate
 there is 6.06 ps.
 
-4.1. DAC line and ring stages reworked
--------------------------------------
+4.1. DAC line with its own reference
+------------------------------------
 
-The DAC line now has its own Vgs/R reference and a 620-fin diode, the DAC
-units sit at 480 nm, and the ring's three stages are three times their former
-width at the same control current. The next table gives the model bench at tt
-for that design (``signoff sim signoff/ustrel.toml model --corner tt`` on
-2026-12-22). The figures are estimates from the model fed by schematic
-simulations. At ss the same bench gave bandwidths of 7.13 and 7.28 MHz, a DAC
-gain sigma of 1.76 %, a worst step of 1.22 nominal steps, 4.64 ps of jitter
-(ring stages 2.88, ring control current 2.53, bias lines 1.36, DAC 0.73,
-modulator 2.05) and a lock time of 4.08 us.
+The DAC line has its own self-biased Vgs/R reference with a start-up, a
+620-fin diode at 480 nm and DAC units at 480 nm, and the ring line has its
+own follower and resistor. The next table gives the model bench at tt for
+that design (``signoff sim signoff/ustrel.toml model --corner tt`` on
+2026-12-22, commit cce38df). The figures are estimates from the model fed by
+schematic simulations.
 
 .. list-table::
    :header-rows: 1
@@ -290,36 +287,40 @@ modulator 2.05) and a lock time of 4.08 us.
    * - Figure (model bench, tt)
      - Value
    * - Bandwidth at 4 and 6 GHz (MHz)
-     - 9.82, 10.00
+     - 9.44, 9.58
    * - Kv (GHz/V), DAC step at 6 GHz (MHz)
-     - 8.93, 20.3
+     - 8.71, 19.8
    * - Band and code at 6 GHz
-     - 17, 5.03
+     - 18, 7.36
    * - DAC gain sigma over 16 seeds (%)
-     - 2.14
+     - 1.86
    * - Worst DAC step around the operating code over 16 seeds (nominal steps)
-     - 1.20
+     - 1.25
    * - Jitter, ring stages from the ISF (ps)
-     - 1.92
+     - 3.07
    * - Jitter, ring control current (ps)
-     - 2.18
+     - 2.12
    * - Jitter, bias lines (ps)
-     - 1.46
+     - 1.49
    * - Jitter, DAC on vctl (ps)
      - 0.73
    * - Jitter, modulator at the worst DAC step (ps)
-     - 2.82
+     - 2.87
    * - Jitter, bang-bang wander of the integral path (ps)
-     - 0.47
+     - 0.48
    * - Integrated jitter, 1 to 100 MHz at 6 GHz (ps)
-     - 4.39
+     - 5.01
    * - Lock time at 250 MHz (us)
      - 4.08
 
-The estimate meets the 5 ps row with the 10 % margin of 4.5 ps. The DAC step
-in Hz rose from 17.3 to 20.3 MHz because the units' gate leakage no longer
-pulls the step down at DC. Of the control-line sources, the ring line's
-filter resistor and the ring's control path now carry most of the power.
+The DAC's gain sigma is within the 3 % budget, and the worst step fell from
+1.51 to 1.25 nominal steps, but the estimate still misses the 5 ps row by
+0.01 ps. The DAC step in Hz rose from 17.3 to 19.8 MHz because the units'
+gate leakage no longer pulls the step down at DC, which takes back part of
+the modulator term's gain. With the ring stages three times wider the
+estimate was 4.39 to 4.48 ps at tt, but that ring missed its creep row (see
+the failure note on the ring's start-up creep), so the stages kept their
+width.
 
 5. Committed fits
 =================

@@ -20,3 +20,5 @@ bottom of the DAC.
 **Fix.** The stages went to three times their former width (starvers 768
 fins, switches 384). The same bench gave 4.39 ps, with the ring stages at
 1.92 ps and the modulator at 2.82 ps at code 5.03 in band 17.
+Those wider stages were later taken back, because their start-up missed the
+ring's creep row (failure note on the ring's start-up creep).

@@ -28,8 +28,7 @@ also with twice the width and the DAC reference's core share at 12 fins in
 place of 6. The self-biased loop of the DAC line reference is the likely
 cause.
 
-**Fix.** Not made. The committed design (stages at three times their width,
-core share of 6 fins) solves the ring deck, but the ring bench has not been
-run on it, and its bias deck at ff still lands in the zero-current state. A larger core share or a nodeset-free start-up device for the
-reference would make the operating point robust, at some cost in the DAC
-gain spread.
+**Fix.** A start-up device for the DAC line reference (failure note on its
+start-up) solved the bias deck's settle state at ff, and the model bench
+then ran to its end at ff. With the stages back at their former width the
+ring bench ran at tt, ss and ff without a stop (commit cce38df).

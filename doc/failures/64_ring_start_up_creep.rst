@@ -23,6 +23,10 @@ from 0.6 ns gave 11 MHz/ns in that run, where the bench read 3.5 MHz/ns
 over its own window. The wider stages put three times the capacitance on
 the ring's current node ps, which is the likely slow node.
 
-**Fix.** Not made. The bench's settling time was not changed. The ring
-needs either less capacitance on ps or a stiffer source into it, and the
-creep row must then be rerun at every corner.
+**Fix.** The stages went back to their former width (starvers 256 fins,
+switches 128), with the reworked DAC line and ring line kept. The ring
+bench then gave 0.28, 0.21 and 0.45 MHz/ns at tt, ss and ff
+(``signoff sim signoff/ustrel.toml ring``, 2026-12-22, commit cce38df), and
+the jitter estimate at tt went back to 5.01 ps. Wider stages need a read
+window that waits out their start-up, or less capacitance on ps, before
+they can return.
