@@ -11,8 +11,8 @@ Ustrel design review
 
 The plan was reviewed by reading and hand calculation before any circuit was
 drawn, a second review of the plan added R13 to R16, the review of the
-first closed loop added R17 to R31, and the review of the corners work added
-R32 to R37. Each finding below was worked through a
+first closed loop added R17 to R31, the review of the corners work added
+R32 to R37, and the review of the mismatch work added R38 to R45. Each finding below was worked through a
 concrete case. The table gives the failing case, its
 severity, the fix that is now in the design, and the test or run that covers
 it. A finding whose cover is "not built yet" has its open part listed in
@@ -370,6 +370,96 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - ``bbpd_skew_sweeps`` and ``bbpd_skew_monotonic`` rows at tt, ss and
        ff, and the ``loop`` bench at ff in CI; all met in the CI run of
        commit 1340341.
+   * - R38
+     - ``lock_corners``, ``ref_spur``, ``model_agreement`` and ``jitter``,
+       met in the CI run of commit 1340341, missed after the thermometer DAC,
+       the segmented trim, the wider clock buffer and the fb pad landed
+       together, and were moved to ``signoff/pending``.
+     - high
+     - The causes are R39, R40 and R42, each mended on its own. Changes
+       that touch the loop land one at a time with the loop bench rerun at
+       ss and ff.
+     - CI. A row that still misses stays in ``signoff/pending`` with its
+       figure until it is met again (README, section 5).
+   * - R39
+     - The settling run wound the integral up by about one LSB on the
+       acquisition KI and ended outside the lock band at ss (-32.5 ps), and
+       it switched to the tracking KI at a cycle set by the bench.
+     - high
+     - A gain schedule in the logic (``ustrel_gain_schedule``, shared by
+       ``ustrel_ctrl`` and the co-simulated integral path): each acquisition
+       and band move starts on the tracking KI, rises to the acquisition KI
+       after 24 cycles of one sign and halves at each later change of bb.
+       The settling run co-simulates it and runs for the model's slowest
+       settle plus the judged window, at most 96 cycles.
+     - ``loop`` bench settling run, signoff sim of 2026-12-22: locked at
+       ss (-8.8 ps over the last 16 cycles, settled within 13.3 ps at cycle
+       52) and ff (6.0 ps, cycle 47); neither settles within 32 cycles
+       (failure note on the settling run's length). Model cases in
+       ``tests/test_loop_model.py`` and lock time with the DAC gain at plus
+       and minus 9 and 44 % in the cocotb cases (at most 4.59 us).
+   * - R40
+     - The transistor run's preset was extrapolated three codes from one
+       open run with the nominal code step, so it drifted by +6.7 ps a cycle
+       at ff and left the lock band.
+     - high
+     - Rate runs at the two codes around the preset, each read until its
+       rate creeps less than 0.2 MHz a ns, give an interpolated preset, and
+       the run starts from the operating point at that code. The cycles
+       before the first step are judged against the model on the run's own
+       codes with the PFD's measured offset, within 1 ps a cycle.
+     - ``loop`` bench transistor run, signoff sim of 2026-12-22: in band at
+       ss and ff (worst 3.2 and 6.2 ps), spur -47.9 and -43.3 dBc; drift
+       -0.45 ps a cycle at ss (met) and +1.49 at ff (missed), model
+       comparison 12.1 and 23.3 %, so ``lock_corners`` and
+       ``model_agreement`` miss at ff (failure notes on the transistor run's
+       start point and its drift).
+   * - R41
+     - With 16 mismatch seeds the least band overlap over 4 to 6 GHz was
+       -106, -59 and -138 % at tt, ss and ff, and the ring's control
+       current moved by -32 to +26 %.
+     - high
+     - DC sweeps on seeds 7 and 16 traced the lost reach to the DAC line,
+       whose current sets the DAC's span and the tuning pair's common
+       level, and the ring current to a 10-fin share of the bias
+       resistor. The ring line now has a follower and resistor of its own
+       (5.8 % sigma at tt), and the DAC line a self-biased reference of its
+       own (R42).
+     - ``ring_mismatch`` bench in CI with the ``band_overlap_mismatch``,
+       ``range_low_mismatch`` and ``range_high_mismatch`` rows; listed in
+       ``signoff/pending`` while they miss (failure note on the ring line
+       and the DAC level).
+   * - R42
+     - With the modulator term taken at the worst DAC step over 16 seeds
+       the jitter estimate at tt was 5.15 ps. The DAC's gain moved 14.8 %
+       in one sigma, mostly from a single-fin PTAT mirror.
+     - high
+     - A DAC line with its own self-biased Vgs/R reference and a 620-fin
+       diode, DAC units at 480 nm, and ring stages three times wider.
+     - ``model`` bench, ``jitter`` row at tt and the printed
+       ``dac_gain_sigma_pct``.
+   * - R43
+     - Over 16 seeds the net pulse in lock is 53.4, 57.1 and 48.6 ps at tt,
+       ss and ff against 22, from the PFD's kit flip-flops.
+     - high
+     - Not fixed yet. A PFD of hand-sized devices of about four times the
+       fins is planned.
+     - ``detector`` bench, ``net_pulse`` row, listed in ``signoff/pending``.
+   * - R44
+     - The corrector bench stopped at tt (a read window of one period) and
+       at ff (no operating point with the segmented trim), so the duty rows
+       are measured at ss alone.
+     - high
+     - Not fixed yet.
+     - ``dcc`` bench, duty rows listed in ``signoff/pending``.
+   * - R45
+     - The ``model_agreement`` row's text spoke of a 1/e decay time, while
+       the loop bench measures the largest gap between model and run after
+       the +30 and -30 ps steps in % of the step.
+     - low
+     - The locked row's text now describes what the bench measures. The
+       limit is unchanged.
+     - ``loop`` bench, ``model_agreement`` row.
 
 Two rules came out of the first review without a finding of their own. Every
 sequencer state has a time-out that sets a failure bit, which the logic has,

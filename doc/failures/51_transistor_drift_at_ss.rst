@@ -34,3 +34,20 @@ run, the gap is -0.45 ps a cycle, against the limit of 1 ps, which is
 unchanged. The figure from the first comparison with an ideal PFD
 (-1.65 ps a cycle there) is still printed, as
 ``transistor_drift_ideal_pfd_ps_per_cycle``, and gates nothing.
+
+**At ff.** With the gain schedule in the logic and the check above, the
+ff run of commit 7e69b54 (``signoff sim signoff/ustrel.toml loop --corner
+ff``, 2026-12-22, transistors) gave a PFD offset of 1.6 ps and a drift of
++1.49 ps a cycle, so ``transistor_drift_ok`` and ``locked`` were 0 there.
+Its phase errors before the first step were 3.0, -3.0, -4.6, 6.2 and
+3.2 ps with codes 4, 4, 3, 4 and 4. Over the four judged comparisons the
+gap stays near zero until the one-cycle code 3, after which it jumps by
+4.0 ps and stays, so the ring answers that blip by about 4 ps less than the
+model's 8.5 ps. A smaller code step in the model does not close the gap
+(the step comparison grows from 23.3 to 28.6 % at half the step), so the
+cause is not the static DAC step. The same blips set the largest gap of
+the step comparison at ff (7.0 ps, 23.3 % against 20). Taken from the
+first comparison with an ideal PFD, the ff drift is +0.04 ps a cycle and
+the ss drift -1.65, so no choice of window passes both corners with the
+model as it stands. The limit stays at 1 ps a cycle, and the row is open
+at ff until the model follows a one-cycle code blip as the ring does.
