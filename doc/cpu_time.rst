@@ -51,6 +51,15 @@ corner within the range shown.
      - 12
      - 27.5 / 27.6 / 28.3 min; in CI 25.1 / 24.3 / 25.1
      - 32.9 / 31.4 / 32.9 min
+   * - ``ring_mismatch``
+     - 5 nominal ring transients for the current-to-rate curve, then DC
+       operating points of 16 seeds at the bands that touch 4 to 6 GHz and
+       the range ends
+     - 1
+     - 10
+     - 2.8 / 2.9 / 4.6 min (signoff sim of 2026-12-22, commit cce38df,
+       beside three loop benches)
+     - not yet in a CI run
    * - ``model``
      - 10 ring settings, ISF transient, 16 ``.noise`` bias points, control
        ``.noise``, modulator and Icarus lock runs

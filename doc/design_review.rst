@@ -329,8 +329,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
        and the proportional source loses headroom. A smaller DAC-line
        resistor with a larger capacitor did not raise it (0.7716), so the
        row is open.
-     - ``ring`` bench, ``kick_ratio`` row from both starting states; listed
-       in ``signoff/pending``.
+     - ``ring`` bench, ``kick_ratio`` row from both starting states: 0.876
+       at ss with the DAC line's own reference (signoff sim of 2026-12-22,
+       commit cce38df), met.
    * - R35
      - The DAC's binary 7-to-8 step has about 0.8 LSB of sigma and can be
        non-monotonic at three sigma, where the loop dithers.
@@ -392,10 +393,10 @@ it. A finding whose cover is "not built yet" has its open part listed in
        after 24 cycles of one sign and halves at each later change of bb.
        The settling run co-simulates it and runs for the model's slowest
        settle plus the judged window, at most 96 cycles.
-     - ``loop`` bench settling run, signoff sim of 2026-12-22: locked at
-       tt (-12.6 ps over the last 16 cycles, settled within 13.3 ps at
-       cycle 80), ss (-8.8 ps, cycle 52) and ff (6.0 ps, cycle 47); none
-       settles within 32 cycles
+     - ``loop`` bench settling run, signoff sim of 2026-12-22 (commit
+       cce38df): locked at tt (-8.7 ps over the last 16 cycles, settled
+       within 13.3 ps at cycle 37), ss (-16.2 ps, cycle 95) and ff (7.4 ps,
+       cycle 66, overshoot 26 ps); none settles within 32 cycles
        (failure note on the settling run's length). Model cases in
        ``tests/test_loop_model.py`` and lock time with the DAC gain at plus
        and minus 9 and 44 % in the cocotb cases (at most 4.59 us).
@@ -409,38 +410,42 @@ it. A finding whose cover is "not built yet" has its open part listed in
        the run starts from the operating point at that code. The cycles
        before the first step are compared with the model on the run's own
        codes and the PFD's measured offset, against 1 ps a cycle.
-     - ``loop`` bench transistor run, signoff sim of 2026-12-22: in band at
-       tt, ss and ff (worst 4.2, 3.2 and 6.2 ps), spur -49.1, -47.9 and
-       -43.3 dBc, model comparison 6.8, 12.1 and 23.3 %, so
-       ``model_agreement`` misses at ff. The drift check gives -1.28, -0.45
-       and +1.49 ps a cycle at tt, ss and ff; it is printed without gating
-       the lock flag and stands open in ``signoff/pending`` (failure notes on
-       the transistor run's start point and its drift).
+     - ``loop`` bench transistor run, signoff sim of 2026-12-22 (commit
+       cce38df): in band at tt, ss and ff (worst 0.7, 3.1 and 5.5 ps), spur
+       -45.7, -39.5 and -47.5 dBc, model comparison 4.5, 7.5 and 7.2 %. The
+       drift check gives -0.17, -0.53 and -1.28 ps a cycle; it is printed
+       without gating the lock flag and stands open in ``signoff/pending``
+       (failure notes on the transistor run's start point and its drift).
    * - R41
      - With 16 mismatch seeds the least band overlap over 4 to 6 GHz was
        -106, -59 and -138 % at tt, ss and ff, and the ring's control
        current moved by -32 to +26 %.
      - high
-     - Not fixed in the design yet. DC sweeps on seeds 7 and 16 traced the
-       lost reach to the DAC line, whose current sets the DAC's span and
-       the tuning pair's common level, and the ring current to a 10-fin
-       share of the bias resistor. A ring line with a follower and
-       resistor of its own (5.8 % sigma at tt) and a DAC line with its own
-       reference were tried, and the overlap with mismatch still missed
-       (failure note on the DAC line and ring line attempt).
-     - The ``ring_mismatch`` bench, outside CI until the fix lands
-       (``make ring-mismatch``).
+     - DC sweeps on seeds 7 and 16 traced the lost reach to the DAC line,
+       whose current sets the DAC's span and the tuning pair's common
+       level, and the ring current to a 10-fin share of the bias resistor.
+       The DAC line has its own self-biased reference (R42), the ring line
+       its own follower and resistor, the tuning mirror is 224 to 420 and
+       the base 884 fins.
+     - ``ring_mismatch`` bench in CI, signoff sim of 2026-12-22 (commit
+       cce38df): least overlap 17.3, -8.3 and 8.1 % at tt, ss and ff, band
+       0 code 1 at most 3.80 GHz and band 31 code 14 at least 5.99 GHz over
+       the seeds. ``band_overlap_mismatch`` and ``range_high_mismatch`` miss
+       at ss and are listed in ``signoff/pending`` (failure note on the ring
+       line and the DAC level).
    * - R42
      - With the modulator term taken at the worst DAC step over 16 seeds
        the jitter estimate at tt was 5.15 ps. The DAC's gain moved 14.8 %
        in one sigma, mostly from a single-fin PTAT mirror.
      - high
-     - Not fixed in the design yet. A DAC line with its own self-biased
-       reference brought the gain sigma to about 2 % and the estimate to
-       5.01 ps, and ring stages three times wider to 4.39 to 4.48 ps, but
-       the wider stages missed the ring's creep row (failure note on the
-       DAC line and ring line attempt).
-     - ``model`` bench, ``jitter`` row at tt, listed in ``signoff/pending``.
+     - A DAC line with its own self-biased Vgs/R reference, a start-up and a
+       620-fin diode, and DAC units at 480 nm: gain sigma 1.86 % at tt.
+       Ring stages three times wider gave 4.39 to 4.48 ps but missed the
+       creep row, so they were not kept.
+     - ``model`` bench, signoff sim of 2026-12-22 (commit cce38df): 5.01 ps
+       at tt, unmet and listed in ``signoff/pending``. The ``ring`` bench
+       met every row at tt, ss and ff on the same commit, the ss kick ratio
+       included (0.876).
    * - R43
      - Over 16 seeds the net pulse in lock is 53.4, 57.1 and 48.6 ps at tt,
        ss and ff against 22, from the PFD's kit flip-flops.
