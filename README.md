@@ -22,43 +22,46 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from transistor-level schematics with estimated wire loads, run by the CI run of commit 1340341 on 2026-12-22 (`signoff run` on a clean clone, described in section 5), and from the z-domain model fed by the model bench's own schematic runs at the same corner. No extraction exists. The table lists each figure against its limit and names the bench that made it in that run.
+The figures below come from transistor-level schematics with estimated wire loads, run by the CI run of commit 566542f on 2026-12-22 (`signoff run` on a clean clone, described in section 5), and from the z-domain model fed by the model bench's own schematic runs at the same corner. No extraction exists. The table lists each figure against its limit and names the bench that made it in that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency, band 0 code 1 (GHz) | 2.50 | 2.24 | 2.83 | at most 4.0 | ring bench |
-| Highest output frequency, band 31 code 14 (GHz) | 8.23 | 7.21 | 9.22 | at least 6.0 | ring bench |
-| Least band overlap over 4 to 6 GHz (%) | 59.0 | 40.1 | 65.7 | at least 15 | ring bench |
-| Band step at 6 GHz (MHz) | 179 | 155 | 200 | | ring bench |
-| DAC reach at 6 GHz (band steps) | 1.60 | 1.42 | 1.66 | | ring bench |
-| Kv at 4 / 6 GHz (GHz/V) | 8.38 / 8.52 | 6.73 / 6.81 | 9.52 / 9.86 | | ring bench |
-| Proportional kick up / down at gain 1.5, codes 0 and 15, both starting states of the bias (MHz) | 892 to 951 / 965 to 1003 | 560 to 632 / 708 to 729 | 1144 to 1195 / 1142 to 1209 | | ring bench |
-| Kick ratio, codes 0 and 15, both starting states | 0.889 to 0.983 | 0.7716, unmet, to 0.892 | 0.951 to 1.041 | 0.8 to 1.25 | ring bench |
-| Worst rate creep while read (MHz/ns) | 0.51 | 0.18 | 0.53 | at most 1 | ring bench |
+| Lowest output frequency, band 0 code 1 (GHz) | 2.78 | 2.50 | 3.14 | at most 4.0 | ring bench |
+| Highest output frequency, band 31 code 14 (GHz) | 8.35 | 7.26 | 9.42 | at least 6.0 | ring bench |
+| Least band overlap over 4 to 6 GHz (%) | 70.2 | 36.3 | 91.8 | at least 15 | ring bench |
+| Band step at 6 GHz (MHz) | 174 | 148 | 194 | | ring bench |
+| DAC reach at 4 / 6 GHz (band steps) | 1.70 / 1.71 | 1.37 / 1.39 | 1.92 / 1.92 | at least 1.3 (architecture) | ring bench |
+| Kv at 4 / 6 GHz (GHz/V) | 8.55 / 8.71 | 6.63 / 6.70 | 9.98 / 10.30 | | ring bench |
+| Proportional kick up / down at gain 1.5, codes 0 and 15, both starting states of the bias (MHz) | 891 to 954 / 973 to 1008 | 647 to 703 / 704 to 748 | 1127 to 1191 / 1182 to 1227 | | ring bench |
+| Kick ratio, codes 0 and 15, both starting states | 0.886 to 0.977 | 0.876 to 0.982 | 0.922 to 1.004 | 0.8 to 1.25 | ring bench |
+| Worst rate creep while read (MHz/ns) | 0.28 | 0.21 | 0.45 | at most 1 | ring bench |
+| Least band overlap over 4 to 6 GHz with mismatch, worse of worst seed and mean less 3 sigma (%) | 17.3 | -8.3, unmet | 8.1 | at least 0 | ring mismatch bench, 16 seeds |
+| Band 0 code 1, highest seed / band 31 code 14, lowest seed (GHz) | 3.29 / 7.18 | 2.85 / 5.99, unmet | 3.80 / 7.78 | at most 4.0 / at least 6.0 | ring mismatch bench, 16 seeds |
 | Reference buffer rising edge (ps) | 7.4 | 11.5 | 5.1 | at most 20 | reference buffer deck |
-| Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.7 | at least 20 | bias deck |
-| Bias lines after the settle wait, worst (mV) | 0.0042 | 0.093 | 0.0021 | at most 1 | bias deck |
-| Leakage drop across a filter resistor, worst (mV) | 0.67 | 2.08 | 0.27 | at most 5 | bias deck |
-| Proportional charge, 20 / 40 / 100 ps late (ps of Ip) | 20.8 / 39.2 / 96.5 | 21.5 / 40.2 / 95.8 | 20.0 / 37.6 / 96.1 | within 20 % | PFD deck |
+| Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.8 | at least 20 | bias deck |
+| Bias lines after the settle wait, worst (mV) | 0.0019 | 0.090 | 0.0010 | at most 1 | bias deck |
+| Leakage drop across a filter resistor, worst (mV) | 0.76 | 2.04 | 0.33 | at most 5 | bias deck |
 | BBPD threshold, fb minus ref, at the transistor deck's step / at 5 ps (ps) | -3.24 (2 ps) / -3.55 | -6.46 (2 ps) / -6.47 | -1.69 (1 ps) / -1.82 | every edge simulates and decides | BBPD skew deck |
-| Trim step at code 32 (ps) | 0.58 | 0.88, unmet | 0.31 | at most 0.667 | trim deck |
-| Trim range, codes 0 to 63 (%) | 18.6 | 27.8 | 10.5, unmet | at least 16 | trim deck |
-| Buffer edge at the sampling switch, rise / fall (ps) | 7.0 / 6.4 | 11.9 / 10.6 | 4.5 / 4.1 | at most 15 | buffer deck |
+| Trim step at code 32 (ps) | 0.30 | 0.55 | 0.16 | at most 0.667 | trim deck |
+| Trim range, codes 0 to 63 (%) | 33.3 | 57.7 | 18.2 | at least 16 | trim deck |
+| Buffer edge at the sampling switch, rise / fall (ps) | 5.0 / 4.5 | 8.2 / 7.0 | 3.4 / 3.0 | at most 15 | buffer deck |
+| Net pulse in lock over 16 mismatch seeds (ps) | 50.7 | 60.4 | 45.9 | at most 22, unmet | detector bench |
 | Lock (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench |
-| Settling run: start error; worst error, its margin to the lock band and frequency error over the last 16 of 48 cycles | 111 ps; -7.3 ps, 19.3 ps, -53 ppm | 103 ps; -23.9 ps, 2.8 ps, -190 ppm | 117 ps; 4.7 ps, 22.0 ps, 69 ppm | within 26.7 ps and 0.1 % | loop bench, settling run |
-| Transistor run: largest step; count; worst error and its margin before the steps; reference steps | 2 ps; 16 in 14 of 14 cycles; 5.5 ps, 21.2 ps; both pass | 2 ps; 16 in 14 of 14; 5.1 ps, 21.6 ps; both pass | 1 ps; 16 in 14 of 14; 4.7 ps, 21.9 ps; both pass | | loop bench, transistor run |
-| Reference spur (dBc) | -50.5 | -40.9 | -44.4 | at most -33 | loop bench, transistor run |
-| Net proportional pulse in lock (ps) | 0.89 | 2.53 | 0.12 | | loop bench, transistor run |
-| Power at 6 GHz, IP supply (mW) | 3.27 | 2.75 | 4.07 | at most 13 (tt) | loop bench, transistor run |
-| Model against the transistor run, +-30 ps steps (%) | 9.1 | 12.0 | 17.4 | at most 20 | loop bench, transistor run and model |
-| Model against the settling run, first 24 cycles (%) | 10.9 | 13.4 | 12.6 | | loop bench, settling run and model |
-| Loop bandwidth at 4 / 6 GHz (MHz) | 9.42 / 9.54 | 6.46 / 6.52 | 11.41 / 11.74 | 6 to 20 | model bench |
-| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 4.88 | 5.32 | 4.83 | at most 5 (tt) | model bench: .noise and ISF estimate |
-| of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 3.09 / 2.17 / 2.22 / 1.78 / 1.16 | 3.68 / 2.64 / 1.75 / 1.74 / 1.21 | 2.76 / 1.84 / 2.55 / 2.05 / 1.19 | | model bench |
+| Settling run: start error; error, its margin to the lock band and frequency error over the last 16 cycles; cycle where it settles within 13.3 ps; cycles run | 117 ps; -8.7 ps, 18.0 ps, -109 ppm; 37; 96 | 109 ps; -16.2 ps, 10.5 ps, 0 ppm; 95; 96 | 120 ps; 7.4 ps, 19.2 ps, 87 ppm; 66; 96 | within 26.7 ps and 0.1 % | loop bench, settling run |
+| Transistor run: largest step; count; worst error and its margin before the steps; reference steps | 2 ps; 16 in 14 of 14 cycles; 0.7 ps, 26.0 ps; both pass | 2 ps; 16 in 14 of 14; 3.1 ps, 23.6 ps; both pass | 1 ps; 16 in 14 of 14; 5.5 ps, 21.2 ps; both pass | | loop bench, transistor run |
+| Drift before the first step against the model, with the PFD's offset (ps a cycle) | -0.17 | -0.53 | -1.28, unmet | within 1, not gating | loop bench, transistor run and model |
+| Reference spur (dBc) | -45.7 | -39.5 | -47.5 | at most -33 | loop bench, transistor run |
+| Net proportional pulse in lock (ps) | 3.07 | 3.34 | 0.41 | | loop bench, transistor run |
+| Power at 6 GHz, IP supply (mW) | 3.58 | 2.93 | 4.54 | at most 13 (tt) | loop bench, transistor run |
+| Model against the transistor run, +-30 ps steps (%) | 4.5 | 7.5 | 7.2 | at most 20 | loop bench, transistor run and model |
+| Loop bandwidth at 4 / 6 GHz (MHz) | 9.44 / 9.58 | 6.87 / 6.93 | 11.58 / 11.87 | 6 to 20 | model bench |
+| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 5.01, unmet | 4.99 | 5.36 | at most 5 (tt) | model bench: .noise and ISF estimate |
+| of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 3.07 / 2.12 / 2.87 / 1.49 / 0.73 | 3.53 / 2.45 / 1.92 / 1.42 / 0.72 | 2.70 / 1.82 / 3.78 / 1.70 / 0.75 | | model bench |
+| DAC gain sigma over 16 mismatch seeds (%) | 1.86 | 1.37 | 2.49 | 3 (architecture) | model bench |
 | Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.08 | at most 5 | model bench with the RTL in Icarus |
 | Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The divider divides by 16 from 2 to 12 GHz, the BBPD gives the right sign at 20 ps late and early, and the duty detector decides right at 48.5 and 51.5 % in both chopper states, at all three corners, in the same run. The loop runs at the highest proportional gain, 1.5 times Ip. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, and starts about 100 ps from lock: at tt it crosses zero at cycle 13, undershoots to -24.5 ps at cycle 23 and recovers on the tracking gain; at ss it undershoots to -28.1 ps and is still at -23.9 ps in its last 16 cycles, so it passes the lock band with 2.8 ps to spare. The transistor run starts in lock, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held; each step's mean correction rate over four cycles lies within a factor of two of the kick measured with short pulses, against the model's baseline of the same DAC codes. Its largest step is 2 ps, and 1 ps at ff, where the BBPD skew deck stopped with "timestep too small" when run by hand at 2 ps (see the failure note on the BBPD's numerical collapse). The power excludes the logic, which has no netlist yet. The tuning curves at tt (ring bench) are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from the CI run above. The ss kick ratio from the bias lines as the settle wait leaves them (0.7716) is below its row, the trim's step and range rows are open (see the failure note on the trim's corner spread), and duty cycle after correction, static phase error, the flow's rows and the four faults are not built yet. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The loop runs at the highest proportional gain, 1.5 times Ip. The integral path follows a gain schedule that the logic and the loop decks share: each acquisition and band move starts at the tracking KI (8/1024 of a DAC LSB), rises to 64/1024 after 24 cycles of one bb sign and halves at each later change of bb. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, starts about 110 ps from lock, co-simulates that schedule and runs for the model's slowest settle plus the judged window, at most 96 cycles. It locks at every corner, but settles within half the lock band only at cycles 37, 95 and 66 at tt, ss and ff, against 32 in the architecture's schedule target, and its overshoot at ff is 26 ps against 20. The transistor run starts in lock at a preset interpolated between rate runs at the two codes around it, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held. Its drift against the model before the steps is printed but does not gate the lock flag, because the model answers a one-cycle modulator code blip about 4 ps harder than the ring (failure note on the transistor run's drift). The power excludes the logic, which has no netlist yet. The tuning curves at tt (ring bench) are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from earlier runs of the ring and loop benches, not from the run above. The jitter estimate misses its row at tt by a few hundredths of a ps, the ring mismatch rows miss at ss, and the duty-cycle rows, the net pulse, the flow's rows, the four faults, the crossings and the doubled-wire loop runs are open. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
