@@ -43,8 +43,11 @@ corner within the range shown.
      - about 33 min at ss alone on the machine (19 min wall, 2026-12-22);
        about 33 min at ff with the rate runs, which took 4.6 min of it
        (18.2 min wall, 2026-12-22, load from other benches); in CI about
-       55 / 51 / 67 min before the rate runs
-     - 31.0 / 28.5 / 38.2 min
+       55 / 51 / 67 min before the rate runs; with the gain schedule's
+       longer settling run 23 to 25 min of wall time a corner beside the other loop
+       benches (signoff sim, commit cce38df)
+     - 37.9 / 35.9 / 39.3 min in the CI run of commit 566542f (31.0 /
+       28.5 / 38.2 before the rate runs and the longer settling run)
    * - ``ring``
      - 40 to 44 ring settings
      - 1
@@ -58,8 +61,8 @@ corner within the range shown.
      - 1
      - 10
      - 2.8 / 2.9 / 4.6 min (signoff sim of 2026-12-22, commit cce38df,
-       beside three loop benches)
-     - not yet in a CI run
+       beside three loop benches); in CI 3.6 / 3.4 / 5.7 min
+     - CI run of commit 566542f
    * - ``model``
      - 10 ring settings, ISF transient, 16 ``.noise`` bias points, control
        ``.noise``, modulator and Icarus lock runs

@@ -380,8 +380,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The causes are R39, R40 and R42, each mended on its own. Changes
        that touch the loop land one at a time with the loop bench rerun at
        ss and ff.
-     - CI. A row that still misses stays in ``signoff/pending`` with its
-       figure until it is met again (README, section 5).
+     - CI run of commit 566542f: ``lock_corners``, ``ref_spur`` and
+       ``model_agreement`` met at tt, ss and ff again; ``jitter`` at 5.01 ps
+       at tt stays in ``signoff/pending`` with its figure (R42).
    * - R39
      - The settling run wound the integral up by about one LSB on the
        acquisition KI and ended outside the lock band at ss (-32.5 ps), and

@@ -61,7 +61,7 @@ The figures below come from transistor-level schematics with estimated wire load
 | Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.08 | at most 5 | model bench with the RTL in Icarus |
 | Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The loop runs at the highest proportional gain, 1.5 times Ip. The integral path follows a gain schedule that the logic and the loop decks share: each acquisition and band move starts at the tracking KI (8/1024 of a DAC LSB), rises to 64/1024 after 24 cycles of one bb sign and halves at each later change of bb. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, starts about 110 ps from lock, co-simulates that schedule and runs for the model's slowest settle plus the judged window, at most 96 cycles. It locks at every corner, but settles within half the lock band only at cycles 37, 95 and 66 at tt, ss and ff, against 32 in the architecture's schedule target, and its overshoot at ff is 26 ps against 20. The transistor run starts in lock at a preset interpolated between rate runs at the two codes around it, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held. Its drift against the model before the steps is printed but does not gate the lock flag, because the model answers a one-cycle modulator code blip about 4 ps harder than the ring (failure note on the transistor run's drift). The power excludes the logic, which has no netlist yet. The tuning curves at tt (ring bench) are in `doc/tuning_curves.png` and the lock transient of both loop runs at tt in `doc/lock_transient.png`, both from earlier runs of the ring and loop benches, not from the run above. The jitter estimate misses its row at tt by a few hundredths of a ps, the ring mismatch rows miss at ss, and the duty-cycle rows, the net pulse, the flow's rows, the four faults, the crossings and the doubled-wire loop runs are open. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The loop runs at the highest proportional gain, 1.5 times Ip. The integral path follows a gain schedule that the logic and the loop decks share: each acquisition and band move starts at the tracking KI (8/1024 of a DAC LSB), rises to 64/1024 after 24 cycles of one bb sign and halves at each later change of bb. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, starts about 110 ps from lock, co-simulates that schedule and runs for the model's slowest settle plus the judged window, at most 96 cycles. It locks at every corner, but settles within half the lock band only at cycles 37, 95 and 66 at tt, ss and ff, against 32 in the architecture's schedule target, and its overshoot at ff is 26 ps against 20. The transistor run starts in lock at a preset interpolated between rate runs at the two codes around it, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held. Its drift against the model before the steps is printed but does not gate the lock flag, because the model answers a one-cycle modulator code blip about 4 ps harder than the ring (failure note on the transistor run's drift). The power excludes the logic, which has no netlist yet. The lock transient of both loop runs at tt is in `doc/lock_transient.png`, from the CI run above. The tuning curves in `doc/tuning_curves.png` come from an earlier ring bench run at tt, before the DAC line and ring line changed. The jitter estimate misses its row at tt by a few hundredths of a ps, the ring mismatch rows miss at ss, and the duty-cycle rows, the net pulse, the flow's rows, the four faults, the crossings and the doubled-wire loop runs are open. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
@@ -88,4 +88,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-22 on a clean clone of commit c815c46 with an empty HOME, ended in SIGNOFF FAIL with exit 1 after 3539 s (59 minutes on the eight cores, over the 55-minute aim). The closed loop lost lock at ss and ff after the thermometer DAC, the segmented trim, the wider clock buffer and the fb pad came in together (settling run at ss and ff, transistor run at ff), so `lock_corners`, `ref_spur` at ff (-32.1 dBc) and `model_agreement` at ff (59.3 %) failed; their cause is not found and they now stand in `signoff/pending`, which was not in that run's list. The detector bench (static phase error 6.84, 6.82 and 6.74 ps at tt, ss and ff, met; net pulse 53.5 to 57.0 ps, unmet) and the corrector bench (stopped at tt and ff with the segmented trim, 2.34 % duty error at ss) ran in it. CI was not rerun after the pending list changed. Each bench's CPU against its budget is in `doc/cpu_time.rst`, whose figures predate these benches.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-22 on a clean clone of commit 566542f with an empty HOME on an otherwise idle eight-core machine, passed 523 tests and ended in SIGNOFF OPEN with exit 0 after 2570 s (43 minutes, signoff run 2545 s), with 33 of 45 items passed and every failing item on `signoff/pending`. `lock_corners`, `ref_spur` and `model_agreement` were met at tt, ss and ff again. The jitter estimate (5.01 ps at tt), the two ring mismatch rows at ss, the net pulse, the duty-cycle rows (the corrector bench still stops at tt and ff) and the flow's rows were open. The loop bench set the wall time (2272, 2152 and 2358 s at tt, ss and ff). Each bench's CPU against its budget is in `doc/cpu_time.rst`.
