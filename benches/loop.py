@@ -1014,9 +1014,9 @@ def pfd_offset(wave, ref_edges, errors, vdd):
     cycle_edges = np.asarray(ref_edges, dtype=float) - 0.25 * PERIOD
     if cycle_edges.size != len(errors) + 1:
         raise measure.MeasureError(f"{cycle_edges.size} cycle edges for {len(errors)} phase errors")
-    up = measure.high_time(wave["time"], wave["v(xcore.xfront.up)"], vdd / 2, cycle_edges)
-    dn = measure.high_time(wave["time"], wave["v(xcore.xfront.dn)"], vdd / 2, cycle_edges)
-    return float(np.mean(np.diff(up - dn) - np.asarray(errors, dtype=float)))
+    net = measure.net_pulse(wave["time"], wave["v(xcore.xfront.up)"], wave["v(xcore.xfront.dn)"], vdd / 2,
+                            cycle_edges)
+    return net - float(np.mean(np.asarray(errors, dtype=float)))
 
 
 def follow_offset(fit, codes, start_error, offset):
