@@ -94,10 +94,11 @@ Npdp  rp   rp   vdd  vdd pmos_lvt l=60n nfin=10    $ prop source line diode
 * 1.6 MOhm and 2 pF put each pole at 50 kHz at tt and 73 kHz at ff, so the
 * core is at least 20 dB down at 1 MHz at every corner. Gate leakage of the
 * consumers returns through the resistor: 1.7 mV on the DAC line at ss. The
-* ring line has the same pole from 400 kOhm and 8 pF, because the resistor's
-* own noise above the pole, which falls as 1/(R*C^2), moved the ring most.
-Rfr   rr   nbias_ring {400k*rfac}                 $ the ring's 2114 gate fins on the line leak through it
-Cfr   nbias_ring vss  {8p*cfac}                   $ a quarter of the noise of 1.6 MOhm with 2 pF
+* ring line has 400 kOhm and 32 pF, a pole at 12 kHz, because the resistor's
+* own noise above the pole, which falls as 1/(R*C^2), moved the ring most:
+* with 8 pF it gave 1.45 ps of the 5.0 ps jitter estimate at tt.
+Rfr   rr   nbias_ring {400k*rfac}                 $ the ring's gate fins on the line leak through it
+Cfr   nbias_ring vss  {32p*cfac}                  $ the resistor's noise above the pole falls 16 times against 8 pF
 Rfq   rq   nbias_prop {1.6meg*rfac}
 Cfq   nbias_prop vss  {2p*cfac}
 Rfd   rd   pbias_dac  {400k*rfac}                 $ the consumers' leakage drop stays under 2 mV at ss
@@ -106,8 +107,8 @@ Rfp   rp   pbias_prop {1.6meg*rfac}
 Cfp   pbias_prop vdd  {2p*cfac}
 
 * ---------------------------------------------------------------- bypass
-Nbrn  rr   bypass  nbias_ring vss nmos_lvt l=20n nfin=8   $ four times the others, for four times the capacitor
-Nbrp  rr   bypassb nbias_ring vdd pmos_lvt l=20n nfin=8
+Nbrn  rr   bypass  nbias_ring vss nmos_lvt l=20n nfin=32  $ sixteen times the others, for sixteen times the capacitor
+Nbrp  rr   bypassb nbias_ring vdd pmos_lvt l=20n nfin=32
 Nbqn  rq   bypass  nbias_prop vss nmos_lvt l=20n nfin=2
 Nbqp  rq   bypassb nbias_prop vdd pmos_lvt l=20n nfin=2
 Nbdn  rd   bypass  pbias_dac  vss nmos_lvt l=20n nfin=8
