@@ -32,24 +32,24 @@ Nnob   gnb   g0b  vss  vss nmos_lvt l=20n nfin=2   $ as nnoa
 Nnoc   gnc   g1b  vss  vss nmos_lvt l=20n nfin=2   $ as nnoa
 
 * ---------------------------------------------------------------- source units
-Nsa    psum  gsa  vdd  vdd pmos_lvt l=60n nfin=150  $ 150 uA, three quarters of Ip
-Nsb    psum  gsb  vdd  vdd pmos_lvt l=60n nfin=50   $ 50 uA, gain0 quarter
-Nsc    psum  gsc  vdd  vdd pmos_lvt l=60n nfin=100  $ 100 uA, gain1 quarters
+Nsa    psum  gsa  vdd  vdd pmos_lvt l=60n nfin=195  $ 195 uA, three quarters of Ip
+Nsb    psum  gsb  vdd  vdd pmos_lvt l=60n nfin=65   $ 65 uA, gain0 quarter
+Nsc    psum  gsc  vdd  vdd pmos_lvt l=60n nfin=130  $ 130 uA, gain1 quarters
 
 * ---------------------------------------------------------------- sink units
-Nka    nsum  gna  vss  vss nmos_lvt l=60n nfin=150  $ same ratios as the sources
-Nkb    nsum  gnb  vss  vss nmos_lvt l=60n nfin=50  $ gain0 quarter
-Nkc    nsum  gnc  vss  vss nmos_lvt l=60n nfin=100 $ gain1 quarters
+Nka    nsum  gna  vss  vss nmos_lvt l=60n nfin=195  $ same ratios as the sources
+Nkb    nsum  gnb  vss  vss nmos_lvt l=60n nfin=65  $ gain0 quarter
+Nkc    nsum  gnc  vss  vss nmos_lvt l=60n nfin=130 $ gain1 quarters
 
 * ---------------------------------------------------------------- steering
 * The PFD keeps the reset overlap off its outputs, so one switch pair a side
 * is enough.
 * The switches are wide because their drop comes out of the sources' headroom
 * at the top of the vctl range and the sinks' at the bottom.
-Nspv   vctl  upb  psum vdd pmos_slvt l=20n nfin=64  $ about 30 mV at 200 uA near vctl 0.55 V
-Nspd   dump  up   psum vdd pmos_slvt l=20n nfin=64  $ same as the vctl side, so psum does not move
-Nsnv   vctl  dn   nsum vss nmos_slvt l=20n nfin=48  $ about 30 mV at 200 uA near vctl 0.2 V
-Nsnd   dump  dnb  nsum vss nmos_slvt l=20n nfin=48 $ same as the vctl side, so nsum does not move
+Nspv   vctl  upb  psum vdd pmos_slvt l=20n nfin=84  $ about 30 mV at 260 uA near vctl 0.55 V
+Nspd   dump  up   psum vdd pmos_slvt l=20n nfin=84  $ same as the vctl side, so psum does not move
+Nsnv   vctl  dn   nsum vss nmos_slvt l=20n nfin=62  $ about 30 mV at 260 uA near vctl 0.2 V
+Nsnd   dump  dnb  nsum vss nmos_slvt l=20n nfin=62 $ same as the vctl side, so nsum does not move
 
 * ---------------------------------------------------------------- sink replica
 * A quarter-size copy of the gain-1 source, its switch and the sink meet at
@@ -58,10 +58,10 @@ Nsnd   dump  dnb  nsum vss nmos_slvt l=20n nfin=48 $ same as the vctl side, so n
 * near the top of the range where the source runs out of headroom. Nothing
 * here depends on the dump node. The copy stays on while en is low, so the
 * sink gate line is already settled when the path is enabled.
-Nrs    rsp   pbias vdd vdd pmos_lvt l=60n nfin=50    $ quarter of the 200-fin gain-1 source
-Nrsw   rep   vss  rsp  vdd pmos_slvt l=20n nfin=16   $ quarter of nspv, always on
-Nrkw   rep   vdd  rkn  vss nmos_slvt l=20n nfin=12   $ quarter of nsnv, always on
-Nrk    rkn   nref vss  vss nmos_lvt l=60n nfin=50    $ quarter of the 200-fin gain-1 sink
+Nrs    rsp   pbias vdd vdd pmos_lvt l=60n nfin=65    $ quarter of the 260-fin gain-1 source
+Nrsw   rep   vss  rsp  vdd pmos_slvt l=20n nfin=21   $ quarter of nspv, always on
+Nrkw   rep   vdd  rkn  vss nmos_slvt l=20n nfin=16   $ quarter of nsnv, always on
+Nrk    rkn   nref vss  vss nmos_lvt l=60n nfin=65    $ quarter of the 260-fin gain-1 sink
 Crep   rep   vss  {300f*cfac}                        $ dominant pole, start-up within 4 ns at ss
 
 * ---------------------------------------------------------------- replica amplifier
@@ -94,7 +94,7 @@ Nfpa   fpa   vctl ftp  vdd pmos_slvt l=20n nfin=20 $ 1.25 uA a fin, weak inversi
 Nfpb   dump  dump ftp  vdd pmos_slvt l=20n nfin=20 $ matches nfpa
 Nfma   fpa   fpa  vss  vss nmos_lvt l=60n nfin=25  $ 1 uA a fin, long for output resistance
 Nfmb   dump  fpa  vss  vss nmos_lvt l=60n nfin=25  $ matches nfma
-Cdump  dump  vss  {500f*cfac}                      $ 40 mV for 100 ps of 200 uA
+Cdump  dump  vss  {650f*cfac}                      $ 40 mV for 100 ps of 260 uA
 
 * ---------------------------------------------------------------- wire loads
 Cw1    gsa   vss {0.15f*wire*cfac}
