@@ -60,6 +60,9 @@ listed in the next table.
      - :math:`K_{up}` and :math:`K_{dn}` at gain 1
    * - ``control_tau_s``
      - :math:`\tau`, 0 where it was not measured
+   * - ``code_delay_s``
+     - Time from the reference edge to the instant a new code takes over
+       from the last one, 0 where it was not measured
 
 The closed-loop transfer H(f) from reference phase to output phase comes
 from the model's own response to reference steps of +2 and -2 ps, averaged

@@ -61,6 +61,7 @@ class RingFit:
     kick_up_hz: float
     kick_down_hz: float
     control_tau_s: float = 0.0
+    code_delay_s: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -73,9 +74,10 @@ class RingFit:
         self.kv_hz_per_v = _finite(self.kv_hz_per_v, "kv_hz_per_v", positive=True)
         self.kick_up_hz = _finite(self.kick_up_hz, "kick_up_hz", positive=True)
         self.kick_down_hz = _finite(self.kick_down_hz, "kick_down_hz", positive=True)
-        self.control_tau_s = _finite(self.control_tau_s, "control_tau_s")
-        if self.control_tau_s < 0:
-            raise ModelError("control_tau_s must not be negative")
+        for name in ("control_tau_s", "code_delay_s"):
+            setattr(self, name, _finite(getattr(self, name), name))
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} must not be negative")
         for band in range(BANDS):
             for code in (0.0, CODES - 1.0):
                 if self.frequency(band, code) <= 0:
@@ -118,7 +120,7 @@ class RingFit:
             raise ModelError(f"{path} holds no fit")
         content.pop("generated", None)
         names = {item.name for item in fields(cls)}
-        unknown, missing = set(content) - names, names - set(content) - {"control_tau_s"}
+        unknown, missing = set(content) - names, names - set(content) - {"control_tau_s", "code_delay_s"}
         if unknown or missing:
             raise ModelError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
         return cls(**content)
@@ -140,6 +142,7 @@ class Cycle:
 class _State:
     remaining: float = 0.5      # fb cycles to the next rising edge
     rate: float = 0.0           # ring output frequency now (Hz)
+    code_rate: float = 0.0      # rate of the codes in force, before the pulses (Hz)
     pfd: int = 0                # +1 up, -1 down, 0 idle
     last_edge: float = -math.inf
     started: bool = False
@@ -150,7 +153,8 @@ class Loop:
 
     Time runs from the reference edge that opens the cycle. The PFD is a three-state
     machine on the reference and fb edges, and while it is up or down the ring runs
-    faster or slower by the kick. The ring rate follows its control through one pole.
+    faster or slower by the kick. A new code takes over from the last one
+    code_delay_s after the edge, and the ring rate follows its control through one pole.
     """
 
     def __init__(self, fit, ref_hz, ratio=16, phase_error_s=0.0, bb_offset_s=0.0):
@@ -195,19 +199,26 @@ class Loop:
 
         if not state.started:
             self._start(rate_hz, up, down)
+            state.code_rate = rate_hz
 
         # reference edge
         state.pfd = 0 if state.pfd < 0 else 1
 
+        # The ring keeps the last cycle's codes until they reach the DAC
+        switch = min(self.fit.code_delay_s, length)
         time, phase, edges = 0.0, 0.0, []
         while True:
-            target = rate_hz + self._kick(up, down)
-            crossing = self._reach(state.remaining, target, length - time)
+            base = state.code_rate if time < switch else rate_hz
+            until = switch if time < switch else length
+            target = base + self._kick(up, down)
+            crossing = self._reach(state.remaining, target, until - time)
             if crossing is None:
-                moved = self._advance(target, length - time)
+                moved = self._advance(target, until - time)
                 phase += moved
                 state.remaining -= moved
-                time = length
+                time = until
+                if time < length:
+                    continue
                 break
             phase += state.remaining
             time += crossing
@@ -217,6 +228,7 @@ class Loop:
             state.pfd = -1 if state.pfd == 0 else 0
 
         state.last_edge -= length
+        state.code_rate = rate_hz
         error = self._error(rate_hz, up)
         return Cycle(fb_edges=edges, bb=int(error > self.bb_offset), phase_error_s=error,
                      f_out_hz=phase * self.ratio / length)

@@ -6,6 +6,7 @@ import json
 import math
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,8 @@ def test_fit_round_trip_keeps_every_field(tmp_path):
     {"kick_up_hz": -0.5e9},
     {"kick_down_hz": float("nan")},
     {"control_tau_s": -1e-12},
+    {"code_delay_s": -1e-12},
+    {"code_delay_s": "late"},
     {"corner": ""},
 ])
 def test_bad_fit_raises(change):
@@ -151,6 +154,32 @@ def test_control_pole_keeps_the_kick_area():
     sharp = zmodel.phase_step(make_fit(), REF, BAND, 4.2, 30e-12, 6)
     slow = zmodel.phase_step(make_fit(tau=0.1e-9), REF, BAND, 4.2, 30e-12, 6)
     assert np.allclose(sharp, slow, atol=0.2e-12)
+
+
+def test_code_delay_holds_the_last_rate_for_its_own_time():
+    fit = make_fit()
+    rate = fit.frequency(BAND, locked_code(fit))
+    step = 18e6
+    plain, late = zmodel.Loop(fit, REF), zmodel.Loop(replace(fit, code_delay_s=0.2e-9), REF)
+    rates = [rate, rate + step, rate, rate - step, rate]
+    plain_errors = [plain.step_at(value, False, 1).phase_error_s for value in rates]
+    late_errors = [late.step_at(value, False, 1).phase_error_s for value in rates]
+    lag = np.array(late_errors) - np.array(plain_errors)
+    # a faster code reaches the ring late, so fb falls behind by its step over the delay
+    assert lag[1] == pytest.approx(step * 0.2e-9 / rate, rel=0.01)
+    assert lag[3] == pytest.approx(-step * 0.2e-9 / rate, rel=0.01)
+    # the old code's share returns when the next code arrives as late
+    assert abs(lag[2]) < 1e-16 and abs(lag[4]) < 1e-16
+
+
+def test_code_delay_leaves_a_steady_code_alone():
+    fit = make_fit()
+    rate = fit.frequency(BAND, locked_code(fit)) + 5e6
+    plain = zmodel.Loop(fit, REF, phase_error_s=3e-12)
+    late = zmodel.Loop(replace(fit, code_delay_s=0.3e-9), REF, phase_error_s=3e-12)
+    for _ in range(6):
+        assert late.step_at(rate, True, 3).phase_error_s == pytest.approx(plain.step_at(rate, True, 3).phase_error_s,
+                                                                         abs=1e-18)
 
 
 # ---------------------------------------------------------------- step and bandwidth
