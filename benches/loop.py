@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import dataclasses
 import os
 import re
 import sys
@@ -108,6 +109,12 @@ RATE_EDGES = 32                        # two divider cycles of clk_out
 RATE_CREEP = 0.2e6 / 1e-9              # Hz a second
 BRACKET_MOVES = 2
 DRIFT_LIMIT = 1e-12                    # mean gap a cycle against the model before the first step
+# Each reference cycle of the transistor run is read in two parts. The ring's
+# quiet rate comes from QUIET_START after the edge to QUIET_END before the next,
+# and the part before holds the PFD's pulses and the new code's settling.
+QUIET_START = 0.8e-9
+QUIET_END = 0.05e-9
+CODE_WINDOW = 0.2e-9                   # after a reference edge, in which the logic's code reaches the DAC
 
 # filtered lines preset against the start-up kick
 FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
@@ -892,7 +899,7 @@ def cycle_codes(wave, ref_edges, vdd):
     return code
 
 
-def judge_transistor(wave, plan, vdd, kicks, f_out, preset):
+def judge_transistor(wave, plan, vdd, kicks, f_out, preset, tau):
     ref_edges, fb_edges, out_edges = loop_edges(wave, plan, vdd)
     times, errors = measure.phase_errors(ref_edges, fb_edges)
     if times.size != ref_edges.size or ref_edges.size != TRANSISTOR_CYCLES + 1:
@@ -928,23 +935,42 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset):
                                                        ref_edges[start:start + SPUR_CYCLES + 1] - 0.25 * PERIOD)
 
     # drift before the first step against the model on the run's own codes
-    # The model meets the target at the rate runs' interpolated code, with their
-    # measured step, both read before the loop closes. A lock code fitted to these
-    # cycles, as the step checks use, would take a steady drift into the code and
-    # hide it. The PFD's own offset comes from its pulse widths against the phase
-    # errors, which a rate error leaves alone, and the settle cycle is left out as
+    # The model meets the target at the rate run of the code whose operating
+    # point the run starts from, read before the loop closes. A lock code fitted
+    # to these cycles, as the step checks use, would take a steady drift into the
+    # code and hide it. Three parts of the model come from this run, and a rate
+    # error leaves each alone: the ring's step between codes from the cycles'
+    # quiet rates, the instant a new code reaches the DAC, and the phase that the
+    # PFD and proportional path move in a cycle. The settle cycle is left out as
     # in the spur window.
     codes = cycle_codes(wave, ref_edges[:-1], vdd)
-    drift_fit = model_fit(dict(preset, code_step_hz=preset["open_step_hz"]), preset["code"], kicks)
+    rates, moved = cycle_phase(out_edges, ref_edges, f_out)
+    step = run_code_step(rates, codes, preset["start_code"])
+    delay = code_arrival(wave, ref_edges, vdd)
+    # a run that never changes its code has no use for either figure
+    step = preset["open_step_hz"] if step is None else step
+    delay = 0.0 if delay is None else delay
+    figures["run_code_step_mhz"] = step / 1e6
+    figures["code_arrival_ps"] = delay * 1e12
+    drift_fit = drift_model(preset, kicks, step, delay, tau)
     judged = slice(SETTLE_CYCLES, STEP_FIRST)
-    offset = pfd_offset(wave, ref_edges[SETTLE_CYCLES:STEP_FIRST + 1], errors[judged], vdd)
-    figures["pfd_offset_ps"] = offset * 1e12
+    # the model's own code lag is taken out of the phase the pulses moved
+    lag = np.concatenate(([0.0], np.diff(rates))) * (delay + tau) / f_out
+    offset = proportional_offset(moved[judged] + lag[judged], errors[judged], kicks, f_out)
+    figures["pfd_phase_offset_ps"] = offset * 1e12
     free = follow_offset(drift_fit, codes[judged], errors[SETTLE_CYCLES], offset)
     gap = measure.gap_per_cycle(errors[judged], free)
     figures["transistor_drift_ps_per_cycle"] = gap * 1e12
     figures["transistor_drift_ok"] = int(abs(gap) < DRIFT_LIMIT)
-    # from the first comparison with an ideal PFD, printed only
-    ideal = follow(drift_fit, codes, np.zeros(STEP_FIRST), errors[0])
+
+    # printed only: the rate runs' step with codes from the reference edge and
+    # the PFD's offset from its pulse widths, and an ideal PFD from the first comparison
+    width_offset = pfd_offset(wave, ref_edges[SETTLE_CYCLES:STEP_FIRST + 1], errors[judged], vdd)
+    figures["pfd_offset_ps"] = width_offset * 1e12
+    rate_fit = model_fit(dict(preset, code_step_hz=preset["open_step_hz"]), preset["code"], kicks)
+    free = follow_offset(rate_fit, codes[judged], errors[SETTLE_CYCLES], width_offset)
+    figures["transistor_drift_rate_step_ps_per_cycle"] = measure.gap_per_cycle(errors[judged], free) * 1e12
+    ideal = follow(rate_fit, codes, np.zeros(STEP_FIRST), errors[0])
     figures["transistor_drift_ideal_pfd_ps_per_cycle"] = measure.gap_per_cycle(errors[:STEP_FIRST], ideal) * 1e12
 
     # steps against the model's run of the same codes without them
@@ -1027,6 +1053,101 @@ def follow_offset(fit, codes, start_error, offset):
     """
     calm = np.zeros(len(codes))
     return follow(fit, codes, calm, start_error + offset) - offset
+
+
+def cycle_phase(out_edges, ref_edges, f_out):
+    """Quiet rate of each reference cycle, and the phase (s at f_out) gained over it before QUIET_START.
+
+    The first part of a cycle holds the PFD's pulses and the new code's
+    settling, so what the ring gains there beyond the cycle's own quiet rate is
+    the phase they moved.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2 or out_edges.size < 2 or np.any(np.diff(out_edges) <= 0):
+        raise measure.MeasureError(f"{out_edges.size} output edges and {ref_edges.size} reference edges give no cycle")
+    count = np.arange(out_edges.size, dtype=float)
+    rates, moved = [], []
+    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
+        quiet = (start + QUIET_START, stop - QUIET_END)
+        inside = np.count_nonzero((out_edges > quiet[0]) & (out_edges < quiet[1]))
+        if start < out_edges[0] or quiet[1] > out_edges[-1] or inside < 2:
+            raise measure.MeasureError(f"the cycle from {start * 1e9:.3f} ns holds {inside} quiet output edges")
+        phase = np.interp([start, quiet[0], quiet[1]], out_edges, count)
+        rate = (phase[2] - phase[1]) / (quiet[1] - quiet[0])
+        rates.append(rate)
+        moved.append((phase[1] - phase[0] - rate * QUIET_START) / f_out)
+    return np.array(rates), np.array(moved)
+
+
+def run_code_step(rates, codes, code):
+    """The ring's rate step a code within one run, against the cycles at code; None if every cycle is there.
+
+    Each cycle at another code gives its rate less the mean rate at code, per
+    code between them.
+    """
+    rates, codes = np.asarray(rates, dtype=float), np.asarray(codes)
+    if rates.size == 0 or rates.size != codes.size or not np.all(np.isfinite(rates)):
+        raise measure.MeasureError(f"{rates.size} rates for {codes.size} codes")
+    home = codes == code
+    if not np.any(home):
+        raise measure.MeasureError(f"no cycle of the run is at code {code}")
+    if np.all(home):
+        return None
+    away = ~home
+    return float(np.mean((rates[away] - np.mean(rates[home])) / (codes[away] - code)))
+
+
+def code_arrival(wave, ref_edges, vdd):
+    """Mean time from a reference edge to the last change of the DAC's code lines within CODE_WINDOW.
+
+    Edges after which the code holds are left out, and None is returned if it never changes.
+    """
+    time = wave["time"]
+    code = sum((wave[f"v(dac_code{bit})"] > vdd / 2).astype(int) << bit for bit in range(4))
+    changes = time[1:][np.diff(code) != 0]
+    delays = []
+    for edge in np.asarray(ref_edges, dtype=float):
+        inside = changes[(changes > edge) & (changes < edge + CODE_WINDOW)]
+        if inside.size:
+            delays.append(inside[-1] - edge)
+    return float(np.mean(delays)) if delays else None
+
+
+def drift_model(preset, kicks, step, delay, tau):
+    """Ring fit of the drift check: the rate run at the start code, the run's own step, the code's delay and the pole."""
+    code = preset["start_code"] + (TARGET_GHZ * 1e9 - preset["start_hz"]) / step
+    fit = model_fit(dict(preset, code_step_hz=step), code, kicks)
+    return dataclasses.replace(fit, code_delay_s=delay, control_tau_s=tau)
+
+
+def proportional_offset(moved, errors, kicks, f_out):
+    """PFD offset with which the model's ideal PFD moves the same mean phase a cycle as the run's pulses.
+
+    The model moves kick * (error + offset) / f_out in a cycle, with the up kick
+    for a positive sum and the down kick for a negative one. The answer is
+    searched within a quarter of a reference period.
+    """
+    moved, errors = np.asarray(moved, dtype=float), np.asarray(errors, dtype=float)
+    if moved.size == 0 or moved.size != errors.size or not np.all(np.isfinite(moved) & np.isfinite(errors)):
+        raise measure.MeasureError(f"{moved.size} moved phases for {errors.size} errors")
+    up, down = abs(kicks["up"]), abs(kicks["down"])
+    target = float(np.mean(moved))
+
+    def excess(offset):
+        pulse = errors + offset
+        return float(np.mean(np.where(pulse > 0, up, down) * pulse)) / f_out - target
+
+    low, high = -0.25 * PERIOD, 0.25 * PERIOD
+    if excess(low) > 0 or excess(high) < 0:
+        raise measure.MeasureError(f"no PFD offset within a quarter period moves {target * 1e12:.2f} ps a cycle")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
 
 
 def fit_lock_code(preset, kicks, codes, errors):
@@ -1163,6 +1284,8 @@ def main():
     rates = open_rates(runner, vdd, preset, nodes_at)
     preset["code"] = rates["code"]
     preset["open_step_hz"] = rates["step_hz"]
+    preset["start_code"] = int(round(min(max(preset["code"], 0.0), 15.0)))
+    preset["start_hz"] = rates["low"]["rate"] + (preset["start_code"] - rates["lower"]) * rates["step_hz"]
     figures.update({"preset_code_corrected": preset["code"], "open_rates_settled": int(rates["settled"]),
                     "open_code_step_mhz": rates["step_hz"] / 1e6})
     for label, level in (("low", rates["lower"]), ("high", rates["lower"] + 1)):
@@ -1175,7 +1298,7 @@ def main():
     # first cycle runs at the reset code. The filtered lines settle over
     # microseconds, and from the reset code's levels they held vctl 2.5 mV (about
     # 23 MHz) below the rate runs' level at ff for the whole run.
-    lock_nodes = nodes_at(int(round(min(max(preset["code"], 0.0), 15.0))))
+    lock_nodes = nodes_at(preset["start_code"])
     plan = pulse_plan()
     open_job = runner.submit_deck("open", TRANSISTOR_DECK, open_include(vdd, preset, lock_nodes))
     pulse_decks = pulse_run_decks(vdd, pulse_preset, preset_nodes, plan)
@@ -1251,7 +1374,7 @@ def main():
     transistor_job.result()
     wave = read(runner, "transistor", TRANSISTOR_SAVED, "loop.txt")
     try:
-        result, phase = judge_transistor(wave, transistor, vdd, kicks, TARGET_GHZ * 1e9, preset)
+        result, phase = judge_transistor(wave, transistor, vdd, kicks, TARGET_GHZ * 1e9, preset, fit["tau"])
         figures.update(result)
         write_trace(workdir, "transistor_", wave, phase, "v(xcore.vctl)")
     except measure.MeasureError as error:
@@ -1271,5 +1394,54 @@ def main():
         print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.4f}")
 
 
+# ----------------------------------------------------------------------------
+# Transistor run judged again on a saved bench folder
+# ----------------------------------------------------------------------------
+
+def printed_figures(path):
+    """Figures that a bench run printed as name = number, from its log."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise measure.MeasureError(f"{path} holds no printed figures")
+    return figures
+
+
+def rejudge(folder):
+    """The transistor run's figures from a saved folder of this bench: its waves and the figures it printed.
+
+    Nothing is simulated. The preset and the rate runs come from the printed
+    figures, and the kicks, the control pole and the run's plan from the saved waves.
+    """
+    folder = Path(folder)
+    printed = printed_figures(folder / "command.log")
+    found = re.search(r"^\.param vdd=([0-9.]+)", (folder / "header.spice").read_text(), re.MULTILINE)
+    if found is None:
+        raise measure.MeasureError(f"{folder / 'header.spice'} sets no supply")
+    vdd = float(found.group(1))
+    lower, step = int(printed["open_low_code"]), printed["open_code_step_mhz"] * 1e6
+    preset = {"band": int(printed["preset_band"]), "code": printed["preset_code_corrected"],
+              "code_step_hz": printed["preset_code_step_mhz"] * 1e6, "kv_ghz_per_v": printed["preset_kv_ghz_per_v"],
+              "open_step_hz": step}
+    preset["start_code"] = int(round(min(max(preset["code"], 0.0), 15.0)))
+    preset["start_hz"] = printed["open_low_ghz"] * 1e9 + (preset["start_code"] - lower) * step
+    runner = Runner(None, None, folder)
+    response = ring_response(runner, pulse_plan())
+    plan = transistor_plan(open_figures(runner, vdd))
+    wave = read(runner, "transistor", TRANSISTOR_SAVED, "loop.txt")
+    figures, _ = judge_transistor(wave, plan, vdd, response["pulse_kicks"], TARGET_GHZ * 1e9, preset,
+                                  fit_oscillator(response)["tau"])
+    runner.pool.shutdown()
+    return figures
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["--rejudge"]:
+        for path in sys.argv[2:]:
+            for key, value in rejudge(path).items():
+                print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.4f}")
+    else:
+        main()

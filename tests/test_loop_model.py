@@ -265,3 +265,144 @@ def test_follow_offset_zero_is_follow_and_late_pfd_runs_fast():
     assert np.all(np.diff(late - plain) < 0)
     early = loop.follow_offset(fit, codes, 2e-12, -5e-12)
     assert np.all(np.diff(early - plain) > 0)
+
+
+# ---------------------------------------------------------------- drift model from the run's own cycles
+def ring_edges(ref_edges, rates, jumps, at=0.3e-9, grid=0.05e-12):
+    """Output edges of a ring at rates[k] in cycle k that jumps by jumps[k] cycles at k's edge plus at."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    time = np.arange(ref_edges[0] - 0.5e-9, ref_edges[-1] + 0.5e-9, grid)
+    cycle = np.clip(np.searchsorted(ref_edges, time, side="right") - 1, 0, len(rates) - 1)
+    phase = np.cumsum(np.asarray(rates, dtype=float)[cycle]) * grid
+    for edge, jump in zip(ref_edges, jumps):
+        phase += jump * (time >= edge + at)
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(whole, phase, time)
+
+
+REF_EDGES = 1e-9 + np.arange(4) * loop.PERIOD
+
+
+@pytest.mark.parametrize("order", [(6.00e9, 6.02e9, 5.99e9), (5.99e9, 6.02e9, 6.00e9)])
+def test_cycle_phase_reads_each_rate_and_the_pulse_phase(order):
+    jumps = (0.0, 0.02, -0.01, 0.0)
+    edges = ring_edges(REF_EDGES, order, jumps)
+    rates, moved = loop.cycle_phase(edges, REF_EDGES, 6e9)
+    assert np.allclose(rates, order, rtol=2e-5)
+    # A phase gained before the quiet part is a positive move and a lost one
+    # negative. The phase at a reference edge is interpolated between output
+    # edges across the rate change, which costs a few hundredths of a ps.
+    assert np.allclose(moved, np.array(jumps[:3]) / 6e9, atol=0.1e-12)
+
+
+def test_cycle_phase_garbled_input_fails():
+    edges = ring_edges(REF_EDGES, (6e9, 6e9, 6e9), (0, 0, 0, 0))
+    with pytest.raises(measure.MeasureError):
+        loop.cycle_phase(edges[:40], REF_EDGES, 6e9)
+    with pytest.raises(measure.MeasureError):
+        loop.cycle_phase(edges[::-1], REF_EDGES, 6e9)
+    with pytest.raises(measure.MeasureError):
+        loop.cycle_phase(edges, REF_EDGES[:1], 6e9)
+
+
+@pytest.mark.parametrize("codes", [(8, 9, 8, 8), (9, 8, 9, 9)])
+def test_run_code_step_known_answer_in_both_orders(codes):
+    rates = np.array([6.000e9 + 23e6 * (code - 8) for code in codes])
+    home = codes[0]
+    assert loop.run_code_step(rates, codes, home) == pytest.approx(23e6)
+    assert loop.run_code_step([6.000e9, 6.046e9], [8, 10], 8) == pytest.approx(23e6)
+    assert loop.run_code_step([6.046e9, 6.000e9], [10, 8], 10) == pytest.approx(23e6)
+
+
+def test_run_code_step_needs_its_home_code():
+    assert loop.run_code_step([6.0e9, 6.0e9], [8, 8], 8) is None
+    with pytest.raises(measure.MeasureError):
+        loop.run_code_step([6.0e9, 6.02e9], [9, 10], 8)
+    with pytest.raises(measure.MeasureError):
+        loop.run_code_step([6.0e9], [8, 9], 8)
+    with pytest.raises(measure.MeasureError):
+        loop.run_code_step([6.0e9, np.nan], [8, 9], 8)
+
+
+def code_wave(changes, vdd=0.7):
+    """DAC code lines of a run whose code becomes value at each (time, value)."""
+    time = np.arange(0.0, 12e-9, 1e-12)
+    code = np.full(time.size, 7)
+    for when, value in changes:
+        code[time >= when] = value
+    return {"time": time, **{f"v(dac_code{bit})": vdd * (code >> bit & 1) for bit in range(4)}}
+
+
+def test_code_arrival_takes_the_last_change_after_each_edge():
+    edges = REF_EDGES
+    # 9 to 10 passes through 8 for 2 ps, as the code lines cross apart
+    wave = code_wave([(edges[0] + 12e-12, 9), (edges[1] + 15e-12, 8), (edges[1] + 17e-12, 10),
+                      (edges[3] + 14e-12, 9)])
+    assert loop.code_arrival(wave, edges, 0.7) == pytest.approx(np.mean([12e-12, 17e-12, 14e-12]), abs=1.1e-12)
+    assert loop.code_arrival(code_wave([]), edges, 0.7) is None
+    with pytest.raises(KeyError):
+        loop.code_arrival({"time": wave["time"]}, edges, 0.7)
+
+
+@pytest.mark.parametrize("offset", [4e-12, -6e-12])
+def test_proportional_offset_known_answer_with_its_own_kick(offset):
+    kicks = {"up": 0.9e9, "down": -0.6e9}
+    errors = np.array([1.5e-12, -2e-12, 0.5e-12, 3e-12])
+    pulse = errors + offset
+    moved = np.where(pulse > 0, 0.9e9, 0.6e9) * pulse / 6e9
+    assert loop.proportional_offset(moved, errors, kicks, 6e9) == pytest.approx(offset, abs=1e-16)
+    swapped = {"up": 0.6e9, "down": -0.9e9}
+    assert abs(loop.proportional_offset(moved, errors, swapped, 6e9) - offset) > 1e-12
+
+
+def test_proportional_offset_garbled_input_fails():
+    kicks = {"up": 0.9e9, "down": -0.9e9}
+    with pytest.raises(measure.MeasureError):
+        loop.proportional_offset([1e-13], [1e-12, 2e-12], kicks, 6e9)
+    with pytest.raises(measure.MeasureError):
+        loop.proportional_offset([np.nan], [1e-12], kicks, 6e9)
+    with pytest.raises(measure.MeasureError):
+        loop.proportional_offset([1e-9], [1e-12], kicks, 6e9)
+
+
+def test_drift_model_meets_the_rate_run_at_its_start_code():
+    preset = dict(PRESET, start_code=8, start_hz=5.995e9)
+    fit = loop.drift_model(preset, KICKS, 23e6, 15e-12, 60e-12)
+    assert fit.frequency(0, 8) == pytest.approx(5.995e9)
+    assert fit.frequency(0, 9) - fit.frequency(0, 8) == pytest.approx(23e6)
+    assert fit.code_delay_s == pytest.approx(15e-12) and fit.control_tau_s == pytest.approx(60e-12)
+
+
+def test_drift_model_sees_a_rate_run_off_by_a_third_of_a_code():
+    preset = dict(PRESET, start_code=8, start_hz=6.0e9 - 0.3 * 23e6)
+    true = loop.drift_model(preset, KICKS, 23e6, 15e-12, 60e-12)
+    codes = np.array([8, 8, 9, 8])
+    run = loop.follow_offset(true, codes, 1e-12, 3e-12)
+    for shift, sign in ((-0.3, -1), (0.3, 1)):
+        # rate runs that call the ring slower than it is put the run's fb ahead of the model's
+        told = loop.drift_model(dict(preset, start_hz=preset["start_hz"] + shift * 23e6), KICKS, 23e6, 15e-12, 60e-12)
+        gap = measure.gap_per_cycle(run, loop.follow_offset(told, codes, 1e-12, 3e-12))
+        assert sign * gap > loop.DRIFT_LIMIT
+
+
+def test_printed_figures_are_read_back_and_an_empty_log_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("bands0_01: no operating point with 'klu', trying the next solver setting\n"
+                   "preset_band = 18.0000\nkick_down_mhz = -925.3159\nsweep_settings = 5\nsmall = 1.5e-3\n")
+    assert loop.printed_figures(log) == {"preset_band": 18.0, "kick_down_mhz": -925.3159, "sweep_settings": 5.0,
+                                         "small": 1.5e-3}
+    log.write_text("run stopped\n")
+    with pytest.raises(measure.MeasureError):
+        loop.printed_figures(log)
+    with pytest.raises(OSError):
+        loop.printed_figures(tmp_path / "absent.log")
+
+
+def test_rejudge_of_a_folder_without_waves_fails(tmp_path):
+    (tmp_path / "command.log").write_text("preset_band = 18.0000\n")
+    (tmp_path / "header.spice").write_text("* corner\n")
+    with pytest.raises(measure.MeasureError):
+        loop.rejudge(tmp_path)
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    with pytest.raises(KeyError):
+        loop.rejudge(tmp_path)
