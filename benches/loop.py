@@ -864,6 +864,14 @@ def judge_settling(wave, plan, vdd):
     }, (times, errors)
 
 
+def settling_lock_code(wave, ref_edges, vdd):
+    """Mean DAC code over the last LOCK_WINDOW whole cycles, where the run has locked."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < LOCK_WINDOW + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges hold no {LOCK_WINDOW} whole cycles")
+    return float(np.mean(cycle_codes(wave, ref_edges[-LOCK_WINDOW - 1:-1], vdd)))
+
+
 # ----------------------------------------------------------------------------
 # Transistor run
 # ----------------------------------------------------------------------------
@@ -1331,6 +1339,10 @@ def main():
     })
 
     # the settling run, for as long as the model takes to settle here, then the fitted pulse check
+    # The run starts from the operating point at the pulse decks' code, whose
+    # filtered lines set the fitted oscillator's f0 and v0, so the preset meets
+    # the code where the run locks. From the reset code's lines it locked up to
+    # a third of a code from its preset (failure note on the settling run's preset).
     fitted_code = code + (TARGET_GHZ * 1e9 - fit["f0"]) / preset["code_step_hz"]
     settling_fit = model_fit(preset, fitted_code, kicks)
     cycles, model_settled = settling_cycles(settling_fit, fitted_code)
@@ -1339,7 +1351,7 @@ def main():
     figures["settling_cycles"] = cycles
     figures["settling_model_settle_cycle"] = -1 if model_settled is None else model_settled
     settling_job = runner.submit_deck("settling", SETTLING_DECK, settling_include(
-        vdd, fitted_code, start_nodes, fit, settling["edges"], settling["hold"], settling["stop"]))
+        vdd, fitted_code, preset_nodes, fit, settling["edges"], settling["hold"], settling["stop"]))
     fitted_jobs = runner.submit(pulse_run_decks(vdd, pulse_preset, preset_nodes, plan, fit))
     for job in fitted_jobs.values():
         job.result()
@@ -1366,6 +1378,9 @@ def main():
         figures["settling_settle_cycle"] = -1 if settled is None else settled
         figures["settling_overshoot_ps"] = float(np.max(-np.sign(phase[1][0]) * phase[1])) * 1e12
         figures["settling_model_error_pct"] = settling_model_error(settling_fit, fitted_code, phase[1])
+        lock_code = settling_lock_code(wave, loop_edges(wave, settling, vdd, "v(fb_clk)")[0], vdd)
+        figures["settling_lock_code"] = lock_code
+        figures["settling_preset_error_codes"] = fitted_code - lock_code
         write_trace(workdir, "", wave, phase, "v(vctl)")
     except measure.MeasureError as error:
         print(f"settling run not judged: {error}", file=sys.stderr)

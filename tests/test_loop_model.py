@@ -406,3 +406,33 @@ def test_rejudge_of_a_folder_without_waves_fails(tmp_path):
     (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
     with pytest.raises(KeyError):
         loop.rejudge(tmp_path)
+
+
+def cycle_code_wave(codes, vdd=0.7):
+    """DAC code lines that take codes[k] 20 ps after reference edge k, and the edges."""
+    edges = 1e-9 + np.arange(len(codes) + 1) * loop.PERIOD
+    time = np.arange(0.0, edges[-1] + 0.6 * loop.PERIOD, 2e-12)
+    code = np.full(time.size, 7)
+    for edge, value in zip(edges, codes):
+        code[time >= edge + 20e-12] = value
+    return {"time": time, **{f"v(dac_code{bit})": vdd * (code >> bit & 1) for bit in range(4)}}, edges
+
+
+@pytest.mark.parametrize("tail, mean", [((8, 8, 9), 8 + 1 / 3), ((9, 9, 8), 9 - 1 / 3)])
+def test_settling_lock_code_is_the_mean_over_the_judged_window(tail, mean):
+    codes = [3] * 5 + list(tail) * 16
+    wave, edges = cycle_code_wave(codes)
+    # sixteen cycles of a three-cycle pattern, so close to its mean but not on it
+    window = codes[-loop.LOCK_WINDOW:]
+    assert loop.settling_lock_code(wave, edges, 0.7) == pytest.approx(np.mean(window))
+    assert abs(loop.settling_lock_code(wave, edges, 0.7) - mean) < 0.05
+
+
+def test_settling_lock_code_needs_the_whole_window():
+    wave, edges = cycle_code_wave([8] * loop.LOCK_WINDOW)
+    with pytest.raises(measure.MeasureError):
+        loop.settling_lock_code(wave, edges[:-2], 0.7)
+    with pytest.raises(measure.MeasureError):
+        loop.settling_lock_code({**wave, "time": wave["time"][:100],
+                                 **{f"v(dac_code{bit})": wave[f"v(dac_code{bit})"][:100] for bit in range(4)}},
+                                edges, 0.7)
