@@ -1396,12 +1396,9 @@ def main():
         print(f"transistor run not judged: {error}", file=sys.stderr)
         figures.update(transistor_count_ok=0, transistor_in_band=0, transistor_steps_ok=0, transistor_drift_ok=0)
 
-    # The drift check is printed but does not gate the lock flag yet: the model
-    # answers a one-cycle code blip about 4 ps harder than the ring, which puts
-    # the check at the level of its own limit (failure note on the drift at ss)
     figures["locked"] = int(bool(figures["settling_locked"] and fitted_ok and figures["transistor_count_ok"]
                                  and figures["transistor_in_band"] and figures["transistor_steps_ok"]
-                                 and figures["open_rates_settled"]))
+                                 and figures["transistor_drift_ok"] and figures["open_rates_settled"]))
     figures.update(runner.figures())
     figures["wall_s_bench"] = clock.monotonic() - started
     runner.pool.shutdown()
