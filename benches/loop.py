@@ -881,6 +881,14 @@ def reference_shifts(cycles):
     return np.array([STEP if STEP_FIRST <= cycle < STEP_FIRST + STEP_CYCLES else 0.0 for cycle in range(cycles)])
 
 
+def step_references(fit, codes, cycles, start_error):
+    """The model's runs that each step is judged against: none of the shifts for
+    the first, and the first shift held on for the second."""
+    held = np.array([STEP if cycle >= STEP_FIRST else 0.0 for cycle in range(cycles)])
+    return {"plus": follow(fit, codes, np.zeros(cycles), start_error),
+            "minus": follow(fit, codes, held, start_error)}
+
+
 def transistor_plan(open_run):
     """Reference edges of the transistor run, its first comparison just before the open run's second fb edge.
 
@@ -986,14 +994,18 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset, tau):
     lock_code = fit_lock_code(preset, kicks, codes, errors)
     fit = model_fit(preset, lock_code, kicks)
     stepped = follow(fit, codes, shifts, errors[0])
-    baseline = follow(fit, codes, np.zeros_like(shifts), errors[0])
-    relative = errors - baseline
+    # Each step is judged on its own response. The second step starts from what
+    # the first left after STEP_CYCLES cycles, about a third of the step, so its
+    # decay measured against the unshifted run rested on a few ps that the
+    # modulator's codes move by as much (failure note on the second step check).
+    references = step_references(fit, codes, shifts.size, errors[0])
     held = codes[STEP_FIRST:]
     figures["lock_code"] = lock_code
     figures["held_drift_ps"] = 1e12 * float(np.mean(held) - lock_code) * preset["code_step_hz"] / f_out * PERIOD
     steps_ok = True
     for label, first, kick in (("plus", STEP_FIRST, kicks["down"]), ("minus", STEP_FIRST + STEP_CYCLES, kicks["up"])):
         expected = abs(kick) / f_out
+        relative = errors - references[label]
         flag, mean, rates = measure.step_settles(relative[first:first + STEP_CYCLES], expected,
                                                  cycles=STEP_CYCLES - 1)
         steps_ok &= flag

@@ -436,3 +436,35 @@ def test_settling_lock_code_needs_the_whole_window():
         loop.settling_lock_code({**wave, "time": wave["time"][:100],
                                  **{f"v(dac_code{bit})": wave[f"v(dac_code{bit})"][:100] for bit in range(4)}},
                                 edges, 0.7)
+
+
+def test_second_step_is_judged_on_its_own_response():
+    fit = loop.model_fit(PRESET, CODE, KICKS)
+    codes = np.full(COMPARISONS - 1, CODE)
+    errors = loop.follow(fit, codes, loop.reference_shifts(COMPARISONS), 0.0)
+    references = loop.step_references(fit, codes, COMPARISONS, 0.0)
+    first, second = loop.STEP_FIRST, loop.STEP_FIRST + loop.STEP_CYCLES
+    plus = errors - references["plus"]
+    minus = errors - references["minus"]
+    assert plus[first] == pytest.approx(-30e-12, rel=0.02)
+    assert minus[second] == pytest.approx(30e-12, rel=0.1)
+    assert np.max(np.abs(minus[:second])) < 1e-15
+    # the unshifted run leaves the second step starting from the first one's residual
+    assert abs(plus[second]) < 0.8 * abs(minus[second])
+    for window, expected in ((plus[first:first + loop.STEP_CYCLES], KICKS["down"]),
+                             (minus[second:second + loop.STEP_CYCLES], KICKS["up"])):
+        flag, mean, _ = measure.step_settles(window, abs(expected) / loop.TARGET_GHZ / 1e9,
+                                             cycles=loop.STEP_CYCLES - 1)
+        assert flag
+
+
+def test_second_step_that_does_not_correct_fails():
+    fit = loop.model_fit(PRESET, CODE, KICKS)
+    codes = np.full(COMPARISONS - 1, CODE)
+    references = loop.step_references(fit, codes, COMPARISONS, 0.0)
+    second = loop.STEP_FIRST + loop.STEP_CYCLES
+    frozen = references["minus"].copy()
+    frozen[second:] += 30e-12
+    minus = frozen - references["minus"]
+    flag, mean, _ = measure.step_settles(minus[second:second + loop.STEP_CYCLES], 0.15, cycles=loop.STEP_CYCLES - 1)
+    assert not flag and mean == pytest.approx(0.0, abs=1e-9)
