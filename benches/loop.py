@@ -564,6 +564,15 @@ def pulse_kick(widths, moved, f_ring):
     return float(np.polyfit(widths, moved, 1)[0]) * f_ring
 
 
+def pulse_level(widths, areas):
+    """vctl level (V) that goes with the pulse kick, from the slope of each pulse's vctl
+    area against its width, as pulse_kick takes the kick from the slope of the phase."""
+    widths, areas = np.asarray(widths, dtype=float), np.asarray(areas, dtype=float)
+    if widths.size < 2 or widths.size != areas.size or np.ptp(widths) <= 0 or not np.all(np.isfinite(areas)):
+        raise measure.MeasureError(f"{widths.size} pulse widths and {areas.size} vctl areas give no slope")
+    return float(np.polyfit(widths, areas, 1)[0])
+
+
 def pulse_deck(vdd, preset, nodes, plan, drive, fit=None):
     """Bias, DAC at the preset code and proportional path with the ring, or with the fitted oscillator.
 
@@ -663,19 +672,28 @@ def ring_response(runner, plan):
         result.setdefault("f0", f_twin)
         result.setdefault("v0", float(twin["v(vctl)"][window].mean()))
     result["pulse_kicks"] = {direction: pulse_kick(PULSES, moved[direction], result["f0"]) for direction in moved}
+    result["pulse_levels"] = {
+        direction: pulse_level(PULSES, [measure.area_between(pulsed["time"], pulsed["v(vctl)"], vctl_twin, start,
+                                                             start + PULSE_SPACING - 0.05e-9)
+                                        for start, _ in pulses])
+        for direction, pulses in plan["pulses"].items()}
     return result
 
 
 def fit_oscillator(response):
     """Quadratic rate through the idle point and both kicks, and the lag behind vctl.
 
-    The kicks are those of the short pulses, placed at the vctl levels of the long
-    steps: a 1.5 ns down step at ff gave 1.41 GHz where short pulses give 1.02, and
-    a fit through the steps moved 20 ps down pulses by 1.27 times the ring's phase.
+    The kicks are those of the short pulses, placed at the vctl levels that the
+    same pulses reach: a 1.5 ns down step at ff gave 1.41 GHz where short pulses
+    give 1.02, and a fit through the steps moved 20 ps down pulses by 1.27 times
+    the ring's phase. At the long steps' levels the down kick sat at -206 mV at tt
+    with 1.3 times the proportional current, where the pulses reach about -129 mV,
+    and the fit moved 100 ps down pulses by 0.79 of the ring's phase (failure note
+    on the fitted oscillator's levels).
     """
     v0, f0 = response["v0"], response["f0"]
-    dv_up, df_up = response["up"]["vctl"] - v0, response["pulse_kicks"]["up"]
-    dv_dn, df_dn = response["down"]["vctl"] - v0, response["pulse_kicks"]["down"]
+    dv_up, df_up = response["pulse_levels"]["up"], response["pulse_kicks"]["up"]
+    dv_dn, df_dn = response["pulse_levels"]["down"], response["pulse_kicks"]["down"]
     matrix = np.array([[dv_up, dv_up ** 2], [dv_dn, dv_dn ** 2]])
     k_lin, k_quad = np.linalg.solve(matrix, [df_up, df_dn])
     delays = [response[name]["delay"] - response[name]["vctl_delay"] for name in ("up", "down")]

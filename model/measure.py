@@ -428,6 +428,21 @@ def area_delay(time, value, baseline, t_step, t_stop):
     return (t[-1] - t_step) - area / final
 
 
+def area_between(time, value, baseline, start, stop):
+    """Area of value less baseline from start to stop (V s), trapezoidal on the shared time points."""
+    time = _increasing(time, "time")
+    value, baseline = _samples(value, "value", 2), _samples(baseline, "baseline", 2)
+    _same_length(time, value, baseline)
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s is empty or outside the record")
+    inside = (time >= start) & (time <= stop)
+    t, delta = time[inside], (value - baseline)[inside]
+    if t.size < 2:
+        raise MeasureError(f"{t.size} samples in the window, 2 needed")
+    return float(np.sum(0.5 * (delta[1:] + delta[:-1]) * np.diff(t)))
+
+
 def decay_rates(errors):
     """Fraction of the error removed in each cycle, 1 - e[k+1]/e[k]."""
     errors = _samples(errors, "errors", 2)

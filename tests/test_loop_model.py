@@ -468,3 +468,22 @@ def test_second_step_that_does_not_correct_fails():
     minus = frozen - references["minus"]
     flag, mean, _ = measure.step_settles(minus[second:second + loop.STEP_CYCLES], 0.15, cycles=loop.STEP_CYCLES - 1)
     assert not flag and mean == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_level_is_the_slope_of_area_against_width():
+    widths = np.array(loop.PULSES)
+    level = -0.128
+    areas = level * (widths - 5e-12)
+    assert loop.pulse_level(widths, areas) == pytest.approx(level)
+    assert loop.pulse_level(widths, -areas) == pytest.approx(-level)
+    # twice the level is told apart
+    assert loop.pulse_level(widths, 2 * areas) == pytest.approx(2 * level)
+
+
+def test_pulse_level_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_level([20e-12], [1e-12])
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_level([20e-12, 40e-12], [1e-12, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_level([20e-12, 20e-12], [1e-12, 2e-12])

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, area_delay, average_power, crossings, decay_rates,
+from model.measure import (MeasureError, area_between, area_delay, average_power, crossings, decay_rates,
                            drift, duty_cycle, edge_advance, edge_counts, frequency, gap_per_cycle,
                            high_time, locked, net_pulse, phase_errors, quadrature_advance, rate_creep,
                            read_wrdata, settled_window, spur_dbc, step_delay, step_settles)
@@ -703,3 +703,25 @@ def test_net_pulse_bad_input_raises():
         net_pulse(time, up, up, VDD / 2, [0.1e-9, 3 * T_REF])
     with pytest.raises(MeasureError):
         net_pulse(time, up, up, VDD / 2, [1e-9, 0.1e-9])
+
+
+def test_area_between_of_a_pulse():
+    time = np.linspace(0, 1e-9, 1001)
+    baseline = np.full_like(time, 0.3)
+    value = baseline + np.where((time >= 0.2e-9) & (time < 0.3e-9), 0.1, 0.0)
+    assert area_between(time, value, baseline, 0.1e-9, 0.5e-9) == pytest.approx(0.1 * 0.1e-9, rel=2e-2)
+    assert area_between(time, baseline, value, 0.1e-9, 0.5e-9) == pytest.approx(-0.1 * 0.1e-9, rel=2e-2)
+    assert area_between(time, value, baseline, 0.35e-9, 0.5e-9) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_area_between_refuses_a_bad_window_or_input():
+    time = np.linspace(0, 1e-9, 101)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        area_between(time, flat, flat, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        area_between(time, flat, flat, 0.6e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        area_between(time, flat[:50], flat, 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        area_between(time, np.full_like(time, np.nan), flat, 0.1e-9, 0.5e-9)
