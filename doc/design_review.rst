@@ -381,8 +381,10 @@ it. A finding whose cover is "not built yet" has its open part listed in
        that touch the loop land one at a time with the loop bench rerun at
        ss and ff.
      - CI run of commit 566542f: ``lock_corners``, ``ref_spur`` and
-       ``model_agreement`` met at tt, ss and ff again; ``jitter`` at 5.01 ps
-       at tt stays in ``signoff/pending`` with its figure (R42).
+       ``model_agreement`` met at tt, ss and ff again, ``jitter`` at 5.01 ps
+       at tt. ``loop`` and ``model`` benches, signoff sim of 2026-12-23
+       (commits 93595ff and 884e1aa): all four met, jitter 4.30 ps at tt,
+       and none is on ``signoff/pending``.
    * - R39
      - The settling run wound the integral up by about one LSB on the
        acquisition KI and ended outside the lock band at ss (-32.5 ps), and
@@ -392,13 +394,16 @@ it. A finding whose cover is "not built yet" has its open part listed in
        ``ustrel_ctrl`` and the co-simulated integral path): each acquisition
        and band move starts on the tracking KI, rises to the acquisition KI
        after 24 cycles of one sign and halves at each later change of bb.
-       The settling run co-simulates it and runs for the model's slowest
-       settle plus the judged window, at most 96 cycles.
-     - ``loop`` bench settling run, signoff sim of 2026-12-22 (commit
-       cce38df): locked at tt (-8.7 ps over the last 16 cycles, settled
-       within 13.3 ps at cycle 37), ss (-16.2 ps, cycle 95) and ff (7.4 ps,
-       cycle 66, overshoot 26 ps); none settles within 32 cycles
-       (failure note on the settling run's length). Model cases in
+       The settling run co-simulates it, starts from the operating point
+       at the code where its fitted oscillator was measured, and runs for
+       the model's slowest settle plus the judged window, at most 96 cycles.
+     - ``loop`` bench settling run, signoff sim of 2026-12-23 (commit
+       93595ff): locked at tt (-5.3 ps over the last 16 cycles, settled
+       within 13.3 ps at cycle 35, overshoot 20.0 ps), ss (-15.7 ps, cycle
+       87, 18.9 ps) and ff (-18.2 ps, cycle 74, 28.2 ps); each lands within
+       0.3 of a code of its preset, but none settles within 32 cycles and
+       the ff overshoot exceeds 20 ps (failure notes on the settling run's
+       length and its preset). Model cases in
        ``tests/test_loop_model.py`` and lock time with the DAC gain at plus
        and minus 9 and 44 % in the cocotb cases (at most 4.59 us).
    * - R40
@@ -410,13 +415,16 @@ it. A finding whose cover is "not built yet" has its open part listed in
        rate creeps less than 0.2 MHz a ns, give an interpolated preset, and
        the run starts from the operating point at that code. The cycles
        before the first step are compared with the model on the run's own
-       codes and the PFD's measured offset, against 1 ps a cycle.
-     - ``loop`` bench transistor run, signoff sim of 2026-12-22 (commit
-       cce38df): in band at tt, ss and ff (worst 0.7, 3.1 and 5.5 ps), spur
-       -45.7, -39.5 and -47.5 dBc, model comparison 4.5, 7.5 and 7.2 %. The
-       drift check gives -0.17, -0.53 and -1.28 ps a cycle; it is printed
-       without gating the lock flag and stands open in ``signoff/pending``
-       (failure notes on the transistor run's start point and its drift).
+       codes, with the code step, the code's arrival and the PFD's offset
+       taken from the run's own cycles, against 1 ps a cycle, and the check
+       gates the lock flag. Each reference step is judged on its own
+       response.
+     - ``loop`` bench transistor run, signoff sim of 2026-12-23 (commit
+       93595ff): in band at tt, ss and ff (worst 8.5, 7.9 and 2.0 ps), spur
+       -48.8, -44.8 and -43.6 dBc, model comparison 9.3, 10.2 and 13.9 %,
+       drift -0.55, -0.65 and -0.01 ps a cycle, locked at every corner
+       (failure notes on the transistor run's start point, its drift, the
+       drift model's code step and the second step check).
    * - R41
      - With 16 mismatch seeds the least band overlap over 4 to 6 GHz was
        -106, -59 and -138 % at tt, ss and ff, and the ring's control
@@ -426,14 +434,17 @@ it. A finding whose cover is "not built yet" has its open part listed in
        whose current sets the DAC's span and the tuning pair's common
        level, and the ring current to a 10-fin share of the bias resistor.
        The DAC line has its own self-biased reference (R42), the ring line
-       its own follower and resistor, the tuning mirror is 224 to 420 and
-       the base 884 fins.
-     - ``ring_mismatch`` bench in CI, signoff sim of 2026-12-22 (commit
-       cce38df): least overlap 17.3, -8.3 and 8.1 % at tt, ss and ff, band
-       0 code 1 at most 3.80 GHz and band 31 code 14 at least 5.99 GHz over
-       the seeds. ``band_overlap_mismatch`` and ``range_high_mismatch`` miss
-       at ss and are listed in ``signoff/pending`` (failure note on the ring
-       line and the DAC level).
+       its own follower and resistor, and the tuning mirror is 1 to 1.875.
+       Every control device of the ring is twice its former size, so the
+       band units are 56 fins (about 7 % in one sigma), and the base is
+       1856 fins.
+     - ``ring_mismatch`` bench in CI, signoff sim of 2026-12-23 (commit
+       8be9927): least overlap 19.1, 3.9 and 18.2 % at tt, ss and ff, band
+       0 code 1 at most 3.44, 2.97 and 3.99 GHz and band 31 code 14 at
+       least 7.35, 6.16 and 7.95 GHz over the seeds, so every row is met;
+       the low end at ff has 0.2 % of margin, because the ring line's
+       current still spreads about 7.5 % in one sigma against 5 (failure
+       note on the ring line and the DAC level).
    * - R42
      - With the modulator term taken at the worst DAC step over 16 seeds
        the jitter estimate at tt was 5.15 ps. The DAC's gain moved 14.8 %
@@ -442,11 +453,13 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - A DAC line with its own self-biased Vgs/R reference, a start-up and a
        620-fin diode, and DAC units at 480 nm: gain sigma 1.86 % at tt.
        Ring stages three times wider gave 4.39 to 4.48 ps but missed the
-       creep row, so they were not kept.
-     - ``model`` bench, signoff sim of 2026-12-22 (commit cce38df): 5.01 ps
-       at tt, unmet and listed in ``signoff/pending``. The ``ring`` bench
-       met every row at tt, ss and ff on the same commit, the ss kick ratio
-       included (0.876).
+       creep row, so they were not kept. The ring's control path at twice
+       its devices, the ring line's filter at 32 pF and the proportional
+       path at 260 uA (bandwidth 11.8 MHz at tt) took the estimate to
+       4.30 ps.
+     - ``model`` bench, signoff sim of 2026-12-23 (commit 884e1aa): 4.30 ps
+       at tt (4.07 at ss, 4.59 at ff). The ``ring`` bench met every row at
+       tt, ss and ff on commit 8be9927, the kick ratio at least 0.851.
    * - R43
      - Over 16 seeds the net pulse in lock is 53.4, 57.1 and 48.6 ps at tt,
        ss and ff against 22, from the PFD's kit flip-flops.

@@ -91,3 +91,14 @@ former mirror), so part of the loss is not explained yet. The PTAT core and
 the shared followers, which also set the DAC line, were drawn in that run,
 and a run with only the ring and its line drawn was not made. The band units
 (28 fins, 4.7 mV in one sigma) are unchanged.
+
+**Later.** Every control device of the ring was doubled for the jitter
+estimate, which took the band units to 56 fins, and the base then rose to
+1856 fins. The ring mismatch bench gave a least overlap of 19.1, 3.9 and
+18.2 % at tt, ss and ff, band 0 code 1 at most 3.44, 2.97 and 3.99 GHz, and
+band 31 code 14 at least 7.35, 6.16 and 7.95 GHz over the seeds
+(``signoff sim signoff/ustrel.toml ring_mismatch`` on 2026-12-23, commit
+8be9927), so its three rows are met. With the base at 1768 fins band 31
+code 14 reached only 5.97 GHz at ss. The ring line's current still spreads
+7.5 % in one sigma at ss against the architecture's 5 %, so the ff low end
+keeps only 0.2 % of margin.

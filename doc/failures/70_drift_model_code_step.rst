@@ -92,6 +92,7 @@ a ps a cycle of that scatter. The run's cycles after the second step
 -0.21 ps a cycle in the four runs with the same model, close to the window
 before the first step, so the window was not changed.
 
-**Open.** The new method has not yet been run by the loop bench itself at
-any corner. The figures above come from the saved waves of runs made before
-it.
+**Loop bench.** With the check gating the lock flag, the loop bench gave
+-0.55, -0.65 and -0.01 ps a cycle at tt, ss and ff and locked at every
+corner (``signoff sim signoff/ustrel.toml loop`` on 2026-12-23, commit
+93595ff, transistors).
