@@ -46,14 +46,16 @@ corner within the range shown.
        55 / 51 / 67 min before the rate runs; with the gain schedule's
        longer settling run 23 to 25 min of wall time a corner beside the other loop
        benches (signoff sim, commit cce38df)
-     - 37.9 / 35.9 / 39.3 min in the CI run of commit 566542f (31.0 /
-       28.5 / 38.2 before the rate runs and the longer settling run)
+     - 31.7 / 31.4 / 39.0 min in the CI run of commit 15034bd, with 42 /
+       41 / 52 min of CPU over its two processes, above the plan (37.9 /
+       35.9 / 39.3 min of wall in the CI run of commit 566542f)
    * - ``ring``
      - 40 to 44 ring settings
      - 1
      - 12
-     - 27.5 / 27.6 / 28.3 min; in CI 25.1 / 24.3 / 25.1
-     - 32.9 / 31.4 / 32.9 min
+     - 27.5 / 27.6 / 28.3 min; in CI 25.1 / 24.3 / 25.1; in the CI run of
+       commit 15034bd the bench's own count gave 13.0 / 13.0 / 14.9 min
+     - 32.9 / 31.4 / 32.9 min (commit 566542f)
    * - ``ring_mismatch``
      - 5 nominal ring transients for the current-to-rate curve, then DC
        operating points of 16 seeds at the bands that touch 4 to 6 GHz and
@@ -61,15 +63,17 @@ corner within the range shown.
      - 1
      - 10
      - 2.8 / 2.9 / 4.6 min (signoff sim of 2026-12-22, commit cce38df,
-       beside three loop benches); in CI 3.6 / 3.4 / 5.7 min
-     - CI run of commit 566542f
+       beside three loop benches); in CI 3.6 / 3.4 / 5.7 min (commit
+       566542f) and 2.4 / 2.7 / 4.4 min (commit 15034bd)
+     - 2.5 / 2.8 / 4.5 min (CI run of commit 15034bd)
    * - ``model``
      - 10 ring settings, ISF transient, 16 ``.noise`` bias points, control
        ``.noise``, modulator and Icarus lock runs
      - 1
      - 8
-     - 5.4 / 6.0 / 7.7 min; in CI 6.0 / 5.6 / 6.0
-     - 8.1 / 7.4 / 8.4 min
+     - 5.4 / 6.0 / 7.7 min; in CI 6.0 / 5.6 / 6.0; 4.1 / 4.3 / 5.6 min in
+       the CI run of commit 15034bd
+     - 8.1 / 7.4 / 8.4 min; 5.5 / 5.2 / 6.1 min (commit 15034bd)
    * - ``pfd``
      - DC sweep of held paths, one transient of the pulse cases
      - 1
@@ -251,6 +255,13 @@ once.
 
 3. CI run
 =========
+
+``.ci/run`` ran on 2026-12-23 on a clean clone of commit 15034bd with an
+empty HOME on this eight-core machine with nothing else running. It passed
+(exit 0) in 2364 s, 39.4 minutes, of which ``signoff run`` took 2341 s, and
+ended in SIGNOFF OPEN with 36 of 45 spec items passed. The loop bench at ff
+set the wall time with 2340 s. The earlier run below is kept for the
+comparison of the block decks.
 
 ``.ci/run`` ran on 2026-12-22 on a clean clone of commit 1340341 with an
 empty HOME, on this eight-core machine with nothing else running. It

@@ -325,6 +325,78 @@ estimate was 4.39 to 4.48 ps at tt, but that ring missed its creep row (see
 the failure note on the ring's start-up creep), so the stages kept their
 width.
 
+4.2. Control path at twice its devices and 260 uA of Ip
+--------------------------------------------------------
+
+The ring's control path then doubled every device (so the control current
+carries about eight times a starver's current), the ring line's filter
+capacitor went from 8 to 32 pF, and the proportional current rose from 200
+to 260 uA at gain 1, which raises the bandwidth. The next table gives the
+model bench in the CI run of commit 15034bd on 2026-12-23 (``signoff
+run``, each figure the model fed by schematic simulations of its corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench)
+     - tt
+     - ss
+     - ff
+   * - Bandwidth at 4 and 6 GHz (MHz)
+     - 11.80, 11.97
+     - 8.51, 8.61
+     - 14.45, 14.86
+   * - Kv (GHz/V)
+     - 8.68
+     - 6.67
+     - 10.25
+   * - Worst DAC step around the operating code over 16 seeds (nominal steps)
+     - 1.21
+     - 1.14
+     - 1.25
+   * - Jitter, ring stages from the ISF (ps)
+     - 2.75
+     - 3.19
+     - 2.51
+   * - Jitter, ring control current (ps)
+     - 1.34
+     - 1.56
+     - 1.15
+   * - Jitter, bias lines (ps)
+     - 0.43
+     - 0.36
+     - 0.54
+   * - Jitter, DAC on vctl (ps)
+     - 0.62
+     - 0.62
+     - 0.63
+   * - Jitter, modulator at the worst DAC step (ps)
+     - 2.73
+     - 1.83
+     - 3.55
+   * - Jitter, bang-bang wander of the integral path (ps)
+     - 0.44
+     - 0.30
+     - 0.33
+   * - Integrated jitter, 1 to 100 MHz at 6 GHz (ps)
+     - 4.20
+     - 4.07
+     - 4.59
+   * - Lock time at 250 MHz (us)
+     - 4.08
+     - 4.08
+     - 4.33
+
+At tt the estimate is 4.20 ps, within the 4.5 ps margin of the 5 ps row.
+The model bench at tt gave 4.62 ps with the control path and filter alone
+(``signoff sim signoff/ustrel.toml model --corner tt`` on 2026-12-23,
+commit e826bfe): the control current's share fell from 2.12 to 1.50 ps and
+the bias lines' from 1.49 to 0.52 ps, most of it the ring line's filter
+resistor. The higher bandwidth then took the ring's terms down further.
+The ring stages' width was left alone, because wider stages put more
+capacitance on the ring's current node and missed the creep row.
+
 5. Committed fits
 =================
 

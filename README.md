@@ -22,46 +22,46 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from transistor-level schematics with estimated wire loads, run by the CI run of commit 566542f on 2026-12-22 (`signoff run` on a clean clone, described in section 5), and from the z-domain model fed by the model bench's own schematic runs at the same corner. No extraction exists. The table lists each figure against its limit and names the bench that made it in that run.
+The figures below come from transistor-level schematics with estimated wire loads, run by the CI run of commit 15034bd on 2026-12-23 (`signoff run` on a clean clone, described in section 5), and from the z-domain model fed by the model bench's own schematic runs at the same corner. No extraction exists. The table lists each figure against its limit and names the bench that made it in that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency, band 0 code 1 (GHz) | 2.78 | 2.50 | 3.14 | at most 4.0 | ring bench |
-| Highest output frequency, band 31 code 14 (GHz) | 8.35 | 7.26 | 9.42 | at least 6.0 | ring bench |
-| Least band overlap over 4 to 6 GHz (%) | 70.2 | 36.3 | 91.8 | at least 15 | ring bench |
-| Band step at 6 GHz (MHz) | 174 | 148 | 194 | | ring bench |
-| DAC reach at 4 / 6 GHz (band steps) | 1.70 / 1.71 | 1.37 / 1.39 | 1.92 / 1.92 | at least 1.3 (architecture) | ring bench |
-| Kv at 4 / 6 GHz (GHz/V) | 8.55 / 8.71 | 6.63 / 6.70 | 9.98 / 10.30 | | ring bench |
-| Proportional kick up / down at gain 1.5, codes 0 and 15, both starting states of the bias (MHz) | 891 to 954 / 973 to 1008 | 647 to 703 / 704 to 748 | 1127 to 1191 / 1182 to 1227 | | ring bench |
-| Kick ratio, codes 0 and 15, both starting states | 0.886 to 0.977 | 0.876 to 0.982 | 0.922 to 1.004 | 0.8 to 1.25 | ring bench |
-| Worst rate creep while read (MHz/ns) | 0.28 | 0.21 | 0.45 | at most 1 | ring bench |
-| Least band overlap over 4 to 6 GHz with mismatch, worse of worst seed and mean less 3 sigma (%) | 17.3 | -8.3, unmet | 8.1 | at least 0 | ring mismatch bench, 16 seeds |
-| Band 0 code 1, highest seed / band 31 code 14, lowest seed (GHz) | 3.29 / 7.18 | 2.85 / 5.99, unmet | 3.80 / 7.78 | at most 4.0 / at least 6.0 | ring mismatch bench, 16 seeds |
+| Lowest output frequency, band 0 code 1 (GHz) | 3.03 | 2.71 | 3.40 | at most 4.0 | ring bench |
+| Highest output frequency, band 31 code 14 (GHz) | 8.57 | 7.45 | 9.66 | at least 6.0 | ring bench |
+| Least band overlap over 4 to 6 GHz (%) | 70.3 | 36.4 | 91.9 | at least 15 | ring bench |
+| Band step at 6 GHz (MHz) | 173 | 148 | 193 | | ring bench |
+| DAC reach at 4 / 6 GHz (band steps) | 1.70 / 1.71 | 1.36 / 1.39 | 1.92 / 1.93 | at least 1.3 (architecture) | ring bench |
+| Kv at 4 / 6 GHz (GHz/V) | 8.51 / 8.68 | 6.59 / 6.68 | 9.87 / 10.26 | | ring bench |
+| Proportional kick up / down at gain 1.5, codes 0 and 15, both starting states of the bias (MHz) | 1098 to 1191 / 1194 to 1279 | 796 to 874 / 862 to 945 | 1400 to 1499 / 1437 to 1552 | | ring bench |
+| Kick ratio, codes 0 and 15, both starting states | 0.859 to 0.995 | 0.851 to 0.999 | 0.906 to 1.039 | 0.8 to 1.25 | ring bench |
+| Worst rate creep while read (MHz/ns) | 0.30 | 0.15 | 0.52 | at most 1 | ring bench |
+| Least band overlap over 4 to 6 GHz with mismatch, worse of worst seed and mean less 3 sigma (%) | 19.1 | 3.9 | 18.2 | at least 0 | ring mismatch bench, 16 seeds |
+| Band 0 code 1, highest seed / band 31 code 14, lowest seed (GHz) | 3.44 / 7.35 | 2.97 / 6.16 | 3.99 / 7.95 | at most 4.0 / at least 6.0 | ring mismatch bench, 16 seeds |
 | Reference buffer rising edge (ps) | 7.4 | 11.5 | 5.1 | at most 20 | reference buffer deck |
 | Bias filter at 1 MHz, least of four lines (dB) | 26.1 | 28.9 | 22.8 | at least 20 | bias deck |
-| Bias lines after the settle wait, worst (mV) | 0.0019 | 0.090 | 0.0010 | at most 1 | bias deck |
-| Leakage drop across a filter resistor, worst (mV) | 0.76 | 2.04 | 0.33 | at most 5 | bias deck |
+| Bias lines after the settle wait, worst (mV) | 0.0017 | 0.093 | 0.0009 | at most 1 | bias deck |
+| Leakage drop across a filter resistor, worst (mV) | 0.76 | 2.19 | 0.33 | at most 5 | bias deck |
 | BBPD threshold, fb minus ref, at the transistor deck's step / at 5 ps (ps) | -3.24 (2 ps) / -3.55 | -6.46 (2 ps) / -6.47 | -1.69 (1 ps) / -1.82 | every edge simulates and decides | BBPD skew deck |
 | Trim step at code 32 (ps) | 0.30 | 0.55 | 0.16 | at most 0.667 | trim deck |
 | Trim range, codes 0 to 63 (%) | 33.3 | 57.7 | 18.2 | at least 16 | trim deck |
 | Buffer edge at the sampling switch, rise / fall (ps) | 5.0 / 4.5 | 8.2 / 7.0 | 3.4 / 3.0 | at most 15 | buffer deck |
-| Net pulse in lock over 16 mismatch seeds (ps) | 50.7 | 60.4 | 45.9 | at most 22, unmet | detector bench |
+| Net pulse in lock over 16 mismatch seeds (ps) | 48.9 | 56.9 | 46.8 | at most 22, unmet | detector bench |
 | Lock (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench |
-| Settling run: start error; error, its margin to the lock band and frequency error over the last 16 cycles; cycle where it settles within 13.3 ps; cycles run | 117 ps; -8.7 ps, 18.0 ps, -109 ppm; 37; 96 | 109 ps; -16.2 ps, 10.5 ps, 0 ppm; 95; 96 | 120 ps; 7.4 ps, 19.2 ps, 87 ppm; 66; 96 | within 26.7 ps and 0.1 % | loop bench, settling run |
-| Transistor run: largest step; count; worst error and its margin before the steps; reference steps | 2 ps; 16 in 14 of 14 cycles; 0.7 ps, 26.0 ps; both pass | 2 ps; 16 in 14 of 14; 3.1 ps, 23.6 ps; both pass | 1 ps; 16 in 14 of 14; 5.5 ps, 21.2 ps; both pass | | loop bench, transistor run |
-| Drift before the first step against the model, with the PFD's offset (ps a cycle) | -0.17 | -0.53 | -1.28, unmet | within 1, not gating | loop bench, transistor run and model |
-| Reference spur (dBc) | -45.7 | -39.5 | -47.5 | at most -33 | loop bench, transistor run |
-| Net proportional pulse in lock (ps) | 3.07 | 3.34 | 0.41 | | loop bench, transistor run |
-| Power at 6 GHz, IP supply (mW) | 3.58 | 2.93 | 4.54 | at most 13 (tt) | loop bench, transistor run |
-| Model against the transistor run, +-30 ps steps (%) | 4.5 | 7.5 | 7.2 | at most 20 | loop bench, transistor run and model |
-| Loop bandwidth at 4 / 6 GHz (MHz) | 9.44 / 9.58 | 6.87 / 6.93 | 11.58 / 11.87 | 6 to 20 | model bench |
-| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 5.01, unmet | 4.99 | 5.36 | at most 5 (tt) | model bench: .noise and ISF estimate |
-| of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 3.07 / 2.12 / 2.87 / 1.49 / 0.73 | 3.53 / 2.45 / 1.92 / 1.42 / 0.72 | 2.70 / 1.82 / 3.78 / 1.70 / 0.75 | | model bench |
+| Settling run: start error; error, its margin to the lock band and frequency error over the last 16 cycles; cycle where it settles within 13.3 ps; overshoot; cycles run | 112 ps; -5.3 ps, 21.4 ps, -175 ppm; 35; 20.0 ps; 90 | 112 ps; -15.7 ps, 10.9 ps, -121 ppm; 87; 18.9 ps; 96 | 119 ps; -18.2 ps, 8.5 ps, -105 ppm; 74; 28.2 ps; 86 | within 26.7 ps and 0.1 % | loop bench, settling run |
+| Transistor run: largest step; count; worst error and its margin before the steps; reference steps | 2 ps; 16 in 14 of 14 cycles; 8.5 ps, 18.2 ps; both pass | 2 ps; 16 in 14 of 14; 7.9 ps, 18.7 ps; both pass | 1 ps; 16 in 14 of 14; 2.0 ps, 24.6 ps; both pass | | loop bench, transistor run |
+| Drift before the first step against the model on the run's own codes, code step and PFD offset (ps a cycle) | -0.55 | -0.65 | -0.01 | within 1, gates the lock flag | loop bench, transistor run and model |
+| Reference spur (dBc) | -48.8 | -44.8 | -43.6 | at most -33 | loop bench, transistor run |
+| Net proportional pulse in lock (ps) | -3.73 | 0.82 | 2.87 | | loop bench, transistor run |
+| Power at 6 GHz, IP supply (mW) | 5.31 | 4.40 | 6.71 | at most 13 (tt) | loop bench, transistor run |
+| Model against the transistor run, +-30 ps steps (%) | 9.3 | 10.2 | 13.9 | at most 20 | loop bench, transistor run and model |
+| Loop bandwidth at 4 / 6 GHz (MHz) | 11.80 / 11.97 | 8.51 / 8.61 | 14.45 / 14.86 | 6 to 20 | model bench |
+| Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 4.20 | 4.07 | 4.59 | at most 5 (tt) | model bench: .noise and ISF estimate |
+| of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 2.75 / 1.34 / 2.73 / 0.43 / 0.62 | 3.19 / 1.56 / 1.83 / 0.36 / 0.62 | 2.51 / 1.15 / 3.55 / 0.54 / 0.63 | | model bench |
 | DAC gain sigma over 16 mismatch seeds (%) | 1.86 | 1.37 | 2.49 | 3 (architecture) | model bench |
-| Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.08 | at most 5 | model bench with the RTL in Icarus |
+| Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.33 | at most 5 | model bench with the RTL in Icarus |
 | Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The loop runs at the highest proportional gain, 1.5 times Ip. The integral path follows a gain schedule that the logic and the loop decks share: each acquisition and band move starts at the tracking KI (8/1024 of a DAC LSB), rises to 64/1024 after 24 cycles of one bb sign and halves at each later change of bb. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, starts about 110 ps from lock, co-simulates that schedule and runs for the model's slowest settle plus the judged window, at most 96 cycles. It locks at every corner, but settles within half the lock band only at cycles 37, 95 and 66 at tt, ss and ff, against 32 in the architecture's schedule target, and its overshoot at ff is 26 ps against 20. The transistor run starts in lock at a preset interpolated between rate runs at the two codes around it, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held. Its drift against the model before the steps is printed but does not gate the lock flag, because the model answers a one-cycle modulator code blip about 4 ps harder than the ring (failure note on the transistor run's drift). The power excludes the logic, which has no netlist yet. The lock transient of both loop runs at tt is in `doc/lock_transient.png`, from the CI run above. The tuning curves in `doc/tuning_curves.png` come from an earlier ring bench run at tt, before the DAC line and ring line changed. The jitter estimate misses its row at tt by a few hundredths of a ps, the ring mismatch rows miss at ss, and the duty-cycle rows, the net pulse, the flow's rows, the four faults, the crossings and the doubled-wire loop runs are open. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The loop runs at the highest proportional gain, 1.5 times Ip. The integral path follows a gain schedule that the logic and the loop decks share: each acquisition and band move starts at the tracking KI (8/1024 of a DAC LSB), rises to 64/1024 after 24 cycles of one bb sign and halves at each later change of bb. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, starts about 110 ps from lock from the operating point at the code where that oscillator was measured, co-simulates that schedule and runs for the model's slowest settle plus the judged window, at most 96 cycles. It locks at every corner within 0.3 of a code of its preset, but settles within half the lock band only at cycles 35, 87 and 74 at tt, ss and ff, against 32 in the architecture's schedule target, and its overshoot at ff is 28 ps against 20. The transistor run starts in lock at a preset interpolated between rate runs at the two codes around it, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held, each judged on its own response. Its drift before the steps against the model, which takes the code step, the code's arrival and the PFD's offset from the run's own cycles, gates the lock flag. The power excludes the logic, which has no netlist yet. The lock transient of both loop runs at tt is in `doc/lock_transient.png`, from the CI run above. The tuning curves in `doc/tuning_curves.png` come from an earlier ring bench run at tt, before the DAC line and ring line changed. The jitter estimate at tt is 4.20 ps, within the 4.5 ps margin. The ring mismatch rows are met, with 0.2 % of margin at the low end at ff, because the ring line's current still spreads about 7.5 % in one sigma against the architecture's 5 %. The duty-cycle rows, the net pulse, the flow's rows, the four faults, the crossings and the doubled-wire loop runs are open. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
@@ -88,4 +88,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-22 on a clean clone of commit 566542f with an empty HOME on an otherwise idle eight-core machine, passed 523 tests and ended in SIGNOFF OPEN with exit 0 after 2570 s (43 minutes, signoff run 2545 s), with 33 of 45 items passed and every failing item on `signoff/pending`. `lock_corners`, `ref_spur` and `model_agreement` were met at tt, ss and ff again. The jitter estimate (5.01 ps at tt), the two ring mismatch rows at ss, the net pulse, the duty-cycle rows (the corrector bench still stops at tt and ff) and the flow's rows were open. The loop bench set the wall time (2272, 2152 and 2358 s at tt, ss and ff). Each bench's CPU against its budget is in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-23 on a clean clone of commit 15034bd with an empty HOME on an otherwise idle eight-core machine, passed 550 tests and ended in SIGNOFF OPEN with exit 0 after 2364 s (39 minutes, signoff run 2341 s), with 36 of 45 items passed and every failing item on `signoff/pending`. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and `jitter` were met, as were the three ring mismatch rows at tt, ss and ff. The net pulse, the duty-cycle rows (the corrector bench still stops at tt and ff) and the flow's rows were open. The loop bench set the wall time (1901, 1886 and 2340 s at tt, ss and ff). Each bench's CPU against its budget is in `doc/cpu_time.rst`.
