@@ -383,8 +383,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - CI run of commit 566542f: ``lock_corners``, ``ref_spur`` and
        ``model_agreement`` met at tt, ss and ff again, ``jitter`` at 5.01 ps
        at tt. ``loop`` and ``model`` benches, signoff sim of 2026-12-23
-       (commits 93595ff and 884e1aa): all four met, jitter 4.30 ps at tt,
-       and none is on ``signoff/pending``.
+       (commit 93595ff) and the CI run of commit 15034bd: all four met at
+       every corner they name, jitter 4.20 ps at tt, and none is on
+       ``signoff/pending``.
    * - R39
      - The settling run wound the integral up by about one LSB on the
        acquisition KI and ended outside the lock band at ss (-32.5 ps), and
@@ -457,8 +458,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
        its devices, the ring line's filter at 32 pF and the proportional
        path at 260 uA (bandwidth 11.8 MHz at tt) took the estimate to
        4.30 ps.
-     - ``model`` bench, signoff sim of 2026-12-23 (commit 884e1aa): 4.30 ps
-       at tt (4.07 at ss, 4.59 at ff). The ``ring`` bench met every row at
+     - ``model`` bench in the CI run of commit 15034bd: 4.20 ps at tt (4.07
+       at ss, 4.59 at ff), DAC gain sigma 1.86 % at tt. The ``ring`` bench met every row at
        tt, ss and ff on commit 8be9927, the kick ratio at least 0.851.
    * - R43
      - Over 16 seeds the net pulse in lock is 53.4, 57.1 and 48.6 ps at tt,
