@@ -1152,6 +1152,13 @@ def code_arrival(wave, ref_edges, vdd):
     return float(np.mean(delays)) if delays else None
 
 
+def start_point(code, lower, low_hz, step_hz):
+    """The DAC code the transistor run starts from, the preset rounded, and the rate
+    runs' rate there, from the lower run's rate and the step between the two."""
+    start = int(round(min(max(code, 0.0), 15.0)))
+    return {"start_code": start, "start_hz": low_hz + (start - lower) * step_hz}
+
+
 def drift_model(preset, kicks, step, delay, tau):
     """Ring fit of the drift check: the rate run at the start code, the run's own step, the code's delay and the pole."""
     code = preset["start_code"] + (TARGET_GHZ * 1e9 - preset["start_hz"]) / step
@@ -1322,8 +1329,7 @@ def main():
     rates = open_rates(runner, vdd, preset, nodes_at)
     preset["code"] = rates["code"]
     preset["open_step_hz"] = rates["step_hz"]
-    preset["start_code"] = int(round(min(max(preset["code"], 0.0), 15.0)))
-    preset["start_hz"] = rates["low"]["rate"] + (preset["start_code"] - rates["lower"]) * rates["step_hz"]
+    preset.update(start_point(preset["code"], rates["lower"], rates["low"]["rate"], rates["step_hz"]))
     figures.update({"preset_code_corrected": preset["code"], "open_rates_settled": int(rates["settled"]),
                     "open_code_step_mhz": rates["step_hz"] / 1e6})
     for label, level in (("low", rates["lower"]), ("high", rates["lower"] + 1)):
@@ -1468,8 +1474,7 @@ def rejudge(folder):
     preset = {"band": int(printed["preset_band"]), "code": printed["preset_code_corrected"],
               "code_step_hz": printed["preset_code_step_mhz"] * 1e6, "kv_ghz_per_v": printed["preset_kv_ghz_per_v"],
               "open_step_hz": step}
-    preset["start_code"] = int(round(min(max(preset["code"], 0.0), 15.0)))
-    preset["start_hz"] = printed["open_low_ghz"] * 1e9 + (preset["start_code"] - lower) * step
+    preset.update(start_point(preset["code"], lower, printed["open_low_ghz"] * 1e9, step))
     runner = Runner(None, None, folder)
     response = ring_response(runner, pulse_plan())
     plan = transistor_plan(open_figures(runner, vdd))

@@ -403,33 +403,8 @@ def step_delay(times, advance, t_step):
     return float(slope), float(-intercept / slope - t_step)
 
 
-def area_delay(time, value, baseline, t_step, t_stop):
-    """Delay of a first-order settling step, from the area it lacks against an ideal step.
-
-    value and baseline share the time points; their difference is taken as zero
-    before t_step and as settled by t_stop, its final value the mean over the
-    last tenth of the window.
-    """
-    time = _increasing(time, "time")
-    value, baseline = _samples(value, "value", 2), _samples(baseline, "baseline", 2)
-    _same_length(time, value, baseline)
-    t_step, t_stop = _number(t_step, "t_step"), _number(t_stop, "t_stop")
-    if not time[0] <= t_step < t_stop <= time[-1]:
-        raise MeasureError(f"window {t_step:.4e} to {t_stop:.4e} s is empty or outside the record")
-
-    inside = (time >= t_step) & (time <= t_stop)
-    t, delta = time[inside], (value - baseline)[inside]
-    if t.size < 10:
-        raise MeasureError(f"{t.size} samples in the step window, 10 needed")
-    final = float(np.mean(delta[t >= t_stop - 0.1 * (t_stop - t_step)]))
-    if final == 0:
-        raise MeasureError("the step has no final value")
-    area = float(np.sum(0.5 * (delta[1:] + delta[:-1]) * np.diff(t)))
-    return (t[-1] - t_step) - area / final
-
-
-def area_between(time, value, baseline, start, stop):
-    """Area of value less baseline from start to stop (V s), trapezoidal on the shared time points."""
+def _difference_in(time, value, baseline, start, stop, minimum):
+    """Times and value less baseline from start to stop, at least `minimum` samples."""
     time = _increasing(time, "time")
     value, baseline = _samples(value, "value", 2), _samples(baseline, "baseline", 2)
     _same_length(time, value, baseline)
@@ -437,10 +412,32 @@ def area_between(time, value, baseline, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.4e} to {stop:.4e} s is empty or outside the record")
     inside = (time >= start) & (time <= stop)
-    t, delta = time[inside], (value - baseline)[inside]
-    if t.size < 2:
-        raise MeasureError(f"{t.size} samples in the window, 2 needed")
-    return float(np.sum(0.5 * (delta[1:] + delta[:-1]) * np.diff(t)))
+    if np.count_nonzero(inside) < minimum:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in the window, {minimum} needed")
+    return time[inside], (value - baseline)[inside]
+
+
+def _trapezoid(t, values):
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(t)))
+
+
+def area_delay(time, value, baseline, t_step, t_stop):
+    """Delay of a first-order settling step, from the area it lacks against an ideal step.
+
+    value and baseline share the time points; their difference is taken as zero
+    before t_step and as settled by t_stop, its final value the mean over the
+    last tenth of the window.
+    """
+    t, delta = _difference_in(time, value, baseline, t_step, t_stop, 10)
+    final = float(np.mean(delta[t >= t_stop - 0.1 * (t_stop - t_step)]))
+    if final == 0:
+        raise MeasureError("the step has no final value")
+    return (t[-1] - t_step) - _trapezoid(t, delta) / final
+
+
+def area_between(time, value, baseline, start, stop):
+    """Area of value less baseline from start to stop (V s), trapezoidal on the shared time points."""
+    return _trapezoid(*_difference_in(time, value, baseline, start, stop, 2))
 
 
 def decay_rates(errors):

@@ -487,3 +487,10 @@ def test_pulse_level_refuses_garbled_input():
         loop.pulse_level([20e-12, 40e-12], [1e-12, float("nan")])
     with pytest.raises(measure.MeasureError):
         loop.pulse_level([20e-12, 20e-12], [1e-12, 2e-12])
+
+
+def test_start_point_rounds_the_preset_and_takes_that_run_rate():
+    assert loop.start_point(5.4, 5, 5.99e9, 20e6) == {"start_code": 5, "start_hz": 5.99e9}
+    assert loop.start_point(5.6, 5, 5.99e9, 20e6) == {"start_code": 6, "start_hz": pytest.approx(6.01e9)}
+    assert loop.start_point(-0.7, 0, 5.99e9, 20e6)["start_code"] == 0
+    assert loop.start_point(15.8, 14, 5.99e9, 20e6)["start_code"] == 15
