@@ -260,8 +260,11 @@ once.
 empty HOME on this eight-core machine with nothing else running. It passed
 (exit 0) in 2364 s, 39.4 minutes, of which ``signoff run`` took 2341 s, and
 ended in SIGNOFF OPEN with 36 of 45 spec items passed. The loop bench at ff
-set the wall time with 2340 s. The earlier run below is kept for the
-comparison of the block decks.
+set the wall time with 2340 s. A second run on a clean clone of commit
+acd70c5 the same day gave the same figures but took 2958 s, 49.3 minutes
+(signoff run 2931 s, the loop bench at ff 2930 s), with every deck about a
+quarter slower, so the loop bench's wall time sits close to the 50-minute
+aim. The earlier run below is kept for the comparison of the block decks.
 
 ``.ci/run`` ran on 2026-12-22 on a clean clone of commit 1340341 with an
 empty HOME, on this eight-core machine with nothing else running. It

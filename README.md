@@ -88,4 +88,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-23 on a clean clone of commit 15034bd with an empty HOME on an otherwise idle eight-core machine, passed 550 tests and ended in SIGNOFF OPEN with exit 0 after 2364 s (39 minutes, signoff run 2341 s), with 36 of 45 items passed and every failing item on `signoff/pending`. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and `jitter` were met, as were the three ring mismatch rows at tt, ss and ff. The net pulse, the duty-cycle rows (the corrector bench still stops at tt and ff) and the flow's rows were open. The loop bench set the wall time (1901, 1886 and 2340 s at tt, ss and ff). Each bench's CPU against its budget is in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-23 on a clean clone of commit acd70c5 with an empty HOME on an otherwise idle eight-core machine, passed 551 tests and ended in SIGNOFF OPEN with exit 0 after 2958 s (49 minutes, signoff run 2931 s), with 36 of 45 items passed and every failing item on `signoff/pending`. Every figure matched the run of commit 15034bd, on which the results of section 2 were recorded and which took 2364 s, but each deck ran about a quarter slower on the machine that time. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and `jitter` were met, as were the three ring mismatch rows at tt, ss and ff. The net pulse, the duty-cycle rows (the corrector bench still stops at tt and ff) and the flow's rows were open. The loop bench set the wall time (2476, 2412 and 2930 s at tt, ss and ff in the run of acd70c5). Each bench's CPU against its budget is in `doc/cpu_time.rst`.
