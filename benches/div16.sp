@@ -32,10 +32,11 @@ xsa    0 vdd fb sa INVx2_ASAP7_75t_R
 cfb    fb 0  {1f*wire*cfac}
 xd2    0 vdd div2 d2 INVx1_ASAP7_75t_R
 
-* KLU is used because the default solver stalls on the kit flip-flops at the
-* fast corner with steps of 4 ps. With KLU, steps of 5 ps still stopped the
-* 2 and 4 GHz runs at ff.
-.option method=trap klu
+* Gear integration, because the trapezoidal rule leaves the kit cells'
+* extracted networks ringing from step to step on the ideal sources, which
+* stopped the 4 GHz run at ff with doubled wires. KLU, because the default
+* solver stalled on the kit flip-flops at ff with steps of 4 ps.
+.option method=gear klu
 
 .control
 set num_threads=1
