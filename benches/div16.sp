@@ -15,7 +15,11 @@ vdut   vdddut 0  pwl(0 0 40p {vdd})
 * ---------------------------------------------------------------- stimulus
 * rst is released in a low phase of ck, so the first rising edge after it
 * finds the first stage precharged.
-vck    cksrc  0  pulse(0 {vdd} 0 20p 20p {tck/2-20p} {tck})
+* The kit clock driver is fed through 2 kOhm. Straight from the ideal source
+* its step collapsed at ff (4 GHz with doubled wires on the trapezoidal rule,
+* 2 GHz with single wires on gear).
+vck    ckpulse 0      pulse(0 {vdd} 0 20p 20p {tck/2-20p} {tck})
+rck    ckpulse cksrc  2k
 xckb   0 vdd cksrc ckb INVx2_ASAP7_75t_R
 xck    0 vdd ckb   ck  INVx3_ASAP7_75t_R
 vrst   rstsrc 0  pwl(0 0 {trel} 0 {trel+20p} {vdd})
@@ -33,8 +37,7 @@ cfb    fb 0  {1f*wire*cfac}
 xd2    0 vdd div2 d2 INVx1_ASAP7_75t_R
 
 * Gear integration, because the trapezoidal rule leaves the kit cells'
-* extracted networks ringing from step to step on the ideal sources, which
-* stopped the 4 GHz run at ff with doubled wires. KLU, because the default
+* extracted networks ringing from step to step. KLU, because the default
 * solver stalled on the kit flip-flops at ff with steps of 4 ps.
 .option method=gear klu
 
