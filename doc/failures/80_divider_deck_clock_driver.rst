@@ -41,8 +41,8 @@ divider itself divided correctly in every run that finished.
 
 **Fix.** The deck integrates with gear and keeps KLU, as the ring and loop
 decks do, and the clock driver is fed through 2 kOhm, as the fitted
-oscillator feeds its fb buffer in the settling deck. The divider is unchanged. With
-both, the whole deck divided by 16 at every frequency from 2 to 12 GHz at
-tt, ss and ff with single and doubled wires (ngspice runs of the bench's
-own decks). The divider power at 6 GHz at tt with single wires moved from
-18.26 uW on the trapezoidal rule to 18.37 uW.
+oscillator feeds its fb buffer in the settling deck. The divider is
+unchanged. With both, the whole deck divided by 16 at every frequency from 2
+to 12 GHz at tt, ss and ff with single and doubled wires (ngspice runs of
+the bench's own decks). The divider power at 6 GHz at tt with single wires
+moved from 18.26 uW on the trapezoidal rule to 18.37 uW.
