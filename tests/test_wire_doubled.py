@@ -224,3 +224,40 @@ def test_rows_of_the_project_configuration_carry_their_limits():
     assert (rows["range_high"].low, rows["range_high"].high) == (6.0, None)
     assert (rows["clkbuf_rise"].low, rows["clkbuf_rise"].high) == (None, 15)
     assert rows["power"].corners == ("tt",)
+
+
+# ---------------------------------------------------------------- loop rows
+LOOP_ROWS = [report.Row("lock_typical", "loop", "locked", 1, None, corners=("tt",)),
+             report.Row("lock_corners", "loop", "locked", 1, None),
+             report.Row("ref_spur", "loop", "spur_dbc", None, -33, "dBc")]
+
+
+def loop_run(folder, name, locked, spur):
+    _, corner, load = report.split_name(name)
+    where = f"{corner} wire={load:.1f}"
+    values = (f"row,where,value,unit,netlist\nlock_corners,{where},{locked},,schematic\n"
+              f"ref_spur,{where},{spur},dBc,schematic\n")
+    verdicts = {"lock_typical": locked >= 1, "lock_corners": locked >= 1, "ref_spur": spur <= -33}
+    run = write_run(folder, name, {"locked": locked, "spur_dbc": spur}, values,
+                    status="0" if locked else "1", verdicts=verdicts)
+    folder = next(run.glob("tree/build/signoff/*/spec/loop/*"))
+    (folder / "run.log").rename(folder / "command.log")
+
+
+def test_loop_lock_lost_at_doubled_load_and_typical_row_kept_to_tt(tmp_path):
+    loop_run(tmp_path, "loop_ss_w1", 1, -44.8)
+    loop_run(tmp_path, "loop_ss_w2", 0, -38.0)
+    runs = [report.read_run(tmp_path / name, name, LOOP_ROWS) for name in ("loop_ss_w1", "loop_ss_w2")]
+    assert [run.failure for run in runs] == ["", ""]
+    entries, _ = report.compare(runs, LOOP_ROWS)
+    assert [entry["row"].name for entry in entries] == ["lock_corners", "ref_spur"]
+    lock, spur = entries
+    assert lock["result"] == "lost at wire = 2" and lock["movement"] == pytest.approx(-1.0)
+    assert spur["single"] == pytest.approx((-44.8, 11.8))
+    assert spur["movement"] == pytest.approx(-6.8)
+
+
+def test_loop_run_that_exits_1_with_only_the_typical_row_missed_fails(tmp_path):
+    loop_run(tmp_path, "loop_ss_w2", 1, -38.0)
+    (tmp_path / "loop_ss_w2" / "status").write_text("1\n")
+    assert "exited" in report.read_run(tmp_path / "loop_ss_w2", "loop_ss_w2", LOOP_ROWS).failure
