@@ -933,6 +933,18 @@ def cycle_codes(wave, ref_edges, vdd):
     return code
 
 
+def count_figures(fb_edges, out_edges):
+    """clk_out edges in every fb cycle against the division ratio."""
+    # A clk_out edge can sit within a picosecond of an fb edge, so the windows
+    # are moved half an output period off them (failure note on the edge count).
+    counts, offset = measure.edge_counts(fb_edges, out_edges)
+    return {"transistor_count_ok":        int(bool(np.all(counts == RATIO))),
+            "transistor_cycles_counted":  int(counts.size),
+            "transistor_count_low":       int(counts.min()),
+            "transistor_count_high":      int(counts.max()),
+            "transistor_count_offset_ps": offset * 1e12}
+
+
 def judge_transistor(wave, plan, vdd, kicks, f_out, preset, tau):
     ref_edges, fb_edges, out_edges = loop_edges(wave, plan, vdd)
     times, errors = measure.phase_errors(ref_edges, fb_edges)
@@ -942,10 +954,7 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset, tau):
     figures = {"transistor_start_error_ps": errors[0] * 1e12}
 
     # count over every fb cycle after the first comparison
-    fb_loop = fb_edges[fb_edges > ref_edges[0] - 0.5 * PERIOD]
-    counts = measure.edge_counts(fb_loop, out_edges)
-    figures["transistor_count_ok"] = int(bool(np.all(counts == RATIO)))
-    figures["transistor_cycles_counted"] = int(counts.size)
+    figures.update(count_figures(fb_edges[fb_edges > ref_edges[0] - 0.5 * PERIOD], out_edges))
 
     # lock band while the loop is whole, spur and power over the window before the steps
     band = 0.01 * PERIOD

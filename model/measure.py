@@ -529,13 +529,42 @@ def gap_per_cycle(errors, model):
     return float(np.dot(cycles, gap) / np.dot(cycles, cycles))
 
 
-def edge_counts(fb_edges, out_edges):
-    """Output edges inside each feedback cycle (first edge excluded, last included)."""
+def edge_counts(fb_edges, out_edges, margin=0.25):
+    """Output edges in each feedback cycle, counted between window edges that no output edge is near.
+
+    Every window edge is placed at the same offset from its feedback edge, half
+    an output period from the mean phase of the output edges there. Returns
+    (counts, offset).
+    """
     fb_edges = _increasing(fb_edges, "feedback edges")
     out_edges = _increasing(out_edges, "output edges")
-    if out_edges[0] > fb_edges[0] or out_edges[-1] < fb_edges[-1]:
+    margin = _number(margin, "margin", positive=True)
+    if margin >= 0.5:
+        raise MeasureError(f"margin = {margin} must be under half a period")
+    inside = out_edges[(out_edges >= fb_edges[0]) & (out_edges <= fb_edges[-1])]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} output edges inside the feedback cycles, 2 needed")
+    period = float(np.median(np.diff(inside)))
+
+    # phase of the nearest output edge at each feedback edge, averaged on the circle
+    index = np.clip(np.searchsorted(out_edges, fb_edges), 1, out_edges.size - 1)
+    before, after = out_edges[index - 1] - fb_edges, out_edges[index] - fb_edges
+    nearest = np.where(np.abs(before) < np.abs(after), before, after)
+    phase = period / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * nearest / period)))
+    offset = float(phase - 0.5 * period)
+    bounds = fb_edges + offset
+    if out_edges[0] >= bounds[0] or out_edges[-1] <= bounds[-1]:
         raise MeasureError("output edges do not cover the feedback cycles")
-    return np.diff(np.searchsorted(out_edges, fb_edges, side="right"))
+
+    # An output edge near a window edge could fall in either cycle, so the
+    # count is refused rather than guessed.
+    near = out_edges[(out_edges > bounds[0] - period) & (out_edges < bounds[-1] + period)]
+    index = np.clip(np.searchsorted(bounds, near), 1, bounds.size - 1)
+    gap = np.minimum(np.abs(near - bounds[index - 1]), np.abs(bounds[index] - near))
+    if gap.min() < margin * period:
+        raise MeasureError(f"an output edge lies {gap.min():.3g} s from a window edge, "
+                           f"under {margin:g} of the {period:.4g} s output period")
+    return np.diff(np.searchsorted(out_edges, bounds, side="right")), offset
 
 
 def high_time(time, value, level, points):

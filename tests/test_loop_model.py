@@ -494,3 +494,37 @@ def test_start_point_rounds_the_preset_and_takes_that_run_rate():
     assert loop.start_point(5.6, 5, 5.99e9, 20e6) == {"start_code": 6, "start_hz": pytest.approx(6.01e9)}
     assert loop.start_point(-0.7, 0, 5.99e9, 20e6)["start_code"] == 0
     assert loop.start_point(15.8, 14, 5.99e9, 20e6)["start_code"] == 15
+
+
+def loop_edges(sizes, shifts):
+    """clk_out edges at the target rate and an fb edge after each group of the given sizes, moved by shifts."""
+    out = 0.5e-9 + np.arange(sum(sizes) + 40) / (loop.TARGET_GHZ * 1e9)
+    index = 3 + np.concatenate(([0], np.cumsum(sizes)))
+    return np.asarray(out[index] + np.resize(shifts, index.size)), out
+
+
+def test_count_meets_the_ratio_with_edges_on_either_side_of_fb():
+    fb, out = loop_edges([16] * 15, [0.7e-12, -0.7e-12, 0.04e-12, -0.3e-12])
+    figures = loop.count_figures(fb, out)
+    assert figures["transistor_count_ok"] == 1
+    assert figures["transistor_cycles_counted"] == 15
+    assert figures["transistor_count_low"] == figures["transistor_count_high"] == 16
+    assert figures["transistor_count_offset_ps"] == pytest.approx(-0.5e3 / loop.TARGET_GHZ, abs=1.0)
+
+
+def test_count_misses_on_15_or_17_edges():
+    for sizes in ([16] * 7 + [15] + [16] * 7, [16] * 3 + [17] + [16] * 11):
+        fb, out = loop_edges(sizes, [0.5e-12, -0.5e-12])
+        figures = loop.count_figures(fb, out)
+        assert figures["transistor_count_ok"] == 0
+        assert (figures["transistor_count_low"], figures["transistor_count_high"]) == (min(sizes), max(sizes))
+
+
+def test_count_refuses_missing_edges():
+    fb, out = loop_edges([16] * 15, [0.2e-12])
+    with pytest.raises(measure.MeasureError):
+        loop.count_figures(fb, out[out < fb[-1] - 2e-10])
+    with pytest.raises(measure.MeasureError):
+        loop.count_figures(fb[:1], out)
+    with pytest.raises(measure.MeasureError):
+        loop.count_figures(fb, out[::-1])

@@ -667,14 +667,75 @@ def test_gap_per_cycle_bad_input_raises():
         gap_per_cycle([1.0, "x"], [1.0, 2.0])
 
 
-def test_edge_counts_per_feedback_cycle():
-    out = T_OUT * np.arange(100)
-    fb = out[[3, 19, 35, 50]]
-    assert list(edge_counts(fb, out)) == [16, 16, 15]
+def divided(count=200, start=3, ratio=16, shifts=(0.0,)):
+    """Output edges and the feedback edges at every ratio-th of them, each moved by the next shift."""
+    out = 1e-9 + T_OUT * np.arange(count)
+    index = np.arange(start, count - ratio, ratio)
+    return out, out[index] + np.resize(np.asarray(shifts, dtype=float), index.size)
+
+
+def test_edge_counts_known_answer():
+    out, fb = divided(shifts=[0.3e-12])
+    counts, offset = edge_counts(fb, out)
+    assert list(counts) == [16] * (fb.size - 1)
+    assert offset == pytest.approx(-0.5 * T_OUT - 0.3e-12, abs=1e-15)
+
+    # feedback edges 0.4 of a period after the output edges
+    out, fb = divided(shifts=[0.4 * T_OUT])
+    counts, offset = edge_counts(fb, out)
+    assert list(counts) == [16] * (fb.size - 1)
+    assert offset == pytest.approx(-0.9 * T_OUT, abs=1e-15)
+
+
+def test_edge_counts_with_output_edges_on_the_feedback_edges():
+    shifts = [0.04e-12, -0.75e-12, 0.6e-12, -0.1e-12, 0.2e-12, -0.5e-12]
+    out, fb = divided(shifts=shifts)
+    # counted up to each feedback edge, the same edges give 15 and 17
+    edge_aligned = np.diff(np.searchsorted(out, fb, side="right"))
+    assert 15 in edge_aligned and 17 in edge_aligned
+    counts, offset = edge_counts(fb, out)
+    assert list(counts) == [16] * (fb.size - 1)
+    assert abs(offset + 0.5 * T_OUT) < 1e-12
+
+
+def test_edge_counts_catch_a_wrong_count():
+    out, fb = divided(shifts=[-0.2e-12, 0.3e-12])
+    counts, _ = edge_counts(fb, np.delete(out, 3 + 16 * 2 + 8))
+    assert list(counts[:4]) == [16, 16, 15, 16]
+    counts, _ = edge_counts(fb, np.insert(out, 3 + 16 + 8, out[3 + 16 + 8] - 0.5 * T_OUT))
+    assert list(counts[:3]) == [16, 17, 16]
+
+    # a divider that divides by 15 once and by 17 once
+    out = 1e-9 + T_OUT * np.arange(200)
+    fb = out[[3, 19, 34, 50, 67, 83]] + 0.1e-12
+    counts, _ = edge_counts(fb, out)
+    assert list(counts) == [16, 15, 16, 17, 16]
+
+
+def test_edge_counts_refuse_an_uncertain_window():
+    out, fb = divided(shifts=[0.0, 0.0, 0.45 * T_OUT, 0.0])
+    with pytest.raises(MeasureError):
+        edge_counts(fb, out)
+
+
+def test_edge_counts_bad_input_raises():
+    out, fb = divided(shifts=[0.2e-12])
     with pytest.raises(MeasureError):
         edge_counts(fb, out[10:])
     with pytest.raises(MeasureError):
+        edge_counts(fb, out[:-30])
+    with pytest.raises(MeasureError):
         edge_counts(fb[::-1], out)
+    with pytest.raises(MeasureError):
+        edge_counts(fb[:1], out)
+    with pytest.raises(MeasureError):
+        edge_counts(fb, [])
+    with pytest.raises(MeasureError):
+        edge_counts(fb, np.where(np.arange(out.size) == 50, np.nan, out))
+    with pytest.raises(MeasureError):
+        edge_counts(fb, ["x"] * out.size)
+    with pytest.raises(MeasureError):
+        edge_counts(fb, out, margin=0.5)
 
 
 def pulses(time, width, period=T_REF, delay=0.1e-9):
