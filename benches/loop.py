@@ -936,7 +936,7 @@ def cycle_codes(wave, ref_edges, vdd):
 def count_figures(fb_edges, out_edges):
     """clk_out edges in every fb cycle against the division ratio."""
     # A clk_out edge can sit within a picosecond of an fb edge, so the windows
-    # are moved half an output period off them (failure note on the edge count).
+    # are moved half an output period off them (failure note on the loop edge count).
     counts, offset = measure.edge_counts(fb_edges, out_edges)
     return {"transistor_count_ok":        int(bool(np.all(counts == RATIO))),
             "transistor_cycles_counted":  int(counts.size),

@@ -46,3 +46,43 @@ unchanged. With both, the whole deck divided by 16 at every frequency from 2
 to 12 GHz at tt, ss and ff with single and doubled wires (ngspice runs of
 the bench's own decks). The divider power at 6 GHz at tt with single wires
 moved from 18.26 uW on the trapezoidal rule to 18.37 uW.
+
+**Runs on the bench.** The divider bench was then run at every corner with
+single and doubled wires, each as ``signoff sim signoff/ustrel.toml div16
+--corner C`` (with ``--at wire=2`` for doubled wires) from a copy of the tree
+at commit 8798c10 on 2026-12-23. These are schematic (transistor) runs, and
+their results are given in the next table. Each run divided by 16 at every
+frequency from 2 to 12 GHz, so ``div_ok`` read 1 and the row
+``divider_toggles`` was met, and each took 51 to 70 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wire
+     - div_ok
+     - div_power_uw
+   * - tt
+     - 1
+     - 1
+     - 18.366
+   * - ss
+     - 1
+     - 1
+     - 17.507
+   * - ff
+     - 1
+     - 1
+     - 19.669
+   * - tt
+     - 2
+     - 1
+     - 27.522
+   * - ss
+     - 2
+     - 1
+     - 27.027
+   * - ff
+     - 2
+     - 1
+     - 28.363

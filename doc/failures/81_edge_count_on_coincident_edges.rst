@@ -24,8 +24,50 @@ that moved from 6.3 ps after the first fb edge to 0.7 ps before the last.
 The same saved waves, counted over windows moved by half a clk_out period
 (83.6 ps) from the fb edges, give 16 in each of 14 cycles.
 
-**Fix.** Not made, because the loop bench would then have to be rerun at
-every corner. The count should take its window edges half an output
-period away from the fb edges, where no clk_out edge can sit. Until then
-the ``lock_corners`` miss at ss with doubled wires stands in the report of
-the doubled-wire runs with this cause.
+**Fix.** Every window edge of the count now sits at one offset from its fb
+edge, half a clk_out period from the mean phase of the clk_out edges nearest
+the fb edges. Where clk_out edges sit on the fb edges, as in this run, each
+window begins half a period before its fb edge. A clk_out edge within a
+quarter period of a window edge stops the count with an error instead of
+landing in either cycle, and a cycle of 15 or 17 edges still fails
+``transistor_count_ok``. The bench also prints the lowest and highest count
+and the window offset (``transistor_count_offset_ps``).
+
+**Run.** The loop bench was run again at ss with doubled wires (``signoff
+sim signoff/ustrel.toml loop --corner ss --at wire=2`` from a copy of the
+tree at commit 9d52d59, 2026-12-23, 41.8 CPU minutes). Its transistor run
+gave the same edges as before, and the count read 16 in each of its 14 fb
+cycles with the windows 83.67 ps before the fb edges. The bench gave
+``locked = 1``, so every loop row was met at this corner and load, as the
+next table shows. All figures come from the transistor schematic, except
+that the settling run uses the fitted oscillator in place of the ring. The
+loop was not rerun at tt or ff, or at ss with single wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Value
+     - Limit
+   * - lock_typical
+     - 1
+     - at least 1
+   * - lock_corners
+     - 1
+     - at least 1
+   * - ref_spur
+     - -38.01 dBc
+     - at most -33 dBc
+   * - power
+     - 4.584 mW
+     - at most 13 mW
+   * - power_stretch
+     - 4.584 mW
+     - at most 10 mW
+   * - model_agreement
+     - 3.74 %
+     - at most 20 %
+
+The transistor run stayed within 9.50 ps of the reference (17.16 ps inside
+the lock band), drifted by -0.89 ps a cycle against the model, and passed
+both reference steps. The settling run locked and settled at cycle 56.
