@@ -13,7 +13,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import ring  # noqa: E402
 from model import cosim, dcc, measure, mismatch, spice, zmodel  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -40,7 +42,8 @@ RING_START = 0.3e-9       # first edges at clk_out after the ring's enable at 40
 # Cycle counts of the runs. The trim's open plates settle over about 4 ns from the
 # operating point, so the neutral-code read of a ring run sits about 0.1 to 0.2 %
 # of duty above its settled value at 6 GHz, and the read after the code change
-# about 0.05 % from it; each run prints its drift over the last read.
+# about 0.05 % from it; each run prints its drift over the last read. Every read
+# holds at least dcc.DUTY_PERIODS whole periods, found from the wave's own edges.
 TRIM_SETTLE = 2           # trim chains: the differences between codes settle within two cycles
 TRIM_READ = 2
 CHAIN_GROUP = 4           # chains a deck: nine in one deck took a quarter more CPU than three of three
@@ -48,6 +51,16 @@ RAW_SETTLE = 2            # ring run at the neutral code
 RAW_READ = 2
 FINAL_SETTLE = 3
 FINAL_READ = 2
+SPARE = 1.5               # periods after each read, against a rate a little below the probe's
+
+# Ring setting: probe runs move band and code until the ring is within
+# PROBE_TOLERANCE of its target, and the bench fails if a judged run is more
+# than RATE_TOLERANCE off it, because the trim adds a delay and not a duty.
+PROBE_SETTLE = 3
+PROBE_READ = 4
+PROBES = 4
+PROBE_TOLERANCE = 0.01
+RATE_TOLERANCE = 0.03
 
 # Detector offsets: DC levels on clk_out, in volts from vdd/2, one decision a deck
 POLARITY_LEVEL = 0.040
@@ -62,9 +75,6 @@ DETECTOR_STEP_PS = 2      # a 5 ps step lost Newton convergence as the StrongARM
 UNREACHABLE_SEED = SEEDS[0]
 UNREACHABLE_TARGET = 4.0e9
 UNREACHABLE_BEYOND = 0.03
-
-# The ring run's operating point at ff solved with KLU and failed with the default solver
-SOLVERS = ("klu", "", "reltol=1e-4")
 
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 KIT_DRIVER = "INVx2_ASAP7_75t_R"
@@ -351,12 +361,13 @@ def chain_duties(runner, seed, target, codes, name, input_duty=0.5):
     # Start from zero (uic) as the trim deck does: the operating point of several chains of
     # kit cells took every stepping method and failed, and the duties moved by 0.13 % at most
     wave = runner.batch(name, "\n".join(lines), vectors, stop, STEP_PS, [seed.definitions], uic=True)
-    start = CLOCK_DELAY + TRIM_SETTLE * period
     result = {}
     for code, vector in zip(codes, vectors):
+        start, end, _ = dcc.read_window(wave["time"], wave[vector], vdd, CLOCK_DELAY + TRIM_SETTLE * period, stop,
+                                        TRIM_READ)
         result[code] = {
-            "area": dcc.area_duty(wave["time"], wave[vector], vdd, start, stop, TRIM_READ - 1),
-            "crossing": dcc.crossing_duty(wave["time"], wave[vector], vdd, start, stop, TRIM_READ - 1),
+            "area": dcc.area_duty(wave["time"], wave[vector], vdd, start, end, TRIM_READ),
+            "crossing": dcc.crossing_duty(wave["time"], wave[vector], vdd, start, end, TRIM_READ),
         }
     return result
 
@@ -366,79 +377,120 @@ def chain_duties(runner, seed, target, codes, name, input_duty=0.5):
 # ----------------------------------------------------------------------------
 
 def ring_body(seed, band, dac_code, vdd, solver):
-    tie = lambda on: "high" if on else "low"  # noqa: E731
-    dac_bits = " ".join(tie((dac_code >> bit) & 1) for bit in range(4))
-    bands = " ".join(tie(unit < band) for unit in range(31))
-    # Static lines come from kit inverters on DC sources, as in the ring bench, whose
-    # fixture solves at ff; with tie cells the operating point failed there
-    lines = [
-        f"vsup vdd 0 {vdd:g}",
-        "vhigh_in high_in 0 0",
-        f"xihigh 0 vdd high_in high {KIT_INVERTER}",
-        f"vlow_in low_in 0 {vdd:g}",
-        f"xilow 0 vdd low_in low {KIT_INVERTER}",
-        f"vstart_in start_in 0 pwl(0 {vdd:g} 20p {vdd:g} 40p 0)",
-        f"xistart 0 vdd start_in ring_en {KIT_INVERTER}",
-        f"xidrst 0 vdd ring_en div_rst {KIT_INVERTER}",
-        "xbias high low nbias_ring pbias_dac pbias_prop nbias_prop vdd 0 bias",
-        f"xdac {dac_bits} pbias_dac vctl vmid vdd 0 dac",
-        "xprop low high low high low low low pbias_prop nbias_prop vctl vdd 0 prop",
-    ]
+    """The ring bench's fixture at band and dac_code, with the seed's path in place of its ring and trim.
+
+    The static lines come from the ring bench's own drivers, a DC source and a
+    kit inverter each, so the operating point sees the fixture that solves
+    there at every corner. The DAC code lines of that fixture are named code0
+    to code3, so the trim code goes on trim0 to trim5.
+    """
+    bands = " ".join(f"band{unit}" for unit in range(31))
+    trim = " ".join(f"trim{bit}" for bit in range(6))
+    lines = []
+    for line in ring.fixture(vdd, ring.setting(band, dac_code), solver).splitlines():
+        if line.startswith("xtrim "):
+            continue
+        if line.startswith("xring "):
+            line = f"xpath vctl vmid ring_en nbias_ring {bands} {trim} low low ckb clk_out cmp vdd 0 {seed.path}"
+        lines.append(line)
+    if not any(line.startswith("xpath ") for line in lines):
+        raise dcc.DccError("the ring bench's fixture holds no ring instance")
+
     # The trim code comes from ideal levels, as in the trim deck, so that it can be altered
     # mid-run. A kit buffer held by an ideal DC source cut the step to femtoseconds from
     # the first time point on.
     for bit in range(6):
-        lines.append(f"vcode{bit} code{bit} 0 {vdd if (dcc.NEUTRAL_CODE >> bit) & 1 else 0:g}")
+        lines.append(f"vtrim{bit} trim{bit} 0 {vdd if (dcc.NEUTRAL_CODE >> bit) & 1 else 0:g}")
     lines += [
-        f"xpath vctl vmid ring_en nbias_ring {bands} code0 code1 code2 code3 code4 code5 low low ckb clk_out cmp "
-        f"vdd 0 {seed.path}",
-        "xdiv ckb div_rst fb div2 vdd 0 div16",
         "Nsw hold clk_out vin 0 nmos_rvt l=20n nfin=16",
         "Chold hold 0 20f",
         "Rin vin vmid_adc 1k",
         f"vadc vmid_adc 0 {0.5 * vdd:g}",
         "* The detector's average sits near vdd/2 in operation, so it starts there",
         f".ic v(xpath.xduty.avg1)={0.5 * vdd:g} v(xpath.xduty.avg)={0.5 * vdd:g}",
-        f".option method=gear {solver}",
     ]
     return "\n".join(lines)
 
 
-def last_periods(wave, vdd, earliest, latest, count, period):
-    """Start of a window that holds the last count whole periods of clk_out before latest.
+def with_solvers(name, attempt):
+    """attempt(solver) with each of the ring bench's solver settings until the operating point solves."""
+    for index, solver in enumerate(ring.SOLVERS, 1):
+        try:
+            return attempt(solver)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error) or index == len(ring.SOLVERS):
+                raise
+            FALLBACKS.append(name)
+            print(f"{name}: no operating point with '{solver}', trying the next solver setting", file=sys.stderr)
 
-    The ring starts later at ss, so the window is set by the edges, and it must
-    not begin before earliest.
+
+FALLBACKS = []
+
+
+def probe(runner, seed, band, dac_code, target):
+    """Rate (Hz) of the seed's ring at band and dac_code over PROBE_READ periods."""
+    period = 1.0 / target
+    stop = RING_START + (PROBE_SETTLE + PROBE_READ + SPARE) * period
+    name = f"probe_{LABEL[target]}_b{band:02d}_c{dac_code:02d}"
+
+    def attempt(solver):
+        wave = runner.batch(name, ring_body(seed, band, dac_code, runner.vdd, solver), ["v(clk_out)"], stop,
+                            STEP_PS, [seed.definitions])
+        _, _, measured = dcc.read_window(wave["time"], wave["v(clk_out)"], runner.vdd,
+                                         RING_START + PROBE_SETTLE * period, stop, PROBE_READ)
+        return 1.0 / measured
+    return with_solvers(name, attempt)
+
+
+def find_setting(runner, seed, fit, target):
+    """Band and DAC code that put the ring within PROBE_TOLERANCE of target, and its rate.
+
+    The fit gives the first setting. Each probe scales the fit by the rate it
+    measured, so a fit made before a change of the ring's control path still
+    leads to the target in a probe or two.
     """
-    rises = dcc.whole_periods(wave["time"], wave["v(clk_out)"], 0.5 * vdd, 0.0, latest, count)
-    start = rises[-count - 1] - 0.25 * period
-    if start < earliest - 0.25 * period:
-        raise dcc.DccError(f"the last {count} periods before {latest:.4e} s begin at {start:.4e} s, "
-                           f"before {earliest:.4e} s")
-    return start
+    band, code = setting(fit, target)
+    tried = {}
+    for _ in range(PROBES):
+        rate = probe(runner, seed, band, code, target)
+        tried[band, code] = rate
+        print(f"probe {LABEL[target]}: band {band} code {code} {rate / 1e9:.4f} GHz")
+        if abs(rate / target - 1) <= PROBE_TOLERANCE:
+            break
+        band, code = setting(fit, target * fit.frequency(band, code) / rate)
+        if (band, code) in tried:
+            break
+    band, code = min(tried, key=lambda key: abs(tried[key] / target - 1))
+    return band, code, tried[band, code]
 
 
-def ring_run(runner, seed, band, dac_code, target, choose):
+def ring_run(runner, seed, band, dac_code, target, period, choose):
     """Neutral code, then the code that choose(raw) returns, in one run that stops between them.
 
     As in the ring bench, the operating point fails at a few settings with one
-    solver or the other, so each run tries SOLVERS in turn.
+    solver or the other, so each run tries the ring bench's solvers in turn.
     """
-    for attempt, solver in enumerate(SOLVERS, 1):
-        try:
-            return ring_attempt(runner, seed, band, dac_code, target, choose, solver)
-        except spice.SpiceError as error:
-            if "operating point" not in str(error) or attempt == len(SOLVERS):
-                raise
-            print(f"ring_s{seed.seed:02d}_{LABEL[target]}: no operating point with '{solver}', "
-                  "trying the next solver setting", file=sys.stderr)
+    name = f"ring_s{seed.seed:02d}_{LABEL[target]}"
+    return with_solvers(name, lambda solver: ring_attempt(runner, seed, band, dac_code, target, period, choose,
+                                                          solver))
 
 
-def ring_attempt(runner, seed, band, dac_code, target, choose, solver):
+def ring_read(wave, vector, vdd, earliest, latest, count):
+    start, stop, period = dcc.read_window(wave["time"], wave[vector], vdd, earliest, latest, count)
+    return {
+        "area": dcc.area_duty(wave["time"], wave[vector], vdd, start, stop, count),
+        "crossing": dcc.crossing_duty(wave["time"], wave[vector], vdd, start, stop, count),
+        "start": start,
+        "stop": stop,
+        "period": period,
+    }
+
+
+def ring_attempt(runner, seed, band, dac_code, target, period, choose, solver):
+    """One ring run, its stop times sized from the probe's period and its reads from its own edges."""
     vdd = runner.vdd
-    period = 1.0 / target
-    pause = RING_START + (RAW_SETTLE + RAW_READ + 1) * period
-    stop = pause + (FINAL_SETTLE + FINAL_READ + 1) * period
+    pause = RING_START + (RAW_SETTLE + RAW_READ + SPARE) * period
+    stop = pause + (FINAL_SETTLE + FINAL_READ + SPARE) * period
     name = f"ring_s{seed.seed:02d}_{LABEL[target]}"
     folder = runner.folder(name)
     deck = folder / f"{name}.sp"
@@ -455,15 +507,13 @@ def ring_attempt(runner, seed, band, dac_code, target, choose, solver):
         if "condition met" not in text:
             raise spice.SpiceError(f"{name}: the run did not stop at the neutral code")
         wave = measure.read_wrdata(folder / "raw.txt", vectors)
-        start = last_periods(wave, vdd, RING_START + RAW_SETTLE * period, pause, RAW_READ, period)
-        raw = {
-            "area": dcc.area_duty(wave["time"], wave["v(clk_out)"], vdd, start, pause, RAW_READ - 1),
-            "crossing": dcc.crossing_duty(wave["time"], wave["v(clk_out)"], vdd, start, pause, RAW_READ - 1),
-            "ck": dcc.crossing_duty(wave["time"], wave["v(xpath.ck)"], vdd, start, pause, RAW_READ - 1),
-        }
+        earliest = RING_START + RAW_SETTLE * period
+        read = ring_read(wave, "v(clk_out)", vdd, earliest, pause, RAW_READ)
+        raw = {"area": read["area"], "crossing": read["crossing"],
+               "ck": ring_read(wave, "v(xpath.ck)", vdd, earliest, pause, RAW_READ)["crossing"]}
 
         code = choose(raw)
-        run.send([f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(6)]
+        run.send([f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(6)]
                  + ["delete all", "resume", "wrdata final.txt " + " ".join(vectors)])
     finally:
         run.close()
@@ -471,14 +521,13 @@ def ring_attempt(runner, seed, band, dac_code, target, choose, solver):
     wave = measure.read_wrdata(folder / "final.txt", vectors)
     if wave["time"][-1] < stop - 2 * STEP_PS * 1e-12:
         raise spice.SpiceError(f"{name}: the run ended at {wave['time'][-1]:.4e} s, before {stop:.4e} s")
-    start = last_periods(wave, vdd, pause + FINAL_SETTLE * period, stop, FINAL_READ, period)
-    rises = dcc.whole_periods(wave["time"], wave["v(clk_out)"], 0.5 * vdd, start, stop, FINAL_READ - 1)
+    read = ring_read(wave, "v(clk_out)", vdd, pause + FINAL_SETTLE * period, stop, FINAL_READ)
     final = {
         "code": code,
-        "crossing": dcc.crossing_duty(wave["time"], wave["v(clk_out)"], vdd, start, stop, FINAL_READ - 1),
-        "area": dcc.area_duty(wave["time"], wave["v(clk_out)"], vdd, start, stop, FINAL_READ - 1),
-        "rate_hz": (rises.size - 1) / (rises[-1] - rises[0]),
-        "drift": dcc.duty_drift(wave["time"], wave["v(clk_out)"], vdd, start, stop),
+        "crossing": read["crossing"],
+        "area": read["area"],
+        "rate_hz": 1.0 / read["period"],
+        "drift": dcc.duty_drift(wave["time"], wave["v(clk_out)"], vdd, read["start"], read["stop"]),
     }
     return raw, final
 
@@ -569,11 +618,16 @@ def main():
                                                   "plant": plant.as_dict()}], "search_unreachable")["unreachable"]
     cpu["unreachable"] = children_cpu() - before
 
+    # ---------------------------------------------------------------- ring settings
+    before = children_cpu()
+    settings = {target: find_setting(runner, seeds[SEEDS[0]], fit, target) for target in TARGETS}
+    cpu["probe"] = children_cpu() - before
+
     # ---------------------------------------------------------------- chosen codes on transistors
     before = children_cpu()
     results = {}
     for target in TARGETS:
-        band, dac_code = setting(fit, target)
+        band, dac_code, rate = settings[target]
         for seed in SEEDS:
             searched = {}
 
@@ -586,11 +640,16 @@ def main():
                     f"search_{name}")[name])
                 return searched["kept"]
 
-            _, final = ring_run(runner, seeds[seed], band, dac_code, target, choose)
+            _, final = ring_run(runner, seeds[seed], band, dac_code, target, 1.0 / rate, choose)
             results[seed, target] = {**searched, "final": final, "band": band, "dac_code": dac_code}
     cpu["ring"] = children_cpu() - before
 
     report(corner, vdd, thresholds, polarity, ordered, unsettled, trims, skew, skewed, unreachable, results, cpu, runner)
+    off = max(abs(item["final"]["rate_hz"] / target - 1) for (_, target), item in results.items())
+    if off > RATE_TOLERANCE:
+        print(f"dcc bench failed: the ring ran {pct(off):.2f} % off its target, more than "
+              f"{pct(RATE_TOLERANCE):g} %", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -630,6 +689,11 @@ def report(corner, vdd, thresholds, polarity, ordered, unsettled, trims, skew, s
     print(f"settle_drift_pct = {pct(max(abs(item['final']['drift']) for item in results.values())):.4f}")
     rate = max(abs(item["final"]["rate_hz"] / target - 1) for (_, target), item in results.items())
     print(f"rate_error_pct = {pct(rate):.3f}")
+    for target in TARGETS:
+        rates = [results[seed, target]["final"]["rate_hz"] for seed in SEEDS]
+        print(f"rate_low_ghz_{LABEL[target]} = {min(rates) / 1e9:.4f}")
+        print(f"rate_high_ghz_{LABEL[target]} = {max(rates) / 1e9:.4f}")
+    print(f"solver_fallbacks = {len(FALLBACKS)}")
 
     # ---------------------------------------------------------------- trim range at 4 GHz
     reaches = [dcc.reach(trims[seed, 4.0e9]["area"]) for seed in SEEDS]

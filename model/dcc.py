@@ -41,6 +41,9 @@ def _code(value, name="code"):
 # Duty from a waveform
 # ----------------------------------------------------------------------------
 
+# Whole periods that measure.duty_cycle needs in its window
+DUTY_PERIODS = 2
+
 def whole_periods(time, value, level, t_start, t_stop, minimum=2):
     """Rising crossings that bound the whole periods inside [t_start, t_stop]."""
     try:
@@ -54,17 +57,17 @@ def whole_periods(time, value, level, t_start, t_stop, minimum=2):
     return rises
 
 
-def crossing_duty(time, value, vdd, t_start, t_stop, minimum=2):
+def crossing_duty(time, value, vdd, t_start, t_stop, minimum=DUTY_PERIODS):
     """Duty cycle (fraction) at the half-supply crossings over whole periods."""
     vdd = _number(vdd, "vdd")
-    whole_periods(time, value, 0.5 * vdd, t_start, t_stop, minimum)
+    whole_periods(time, value, 0.5 * vdd, t_start, t_stop, max(minimum, DUTY_PERIODS))
     try:
         return measure.duty_cycle(time, value, 0.5 * vdd, t_start, t_stop) / 100.0
     except measure.MeasureError as error:
         raise DccError(str(error)) from None
 
 
-def area_duty(time, value, vdd, t_start, t_stop, minimum=2):
+def area_duty(time, value, vdd, t_start, t_stop, minimum=DUTY_PERIODS):
     """Mean of the clock over whole periods as a fraction of the supply.
 
     This is what the duty detector's average sees, which differs from the
@@ -81,6 +84,22 @@ def area_duty(time, value, vdd, t_start, t_stop, minimum=2):
     grid = np.concatenate(([first], time[inside], [last]))
     samples = np.interp(grid, time, value)
     return float(np.trapezoid(samples, grid) / (last - first) / vdd)
+
+
+def read_window(time, value, vdd, earliest, latest, count):
+    """Window around the last count whole periods that end by latest, from the wave's own edges.
+
+    Returns (start, stop, period), with period the mean of those periods. The
+    window reaches a quarter period beyond its outer rising edges, so the
+    crossings at its ends are not lost to the interpolation.
+    """
+    vdd = _number(vdd, "vdd")
+    if isinstance(count, bool) or not isinstance(count, int) or count < DUTY_PERIODS:
+        raise DccError(f"a read of {count!r} periods is too short, {DUTY_PERIODS} needed")
+    earliest, latest = _number(earliest, "earliest"), _number(latest, "latest")
+    rises = whole_periods(time, value, 0.5 * vdd, earliest, latest, count)[-count - 1:]
+    period = float(rises[-1] - rises[0]) / count
+    return float(rises[0] - 0.25 * period), float(min(rises[-1] + 0.25 * period, latest)), period
 
 
 def duty_drift(time, value, vdd, t_start, t_stop):

@@ -11,11 +11,11 @@ VDD = 0.7
 PERIOD = 250e-12
 
 
-def clock(duty, periods=6, edge=10e-12, step=0.5e-12, delay=20e-12):
+def clock(duty, periods=6, edge=10e-12, step=0.5e-12, delay=20e-12, period=PERIOD):
     """Trapezoidal clock from 0 to VDD whose crossings at VDD/2 give duty."""
-    time = np.arange(0.0, delay + periods * PERIOD, step)
-    phase = np.mod(time - delay, PERIOD)
-    high = duty * PERIOD
+    time = np.arange(0.0, delay + periods * period, step)
+    phase = np.mod(time - delay, period)
+    high = duty * period
     value = np.clip(np.minimum(phase / edge, (high + edge - phase) / edge), 0.0, 1.0)
     value[time < delay] = 0.0
     return time, VDD * value
@@ -42,6 +42,53 @@ def test_too_few_periods_fail():
         dcc.crossing_duty(time, value, VDD, 0.0, time[-1], minimum=3)
     with pytest.raises(dcc.DccError):
         dcc.area_duty(time, np.zeros_like(value), VDD, 0.0, time[-1])
+
+
+def test_a_read_needs_the_periods_of_a_duty_measurement():
+    time, value = clock(0.5, periods=2)
+    with pytest.raises(dcc.DccError):
+        dcc.crossing_duty(time, value, VDD, 0.0, time[-1], minimum=1)
+
+
+# ---------------------------------------------------------------- read windows
+@pytest.mark.parametrize("period", [PERIOD, PERIOD / 2])
+def test_read_window_measures_the_period_and_holds_the_last_periods(period):
+    time, value = clock(0.45, periods=8, period=period)
+    latest = 20e-12 + 6.5 * period
+    start, stop, measured = dcc.read_window(time, value, VDD, 0.0, latest, 2)
+    assert measured == pytest.approx(period, rel=1e-3)
+    # Rising crossings at 25 ps plus whole periods, so the last two before latest end at 6 periods
+    assert start == pytest.approx(25e-12 + 3.75 * period, abs=1e-13)
+    assert stop == pytest.approx(25e-12 + 6.25 * period, abs=1e-13)
+    assert dcc.crossing_duty(time, value, VDD, start, stop, 2) == pytest.approx(0.45, abs=1e-4)
+    with pytest.raises(dcc.DccError):
+        dcc.whole_periods(time, value, 0.5 * VDD, start, stop, 3)
+
+
+def test_read_window_follows_each_signal_own_edges():
+    time, value = clock(0.45, periods=8)
+    _, late = clock(0.55, periods=8, delay=20e-12 + 0.4 * PERIOD)
+    late = late[:time.size] if late.size >= time.size else np.pad(late, (0, time.size - late.size))
+    early = dcc.read_window(time, value, VDD, 0.0, time[-1], 2)
+    delayed = dcc.read_window(time, late, VDD, 0.0, time[-1], 2)
+    assert delayed[0] - early[0] == pytest.approx(0.4 * PERIOD, abs=1e-13)
+    assert dcc.crossing_duty(time, late, VDD, delayed[0], delayed[1], 2) == pytest.approx(0.55, abs=1e-4)
+
+
+def test_read_window_bad_input_fails():
+    time, value = clock(0.5, periods=4)
+    with pytest.raises(dcc.DccError):
+        dcc.read_window(time, value, VDD, 0.0, time[-1], 1)
+    with pytest.raises(dcc.DccError):
+        dcc.read_window(time, value, VDD, 2.5 * PERIOD, time[-1], 2)
+    with pytest.raises(dcc.DccError):
+        dcc.read_window(time, np.zeros_like(value), VDD, 0.0, time[-1], 2)
+    garbled = value.copy()
+    garbled[100] = np.nan
+    with pytest.raises((dcc.DccError, ValueError)):
+        dcc.read_window(time, garbled, VDD, 0.0, time[-1], 2)
+    with pytest.raises(dcc.DccError):
+        dcc.read_window(time, value, "high", 0.0, time[-1], 2)
 
 
 def joined(first_duty, last_duty):
