@@ -23,14 +23,21 @@ Chalf   half    vss   {50f*cfac}
 
 * ---------------------------------------------------------------- chopper
 xswapb  vss vdd swap swapb INVx1_ASAP7_75t_R
-Nchna   avg     swapb inp  vss  nmos_slvt l=20n nfin=2   $ swap = 0: avg to inp, half to inn, a few kOhm against 80 kOhm
-Nchpa   avg     swap  inp  vdd  pmos_slvt l=20n nfin=2
-Nchnh   half    swapb inn  vss  nmos_slvt l=20n nfin=2
-Nchph   half    swap  inn  vdd  pmos_slvt l=20n nfin=2
-Nchnx   half    swap  inp  vss  nmos_slvt l=20n nfin=2   $ swap = 1: half to inp, avg to inn
-Nchpx   half    swapb inp  vdd  pmos_slvt l=20n nfin=2
-Nchny   avg     swap  inn  vss  nmos_slvt l=20n nfin=2
-Nchpy   avg     swapb inn  vdd  pmos_slvt l=20n nfin=2
+Nchna   avg     swapb inp  vss  nmos_slvt l=20n nfin=8   $ swap = 0: avg to inp, half to inn; 2 fins left 0.4 % of duty unchopped
+Nchpa   avg     swap  inp  vdd  pmos_slvt l=20n nfin=8
+Nchnh   half    swapb inn  vss  nmos_slvt l=20n nfin=8
+Nchph   half    swap  inn  vdd  pmos_slvt l=20n nfin=8
+Nchnx   half    swap  inp  vss  nmos_slvt l=20n nfin=8   $ swap = 1: half to inp, avg to inn
+Nchpx   half    swapb inp  vdd  pmos_slvt l=20n nfin=8
+Nchny   avg     swap  inn  vss  nmos_slvt l=20n nfin=8
+Nchpy   avg     swapb inn  vdd  pmos_slvt l=20n nfin=8
+
+* The StrongARM kicks its gates while it decides, and that charge reaches avg
+* and half through switches whose resistance differs by seed and by swap
+* state. Holding the gates on their own capacitors makes the kick small and
+* nearly independent of the switches, so the chopper cancels the offset.
+Cinp    inp     vss   {10f*cfac}
+Cinn    inn     vss   {10f*cfac}
 
 * ---------------------------------------------------------------- StrongARM
 * Evaluates while sclk is high. inp above inn pulls outn low.
