@@ -36,14 +36,14 @@ Nchpy   avg     swapb inn  vdd  pmos_slvt l=20n nfin=8
 * and half through switches whose resistance differs by seed and by swap
 * state. Holding the gates on their own capacitors makes the kick small and
 * nearly independent of the switches, so the chopper cancels the offset.
-Cinp    inp     vss   {10f*cfac}
-Cinn    inn     vss   {10f*cfac}
+Cinp    inp     vss   {40f*cfac}                         $ 10 fF held a 128-fin pair's kick only to 0.24 % of duty
+Cinn    inn     vss   {40f*cfac}
 
 * ---------------------------------------------------------------- StrongARM
 * Evaluates while sclk is high. inp above inn pulls outn low.
 Ntail   tail    sclk  vss  vss  nmos_rvt  l=20n nfin=16  $ decides in about 20 ps from a 10 mV input
-Ninp    dp      inp   tail vss  nmos_slvt l=20n nfin=32  $ 6 mV sigma offset before chopping, headroom at vdd/2
-Ninn    dn      inn   tail vss  nmos_slvt l=20n nfin=32
+Ninp    dp      inp   tail vss  nmos_slvt l=20n nfin=128 $ 3 mV sigma offset before chopping, so each search reaches at ff and 4 GHz
+Ninn    dn      inn   tail vss  nmos_slvt l=20n nfin=128
 Nlnp    outn    outp  dp   vss  nmos_rvt  l=20n nfin=8   $ latch small beside the input pair, so it adds little offset
 Nlnn    outp    outn  dn   vss  nmos_rvt  l=20n nfin=8
 Nlpp    outn    outp  vdd  vdd  pmos_rvt  l=20n nfin=8
