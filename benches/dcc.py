@@ -380,9 +380,8 @@ def ring_body(seed, band, dac_code, vdd, solver):
     """The ring bench's fixture at band and dac_code, with the seed's path in place of its ring and trim.
 
     The static lines come from the ring bench's own drivers, a DC source and a
-    kit inverter each, so the operating point sees the fixture that solves
-    there at every corner. The DAC code lines of that fixture are named code0
-    to code3, so the trim code goes on trim0 to trim5.
+    kit inverter each. The DAC code lines of that fixture are named code0 to
+    code3, so the trim code goes on trim0 to trim5.
     """
     bands = " ".join(f"band{unit}" for unit in range(31))
     trim = " ".join(f"trim{bit}" for bit in range(6))
@@ -412,6 +411,10 @@ def ring_body(seed, band, dac_code, vdd, solver):
     return "\n".join(lines)
 
 
+# Ring and probe runs that needed a later solver setting
+FALLBACKS = []
+
+
 def with_solvers(name, attempt):
     """attempt(solver) with each of the ring bench's solver settings until the operating point solves."""
     for index, solver in enumerate(ring.SOLVERS, 1):
@@ -422,9 +425,6 @@ def with_solvers(name, attempt):
                 raise
             FALLBACKS.append(name)
             print(f"{name}: no operating point with '{solver}', trying the next solver setting", file=sys.stderr)
-
-
-FALLBACKS = []
 
 
 def probe(runner, seed, band, dac_code, target):
