@@ -19,8 +19,9 @@ module ustrel_duty_search (
     output logic [5:0] second_code
 );
 
-  // The detector's average settles to 0.1 % in 67 ns at the slow corner, so
-  // 32 reference cycles pass between a code change and its decision.
+  // The detector's average settles to 0.1 % in 101 ns at the slow corner.
+  // 32 reference cycles (85 ns at 375 MHz) leave 0.3 % of a code change
+  // there, under a fifth of one code.
   localparam logic [5:0] SETTLE_CYCLES = 6'd32;
   localparam logic [5:0] SCLK_CYCLES   = 6'd3;
   localparam logic [5:0] NEUTRAL_CODE  = 6'd32;

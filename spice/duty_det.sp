@@ -7,10 +7,10 @@
 .subckt duty_det clk_out swap sclk cmp vdd vss
 
 * ---------------------------------------------------------------- two-pole average
-* Poles near 24 and 65 MHz leave 44 uV peak of 4 GHz ripple (95 uV at the
-* fast corner). A step settles to 1 % in 33 ns and to 0.1 % in 48 ns, 46 and
-* 67 ns at the slow corner, so the search must wait that long after a code
-* change before it reads cmp.
+* With the gate capacitor on avg the poles sit near 16 and 56 MHz and leave
+* under 44 uV peak of 4 GHz ripple (95 uV at the fast corner). A step settles
+* to 1 % in 49 ns and to 0.1 % in 71 ns, 68 and 101 ns at the slow corner.
+* The search reads cmp 32 reference cycles after a code change.
 Rav1    clk_out avg1  {20k*rfac}
 Cav1    avg1    vss   {200f*cfac}
 Rav2    avg1    avg   {80k*rfac}

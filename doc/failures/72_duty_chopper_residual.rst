@@ -117,4 +117,56 @@ Both weaknesses shrink with the detector's offset.
 
 **Attempt 3.** The input pair was made four times wider (128 fins), and
 the gate capacitors were raised to 40 fF, because 10 fF held the wider
-pair's kick only to 0.24 % of duty (table above).
+pair's kick only to 0.24 % of duty (table above). The trim and the load on
+``clk_out`` are unchanged. The bench was run with ``signoff sim
+signoff/ustrel.toml dcc --corner C`` at commit 4ac2487, which holds the
+detector of commit 3476974, on 2026-12-23 (transistors, 16 seeds). Every
+row was met, with the figures in the next table. CPU is the bench's own
+count of its ngspice and Icarus runs.
+
+==============================================  ======  ======  ======
+Figure                                          tt      ss      ff
+==============================================  ======  ======  ======
+Duty error at 4 GHz (%)                         0.325   0.295   0.305
+Duty error at 6 GHz (%)                         0.333   0.555   0.428
+Trim margin at 4 GHz (%)                        6.64    15.34   1.80
+Worst raw duty error at 4 GHz (%)               2.55    1.95    2.51
+Detector offset, one sigma (%)                  0.528   0.663   0.479
+Searches at a code limit                        0       0       0
+Unreachable case flagged                        1       1       1
+Ring rate at 4 GHz (GHz)                        4.003   4.002   4.034
+                                                to      to      to
+                                                4.009   4.007   4.041
+Ring rate at 6 GHz (GHz)                        6.031   6.031   5.984
+                                                to      to      to
+                                                6.039   6.037   5.994
+Runs that needed a later solver setting         5       0       9
+CPU (s)                                         1752    1583    1879
+==============================================  ======  ======  ======
+
+The detector deck was met at every corner with this detector
+(``signoff sim signoff/ustrel.toml duty_det --corner C``, same commit and
+date). At tt the seeds 3 and 13 now end at 49.72 and 49.99 % at 4 GHz.
+
+**Kept design.** Attempt 3 is kept. It meets every duty row and the
+detector deck at every corner, and it raises the trim margin at ff and
+4 GHz from 0.53 to 1.80 %, because the offset that each search must reach
+fell from 0.90 to 0.48 % in one sigma.
+
+**Settling of the average.** The detector decks of the bench start in the
+DC state of their inputs, so they do not see the slower average that the
+larger gate capacitors give. Hand runs of the detector alone (ngspice,
+transistors, nominal devices, 2026-12-23) gave the times in the next table
+for a DC step on ``clk_out`` worth 8 % of duty. They used the detector
+netlist of commit 4ac2487, set back to 32 fins and 10 fF for attempt 2.
+The search waits 32 reference cycles, 85 ns at 375 MHz. At ss this leaves
+0.3 % of a code change unsettled, under a fifth of one code for the
+largest change.
+
+=================  ======  ===========  =============
+Detector           Corner  To 1 % (ns)  To 0.1 % (ns)
+=================  ======  ===========  =============
+Attempt 2          ss      51.9         75.8
+Attempt 3          tt      49.2         71.3
+Attempt 3          ss      68.2         100.5
+=================  ======  ===========  =============
