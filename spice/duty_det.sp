@@ -7,10 +7,10 @@
 .subckt duty_det clk_out swap sclk cmp vdd vss
 
 * ---------------------------------------------------------------- two-pole average
-* Poles near 24 and 65 MHz leave 44 uV peak of 4 GHz ripple (95 uV at the
-* fast corner). A step settles to 1 % in 33 ns and to 0.1 % in 48 ns, 46 and
-* 67 ns at the slow corner, so the search must wait that long after a code
-* change before it reads cmp.
+* With the gate capacitor on avg the poles sit near 16 and 56 MHz and leave
+* under 44 uV peak of 4 GHz ripple (95 uV at the fast corner). A step settles
+* to 1 % in 49 ns and to 0.1 % in 71 ns, 68 and 101 ns at the slow corner.
+* The search reads cmp 32 reference cycles after a code change.
 Rav1    clk_out avg1  {20k*rfac}
 Cav1    avg1    vss   {200f*cfac}
 Rav2    avg1    avg   {80k*rfac}
@@ -23,20 +23,27 @@ Chalf   half    vss   {50f*cfac}
 
 * ---------------------------------------------------------------- chopper
 xswapb  vss vdd swap swapb INVx1_ASAP7_75t_R
-Nchna   avg     swapb inp  vss  nmos_slvt l=20n nfin=2   $ swap = 0: avg to inp, half to inn, a few kOhm against 80 kOhm
-Nchpa   avg     swap  inp  vdd  pmos_slvt l=20n nfin=2
-Nchnh   half    swapb inn  vss  nmos_slvt l=20n nfin=2
-Nchph   half    swap  inn  vdd  pmos_slvt l=20n nfin=2
-Nchnx   half    swap  inp  vss  nmos_slvt l=20n nfin=2   $ swap = 1: half to inp, avg to inn
-Nchpx   half    swapb inp  vdd  pmos_slvt l=20n nfin=2
-Nchny   avg     swap  inn  vss  nmos_slvt l=20n nfin=2
-Nchpy   avg     swapb inn  vdd  pmos_slvt l=20n nfin=2
+Nchna   avg     swapb inp  vss  nmos_slvt l=20n nfin=8   $ swap = 0: avg to inp, half to inn; 2 fins left 0.4 % of duty unchopped
+Nchpa   avg     swap  inp  vdd  pmos_slvt l=20n nfin=8
+Nchnh   half    swapb inn  vss  nmos_slvt l=20n nfin=8
+Nchph   half    swap  inn  vdd  pmos_slvt l=20n nfin=8
+Nchnx   half    swap  inp  vss  nmos_slvt l=20n nfin=8   $ swap = 1: half to inp, avg to inn
+Nchpx   half    swapb inp  vdd  pmos_slvt l=20n nfin=8
+Nchny   avg     swap  inn  vss  nmos_slvt l=20n nfin=8
+Nchpy   avg     swapb inn  vdd  pmos_slvt l=20n nfin=8
+
+* The StrongARM kicks its gates while it decides, and that charge reaches avg
+* and half through switches whose resistance differs by seed and by swap
+* state. Holding the gates on their own capacitors makes the kick small and
+* nearly independent of the switches, so the chopper cancels the offset.
+Cinp    inp     vss   {40f*cfac}                         $ 10 fF held a 128-fin pair's kick only to 0.24 % of duty
+Cinn    inn     vss   {40f*cfac}
 
 * ---------------------------------------------------------------- StrongARM
 * Evaluates while sclk is high. inp above inn pulls outn low.
 Ntail   tail    sclk  vss  vss  nmos_rvt  l=20n nfin=16  $ decides in about 20 ps from a 10 mV input
-Ninp    dp      inp   tail vss  nmos_slvt l=20n nfin=32  $ 6 mV sigma offset before chopping, headroom at vdd/2
-Ninn    dn      inn   tail vss  nmos_slvt l=20n nfin=32
+Ninp    dp      inp   tail vss  nmos_slvt l=20n nfin=128 $ 3 mV sigma offset before chopping, so each search reaches at ff and 4 GHz
+Ninn    dn      inn   tail vss  nmos_slvt l=20n nfin=128
 Nlnp    outn    outp  dp   vss  nmos_rvt  l=20n nfin=8   $ latch small beside the input pair, so it adds little offset
 Nlnn    outp    outn  dn   vss  nmos_rvt  l=20n nfin=8
 Nlpp    outn    outp  vdd  vdd  pmos_rvt  l=20n nfin=8
