@@ -109,8 +109,12 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - Trim range covers the raw error plus 3 sigma of offset, failure at a
        code limit.
      - Duty search built with its failure at a code limit, and its cocotb
-       cases pass, including a trim that cannot reach 50 %. The corrector
-       bench on transistors is not built yet.
+       cases pass, including a trim that cannot reach 50 %. The ``dcc``
+       bench on transistors with the RTL search over 16 seeds at tt, ss and
+       ff: no search ends at a code limit (``duty_search_reaches``), the
+       trim margin at 4 GHz is 6.64, 15.34 and 1.80 %
+       (``duty_trim_range_4g``), and the unreachable case is flagged
+       (signoff sim of 2026-12-23, commit 4ac2487).
    * - R11
      - Band search fails only beyond the ring's reach, which moves with the
        corner.
@@ -169,7 +173,10 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - cmp = 1 means duty above 50 % in both swap states, restored inside
        ``duty_det``. A higher trim code gives a higher duty.
      - ``duty_det`` deck at 48.5 % and 51.5 % in both swap states. The
-       corrector bench with the RTL search is not built yet.
+       ``dcc`` bench runs the RTL's chopped search against the detector
+       on transistors and ends within 0.56 % of 50 % at 4 and 6 GHz at
+       tt, ss and ff over 16 seeds (signoff sim of 2026-12-23, commit
+       4ac2487).
    * - R17
      - The proportional kick (0.28 V) left the ring's tuning window, so a dn
        pulse cut the tuning current off and the loop gain was 1.5 times
@@ -317,8 +324,14 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The trim's range at 4 GHz and ff (about 7 % of a period) may not
        cover the raw duty error plus three sigma of detector offset.
      - high
-     - Not fixed yet.
-     - The corrector bench at 4 GHz and ff, not built yet.
+     - The detector's input pair is four times wider (128 fins) with
+       40 fF on each comparator gate, and its chopper switches have 8 fins,
+       so its offset fell to 0.48 % of duty in one sigma at ff (see the
+       failure note on the duty error left by the chopper). The trim row
+       is judged at 4 GHz.
+     - ``dcc`` bench, ``duty_trim_range_4g``: 1.80 % of margin at ff and
+       4 GHz over the worst raw error of 2.51 % and three sigma of offset
+       (signoff sim of 2026-12-23, commit 4ac2487).
    * - R34
      - When the bypass opens after the settle wait, the lines sit about
        15 mV off their operating-state values at ss, which no bench saw.
@@ -473,8 +486,14 @@ it. A finding whose cover is "not built yet" has its open part listed in
        at ff (no operating point with the segmented trim), so the duty rows
        are measured at ss alone.
      - high
-     - Not fixed yet.
-     - ``dcc`` bench, duty rows listed in ``signoff/pending``.
+     - Every read window is found from its own wave's edges and holds two
+       whole periods, the ring runs use the ring bench's static drivers,
+       and the bench probes the ring to within 1 % of its target rate
+       before its runs. The detector was then resized (R33).
+     - ``dcc`` bench at tt, ss and ff, ``duty_cycle``: 0.325, 0.295 and
+       0.305 % at 4 GHz and 0.333, 0.555 and 0.428 % at 6 GHz over 16
+       seeds, with every duty row met (signoff sim of 2026-12-23, commit
+       4ac2487).
    * - R45
      - The ``model_agreement`` row's text spoke of a 1/e decay time, while
        the loop bench measures the largest gap between model and run after
