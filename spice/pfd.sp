@@ -20,15 +20,17 @@ Nui2  rcu  rbu  vss vss nmos_lvt l=20n nfin=2   $ falling edge is untimed
 
 * ---------------------------------------------------------------- ref master
 * mu is armed while ref is low and cleared by rst. It is static when ref
-* rises, so its devices carry no edge.
+* rises, so its devices carry no edge. The feedback inverter has two fins,
+* because with one the detector bench's operating point failed to solve at
+* ss (nominal) and at tt (one seed).
 Nmu1  mu   rcu  smu vss nmos_lvt l=20n nfin=2   $ holds mu low while ref is high
 Nmu2  smu  mbu  vss vss nmos_lvt l=20n nfin=2   $ as nmu1
 Nmu3  mu   rst  vss vss nmos_lvt l=20n nfin=2   $ clears mu
 Npmu3 pmu  rst  vdd vdd pmos_lvt l=20n nfin=2   $ arms mu
 Npmu1 mu   rcu  pmu vdd pmos_lvt l=20n nfin=2   $ arms mu while ref is low
 Npmu2 mu   mbu  pmu vdd pmos_lvt l=20n nfin=2   $ as npmu1
-Nbu   mbu  mu   vss vss nmos_lvt l=20n nfin=1   $ feedback only
-Npbu  mbu  mu   vdd vdd pmos_lvt l=20n nfin=1   $ feedback only
+Nbu   mbu  mu   vss vss nmos_lvt l=20n nfin=2   $ feedback only
+Npbu  mbu  mu   vdd vdd pmos_lvt l=20n nfin=2   $ feedback only
 
 * ---------------------------------------------------------------- ref slave
 * wu falls when ref rises on an armed master, and qu is set through the
@@ -60,8 +62,8 @@ Nmd3  md   rst  vss vss nmos_lvt l=20n nfin=2   $ copy of the ref side
 Npmd3 pmd  rst  vdd vdd pmos_lvt l=20n nfin=2   $ copy of the ref side
 Npmd1 md   rcd  pmd vdd pmos_lvt l=20n nfin=2   $ copy of the ref side
 Npmd2 md   mbd  pmd vdd pmos_lvt l=20n nfin=2   $ copy of the ref side
-Nbd   mbd  md   vss vss nmos_lvt l=20n nfin=1   $ copy of the ref side
-Npbd  mbd  md   vdd vdd pmos_lvt l=20n nfin=1   $ copy of the ref side
+Nbd   mbd  md   vss vss nmos_lvt l=20n nfin=2   $ copy of the ref side
+Npbd  mbd  md   vdd vdd pmos_lvt l=20n nfin=2   $ copy of the ref side
 
 * ---------------------------------------------------------------- fb slave
 Nwd1  wd   rcd  swd vss nmos_lvt l=20n nfin=12  $ copy of the ref side
