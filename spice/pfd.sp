@@ -10,11 +10,14 @@
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * ---------------------------------------------------------------- ref input
-* The input inverter loads ref with 5 fins, as the kit flip-flop's clock
-* pin did, because the settled phase depends on the ref and fb loads. Only
-* its NMOS times the rising edge, so the PMOS is one fin.
-Nui1  rbu  ref  vss vss nmos_lvt l=20n nfin=4   $ times the rising edge at the old pin load
+* The settled phase depends on the ref and fb loads, so each input must
+* load its net as the kit flip-flop's clock pin did. The inverter's 5 fins
+* load a BUFx2 about 0.14 fF less than that pin at ss and ff, and cpu
+* makes up the difference. Only the NMOS times the rising edge, so the
+* PMOS is one fin.
+Nui1  rbu  ref  vss vss nmos_lvt l=20n nfin=4   $ times the rising edge
 Npui1 rbu  ref  vdd vdd pmos_lvt l=20n nfin=1   $ restores rbu within the low half period
+cpu   ref  vss  {0.14f*cfac}                    $ rest of the kit clock pin's load
 Npui2 rcu  rbu  vdd vdd pmos_lvt l=20n nfin=12  $ times the rising edge
 Nui2  rcu  rbu  vss vss nmos_lvt l=20n nfin=2   $ falling edge is untimed
 
@@ -35,9 +38,11 @@ Npbu  mbu  mu   vdd vdd pmos_lvt l=20n nfin=2   $ feedback only
 * ---------------------------------------------------------------- ref slave
 * wu falls when ref rises on an armed master, and qu is set through the
 * NOR with rst, so qu falls as soon as the reset starts.
+* nwu3 has three fins, because with two the detector bench's operating
+* point failed to solve at one ss seed.
 Nwu1  wu   rcu  swu vss nmos_lvt l=20n nfin=12  $ edge device, next to the output
 Nwu2  swu  mu   vss vss nmos_lvt l=20n nfin=12  $ static high at the edge, in series with nwu1
-Nwu3  wu   qu   vss vss nmos_lvt l=20n nfin=2   $ holds wu low while qu is set
+Nwu3  wu   qu   vss vss nmos_lvt l=20n nfin=3   $ holds wu low while qu is set
 * The stack that restores wu is stronger than the one that sets qu. With
 * four fins the operating point settled at mid-rail on qu and rst, with the
 * masters cleared, at every corner tried.
@@ -52,6 +57,7 @@ Nqu2  qu   wu   vss vss nmos_lvt l=20n nfin=2   $ holds qu low between edges
 * ---------------------------------------------------------------- fb input
 Nfi1  rbd  fb   vss vss nmos_lvt l=20n nfin=4   $ copy of the ref side
 Npfi1 rbd  fb   vdd vdd pmos_lvt l=20n nfin=1   $ copy of the ref side
+cpd   fb   vss  {0.14f*cfac}                    $ copy of the ref side
 Npfi2 rcd  rbd  vdd vdd pmos_lvt l=20n nfin=12  $ copy of the ref side
 Nfi2  rcd  rbd  vss vss nmos_lvt l=20n nfin=2   $ copy of the ref side
 
@@ -68,7 +74,7 @@ Npbd  mbd  md   vdd vdd pmos_lvt l=20n nfin=2   $ copy of the ref side
 * ---------------------------------------------------------------- fb slave
 Nwd1  wd   rcd  swd vss nmos_lvt l=20n nfin=12  $ copy of the ref side
 Nwd2  swd  md   vss vss nmos_lvt l=20n nfin=12  $ copy of the ref side
-Nwd3  wd   qd   vss vss nmos_lvt l=20n nfin=2   $ copy of the ref side
+Nwd3  wd   qd   vss vss nmos_lvt l=20n nfin=3   $ copy of the ref side
 Npwd3 wd   qd   pwd vdd pmos_lvt l=20n nfin=16  $ copy of the ref side
 Npwd1 pwd  rcd  vdd vdd pmos_lvt l=20n nfin=16  $ copy of the ref side
 Npwd2 pwd  md   vdd vdd pmos_lvt l=20n nfin=16  $ copy of the ref side
