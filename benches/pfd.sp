@@ -102,10 +102,10 @@ print kick_dc_min kick_dc_max
 *
 * The charge is read from the load, as its resistor current integrated over
 * the cycle plus the charge its capacitor gained, which depends less on the
-* step than the integral of the switched current. Against runs at a largest
-* step of 1 ps, the 3 ps step moves the charges by up to 0.11 ps of Ip at ss
-* and up to 1.3 ps at ff (40 ps late, inside a band of 8 ps).
-tran 1p 3.48n 0 3p
+* step than the integral of the switched current. The largest step is 1 ps.
+* At 3 ps the PFD of hand-sized devices read the 20 ps early case 1.0 ps of
+* Ip low at tt and stopped at ff with "timestep too small" as fb rose.
+tran 1p 3.48n 0 1p
 let ip_ua = (i(vmup)[0] - i(vmdn)[0])/2*1e6
 let rload = @r.xp20.xload.rdac[resistance]
 let cload = @c.xp20.xload.cring[capacitance]
