@@ -66,13 +66,13 @@ cfb     fb_clk   0  {1f*wire*cfac}
 
 * ---------------------------------------------------------------- detectors
 xbbpd   ref_clk fb_clk bb vdd 0 bbpd
-* The PFD's two flip-flops load ref_clk and fb_clk as in the PFD: the same
-* kit cell on each net, with D and set tied high. Their reset is tied high
-* too, so each output falls once and holds while the clock pins switch as
-* in the loop. The PFD's reset path and output stages, which neither net
-* sees, are left out, and with them five sixths of the deck's CPU. Without
-* them the deck still stops at ff at a 2 ps step with the default tolerance
-* (failure note on the BBPD's numerical collapse).
+* A kit flip-flop on each net loads ref_clk and fb_clk as the PFD's inputs
+* do, since those match its clock pin within 0.04 fF. D, set and reset are
+* tied high, so each output falls once and holds while the clock pins
+* switch as in the loop. The PFD's reset path and output stages, which
+* neither net sees, are left out, and with them five sixths of the deck's
+* CPU. Without them the deck still stops at ff at a 2 ps step with the
+* default tolerance (failure note on the BBPD's numerical collapse).
 xtie_pfd 0 vdd pfd_high TIEHIx1_ASAP7_75t_R
 xpfd_ref 0 vdd ref_clk pfd_high pfd_high pfd_high pfd_qn_ref DFFASRHQNx1_ASAP7_75t_R
 xpfd_fb  0 vdd fb_clk  pfd_high pfd_high pfd_high pfd_qn_fb  DFFASRHQNx1_ASAP7_75t_R

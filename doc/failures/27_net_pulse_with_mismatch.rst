@@ -21,7 +21,7 @@ ff      7.79 ps              +5.31 / 0.83 ps         48.6 ps             +6.7 / 
 
 **Cause.** In lock the loop sits where the BBPD flips, and the PFD then
 sees whatever offset separates its own zero from the BBPD's threshold. The
-PFD's flip-flops, reset gates and output chains are kit cells of one to
+PFD's flip-flops, reset gates and output chains were kit cells of one to
 three fins, 14 to 25 mV of threshold sigma a device, so the up and dn edges
 move against each other by several ps from seed to seed. At the loop's gain
 of 1.5 every ps of that offset is 1.5 ps of net pulse. Runs at ss with the
@@ -60,9 +60,67 @@ committed design. Neither was kept.
   charge for fb 20 ps late, 118.96 ps for 100 ps), so the shorter window
   does not pass the output stages.
 
-**Fix.** None is committed. The net pulse needs the PFD's zero and the
-BBPD's threshold to move together, for example with larger devices in the
-PFD's output chains and flip-flop path, or a common pulse with its up and
-dn edges taken from one gate. The static phase error needs the reference
-buffer and the divider's output buffer to match in delay, which would put
-the mean near the BBPD's own threshold at the pins.
+**Attempt 3.** The kit cells of the PFD were replaced by devices sized by
+hand: master-slave flip-flops of their own, a common close gate that ends
+both windows together, a reset three stages after it, and output chains.
+Every device on an edge that reaches up or dn has four times or more the
+fins of the kit cell it replaces (12 to 36 fins), and the devices that only
+hold a state or time the reset stay small. The runs below needed three more
+changes before every row held. The master feedback inverters went to two
+fins and nwu3 and nwd3 to three, so that every charge run has an operating
+point (failure note on the PFD of hand-sized devices without an operating
+point). Each input got 0.14 fF, so that ref and fb are loaded as the kit
+clock pin loaded them (failure note on the PFD inputs lighter than the kit
+clock pin). The PFD deck's largest step went to 1 ps (failure note on the
+PFD deck stopped at ff at a 3 ps step).
+
+The detector bench was run as ``signoff sim signoff/ustrel.toml detector
+--corner C`` at tt, ss and ff on 2026-12-23 at commit 5a45687 (transistors,
+16 seeds), and the PFD deck as ``signoff sim signoff/ustrel.toml pfd
+--corner C`` at commit 4ada98d, which has the same PFD. The table gives
+the figures, with the offset of fb against ref at q4 and ref_in and the net
+pulse in ps of the gain-1 current.
+
+===========================  =============  =============  =============
+Figure                       tt             ss             ff
+===========================  =============  =============  =============
+Net pulse                    15.83 ps       19.99 ps       14.29 ps
+Net pulse mean / sigma (ps)  -2.67 / 4.39   -6.28 / 4.57   -1.63 / 4.22
+Worst seed (seed 4)          -12.25 ps      -14.50 ps      -12.42 ps
+Nominal net pulse            -2.81 ps       -6.75 ps       -1.49 ps
+Static phase error           7.67 ps        7.38 ps        7.13 ps
+Offset mean / sigma (ps)     +3.09 / 1.53   -0.38 / 2.33   +4.38 / 0.92
+Sign check, 16 seeds         1              1              1
+PFD deck, linear             met            met            met
+PFD deck, kick balance       met            met            met
+Detector bench CPU           213 s          195 s          230 s
+PFD deck CPU                 75 s           66 s           71 s
+===========================  =============  =============  =============
+
+The net pulse row is met at every corner, with 2.0 ps of margin at ss. The
+seed-to-seed sigma fell from 14 to 18 ps to 4.2 to 4.6 ps. At ss a third of
+the figure is the nominal offset. There the BBPD flips with fb 8.0 ps early
+at the pins, while the PFD and the proportional path balance with fb about
+3.5 ps early (-6.75 ps of net pulse at the gain of 1.5). No run split the
+remaining sigma by part. The PFD deck's lowest gain is for fb 40 ps early,
+0.854, 0.865 and 0.850 of the skew against the bound of 0.8.
+
+The static phase error is still met, but is 0.4 to 0.8 ps above the
+figures of the note on the settled phase offset (6.84, 6.82 and 6.74 ps).
+The offset means moved by +0.37, +0.33 and +0.21 ps, within the mean's
+sampling error over 16 seeds (0.2 to 0.6 ps). Every seed now draws other
+values for the BBPD and the proportional path, because the PFD holds more
+devices and the draws are taken in netlist order.
+
+Earlier runs of the same bench on that day stopped on an unsolved
+operating point. At commit 757806d (the PFD as first sized) they stopped
+at tt and ss and gave 14.40 ps at ff. At commit ccde51f (the feedback
+inverters at two fins) they stopped at ss and gave 15.79 ps at tt, with
+7.95 ps of static phase error, and 14.39 ps at ff.
+
+In lock at ss the nominal charge run of the bench (commit 5a45687, a hand
+rerun of the bench's own deck with the pulses saved, 5 ps step) gives a
+reset pulse of 58 ps, and up and dn pulses of 22 and 31 ps at vdd/2.
+
+**Fix.** The PFD of hand-sized devices (attempt 3) is committed. The
+static phase error is the subject of the note on the settled phase offset.
