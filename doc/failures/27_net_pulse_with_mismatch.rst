@@ -101,9 +101,30 @@ The net pulse row is met at every corner, with 2.0 ps of margin at ss. The
 seed-to-seed sigma fell from 14 to 18 ps to 4.2 to 4.6 ps. At ss a third of
 the figure is the nominal offset. There the BBPD flips with fb 8.0 ps early
 at the pins, while the PFD and the proportional path balance with fb about
-3.5 ps early (-6.75 ps of net pulse at the gain of 1.5). No run split the
-remaining sigma by part. The PFD deck's lowest gain is for fb 40 ps early,
-0.854, 0.865 and 0.850 of the skew against the bound of 0.8.
+3.5 ps early (-6.75 ps of net pulse at the gain of 1.5). The PFD deck's
+lowest gain is for fb 40 ps early, 0.854, 0.865 and 0.850 of the skew
+against the bound of 0.8.
+
+The sigma at ss was split by part in hand runs of the bench's own charge
+decks (commit 4ada98d, whose detector bench at ss gave the same figures as
+above). Each seed ran at its own settled offset with its draws kept on one
+part and set to zero elsewhere, so the parts share the seed's draws, and
+the parts add up to within 0.1 ps of the full sigma. The proportional path
+is now the largest part, as the table below shows.
+
+==========================  =========  ==================
+Part drawn at ss            Sigma      Worst seed
+==========================  =========  ==================
+Proportional path           4.62 ps    -12.66 ps (seed 4)
+BBPD and the two buffers    1.92 ps    +3.91 ps
+PFD                         1.08 ps    +3.25 ps (seed 9)
+Every part (the bench)      4.57 ps    -14.50 ps (seed 4)
+==========================  =========  ==================
+
+At one sigma the PFD's share is 0.7 ps of edge offset, within the 3.3 ps
+that the Ustrel architecture budgets for it (section 4, Budgets). Seed 4,
+the worst seed at every corner, owes -12.66 ps of its -14.50 ps at ss to
+its proportional path. The split was not run at tt and ff.
 
 The static phase error is still met, but is 0.4 to 0.8 ps above the
 figures of the note on the settled phase offset (6.84, 6.82 and 6.74 ps).
@@ -123,4 +144,6 @@ rerun of the bench's own deck with the pulses saved, 5 ps step) gives a
 reset pulse of 58 ps, and up and dn pulses of 22 and 31 ps at vdd/2.
 
 **Fix.** The PFD of hand-sized devices (attempt 3) is committed. The
-static phase error is the subject of the note on the settled phase offset.
+largest parts left are the proportional path's mismatch and, at ss, the
+nominal offset between the PFD's zero and the BBPD's threshold. The static
+phase error is the subject of the note on the settled phase offset.
