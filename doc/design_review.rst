@@ -70,8 +70,8 @@ it. A finding whose cover is "not built yet" has its open part listed in
        ``bbpd_skew`` deck's decisions over 81 offsets 0.25 ps apart, and the
        correction sign of the transistor loop run. The ``detector`` bench's
        ``bbpd_sign_mismatch`` row: bb = 1 at +20 ps and 0 at -20 ps for the
-       nominal circuit and 16 mismatch seeds at tt, ss and ff (signoff sim of
-       2026-12-22).
+       nominal circuit and 16 mismatch seeds at tt, ss and ff, with the PFD
+       of hand-sized devices (signoff sim of 2026-12-23, commit 5a45687).
    * - R6
      - An unfiltered bias branch adds about 4.6 ps of jitter.
      - high
@@ -364,12 +364,16 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The PFD's common pulse against source and sink mismatch may reach
        about 19 ps of net pulse at ss at three sigma.
      - medium
-     - Not fixed. A full-size replica took six seeds at ss from 21.0 to
-       15.4 ps of sigma with the PFD deck's rows met, and a shorter common
-       pulse failed the PFD deck's linearity at ss. Neither is kept, because
-       the PFD's own timing mismatch carries most of the spread.
-     - ``detector`` bench, ``net_pulse`` row: 53.5, 57.0 and 48.8 ps at tt,
-       ss and ff, unmet (signoff sim of 2026-12-22).
+     - A full-size replica and a shorter common pulse were tried and not
+       kept, because the PFD's own timing mismatch carried most of the
+       spread. The PFD of hand-sized devices (R43) took that part to about
+       1 ps in one sigma. In lock at ss the reset pulse is 58 ps and the up
+       and dn pulses 22 and 31 ps (nominal charge run, hand rerun), and the
+       proportional path is now the largest part of the spread (4.6 ps in
+       one sigma at ss).
+     - ``detector`` bench, ``net_pulse`` row: 15.83, 19.99 and 14.29 ps at
+       tt, ss and ff against 22 (signoff sim of 2026-12-23, commit
+       5a45687).
    * - R37
      - The loop decks stopped with "timestep too small" near lock at ff, a
        chance per edge near the BBPD's threshold.
@@ -478,9 +482,17 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - Over 16 seeds the net pulse in lock is 53.4, 57.1 and 48.6 ps at tt,
        ss and ff against 22, from the PFD's kit flip-flops.
      - high
-     - Not fixed yet. A PFD of hand-sized devices of about four times the
-       fins is planned.
-     - ``detector`` bench, ``net_pulse`` row, listed in ``signoff/pending``.
+     - The PFD is built from hand-sized devices: its own master-slave
+       flip-flops, a common close gate that ends both windows together, a
+       reset three stages later, and output chains, with four times or more
+       the fins of the kit cells on every edge that reaches up or dn (see
+       the failure note on the net pulse with mismatch). The StrongARM stays
+       the loop's only threshold, and the PFD's inputs load ref and fb as
+       the kit clock pin did.
+     - ``detector`` bench at tt, ss and ff (signoff sim of 2026-12-23,
+       commit 5a45687, 16 seeds): ``net_pulse`` 15.83, 19.99 and 14.29 ps
+       against 22 (sigma 4.2 to 4.6 ps), ``static_phase_error`` 7.67, 7.38
+       and 7.13 ps against 8, sign met at every seed.
    * - R44
      - The corrector bench stopped at tt (a read window of one period) and
        at ff (no operating point with the segmented trim), so the duty rows
