@@ -1018,8 +1018,7 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset, tau):
 
     # steps against the model's run of the same codes without them
     shifts = reference_shifts(errors.size)
-    lock_code = fit_lock_code(preset, kicks, codes, errors)
-    fit = model_fit(preset, lock_code, kicks)
+    lock_code, fit = step_model(preset, kicks, codes, errors)
     stepped = follow(fit, codes, shifts, errors[0])
     # Each step is judged on its own response. The second step starts from what
     # the first left after STEP_CYCLES cycles, about a third of the step, so its
@@ -1028,7 +1027,7 @@ def judge_transistor(wave, plan, vdd, kicks, f_out, preset, tau):
     references = step_references(fit, codes, shifts.size, errors[0])
     held = codes[STEP_FIRST:]
     figures["lock_code"] = lock_code
-    figures["held_drift_ps"] = 1e12 * float(np.mean(held) - lock_code) * preset["code_step_hz"] / f_out * PERIOD
+    figures["held_drift_ps"] = 1e12 * float(np.mean(held) - lock_code) * preset["open_step_hz"] / f_out * PERIOD
     steps_ok = True
     for label, first, kick in (("plus", STEP_FIRST, kicks["down"]), ("minus", STEP_FIRST + STEP_CYCLES, kicks["up"])):
         expected = abs(kick) / f_out
@@ -1226,6 +1225,18 @@ def fit_lock_code(preset, kicks, codes, errors):
         if abs(change) < 1e-4:
             return code
     raise measure.MeasureError("the lock code did not converge")
+
+
+def step_model(preset, kicks, codes, errors):
+    """Lock code and model fit for the step checks, on the code step of the rate runs around the lock code.
+
+    The sweep's step is an average over codes 0 to 15, and at ff it lay 21 %
+    below the local one, so one dither code inside a step window put 6 ps
+    between the model and the run (failure note on the model's code step).
+    """
+    local = dict(preset, code_step_hz=preset["open_step_hz"])
+    lock_code = fit_lock_code(local, kicks, codes, errors)
+    return lock_code, model_fit(local, lock_code, kicks)
 
 
 def step_gap_pct(predicted, errors):

@@ -85,6 +85,32 @@ def test_lock_code_needs_the_cycles_before_the_step():
         loop.fit_lock_code(PRESET, KICKS, dithered()[:3], np.zeros(4))
 
 
+def test_step_model_takes_the_local_code_step():
+    # The run steps 24 MHz a code at the lock codes, the sweep's average 18 MHz
+    local = dict(PRESET, code_step_hz=24e6)
+    errors = loop.follow(loop.model_fit(local, CODE, KICKS), dithered(), loop.reference_shifts(COMPARISONS), 2e-12)
+    preset = dict(PRESET, open_step_hz=24e6)
+    lock_code, fit = loop.step_model(preset, KICKS, dithered(), errors)
+    assert lock_code == pytest.approx(CODE, abs=1e-3)
+    assert fit.slope_hz[0] == pytest.approx(24e6)
+    predicted = loop.follow(fit, dithered(), loop.reference_shifts(COMPARISONS), 2e-12)
+    assert loop.step_gap_pct(predicted, errors) < 0.1
+
+
+def test_step_model_with_the_average_step_misses_a_dither_code():
+    local = dict(PRESET, code_step_hz=24e6)
+    errors = loop.follow(loop.model_fit(local, CODE, KICKS), dithered(), loop.reference_shifts(COMPARISONS), 2e-12)
+    average = dict(PRESET, open_step_hz=PRESET["code_step_hz"])
+    _, fit = loop.step_model(average, KICKS, dithered(), errors)
+    predicted = loop.follow(fit, dithered(), loop.reference_shifts(COMPARISONS), 2e-12)
+    assert loop.step_gap_pct(predicted, errors) > 3
+
+
+def test_step_model_needs_the_rate_runs_step():
+    with pytest.raises(KeyError):
+        loop.step_model(PRESET, KICKS, dithered(), stepped_run())
+
+
 def test_step_gap_is_zero_for_the_model_itself():
     errors = stepped_run()
     assert loop.step_gap_pct(errors, errors) == pytest.approx(0.0, abs=1e-9)
