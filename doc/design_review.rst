@@ -492,7 +492,9 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - ``detector`` bench at tt, ss and ff (signoff sim of 2026-12-23,
        commit 5a45687, 16 seeds): ``net_pulse`` 15.83, 19.99 and 14.29 ps
        against 22 (sigma 4.2 to 4.6 ps), ``static_phase_error`` 7.67, 7.38
-       and 7.13 ps against 8, sign met at every seed.
+       and 7.13 ps against 8, sign met at every seed. The ``loop`` bench
+       with this PFD met every row at tt, ss and ff with single and doubled
+       wires (``make wire-doubled-runs`` at commit ab28df5).
    * - R44
      - The corrector bench stopped at tt (a read window of one period) and
        at ff (no operating point with the segmented trim), so the duty rows

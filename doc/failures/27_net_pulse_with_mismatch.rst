@@ -147,3 +147,15 @@ reset pulse of 58 ps, and up and dn pulses of 22 and 31 ps at vdd/2.
 largest parts left are the proportional path's mismatch and, at ss, the
 nominal offset between the PFD's zero and the BBPD's threshold. The static
 phase error is the subject of the note on the settled phase offset.
+
+**Loop with this PFD.** The loop bench was run at tt, ss and ff with
+single and doubled wires (``make wire-doubled-runs`` at commit ab28df5,
+2026-12-23, transistors). At first the model agreement at ff read 22.83 %
+against 20, because the step checks' model took the sweep's average code
+step (failure note on the model's code step). With that mended every loop
+row was met at both wire loads. The model agreement reads 16.27, 12.06 and
+15.08 % at tt, ss and ff with single wires, against 9.3, 10.2 and 13.9 %
+with the kit-cell PFD, because this PFD's net width exceeds the skew by 10
+to 20 % for skews of 10 to 30 ps, which the model does not hold. The
+reference spur reads -44.85, -48.26 and -45.28 dBc and the power 5.31,
+4.40 and 6.71 mW.
