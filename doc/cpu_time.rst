@@ -46,9 +46,11 @@ corner within the range shown.
        55 / 51 / 67 min before the rate runs; with the gain schedule's
        longer settling run 23 to 25 min of wall time a corner beside the other loop
        benches (signoff sim, commit cce38df)
-     - 31.7 / 31.4 / 39.0 min in the CI run of commit 15034bd, with 42 /
-       41 / 52 min of CPU over its two processes, above the plan (37.9 /
-       35.9 / 39.3 min of wall in the CI run of commit 566542f)
+     - 25.2 / 26.9 / 27.1 min in the CI run of commit ae9678f, with the PFD
+       of hand-sized devices, whose runs take fewer steps; 29 to 34 min of
+       CPU over its two processes in the runs of ``make wire-doubled`` at
+       the same design. 31.7 / 31.4 / 39.0 min in the CI run of commit
+       15034bd, with 42 / 41 / 52 min of CPU
    * - ``ring``
      - 40 to 44 ring settings
      - 1
@@ -78,8 +80,10 @@ corner within the range shown.
      - DC sweep of held paths, one transient of the pulse cases
      - 1
      - 3
-     - 3.1 / 2.9 / 3.9 min
-     - 4.6 / 4.3 / 5.1 min
+     - 1.2 / 1.1 / 1.2 min with the PFD of hand-sized devices at a 1 ps
+       step (signoff sim of 2026-12-23, commit 4ada98d); 3.1 / 2.9 / 3.9 min
+       with the kit-cell PFD
+     - 1.3 / 1.3 / 1.3 min (CI run of commit ae9678f)
    * - ``bias``
      - Operating points, AC, one start-up transient
      - 1
@@ -135,19 +139,23 @@ corner within the range shown.
      - 3
      - 0.3 min
      - 0.3 min
-   * - ``detector`` (not built)
-     - 16 mismatch seeds of the detector and proportional decks
+   * - ``detector``
+     - 16 mismatch seeds and the nominal circuit: BBPD threshold and sign
+       at +-20 ps, PFD and proportional charge at each settled phase
      - 1
      - 25
-     - 
-     - 
-   * - ``dcc`` (not built)
+     - 3.6 / 3.3 / 3.8 min (signoff sim of 2026-12-23, commit 5a45687,
+       beside two other benches)
+     - 3.8 / 3.3 / 3.8 min (CI run of commit ae9678f)
+   * - ``dcc``
      - 16 seeds of trim weights and detector offsets, RTL search, chosen code
        at 4 and 6 GHz, unreachable case
      - 1
      - 35
-     - 
-     - 
+     - 29.2 / 26.4 / 31.3 min (signoff sim of 2026-12-23, commit 4ac2487,
+       the three corners at once)
+     - 34.9 / 29.1 / 26.7 min (CI run of commit ae9678f; its own CPU count
+       30.1 / 26.0 / 26.2 min)
    * - ``flow`` (not built)
      - The stock OpenROAD flow on ``ustrel_ctrl``, no corners
      - 1
@@ -162,17 +170,13 @@ corner within the range shown.
      - 
 
 The plan sums to about 400 CPU minutes over the three corners, 50 minutes
-of the eight cores. In the CI run of section 3 the benches built so far used
-about 325 CPU minutes at that run's load, against about 220 planned for
-them. The loop bench's runs took 1.3 to 1.6 times the CPU there that they
-take alone on the machine (the ss transistor run 1086 s against 671 s, its
-settling run 1321 s against 835 s), so figures on an idle machine are
-lower. Even so the loop bench, the ring bench, the skew deck and the PFD
-deck stay over their budgets (section 2).
-The whole CI took 38.5 minutes: the ff loop bench, started first, ended
-last, and every other bench fitted beside the three loop benches. The
-detector and corrector benches (180 CPU minutes planned), the flow and the
-faults cannot be added within 55 or 60 minutes of CI until the ring bench
+of the eight cores. In the CI run of commit ae9678f (section 3) the benches
+built so far took at most about 385 CPU minutes, and the whole CI 49.6
+minutes. The ring bench, the skew deck and the loop bench stay over their
+budgets (section 2), and the corrector bench at tt took 34.9 of its 35
+minutes in wall time.
+The flow and the four faults, about 65 CPU minutes planned, are still to
+be added, so the 60 minutes of CI leave little room until the ring bench
 and the loop bench come down further.
 
 2. Benches over budget
@@ -185,9 +189,9 @@ The BBPD skew deck runs 81 edges twice. With the whole PFD as a load and a
 600 ps period it took 17 to 19 CPU minutes a corner; loading the inputs
 with the PFD's two flip-flops alone at a 300 ps period brought it to 4 to
 6 (see the failure note on the BBPD's numerical collapse), still two to
-three times its budget. The PFD deck exceeds its budget by up to 30 %
-at ff and the divider deck by up to 10 %, both measured on a loaded
-machine.
+three times its budget. With the kit-cell PFD the PFD deck exceeded its
+budget by up to 30 % at ff. The divider deck exceeds its budget by up to
+10 %, measured on a loaded machine.
 
 The loop bench's settling and transistor runs are its largest parts. With
 ngspice's default charge tolerance the transistor run's step is pinned at
@@ -255,6 +259,17 @@ once.
 
 3. CI run
 =========
+
+``.ci/run`` ran on 2026-12-23 on a clean clone of commit ae9678f with an
+empty HOME on this eight-core machine with nothing else running. It passed
+574 tests and exited 0 after 2973 s, 49.6 minutes, of which ``signoff run``
+took 2936 s, and ended in SIGNOFF OPEN with 42 of 45 spec items passed and
+the flow's three rows open. It is the first run with the corrector bench
+through at every corner. The loop bench took 25 to 27 minutes a corner,
+and the corrector bench at ff, started after the long benches, ended last.
+The wall times in the table are from each bench folder's first and last
+file. Their sum, with the loop bench's two processes counted twice, is
+about 385 minutes, an upper bound on the CPU.
 
 ``.ci/run`` ran on 2026-12-23 on a clean clone of commit 15034bd with an
 empty HOME on this eight-core machine with nothing else running. It passed

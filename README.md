@@ -22,7 +22,7 @@ Ustrel is a 4.0 to 6.0 GHz sampling-clock PLL with its own duty-cycle corrector,
 
 ## 2. Results
 
-The figures below come from transistor-level schematics with estimated wire loads, run by the CI run of commit 15034bd on 2026-12-23 (`signoff run` on a clean clone, described in section 5), and from the z-domain model fed by the model bench's own schematic runs at the same corner. No extraction exists. The table lists each figure against its limit and names the bench that made it in that run.
+The figures below come from transistor-level schematics with estimated wire loads, run by the CI run of commit ae9678f on 2026-12-23 (`signoff run` on a clean clone, described in section 5), and from the z-domain model fed by the model bench's own schematic runs at the same corner. No extraction exists. The table lists each figure against its limit and names the bench that made it in that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -45,15 +45,21 @@ The figures below come from transistor-level schematics with estimated wire load
 | Trim step at code 32 (ps) | 0.30 | 0.55 | 0.16 | at most 0.667 | trim deck |
 | Trim range, codes 0 to 63 (%) | 33.3 | 57.7 | 18.2 | at least 16 | trim deck |
 | Buffer edge at the sampling switch, rise / fall (ps) | 5.0 / 4.5 | 8.2 / 7.0 | 3.4 / 3.0 | at most 15 | buffer deck |
-| Net pulse in lock over 16 mismatch seeds (ps) | 48.9 | 56.9 | 46.8 | at most 22, unmet | detector bench |
+| Net pulse in lock over 16 mismatch seeds, worse of worst seed and \|mean\| + 3 sigma (ps) | 15.83 | 19.99 | 14.29 | at most 22 | detector bench, transistors |
+| Net pulse mean / sigma over the seeds (ps) | -2.67 / 4.39 | -6.28 / 4.57 | -1.63 / 4.22 | | detector bench, transistors |
+| Static phase error over 16 mismatch seeds (ps) | 7.67 | 7.38 | 7.13 | at most 8 | detector bench, transistors |
+| Duty error after correction at 4 / 6 GHz over 16 mismatch seeds, worse of worst seed and \|mean\| + 3 sigma (%) | 0.325 / 0.333 | 0.295 / 0.555 | 0.305 / 0.428 | at most 1.5 | corrector bench, transistors and the RTL search in Icarus |
+| Trim margin at 4 GHz over the worst raw error and 3 sigma of detector offset (%) | 6.64 | 15.34 | 1.80 | at least 0 | corrector bench, transistors |
+| Duty detector offset, one sigma (% of duty) | 0.53 | 0.66 | 0.48 | | corrector bench, transistors |
+| Unreachable case flagged; searches ending at a code limit | 1; 0 | 1; 0 | 1; 0 | 1; 0 | corrector bench, transistors and the RTL search in Icarus |
 | Lock (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench |
-| Settling run: start error; error, its margin to the lock band and frequency error over the last 16 cycles; cycle where it settles within 13.3 ps; overshoot; cycles run | 112 ps; -5.3 ps, 21.4 ps, -175 ppm; 35; 20.0 ps; 90 | 112 ps; -15.7 ps, 10.9 ps, -121 ppm; 87; 18.9 ps; 96 | 119 ps; -18.2 ps, 8.5 ps, -105 ppm; 74; 28.2 ps; 86 | within 26.7 ps and 0.1 % | loop bench, settling run |
-| Transistor run: largest step; count; worst error and its margin before the steps; reference steps | 2 ps; 16 in 14 of 14 cycles; 8.5 ps, 18.2 ps; both pass | 2 ps; 16 in 14 of 14; 7.9 ps, 18.7 ps; both pass | 1 ps; 16 in 14 of 14; 2.0 ps, 24.6 ps; both pass | | loop bench, transistor run |
-| Drift before the first step against the model on the run's own codes, code step and PFD offset (ps a cycle) | -0.55 | -0.65 | -0.01 | within 1, gates the lock flag | loop bench, transistor run and model |
-| Reference spur (dBc) | -48.8 | -44.8 | -43.6 | at most -33 | loop bench, transistor run |
-| Net proportional pulse in lock (ps) | -3.73 | 0.82 | 2.87 | | loop bench, transistor run |
+| Settling run: start error; error, its margin to the lock band and frequency error over the last 16 cycles; cycle where it settles within 13.3 ps; overshoot; cycles run | 108 ps; -11.2 ps, 15.4 ps, -162 ppm; 58; 17.6 ps; 90 | 111 ps; -12.3 ps, 14.4 ps, -44 ppm; 77; 15.2 ps; 96 | 117 ps; -14.0 ps, 12.7 ps, 210 ppm; 85; 27.0 ps; 86 | within 26.7 ps and 0.1 % | loop bench, settling run |
+| Transistor run: largest step; count; worst error and its margin before the steps; reference steps | 2 ps; 16 in 14 of 14 cycles; 7.5 ps, 19.2 ps; both pass | 2 ps; 16 in 14 of 14; 6.0 ps, 20.7 ps; both pass | 1 ps; 16 in 14 of 14; 2.6 ps, 24.1 ps; both pass | | loop bench, transistor run |
+| Drift before the first step against the model on the run's own codes, code step and PFD offset (ps a cycle) | -0.55 | -0.62 | -0.11 | within 1, gates the lock flag | loop bench, transistor run and model |
+| Reference spur (dBc) | -44.9 | -48.3 | -45.3 | at most -33 | loop bench, transistor run |
+| Net proportional pulse in lock (ps) | -4.91 | -1.69 | 3.31 | | loop bench, transistor run |
 | Power at 6 GHz, IP supply (mW) | 5.31 | 4.40 | 6.71 | at most 13 (tt) | loop bench, transistor run |
-| Model against the transistor run, +-30 ps steps (%) | 9.3 | 10.2 | 13.9 | at most 20 | loop bench, transistor run and model |
+| Model against the transistor run, +-30 ps steps (%) | 16.3 | 12.1 | 15.1 | at most 20 | loop bench, transistor run and model |
 | Loop bandwidth at 4 / 6 GHz (MHz) | 11.80 / 11.97 | 8.51 / 8.61 | 14.45 / 14.86 | 6 to 20 | model bench |
 | Integrated jitter 1 to 100 MHz at 6 GHz, estimate (ps) | 4.20 | 4.07 | 4.59 | at most 5 (tt) | model bench: .noise and ISF estimate |
 | of which ring stages / ring control current / modulator / bias lines / DAC (ps) | 2.75 / 1.34 / 2.73 / 0.43 / 0.62 | 3.19 / 1.56 / 1.83 / 0.36 / 0.62 | 2.51 / 1.15 / 3.55 / 0.54 / 0.63 | | model bench |
@@ -61,7 +67,7 @@ The figures below come from transistor-level schematics with estimated wire load
 | Lock time at 250 MHz from reset release, band search included (us) | 4.08 | 4.08 | 4.33 | at most 5 | model bench with the RTL in Icarus |
 | Logic bench, failed cases | 0 of 28 | | | 0 | logic bench (tt, ss and ff fits) |
 
-The loop runs at the highest proportional gain, 1.5 times Ip. The integral path follows a gain schedule that the logic and the loop decks share: each acquisition and band move starts at the tracking KI (8/1024 of a DAC LSB), rises to 64/1024 after 24 cycles of one bb sign and halves at each later change of bb. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, starts about 110 ps from lock from the operating point at the code where that oscillator was measured, co-simulates that schedule and runs for the model's slowest settle plus the judged window, at most 96 cycles. It locks at every corner within 0.3 of a code of its preset, but settles within half the lock band only at cycles 35, 87 and 74 at tt, ss and ff, against 32 in the architecture's schedule target, and its overshoot at ff is 28 ps against 20. The transistor run starts in lock at a preset interpolated between rate runs at the two codes around it, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held, each judged on its own response. Its drift before the steps against the model, which takes the code step, the code's arrival and the PFD's offset from the run's own cycles, gates the lock flag. The power excludes the logic, which has no netlist yet. The lock transient of both loop runs at tt is in `doc/lock_transient.png`, from the CI run above. The tuning curves in `doc/tuning_curves.png` come from an earlier ring bench run at tt, before the DAC line and ring line changed. The jitter estimate at tt is 4.20 ps, within the 4.5 ps margin. The ring mismatch rows are met, with 0.2 % of margin at the low end at ff, because the ring line's current still spreads about 7.5 % in one sigma against the architecture's 5 %. The duty-cycle rows, the net pulse, the flow's rows, the four faults, the crossings and the doubled-wire loop runs are open. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
+The loop runs at the highest proportional gain, 1.5 times Ip. The integral path follows a gain schedule that the logic and the loop decks share: each acquisition and band move starts at the tracking KI (8/1024 of a DAC LSB), rises to 64/1024 after 24 cycles of one bb sign and halves at each later change of bb. The settling run replaces the ring and divider by an oscillator fitted to the ring at its corner, starts about 110 ps from lock from the operating point at the code where that oscillator was measured, co-simulates that schedule and runs for the model's slowest settle plus the judged window, at most 96 cycles. It locks at every corner within 0.3 of a code of its preset, but settles within half the lock band only at cycles 58, 77 and 85 at tt, ss and ff, against 32 in the architecture's schedule target, and its overshoot at ff is 27 ps against 20. The transistor run starts in lock at a preset interpolated between rate runs at the two codes around it, gives the count, the spur and the power over three cycles, then takes a +30 ps and a -30 ps reference step with the integral path held, each judged on its own response. Its drift before the steps against the model, which takes the code step, the code's arrival and the PFD's offset from the run's own cycles, gates the lock flag. The power excludes the logic, which has no netlist yet. The lock transient of both loop runs at tt is in `doc/lock_transient.png`, from the CI run of commit 15034bd, before the PFD of hand-sized devices. The tuning curves in `doc/tuning_curves.png` come from an earlier ring bench run at tt, before the DAC line and ring line changed. The jitter estimate at tt is 4.20 ps, within the 4.5 ps margin. The ring mismatch rows are met, with 0.2 % of margin at the low end at ff, because the ring line's current still spreads about 7.5 % in one sigma against the architecture's 5 %. The PFD is built from hand-sized devices with four times or more the fins of kit cells on every edge, which took the net pulse's spread from 14 to 18 ps to about 4.4 ps in one sigma, and the corrector's detector has a 128-fin input pair, which took its offset to 0.5 to 0.7 % of duty in one sigma. The model agreement is 16.3 % at tt, against 9.3 % with the kit-cell PFD, because the new PFD's net width exceeds the skew by 10 to 20 % for skews of 10 to 30 ps, which the model does not hold. With every wire load doubled (`make wire-doubled`, `doc/wire_doubled.rst`) every row of the ring, divider, buffer and loop benches is met, except that the ring bench at ff stops on a kick setting without an operating point. The flow's rows, the four faults, the crossings and that ring run are open. Every unmet or unbuilt item stands in `signoff/pending` with its reason.
 
 ## 3. Getting started
 
@@ -88,4 +94,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-23 on a clean clone of commit acd70c5 with an empty HOME on an otherwise idle eight-core machine, passed 551 tests and ended in SIGNOFF OPEN with exit 0 after 2958 s (49 minutes, signoff run 2931 s), with 36 of 45 items passed and every failing item on `signoff/pending`. Every figure matched the run of commit 15034bd, on which the results of section 2 were recorded and which took 2364 s, but each deck ran about a quarter slower on the machine that time. `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement` and `jitter` were met, as were the three ring mismatch rows at tt, ss and ff. The net pulse, the duty-cycle rows (the corrector bench still stops at tt and ff) and the flow's rows were open. The loop bench set the wall time (2476, 2412 and 2930 s at tt, ss and ff in the run of acd70c5). Each bench's CPU against its budget is in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. Its last run, on 2026-12-23 on a clean clone of commit ae9678f with an empty HOME on an otherwise idle eight-core machine, passed 574 tests and ended in SIGNOFF OPEN with exit 0 after 2973 s (49.6 minutes, signoff run 2936 s), with 42 of 45 spec items passed and the flow's three rows, which stand in `signoff/pending`, open. The results of section 2 come from this run. The net pulse, the static phase error and every duty-cycle row were met at tt, ss and ff, as were `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement`, `jitter` and the ring mismatch rows. The loop bench took 1512, 1616 and 1627 s at tt, ss and ff, and the corrector bench at ff, started after the long benches, ended last. Each bench's CPU against its budget is in `doc/cpu_time.rst`.
