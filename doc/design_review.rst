@@ -103,8 +103,7 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - Measured: about 18 s a nanosecond on transistors, so the two-run route
        is used (section 2). In the CI run of commit ae9678f (2026-12-23,
        49.6 minutes on eight cores) the loop bench took 25 to 27 minutes of
-       wall time a corner and the corrector bench 27 to 35, with its trim
-       weights and offsets from DC runs and one transient a seed and rate.
+       wall time a corner and the corrector bench 27 to 35.
        Bench times are recorded in ``doc/cpu_time.rst``.
    * - R10
      - A +5 % duty error and a 3-sigma comparator offset drive the first
