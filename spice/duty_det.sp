@@ -10,7 +10,8 @@
 * With the gate capacitor on avg the poles sit near 16 and 56 MHz and leave
 * under 44 uV peak of 4 GHz ripple (95 uV at the fast corner). A step settles
 * to 1 % in 49 ns and to 0.1 % in 71 ns, 68 and 101 ns at the slow corner.
-* The search reads cmp 32 reference cycles after a code change.
+* The search reads cmp 32 reference cycles after a code change, 85 ns at
+* 375 MHz, which leaves 0.3 % of the change unsettled at the slow corner.
 Rav1    clk_out avg1  {20k*rfac}
 Cav1    avg1    vss   {200f*cfac}
 Rav2    avg1    avg   {80k*rfac}
@@ -41,7 +42,7 @@ Cinn    inn     vss   {40f*cfac}
 
 * ---------------------------------------------------------------- StrongARM
 * Evaluates while sclk is high. inp above inn pulls outn low.
-Ntail   tail    sclk  vss  vss  nmos_rvt  l=20n nfin=16  $ decides in about 20 ps from a 10 mV input
+Ntail   tail    sclk  vss  vss  nmos_rvt  l=20n nfin=16  $ sized with the 32-fin pair, about 20 ps from a 10 mV input then
 Ninp    dp      inp   tail vss  nmos_slvt l=20n nfin=128 $ 3 mV sigma offset before chopping, so each search reaches at ff and 4 GHz
 Ninn    dn      inn   tail vss  nmos_slvt l=20n nfin=128
 Nlnp    outn    outp  dp   vss  nmos_rvt  l=20n nfin=8   $ latch small beside the input pair, so it adds little offset
