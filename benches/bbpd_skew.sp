@@ -43,7 +43,7 @@ Ustrel bbpd skew bench: decision threshold over 81 fb offsets at the loop decks'
 
 * ---------------------------------------------------------------- supply
 * The supply ramps up from zero, because ngspice finds no operating point
-* for the PFD's kit flip-flops at the fast corner.
+* for the kit flip-flops that load ref_clk and fb_clk at the fast corner.
 vsup    vdd      0  pwl(0 0 40p {vdd})
 
 * ---------------------------------------------------------------- reference

@@ -29,7 +29,9 @@ xrst   0 vdd rstsrc rst INVx1_ASAP7_75t_R
 xdut   ck rst fb div2 vdddut 0 div16
 
 * ---------------------------------------------------------------- loads
-* fb clocks the two PFD flops and the BBPD sense amplifier
+* Two kit flip-flops and an inverter stand in for the PFD and the BBPD
+* on fb. The PFD's input loads fb as one kit clock pin, so the load is
+* one clock pin on the heavy side.
 xpfdr  0 vdd fb vdd vdd vdd qnr DFFASRHQNx1_ASAP7_75t_R
 xpfdf  0 vdd fb vdd vdd vdd qnf DFFASRHQNx1_ASAP7_75t_R
 xsa    0 vdd fb sa INVx2_ASAP7_75t_R

@@ -263,8 +263,8 @@ def reference_points(edges):
 def static_lines(levels, vdd):
     """Static logic levels share one kit tie cell per level.
 
-    Every deck starts with uic, since the kit flip-flops have no operating point at
-    the fast corner. The supplies and tie outputs are preset with the bias, because
+    Every deck starts with uic, since the former PFD's kit flip-flops had no
+    operating point at the fast corner, and no deck has been tried without it. The supplies and tie outputs are preset with the bias, because
     a supply node left at zero would lift every capacitor that hangs from vdd, and
     the bias lines with it, by the supply voltage at the first step.
     """

@@ -3,10 +3,11 @@ Ustrel pfd bench: proportional charge into vctl against fb offset at 375 MHz
 * pfd.sp: PFD and proportional path into the vctl load
 * ----------------------------------------------------------------------------
 
-* The kit flops have no operating point at ff with the default shunt of
-* 1 TOhm, because their stored nodes hang on leakage alone at -40 C. A shunt
-* of 10 GOhm on every node lets it solve, for at most 74 pA a node, under
-* 1e-4 of the charge of a 20 ps pulse. The default abstol of 1 pA costs
+* The kit flip-flops of the former PFD had no operating point at ff with
+* the default shunt of 1 TOhm, because their stored nodes hung on leakage
+* alone at -40 C. The shunt of 10 GOhm on every node is kept for the held
+* nodes of the present PFD, and was not tried without. It costs at most
+* 74 pA a node, under 1e-4 of the charge of a 20 ps pulse. The default abstol of 1 pA costs
 * Newton iterations on the gate leakage of the kit devices, so it is relaxed
 * to 100 pA, 5e-7 of Ip.
 .option klu method=gear rshunt=1e10 abstol=1e-10

@@ -18,7 +18,9 @@ xdrv   0 vdd refsrc ref_in INVx1_ASAP7_75t_R
 xdut   ref_in ref vdd 0 refbuf
 
 * ---------------------------------------------------------------- loads
-* ref clocks the two PFD flops and the BBPD sense amplifier
+* Two kit flip-flops and an inverter stand in for the PFD and the BBPD
+* on ref. The PFD's input loads ref as one kit clock pin, so the load is
+* one clock pin on the heavy side.
 xpfdr  0 vdd ref vdd vdd vdd qnr DFFASRHQNx1_ASAP7_75t_R
 xpfdf  0 vdd ref vdd vdd vdd qnf DFFASRHQNx1_ASAP7_75t_R
 xsa    0 vdd ref sa INVx2_ASAP7_75t_R
