@@ -22,8 +22,8 @@ from model import cosim, dcc, measure, mismatch, spice, zmodel  # noqa: E402
 # Settings
 # ----------------------------------------------------------------------------
 
-# Sixteen fixed seeds of delvtrand mismatch, sigma 25 mV times sqrt(nfin)
-SEEDS = tuple(range(1, 17))
+# Fixed seeds of delvtrand mismatch, sigma 25 mV over sqrt(nfin)
+SEEDS = mismatch.seeds()
 SIGMA = mismatch.SIGMA_VT
 
 TARGETS = (4.0e9, 6.0e9)
@@ -583,7 +583,7 @@ def main():
 
     netlist_text = Path(netlist).read_text()
     seeds = {seed: Seed(netlist_text, seed) for seed in SEEDS}
-    print(f"seeds {SEEDS[0]} to {SEEDS[-1]}, sigma {SIGMA * 1e3:g} mV times sqrt(nfin), "
+    print(f"seeds {mismatch.describe(SEEDS)}, sigma {SIGMA * 1e3:g} mV over sqrt(nfin), "
           f"{len(seeds[SEEDS[0]].draws)} draws a seed")
 
     # ---------------------------------------------------------------- detector offsets

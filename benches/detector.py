@@ -24,8 +24,8 @@ from model import measure, mismatch, spice  # noqa: E402
 # divider's output buffer draws its own delvtrand from a normal of
 # SIGMA_VT / sqrt(nfin). The drivers that stand for the reference source and
 # the divider's last stage, the bias lines and the vctl load carry none.
-SEEDS = tuple(range(1, 17))
-SIGMA_VT = mismatch.SIGMA_VT          # 25 mV times sqrt(nfin)
+SEEDS = mismatch.seeds()
+SIGMA_VT = mismatch.SIGMA_VT          # 25 mV over sqrt(nfin)
 
 # The phase offset is fb against ref where the loop's edges start: the rising
 # crossing of vdd/2 at q4 (the divider's last stage, into its output buffer)
@@ -580,7 +580,7 @@ def main():
 
 def report(nominal, results, current):
     """Per-seed log lines, then the figures."""
-    print(f"Seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand sigma {SIGMA_VT * 1e3:g} mV/sqrt(nfin); "
+    print(f"Seeds {mismatch.describe(SEEDS)}, delvtrand sigma {SIGMA_VT * 1e3:g} mV/sqrt(nfin); "
           f"offset of fb against ref at q4 and ref_in, ps; net pulse in ps of the gain-1 current "
           f"({current * 1e6:.1f} uA); {results[0]['devices']} devices draw at each seed")
     print("seed   bb+20 bb-20  offset   pins  ref_path fb_path  net_pulse  vctl_V  runs")

@@ -82,8 +82,8 @@ MOD_SETTLE = 512
 ESTIMATE = ("jitter_ps is an estimate: the ring's random part comes from .noise at the cycle's bias points "
             "and an impulse sensitivity function from charge kicks in one transient, the control-line part "
             "from .noise through the measured Kv, and the modulator and dither parts from the model with the "
-            "DAC step scaled to the worst step around the operating code over 16 mismatch seeds "
-            f"(sigma {1e3 * mismatch.SIGMA_VT:g} mV times sqrt(nfin)); "
+            f"DAC step scaled to the worst step around the operating code over {len(dcmismatch.SEEDS)} mismatch "
+            f"seeds (sigma {1e3 * mismatch.SIGMA_VT:g} mV over sqrt(nfin)); "
             "the detectors, divider and reference are not included")
 
 

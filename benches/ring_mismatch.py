@@ -184,11 +184,12 @@ def run_corner():
     })
     calibration = [{"band": item["band"], "code": item["code"], "f_ghz": item["f_ghz"],
                     "current_ua": 1e6 * nominal[item["band"], item["code"]]} for item in runs]
-    summary = {"corner": corner, "sigma_vt_v": mismatch.SIGMA_VT, "figures": result, "per_seed": per_seed,
+    summary = {"corner": corner, "sigma_vt_v": mismatch.SIGMA_VT, "seeds": list(dcmismatch.SEEDS),
+               "figures": result, "per_seed": per_seed,
                "calibration": calibration, "date": clock.strftime("%Y-%m-%d", clock.gmtime())}
     (Path(workdir) / SUMMARY).write_text(json.dumps(summary, indent=2) + "\n")
-    print(f"mismatch sigma {mismatch.SIGMA_VT * 1e3:g} mV over sqrt(nfin), seeds {dcmismatch.SEEDS[0]} to "
-          f"{dcmismatch.SEEDS[-1]}, DC operating points of the stopped ring turned into Hz by a quadratic "
+    print(f"mismatch sigma {mismatch.SIGMA_VT * 1e3:g} mV over sqrt(nfin), seeds "
+          f"{mismatch.describe(dcmismatch.SEEDS)}, DC operating points of the stopped ring turned into Hz by a quadratic "
           f"through {len(CALIBRATION)} nominal transient runs at {corner}")
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
@@ -246,7 +247,7 @@ def report(folders, output):
         "",
         "Every device of the bias block, the DAC and the ring takes its own",
         f"threshold shift from a seeded normal draw of {summaries[0]['sigma_vt_v'] * 1e3:g} mV over the square",
-        f"root of its fins, for seeds {dcmismatch.SEEDS[0]} to {dcmismatch.SEEDS[-1]}, the same seeds at every corner.",
+        f"root of its fins, for seeds {mismatch.describe(summaries[0]['seeds'])}, the same seeds at every corner.",
         "The ring is stopped, and DC operating points give the current of its",
         "sum diode at codes 0 and 15 of every band and at the two range ends",
         "(band 0 code 1, band 31 code 14). The currents become rates through a",

@@ -12,7 +12,7 @@ from model.measure import MeasureError
 
 BANDS = 32
 UNITS = 31
-SEEDS = tuple(range(1, 17))
+SEEDS = mismatch.seeds()
 
 # Bias and DAC alone, with vctl brought out
 DAC_WRAPPER = """

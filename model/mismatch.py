@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 
 import numpy as np
@@ -11,12 +12,55 @@ import numpy as np
 # draws from a normal of SIGMA_VT / sqrt(n)
 SIGMA_VT = 0.025
 
+# The mismatch benches draw these seeds in CI. USTREL_SEEDS (for example
+# "101-132" or "3,5,9") replaces them for a draw outside CI.
+CI_SEEDS = tuple(range(1, 17))
+SEEDS_VARIABLE = "USTREL_SEEDS"
+
 DEVICE_MODEL = re.compile(r"^[np]mos_\w+$", re.IGNORECASE)
 NFIN = re.compile(r"^nfin=([0-9.eE+-]+)$", re.IGNORECASE)
 
 
 class MismatchError(ValueError):
     """A netlist that the draw cannot read."""
+
+
+def seeds(text=None):
+    """Seed list of a mismatch bench: TEXT, else $USTREL_SEEDS, else the CI seeds.
+
+    TEXT holds whole numbers and ranges (first-last) separated by commas. A
+    list must hold two or more distinct seeds, since the benches take a sigma.
+    """
+    if text is None:
+        text = os.environ.get(SEEDS_VARIABLE)
+        if text is None:
+            return CI_SEEDS
+    chosen = []
+    for part in text.split(","):
+        match = re.fullmatch(r"\s*([0-9]+)\s*(?:-\s*([0-9]+)\s*)?", part)
+        if not match:
+            raise MismatchError(f"seed list {text!r}: {part!r} is not a seed or a range first-last")
+        first = int(match.group(1))
+        last = int(match.group(2)) if match.group(2) else first
+        if last < first:
+            raise MismatchError(f"seed list {text!r}: range {part.strip()!r} runs backwards")
+        chosen += range(first, last + 1)
+    if len(set(chosen)) != len(chosen):
+        raise MismatchError(f"seed list {text!r} names a seed twice")
+    if len(chosen) < 2:
+        raise MismatchError(f"seed list {text!r} holds fewer than two seeds")
+    return tuple(chosen)
+
+
+
+def describe(chosen):
+    """Seed list as words: "1 to 16" for a run of seeds, else the seeds with commas."""
+    chosen = tuple(chosen)
+    if not chosen:
+        raise MismatchError("no seeds to describe")
+    if chosen == tuple(range(chosen[0], chosen[0] + len(chosen))):
+        return f"{chosen[0]} to {chosen[-1]}" if len(chosen) > 1 else str(chosen[0])
+    return ", ".join(str(seed) for seed in chosen)
 
 
 def _logical_lines(text):
@@ -143,5 +187,5 @@ def mismatched(netlist_text, top, seed, sigma=SIGMA_VT, select=None):
     name = expand(top, "")
     if not draws:
         raise MismatchError(f"no device below {top} takes a draw")
-    definitions = f"* threshold mismatch, seed {seed}, sigma {sigma * 1e3:g} mV times sqrt(nfin)\n"
+    definitions = f"* threshold mismatch, seed {seed}, sigma {sigma * 1e3:g} mV over sqrt(nfin)\n"
     return definitions + "\n\n".join(copies) + "\n", name, draws

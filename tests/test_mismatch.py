@@ -107,3 +107,31 @@ def test_draw_moves_the_simulated_current(tmp_path):
     assert len(currents) == 2
     assert abs(draws[0][3]) > 0.005
     assert abs(currents[1] / currents[0] - 1) > 0.05
+
+
+# ---------------------------------------------------------------- seed lists
+def test_seed_list_reads_ranges_and_single_seeds():
+    assert mismatch.seeds("101-104,7") == (101, 102, 103, 104, 7)
+    assert mismatch.seeds(" 3 , 5 - 6 ") == (3, 5, 6)
+
+
+def test_seed_list_defaults_to_the_ci_seeds(monkeypatch):
+    monkeypatch.delenv(mismatch.SEEDS_VARIABLE, raising=False)
+    assert mismatch.seeds() == tuple(range(1, 17))
+    monkeypatch.setenv(mismatch.SEEDS_VARIABLE, "17-32")
+    assert mismatch.seeds() == tuple(range(17, 33))
+
+
+@pytest.mark.parametrize("text", ["", "1", "5-3", "1-4,4", "a-b", "1;2", "1-", "-3,4", "2.5,3"])
+def test_garbled_seed_lists_fail(text):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.seeds(text)
+
+
+def test_seed_lists_are_described_as_runs_or_lists():
+    assert mismatch.describe(range(1, 17)) == "1 to 16"
+    assert mismatch.describe((101, 102)) == "101 to 102"
+    assert mismatch.describe((3, 5, 9)) == "3, 5, 9"
+    assert mismatch.describe((9, 5)) == "9, 5"
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.describe(())
