@@ -210,12 +210,21 @@ def vctl_load():
 
 
 def static_lines(vdd):
+    """Supplies, and the high and low lines each from a DC source through a kit inverter.
+
+    A kit tie cell holds a feedback pair of its own, which at ss seed 24 of the
+    second draw left the operating point unsolved with every fallback setting.
+    """
     return [
         "* ---------------------------------------------------------------- supplies",
         f"vsup   vdd   0 {vdd:g}",
         f"vbench vdd_b 0 {vdd:g}",
-        "xtie_high 0 vdd_b tie_high TIEHIx1_ASAP7_75t_R",
-        "xtie_low  0 vdd_b tie_low  TIELOx1_ASAP7_75t_R",
+        "",
+        "* ---------------------------------------------------------------- static lines",
+        "vhigh_in high_in 0 0",
+        f"xihigh   0 vdd_b high_in tie_high {KIT_INVERTER}",
+        f"vlow_in  low_in  0 {vdd:g}",
+        f"xilow    0 vdd_b low_in  tie_low  {KIT_INVERTER}",
     ]
 
 
@@ -256,10 +265,17 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
     ])
 
 
+# Only nets of the top level and of the blocks under test get a nodeset. A
+# nodeset inside the bench's own kit cells (static lines, drivers, logic loads)
+# left a seed's operating point in NaN at tt, and those cells solve from their
+# sources anyway.
+HELD_BLOCKS = ("xfront.", "xdac.")
+
+
 def nodeset(start, per_line=16):
     if not start:
         return []
-    names = sorted(start)
+    names = sorted(name for name in start if "." not in name or name.startswith(HELD_BLOCKS))
     return [".nodeset " + " ".join(f"v({name})={start[name]:.6g}" for name in names[index:index + per_line])
             for index in range(0, len(names), per_line)]
 

@@ -200,6 +200,13 @@ def test_operating_point_keeps_node_voltages_only():
     assert detector.nodeset(None) == []
 
 
+def test_nodeset_leaves_out_the_bench_kit_cells():
+    nodes = {"vctl": 0.23, "xdac.vrep": 0.22, "xihigh.n_m0_d": 0.7, "xi_ref.n_y_7": 0.0,
+             "xfront.xprop.rep": 0.23}
+    lines = detector.nodeset(nodes, per_line=1)
+    assert lines == [".nodeset v(vctl)=0.23", ".nodeset v(xdac.vrep)=0.22", ".nodeset v(xfront.xprop.rep)=0.23"]
+
+
 def test_operating_point_fails_on_garbled_or_empty_text():
     with pytest.raises(MeasureError):
         detector.operating_point("bb = high\n")
