@@ -466,27 +466,37 @@ class Bench:
         self.start = None
         self.fallbacks = []
 
-    def run(self, label, body, expect=("run_done",), fallback=None):
-        """One deck; on a collapse of the step, FALLBACK once in its place."""
+    def run(self, label, body, expect=("run_done",), fallbacks=()):
+        """One deck; on a collapse of the step, each of FALLBACKS in turn in its place."""
         self.count += 1
         name = f"{label}_{self.count:04d}"
         folder = self.workdir / name
         try:
             figures, _ = spice.run(name, body, folder, self.header, self.netlist, expect=expect)
+            return figures, folder
         except spice.SpiceError as error:
-            if fallback is None or "imestep too small" not in str(error):
+            if not fallbacks or "imestep too small" not in str(error):
                 raise
-            self.fallbacks.append(name)
-            print(f"{name}: step collapsed, run again at the transistor deck's numerics", file=sys.stderr)
-            folder = self.workdir / f"{name}_fallback"
-            figures, _ = spice.run(f"{name}_fallback", fallback, folder, self.header, self.netlist, expect=expect)
-        return figures, folder
+            failure = error
+        self.fallbacks.append(name)
+        for index, fallback in enumerate(fallbacks, 1):
+            print(f"{name}: step collapsed, fallback {index} of {len(fallbacks)}", file=sys.stderr)
+            folder = self.workdir / f"{name}_fallback{index}"
+            try:
+                figures, _ = spice.run(f"{name}_fallback{index}", fallback, folder, self.header, self.netlist,
+                                       expect=expect)
+                return figures, folder
+            except spice.SpiceError as error:
+                if "imestep too small" not in str(error):
+                    raise
+                failure = error
+        raise failure
 
     def decide(self, label, definitions, edges, offset_source):
         """bb and the edge times of one decision run."""
         fallback = (DECISION_FALLBACK, transistor_step(self.vdd))
         _, folder = self.run(label, decision_deck(definitions, edges, self.vdd, offset_source),
-                             fallback=decision_deck(definitions, edges, self.vdd, offset_source, fallback))
+                             fallbacks=[decision_deck(definitions, edges, self.vdd, offset_source, fallback)])
         wave = measure.read_wrdata(folder / "decision.txt", DECISION_SAVED)
         times = edge_times(wave["time"], wave, DECISION_SAVED[:4], self.vdd)
         bit = decision(wave["v(xedges.xbbpd.outn)"][-1], wave["v(xedges.xbbpd.outp)"][-1],
@@ -498,12 +508,15 @@ class Bench:
 
         The first run, the nominal one, keeps its operating point, and every later
         run starts its own from there, because the PFD's flip-flops left a seed's
-        operating point unsolved at tt without it.
+        operating point unsolved at tt without it. Where that start fails, the
+        seed solves its own operating point, since at ff a seed of the
+        hand-sized buffers solved only without the nominal start.
         """
-        figures, folder = self.run(label, charge_deck(definitions, front, self.vdd, offset_source, self.start),
-                                   expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
-                                   fallback=charge_deck(definitions, front, self.vdd, offset_source, self.start,
-                                                        CHARGE_FALLBACK))
+        decks = [charge_deck(definitions, front, self.vdd, offset_source, start, numerics)
+                 for numerics in (CHARGE, CHARGE_FALLBACK) for start in (self.start, None)]
+        unique = [deck for index, deck in enumerate(decks) if deck not in decks[:index]]
+        figures, folder = self.run(label, unique[0], expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
+                                   fallbacks=unique[1:])
 
         # A flip-flop holds either state at DC, and a PFD output held high at
         # the start would add its whole wait to the cycle's charge
