@@ -9,7 +9,7 @@ LOOP_RUN := build/signoff/ustrel.sim.loop/spec/loop/tt
 RTL_INTEGRAL := rtl/ustrel_gain_schedule.sv rtl/ustrel_accumulator.sv rtl/ustrel_modulator.sv rtl/ustrel_integral.sv
 
 .PHONY: all setup rtl test loop loop-step-check ring ring-mismatch logic model fits signoff cosim-smoke loop-behavioural \
-        wire-doubled wire-doubled-runs clean
+        wire-doubled wire-doubled-runs mismatch-draw mismatch-draw-runs clean
 
 all: rtl
 
@@ -111,6 +111,39 @@ $(WIRE_DIR)/%/run.log:
 	  /usr/bin/time -f 'cpu_s = %U %S' -o cpu sh -c \
 	  "cd tree && make -s rtl && signoff sim $(SIGNOFF) $$1 --corner $$2 --at wire=$${3#w}" > run.tmp 2>&1; \
 	  echo $$? > status; mv run.tmp run.log
+
+# ---------------------------------------------------------------- second mismatch draw
+# The four mismatch benches at every corner on seeds other than CI's, each
+# signoff sim with its own --out folder, since these benches write only there.
+# The corrector bench costs about 2 CPU-minutes a seed and corner and is
+# started first. Each run is one ngspice process, so DRAW_JOBS runs at once.
+# Not part of CI.
+SEEDS        ?= 101-132
+DRAW_DIR     ?= build/mismatch_draw
+DRAW_JOBS    ?= 6
+DRAW_CORNERS ?= tt ss ff
+DRAW_BENCHES ?= dcc detector model ring_mismatch
+DRAW_NAMES   := $(foreach bench,$(DRAW_BENCHES),$(foreach corner,$(DRAW_CORNERS),$(bench)_$(corner)))
+
+mismatch-draw:
+	rm -rf $(DRAW_DIR)
+	$(MAKE) -j$(DRAW_JOBS) mismatch-draw-runs
+	$(PYTHON) doc/mismatch_draw.py $(DRAW_DIR) doc/mismatch_draw.rst '$(SEEDS)' $(DRAW_NAMES)
+
+mismatch-draw-runs: $(DRAW_NAMES:%=$(DRAW_DIR)/%/run.log)
+
+# signoff sim exits with 1 on a missed row as well as on a crash, so the
+# report tells the two apart from the log
+$(DRAW_DIR)/%/run.log:
+	rm -rf $(DRAW_DIR)/$*
+	mkdir -p $(DRAW_DIR)/$*
+	git log -1 --format='%H %cI' > $(DRAW_DIR)/$*/commit
+	git status --porcelain > $(DRAW_DIR)/$*/changes
+	echo '$(SEEDS)' > $(DRAW_DIR)/$*/seeds
+	name=$*; run=$(DRAW_DIR)/$*; \
+	  USTREL_SEEDS='$(SEEDS)' /usr/bin/time -f 'cpu_s = %U %S' -o $$run/cpu \
+	  signoff sim $(SIGNOFF) $${name%_*} --corner $${name##*_} --out $$run/sim > $$run/run.tmp 2>&1; \
+	  echo $$? > $$run/status; date -u +%Y-%m-%dT%H:%M:%SZ > $$run/finished; mv $$run/run.tmp $$run/run.log
 
 # ---------------------------------------------------------------- sign-off
 signoff: rtl
