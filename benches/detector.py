@@ -232,8 +232,12 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
     """One reference cycle from the operating point, the fb edge OFFSET_SOURCE after ref's.
 
     START ({node: volts}) places .nodeset lines. Without it the run writes its
-    own operating point to operating.txt.
+    own operating point to operating.txt, found by Newton's method or, with
+    START equal to SETTLED_START, as the state after a settling transient.
     """
+    settled = isinstance(start, str)
+    if settled and start != SETTLED_START:
+        raise measure.MeasureError(f"unknown start {start!r}")
     first = SOURCE_EDGE
     stop = WINDOW_START + PERIOD
     return "\n".join([
@@ -249,11 +253,12 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
         f"xfront ref_in q4 ref_clk fb_clk bb prop_out tie_high {' '.join(LOOP_GAIN)} pbias nbias vdd 0 {front}",
         "vprop prop_out vctl 0",
         "",
-        *nodeset(start),
+        *(nodeset(start) if not settled else []),
         numerics[0],
         ".control",
         "set num_threads=1",
-        *(["op", "print all > operating.txt"] if start is None else []),
+        *([f"optran 0 0 0 {SETTLE_STEP * 1e12:g}p {SETTLE_TIME * 1e9:g}n 0"] if settled else []),
+        *(["op", "print all > operating.txt"] if start is None or settled else []),
         f"tran {numerics[1]} {stop * 1e12:.1f}p 0 {numerics[1]}",
         "let vctl_idle = v(vctl)[0]",
         "let up_idle = v(xfront.up)[0]",
@@ -264,6 +269,15 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
         ".endc",
     ])
 
+
+# Where Newton's method finds no operating point, even without a nodeset (the
+# nominal at ss with the BBPD of hand-sized devices), the start is the state
+# after the supplies have been on for SETTLE_TIME with every source at its idle
+# level. At ss the sink replica's line settles within 4 ns, and after 20 ns vctl
+# sits within 0.1 mV of a 10 ns run.
+SETTLED_START = "settled"
+SETTLE_STEP = 5e-12
+SETTLE_TIME = 20e-9
 
 # Only nets of the top level and of the blocks under test get a nodeset. A
 # nodeset inside the bench's own kit cells (static lines, drivers, logic loads)
@@ -510,10 +524,11 @@ class Bench:
         run starts its own from there, because the PFD's flip-flops left a seed's
         operating point unsolved at tt without it. Where that start fails, the
         seed solves its own operating point, since at ff a seed of the
-        hand-sized buffers solved only without the nominal start.
+        hand-sized buffers solved only without the nominal start, and then
+        takes the settled start.
         """
         decks = [charge_deck(definitions, front, self.vdd, offset_source, start, numerics)
-                 for numerics in (CHARGE, CHARGE_FALLBACK) for start in (self.start, None)]
+                 for numerics in (CHARGE, CHARGE_FALLBACK) for start in (self.start, None, SETTLED_START)]
         unique = [deck for index, deck in enumerate(decks) if deck not in decks[:index]]
         figures, folder = self.run(label, unique[0], expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
                                    fallbacks=unique[1:])

@@ -272,3 +272,12 @@ def test_other_failures_take_no_fallback(bench):
     with pytest.raises(detector.spice.SpiceError):
         runner.run("seed03", "collapse", fallbacks=["broken", "fine"])
     assert fake.bodies == ["broken", "collapse", "broken"]
+
+
+def test_settled_start_runs_a_transient_op_without_nodesets():
+    settled = detector.charge_deck("", "detector_front", VDD, 0.0, detector.SETTLED_START)
+    assert "optran 0 0 0 5p 20n 0" in settled and ".nodeset" not in settled and "\nop\n" in settled
+    held = detector.charge_deck("", "detector_front", VDD, 0.0, {"vctl": 0.23})
+    assert "optran" not in held and ".nodeset v(vctl)=0.23" in held and "\nop\n" not in held
+    with pytest.raises(MeasureError):
+        detector.charge_deck("", "detector_front", VDD, 0.0, "warm")
