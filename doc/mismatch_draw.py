@@ -8,18 +8,17 @@ import math
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
 
 from model import mismatch  # noqa: E402
+from run_report import CORNERS, ReportError, Row, heading, load_rows, number, read_figures, show, table  # noqa: E402,F401
 
-CONFIGURATION = ROOT / "signoff/ustrel.toml"
 BENCHES = ("detector", "dcc", "ring_mismatch", "model")
-CORNERS = ("tt", "ss", "ff")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FAILED = "failed"
 RUN_FILES = ("commit", "changes", "seeds", "status", "finished", "run.log")
@@ -69,63 +68,9 @@ BUDGETS = (
 )
 
 
-class ReportError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Rows and their limits
 # ----------------------------------------------------------------------------
-
-@dataclass
-class Row:
-    name: str
-    bench: str
-    figure: str
-    low: float | None
-    high: float | None
-    unit: str = ""
-    corners: tuple = CORNERS
-    stretch: bool = False
-
-    def limit(self):
-        parts = []
-        if self.low is not None:
-            parts.append(f"at least {self.low:g}")
-        if self.high is not None:
-            parts.append(f"at most {self.high:g}")
-        return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
-
-    def margin(self, value):
-        """Distance to the nearer limit, negative when the limit is missed."""
-        margins = []
-        if self.low is not None:
-            margins.append(value - self.low)
-        if self.high is not None:
-            margins.append(self.high - value)
-        return min(margins)
-
-    def worst(self, values):
-        return min(values, key=self.margin)
-
-
-def load_rows(path=CONFIGURATION, root=ROOT):
-    """Rows of the four mismatch benches in the configuration and the files it includes."""
-    content = tomllib.loads(Path(path).read_text())
-    rows = []
-    include = content.get("include", [])
-    for name in [include] if isinstance(include, str) else include:
-        rows += load_rows(Path(root) / name, root)
-    for spec in content.get("spec", []):
-        bench, _, figure = spec["figure"].partition(".")
-        if bench not in BENCHES:
-            continue
-        if spec.get("min") is None and spec.get("max") is None:
-            raise ReportError(f"row {spec['name']} in {path} has no limit")
-        rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                        tuple(spec.get("corners", CORNERS)), bool(spec.get("stretch", False))))
-    return rows
-
 
 # ----------------------------------------------------------------------------
 # One run
@@ -157,16 +102,6 @@ def split_name(name):
     return bench, corner
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ReportError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def read_verdicts(log, bench, corner, rows):
     """Row verdicts that signoff sim printed, one for each row of the bench at the corner."""
     lines = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
@@ -184,16 +119,6 @@ def read_verdicts(log, bench, corner, rows):
     if missing:
         raise ReportError(f"signoff sim gave no verdict on {', '.join(missing)}")
     return verdicts
-
-
-def read_figures(log):
-    """Every 'name = number' line of a bench's own log, each figure as a list of its values."""
-    figures = {}
-    for name, text in re.findall(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", log, re.MULTILINE):
-        figures.setdefault(name, []).append(number(text, name))
-    if not figures:
-        raise ReportError("the bench printed no figure")
-    return figures
 
 
 def read_values(path, corner, rows):
@@ -348,10 +273,6 @@ def summary(row, row_entries):
 # Document
 # ----------------------------------------------------------------------------
 
-def show(value):
-    return f"{value:.4g}"
-
-
 def spread_text(row, run):
     if run.failure:
         return FAILED
@@ -361,18 +282,6 @@ def spread_text(row, run):
                  for label, name, unit in members]
         groups.append((f"{prefix}: " if prefix else "") + ", ".join(parts))
     return "; ".join(groups) or "none printed"
-
-
-def table(header, lines, widths):
-    out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
-    for line in [header] + lines:
-        out.append(f"   * - {line[0]}")
-        out += [f"     - {cell}" for cell in line[1:]]
-    return out + [""]
-
-
-def heading(text, rule):
-    return [text, rule * len(text), ""]
 
 
 def paragraph(text):
@@ -545,7 +454,7 @@ def main(arguments=None):
     folder, output, names = Path(arguments[0]), Path(arguments[1]), arguments[3:]
     try:
         seeds = mismatch.seeds(arguments[2])
-        rows = load_rows()
+        rows = load_rows(benches=BENCHES)
         runs = [read_run(folder / name, name, rows, seeds) for name in names]
         text, failed, missed = render(runs, rows, seeds)
     except (OSError, ReportError, mismatch.MismatchError) as error:

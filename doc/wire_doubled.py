@@ -4,80 +4,26 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import math
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIGURATION = ROOT / "signoff/ustrel.toml"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from run_report import CORNERS, ReportError, Row, heading, load_rows, number, read_figures, show, table  # noqa: E402,F401
 BENCHES = ("ring", "div16", "clkbuf", "loop")
-CORNERS = ("tt", "ss", "ff")
 LOADS = (1, 2)
 TITLES = {"ring": "Ring bench", "div16": "Divider deck", "clkbuf": "Buffer deck", "loop": "Loop bench"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FAILED = "failed"
 
 
-class ReportError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Rows and their limits
 # ----------------------------------------------------------------------------
-
-@dataclass
-class Row:
-    name: str
-    bench: str
-    figure: str
-    low: float | None
-    high: float | None
-    unit: str = ""
-    corners: tuple = CORNERS
-    stretch: bool = False
-
-    def limit(self):
-        parts = []
-        if self.low is not None:
-            parts.append(f"at least {self.low:g}")
-        if self.high is not None:
-            parts.append(f"at most {self.high:g}")
-        return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
-
-    def margin(self, value):
-        """Distance to the nearer limit, negative when the limit is missed."""
-        margins = []
-        if self.low is not None:
-            margins.append(value - self.low)
-        if self.high is not None:
-            margins.append(self.high - value)
-        return min(margins)
-
-    def worst(self, values):
-        return min(values, key=self.margin)
-
-
-def load_rows(path=CONFIGURATION, root=ROOT):
-    """Every specification row of the configuration and the files it includes (paths from the root)."""
-    content = tomllib.loads(Path(path).read_text())
-    rows = []
-    include = content.get("include", [])
-    for name in [include] if isinstance(include, str) else include:
-        rows += load_rows(Path(root) / name, root)
-    for spec in content.get("spec", []):
-        bench, _, figure = spec["figure"].partition(".")
-        if spec.get("min") is None and spec.get("max") is None:
-            raise ReportError(f"row {spec['name']} in {path} has no limit")
-        rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                        tuple(spec.get("corners", CORNERS)), bool(spec.get("stretch", False))))
-    return rows
-
 
 # ----------------------------------------------------------------------------
 # One run
@@ -109,16 +55,6 @@ def split_name(name):
     return match.group(1), match.group(2), int(match.group(3))
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ReportError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def read_summary(log, bench, corner, load):
     """Row verdicts from what signoff sim printed, after its one figure line at the run's wire load."""
     pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)} wire=([0-9.]+): ", re.MULTILINE)
@@ -131,19 +67,6 @@ def read_summary(log, bench, corner, load):
     for row, verdict in re.findall(r"^row ([A-Za-z0-9_]+), (met|missed) on the schematic", log, re.MULTILINE):
         verdicts[row] = verdict == "met"
     return verdicts
-
-
-def read_figures(log):
-    """Every 'name = number' line of a bench's own log, each figure as a list of its values.
-
-    A figure the bench prints more than once (the ring's kick ratios) keeps every value.
-    """
-    figures = {}
-    for name, text in re.findall(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", log, re.MULTILINE):
-        figures.setdefault(name, []).append(number(text, name))
-    if not figures:
-        raise ReportError("the bench printed no figure")
-    return figures
 
 
 def read_values(path, corner, load):
@@ -275,10 +198,6 @@ def compare(runs, rows):
 # Document
 # ----------------------------------------------------------------------------
 
-def show(value):
-    return f"{value:.4g}"
-
-
 def show_values(values, run):
     if run is None:
         return "not run"
@@ -289,18 +208,6 @@ def show_values(values, run):
 
 def run_ids(runs, labels):
     return ", ".join(labels[run.name] for run in runs if run is not None) or "none"
-
-
-def table(header, lines, widths):
-    out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
-    for line in [header] + lines:
-        out.append(f"   * - {line[0]}")
-        out += [f"     - {cell}" for cell in line[1:]]
-    return out + [""]
-
-
-def heading(text, rule):
-    return [text, rule * len(text), ""]
 
 
 def render(runs, rows):

@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases" / "mismatch_draw"
 SEEDS = (101, 102, 103)
 NAMES = [f"{bench}_{corner}" for bench in ("dcc", "detector", "model", "ring_mismatch")
          for corner in ("tt", "ss", "ff")]
-ROWS = report.load_rows()
+ROWS = report.load_rows(benches=report.BENCHES)
 
 # Verdicts that the committed run folders were written to give
 EXPECTED = {
