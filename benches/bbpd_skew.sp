@@ -28,12 +28,11 @@ Ustrel bbpd skew bench: decision threshold over 81 fb offsets at the loop decks'
 .param tedge  = 20p
 .param tstart = 0.3n
 .param tstop  = {tstart + edges*tref}
-* The thresholds lie 6.5 ps early at ss, 3.2 to 3.5 ps at tt and 1.7 to
-* 1.8 ps at ff, by the step. The fb driver is 3.3 ps faster than the
-* reference path at ff, 2.1 ps at tt and 1.5 ps slower at ss, so fb starts
-* 13 ps early at its source. That keeps every threshold at least 5 ps inside
-* the 20 ps sweep, which runs from 15 ps early to 5 ps late at tt.
-.param early  = 13p
+* The reference buffer and the divider's fb stage have equal output stages
+* and reach the pins within 0.5 ps of each other at every corner, and the
+* thresholds lie within 3 ps of zero. fb starts 10 ps early at its source,
+* so the sweep runs from about 10 ps early to 10 ps late.
+.param early  = 10p
 
 .csparam vdd    = {vdd}
 .csparam tref   = {tref}
@@ -54,15 +53,12 @@ xrefbuf ref_in ref_clk vdd 0 refbuf
 
 * ---------------------------------------------------------------- fb
 * The divider's last stage is a one-fin lvt inverter on a 1 fF route into
-* the kit buffer. INVxp67 stands in for it. With the same route and buffer
-* fb rises in 12.6 ps and falls in 10.6 ps (20 to 80 %) at tt, within 0.4 ps
-* of the divider's own fb under the loop's loads at tt, ss and ff.
+* its fb stage. INVxp67 stands in for it, as in the detector bench.
 vfb     fb_src   0  pulse({vdd} 0 {tstart-early} {tedge} {tedge} {(tref+tstep)/2-tedge} {tref+tstep})
 rfb     fb_src   fb_drive {1k*rfac}
 xi_fb   0 vdd fb_drive fb_last INVxp67_ASAP7_75t_R
 cfb_last fb_last 0  {1f*wire*cfac}
-xbuf_fb 0 vdd fb_last fb_clk BUFx2_ASAP7_75t_R
-cfb     fb_clk   0  {1f*wire*cfac}
+xfb     fb_last fb_clk vdd 0 div16_fb
 
 * ---------------------------------------------------------------- detectors
 xbbpd   ref_clk fb_clk bb vdd 0 bbpd

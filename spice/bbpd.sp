@@ -9,12 +9,12 @@
 * detector first used, which takes the threshold's spread down by the root
 * of two. The dummy inverter gives ref the same input load as fb (24 fins
 * each).
-Nrc1  refi ref  vss vss nmos_rvt l=20n nfin=6   $ times the clock edge
-Nprc1 refi ref  vdd vdd pmos_rvt l=20n nfin=6   $ same as nrc1
+Nrc1  refi ref  vss vss nmos_rvt l=20n nfin=8   $ times the clock edge, sets the threshold at the PFD's zero
+Nprc1 refi ref  vdd vdd pmos_rvt l=20n nfin=8   $ same as nrc1
 Nprc2 clk  refi vdd vdd pmos_rvt l=20n nfin=18  $ times the clock edge, tail and four precharge gates
 Nrc2  clk  refi vss vss nmos_rvt l=20n nfin=18  $ same as nprc2
-Nrdm  refx ref  vss vss nmos_rvt l=20n nfin=6   $ load balance only
-Nprdm refx ref  vdd vdd pmos_rvt l=20n nfin=6   $ load balance only
+Nrdm  refx ref  vss vss nmos_rvt l=20n nfin=4   $ load balance only
+Nprdm refx ref  vdd vdd pmos_rvt l=20n nfin=4   $ load balance only
 
 * ---------------------------------------------------------------- fb and its complement
 * fb passes one stage more than the clock. That stage, with the sizes below,

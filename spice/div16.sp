@@ -119,8 +119,8 @@ cy4   y4   vss {0.15f*wire*cfac}
 * with equal edges. Its own subcircuit lets the fitted ring and the detector
 * bench carry the same stage.
 .subckt div16_fb q4 fb vdd vss
-Nf1   fbm  q4   vss vss nmos_lvt l=20n nfin=6   $ times the edge
-Npf1  fbm  q4   vdd vdd pmos_lvt l=20n nfin=2   $ untimed
+Nf1   fbm  q4   vss vss nmos_lvt l=20n nfin=7   $ times the edge
+Npf1  fbm  q4   vdd vdd pmos_lvt l=20n nfin=1   $ untimed
 Npf2  fb   fbm  vdd vdd pmos_lvt l=20n nfin=12  $ times the edge, PFD, BBPD, logic and 1 fF
 Nf2   fb   fbm  vss vss nmos_lvt l=20n nfin=12  $ same as npf2
 cfbm  fbm  vss {0.15f*wire*cfac}
