@@ -32,8 +32,7 @@ xring   vc vm low ck ckb nr
 + low low low low low low low low low low low low low low low vdd 0 ring
 
 * A small AC current into each Vgs reference node stands for the core's noise.
-* The DAC and ring lines take theirs from the DAC line's loop, which the shared
-* one does not reach.
+* The DAC line has a reference of its own, which the shared one does not reach.
 iinj    xbias.vg  0 dc 0 ac 1u
 iinjd   xbias.vgd 0 dc 0 ac 1u
 

@@ -33,8 +33,8 @@ Noffn nb   enb  vss  vss nmos_lvt l=20n nfin=2
 Noffp pb   en   vdd  vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- NMOS lines
-Nmr   rr   pr   vdd  vdd pmos_lvt l=240n nfin=2560 $ 1 to 1 with Npr, 0.5 mV sigma, about 0.9 % of the line
-Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=640   $ ring line diode, 1 uA a fin; its 1.0 mV sigma moves every consumer by about 2.2 %
+Nmr   rr   pr   vdd  vdd pmos_lvt l=240n nfin=640 $ 1 to 1 with Npr, 1.0 mV sigma: long so its offset moves little current
+Ndr   rr   rr   vss  vss nmos_lvt l=60n nfin=160  $ ring line diode, 1 uA a fin, 2.0 mV sigma on every consumer
 Nmq   rq   pc   vdd  vdd pmos_lvt l=60n nfin=37   $ 37 to 40 trims the sink line to the former tt value
 Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
 
@@ -54,15 +54,12 @@ Nvfr  vdd  vd   vg   vss nmos_slvt l=60n nfin=10  $ keeps its share of Rv, so th
 Npc   pc   pc   vdd  vdd pmos_lvt l=60n nfin=40   $ turns the sink line's share round
 
 * ---------------------------------------------------------------- ring line reference
-* The ring line's follower takes its gate from vdr, inside the DAC line's loop,
-* so vr follows the DAC line's reference device and neither the core nor the
-* shared followers reach it. Driven from vd, the core, Nvp, Nvr and the shared
-* followers moved the ring's control current by about 5.5 % in one sigma at tt.
-* The line carries four times its former current, because the diode Ndr, whose
-* offset moves every consumer alike, set most of what remained.
-Nvfs  pr   vdr  vr   vss nmos_slvt l=60n nfin=640 $ vr sits about 60 mV above vgd, 1.0 mV sigma
-Rvr   vr   vss  {0.64k*rfac}                     $ about 0.53 mA at tt, four times the former line for a diode four times larger
-Npr   pr   pr   vdd  vdd pmos_lvt l=240n nfin=2560 $ turns the ring line round, 0.5 mV sigma
+* The ring line takes Vgs/R from a follower of its own into Rvr rather than a
+* share of Rv. A 10-fin share moved the ring's control current by about 20 % in
+* one sigma, while the follower's offset here is 2.0 mV against about 0.3 V on Rvr.
+Nvfs  pr   vd   vr   vss nmos_slvt l=60n nfin=160 $ same density as the shared followers, so vr sits near vg
+Rvr   vr   vss  {2.03k*rfac}                     $ 148 uA at tt, the ring line's former 37 uA times four for Ndr
+Npr   pr   pr   vdd  vdd pmos_lvt l=240n nfin=640 $ turns the ring line round, 1.0 mV sigma
 Noffv vd   enb  vss  vss nmos_lvt l=20n nfin=2    $ holds the reference off while disabled
 
 * ---------------------------------------------------------------- DAC line reference
