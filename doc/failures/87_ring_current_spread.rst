@@ -52,9 +52,22 @@ it through Nvr's Vgs and the shared followers' offsets added to it. The
 diode's offset moves every consumer of the line at once, and at 160 fins
 and gm/Id near 22 /V it was the largest single term.
 
-**Fix.** The ring line's follower takes its gate from vdr inside the DAC
-line's reference loop, so the core reaches it only through a quarter of
-that loop's current, and the line carries four times its current with Ndr
-at 640 fins and Npr and Nmr at 2560. Rvr went to 0.64 kOhm, which keeps the
-control current at tt within 1 %. The same script then gave 3.50 % at tt,
-with the core at 0.89 % and Ndr at 2.24 % for one sigma.
+**Attempts.** The ring line's follower took its gate from vdr inside the
+DAC line's reference loop, so the core reached it only through a quarter of
+that loop's current, and the line carried four times its current with Ndr
+at 640 fins and Npr and Nmr at 2560, with Rvr at 0.64 kOhm (commit 29a8334).
+The same script then gave 3.50 % at tt, with the core at 0.89 % and Ndr at
+2.24 % for one sigma. With the base at 1856 fins the ring mismatch bench gave
+a sigma of 3.67 % at tt, band 0 code 1 at most 3.419 GHz at tt and 3.886 GHz
+at ff, and band 31 code 14 at least 7.025 GHz at ss. On seeds 17 to 32 it
+gave 4.78, 3.24 and 6.54 % at tt, ss and ff, and band 0 code 1 reached
+4.125 GHz at ff (``signoff sim signoff/ustrel.toml ring_mismatch``, with
+``USTREL_SEEDS=17-32`` for the second draw, schematic, 2026-12-23, commit
+f30049d). The ring bench at ff then stopped at ``ring_41``, band 13 code 15
+with dn held on, with no operating point and the trouble inside the kit
+inverter of the ``high`` line, the signature of the ring kick run without an
+operating point, which the former ring line solved at the same setting
+(``signoff sim signoff/ustrel.toml ring --corner ff``, same commit). The
+ring line went back to its former follower and sizes (commit a761448), so
+the spread of 7.8 to 8.6 % stands until the held kick solves with the new
+line.

@@ -31,5 +31,6 @@ band 15 code 15 with up held on, with no operating point and the trouble at
 the drain inside the kit inverter of the ``high`` line, the same signature
 as the ring kick run without an operating point. The lower base moves the
 band nearest 6 GHz at ff from 13 to 15, where the kick is measured. The base
-went back to 1856 fins (commit f30049d), and the low end at ff keeps the
-margin given above until that kick run solves.
+went back to 1856 fins (commit f30049d). With that base the new ring line
+stopped the same kick run at ff in band 13 and was taken back as well
+(failure note on the ring control current spread).

@@ -20,4 +20,6 @@ every device sits deeper in weak inversion, so every term grows.
 
 **Fix.** Not made here. A replica of four times the fins into a quarter of
 the resistor (Nrep 220 fins, Rrep 1 kOhm) would halve that term for about
-0.27 mA more at tt, and belongs with the DAC.
+0.27 mA more at tt, and belongs with the DAC. The ring line itself was
+later taken back (failure note on the ring control current spread), so this
+term matters again only once the new line returns.
