@@ -12,7 +12,8 @@ Ustrel design review
 The plan was reviewed by reading and hand calculation before any circuit was
 drawn, a second review of the plan added R13 to R16, the review of the
 first closed loop added R17 to R31, the review of the corners work added
-R32 to R37, and the review of the mismatch work added R38 to R45. Each finding below was worked through a
+R32 to R37, the review of the mismatch work added R38 to R45, and the
+review of the release candidate added R46 to R52. Each finding below was worked through a
 concrete case. The table gives the failing case, its
 severity, the fix that is now in the design, and the test or run that covers
 it. A finding whose cover is "not built yet" has its open part listed in
@@ -519,6 +520,98 @@ it. A finding whose cover is "not built yet" has its open part listed in
      - The locked row's text now describes what the bench measures. The
        limit is unchanged.
      - ``loop`` bench, ``model_agreement`` row.
+   * - R46
+     - The settling run's phase error after cycle 40 holds a pattern from
+       the DAC's one-LSB steps, 3.3 ps rms in 1 to 100 MHz at tt and 4.6 to
+       6.1 ps at ff, against a modulator term of 2.73 and 3.55 ps taken with
+       the accumulator held. With the integral path running the term would
+       take the tt estimate to about 4.8 ps, and the largest in-band tone is
+       -22 to -25 dBc at 6 GHz.
+     - high
+     - Not mended yet. The modulator term is to be taken with the integral
+       path running, at the worst fraction and DAC step, checked against
+       the settling run's tail, and the modulator chosen on the model at
+       every corner to lower the tones.
+     - Not built yet (``modulator_tones`` in ``signoff/pending``).
+   * - R47
+     - On seeds 17 to 32 the net pulse read 22.45 ps at tt against 22 and
+       the static phase error 7.94 ps against 8. The settled phase's mean
+       moved from -0.4 ps at ss to 4.4 ps at ff, because the BBPD's own
+       threshold scales with gate delay while the reference buffer's kit
+       cells and the divider's fb buffer with its pad did not.
+     - high
+     - The reference buffer and the divider's fb stage are two stages of
+       hand-sized devices with equal output stages, the fb stage's input
+       skewed for the slow q4 edge. The BBPD is built from hand-sized
+       devices at twice the kit cells' fins, its clock inverter sized so
+       that it flips where the PFD and proportional path balance. Each
+       change moves with gate delay (failure note on the settled phase with
+       equal edge paths).
+     - ``detector`` bench at tt, ss and ff (signoff sim of 2026-12-23,
+       commit ea29467, 16 seeds): ``static_phase_error`` 2.08, 3.43 and
+       1.74 ps (mean -0.20, -0.49 and +0.46 ps), ``net_pulse`` 13.49,
+       14.48 and 13.50 ps (mean -1.15, -1.23 and -1.39 ps). On seeds 17 to
+       32 the net pulse gives 16.51, 16.75 and 16.18 ps, within 22 but
+       above the 18.7 ps aim, because the proportional path's source
+       against sink sets its sigma of about 5 ps. The draw of seeds 101 to
+       132 is in ``doc/mismatch_draw.rst``.
+   * - R48
+     - On seeds 17 to 32 band 0 code 1 reached 4.377 GHz at ff against
+       4.0. The ring's control current spreads 7.5 to 8.6 % in one sigma
+       against 5 %.
+     - high
+     - Not mended. A split by part at tt put the spread in the ring line,
+       whose follower takes its gate from the shared reference node (core
+       4.0 % and shared reference 3.1 % enter there) and whose 160-fin
+       diode adds 4.5 %. The ring line on the DAC line's own reference
+       loop at four times its current halved the spread and met both
+       3 % aims on seeds 1 to 16, but the ring bench's held kick at ff had
+       no operating point with it (R50), so the change was taken back
+       (failure notes on the ring control current spread, the low end with
+       the new ring line and the replica's share).
+     - ``ring_mismatch`` bench in CI: the rows hold on seeds 1 to 16 with
+       0.2 % of margin at ff. The draw of seeds 101 to 132 is in
+       ``doc/mismatch_draw.rst``.
+   * - R49
+     - At ss seed 24 of seeds 17 to 32 had no operating point in the
+       detector bench ("trouble with node xtie_high.n_m0_g"), so the corner
+       gave no figure.
+     - medium
+     - The high and low lines come from DC sources through kit inverters,
+       nodesets are placed only on the blocks under test, and a charge run
+       without a solution is run again from the nominal nodesets, its own
+       operating point and a 20 ns settled start. A seed that none of these
+       solves fails the bench (failure note on the detector bench's
+       unsolved starts).
+     - ``detector`` bench at tt, ss and ff on seeds 17 to 32 (commit
+       ea29467): every seed solved, with no fallback run. Tests in
+       ``tests/test_detector.py`` cover the fallback order and a seed that
+       nothing solves.
+   * - R50
+     - The ring bench at ff with doubled wires reaches band 14 code 15 with
+       dn held, which has no operating point with any solver setting; the
+       solve ends with NaN at vctl.
+     - medium
+     - Not mended yet. The same stop met the ring line of R48 at band 13
+       and band 15 with single wires.
+     - Not built yet (``wire_doubled`` in ``signoff/pending``).
+   * - R51
+     - The settling run's preset and its printed model error use the
+       sweep's average code step, 21 % below the local step at ff.
+     - low
+     - Not mended yet. The step checks already use the local step.
+     - ``loop`` bench; the settling run's lock rows are met at every corner
+       with the preset as it is.
+   * - R52
+     - The lock transient and tuning curve plots come from runs before the
+       present PFD and control lines, and a comment in the corrector bench
+       gave the mismatch as 25 mV times the root of the fins.
+     - low
+     - The comments of the mismatch draw, the corrector, detector and model
+       benches now say 25 mV over the root of the fins. The plots are not
+       regenerated yet.
+     - Not covered by a run; the plots' sources are named in README
+       section 2.
 
 Two rules came out of the first review without a finding of their own. Every
 sequencer state has a time-out that sets a failure bit, which the logic has,
