@@ -56,3 +56,8 @@ Net pulse mean / sigma (ps)         -1.15 / 4.11    -1.23 / 4.42    -1.39 / 4.04
 Nominal net pulse                   -0.41 ps        -0.66 ps        -0.71 ps
 Detector bench CPU                  171 s           143 s           182 s
 ==================================  ==============  ==============  ==============
+
+**Taken back.** With this design the loop bench at ff missed the model
+agreement row, and the reference buffer, the divider fb stage and the BBPD
+went back to their kit-cell versions (failure note on the centred
+detectors and the model agreement at ff).
