@@ -540,21 +540,17 @@ it. A finding whose cover is "not built yet" has its open part listed in
        threshold scales with gate delay while the reference buffer's kit
        cells and the divider's fb buffer with its pad did not.
      - high
-     - The reference buffer and the divider's fb stage are two stages of
-       hand-sized devices with equal output stages, the fb stage's input
-       skewed for the slow q4 edge. The BBPD is built from hand-sized
-       devices at twice the kit cells' fins, its clock inverter sized so
-       that it flips where the PFD and proportional path balance. Each
-       change moves with gate delay (failure note on the settled phase with
-       equal edge paths).
-     - ``detector`` bench at tt, ss and ff (signoff sim of 2026-12-23,
-       commit ea29467, 16 seeds): ``static_phase_error`` 2.08, 3.43 and
-       1.74 ps (mean -0.20, -0.49 and +0.46 ps), ``net_pulse`` 13.49,
-       14.48 and 13.50 ps (mean -1.15, -1.23 and -1.39 ps). On seeds 17 to
-       32 the net pulse gives 16.51, 16.75 and 16.18 ps, within 22 but
-       above the 18.7 ps aim, because the proportional path's source
-       against sink sets its sigma of about 5 ps. The draw of seeds 101 to
-       132 is in ``doc/mismatch_draw.rst``.
+     - Not mended. A reference buffer and divider fb stage of hand-sized
+       devices with equal output stages and a BBPD of hand-sized devices at
+       twice the kit cells' fins centred the settled phase within 1.2 ps and
+       met both aims on seeds 1 to 16 (static phase error 2.08 to 3.43 ps,
+       net pulse 13.5 to 14.5 ps, detector bench at commit ea29467), but the
+       loop bench at ff then missed the model agreement row (23.1 %), with
+       and without the BBPD's final sizing, so the change was taken back
+       (failure notes on the settled phase with equal edge paths and on the
+       centred detectors and the model agreement at ff).
+     - ``detector`` bench in CI, rows met on seeds 1 to 16 as before. The
+       draw of seeds 101 to 132 is in ``doc/mismatch_draw.rst``.
    * - R48
      - On seeds 17 to 32 band 0 code 1 reached 4.377 GHz at ff against
        4.0. The ring's control current spreads 7.5 to 8.6 % in one sigma

@@ -32,3 +32,7 @@ saved tt deck with 2 kOhm met both rows (threshold -0.76 ps at 2 ps and
 -1.01 ps at 5 ps, 75 s of CPU). A run with the transistor step at 1 ps in
 place of 2 ps also met them and was not kept, since it changes the step
 the deck must share with the transistor loop deck.
+
+**Taken back.** The deck went back to its former drivers with the BBPD of
+kit cells (failure note on the centred detectors and the model agreement
+at ff).
