@@ -210,21 +210,12 @@ def vctl_load():
 
 
 def static_lines(vdd):
-    """Supplies, and the high and low lines each from a DC source through a kit inverter.
-
-    A kit tie cell holds a feedback pair of its own, which at ss seed 24 of the
-    second draw left the operating point unsolved with every fallback setting.
-    """
     return [
         "* ---------------------------------------------------------------- supplies",
         f"vsup   vdd   0 {vdd:g}",
         f"vbench vdd_b 0 {vdd:g}",
-        "",
-        "* ---------------------------------------------------------------- static lines",
-        "vhigh_in high_in 0 0",
-        f"xihigh   0 vdd_b high_in tie_high {KIT_INVERTER}",
-        f"vlow_in  low_in  0 {vdd:g}",
-        f"xilow    0 vdd_b low_in  tie_low  {KIT_INVERTER}",
+        "xtie_high 0 vdd_b tie_high TIEHIx1_ASAP7_75t_R",
+        "xtie_low  0 vdd_b tie_low  TIELOx1_ASAP7_75t_R",
     ]
 
 
@@ -232,12 +223,8 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
     """One reference cycle from the operating point, the fb edge OFFSET_SOURCE after ref's.
 
     START ({node: volts}) places .nodeset lines. Without it the run writes its
-    own operating point to operating.txt, found by Newton's method or, with
-    START equal to SETTLED_START, as the state after a settling transient.
+    own operating point to operating.txt.
     """
-    settled = isinstance(start, str)
-    if settled and start != SETTLED_START:
-        raise measure.MeasureError(f"unknown start {start!r}")
     first = SOURCE_EDGE
     stop = WINDOW_START + PERIOD
     return "\n".join([
@@ -253,12 +240,11 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
         f"xfront ref_in q4 ref_clk fb_clk bb prop_out tie_high {' '.join(LOOP_GAIN)} pbias nbias vdd 0 {front}",
         "vprop prop_out vctl 0",
         "",
-        *(nodeset(start) if not settled else []),
+        *nodeset(start),
         numerics[0],
         ".control",
         "set num_threads=1",
-        *([f"optran 0 0 0 {SETTLE_STEP * 1e12:g}p {SETTLE_TIME * 1e9:g}n 0"] if settled else []),
-        *(["op", "print all > operating.txt"] if start is None or settled else []),
+        *(["op", "print all > operating.txt"] if start is None else []),
         f"tran {numerics[1]} {stop * 1e12:.1f}p 0 {numerics[1]}",
         "let vctl_idle = v(vctl)[0]",
         "let up_idle = v(xfront.up)[0]",
@@ -270,26 +256,10 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
     ])
 
 
-# Where Newton's method finds no operating point, even without a nodeset (the
-# nominal at ss with the BBPD of hand-sized devices), the start is the state
-# after the supplies have been on for SETTLE_TIME with every source at its idle
-# level. At ss the sink replica's line settles within 4 ns, and after 20 ns vctl
-# sits within 0.1 mV of a 10 ns run.
-SETTLED_START = "settled"
-SETTLE_STEP = 5e-12
-SETTLE_TIME = 20e-9
-
-# Only nets of the top level and of the blocks under test get a nodeset. A
-# nodeset inside the bench's own kit cells (static lines, drivers, logic loads)
-# left a seed's operating point in NaN at tt, and those cells solve from their
-# sources anyway.
-HELD_BLOCKS = ("xfront.", "xdac.")
-
-
 def nodeset(start, per_line=16):
     if not start:
         return []
-    names = sorted(name for name in start if "." not in name or name.startswith(HELD_BLOCKS))
+    names = sorted(start)
     return [".nodeset " + " ".join(f"v({name})={start[name]:.6g}" for name in names[index:index + per_line])
             for index in range(0, len(names), per_line)]
 
@@ -480,37 +450,27 @@ class Bench:
         self.start = None
         self.fallbacks = []
 
-    def run(self, label, body, expect=("run_done",), fallbacks=()):
-        """One deck; on a collapse of the step, each of FALLBACKS in turn in its place."""
+    def run(self, label, body, expect=("run_done",), fallback=None):
+        """One deck; on a collapse of the step, FALLBACK once in its place."""
         self.count += 1
         name = f"{label}_{self.count:04d}"
         folder = self.workdir / name
         try:
             figures, _ = spice.run(name, body, folder, self.header, self.netlist, expect=expect)
-            return figures, folder
         except spice.SpiceError as error:
-            if not fallbacks or "imestep too small" not in str(error):
+            if fallback is None or "imestep too small" not in str(error):
                 raise
-            failure = error
-        self.fallbacks.append(name)
-        for index, fallback in enumerate(fallbacks, 1):
-            print(f"{name}: step collapsed, fallback {index} of {len(fallbacks)}", file=sys.stderr)
-            folder = self.workdir / f"{name}_fallback{index}"
-            try:
-                figures, _ = spice.run(f"{name}_fallback{index}", fallback, folder, self.header, self.netlist,
-                                       expect=expect)
-                return figures, folder
-            except spice.SpiceError as error:
-                if "imestep too small" not in str(error):
-                    raise
-                failure = error
-        raise failure
+            self.fallbacks.append(name)
+            print(f"{name}: step collapsed, run again at the transistor deck's numerics", file=sys.stderr)
+            folder = self.workdir / f"{name}_fallback"
+            figures, _ = spice.run(f"{name}_fallback", fallback, folder, self.header, self.netlist, expect=expect)
+        return figures, folder
 
     def decide(self, label, definitions, edges, offset_source):
         """bb and the edge times of one decision run."""
         fallback = (DECISION_FALLBACK, transistor_step(self.vdd))
         _, folder = self.run(label, decision_deck(definitions, edges, self.vdd, offset_source),
-                             fallbacks=[decision_deck(definitions, edges, self.vdd, offset_source, fallback)])
+                             fallback=decision_deck(definitions, edges, self.vdd, offset_source, fallback))
         wave = measure.read_wrdata(folder / "decision.txt", DECISION_SAVED)
         times = edge_times(wave["time"], wave, DECISION_SAVED[:4], self.vdd)
         bit = decision(wave["v(xedges.xbbpd.outn)"][-1], wave["v(xedges.xbbpd.outp)"][-1],
@@ -522,16 +482,12 @@ class Bench:
 
         The first run, the nominal one, keeps its operating point, and every later
         run starts its own from there, because the PFD's flip-flops left a seed's
-        operating point unsolved at tt without it. Where that start fails, the
-        seed solves its own operating point, since at ff a seed of the
-        hand-sized buffers solved only without the nominal start, and then
-        takes the settled start.
+        operating point unsolved at tt without it.
         """
-        decks = [charge_deck(definitions, front, self.vdd, offset_source, start, numerics)
-                 for numerics in (CHARGE, CHARGE_FALLBACK) for start in (self.start, None, SETTLED_START)]
-        unique = [deck for index, deck in enumerate(decks) if deck not in decks[:index]]
-        figures, folder = self.run(label, unique[0], expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
-                                   fallbacks=unique[1:])
+        figures, folder = self.run(label, charge_deck(definitions, front, self.vdd, offset_source, self.start),
+                                   expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
+                                   fallback=charge_deck(definitions, front, self.vdd, offset_source, self.start,
+                                                        CHARGE_FALLBACK))
 
         # A flip-flop holds either state at DC, and a PFD output held high at
         # the start would add its whole wait to the cycle's charge

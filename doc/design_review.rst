@@ -573,16 +573,15 @@ it. A finding whose cover is "not built yet" has its open part listed in
        detector bench ("trouble with node xtie_high.n_m0_g"), so the corner
        gave no figure.
      - medium
-     - The high and low lines come from DC sources through kit inverters,
-       nodesets are placed only on the blocks under test, and a charge run
-       without a solution is run again from the nominal nodesets, its own
-       operating point and a 20 ns settled start. A seed that none of these
-       solves fails the bench (failure note on the detector bench's
-       unsolved starts).
-     - ``detector`` bench at tt, ss and ff on seeds 17 to 32 (commit
-       ea29467): every seed solved, with no fallback run. Tests in
-       ``tests/test_detector.py`` cover the fallback order and a seed that
-       nothing solves.
+     - Not mended. Static lines from DC sources through kit inverters,
+       nodesets only on the blocks under test and a chain of fallback
+       starts solved every seed from 17 to 32 at ss, but with the kit-cell
+       detectors the same start left seed 5 of the CI seeds with dn held
+       high at ss, so the bench keeps its former start (failure note on the
+       detector bench's unsolved starts). A seed without an operating point
+       still fails the bench.
+     - ``detector`` bench in CI on seeds 1 to 16. The draw of seeds 101 to
+       132 is in ``doc/mismatch_draw.rst``.
    * - R50
      - The ring bench at ff with doubled wires reaches band 14 code 15 with
        dn held, which has no operating point with any solver setting; the

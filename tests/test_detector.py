@@ -200,13 +200,6 @@ def test_operating_point_keeps_node_voltages_only():
     assert detector.nodeset(None) == []
 
 
-def test_nodeset_leaves_out_the_bench_kit_cells():
-    nodes = {"vctl": 0.23, "xdac.vrep": 0.22, "xihigh.n_m0_d": 0.7, "xi_ref.n_y_7": 0.0,
-             "xfront.xprop.rep": 0.23}
-    lines = detector.nodeset(nodes, per_line=1)
-    assert lines == [".nodeset v(vctl)=0.23", ".nodeset v(xdac.vrep)=0.22", ".nodeset v(xfront.xprop.rep)=0.23"]
-
-
 def test_operating_point_fails_on_garbled_or_empty_text():
     with pytest.raises(MeasureError):
         detector.operating_point("bb = high\n")
@@ -218,66 +211,3 @@ def test_fallback_step_follows_the_supply_as_in_the_transistor_deck():
     assert detector.transistor_step(0.735) == "1p"
     assert detector.transistor_step(0.70) == "2p"
     assert detector.transistor_step(0.665) == "2p"
-
-
-# ---------------------------------------------------------------- fallbacks
-class FakeSpice:
-    """Stands in for model.spice.run: each deck's body names its outcome."""
-
-    SpiceError = detector.spice.SpiceError
-
-    def __init__(self):
-        self.bodies = []
-
-    def run(self, name, body, folder, header, netlist, expect):
-        self.bodies.append(body)
-        if body == "collapse":
-            raise self.SpiceError(f"{name}: doAnalyses: TRAN:  Timestep too small")
-        if body == "broken":
-            raise self.SpiceError(f"{name}: no such vector")
-        return {"run_done": 1.0}, None
-
-
-@pytest.fixture
-def bench(monkeypatch, tmp_path):
-    fake = FakeSpice()
-    monkeypatch.setattr(detector, "spice", fake)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
-    return detector.Bench("header", netlist, tmp_path, VDD), fake
-
-
-def test_fallbacks_run_in_order_until_one_solves(bench):
-    runner, fake = bench
-    figures, folder = runner.run("seed01", "collapse", fallbacks=["collapse", "fine", "never"])
-    assert figures == {"run_done": 1.0}
-    assert fake.bodies == ["collapse", "collapse", "fine"]
-    assert folder.name == "seed01_0001_fallback2"
-    assert runner.fallbacks == ["seed01_0001"]
-
-
-def test_a_seed_that_no_fallback_solves_fails(bench):
-    runner, fake = bench
-    with pytest.raises(detector.spice.SpiceError):
-        runner.run("seed24", "collapse", fallbacks=["collapse", "collapse"])
-    assert len(fake.bodies) == 3
-    with pytest.raises(detector.spice.SpiceError):
-        runner.run("seed24", "collapse")
-
-
-def test_other_failures_take_no_fallback(bench):
-    runner, fake = bench
-    with pytest.raises(detector.spice.SpiceError):
-        runner.run("seed03", "broken", fallbacks=["fine"])
-    with pytest.raises(detector.spice.SpiceError):
-        runner.run("seed03", "collapse", fallbacks=["broken", "fine"])
-    assert fake.bodies == ["broken", "collapse", "broken"]
-
-
-def test_settled_start_runs_a_transient_op_without_nodesets():
-    settled = detector.charge_deck("", "detector_front", VDD, 0.0, detector.SETTLED_START)
-    assert "optran 0 0 0 5p 20n 0" in settled and ".nodeset" not in settled and "\nop\n" in settled
-    held = detector.charge_deck("", "detector_front", VDD, 0.0, {"vctl": 0.23})
-    assert "optran" not in held and ".nodeset v(vctl)=0.23" in held and "\nop\n" not in held
-    with pytest.raises(MeasureError):
-        detector.charge_deck("", "detector_front", VDD, 0.0, "warm")

@@ -45,3 +45,11 @@ finished every seed from 17 to 32 (``USTREL_SEEDS=17-32 signoff sim
 signoff/ustrel.toml detector --corner ss`` at commit 35e3993 with the
 change to the bench, 2026-12-23, schematic). The settled start costs about
 25 s of CPU a run, and it was needed once for the nominal at ss.
+
+**Taken back.** With the kit-cell detectors back in place (failure note on
+the centred detectors and the model agreement at ff), the bench with this
+start stopped at ss on seed 5 of the CI seeds, whose charge run started
+with dn held high (``signoff sim signoff/ustrel.toml detector --corner ss``
+at commit 36e7227, 2026-12-23, schematic), so the bench went back to its
+former start, which CI passes on seeds 1 to 16. The stop on seed 24 of the
+second draw at ss stays open.
