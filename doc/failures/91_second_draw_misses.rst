@@ -19,9 +19,10 @@ gave no figure or missed a row that CI meets on seeds 1 to 16.
   bench's settings ("trouble with node xtie_high.n_m0_g"), the stop first
   seen on seed 24 at ss (failure note on the detector bench's unsolved
   starts).
-- The model bench at ff (commit bedeb52, with the detectors of hand-sized
-  devices since taken back) stopped in its nominal node-noise deck,
-  "Transient op failed".
+- The model bench at ff at commit bedeb52, with the detectors of
+  hand-sized devices since taken back, stopped in its nominal node-noise
+  deck ("Transient op failed"). Run again at commit 74d1c68 it gave every
+  figure (jitter 4.81 ps at ff, bandwidth 14.45 to 14.86 MHz).
 
 **Cause.** Not traced for the corrector bench. The comparator's decision
 time at ss with the 128-fin input pair was never measured again after that
