@@ -179,6 +179,35 @@ The flow and the four faults, about 65 CPU minutes planned, are still to
 be added, so the 60 minutes of CI leave little room until the ring bench
 and the loop bench come down further.
 
+The second mismatch draw (seeds 101 to 132, ``doc/mismatch_draw.rst``) is
+not part of CI. Its runs took the CPU below, each one ngspice process, with
+two to three of them sharing the machine with other work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench, 32 seeds
+     - CPU (tt / ss / ff, min)
+     - Against 16 seeds in CI
+   * - ``dcc``
+     - 52.3 / 49.4 / 55.5
+     - about twice
+   * - ``detector``
+     - 6.9 (stopped at seed 126) / 3.5 (stopped at seed 113) / 8.2
+     - about twice at ff
+   * - ``model``
+     - 7.7 / 7.7 / 7.3 (at ff the run of commit 74d1c68)
+     - about the same, since only the DAC sweep draws
+   * - ``ring_mismatch``
+     - 6.6 / 5.2 / 7.7
+     - about twice
+
+The block decks after the detector paths were redrawn, since taken back,
+took 0.1 (reference buffer), 0.5 to 0.6 (BBPD), 0.8 (divider) and 1.3 to
+1.4 (PFD) CPU minutes a corner (signoff sim of 2026-12-23, commit bedeb52),
+and the loop bench 25 to 29 CPU minutes a corner over its two processes.
+
 2. Benches over budget
 ======================
 
