@@ -206,7 +206,7 @@ two to three of them sharing the machine with other work.
 The block decks after the detector paths were redrawn, since taken back,
 took 0.1 (reference buffer), 0.5 to 0.6 (BBPD), 0.8 (divider) and 1.3 to
 1.4 (PFD) CPU minutes a corner (signoff sim of 2026-12-23, commit bedeb52),
-and the loop bench 25 to 29 CPU minutes a corner over its two processes.
+and the loop bench 21 to 29 CPU minutes a corner over its two processes.
 
 2. Benches over budget
 ======================
