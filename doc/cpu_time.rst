@@ -294,7 +294,8 @@ empty HOME. It passed 640 tests and exited 0 after 3057 s, 51.0 minutes,
 of which ``signoff run`` took 3022 s, and ended in SIGNOFF OPEN with 42 of
 45 spec items passed and every figure as in the run of commit ae9678f,
 whose circuits it shares. Three detector runs of the second mismatch draw
-and one model run shared the machine for its first 30 minutes, so it is
+and one model run shared the machine during parts of its first 30
+minutes, so it is
 not a measure of the idle machine, and it ran over the 50-minute aim.
 
 ``.ci/run`` ran on 2026-12-23 on a clean clone of commit ae9678f with an
