@@ -117,7 +117,8 @@ $(WIRE_DIR)/%/run.log:
 # signoff sim with its own --out folder, since these benches write only there.
 # The corrector bench costs about 2 CPU-minutes a seed and corner and is
 # started first. Each run is one ngspice process, so DRAW_JOBS runs at once.
-# Not part of CI.
+# Not part of CI. mismatch-draw-runs keeps any run folder that already holds
+# a run.log, whatever commit made it, so remove a folder to run it again.
 SEEDS        ?= 101-132
 DRAW_DIR     ?= build/mismatch_draw
 DRAW_JOBS    ?= 6
