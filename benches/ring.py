@@ -29,6 +29,16 @@ WORKERS = 1               # ngspice runs at once: signoff counts a command bench
 # so each setting tries these in turn. At ff, band 14 with code 8 or 15 failed the
 # first three and solved with the stricter pivot threshold that the model bench uses.
 SOLVERS = ("klu", "", "reltol=1e-4", "klu pivrel=1e-2")
+# A held drive in the settle state at ff (band 13 or 14, code 15) has no operating
+# point with any of these, though a transient from the idle operating point with the
+# drive turned on reaches a steady state (failure note on the ring kick run without an
+# operating point). Such a setting first runs that transient with the ring stopped for
+# HOLD_WAIT, by which the proportional path's replica loop and vctl have settled, and
+# gives its last node voltages to the operating point as .nodeset lines. The point is
+# then the held state's own: at ff, band 13 code 15 held down in the settle state read
+# 4.66921 GHz either way.
+HOLD_WAIT = 6e-9
+HOLD_STEP = 5e-12         # the ring is stopped, so the held transient takes long steps
 
 
 # ----------------------------------------------------------------------------
@@ -64,17 +74,25 @@ def parameters(item):
     }
 
 
-def line(name, level):
-    """A logic line from a DC source through a kit inverter (the source carries the complement)."""
-    return [f"v{name}_in {name}_in 0 {{({level}) ? 0 : vdd}}",
-            f"xi{name} 0 vdd {name}_in {name} {KIT_INVERTER}"]
+def line(name, level, switched=False):
+    """A logic line from a DC source through a kit inverter (the source carries the complement).
+
+    A switched line is low through the operating point and takes its level at 20 to 40 ps.
+    """
+    if switched:
+        source = f"v{name}_in {name}_in 0 pwl(0 {{vdd}} 20p {{vdd}} 40p {{({level}) ? 0 : vdd}})"
+    else:
+        source = f"v{name}_in {name}_in 0 {{({level}) ? 0 : vdd}}"
+    return [source, f"xi{name} 0 vdd {name}_in {name} {KIT_INVERTER}"]
 
 
-def fixture(vdd, item, solver):
+def fixture(vdd, item, solver, held=False):
     """Bias, DAC, proportional path and ring with their next stages, at one setting.
 
     Every setting starts from its own operating point with the ring stopped and the
-    divider in reset, so no band or code change disturbs the filtered bias lines.
+    divider in reset, so no band or code change disturbs the filtered bias lines. With
+    held set, the point is solved with the drive idle, the drive turns on at 20 to 40 ps
+    and the ring stays stopped: the transient that feeds a held setting's nodesets.
     """
     lines = [
         "* ---------------------------------------------------------------- supply and setting",
@@ -85,7 +103,7 @@ def fixture(vdd, item, solver):
         "* Static lines share one kit cell per level",
         *line("high", "1"),
         *line("low", "0"),
-        f"vstart_in start_in 0 pwl(0 {vdd:g} 20p {vdd:g} 40p 0)",
+        f"vstart_in start_in 0 {vdd:g}" if held else f"vstart_in start_in 0 pwl(0 {vdd:g} 20p {vdd:g} 40p 0)",
         f"xistart 0 vdd start_in ring_en {KIT_INVERTER}",
         f"xidrst 0 vdd ring_en div_rst {KIT_INVERTER}",
     ]
@@ -94,7 +112,7 @@ def fixture(vdd, item, solver):
     for unit in range(31):
         lines += line(f"band{unit}", f"band > {unit}.5")
     for name in ("prop_en", "up", "dn", "gain0", "gain1"):
-        lines += line(name, f"{name} > 0.5")
+        lines += line(name, f"{name} > 0.5", switched=held and name in ("up", "dn"))
     lines += [
         f"xiupb 0 vdd up upb {KIT_INVERTER}",
         f"xidnb 0 vdd dn dnb {KIT_INVERTER}",
@@ -157,17 +175,43 @@ def segments(settings, expected_ghz):
     return plan
 
 
+def held_nodesets(name, item, header, netlist, folder, vdd):
+    """.nodeset lines from the last point of the held transient of a driven setting."""
+    raw = f"{name}_held.raw"
+    body = fixture(vdd, item, SOLVERS[0], held=True) + "\n" + "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        # an explicit largest step: with a start time the default falls to a fiftieth of the saved span
+        f"tran {HOLD_STEP * 1e12:g}p {HOLD_WAIT * 1e9:g}n {(HOLD_WAIT - 2 * HOLD_STEP) * 1e9:g}n {HOLD_STEP * 1e12:g}p",
+        f"write {raw}",
+        "echo held_done = 1",
+        ".endc",
+    ])
+    spice.run(f"{name}_held", body, folder, header, netlist, expect=["held_done"])
+    voltages = measure.read_raw_last(Path(folder) / raw)
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items()]
+
+
 def run_setting(name, item, header, netlist, folder, vdd):
-    """One setting in its own folder, trying each solver setting until the operating point solves."""
-    for attempt, solver in enumerate(SOLVERS, 1):
+    """One setting in its own folder, trying each solver setting until the operating point solves.
+
+    A driven setting that no solver setting starts gets a last try from held_nodesets.
+    """
+    tries = [(solver, False) for solver in SOLVERS]
+    if item["drive"] in ("up", "down"):
+        tries.append((SOLVERS[0], True))
+    for attempt, (solver, from_held) in enumerate(tries, 1):
+        nodesets = held_nodesets(name, item, header, netlist, folder, vdd) if from_held else []
         try:
-            spice.run(name, fixture(vdd, item, solver) + "\n" + control(item, f"{name}.txt"), folder, header,
-                      netlist, expect=["runs_done"])
+            spice.run(name, "\n".join([fixture(vdd, item, solver), *nodesets, control(item, f"{name}.txt")]),
+                      folder, header, netlist, expect=["runs_done"])
             return read_setting(Path(folder) / f"{name}.txt", item)
         except spice.SpiceError as error:
-            if "operating point" not in str(error) or attempt == len(SOLVERS):
+            if "operating point" not in str(error) or attempt == len(tries):
                 raise
-            print(f"{name}: no operating point with '{solver}', trying the next solver setting", file=sys.stderr)
+            following = "the held transient's nodesets" if tries[attempt][1] else f"'{tries[attempt][0]}'"
+            print(f"{name}: no operating point with '{solver}', trying {following}", file=sys.stderr)
 
 
 def run_plan(name, plan, header, netlist, workdir, vdd, workers=WORKERS):

@@ -127,6 +127,54 @@ def read_wrdata(path, names):
     return result
 
 
+def read_raw_last(path):
+    """Node voltages {node: volts} at the last point of an ngspice ASCII raw file.
+
+    Only voltages named v(node) are kept, and none of a device's internal nodes
+    (names with '#'), so that the result can be given back as .nodeset lines.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    counts = {}
+    for line in lines:
+        for key in ("No. Variables", "No. Points"):
+            if line.startswith(key + ":"):
+                try:
+                    counts[key] = int(line.split(":", 1)[1])
+                except ValueError:
+                    raise MeasureError(f"{path}: unreadable line {line!r}") from None
+    if set(counts) != {"No. Variables", "No. Points"} or "Variables:" not in lines or "Values:" not in lines:
+        raise MeasureError(f"{path} is not an ngspice ASCII raw file")
+    variables, points = counts["No. Variables"], counts["No. Points"]
+    if variables < 2 or points < 1:
+        raise MeasureError(f"{path} holds {variables} variables and {points} points")
+    first = lines.index("Variables:") + 1
+    header = [line.split() for line in lines[first:first + variables]]
+    if len(header) != variables or any(len(row) < 3 or row[0] != str(number) for number, row in enumerate(header)):
+        raise MeasureError(f"{path}: the variable list does not hold {variables} numbered rows")
+    tokens = [line.split() for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    if len(tokens) != variables * points:
+        raise MeasureError(f"{path}: {len(tokens)} values for {variables} variables at {points} points")
+    last = tokens[-variables:]
+    if len(last[0]) != 2 or last[0][0] != str(points - 1):
+        raise MeasureError(f"{path}: the last point does not start with its index {points - 1}")
+    result = {}
+    for row, value in zip(header, last):
+        name, kind = row[1], row[2]
+        if kind != "voltage" or not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        number = value[-1]
+        if len(value) != (2 if row is header[0] else 1) or not _is_number(number):
+            raise MeasureError(f"{path}: value {value} of {name} is not a number")
+        result[name[2:-1]] = float(number)
+    if not result:
+        raise MeasureError(f"{path} holds no node voltage")
+    return result
+
+
 def _is_number(token):
     try:
         float(token)

@@ -10,7 +10,7 @@ import pytest
 from model.measure import (MeasureError, area_between, area_delay, average_power, crossings, decay_rates,
                            drift, duty_cycle, edge_advance, edge_counts, frequency, gap_per_cycle,
                            high_time, locked, net_pulse, phase_errors, quadrature_advance, rate_creep,
-                           read_wrdata, settled_window, spur_dbc, step_delay, step_settles)
+                           read_raw_last, read_wrdata, settled_window, spur_dbc, step_delay, step_settles)
 
 # ----------------------------------------------------------------------------
 # Synthetic signals
@@ -786,3 +786,51 @@ def test_area_between_refuses_a_bad_window_or_input():
         area_between(time, flat[:50], flat, 0.1e-9, 0.5e-9)
     with pytest.raises(MeasureError):
         area_between(time, np.full_like(time, np.nan), flat, 0.1e-9, 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# read_raw_last
+# ----------------------------------------------------------------------------
+
+def raw_text(points, names=(("time", "time"), ("v(a)", "voltage"), ("v(x.n#d)", "voltage"),
+                           ("v(x.b)", "voltage"), ("vsup#branch", "current"))):
+    lines = ["Title: * raw", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{number}\t{name}\t{kind}" for number, (name, kind) in enumerate(names)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_raw_last_point_gives_node_voltages_only(tmp_path):
+    path = tmp_path / "held.raw"
+    path.write_text(raw_text([(1e-9, 0.1, 0.2, 0.3, -1e-6), (2e-9, 0.4, 0.5, 0.6, -2e-6)]))
+    # the last point, not the first; no internal node, no current, no time
+    assert read_raw_last(path) == {"a": pytest.approx(0.4), "x.b": pytest.approx(0.6)}
+
+
+def test_raw_last_point_of_one_point(tmp_path):
+    path = tmp_path / "held.raw"
+    path.write_text(raw_text([(1e-9, 0.7, 0.2, 0.0, 0.0)]))
+    assert read_raw_last(path) == {"a": pytest.approx(0.7), "x.b": pytest.approx(0.0)}
+
+
+def test_raw_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_raw_last(tmp_path / "absent.raw")
+    path = tmp_path / "held.raw"
+    good = raw_text([(1e-9, 0.1, 0.2, 0.3, -1e-6), (2e-9, 0.4, 0.5, 0.6, -2e-6)])
+    for bad in (good.replace("No. Points: 2", "No. Points: 3"),       # values short
+                good.replace("No. Variables: 5", "No. Variables: x"),  # unreadable count
+                good.replace("Values:", "Data:"),                      # binary or other file
+                good.replace("\t6.000000000000000e-01", "\tnan-ish"),  # not a number
+                good.rsplit("\n", 2)[0] + "\n",                        # last value cut off
+                ""):
+        path.write_text(bad)
+        with pytest.raises(MeasureError):
+            read_raw_last(path)
+    path.write_text(raw_text([(1e-9, -1e-6)], names=(("time", "time"), ("vsup#branch", "current"))))
+    with pytest.raises(MeasureError):
+        read_raw_last(path)

@@ -115,3 +115,66 @@ def test_every_run_holds_its_edges_and_the_kicks_come_from_both_states(monkeypat
     assert result["kick_ratio"] == [pytest.approx(kick_up / kick_down)] * 4
     assert result["f_low_ghz"] == [pytest.approx(2.32)]
     assert result["overlap_pct"] == [pytest.approx(100 * (0.3 - slope) / slope)]
+
+
+# ---------------------------------------------------------------- held start
+def test_held_fixture_turns_the_drive_on_after_the_idle_point_with_the_ring_stopped():
+    item = ring.setting(14, 15, "down", (1, 1), "settle")
+    held = ring.fixture(0.7, item, "klu", held=True).splitlines()
+    plain = ring.fixture(0.7, item, "klu").splitlines()
+    # the dn source carries the complement: vdd (line low) through the point, 0 V (line high) from 40 ps
+    assert "vdn_in dn_in 0 pwl(0 {vdd} 20p {vdd} 40p {(dn > 0.5) ? 0 : vdd})" in held
+    assert "vup_in up_in 0 pwl(0 {vdd} 20p {vdd} 40p {(up > 0.5) ? 0 : vdd})" in held
+    assert "vdn_in dn_in 0 {(dn > 0.5) ? 0 : vdd}" in plain
+    # the ring's enable stays low, so the settle state holds too
+    assert "vstart_in start_in 0 0.7" in held
+    assert "vstart_in start_in 0 pwl(0 0.7 20p 0.7 40p 0)" in plain
+    assert [text for text in held if "_in" not in text] == [text for text in plain if "_in" not in text]
+
+
+def fake_runs(monkeypatch, fails):
+    """spice.run that fails the first `fails` operating points and records each deck."""
+    decks = []
+
+    def run(name, body, folder, header, netlist, expect=()):
+        decks.append((name, body))
+        if name.endswith("_held"):
+            (Path(folder) / f"{name}.raw").write_text("held")
+            return
+        if len(decks) - sum(deck[0].endswith("_held") for deck in decks) <= fails:
+            raise ring.spice.SpiceError(f"{name}: The operating point could not be simulated successfully.")
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.measure, "read_raw_last", lambda path: {"vctl": 0.25, "xprop.rep": 0.27})
+    monkeypatch.setattr(ring, "read_setting", lambda path, item: {**item, "f_ghz": 4.8})
+    return decks
+
+
+def test_a_driven_setting_without_a_point_starts_from_the_held_transient(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS))
+    item = ring.read_plan(ring.setting(14, 15, "down", (1, 1), "settle"), 4.8, 4.5, 5.6)
+    assert ring.run_setting("ring_39", item, "h", "n", tmp_path, 0.7)["f_ghz"] == 4.8
+    names = [name for name, _ in decks]
+    assert names == ["ring_39"] * len(ring.SOLVERS) + ["ring_39_held", "ring_39"]
+    assert ".nodeset v(vctl)=0.25" in decks[-1][1] and ".nodeset v(xprop.rep)=0.27" in decks[-1][1]
+    assert not any(".nodeset" in body for _, body in decks[:-1])
+
+
+def test_a_setting_that_solves_runs_once_and_an_idle_one_gets_no_held_try(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, fails=0)
+    item = ring.read_plan(ring.setting(14, 15, "down", (1, 1)), 4.8, 4.5, 5.6)
+    ring.run_setting("ring_39", item, "h", "n", tmp_path, 0.7)
+    assert [name for name, _ in decks] == ["ring_39"]
+    decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS))
+    idle = ring.read_plan(ring.setting(14, 15, "idle", (1, 1)), 4.8, 4.5, 5.6)
+    with pytest.raises(ring.spice.SpiceError):
+        ring.run_setting("ring_38", idle, "h", "n", tmp_path, 0.7)
+    assert [name for name, _ in decks] == ["ring_38"] * len(ring.SOLVERS)
+
+
+def test_a_held_try_that_fails_too_fails_the_setting(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS) + 1)
+    item = ring.read_plan(ring.setting(14, 15, "up", (1, 1)), 4.8, 4.5, 5.6)
+    with pytest.raises(ring.spice.SpiceError):
+        ring.run_setting("ring_40", item, "h", "n", tmp_path, 0.7)
+    assert [name for name, _ in decks][-2:] == ["ring_40_held", "ring_40"]
