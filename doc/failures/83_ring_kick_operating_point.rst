@@ -23,5 +23,19 @@ ring's output inverter. Which device first gives NaN was not traced. The
 setting is reached only when the bands move up by one, as the doubled
 wires move them at ff.
 
-**Fix.** None yet. The run stands as failed in the report of the
-doubled-wire runs, and the open item is kept in ``signoff/pending``.
+**Cause, traced.** The held state exists and is quiet. A transient of the
+same fixture at ff, solved with the drive idle and dn turned on after the
+operating point, settles vctl at 0.259 V within 5 ns with the ring stopped,
+and the proportional path's replica loop settles with it. Newton's method
+alone does not reach that state from any of the bench's starting guesses.
+The failure is the operating point's, not the circuit's (hand runs of the
+ring fixture at ff, single wires, 2026-12-23, schematic).
+
+**Fix.** A driven setting that no solver setting starts now runs that
+transient first, for 6 ns with the ring stopped, and gives its last node
+voltages to the operating point as nodesets (``benches/ring.py``). The point
+then solves to the held state itself. At ff, band 13 code 15 held down in
+the settle state read 4.66921 GHz with the solver setting that starts it and
+4.66921 GHz from the nodesets, and band 14 code 15, which no solver setting
+starts, read 4.859 GHz with a creep of 0.02 MHz/ns. A setting that solves
+runs exactly as before, so no figure of the present design moves.
