@@ -587,9 +587,18 @@ it. A finding whose cover is "not built yet" has its open part listed in
        dn held, which has no operating point with any solver setting; the
        solve ends with NaN at vctl.
      - medium
-     - Not mended yet. The same stop met the ring line of R48 at band 13
-       and band 15 with single wires.
-     - Not built yet (``wire_doubled`` in ``signoff/pending``).
+     - Mended in the ring bench. The held state exists: a transient of the
+       same fixture settles vctl at 0.259 V within 5 ns, so the failure is
+       the operating point's start, not the circuit's. A driven setting that
+       no solver setting starts now runs that held transient first and takes
+       its last node voltages as nodesets; at ff band 14 code 15 held down
+       then reads 4.859 GHz with a creep of 0.02 MHz/ns, and a setting that
+       solved before gives the same rate to six figures (hand runs of the
+       ring fixture, 2026-12-23, schematic; failure note on the ring kick
+       run without an operating point). ``make wire-doubled`` has not been
+       rerun at ff since.
+     - ``ring`` bench in CI at every corner; the doubled-wire run at ff is
+       still to come (``wire_doubled`` in ``signoff/pending``).
    * - R51
      - The settling run's preset and its printed model error use the
        sweep's average code step, 21 % below the local step at ff.
