@@ -59,6 +59,14 @@ NOMINAL_VDD = 0.7
 DECISION_FALLBACK = ".option klu method=gear"
 CHARGE_FALLBACK = (".option klu method=gear rshunt=1e10 abstol=1e-10", "1p")
 
+# A seed whose charge run finds no operating point from the nominal one
+# (seed 113 at ss, 126 at tt, 24 at ss) starts from the last point of its
+# settle run instead: the supplies ramp, one aligned edge pair clears a PFD
+# flip-flop that the ramp left set, and half a reference cycle passes.
+SETTLE = ".option klu method=gear chgtol=1e-16 rshunt=1e10 abstol=1e-10"
+SETTLE_STEP = 5e-12
+SETTLE_STOP = SOURCE_EDGE + PERIOD
+
 # The loop runs the proportional path at its highest gain (1.5 times Ip), and
 # the net pulse is its charge over the gain-1 current, the unit of the spur
 # budget. The DAC sits at mid-code, where the loop locks.
@@ -209,13 +217,31 @@ def vctl_load():
     ]
 
 
-def static_lines(vdd):
+def supply_lines(vdd, ramp=False):
+    level = f"pwl(0 0 {RAMP * 1e12:.0f}p {vdd:g})" if ramp else f"{vdd:g}"
     return [
         "* ---------------------------------------------------------------- supplies",
-        f"vsup   vdd   0 {vdd:g}",
-        f"vbench vdd_b 0 {vdd:g}",
+        f"vsup   vdd   0 {level}",
+        f"vbench vdd_b 0 {level}",
         "xtie_high 0 vdd_b tie_high TIEHIx1_ASAP7_75t_R",
         "xtie_low  0 vdd_b tie_low  TIELOx1_ASAP7_75t_R",
+    ]
+
+
+def charge_circuit(definitions, front, vdd, ref, fb, ramp=False):
+    return [
+        definitions,
+        *supply_lines(vdd, ramp),
+        "",
+        *drivers(ref, fb),
+        "",
+        *bias_lines(),
+        *vctl_load(),
+        "",
+        "* ---------------------------------------------------------------- detectors and path",
+        f"xfront ref_in q4 ref_clk fb_clk bb prop_out tie_high {' '.join(LOOP_GAIN)} pbias nbias vdd 0 {front}",
+        "vprop prop_out vctl 0",
+        "",
     ]
 
 
@@ -228,18 +254,8 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
     first = SOURCE_EDGE
     stop = WINDOW_START + PERIOD
     return "\n".join([
-        definitions,
-        *static_lines(vdd),
-        "",
-        *drivers(clock_source(first, 1, vdd), clock_source(first + offset_source, 1, vdd)),
-        "",
-        *bias_lines(),
-        *vctl_load(),
-        "",
-        "* ---------------------------------------------------------------- detectors and path",
-        f"xfront ref_in q4 ref_clk fb_clk bb prop_out tie_high {' '.join(LOOP_GAIN)} pbias nbias vdd 0 {front}",
-        "vprop prop_out vctl 0",
-        "",
+        *charge_circuit(definitions, front, vdd, clock_source(first, 1, vdd),
+                        clock_source(first + offset_source, 1, vdd)),
         *nodeset(start),
         numerics[0],
         ".control",
@@ -252,6 +268,25 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
         "print vctl_idle up_idle dn_idle",
         f"wrdata charge.txt {' '.join(CHARGE_SAVED)}",
         "echo run_done = 1",
+        ".endc",
+    ])
+
+
+def settle_deck(definitions, front, vdd, raw):
+    """The charge circuit from a supply ramp and one aligned edge pair, its last point written to RAW."""
+    clock = clock_source(SOURCE_EDGE, 1, vdd)
+    step = SETTLE_STEP * 1e12
+    stop = SETTLE_STOP * 1e12
+    return "\n".join([
+        *charge_circuit(definitions, front, vdd, clock, clock, ramp=True),
+        SETTLE,
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        # The largest step is given, since with a start time it falls to a fiftieth of the saved span
+        f"tran {step:g}p {stop:.1f}p {stop - 2 * step:.1f}p {step:g}p",
+        f"write {raw}",
+        "echo settle_done = 1",
         ".endc",
     ])
 
@@ -284,7 +319,7 @@ def operating_point(text):
 def current_deck(vdd, level):
     """Gain-1 up and down currents of a held, nominal path into vctl held at LEVEL."""
     return "\n".join([
-        *static_lines(vdd),
+        *supply_lines(vdd),
         "",
         *bias_lines(),
         "",
@@ -449,6 +484,7 @@ class Bench:
         self.count = 0
         self.start = None
         self.fallbacks = []
+        self.settled = []
 
     def run(self, label, body, expect=("run_done",), fallback=None):
         """One deck; on a collapse of the step, FALLBACK once in its place."""
@@ -477,17 +513,36 @@ class Bench:
                        wave["v(bb)"][-1], self.vdd)
         return bit, times
 
+    def settle(self, label, definitions, front):
+        """Node voltages at the end of one seed's settle run."""
+        self.count += 1
+        name = f"{label}_{self.count:04d}_settle"
+        folder = self.workdir / name
+        spice.run(name, settle_deck(definitions, front, self.vdd, "settle.raw"), folder, self.header, self.netlist,
+                  expect=("settle_done",))
+        self.settled.append(label)
+        return measure.read_raw_last(folder / "settle.raw")
+
     def charge(self, label, definitions, front, offset_source):
         """Net charge into vctl over one reference cycle, the idle vctl and the edge times.
 
         The first run, the nominal one, keeps its operating point, and every later
         run starts its own from there, because the PFD's flip-flops left a seed's
-        operating point unsolved at tt without it.
+        operating point unsolved at tt without it. A seed that still finds none
+        runs again once from its own settle run.
         """
-        figures, folder = self.run(label, charge_deck(definitions, front, self.vdd, offset_source, self.start),
-                                   expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
-                                   fallback=charge_deck(definitions, front, self.vdd, offset_source, self.start,
-                                                        CHARGE_FALLBACK))
+        def attempt(start):
+            return self.run(label, charge_deck(definitions, front, self.vdd, offset_source, start),
+                            expect=("run_done", "vctl_idle", "up_idle", "dn_idle"),
+                            fallback=charge_deck(definitions, front, self.vdd, offset_source, start, CHARGE_FALLBACK))
+
+        try:
+            figures, folder = attempt(self.start)
+        except spice.SpiceError as error:
+            if self.start is None or "operating point" not in str(error):
+                raise
+            print(f"{label}: no operating point from the nominal one, starting from a settle run", file=sys.stderr)
+            figures, folder = attempt(self.settle(label, definitions, front))
 
         # A flip-flop holds either state at DC, and a PFD output held high at
         # the start would add its whole wait to the cycle's charge
@@ -574,6 +629,7 @@ def main():
     results = [seed_run(bench, f"seed{seed:02d}", seed, nominal["threshold"], skew_ps) for seed in SEEDS]
     report(nominal, results, current)
     print(f"fallback_runs = {len(bench.fallbacks)}")
+    print(f"settled_seeds = {len(bench.settled)}")
     print(f"runs = {bench.count}")
     print(f"cpu_s = {children_cpu():.1f}")
 

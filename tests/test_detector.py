@@ -211,3 +211,137 @@ def test_fallback_step_follows_the_supply_as_in_the_transistor_deck():
     assert detector.transistor_step(0.735) == "1p"
     assert detector.transistor_step(0.70) == "2p"
     assert detector.transistor_step(0.665) == "2p"
+
+
+# ---------------------------------------------------------------- settled start
+NO_POINT = ("Error: Transient op failed, timestep too small; Error: The operating point could not be simulated "
+            "successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "
+            "\"xtie_high.n_m0_g\"")
+STEP_LOST = "doAnalyses: TRAN:  Timestep too small; trouble with node \"xfront.xedges.xpfd.n3\""
+NOMINAL_START = {"bb": 0.331623, "xfront.up": 1.0e-5}
+SETTLED = {"tie_high": 0.69, "xfront.up": 1.5e-5}
+
+
+def settled_raw():
+    names = ["time"] + [f"v({node})" for node in SETTLED] + ["v(xfront.xup.n1#d)", "vsup#branch"]
+    kinds = ["time"] + ["voltage"] * (len(SETTLED) + 1) + ["current"]
+    values = [2.7667e-9, *SETTLED.values(), 0.4, -1e-4]
+    return "\n".join(["Title: * settle", "Plotname: Transient Analysis", "Flags: real",
+                      f"No. Variables: {len(names)}", "No. Points: 1", "Variables:",
+                      *(f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))),
+                      "Values:", f" 0\t{values[0]:.6e}", *(f"\t{value:.6e}" for value in values[1:])]) + "\n"
+
+
+def charge_wave(folder):
+    """Edges at 150 to 165 ps and 100 uA of up for 20 ps, so the net charge is 2 fC."""
+    time = np.linspace(0.0, 2.8e-9, 2801)
+    columns = []
+    for delay in (0.0, 5e-12, 10e-12, 15e-12):
+        columns += [time, np.where(time > 150e-12 + delay, VDD, 0.0)]
+    columns += [time, np.where((time >= 200e-12) & (time < 220e-12), 100e-6, 0.0)]
+    np.savetxt(Path(folder) / "charge.txt", np.column_stack(columns))
+
+
+def fake_spice(monkeypatch, tmp_path, fails, idle=0.0):
+    """Bench whose spice.run fails each charge deck for which FAILS(body) gives an error text."""
+    decks = []
+
+    def run(name, body, folder, header, netlist, includes=(), expect=()):
+        decks.append((name, body))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if name.endswith("_settle"):
+            (Path(folder) / "settle.raw").write_text(settled_raw())
+            return {"settle_done": 1.0}, ""
+        error = fails(body)
+        if error:
+            raise detector.spice.SpiceError(f"{name}: {error}")
+        charge_wave(folder)
+        return {"run_done": 1.0, "vctl_idle": 0.25, "up_idle": idle, "dn_idle": 0.0}, ""
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    bench = detector.Bench(tmp_path / "header.spice", netlist, tmp_path / "runs", VDD)
+    bench.start = dict(NOMINAL_START)
+    return bench, decks
+
+
+def from_nominal(body):
+    return NO_POINT if "v(bb)=0.331623" in body else None
+
+
+def test_a_seed_without_an_operating_point_runs_again_from_its_settle_run(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, from_nominal)
+    charge, vctl, times = bench.charge("seed113", "* seed 113", "detector_front", 2e-12)
+    assert [name for name, _ in decks] == ["seed113_0001", "seed113_0001_fallback", "seed113_0002_settle",
+                                           "seed113_0003"]
+    assert bench.settled == ["seed113"]
+    assert charge == pytest.approx(2e-15, rel=0.01)
+    assert vctl == pytest.approx(0.25)
+    assert times["v(fb_clk)"] - times["v(ref_in)"] == pytest.approx(15e-12, abs=0.5e-12)
+
+    # the settled voltages reach the deck in place of the nominal ones
+    body = decks[-1][1]
+    assert ".nodeset v(tie_high)=0.69 v(xfront.up)=1.5e-05" in body.splitlines()
+    assert "v(bb)=" not in body and "#" not in body
+    assert body == detector.charge_deck("* seed 113", "detector_front", VDD, 2e-12, SETTLED)
+
+
+def test_a_seed_that_solves_runs_once_without_a_settle_run(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, lambda body: None)
+    bench.charge("seed05", "* seed 5", "detector_front", 2e-12)
+    assert [name for name, _ in decks] == ["seed05_0001"]
+    assert bench.settled == []
+    assert decks[0][1] == detector.charge_deck("* seed 5", "detector_front", VDD, 2e-12, NOMINAL_START)
+
+
+def test_a_settled_start_that_fails_again_fails_the_seed(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, lambda body: NO_POINT)
+    with pytest.raises(detector.spice.SpiceError, match="seed24_0003_fallback"):
+        bench.charge("seed24", "* seed 24", "detector_front", 2e-12)
+    assert [name for name, _ in decks] == ["seed24_0001", "seed24_0001_fallback", "seed24_0002_settle",
+                                           "seed24_0003", "seed24_0003_fallback"]
+
+
+def test_a_settled_start_keeps_the_idle_check(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, from_nominal, idle=0.5)
+    with pytest.raises(MeasureError, match="up at 0.500"):
+        bench.charge("seed113", "* seed 113", "detector_front", 2e-12)
+    assert decks[-2][0] == "seed113_0002_settle"
+
+
+@pytest.mark.parametrize("error", [STEP_LOST, "no such vector up_idle", "exit code 1"])
+def test_other_failures_are_not_retried(monkeypatch, tmp_path, error):
+    bench, decks = fake_spice(monkeypatch, tmp_path, lambda body: error)
+    with pytest.raises(detector.spice.SpiceError):
+        bench.charge("seed07", "* seed 7", "detector_front", 2e-12)
+    assert not any(name.endswith("_settle") for name, _ in decks)
+    assert bench.settled == []
+
+
+def test_the_nominal_run_and_the_decision_runs_get_no_settle_run(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, lambda body: NO_POINT)
+    bench.start = None
+    with pytest.raises(detector.spice.SpiceError):
+        bench.charge("nominal", "* nominal", "detector_front", 2e-12)
+    with pytest.raises(detector.spice.SpiceError):
+        bench.decide("seed113", "* seed 113", "detector_edges", 2e-12)
+    assert [name for name, _ in decks] == ["nominal_0001", "nominal_0001_fallback", "seed113_0002",
+                                           "seed113_0002_fallback"]
+
+
+def test_settle_deck_ramps_the_supplies_under_one_aligned_edge_pair():
+    settle = detector.settle_deck("* seed 113", "detector_front", VDD, "settle.raw").splitlines()
+    charge = detector.charge_deck("* seed 113", "detector_front", VDD, 2e-12).splitlines()
+    assert "vsup   vdd   0 pwl(0 0 40p 0.7)" in settle
+    assert "vbench vdd_b 0 pwl(0 0 40p 0.7)" in settle
+    sources = [line.split(None, 3)[3] for line in settle if line.startswith(("vref ", "vfb "))]
+    assert len(sources) == 2 and sources[0] == sources[1]
+    assert sources[0].startswith("pwl(0.0000p 0.7 ") and sources[0].endswith(" 0.7)")
+    assert "tran 5p 2766.7p 2756.7p 5p" in settle
+    assert settle.index("set filetype=ascii") < settle.index("write settle.raw")
+    assert not any(line.startswith(".nodeset") for line in settle)
+    changed = ("vsup ", "vbench ", "vref ", "vfb ")
+    circuit = settle[:settle.index(detector.SETTLE)]
+    assert [line for line in circuit if not line.startswith(changed)] == \
+        [line for line in charge[:len(circuit)] if not line.startswith(changed)]
