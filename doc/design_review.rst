@@ -573,15 +573,20 @@ it. A finding whose cover is "not built yet" has its open part listed in
        detector bench ("trouble with node xtie_high.n_m0_g"), so the corner
        gave no figure.
      - medium
-     - Not mended. Static lines from DC sources through kit inverters,
-       nodesets only on the blocks under test and a chain of fallback
-       starts solved every seed from 17 to 32 at ss, but with the kit-cell
-       detectors the same start left seed 5 of the CI seeds with dn held
-       high at ss, so the bench keeps its former start (failure note on the
-       detector bench's unsolved starts). A seed without an operating point
-       still fails the bench.
-     - ``detector`` bench in CI on seeds 1 to 16. The draw of seeds 101 to
-       132 is in ``doc/mismatch_draw.rst``.
+     - Mended in the detector bench. A first try (static lines from DC
+       sources through kit inverters, nodesets only on the blocks under test
+       and a chain of fallback starts) left seed 5 of the CI seeds with dn
+       held high at ss and was taken back. Now a seed whose charge run has no
+       operating point from the nominal nodesets runs once from a supply
+       ramp and one aligned edge pair, and its last point gives the
+       nodesets; seeds 24 and 113 at ss and 126 at tt then solve (signoff
+       sim with ``USTREL_SEEDS``, 2026-12-23, schematic; failure note on the
+       detector bench's unsolved starts). A seed that solves runs as before,
+       and a seed without an operating point from either start still fails
+       the bench.
+     - ``detector`` bench in CI on seeds 1 to 16; seeds 24, 113 and 126 by
+       hand as above. The draw of seeds 101 to 132 in
+       ``doc/mismatch_draw.rst`` predates the settled start.
    * - R50
      - The ring bench at ff with doubled wires reaches band 14 code 15 with
        dn held, which has no operating point with any solver setting; the

@@ -53,3 +53,18 @@ with dn held high (``signoff sim signoff/ustrel.toml detector --corner ss``
 at commit 36e7227, 2026-12-23, schematic), so the bench went back to its
 former start, which CI passes on seeds 1 to 16. The stop on seed 24 of the
 second draw at ss stays open.
+
+**Mended.** A seed whose charge run finds no operating point from the
+nominal nodesets, at both numerics, now runs the same circuit once from a
+supply ramp of 40 ps, with one aligned ref and fb edge pair that clears a
+PFD flip-flop the ramp left set, for half a reference cycle past the
+edges, and takes that run's last node voltages as the charge run's
+nodesets. Only that failure starts it; a seed that solves runs exactly as
+before, so the CI seeds' figures do not move, and a seed that the settled
+start does not solve either still fails the bench. The bench prints how
+many seeds needed it (``settled_seeds``). With it the seeds that had
+stopped the bench solve: 24 and 113 at ss
+(``USTREL_SEEDS=24,113 signoff sim signoff/ustrel.toml detector --corner
+ss``) and 126 at tt (``USTREL_SEEDS=126,127``, the same command at tt),
+each on the schematic with the bench of commit 3d51b0a on 2026-12-23. The settle
+run costs about 6 s of CPU.
