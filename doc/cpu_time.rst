@@ -56,7 +56,10 @@ corner within the range shown.
      - 1
      - 12
      - 27.5 / 27.6 / 28.3 min; in CI 25.1 / 24.3 / 25.1; in the CI run of
-       commit 15034bd the bench's own count gave 13.0 / 13.0 / 14.9 min
+       commit 15034bd the bench's own count gave 13.0 / 13.0 / 14.9 min. A
+       driven setting that no solver setting starts adds a held transient
+       of 6 ns, about 80 s (hand runs at ff, commit 34a86f1); the present
+       design needs none at tt, ss and ff
      - 32.9 / 31.4 / 32.9 min (commit 566542f)
    * - ``ring_mismatch``
      - 5 nominal ring transients for the current-to-rate curve, then DC
@@ -145,7 +148,10 @@ corner within the range shown.
      - 1
      - 25
      - 3.6 / 3.3 / 3.8 min (signoff sim of 2026-12-23, commit 5a45687,
-       beside two other benches)
+       beside two other benches); a seed that needs the settled start
+       adds a settle run of about 6 s and a charge run of about 10 s
+       (signoff sim on seeds 24 and 113 at ss and 126 and 127 at tt,
+       commit 3d51b0a, 2.5 and 2.2 min for the two seeds and the nominal)
      - 3.8 / 3.3 / 3.8 min (CI run of commit ae9678f)
    * - ``dcc``
      - 16 seeds of trim weights and detector offsets, RTL search, chosen code
