@@ -120,6 +120,8 @@ CODE_WINDOW = 0.2e-9                   # after a reference edge, in which the lo
 FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
 KICK_TIME = 0.3e-9
 KICK_PASSES = 3
+# Solver settings of the analog operating point, ngspice's own first, then the ring bench's others
+OP_SOLVERS = ("", "klu", "reltol=1e-4", "klu pivrel=1e-2")
 
 # pulse check of the fitted oscillator against the transistor ring
 PULSES = (20e-12, 40e-12, 100e-12)
@@ -473,6 +475,30 @@ def ring_preset(runner, vdd):
 # Analog operating points
 # ----------------------------------------------------------------------------
 
+def op_deck(circuit, solver):
+    """The operating point of circuit, printed to nodes.txt, at one solver setting ('' for ngspice's own)."""
+    options = [f".option {solver}"] if solver else []
+    return "\n".join(circuit + options + [".control", "set num_threads=1", "op", "print all > nodes.txt",
+                                          "echo op_done = 1", ".endc"])
+
+
+def solve_op(runner, name, circuit):
+    """Run the operating point at each of OP_SOLVERS in turn until one solves.
+
+    The first is ngspice's own setting, so a point that solves there runs as it
+    always did. At ff with the base at 1728 fins, band 15 ended in NaN with
+    "trouble with node xtie_high.n_m0_g" there and solved with klu. Only a
+    missing operating point moves on to the next setting.
+    """
+    for attempt, solver in enumerate(OP_SOLVERS, 1):
+        try:
+            return runner.one(name, op_deck(circuit, solver), expect=["op_done"])
+        except spice.SpiceError as error:
+            if "operating point" not in str(error) or attempt == len(OP_SOLVERS):
+                raise
+            print(f"{name}: no operating point with '{solver}', trying '{OP_SOLVERS[attempt]}'", file=sys.stderr)
+
+
 def analog_op(runner, vdd, band, code, name):
     """Start values for the bias, DAC, proportional path and ring at one band and code.
 
@@ -502,9 +528,7 @@ def analog_op(runner, vdd, band, code, name):
         "vctl vdd 0 prop",
         f"xring vctl vmid {low} ck ckb nbias_ring {bands} vdd 0 ring",
     ]
-    body = "\n".join(circuit + [".control", "set num_threads=1", "op", "print all > nodes.txt",
-                                "echo op_done = 1", ".endc"])
-    runner.one(name, body, expect=["op_done"])
+    solve_op(runner, name, circuit)
     nodes = {}
     for line in (runner.folder(name) / "nodes.txt").read_text().splitlines():
         key, _, value = line.partition("=")
