@@ -44,3 +44,16 @@ BBPD went back to their kit-cell versions, and the detector bench keeps
 its start fix (failure note on the detector bench's unsolved starts). The
 centred detectors can come back once the model holds the dn path's gain
 at ff, or the dn correction is brought to the up path's.
+
+**Returned.** With the bias core at four times its current, the DAC's
+mid-code replica at four times and the ring's base at 1792 fins (failure
+note on the ring line and the bias core at four times their current), the
+centred detectors came back, and the loop bench met every row at ss and ff:
+model agreement 5.07 and 8.49 %, drift within 1 ps a cycle, spur -57.0
+and -69.2 dBc (``signoff sim signoff/ustrel.toml loop --corner ss`` and
+``--corner ff`` in a clean copy of the circuits of commit 635953e,
+schematic, 2026-12-24). With the core alone at four times and the centred
+detectors the agreement at ff was 17.2 %. Why the new bias moves the
+agreement at ff this much was not traced; the step windows' modulator code
+changes, which set the former miss, depend on the lock code, which the
+bias moves.
