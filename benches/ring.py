@@ -39,6 +39,13 @@ SOLVERS = ("klu", "", "reltol=1e-4", "klu pivrel=1e-2")
 # 4.66921 GHz either way.
 HOLD_WAIT = 6e-9
 HOLD_STEP = 5e-12         # the ring is stopped, so the held transient takes long steps
+# At ff, -40 C, with the bias core at four times its current, a plain setting (band 0,
+# code 15, no drive) had no operating point with any of SOLVERS, while the bias, DAC
+# and proportional path alone, with ideal logic lines, solved in 3 s with ngspice's
+# own solver. Such a setting takes that point's node voltages as .nodeset lines, with
+# KLU and then with ngspice's own solver; with them band 0 code 15 solved with KLU.
+DC_SOLVER = ""
+DC_TRIES = ("klu", "")
 
 
 # ----------------------------------------------------------------------------
@@ -193,16 +200,69 @@ def held_nodesets(name, item, header, netlist, folder, vdd):
     return [f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items()]
 
 
+def dc_deck(deck):
+    """The DC deck of a setting's fixture: bias, DAC and proportional path with ideal logic lines.
+
+    Each kit inverter of a logic line becomes a behavioural source of vdd less its
+    input, the ring and the next stages are left out (the ring loads the bias lines
+    with gates alone), and the solver is DC_SOLVER.
+    """
+    lines, inverters = [], 0
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0].lower().startswith("xi") and words[1:3] == ["0", "vdd"] \
+                and words[5] == KIT_INVERTER:
+            lines.append(f"b{words[0][1:]} {words[4]} 0 v = v(vdd) - v({words[3]})")
+            inverters += 1
+        elif words and words[0].lower() in ("xring", "xtrim", "xdiv"):
+            continue
+        elif words and words[0].lower() == ".option":
+            lines.append(f".option method=gear {DC_SOLVER}".rstrip())
+        else:
+            lines.append(line)
+    if not inverters or not any(line.lower().startswith("xbias ") for line in lines):
+        raise measure.MeasureError("the fixture holds no kit inverter lines or no bias block")
+    return "\n".join(lines)
+
+
+def dc_nodesets(name, item, header, netlist, folder, vdd):
+    """.nodeset lines from the DC operating point of the setting's bias, DAC and proportional path."""
+    raw = f"{name}_dc.raw"
+    body = dc_deck(fixture(vdd, item, DC_SOLVER)) + "\n" + "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        f"write {raw}",
+        "echo dc_done = 1",
+        ".endc",
+    ])
+    spice.run(f"{name}_dc", body, folder, header, netlist, expect=["dc_done"])
+    voltages = measure.read_raw_last(Path(folder) / raw)
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items()]
+
+
+def setting_tries(item):
+    """(solver, start) of each try: SOLVERS, the held transient for a driven setting, then the DC point."""
+    tries = [(solver, None) for solver in SOLVERS]
+    if item["drive"] in ("up", "down"):
+        tries.append((SOLVERS[0], "held"))
+    return tries + [(solver, "dc") for solver in DC_TRIES]
+
+
 def run_setting(name, item, header, netlist, folder, vdd):
     """One setting in its own folder, trying each solver setting until the operating point solves.
 
-    A driven setting that no solver setting starts gets a last try from held_nodesets.
+    A driven setting that no solver setting starts tries nodesets from held_nodesets, and
+    any setting that still has no operating point tries nodesets from dc_nodesets.
     """
-    tries = [(solver, False) for solver in SOLVERS]
-    if item["drive"] in ("up", "down"):
-        tries.append((SOLVERS[0], True))
-    for attempt, (solver, from_held) in enumerate(tries, 1):
-        nodesets = held_nodesets(name, item, header, netlist, folder, vdd) if from_held else []
+    tries = setting_tries(item)
+    starts = {"held": held_nodesets, "dc": dc_nodesets}
+    found = {}
+    for attempt, (solver, start) in enumerate(tries, 1):
+        if start and start not in found:
+            found[start] = starts[start](name, item, header, netlist, folder, vdd)
+        nodesets = found.get(start, [])
         try:
             spice.run(name, "\n".join([fixture(vdd, item, solver), *nodesets, control(item, f"{name}.txt")]),
                       folder, header, netlist, expect=["runs_done"])
@@ -210,8 +270,10 @@ def run_setting(name, item, header, netlist, folder, vdd):
         except spice.SpiceError as error:
             if "operating point" not in str(error) or attempt == len(tries):
                 raise
-            following = "the held transient's nodesets" if tries[attempt][1] else f"'{tries[attempt][0]}'"
-            print(f"{name}: no operating point with '{solver}', trying {following}", file=sys.stderr)
+            following, then = tries[attempt]
+            label = {"held": "the held transient's nodesets", "dc": f"'{following}' with the DC point's nodesets"}
+            print(f"{name}: no operating point with '{solver}', trying {label.get(then, repr(following))}",
+                  file=sys.stderr)
 
 
 def run_plan(name, plan, header, netlist, workdir, vdd, workers=WORKERS):

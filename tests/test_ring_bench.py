@@ -138,10 +138,10 @@ def fake_runs(monkeypatch, fails):
 
     def run(name, body, folder, header, netlist, expect=()):
         decks.append((name, body))
-        if name.endswith("_held"):
-            (Path(folder) / f"{name}.raw").write_text("held")
+        if name.endswith(("_held", "_dc")):
+            (Path(folder) / f"{name}.raw").write_text("start")
             return
-        if len(decks) - sum(deck[0].endswith("_held") for deck in decks) <= fails:
+        if len(decks) - sum(deck[0].endswith(("_held", "_dc")) for deck in decks) <= fails:
             raise ring.spice.SpiceError(f"{name}: The operating point could not be simulated successfully.")
 
     monkeypatch.setattr(ring.spice, "run", run)
@@ -167,14 +167,71 @@ def test_a_setting_that_solves_runs_once_and_an_idle_one_gets_no_held_try(monkey
     assert [name for name, _ in decks] == ["ring_39"]
     decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS))
     idle = ring.read_plan(ring.setting(14, 15, "idle", (1, 1)), 4.8, 4.5, 5.6)
-    with pytest.raises(ring.spice.SpiceError):
-        ring.run_setting("ring_38", idle, "h", "n", tmp_path, 0.7)
-    assert [name for name, _ in decks] == ["ring_38"] * len(ring.SOLVERS)
+    assert ring.run_setting("ring_38", idle, "h", "n", tmp_path, 0.7)["f_ghz"] == 4.8
+    assert [name for name, _ in decks] == ["ring_38"] * len(ring.SOLVERS) + ["ring_38_dc", "ring_38"]
 
 
-def test_a_held_try_that_fails_too_fails_the_setting(monkeypatch, tmp_path):
+def test_a_held_try_that_fails_goes_on_to_the_dc_point(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS) + 1)
     item = ring.read_plan(ring.setting(14, 15, "up", (1, 1)), 4.8, 4.5, 5.6)
+    assert ring.run_setting("ring_40", item, "h", "n", tmp_path, 0.7)["f_ghz"] == 4.8
+    assert [name for name, _ in decks][-4:] == ["ring_40_held", "ring_40", "ring_40_dc", "ring_40"]
+    # the DC try runs with KLU first, and its nodesets are the DC point's
+    assert ".option method=gear klu" in decks[-1][1] and ".nodeset v(vctl)=0.25" in decks[-1][1]
+
+
+def test_a_setting_that_no_start_solves_fails(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS) + len(ring.DC_TRIES))
+    idle = ring.read_plan(ring.setting(0, 15), 4.8, 4.5, 5.6)
     with pytest.raises(ring.spice.SpiceError):
-        ring.run_setting("ring_40", item, "h", "n", tmp_path, 0.7)
-    assert [name for name, _ in decks][-2:] == ["ring_40_held", "ring_40"]
+        ring.run_setting("ring_04", idle, "h", "n", tmp_path, 0.7)
+    # the DC point is solved once and serves both of its tries
+    assert [name for name, _ in decks] == ["ring_04"] * len(ring.SOLVERS) + ["ring_04_dc"] + \
+        ["ring_04"] * len(ring.DC_TRIES)
+    assert decks[-1][1].count(".option method=gear\n") + decks[-1][1].count(".option method=gear \n") == 1
+
+
+# ---------------------------------------------------------------- DC start
+def test_dc_deck_keeps_the_bias_dac_and_prop_with_ideal_lines():
+    item = ring.setting(0, 15)
+    plain = ring.fixture(0.7, item, "klu")
+    deck = ring.dc_deck(plain).splitlines()
+    assert "bihigh high 0 v = v(vdd) - v(high_in)" in deck
+    assert "bicode0 code0 0 v = v(vdd) - v(code0_in)" in deck
+    assert "biupb upb 0 v = v(vdd) - v(up)" in deck
+    assert not any(ring.KIT_INVERTER in line for line in deck)
+    assert not any(line.split()[:1] in (["xring"], ["xtrim"], ["xdiv"]) for line in deck if line)
+    assert [line for line in deck if line.startswith(("xbias", "xdac", "xprop"))] == \
+        [line for line in plain.splitlines() if line.startswith(("xbias", "xdac", "xprop"))]
+    assert ".option method=gear" in deck and not any("klu" in line for line in deck)
+    # every source of the fixture stays as it was
+    assert [line for line in deck if line.startswith("v")] == [line for line in plain.splitlines() if line.startswith("v")]
+
+
+def test_dc_deck_of_a_garbled_fixture_fails():
+    with pytest.raises(ring.measure.MeasureError):
+        ring.dc_deck("vsup vdd 0 0.7\nxbias high low a b c d vdd 0 bias")
+    with pytest.raises(ring.measure.MeasureError):
+        ring.dc_deck("xihigh 0 vdd high_in high INVx1_ASAP7_75t_R\nxdac a b c d e f g vdd 0 dac")
+
+
+def test_dc_nodesets_come_from_the_dc_point(monkeypatch, tmp_path):
+    bodies = []
+
+    def run(name, body, folder, header, netlist, expect=()):
+        bodies.append((name, body, list(expect)))
+        (Path(folder) / f"{name}.raw").write_text("dc")
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.measure, "read_raw_last", lambda path: {"xbias.nb": 0.325, "vctl": 0.41})
+    lines = ring.dc_nodesets("ring_04", ring.setting(0, 15), "h", "n", tmp_path, 0.7)
+    assert lines == [".nodeset v(xbias.nb)=0.325", ".nodeset v(vctl)=0.41"]
+    name, body, expect = bodies[0]
+    assert name == "ring_04_dc" and expect == ["dc_done"]
+    assert "\nop\n" in body and "write ring_04_dc.raw" in body and "xring" not in body
+
+
+def test_dc_nodesets_fail_without_their_raw_file(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring.spice, "run", lambda *args, **kwargs: None)
+    with pytest.raises(ring.measure.MeasureError):
+        ring.dc_nodesets("ring_04", ring.setting(0, 15), "h", "n", tmp_path, 0.7)
