@@ -341,13 +341,17 @@ def include_head(what):
             "* ----------------------------------------------------------------------------"]
 
 
+RETRY_STEP = "1p"
+
+
 def transistor_step(vdd):
     """Largest step of the transistor deck: 1 ps above the nominal supply, else 2 ps."""
     return "1p" if vdd > NOMINAL_VDD + 5e-4 else "2p"
 
 
-def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None, proportional=True):
+def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None, proportional=True, step=None):
     """loop.inc of benches/loop_transistor.sp: band, presets, stimuli and stop time."""
+    step = step or transistor_step(vdd)
     return [
         *include_head("presets and stimuli of one transistor run"),
         f".param band={preset['band']} load_edge={LOAD_EDGE * 1e12:.1f}p",
@@ -356,8 +360,27 @@ def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None,
         analog_ic(nodes, CORE_INSTANCES, CORE_NETS),
         f"vref_in ref_src 0 {level_pwl(reference_points(ref_edges), vdd)}",
         *logic_lines(vdd, preset["code"], hold, stop + 1e-9 if track_on is None else track_on, LOAD_EDGE),
-        f".tran {transistor_step(vdd)} {stop * 1e9:.4f}n 0 {transistor_step(vdd)} uic",
+        f".tran {step} {stop * 1e9:.4f}n 0 {step} uic",
     ]
+
+
+def run_transistor(runner, vdd, include):
+    """The transistor run at its largest step, and once more at 1 ps if that stops on a step too small.
+
+    At tt, with the bias core at four times, the run at 2 ps stopped at 13.6 ns on a
+    singular matrix at the BBPD's fb input, the collapse that holds ff at 1 ps (failure
+    note on the BBPD's numerical collapse). Returns the step used, in ps.
+    """
+    step = transistor_step(vdd)
+    try:
+        runner.deck("transistor", TRANSISTOR_DECK, include(step))
+        return float(step[:-1])
+    except spice.SpiceError as error:
+        if "Timestep too small" not in str(error) or step == RETRY_STEP:
+            raise
+        print(f"transistor run stopped at {step}s ({error}); run again at {RETRY_STEP}s", file=sys.stderr)
+    runner.deck("transistor", TRANSISTOR_DECK, include(RETRY_STEP))
+    return float(RETRY_STEP[:-1])
 
 
 def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, step=SETTLING_STEP):
@@ -1398,8 +1421,8 @@ def main():
     figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
                     "ref_delay_ps": open_run["ref_delay"] * 1e12})
     transistor = transistor_plan(open_run)
-    transistor_job = runner.submit_deck("transistor", TRANSISTOR_DECK, transistor_include(
-        vdd, preset, lock_nodes, transistor["edges"], transistor["hold"], transistor["stop"]))
+    transistor_job = runner.pool.submit(run_transistor, runner, vdd, lambda step: transistor_include(
+        vdd, preset, lock_nodes, transistor["edges"], transistor["hold"], transistor["stop"], step=step))
     pulse_jobs.update(runner.submit({"ring_twin": pulse_decks["ring_twin"]}))
 
     for job in pulse_jobs.values():
@@ -1466,7 +1489,7 @@ def main():
         print(f"settling run not judged: {error}", file=sys.stderr)
         figures["settling_locked"] = 0
 
-    transistor_job.result()
+    figures["transistor_step_ps"] = transistor_job.result()
     wave = read(runner, "transistor", TRANSISTOR_SAVED, "loop.txt")
     try:
         result, phase = judge_transistor(wave, transistor, vdd, kicks, TARGET_GHZ * 1e9, preset, fit["tau"])

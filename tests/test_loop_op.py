@@ -64,3 +64,47 @@ def test_other_failures_are_not_retried(error):
     with pytest.raises(spice.SpiceError):
         loop.solve_op(runner, "op_start", CIRCUIT)
     assert len(runner.bodies) == 1
+
+
+# ---------------------------------------------------------------- transistor run retry
+STOPPED = ("transistor: doAnalyses: TRAN:  Timestep too small; time = 1.36004e-08, timestep = 2.5e-24: "
+           "cause unrecorded.; run simulation(s) aborted")
+
+
+class DeckRunner:
+    """Records each transistor deck's largest step and fails the first `fails` with `error`."""
+
+    def __init__(self, fails, error=STOPPED):
+        self.fails, self.error, self.steps = fails, error, []
+
+    def deck(self, name, deck, include):
+        self.steps.append(include)
+        if len(self.steps) <= self.fails:
+            raise spice.SpiceError(self.error)
+
+
+def test_transistor_run_that_solves_runs_once_at_its_step():
+    runner = DeckRunner(fails=0)
+    assert loop.run_transistor(runner, 0.7, lambda step: step) == 2.0
+    assert runner.steps == ["2p"]
+
+
+def test_transistor_run_stopped_on_a_small_step_runs_again_at_1_ps():
+    runner = DeckRunner(fails=1)
+    assert loop.run_transistor(runner, 0.7, lambda step: step) == 1.0
+    assert runner.steps == ["2p", "1p"]
+
+
+def test_transistor_run_at_1_ps_or_with_another_error_fails():
+    runner = DeckRunner(fails=1)
+    with pytest.raises(spice.SpiceError):
+        loop.run_transistor(runner, 0.735, lambda step: step)
+    assert runner.steps == ["1p"]
+    runner = DeckRunner(fails=1, error="transistor: no run_done in the log")
+    with pytest.raises(spice.SpiceError):
+        loop.run_transistor(runner, 0.7, lambda step: step)
+    assert runner.steps == ["2p"]
+    runner = DeckRunner(fails=2)
+    with pytest.raises(spice.SpiceError):
+        loop.run_transistor(runner, 0.7, lambda step: step)
+    assert runner.steps == ["2p", "1p"]
