@@ -182,22 +182,29 @@ def segments(settings, expected_ghz):
     return plan
 
 
-def held_nodesets(name, item, header, netlist, folder, vdd):
-    """.nodeset lines from the last point of the held transient of a driven setting."""
-    raw = f"{name}_held.raw"
-    body = fixture(vdd, item, SOLVERS[0], held=True) + "\n" + "\n".join([
+def nodesets_from(name, kind, circuit, analysis, header, netlist, folder):
+    """.nodeset lines from the last point of one analysis of a circuit, run as NAME_KIND."""
+    raw = f"{name}_{kind}.raw"
+    body = circuit + "\n" + "\n".join([
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
-        # an explicit largest step: with a start time the default falls to a fiftieth of the saved span
-        f"tran {HOLD_STEP * 1e12:g}p {HOLD_WAIT * 1e9:g}n {(HOLD_WAIT - 2 * HOLD_STEP) * 1e9:g}n {HOLD_STEP * 1e12:g}p",
+        analysis,
         f"write {raw}",
-        "echo held_done = 1",
+        f"echo {kind}_done = 1",
         ".endc",
     ])
-    spice.run(f"{name}_held", body, folder, header, netlist, expect=["held_done"])
+    spice.run(f"{name}_{kind}", body, folder, header, netlist, expect=[f"{kind}_done"])
     voltages = measure.read_raw_last(Path(folder) / raw)
     return [f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items()]
+
+
+def held_nodesets(name, item, header, netlist, folder, vdd):
+    """.nodeset lines from the last point of the held transient of a driven setting."""
+    # an explicit largest step: with a start time the default falls to a fiftieth of the saved span
+    analysis = (f"tran {HOLD_STEP * 1e12:g}p {HOLD_WAIT * 1e9:g}n {(HOLD_WAIT - 2 * HOLD_STEP) * 1e9:g}n "
+                f"{HOLD_STEP * 1e12:g}p")
+    return nodesets_from(name, "held", fixture(vdd, item, SOLVERS[0], held=True), analysis, header, netlist, folder)
 
 
 def dc_deck(deck):
@@ -227,19 +234,7 @@ def dc_deck(deck):
 
 def dc_nodesets(name, item, header, netlist, folder, vdd):
     """.nodeset lines from the DC operating point of the setting's bias, DAC and proportional path."""
-    raw = f"{name}_dc.raw"
-    body = dc_deck(fixture(vdd, item, DC_SOLVER)) + "\n" + "\n".join([
-        ".control",
-        "set num_threads=1",
-        "set filetype=ascii",
-        "op",
-        f"write {raw}",
-        "echo dc_done = 1",
-        ".endc",
-    ])
-    spice.run(f"{name}_dc", body, folder, header, netlist, expect=["dc_done"])
-    voltages = measure.read_raw_last(Path(folder) / raw)
-    return [f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items()]
+    return nodesets_from(name, "dc", dc_deck(fixture(vdd, item, DC_SOLVER)), "op", header, netlist, folder)
 
 
 def setting_tries(item):

@@ -69,7 +69,12 @@ corner within the range shown.
      - 10
      - 2.8 / 2.9 / 4.6 min (signoff sim of 2026-12-22, commit cce38df,
        beside three loop benches); in CI 3.6 / 3.4 / 5.7 min (commit
-       566542f) and 2.4 / 2.7 / 4.4 min (commit 15034bd)
+       566542f) and 2.4 / 2.7 / 4.4 min (commit 15034bd). With the bias
+       core and the DAC's replica at four times and the base at 1792 fins
+       (signoff sim in clean copies, 2026-12-23 and 24, beside five to nine
+       other runs): 10.5 min at tt (base 1856), 6.8 min at ss and 13.0 min at ff, where
+       every calibration transient needs a second solver setting at about a
+       minute a failed try, so the bench's time-out is 20 minutes
      - 2.5 / 2.8 / 4.5 min (CI run of commit 15034bd)
    * - ``model``
      - 10 ring settings, ISF transient, 16 ``.noise`` bias points, control
