@@ -29,12 +29,12 @@ xrst   0 vdd rstsrc rst INVx1_ASAP7_75t_R
 xdut   ck rst fb div2 vdddut 0 div16
 
 * ---------------------------------------------------------------- loads
-* Two kit flip-flops and a 24-fin inverter stand in for the PFD and the BBPD
+* Two kit flip-flops and an inverter stand in for the PFD and the BBPD
 * on fb. The PFD's input loads fb as one kit clock pin, so the load is
 * one clock pin on the heavy side.
 xpfdr  0 vdd fb vdd vdd vdd qnr DFFASRHQNx1_ASAP7_75t_R
 xpfdf  0 vdd fb vdd vdd vdd qnf DFFASRHQNx1_ASAP7_75t_R
-xsa    0 vdd fb sa INVx4_ASAP7_75t_R
+xsa    0 vdd fb sa INVx2_ASAP7_75t_R
 cfb    fb 0  {1f*wire*cfac}
 xd2    0 vdd div2 d2 INVx1_ASAP7_75t_R
 

@@ -18,12 +18,12 @@ xdrv   0 vdd refsrc ref_in INVx1_ASAP7_75t_R
 xdut   ref_in ref vdd 0 refbuf
 
 * ---------------------------------------------------------------- loads
-* Two kit flip-flops and a 24-fin inverter stand in for the PFD and the BBPD
+* Two kit flip-flops and an inverter stand in for the PFD and the BBPD
 * on ref. The PFD's input loads ref as one kit clock pin, so the load is
 * one clock pin on the heavy side.
 xpfdr  0 vdd ref vdd vdd vdd qnr DFFASRHQNx1_ASAP7_75t_R
 xpfdf  0 vdd ref vdd vdd vdd qnf DFFASRHQNx1_ASAP7_75t_R
-xsa    0 vdd ref sa INVx4_ASAP7_75t_R
+xsa    0 vdd ref sa INVx2_ASAP7_75t_R
 cref   ref 0  {1f*wire*cfac}
 
 * KLU is used because the default solver stalls on the kit flip-flops at the

@@ -540,42 +540,34 @@ it. A finding whose cover is "not built yet" has its open part listed in
        threshold scales with gate delay while the reference buffer's kit
        cells and the divider's fb buffer with its pad did not.
      - high
-     - Mended. A reference buffer and divider fb stage of hand-sized
+     - Not mended. A reference buffer and divider fb stage of hand-sized
        devices with equal output stages and a BBPD of hand-sized devices at
-       twice the kit cells' fins centre the settled phase within 1.2 ps.
-       With the former bias the loop bench at ff then missed the model
-       agreement row (23.1 %), and the change was taken back (failure notes
-       on the settled phase with equal edge paths and on the centred
-       detectors and the model agreement at ff). With the bias of R48 the
-       loop bench met every row at ss and ff with them (model agreement
-       5.07 and 8.49 %, ``signoff sim`` in a clean copy, 2026-12-24), and
-       they came back.
-     - ``detector`` bench in CI on seeds 1 to 16: static phase error
-       2.08, 3.43 and 1.74 ps and net pulse 13.49, 14.48 and 13.50 ps at
-       tt, ss and ff, under the 6.8 and 18.7 ps aims. The draw of seeds 101
-       to 132 in ``doc/mismatch_draw.rst`` predates the change.
+       twice the kit cells' fins centred the settled phase within 1.2 ps and
+       met both aims on seeds 1 to 16 (static phase error 2.08 to 3.43 ps,
+       net pulse 13.5 to 14.5 ps, detector bench at commit ea29467), but the
+       loop bench at ff then missed the model agreement row (23.1 %), with
+       and without the BBPD's final sizing, so the change was taken back
+       (failure notes on the settled phase with equal edge paths and on the
+       centred detectors and the model agreement at ff).
+     - ``detector`` bench in CI, rows met on seeds 1 to 16 as before. The
+       draw of seeds 101 to 132 is in ``doc/mismatch_draw.rst``.
    * - R48
      - On seeds 17 to 32 band 0 code 1 reached 4.377 GHz at ff against
        4.0. The ring's control current spreads 7.5 to 8.6 % in one sigma
        against 5 %.
      - high
-     - Mended, within the architecture's 5 % at ss only. A split by part
-       put the spread in the ring line's diode, the bias core, the shared
-       Vgs reference and, at ff, the DAC's mid-code replica. The ring line
-       at four times its current halved its own term but made the loop
-       drift past 1 ps a cycle at ss, on either reference (failure notes on
-       the ring control current spread, the new ring line and the loop's
-       drift at ss, the ring line at four times its current alone, and the
-       ring line and the bias core at four times). The design keeps the bias
-       core, its start-up kick and the Vgs reference device at four times
-       their current and fins, the replica at four times (220 fins into
-       1 kOhm), and the ring's base at 1792 fins (failure notes on the
-       control current spread left at ff and on the bias core's start-up
-       kick). The sigma is then about 5.1 % at ss and 7.4 % at ff.
-     - ``ring_mismatch`` bench in CI on seeds 1 to 16: band 0 code 1 at
-       most 3.730 GHz at ff and band 31 code 14 at least 6.60 GHz at ss,
-       inside the 3.88 and 6.18 GHz aims. The draw of seeds 101 to 132 in
-       ``doc/mismatch_draw.rst`` predates the change.
+     - Not mended. A split by part at tt put the spread in the ring line,
+       whose follower takes its gate from the shared reference node (core
+       4.0 % and shared reference 3.1 % enter there) and whose 160-fin
+       diode adds 4.5 %. The ring line on the DAC line's own reference
+       loop at four times its current halved the spread and met both
+       3 % aims on seeds 1 to 16, but the ring bench's held kick at ff had
+       no operating point with it (R50), so the change was taken back
+       (failure notes on the ring control current spread, the low end with
+       the new ring line and the replica's share).
+     - ``ring_mismatch`` bench in CI: the rows hold on seeds 1 to 16 with
+       0.2 % of margin at ff. The draw of seeds 101 to 132 is in
+       ``doc/mismatch_draw.rst``.
    * - R49
      - At ss seed 24 of seeds 17 to 32 had no operating point in the
        detector bench ("trouble with node xtie_high.n_m0_g"), so the corner

@@ -14,24 +14,19 @@ xbypb    vss vdd bypass  bypassb   INVx1_ASAP7_75t_R
 * bypass is high (filter shorted) while en is low or settle is high
 
 * ---------------------------------------------------------------- core
-* Weak-inversion beta multiplier, I = n*Vt*ln(8)/R, near 40 uA at 25 C. At 4, 32
-* and 8 fins for 10 uA its offsets moved the ring's control current by 4.0 % in
-* one sigma (Np2 alone 3.5 %), so it runs at four times the current and fins at
-* the same densities: pb and nb, and every mirror of them, stay where they were.
-Nn1   nb   nb   vss  vss nmos_lvt l=60n nfin=16   $ unit side, 2.5 uA a fin
-Nn2   pb   nb   sr   vss nmos_lvt l=60n nfin=128  $ 8x the unit, sets ln(8)
-Rcore sr   vss  {2.6k*rfac}                      $ a quarter of 10.4k for four times the current
-Np1   nb   pb   vdd  vdd pmos_lvt l=60n nfin=32   $ equal PMOS pair forces equal currents
-Np2   pb   pb   vdd  vdd pmos_lvt l=60n nfin=32
+* Weak-inversion beta multiplier, I = n*Vt*ln(8)/R, near 10 uA at 25 C
+Nn1   nb   nb   vss  vss nmos_lvt l=60n nfin=4    $ unit side, 2.5 uA a fin
+Nn2   pb   nb   sr   vss nmos_lvt l=60n nfin=32   $ 8x the unit, sets ln(8)
+Rcore sr   vss  {10.4k*rfac}
+Np1   nb   pb   vdd  vdd pmos_lvt l=60n nfin=8    $ equal PMOS pair forces equal currents
+Np2   pb   pb   vdd  vdd pmos_lvt l=60n nfin=8
 
 * ---------------------------------------------------------------- start-up
 * The inverter trips low once nb passes about 0.2 V, so the kick stops in operation
-* With one fin against the core at four times, the DC solve at ff, -40 C, found no
-* operating point from the dead state; four fins solve it by gmin stepping.
 Nsup  st   nb   vdd  vdd pmos_lvt l=100n nfin=1   $ weak pull-up, low trip point
 Nsdn  st   nb   vss  vss nmos_lvt l=20n nfin=4
 Nsoff st   enb  vss  vss nmos_lvt l=20n nfin=2    $ no kick while disabled
-Nkick pb   st   nb   vss nmos_lvt l=20n nfin=4    $ pulls pb down and nb up from the dead state, four fins for the core's four times
+Nkick pb   st   nb   vss nmos_lvt l=20n nfin=1    $ pulls pb down and nb up from the dead state
 
 * ---------------------------------------------------------------- disable
 Noffn nb   enb  vss  vss nmos_lvt l=20n nfin=2
@@ -49,8 +44,8 @@ Ndq   rq   rq   vss  vss nmos_lvt l=60n nfin=10   $ prop sink line diode
 * proportional kick in volts, the band unit and the tuning slope then all scale
 * as 1/R, and the DAC reach in band steps holds at every corner. Four followers
 * share Rv's current by their fin counts, one for each line.
-Nvp   vd   pb   vdd  vdd pmos_lvt l=60n nfin=32   $ 40 uA biases the reference device, four times the fins for half the offset
-Nvr   vd   vg   vss  vss nmos_lvt l=60n nfin=64   $ low density keeps vd under the supply at ss, same density at 40 uA
+Nvp   vd   pb   vdd  vdd pmos_lvt l=60n nfin=8    $ 10 uA of the core biases the reference device
+Nvr   vd   vg   vss  vss nmos_lvt l=60n nfin=16   $ low density keeps vd under the supply at ss
 Rv    vg   vss  {8.1k*rfac}                      $ lines match the former PTAT lines at tt
 Nvfx  vdd  vd   vg   vss nmos_slvt l=60n nfin=7   $ former DAC share, kept so the other lines keep theirs
 Nvfp  rp   vd   vg   vss nmos_slvt l=60n nfin=10  $ followers: low threshold for headroom on vd

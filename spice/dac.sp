@@ -82,14 +82,12 @@ Ns0_d1   vctl codeb0 d1   vdd pmos_lvt l=20n nfin=6
 Rdac  vctl  vss  {500*rfac}
 
 * ---------------------------------------------------------------- mid-code replica
-* One half of Imin plus 7.5 units into twice the resistor. A unit at 480 nm
-* carries what about 2.7 fins at 60 nm carry, so (420 + 20) / 2 = 220 fins. At
-* one eighth (55 fins into 4 kOhm) its offset moved the ring's control current
-* by about 3.8 % in one sigma at ff, so it runs at four times that current and
-* fins for half the offset. The RC filter keeps the replica's own noise, which is
-* twice that of vctl in power, out of the ring above 1 MHz.
-Nrep  vrep  pbias vdd  vdd pmos_lvt l=60n nfin=220   $ mid-code current over two
-Rrep  vrep  vss  {1k*rfac}                        $ twice Rdac, same type
+* One eighth of Imin plus 7.5 units into eight times the resistor. A unit at
+* 480 nm carries what about 2.7 fins at 60 nm carry, so (420 + 20) / 8 = 55 fins.
+* The RC filter keeps the replica's own noise, which is eight times that of vctl
+* in power, out of the ring above 1 MHz.
+Nrep  vrep  pbias vdd  vdd pmos_lvt l=60n nfin=55    $ mid-code current over eight
+Rrep  vrep  vss  {4k*rfac}                        $ eight times Rdac, same type
 Rmid  vrep  vmid {50k*rfac}                       $ filter, 0.8 MHz pole, settles in about 1.5 us
 Cmid  vmid  vss  {4p*cfac}                        $ four times the capacitor for a quarter of the resistor's noise
 

@@ -115,14 +115,13 @@ cy4   y4   vss {0.15f*wire*cfac}
 .ends div16
 
 * ---------------------------------------------------------------- fb output stage
-* Same two stages as the reference buffer, so ref and fb reach the detectors
-* with equal edges. Its own subcircuit lets the fitted ring and the detector
-* bench carry the same stage.
+* The reference buffer's two cells are about 9 ps slower than this buffer, so
+* without the pad the loop settles with q4 3 to 5 ps late on ref_in. The pad
+* delays fb by about 2, 3.4 and 1.1 ps at tt, ss and ff, which centres the settled
+* phase between the corners. Its own subcircuit lets the fitted ring and the
+* detector bench carry the same stage.
 .subckt div16_fb q4 fb vdd vss
-Nf1   fbm  q4   vss vss nmos_lvt l=20n nfin=7   $ times the edge
-Npf1  fbm  q4   vdd vdd pmos_lvt l=20n nfin=1   $ untimed
-Npf2  fb   fbm  vdd vdd pmos_lvt l=20n nfin=12  $ times the edge, PFD, BBPD, logic and 1 fF
-Nf2   fb   fbm  vss vss nmos_lvt l=20n nfin=12  $ same as npf2
-cfbm  fbm  vss {0.15f*wire*cfac}
-cfb   fb   vss {1f*wire*cfac}
+xbuf  vss vdd q4 fb BUFx2_ASAP7_75t_R  $ two PFD flop clocks, the BBPD input and the logic
+cfb   fb  vss {1f*wire*cfac}
+cpad  fb  vss {0.55f*cfac}           $ about 3.6 ps a fF at tt on this buffer
 .ends div16_fb

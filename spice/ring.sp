@@ -17,7 +17,7 @@
 
 * ---------------------------------------------------------------- control current
 Npd   ps   ps    vdd  vdd pmos_lvt l=40n nfin=2016  $ sum diode, 2016 to 256 against a starver
-Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=1792  $ covers the transconductor's share; with mismatch, band 0 code 1 under 3.88 GHz at ff and band 31 code 14 over 6.18 GHz at ss, 0.6 mV sigma
+Nbase ps   nbias vss  vss nmos_lvt l=60n nfin=1856  $ covers the transconductor's share, and keeps band 31 code 14 above 6 GHz at ss with mismatch, 0.6 mV sigma
 
 * ---------------------------------------------------------------- tuning transconductor
 * A degenerated pair compares vctl with the DAC's mid-code replica vmid. The vmid
