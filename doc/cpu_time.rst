@@ -74,7 +74,8 @@ corner within the range shown.
        (signoff sim in clean copies, 2026-12-23 and 24, beside five to nine
        other runs): 10.5 min at tt (base 1856), 6.8 min at ss and 13.0 min at ff, where
        every calibration transient needs a second solver setting at about a
-       minute a failed try, so the bench's time-out is 20 minutes
+       minute a failed try; that design was taken back, and the bench keeps its
+       10-minute time-out
      - 2.5 / 2.8 / 4.5 min (CI run of commit 15034bd)
    * - ``model``
      - 10 ring settings, ISF transient, 16 ``.noise`` bias points, control

@@ -548,7 +548,12 @@ it. A finding whose cover is "not built yet" has its open part listed in
        loop bench at ff then missed the model agreement row (23.1 %), with
        and without the BBPD's final sizing, so the change was taken back
        (failure notes on the settled phase with equal edge paths and on the
-       centred detectors and the model agreement at ff).
+       centred detectors and the model agreement at ff). With the bias of
+       the second R48 attempt they met the aims again in CI (static phase
+       error 2.08, 3.43 and 1.74 ps, net pulse 13.48, 14.46 and 13.49 ps)
+       and the loop bench at ss and ff, but the loop bench at tt lost lock,
+       and the change was taken back again (failure note on the loop at tt
+       with the bias core and the replica at four times).
      - ``detector`` bench in CI, rows met on seeds 1 to 16 as before. The
        draw of seeds 101 to 132 is in ``doc/mismatch_draw.rst``.
    * - R48
@@ -564,7 +569,18 @@ it. A finding whose cover is "not built yet" has its open part listed in
        3 % aims on seeds 1 to 16, but the ring bench's held kick at ff had
        no operating point with it (R50), so the change was taken back
        (failure notes on the ring control current spread, the low end with
-       the new ring line and the replica's share).
+       the new ring line and the replica's share). Later attempts, each
+       taken back: the ring line on the DAC line's loop once the held kick
+       solved (the loop drifted -1.26 ps a cycle at ss); the base alone at
+       1728 fins (band 31 code 14 at 5.885 GHz at ss); the ring line at four
+       times on its own follower, alone and with the bias core at four times
+       (the loop drifted -1.15 ps a cycle at ss); and the bias core, its
+       kick and the DAC's replica at four times with the base at 1792 fins,
+       which met both aims (3.730 GHz at ff, 6.604 GHz at ss) and the loop
+       at ss and ff but lost lock at tt (failure notes on the new ring line
+       and the loop's drift at ss, the low end with the base alone, the ring
+       line at four times alone, the ring line and the core at four times,
+       the core's kick, and the loop at tt with the new bias).
      - ``ring_mismatch`` bench in CI: the rows hold on seeds 1 to 16 with
        0.2 % of margin at ff. The draw of seeds 101 to 132 is in
        ``doc/mismatch_draw.rst``.

@@ -56,4 +56,7 @@ schematic, 2026-12-24). With the core alone at four times and the centred
 detectors the agreement at ff was 17.2 %. Why the new bias moves the
 agreement at ff this much was not traced; the step windows' modulator code
 changes, which set the former miss, depend on the lock code, which the
-bias moves.
+bias moves. With the same design the loop bench at tt then lost lock, so
+the centred detectors went back to their kit-cell versions once more
+(failure note on the loop at tt with the bias core and the replica at four
+times).

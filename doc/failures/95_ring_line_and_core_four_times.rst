@@ -46,11 +46,13 @@ the loop at ss (locked, drift -0.43 ps a cycle, model agreement 12.0 %)
 and took band 31 code 14 at ss to at least 6.645 GHz, but at ff the spread
 fell only from 8.56 to 8.02 % and band 0 code 1 rose to 4.091 GHz, because
 there the DAC's mid-code replica is the larger term (failure note on the
-control current spread left at ff). The design keeps the core, its
+control current spread left at ff). The next candidate took the core, its
 start-up kick (failure note on the bias core's start-up kick at four times
 its current) and the Vgs reference device at four times, the replica at
 four times its current and fins (Nrep 220 fins into 1 kOhm), which took
 the sigma at ff to 7.40 % and band 0 code 1 to 3.949 GHz, and the ring's
 base at 1792 fins, which took it to 3.730 GHz with band 31 code 14 at
-least 6.604 GHz at ss. Each figure is from ``signoff sim`` in a clean copy
+least 6.604 GHz at ss. That candidate lost lock at tt and was taken back
+(failure note on the loop at tt with the bias core and the replica at four
+times). Each figure is from ``signoff sim`` in a clean copy
 on 2026-12-23 and 2026-12-24, schematic.

@@ -29,4 +29,6 @@ node nb 0.3254 V), and a nodeset on nb and pb alone did not help.
 bias deck at ff then met every row (``bias_settle`` 0.0008 mV), and the
 ring mismatch bench at ff ran all sixteen seeds (band 0 code 1 at most
 3.730 GHz, control current sigma 7.37 %), each by ``signoff sim`` in a clean
-copy on 2026-12-24.
+copy on 2026-12-24. The core at four times, and the kick with it, was later
+taken back for the loop's drift at tt (failure note on the loop at tt with
+the bias core and the replica at four times).
