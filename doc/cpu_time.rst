@@ -301,6 +301,12 @@ once.
 3. CI run
 =========
 
+``.ci/run`` ran on 2026-12-24 on a clean clone of commit 9341f7c with an
+empty HOME on this eight-core machine with nothing else running. It passed
+669 tests; its corrector bench at ff, the last bench, was still running
+85 minutes after the start when this was written, so its wall time is over
+the 50-minute aim and its verdict is not recorded here.
+
 ``.ci/run`` ran on 2026-12-23 on a clean clone of commit 74d1c68 with an
 empty HOME. It passed 640 tests and exited 0 after 3057 s, 51.0 minutes,
 of which ``signoff run`` took 3022 s, and ended in SIGNOFF OPEN with 42 of
