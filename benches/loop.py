@@ -121,7 +121,7 @@ FILTERED = ("nbias_ring", "pbias_dac", "pbias_prop", "nbias_prop", "vmid")
 KICK_TIME = 0.3e-9
 KICK_PASSES = 3
 # Solver settings of the analog operating point, ngspice's own first, then the ring bench's others
-OP_SOLVERS = ("", "klu", "reltol=1e-4", "klu pivrel=1e-2")
+OP_SOLVERS = ("",) + tuple(solver for solver in ring.SOLVERS if solver)
 
 # pulse check of the fitted oscillator against the transistor ring
 PULSES = (20e-12, 40e-12, 100e-12)
@@ -1374,7 +1374,6 @@ def main():
     # ring at this corner, then the analog operating points at the reset code and the preset code
     preset = ring_preset(runner, vdd)
     code = int(round(min(max(preset["code"], 0.0), 15.0)))
-    figures["transistor_step_ps"] = float(transistor_step(vdd)[:-1])
     figures.update({"preset_band": preset["band"], "preset_code": preset["code"],
                     "preset_kv_ghz_per_v": preset["kv_ghz_per_v"],
                     "preset_code_step_mhz": preset["code_step_hz"] / 1e6,

@@ -211,8 +211,8 @@ def dc_deck(deck):
     """The DC deck of a setting's fixture: bias, DAC and proportional path with ideal logic lines.
 
     Each kit inverter of a logic line becomes a behavioural source of vdd less its
-    input, the ring and the next stages are left out (the ring loads the bias lines
-    with gates alone), and the solver is DC_SOLVER.
+    input, and the ring and the next stages are left out (the ring loads the bias
+    lines with gates alone). The solver line stays as the fixture wrote it.
     """
     lines, inverters = [], 0
     for line in deck.splitlines():
@@ -223,8 +223,6 @@ def dc_deck(deck):
             inverters += 1
         elif words and words[0].lower() in ("xring", "xtrim", "xdiv"):
             continue
-        elif words and words[0].lower() == ".option":
-            lines.append(f".option method=gear {DC_SOLVER}".rstrip())
         else:
             lines.append(line)
     if not inverters or not any(line.lower().startswith("xbias ") for line in lines):

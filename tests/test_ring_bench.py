@@ -188,13 +188,13 @@ def test_a_setting_that_no_start_solves_fails(monkeypatch, tmp_path):
     # the DC point is solved once and serves both of its tries
     assert [name for name, _ in decks] == ["ring_04"] * len(ring.SOLVERS) + ["ring_04_dc"] + \
         ["ring_04"] * len(ring.DC_TRIES)
-    assert decks[-1][1].count(".option method=gear\n") + decks[-1][1].count(".option method=gear \n") == 1
+    assert ".option method=gear \n" in decks[-1][1]
 
 
 # ---------------------------------------------------------------- DC start
 def test_dc_deck_keeps_the_bias_dac_and_prop_with_ideal_lines():
     item = ring.setting(0, 15)
-    plain = ring.fixture(0.7, item, "klu")
+    plain = ring.fixture(0.7, item, ring.DC_SOLVER)
     deck = ring.dc_deck(plain).splitlines()
     assert "bihigh high 0 v = v(vdd) - v(high_in)" in deck
     assert "bicode0 code0 0 v = v(vdd) - v(code0_in)" in deck
@@ -203,7 +203,7 @@ def test_dc_deck_keeps_the_bias_dac_and_prop_with_ideal_lines():
     assert not any(line.split()[:1] in (["xring"], ["xtrim"], ["xdiv"]) for line in deck if line)
     assert [line for line in deck if line.startswith(("xbias", "xdac", "xprop"))] == \
         [line for line in plain.splitlines() if line.startswith(("xbias", "xdac", "xprop"))]
-    assert ".option method=gear" in deck and not any("klu" in line for line in deck)
+    assert [line for line in deck if line.startswith(".option")] == [f".option method=gear {ring.DC_SOLVER}"]
     # every source of the fixture stays as it was
     assert [line for line in deck if line.startswith("v")] == [line for line in plain.splitlines() if line.startswith("v")]
 
