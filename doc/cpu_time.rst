@@ -303,9 +303,11 @@ once.
 
 ``.ci/run`` ran on 2026-12-24 on a clean clone of commit 9341f7c with an
 empty HOME on this eight-core machine with nothing else running. It passed
-669 tests; its corrector bench at ff, the last bench, was still running
-85 minutes after the start when this was written, so its wall time is over
-the 50-minute aim and its verdict is not recorded here.
+669 tests and ended in SIGNOFF FAIL with exit 1 after 5574 s, 92.9 minutes,
+with 37 of 45 spec items passed: the corrector bench at tt did not finish
+within its 60-minute time-out (its measured cost in earlier CI runs was 49
+to 56 minutes a corner, and a full test run shared the machine for 11
+minutes), so its five rows gave no value.
 
 ``.ci/run`` ran on 2026-12-23 on a clean clone of commit 74d1c68 with an
 empty HOME. It passed 640 tests and exited 0 after 3057 s, 51.0 minutes,

@@ -96,4 +96,4 @@ make setup test
 
 ## 5. CI
 
-`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. A run on 2026-12-24 on a clean clone of commit 9341f7c (circuits of commit ae9678f) with an empty HOME on an otherwise idle eight-core machine passed 669 tests, and its loop, detector, ring and model benches gave the figures of section 2 (loop locked at every corner, drift -0.55, -0.62 and -0.11 ps a cycle). Its last bench, the corrector at ff, was still running after 85 minutes when this was written, so that run has no verdict here and is over the 50-minute aim. The two runs before it, of commits 635953e and 17e42ca with the bias core and the DAC's replica at four times, were stopped by hand once the ring bench at ff and then the loop bench at tt had failed (failure notes on a plain ring setting without an operating point at ff and on the loop at tt with the new bias). The run before those, on 2026-12-23 on a clean clone of commit 74d1c68 with an empty HOME, passed 640 tests and ended in SIGNOFF OPEN with exit 0 after 3057 s (51.0 minutes, signoff run 3022 s), over the 50-minute aim, with 42 of 45 spec items passed and the same figures as the run of commit ae9678f below, whose circuits it shares. Three detector runs and one model run of the second mismatch draw shared the machine during parts of its first 30 minutes. The run before it, on 2026-12-23 on a clean clone of commit ae9678f with an empty HOME on an otherwise idle eight-core machine, passed 574 tests and ended in SIGNOFF OPEN with exit 0 after 2973 s (49.6 minutes, signoff run 2936 s), with 42 of 45 spec items passed and the flow's three rows, which stand in `signoff/pending`, open. The results of section 2 come from this run. The net pulse, the static phase error and every duty-cycle row were met at tt, ss and ff, as were `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement`, `jitter` and the ring mismatch rows. The loop bench took 1512, 1616 and 1627 s at tt, ss and ff, and the corrector bench at ff, started after the long benches, ended last. Each bench's CPU against its budget is in `doc/cpu_time.rst`.
+`.ci/run` installs make and the Python packages, builds the logic, runs the tests (`make setup test`) and the whole sign-off, then prints `signoff/pending`. A run on 2026-12-24 on a clean clone of commit 9341f7c (circuits of commit ae9678f) with an empty HOME on an otherwise idle eight-core machine passed 669 tests, and its loop, detector, ring and model benches gave the figures of section 2 (loop locked at every corner, drift -0.55, -0.62 and -0.11 ps a cycle). It ended in SIGNOFF FAIL with exit 1 after 5574 s (92.9 minutes), far over the 50-minute aim, with 37 of 45 spec items passed: the corrector bench at tt, a bench this change does not touch, did not finish within its 60-minute time-out (a full test run shared the machine for 11 of those minutes), so its five rows gave no value, and the flow's three rows stay open. The two runs before it, of commits 635953e and 17e42ca with the bias core and the DAC's replica at four times, were stopped by hand once the ring bench at ff and then the loop bench at tt had failed (failure notes on a plain ring setting without an operating point at ff and on the loop at tt with the new bias). The run before those, on 2026-12-23 on a clean clone of commit 74d1c68 with an empty HOME, passed 640 tests and ended in SIGNOFF OPEN with exit 0 after 3057 s (51.0 minutes, signoff run 3022 s), over the 50-minute aim, with 42 of 45 spec items passed and the same figures as the run of commit ae9678f below, whose circuits it shares. Three detector runs and one model run of the second mismatch draw shared the machine during parts of its first 30 minutes. The run before it, on 2026-12-23 on a clean clone of commit ae9678f with an empty HOME on an otherwise idle eight-core machine, passed 574 tests and ended in SIGNOFF OPEN with exit 0 after 2973 s (49.6 minutes, signoff run 2936 s), with 42 of 45 spec items passed and the flow's three rows, which stand in `signoff/pending`, open. The results of section 2 come from this run. The net pulse, the static phase error and every duty-cycle row were met at tt, ss and ff, as were `lock_typical`, `lock_corners`, `ref_spur`, `model_agreement`, `jitter` and the ring mismatch rows. The loop bench took 1512, 1616 and 1627 s at tt, ss and ff, and the corrector bench at ff, started after the long benches, ended last. Each bench's CPU against its budget is in `doc/cpu_time.rst`.
