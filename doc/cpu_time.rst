@@ -74,9 +74,10 @@ corner within the range shown.
        (signoff sim in clean copies, 2026-12-23 and 24, beside five to nine
        other runs): 10.5 min at tt (base 1856), 6.8 min at ss and 13.0 min at ff, where
        every calibration transient needs a second solver setting at about a
-       minute a failed try; that design was taken back, and the bench keeps its
-       10-minute time-out
-     - 2.5 / 2.8 / 4.5 min (CI run of commit 15034bd)
+       minute a failed try; that design was taken back. 5.4 / 6.1 / 9.8 min
+       in the CI run of commit 9341f7c
+     - 2.5 / 2.8 / 4.5 min (CI run of commit 15034bd); 5.4 / 6.2 / 9.8 min
+       (CI run of commit 9341f7c)
    * - ``model``
      - 10 ring settings, ISF transient, 16 ``.noise`` bias points, control
        ``.noise``, modulator and Icarus lock runs
@@ -165,9 +166,15 @@ corner within the range shown.
      - 1
      - 35
      - 29.2 / 26.4 / 31.3 min (signoff sim of 2026-12-23, commit 4ac2487,
-       the three corners at once)
+       the three corners at once); in the CI run of commit 9341f7c the
+       bench's own count gave - (no end) / 49.4 / 53.6 min, of which 27.4 and
+       30.1 min went to the 32 ring runs, 17.2 and 15.6 min to the trim
+       curves and 3.6 and 6.5 min to the probes, at ss and ff. One ring run
+       at ss cost 50 CPU seconds by hand on that machine alone (2214 steps of
+       1.5 ps, 4632 equations)
      - 34.9 / 29.1 / 26.7 min (CI run of commit ae9678f; its own CPU count
-       30.1 / 26.0 / 26.2 min)
+       30.1 / 26.0 / 26.2 min); more than 59.4 / 55.3 / 54.5 min (CI run of
+       commit 9341f7c, where tt met its former 60-minute time-out)
    * - ``flow`` (not built)
      - The stock OpenROAD flow on ``ustrel_ctrl``, no corners
      - 1
@@ -190,6 +197,20 @@ minutes in wall time.
 The flow and the four faults, about 65 CPU minutes planned, are still to
 be added, so the 60 minutes of CI leave little room until the ring bench
 and the loop bench come down further.
+
+The CI run of commit 9341f7c ran every deck of the same circuits about
+1.7 to 2 times slower than the runs of 2026-12-23: the ring bench took 31 /
+30 / 35 CPU minutes against 13.0 / 13.0 / 14.9 in the run of commit
+15034bd, the detector bench 7.4 / 6.8 / 8.2 against 3.3 to 3.8, and a
+single ring run of the corrector bench, timed by hand on the idle machine
+the next day, cost the same 50 CPU seconds as in that run. On that machine
+the corrector bench needs 50 to 54 CPU minutes a corner, over its 35-minute
+budget, and the ring mismatch bench at ff 9.8 of its former 10 minutes, so
+their time-outs were raised to 90 and 20 minutes from those measurements
+(the architecture's rule that a bench's time-out follows its timed deck);
+their budgets and every row stay as they were. The corrector bench's runs
+are already one a seed and target (see its settings), so its cost falls
+only with a cheaper ring run.
 
 The second mismatch draw (seeds 101 to 132, ``doc/mismatch_draw.rst``) is
 not part of CI. Its runs took the CPU below, each one ngspice process, with
