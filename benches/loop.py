@@ -176,6 +176,16 @@ class Runner:
         self._record(name, started, log)
         return log
 
+    def set_aside(self, names, suffix):
+        """Records of names kept under name + suffix, so that runs again under the same names add to them."""
+        for name in [name for name in self.records if name in names or name.startswith("rate_code")]:
+            self.records[name + suffix] = self.records.pop(name)
+
+    def keep_stopped(self, name, started, kept):
+        """Statistics of a run of name that stopped, from its log, under the name kept."""
+        log = self.folder(name) / f"{name}.log"
+        self._record(kept, started, log.read_text(errors="replace") if log.is_file() else "")
+
     def deck(self, name, deck, include):
         """A committed loop deck, run in its own folder beside its include."""
         started = clock.monotonic()
@@ -342,6 +352,7 @@ def include_head(what):
 
 
 RETRY_STEP = "1p"
+RETRIED = ("open", "transistor")   # with the rate runs, the runs made again at RETRY_STEP
 
 
 def transistor_step(vdd):
@@ -364,23 +375,33 @@ def transistor_include(vdd, preset, nodes, ref_edges, hold, stop, track_on=None,
     ]
 
 
-def run_transistor(runner, vdd, include):
+def run_transistor(runner, vdd, include, again):
     """The transistor run at its largest step, and once more at 1 ps if that stops on a step too small.
 
     At tt, with the bias core at four times, the run at 2 ps stopped at 13.6 ns on a
     singular matrix at the BBPD's fb input, the collapse that holds ff at 1 ps (failure
-    note on the BBPD's numerical collapse). Returns the step used, in ps.
+    note on the BBPD's numerical collapse). A ring runs faster at 1 ps than at 2 ps
+    (a ring run of the corrector bench at ss: 6.0314 GHz against 6.0247, 0.11 %, or
+    3 ps of drift a reference cycle at 375 MHz), so the preset's rate runs and the
+    open run are made again at 1 ps by again(step), which returns the new preset,
+    rates, open run, plan and include. Returns the step used, in ps, and that dict,
+    or None where the first run ran through.
     """
     step = transistor_step(vdd)
+    started = clock.monotonic()
     try:
         runner.deck("transistor", TRANSISTOR_DECK, include(step))
-        return float(step[:-1])
+        return float(step[:-1]), None
     except spice.SpiceError as error:
         if "Timestep too small" not in str(error) or step == RETRY_STEP:
             raise
-        print(f"transistor run stopped at {step}s ({error}); run again at {RETRY_STEP}s", file=sys.stderr)
-    runner.deck("transistor", TRANSISTOR_DECK, include(RETRY_STEP))
-    return float(RETRY_STEP[:-1])
+        print(f"transistor run stopped at {step}s ({error}); rate runs, open run and transistor run "
+              f"again at {RETRY_STEP}s", file=sys.stderr)
+    runner.keep_stopped("transistor", started, f"transistor_stopped_{step}")
+    runner.set_aside(RETRIED, f"_{step}")
+    redone = again(RETRY_STEP)
+    runner.deck("transistor", TRANSISTOR_DECK, redone["include"])
+    return float(RETRY_STEP[:-1]), redone
 
 
 def settling_include(vdd, preset_code, nodes, fit, ref_edges, hold, stop, step=SETTLING_STEP):
@@ -767,9 +788,9 @@ def fitted_moved(runner, plan, fit):
 # Open run: start phase, reference delay and rate at the preset code
 # ----------------------------------------------------------------------------
 
-def open_include(vdd, preset, nodes):
+def open_include(vdd, preset, nodes, step=None):
     """The transistor run's own start up to its first comparison, with one reference edge only."""
-    return transistor_include(vdd, preset, nodes, [LOAD_EDGE], [(0.0, OPEN_STOP + 1e-9)], OPEN_STOP)
+    return transistor_include(vdd, preset, nodes, [LOAD_EDGE], [(0.0, OPEN_STOP + 1e-9)], OPEN_STOP, step=step)
 
 
 def open_figures(runner, vdd):
@@ -800,7 +821,7 @@ def open_figures(runner, vdd):
 # Rate runs: the loop deck's own rate at whole codes
 # ----------------------------------------------------------------------------
 
-def rate_include(vdd, band, code, nodes, stop):
+def rate_include(vdd, band, code, nodes, stop, step=None):
     """The transistor deck held at one code, with the proportional path off.
 
     The PFD holds dn from the first fb edge that no reference edge answers, so
@@ -810,7 +831,7 @@ def rate_include(vdd, band, code, nodes, stop):
     so the modulator cannot dither the code.
     """
     return transistor_include(vdd, {"band": band, "code": code}, nodes, [LOAD_EDGE, RATE_CODE_EDGE],
-                              [(0.0, stop + 1e-9)], stop, proportional=False)
+                              [(0.0, stop + 1e-9)], stop, proportional=False, step=step)
 
 
 def rate_figures(runner, name, vdd, code):
@@ -825,13 +846,13 @@ def rate_figures(runner, name, vdd, code):
     return {"rate": rate, "creep": creep, "stop": float(time[-1])}
 
 
-def settled_rates(runner, vdd, band, codes, nodes_at):
+def settled_rates(runner, vdd, band, codes, nodes_at, step=None):
     """Rate at each code, each run repeated at the next stop while it creeps by RATE_CREEP or more."""
     found = {}
     waiting = list(codes)
     for stop in RATE_STOPS:
         jobs = {code: runner.submit_deck(f"rate_code{code}", TRANSISTOR_DECK,
-                                         rate_include(vdd, band, code, nodes_at(code), stop))
+                                         rate_include(vdd, band, code, nodes_at(code), stop, step))
                 for code in waiting}
         for code, job in jobs.items():
             job.result()
@@ -865,13 +886,13 @@ def bracket_code(rates, lower, target_hz):
     return code, 0
 
 
-def open_rates(runner, vdd, preset, nodes_at):
-    """Preset code interpolated between the rate runs at the two codes around it."""
+def open_rates(runner, vdd, preset, nodes_at, step=None):
+    """Preset code interpolated between the rate runs at the two codes around it, at the transistor run's step."""
     lower = min(max(int(np.floor(preset["code"])), 0), 14)
     found = {}
     for _ in range(BRACKET_MOVES + 1):
         missing = [code for code in (lower, lower + 1) if code not in found]
-        found.update(settled_rates(runner, vdd, preset["band"], missing, nodes_at))
+        found.update(settled_rates(runner, vdd, preset["band"], missing, nodes_at, step))
         code, move = bracket_code({item: found[item]["rate"] for item in found}, lower, TARGET_GHZ * 1e9)
         if move == 0:
             return {"code": code, "lower": lower, "step_hz": found[lower + 1]["rate"] - found[lower]["rate"],
@@ -1207,6 +1228,29 @@ def code_arrival(wave, ref_edges, vdd):
     return float(np.mean(delays)) if delays else None
 
 
+def corrected_preset(preset, rates):
+    """The sweep's preset with its code, code step and start point from the rate runs."""
+    corrected = dict(preset, code=rates["code"], open_step_hz=rates["step_hz"])
+    corrected.update(start_point(corrected["code"], rates["lower"], rates["low"]["rate"], rates["step_hz"]))
+    return corrected
+
+
+def rate_run_figures(rates):
+    """Printed figures of the rate runs that set the transistor run's preset."""
+    figures = {"preset_code_corrected": rates["code"], "open_rates_settled": int(rates["settled"]),
+               "open_code_step_mhz": rates["step_hz"] / 1e6}
+    for label, level in (("low", rates["lower"]), ("high", rates["lower"] + 1)):
+        figures.update({f"open_{label}_code": level, f"open_{label}_ghz": rates[label]["rate"] / 1e9,
+                        f"open_{label}_creep_mhz_per_ns": rates[label]["creep"] / 1e15,
+                        f"open_{label}_stop_ns": rates[label]["stop"] * 1e9})
+    return figures
+
+
+def open_run_figures(open_run):
+    return {"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
+            "ref_delay_ps": open_run["ref_delay"] * 1e12}
+
+
 def start_point(code, lower, low_hz, step_hz):
     """The DAC code the transistor run starts from, the preset rounded, and the rate
     runs' rate there, from the lower run's rate and the step between the two."""
@@ -1393,15 +1437,8 @@ def main():
 
     pulse_preset = dict(preset)
     rates = open_rates(runner, vdd, preset, nodes_at)
-    preset["code"] = rates["code"]
-    preset["open_step_hz"] = rates["step_hz"]
-    preset.update(start_point(preset["code"], rates["lower"], rates["low"]["rate"], rates["step_hz"]))
-    figures.update({"preset_code_corrected": preset["code"], "open_rates_settled": int(rates["settled"]),
-                    "open_code_step_mhz": rates["step_hz"] / 1e6})
-    for label, level in (("low", rates["lower"]), ("high", rates["lower"] + 1)):
-        figures.update({f"open_{label}_code": level, f"open_{label}_ghz": rates[label]["rate"] / 1e9,
-                        f"open_{label}_creep_mhz_per_ns": rates[label]["creep"] / 1e15,
-                        f"open_{label}_stop_ns": rates[label]["stop"] * 1e9})
+    preset = corrected_preset(pulse_preset, rates)
+    figures.update(rate_run_figures(rates))
 
     # open run for the start phase, beside the first pulse deck
     # Both runs start from the operating point at the lock code, although the
@@ -1417,11 +1454,23 @@ def main():
     # the transistor run is the longest, so it is queued ahead of the twin deck
     open_job.result()
     open_run = open_figures(runner, vdd)
-    figures.update({"open_f_ghz": open_run["f_open"] / 1e9, "open_code": open_run["code_applied"],
-                    "ref_delay_ps": open_run["ref_delay"] * 1e12})
+    figures.update(open_run_figures(open_run))
     transistor = transistor_plan(open_run)
+
+    def again(step):
+        """Rate runs, open run and plan made again at step, from the sweep's preset as the first time."""
+        redone_rates = open_rates(runner, vdd, pulse_preset, nodes_at, step)
+        redone = corrected_preset(pulse_preset, redone_rates)
+        redone_nodes = nodes_at(redone["start_code"])
+        runner.deck("open", TRANSISTOR_DECK, open_include(vdd, redone, redone_nodes, step))
+        redone_open = open_figures(runner, vdd)
+        plan = transistor_plan(redone_open)
+        return {"preset": redone, "rates": redone_rates, "open": redone_open, "plan": plan,
+                "include": transistor_include(vdd, redone, redone_nodes, plan["edges"], plan["hold"], plan["stop"],
+                                              step=step)}
+
     transistor_job = runner.pool.submit(run_transistor, runner, vdd, lambda step: transistor_include(
-        vdd, preset, lock_nodes, transistor["edges"], transistor["hold"], transistor["stop"], step=step))
+        vdd, preset, lock_nodes, transistor["edges"], transistor["hold"], transistor["stop"], step=step), again)
     pulse_jobs.update(runner.submit({"ring_twin": pulse_decks["ring_twin"]}))
 
     for job in pulse_jobs.values():
@@ -1488,7 +1537,14 @@ def main():
         print(f"settling run not judged: {error}", file=sys.stderr)
         figures["settling_locked"] = 0
 
-    figures["transistor_step_ps"] = transistor_job.result()
+    figures["transistor_step_ps"], redone = transistor_job.result()
+    if redone is not None:
+        # the transistor run is judged against the rate runs and open run at its own step
+        for key in [*rate_run_figures(rates), *open_run_figures(open_run)]:
+            figures[f"{key}_at_{transistor_step(vdd)}"] = figures[key]
+        preset, transistor = redone["preset"], redone["plan"]
+        figures.update(rate_run_figures(redone["rates"]))
+        figures.update(open_run_figures(redone["open"]))
     wave = read(runner, "transistor", TRANSISTOR_SAVED, "loop.txt")
     try:
         result, phase = judge_transistor(wave, transistor, vdd, kicks, TARGET_GHZ * 1e9, preset, fit["tau"])

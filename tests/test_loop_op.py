@@ -72,39 +72,84 @@ STOPPED = ("transistor: doAnalyses: TRAN:  Timestep too small; time = 1.36004e-0
 
 
 class DeckRunner:
-    """Records each transistor deck's largest step and fails the first `fails` with `error`."""
+    """Records each transistor deck's include and fails the first `fails` with `error`."""
 
     def __init__(self, fails, error=STOPPED):
-        self.fails, self.error, self.steps = fails, error, []
+        self.fails, self.error, self.steps, self.events = fails, error, [], []
+        self.records = {"rate_code5": {"wall_s": 1.0}, "open": {"wall_s": 2.0}, "sweep_b20": {"wall_s": 3.0}}
 
     def deck(self, name, deck, include):
         self.steps.append(include)
         if len(self.steps) <= self.fails:
             raise spice.SpiceError(self.error)
 
+    def keep_stopped(self, name, started, kept):
+        self.events.append(("stopped", name, kept))
+
+    def set_aside(self, names, suffix):
+        self.events.append(("aside", tuple(names), suffix))
+        loop.Runner.set_aside(self, names, suffix)
+
+
+def again_at(calls):
+    """again(step) of the bench: records its step and gives an include that names it."""
+    def again(step):
+        calls.append(step)
+        return {"include": f"again {step}", "preset": {"code": 5.5}}
+    return again
+
 
 def test_transistor_run_that_solves_runs_once_at_its_step():
-    runner = DeckRunner(fails=0)
-    assert loop.run_transistor(runner, 0.7, lambda step: step) == 2.0
+    runner, calls = DeckRunner(fails=0), []
+    assert loop.run_transistor(runner, 0.7, lambda step: step, again_at(calls)) == (2.0, None)
     assert runner.steps == ["2p"]
+    assert calls == [] and runner.events == []
 
 
-def test_transistor_run_stopped_on_a_small_step_runs_again_at_1_ps():
-    runner = DeckRunner(fails=1)
-    assert loop.run_transistor(runner, 0.7, lambda step: step) == 1.0
-    assert runner.steps == ["2p", "1p"]
+def test_transistor_run_stopped_on_a_small_step_runs_rates_and_open_again_at_1_ps():
+    runner, calls = DeckRunner(fails=1), []
+    step, redone = loop.run_transistor(runner, 0.7, lambda step: step, again_at(calls))
+    assert step == 1.0 and redone["preset"] == {"code": 5.5}
+    # the rate runs and the open run are made again at 1 ps before the transistor run
+    assert calls == ["1p"]
+    assert runner.steps == ["2p", "again 1p"]
+    assert runner.events[0] == ("stopped", "transistor", "transistor_stopped_2p")
+    # the first rate and open runs keep their statistics under their step; others stay
+    assert set(runner.records) == {"rate_code5_2p", "open_2p", "sweep_b20"}
 
 
 def test_transistor_run_at_1_ps_or_with_another_error_fails():
-    runner = DeckRunner(fails=1)
+    runner, calls = DeckRunner(fails=1), []
     with pytest.raises(spice.SpiceError):
-        loop.run_transistor(runner, 0.735, lambda step: step)
-    assert runner.steps == ["1p"]
+        loop.run_transistor(runner, 0.735, lambda step: step, again_at(calls))
+    assert runner.steps == ["1p"] and calls == []
     runner = DeckRunner(fails=1, error="transistor: no run_done in the log")
     with pytest.raises(spice.SpiceError):
-        loop.run_transistor(runner, 0.7, lambda step: step)
-    assert runner.steps == ["2p"]
+        loop.run_transistor(runner, 0.7, lambda step: step, again_at(calls))
+    assert runner.steps == ["2p"] and calls == []
     runner = DeckRunner(fails=2)
     with pytest.raises(spice.SpiceError):
-        loop.run_transistor(runner, 0.7, lambda step: step)
-    assert runner.steps == ["2p", "1p"]
+        loop.run_transistor(runner, 0.7, lambda step: step, again_at(calls))
+    assert runner.steps == ["2p", "again 1p"] and calls == ["1p"]
+
+
+def test_rate_and_open_runs_take_the_step_they_are_given():
+    nodes = {}
+    rate = loop.rate_include(0.7, 20, 5, nodes, 8e-9, "1p")
+    assert [line for line in rate if line.startswith(".tran")] == [".tran 1p 8.0000n 0 1p uic"]
+    assert any(line.startswith(".tran 2p ") for line in loop.rate_include(0.7, 20, 5, nodes, 8e-9))
+    opened = loop.open_include(0.7, {"band": 20, "code": 5}, nodes, "1p")
+    assert any(line.startswith(".tran 1p ") for line in opened)
+    assert any(line.startswith(".tran 2p ") for line in loop.open_include(0.7, {"band": 20, "code": 5}, nodes))
+
+
+def test_corrected_preset_takes_code_step_and_start_from_the_rate_runs():
+    rates = {"code": 5.6, "lower": 5, "step_hz": 20e6, "low": {"rate": 5.99e9, "creep": 0.0, "stop": 8e-9},
+             "high": {"rate": 6.01e9, "creep": 0.0, "stop": 8e-9}, "settled": True}
+    sweep = {"band": 20, "code": 5.2, "code_step_hz": 25e6}
+    corrected = loop.corrected_preset(sweep, rates)
+    assert corrected["code"] == 5.6 and corrected["open_step_hz"] == 20e6 and corrected["code_step_hz"] == 25e6
+    assert corrected["start_code"] == 6 and corrected["start_hz"] == pytest.approx(6.01e9)
+    assert sweep["code"] == 5.2        # the sweep's preset is left as it was
+    figures = loop.rate_run_figures(rates)
+    assert figures["open_low_ghz"] == pytest.approx(5.99) and figures["open_high_code"] == 6
