@@ -48,6 +48,21 @@ DC_SOLVER = ""
 DC_TRIES = ("klu", "")
 
 
+class StartOrder:
+    """Whether a setting tries the DC point first: from the first setting that solved from it on.
+
+    At ff with the bias core at four times, most settings had no operating point with
+    any of SOLVERS, and each failed try cost about 36 CPU seconds, so once a setting
+    of a run has needed the DC point, every later one starts there.
+    """
+
+    def __init__(self):
+        self.dc_first = False
+
+
+START_ORDER = StartOrder()
+
+
 # ----------------------------------------------------------------------------
 # Settings, each simulated from its own operating point
 # ----------------------------------------------------------------------------
@@ -235,30 +250,45 @@ def dc_nodesets(name, item, header, netlist, folder, vdd):
     return nodesets_from(name, "dc", dc_deck(fixture(vdd, item, DC_SOLVER)), "op", header, netlist, folder)
 
 
-def setting_tries(item):
-    """(solver, start) of each try: SOLVERS, the held transient for a driven setting, then the DC point."""
-    tries = [(solver, None) for solver in SOLVERS]
-    if item["drive"] in ("up", "down"):
-        tries.append((SOLVERS[0], "held"))
-    return tries + [(solver, "dc") for solver in DC_TRIES]
+def setting_tries(item, dc_first=False):
+    """(solver, start) of each try: SOLVERS, the held transient for a driven setting, then the DC point.
+
+    With dc_first, the DC point comes first, after the held transient for a driven setting.
+    """
+    plain = [(solver, None) for solver in SOLVERS]
+    held = [(SOLVERS[0], "held")] if item["drive"] in ("up", "down") else []
+    dc = [(solver, "dc") for solver in DC_TRIES]
+    return held + dc + plain if dc_first else plain + held + dc
 
 
 def run_setting(name, item, header, netlist, folder, vdd):
     """One setting in its own folder, trying each solver setting until the operating point solves.
 
     A driven setting that no solver setting starts tries nodesets from held_nodesets, and
-    any setting that still has no operating point tries nodesets from dc_nodesets.
+    any setting that still has no operating point tries nodesets from dc_nodesets, in the
+    order of setting_tries. A start that gives no nodesets is passed over.
     """
-    tries = setting_tries(item)
+    tries = setting_tries(item, START_ORDER.dc_first)
     starts = {"held": held_nodesets, "dc": dc_nodesets}
     found = {}
     for attempt, (solver, start) in enumerate(tries, 1):
         if start and start not in found:
-            found[start] = starts[start](name, item, header, netlist, folder, vdd)
+            try:
+                found[start] = starts[start](name, item, header, netlist, folder, vdd)
+            except spice.SpiceError as error:
+                found[start] = None
+                print(f"{name}: the {start} start gave no nodesets ({error})", file=sys.stderr)
+        if start and found[start] is None:
+            if attempt == len(tries):
+                raise spice.SpiceError(f"{name}: no operating point with any solver setting or start")
+            continue
         nodesets = found.get(start, [])
         try:
             spice.run(name, "\n".join([fixture(vdd, item, solver), *nodesets, control(item, f"{name}.txt")]),
                       folder, header, netlist, expect=["runs_done"])
+            if start == "dc" and not START_ORDER.dc_first:
+                START_ORDER.dc_first = True
+                print(f"{name}: solved from the DC point; later settings try it first", file=sys.stderr)
             return read_setting(Path(folder) / f"{name}.txt", item)
         except spice.SpiceError as error:
             if "operating point" not in str(error) or attempt == len(tries):

@@ -132,6 +132,12 @@ def test_held_fixture_turns_the_drive_on_after_the_idle_point_with_the_ring_stop
     assert [text for text in held if "_in" not in text] == [text for text in plain if "_in" not in text]
 
 
+@pytest.fixture(autouse=True)
+def fresh_start_order(monkeypatch):
+    """Each test starts as a bench does, with no setting yet solved from the DC point."""
+    monkeypatch.setattr(ring, "START_ORDER", ring.StartOrder())
+
+
 def fake_runs(monkeypatch, fails):
     """spice.run that fails the first `fails` operating points and records each deck."""
     decks = []
@@ -189,6 +195,52 @@ def test_a_setting_that_no_start_solves_fails(monkeypatch, tmp_path):
     assert [name for name, _ in decks] == ["ring_04"] * len(ring.SOLVERS) + ["ring_04_dc"] + \
         ["ring_04"] * len(ring.DC_TRIES)
     assert ".option method=gear \n" in decks[-1][1]
+
+
+def test_after_a_setting_solved_from_the_dc_point_later_settings_try_it_first(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS))
+    idle = ring.read_plan(ring.setting(0, 15), 4.8, 4.5, 5.6)
+    ring.run_setting("ring_04", idle, "h", "n", tmp_path, 0.7)
+    assert ring.START_ORDER.dc_first
+    decks = fake_runs(monkeypatch, fails=0)
+    later = ring.read_plan(ring.setting(1, 0), 4.8, 4.5, 5.6)
+    assert ring.run_setting("ring_05", later, "h", "n", tmp_path, 0.7)["f_ghz"] == 4.8
+    assert [name for name, _ in decks] == ["ring_05_dc", "ring_05"]
+    assert ".option method=gear klu" in decks[-1][1] and ".nodeset v(vctl)=0.25" in decks[-1][1]
+
+
+def test_a_setting_that_solves_plainly_leaves_the_order_as_it_was(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, fails=1)
+    idle = ring.read_plan(ring.setting(0, 15), 4.8, 4.5, 5.6)
+    ring.run_setting("ring_04", idle, "h", "n", tmp_path, 0.7)
+    assert not ring.START_ORDER.dc_first
+
+
+def test_setting_tries_in_both_orders():
+    idle = ring.setting(0, 15)
+    driven = ring.setting(14, 15, "up", (1, 1))
+    dc = [(solver, "dc") for solver in ring.DC_TRIES]
+    plain = [(solver, None) for solver in ring.SOLVERS]
+    assert ring.setting_tries(idle) == plain + dc
+    assert ring.setting_tries(idle, dc_first=True) == dc + plain
+    assert ring.setting_tries(driven) == plain + [(ring.SOLVERS[0], "held")] + dc
+    assert ring.setting_tries(driven, dc_first=True) == [(ring.SOLVERS[0], "held")] + dc + plain
+
+
+def test_a_start_without_nodesets_is_passed_over_and_the_last_fails(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, fails=len(ring.SOLVERS))
+
+    def no_held(*args):
+        raise ring.spice.SpiceError("ring_40_held: doAnalyses: TRAN: Timestep too small")
+    monkeypatch.setattr(ring, "held_nodesets", no_held)
+    item = ring.read_plan(ring.setting(14, 15, "up", (1, 1)), 4.8, 4.5, 5.6)
+    assert ring.run_setting("ring_40", item, "h", "n", tmp_path, 0.7)["f_ghz"] == 4.8
+    assert [name for name, _ in decks][-2:] == ["ring_40_dc", "ring_40"]
+    monkeypatch.setattr(ring, "dc_nodesets", no_held)
+    monkeypatch.setattr(ring, "START_ORDER", ring.StartOrder())
+    fake_runs(monkeypatch, fails=len(ring.SOLVERS))
+    with pytest.raises(ring.spice.SpiceError, match="no operating point with any"):
+        ring.run_setting("ring_41", item, "h", "n", tmp_path, 0.7)
 
 
 # ---------------------------------------------------------------- DC start
