@@ -376,7 +376,7 @@ def chain_duties(runner, seed, target, codes, name, input_duty=0.5):
 # Ring, trim and buffer on transistors
 # ----------------------------------------------------------------------------
 
-def ring_body(seed, band, dac_code, vdd, solver):
+def ring_body(seed, band, dac_code, vdd, solver, nodesets=()):
     """The ring bench's fixture at band and dac_code, with the seed's path in place of its ring and trim.
 
     The static lines come from the ring bench's own drivers, a DC source and a
@@ -407,6 +407,7 @@ def ring_body(seed, band, dac_code, vdd, solver):
         f"vadc vmid_adc 0 {0.5 * vdd:g}",
         "* The detector's average sits near vdd/2 in operation, so it starts there",
         f".ic v(xpath.xduty.avg1)={0.5 * vdd:g} v(xpath.xduty.avg)={0.5 * vdd:g}",
+        *nodesets,
     ]
     return "\n".join(lines)
 
@@ -415,16 +416,39 @@ def ring_body(seed, band, dac_code, vdd, solver):
 FALLBACKS = []
 
 
-def with_solvers(name, attempt):
-    """attempt(solver) with each of the ring bench's solver settings until the operating point solves."""
-    for index, solver in enumerate(ring.SOLVERS, 1):
+def with_solvers(name, attempt, dc_nodesets=None):
+    """attempt(solver, nodesets) with the ring bench's solver settings until the operating point solves.
+
+    With dc_nodesets, the ring bench's DC tries follow, with the nodesets that
+    dc_nodesets() gives from the DC point of the bias, DAC and proportional path, and
+    come first once a ring setting of this bench process has needed them, as in the
+    ring bench (ring.START_ORDER).
+    """
+    plain = [(solver, False) for solver in ring.SOLVERS]
+    dc = [(solver, True) for solver in ring.DC_TRIES] if dc_nodesets else []
+    tries = dc + plain if ring.START_ORDER.dc_first else plain + dc
+    nodesets = None
+    for index, (solver, from_dc) in enumerate(tries, 1):
         try:
-            return attempt(solver)
+            if from_dc and nodesets is None:
+                nodesets = dc_nodesets()
+            result = attempt(solver, nodesets if from_dc else [])
+            if from_dc and not ring.START_ORDER.dc_first:
+                ring.START_ORDER.dc_first = True
+                print(f"{name}: solved from the DC point; later runs try it first", file=sys.stderr)
+            return result
         except spice.SpiceError as error:
-            if "operating point" not in str(error) or index == len(ring.SOLVERS):
+            if "operating point" not in str(error) or index == len(tries):
                 raise
             FALLBACKS.append(name)
-            print(f"{name}: no operating point with '{solver}', trying the next solver setting", file=sys.stderr)
+            print(f"{name}: no operating point with '{solver}'{' from the DC point' if from_dc else ''}, "
+                  f"trying the next setting", file=sys.stderr)
+
+
+def dc_start(runner, name, band, dac_code):
+    """dc_nodesets() of with_solvers: the ring bench's DC point at the run's ring setting."""
+    return lambda: ring.dc_nodesets(name, ring.setting(band, dac_code), runner.header, runner.netlist,
+                                    runner.folder(name), runner.vdd)
 
 
 def probe(runner, seed, band, dac_code, target):
@@ -433,13 +457,13 @@ def probe(runner, seed, band, dac_code, target):
     stop = RING_START + (PROBE_SETTLE + PROBE_READ + SPARE) * period
     name = f"probe_{LABEL[target]}_b{band:02d}_c{dac_code:02d}"
 
-    def attempt(solver):
-        wave = runner.batch(name, ring_body(seed, band, dac_code, runner.vdd, solver), ["v(clk_out)"], stop,
-                            STEP_PS, [seed.definitions])
+    def attempt(solver, nodesets):
+        wave = runner.batch(name, ring_body(seed, band, dac_code, runner.vdd, solver, nodesets), ["v(clk_out)"],
+                            stop, STEP_PS, [seed.definitions])
         _, _, measured = dcc.read_window(wave["time"], wave["v(clk_out)"], runner.vdd,
                                          RING_START + PROBE_SETTLE * period, stop, PROBE_READ)
         return 1.0 / measured
-    return with_solvers(name, attempt)
+    return with_solvers(name, attempt, dc_start(runner, name, band, dac_code))
 
 
 def find_setting(runner, seed, fit, target):
@@ -471,8 +495,9 @@ def ring_run(runner, seed, band, dac_code, target, period, choose):
     solver or the other, so each run tries the ring bench's solvers in turn.
     """
     name = f"ring_s{seed.seed:02d}_{LABEL[target]}"
-    return with_solvers(name, lambda solver: ring_attempt(runner, seed, band, dac_code, target, period, choose,
-                                                          solver))
+    return with_solvers(name, lambda solver, nodesets: ring_attempt(runner, seed, band, dac_code, target, period,
+                                                                    choose, solver, nodesets),
+                        dc_start(runner, name, band, dac_code))
 
 
 def ring_read(wave, vector, vdd, earliest, latest, count):
@@ -486,7 +511,7 @@ def ring_read(wave, vector, vdd, earliest, latest, count):
     }
 
 
-def ring_attempt(runner, seed, band, dac_code, target, period, choose, solver):
+def ring_attempt(runner, seed, band, dac_code, target, period, choose, solver, nodesets=()):
     """One ring run, its stop times sized from the probe's period and its reads from its own edges."""
     vdd = runner.vdd
     pause = RING_START + (RAW_SETTLE + RAW_READ + SPARE) * period
@@ -496,7 +521,7 @@ def ring_attempt(runner, seed, band, dac_code, target, period, choose, solver):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", f".include {Path(runner.header).resolve()}",
                                f".include {Path(runner.netlist).resolve()}", seed.definitions,
-                               ring_body(seed, band, dac_code, vdd, solver), ".end"]) + "\n")
+                               ring_body(seed, band, dac_code, vdd, solver, nodesets), ".end"]) + "\n")
     vectors = ["v(xpath.ck)", "v(clk_out)"]
     run = PipeRun(folder)
     runner.count += 1

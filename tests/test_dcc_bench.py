@@ -64,3 +64,68 @@ def test_setting_search_keeps_the_nearest_when_the_target_is_out_of_reach(monkey
     band, code, rate = bench.find_setting(None, FakeSeed(), FIT, 4.0e9)
     assert (band, code) == (0, 0)
     assert rate == pytest.approx(2.0 * FIT.frequency(0, 0))
+
+
+# ---------------------------------------------------------------- solver settings and the DC start
+NO_POINT = "ring_s01_4g: The operating point could not be simulated successfully."
+
+
+@pytest.fixture()
+def fresh_order(monkeypatch):
+    monkeypatch.setattr(bench.ring, "START_ORDER", bench.ring.StartOrder())
+    monkeypatch.setattr(bench, "FALLBACKS", [])
+
+
+def failing(fails, error=NO_POINT):
+    """attempt(solver, nodesets) that fails its first `fails` calls and records each."""
+    calls = []
+
+    def attempt(solver, nodesets):
+        calls.append((solver, list(nodesets)))
+        if len(calls) <= fails:
+            raise bench.spice.SpiceError(error)
+        return "wave"
+    return attempt, calls
+
+
+def test_a_run_that_solves_takes_no_dc_point(fresh_order):
+    attempt, calls = failing(0)
+    asked = []
+    assert bench.with_solvers("ring_s01_4g", attempt, lambda: asked.append(1) or [".nodeset v(vctl)=0.3"]) == "wave"
+    assert calls == [(bench.ring.SOLVERS[0], [])] and asked == []
+    assert not bench.ring.START_ORDER.dc_first and bench.FALLBACKS == []
+
+
+def test_a_run_without_a_point_goes_on_to_the_dc_point_which_then_comes_first(fresh_order):
+    attempt, calls = failing(len(bench.ring.SOLVERS))
+    asked = []
+    nodesets = lambda: asked.append(1) or [".nodeset v(vctl)=0.3"]  # noqa: E731
+    assert bench.with_solvers("ring_s01_4g", attempt, nodesets) == "wave"
+    assert [solver for solver, _ in calls] == [*bench.ring.SOLVERS, bench.ring.DC_TRIES[0]]
+    assert calls[-1][1] == [".nodeset v(vctl)=0.3"] and all(not lines for _, lines in calls[:-1])
+    assert bench.ring.START_ORDER.dc_first and asked == [1]
+    attempt, calls = failing(0)
+    bench.with_solvers("ring_s02_4g", attempt, nodesets)
+    assert calls == [(bench.ring.DC_TRIES[0], [".nodeset v(vctl)=0.3"])]
+
+
+def test_the_last_failure_and_other_errors_raise(fresh_order):
+    attempt, calls = failing(len(bench.ring.SOLVERS) + len(bench.ring.DC_TRIES))
+    with pytest.raises(bench.spice.SpiceError):
+        bench.with_solvers("ring_s01_4g", attempt, lambda: [])
+    assert len(calls) == len(bench.ring.SOLVERS) + len(bench.ring.DC_TRIES)
+    attempt, calls = failing(1, error="ring_s01_4g: the run ended at 1e-9 s")
+    with pytest.raises(bench.spice.SpiceError):
+        bench.with_solvers("ring_s01_4g", attempt, lambda: [])
+    assert len(calls) == 1
+    # without a DC start only the solver settings are tried
+    attempt, calls = failing(len(bench.ring.SOLVERS))
+    with pytest.raises(bench.spice.SpiceError):
+        bench.with_solvers("ring_s01_4g", attempt)
+    assert len(calls) == len(bench.ring.SOLVERS)
+
+
+def test_ring_run_takes_the_nodesets_it_is_given():
+    body = bench.ring_body(FakeSeed(), 12, 5, 0.7, "klu", [".nodeset v(vctl)=0.31"])
+    assert body.splitlines()[-1] == ".nodeset v(vctl)=0.31"
+    assert ".nodeset" not in bench.ring_body(FakeSeed(), 12, 5, 0.7, "klu")
