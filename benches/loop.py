@@ -9,7 +9,7 @@ import os
 import re
 import sys
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -200,6 +200,28 @@ class Runner:
 
     def submit_deck(self, name, deck, include):
         return self.pool.submit(self.deck, name, deck, include)
+
+    def inline(self):
+        """This runner with its decks run at once in the calling thread, for runs made inside a pool job."""
+        return Inline(self)
+
+
+class Inline:
+    """A runner whose submit_deck runs the deck before it returns, as a finished future."""
+
+    def __init__(self, runner):
+        self.runner = runner
+
+    def __getattr__(self, key):
+        return getattr(self.runner, key)
+
+    def submit_deck(self, name, deck, include):
+        future = Future()
+        try:
+            future.set_result(self.runner.deck(name, deck, include))
+        except Exception as error:  # noqa: BLE001 - the caller's result() raises it
+            future.set_exception(error)
+        return future
 
     def figures(self):
         result = {}
@@ -1459,7 +1481,8 @@ def main():
 
     def again(step):
         """Rate runs, open run and plan made again at step, from the sweep's preset as the first time."""
-        redone_rates = open_rates(runner, vdd, pulse_preset, nodes_at, step)
+        # inside the transistor run's pool job, so the decks run in its thread
+        redone_rates = open_rates(runner.inline(), vdd, pulse_preset, nodes_at, step)
         redone = corrected_preset(pulse_preset, redone_rates)
         redone_nodes = nodes_at(redone["start_code"])
         runner.deck("open", TRANSISTOR_DECK, open_include(vdd, redone, redone_nodes, step))

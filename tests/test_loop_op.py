@@ -153,3 +153,21 @@ def test_corrected_preset_takes_code_step_and_start_from_the_rate_runs():
     assert sweep["code"] == 5.2        # the sweep's preset is left as it was
     figures = loop.rate_run_figures(rates)
     assert figures["open_low_ghz"] == pytest.approx(5.99) and figures["open_high_code"] == 6
+
+
+def test_inline_runner_runs_each_deck_before_it_returns(tmp_path):
+    runner = loop.Runner(None, None, tmp_path)
+    ran = []
+    runner.deck = lambda name, deck, include: ran.append(name) or f"log of {name}"
+    inline = runner.inline()
+    future = inline.submit_deck("rate_code5", "deck", [])
+    assert ran == ["rate_code5"] and future.done() and future.result() == "log of rate_code5"
+    assert inline.workdir == runner.workdir
+
+    def stopped(name, deck, include):
+        raise spice.SpiceError(f"{name}: Timestep too small")
+    runner.deck = stopped
+    future = inline.submit_deck("rate_code6", "deck", [])
+    with pytest.raises(spice.SpiceError):
+        future.result()
+    runner.pool.shutdown()
