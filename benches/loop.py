@@ -182,9 +182,11 @@ class Runner:
             self.records[name + suffix] = self.records.pop(name)
 
     def keep_stopped(self, name, started, kept):
-        """Statistics of a run of name that stopped, from its log, under the name kept."""
+        """Statistics of a run of name that stopped, from its log, under the name kept, and its log as kept.log."""
         log = self.folder(name) / f"{name}.log"
-        self._record(kept, started, log.read_text(errors="replace") if log.is_file() else "")
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        (self.folder(name) / f"{kept}.log").write_text(text)
+        self._record(kept, started, text)
 
     def deck(self, name, deck, include):
         """A committed loop deck, run in its own folder beside its include."""
@@ -205,6 +207,15 @@ class Runner:
         """This runner with its decks run at once in the calling thread, for runs made inside a pool job."""
         return Inline(self)
 
+    def figures(self):
+        result = {}
+        for name, record in self.records.items():
+            result[f"wall_s_{name}"] = record["wall_s"]
+            if record.get("tranpoints"):
+                result[f"iterations_per_point_{name}"] = record["traniter"] / record["tranpoints"]
+                result[f"cpu_s_{name}"] = record["trantime"]
+        return result
+
 
 class Inline:
     """A runner whose submit_deck runs the deck before it returns, as a finished future."""
@@ -222,15 +233,6 @@ class Inline:
         except Exception as error:  # noqa: BLE001 - the caller's result() raises it
             future.set_exception(error)
         return future
-
-    def figures(self):
-        result = {}
-        for name, record in self.records.items():
-            result[f"wall_s_{name}"] = record["wall_s"]
-            if record.get("tranpoints"):
-                result[f"iterations_per_point_{name}"] = record["traniter"] / record["tranpoints"]
-                result[f"cpu_s_{name}"] = record["trantime"]
-        return result
 
 
 def control(stop, saved, wave, step="2p"):
@@ -417,8 +419,12 @@ def run_transistor(runner, vdd, include, again):
     except spice.SpiceError as error:
         if "Timestep too small" not in str(error) or step == RETRY_STEP:
             raise
-        print(f"transistor run stopped at {step}s ({error}); rate runs, open run and transistor run "
-              f"again at {RETRY_STEP}s", file=sys.stderr)
+        # ngspice's own words would read as a failed bench, so the stop is told in others
+        stopped = re.search(r"time = ([-+0-9.eE]+)", str(error))
+        at = f" at {float(stopped.group(1)) * 1e9:.2f} ns" if stopped else ""
+        print(f"transistor run at {step}s stopped on a step too small{at} (log kept as "
+              f"transistor/transistor_stopped_{step}.log); rate runs, open run and transistor run again at "
+              f"{RETRY_STEP}s", file=sys.stderr)
     runner.keep_stopped("transistor", started, f"transistor_stopped_{step}")
     runner.set_aside(RETRIED, f"_{step}")
     redone = again(RETRY_STEP)

@@ -155,6 +155,29 @@ def test_corrected_preset_takes_code_step_and_start_from_the_rate_runs():
     assert figures["open_low_ghz"] == pytest.approx(5.99) and figures["open_high_code"] == 6
 
 
+def test_the_retry_tells_where_the_run_stopped_without_ngspice_s_words(capsys):
+    runner, calls = DeckRunner(fails=1), []
+    loop.run_transistor(runner, 0.7, lambda step: step, again_at(calls))
+    told = capsys.readouterr().err
+    assert "transistor run at 2ps stopped on a step too small at 13.60 ns" in told
+    assert "transistor_stopped_2p.log" in told and "again at 1p" in told
+    assert "Timestep" not in told and "aborted" not in told
+
+
+def test_a_stopped_run_keeps_its_log_and_statistics(tmp_path):
+    runner = loop.Runner(None, None, tmp_path)
+    (tmp_path / "transistor").mkdir()
+    (tmp_path / "transistor" / "transistor.log").write_text("Transient iterations = 400\n"
+                                                            "Transient timepoints = 100\n"
+                                                            "Transient analysis time = 12.5\n")
+    runner.keep_stopped("transistor", loop.clock.monotonic(), "transistor_stopped_2p")
+    assert (tmp_path / "transistor" / "transistor_stopped_2p.log").read_text().startswith("Transient iterations")
+    figures = runner.figures()
+    assert figures["cpu_s_transistor_stopped_2p"] == 12.5
+    assert figures["iterations_per_point_transistor_stopped_2p"] == 4.0
+    runner.pool.shutdown()
+
+
 def test_inline_runner_runs_each_deck_before_it_returns(tmp_path):
     runner = loop.Runner(None, None, tmp_path)
     ran = []
