@@ -50,7 +50,12 @@ corner within the range shown.
        of hand-sized devices, whose runs take fewer steps; 29 to 34 min of
        CPU over its two processes in the runs of ``make wire-doubled`` at
        the same design. 31.7 / 31.4 / 39.0 min in the CI run of commit
-       15034bd, with 42 / 41 / 52 min of CPU
+       15034bd, with 42 / 41 / 52 min of CPU. A transistor run that
+       stops at 2 ps and runs again at 1 ps also makes its two rate runs
+       and open run again at 1 ps; with the bias core at four times (taken
+       back) such a bench at tt took 4939 s of wall time beside eight to
+       ten other runs, its transistor run at 1 ps 1307 CPU s (signoff sim
+       in a clean copy, 2026-12-24)
    * - ``ring``
      - 40 to 44 ring settings
      - 1
@@ -59,7 +64,11 @@ corner within the range shown.
        commit 15034bd the bench's own count gave 13.0 / 13.0 / 14.9 min. A
        driven setting that no solver setting starts adds a held transient
        of 6 ns, about 80 s (hand runs at ff, commit 34a86f1); the present
-       design needs none at tt, ss and ff
+       design needs none at tt, ss and ff. With the bias core and the
+       DAC's replica at four times (taken back, design review R48) the
+       bench at ff, beside eight to ten other runs, had done 22 settings
+       after 40 minutes when it was stopped, most settings starting from
+       the DC point (signoff sim in a clean copy, 2026-12-24)
      - 32.9 / 31.4 / 32.9 min (commit 566542f)
    * - ``ring_mismatch``
      - 5 nominal ring transients for the current-to-rate curve, then DC

@@ -553,7 +553,13 @@ it. A finding whose cover is "not built yet" has its open part listed in
        error 2.08, 3.43 and 1.74 ps, net pulse 13.48, 14.46 and 13.49 ps)
        and the loop bench at ss and ff, but the loop bench at tt lost lock,
        and the change was taken back again (failure note on the loop at tt
-       with the bias core and the replica at four times).
+       with the bias core and the replica at four times). That loss of lock
+       was the bench's: its retry at 1 ps ran against rate runs at 2 ps.
+       With the retry mended the same design locked at tt (drift -0.21 ps a
+       cycle, model error 10.5 %; failure note on the retried transistor
+       run against rate runs at another step), but it is not landed yet,
+       because with its bias the ring bench at ff needs the DC start at
+       most settings and outruns its time-out on this machine (R48).
      - ``detector`` bench in CI, rows met on seeds 1 to 16 as before. The
        draw of seeds 101 to 132 is in ``doc/mismatch_draw.rst``.
    * - R48
@@ -580,7 +586,16 @@ it. A finding whose cover is "not built yet" has its open part listed in
        at ss and ff but lost lock at tt (failure notes on the new ring line
        and the loop's drift at ss, the low end with the base alone, the ring
        line at four times alone, the ring line and the core at four times,
-       the core's kick, and the loop at tt with the new bias).
+       the core's kick, and the loop at tt with the new bias). The loss of
+       lock at tt came from the bench's retry at 1 ps against rate runs at
+       2 ps; with the retry mended that design locked at tt (failure note on
+       the retried transistor run against rate runs at another step). It
+       stays out of the product for now: at ff, -40 C, its operating points
+       need the DC start at most ring settings; the ring bench's run at ff
+       with it, beside eight other runs, had done 22 of its settings after
+       40 minutes and was stopped, on course for about 80 minutes against
+       its 60-minute time-out on this machine (see the CPU table), so the
+       ring bench's cost at ff with that bias is the next step.
      - ``ring_mismatch`` bench in CI: the rows hold on seeds 1 to 16 with
        0.2 % of margin at ff. The draw of seeds 101 to 132 is in
        ``doc/mismatch_draw.rst``.

@@ -35,18 +35,17 @@ run locked (lock code 6.38). The figures of the design, each from
   reached ``ring_32`` after 38 minutes, most settings needing a second
   solver setting, when the run was stopped.
 
-**Cause.** Not traced. The drift at tt is a steady rate error of the
-closed loop against the rate runs at its codes, as with the ring line at
-four times at ss (failure note on the new ring line and the loop's drift
-at ss), here with the centred detectors and the new bias together; the
-lock code sits between codes 5 and 6 and the transistor run at 1 ps in
-place of 2 ps is the other difference from ss and ff.
+**Cause.** Found later: the bench, not the design. The retry ran the
+transistor run at 1 ps against rate runs at 2 ps, and the ring runs 0.12 %
+faster at 1 ps, about 3 ps a reference cycle; with rate runs and open run
+made again at 1 ps the same design locked at tt with a drift of -0.21 ps a
+cycle (failure note on the retried transistor run against rate runs at
+another step).
 
 **Fix.** None kept. The bias core, the replica, the base and the centred
 detectors went back to their former design, so R47 and R48 stay open. The
 benches keep the loop bench's operating point fallback, the ring fixture's
 DC start and the transistor run's retry at 1 ps, which act only where a run
-would otherwise stop. The next attempt is to run the loop bench at tt with
-the new bias and the kit-cell detectors, and with the new bias and the
-centred detectors at a 1 ps step from the start, to tell which change
-moves the drift.
+would otherwise stop. The retry now makes its rate runs at its own step
+(failure note on the retried transistor run against rate runs at another
+step), and the loop at tt then locked with this design.
