@@ -49,15 +49,35 @@ DC_TRIES = ("klu", "")
 
 
 class StartOrder:
-    """Whether a setting tries the DC point first: from the first setting that solved from it on.
+    """Which try a setting makes first, from the settings this bench process has solved.
 
     At ff with the bias core at four times, most settings had no operating point with
     any of SOLVERS, and each failed try cost about 36 CPU seconds, so once a setting
-    of a run has needed the DC point, every later one starts there.
+    of a run has needed the DC point, every later one starts there (dc_first). And the
+    try that last solved a setting of the same kind, driven or idle, goes first: with
+    that bias, KLU had no operating point at tt at most settings where ngspice's own
+    solver found one, and with the DC point's nodesets at ff likewise, each failed try
+    costing about as much as the setting's run.
     """
 
     def __init__(self):
         self.dc_first = False
+        self.last = {}
+
+    def solved(self, kind, tried):
+        """Remember the (solver, start) that solved a setting of this kind."""
+        self.last[kind] = tried
+
+    def arrange(self, kind, tries):
+        """tries with the one that last solved a setting of this kind moved to the front."""
+        first = self.last.get(kind)
+        if first not in tries:
+            return list(tries)
+        return [first] + [tried for tried in tries if tried != first]
+
+
+def setting_kind(item):
+    return "driven" if item["drive"] in ("up", "down") else "idle"
 
 
 START_ORDER = StartOrder()
@@ -266,9 +286,11 @@ def run_setting(name, item, header, netlist, folder, vdd):
 
     A driven setting that no solver setting starts tries nodesets from held_nodesets, and
     any setting that still has no operating point tries nodesets from dc_nodesets, in the
-    order of setting_tries. A start that gives no nodesets is passed over.
+    order of setting_tries, less the try that last solved a setting of the same kind,
+    which goes first (START_ORDER). A start that gives no nodesets is passed over.
     """
-    tries = setting_tries(item, START_ORDER.dc_first)
+    kind = setting_kind(item)
+    tries = START_ORDER.arrange(kind, setting_tries(item, START_ORDER.dc_first))
     starts = {"held": held_nodesets, "dc": dc_nodesets}
     found = {}
     for attempt, (solver, start) in enumerate(tries, 1):
@@ -286,6 +308,7 @@ def run_setting(name, item, header, netlist, folder, vdd):
         try:
             spice.run(name, "\n".join([fixture(vdd, item, solver), *nodesets, control(item, f"{name}.txt")]),
                       folder, header, netlist, expect=["runs_done"])
+            START_ORDER.solved(kind, (solver, start))
             if start == "dc" and not START_ORDER.dc_first:
                 START_ORDER.dc_first = True
                 print(f"{name}: solved from the DC point; later settings try it first", file=sys.stderr)

@@ -287,3 +287,37 @@ def test_dc_nodesets_fail_without_their_raw_file(monkeypatch, tmp_path):
     monkeypatch.setattr(ring.spice, "run", lambda *args, **kwargs: None)
     with pytest.raises(ring.measure.MeasureError):
         ring.dc_nodesets("ring_04", ring.setting(0, 15), "h", "n", tmp_path, 0.7)
+
+
+def test_the_try_that_last_solved_a_setting_goes_first_for_its_kind(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, fails=1)
+    idle = ring.read_plan(ring.setting(0, 15), 4.8, 4.5, 5.6)
+    ring.run_setting("ring_04", idle, "h", "n", tmp_path, 0.7)
+    assert ".option method=gear klu" in decks[0][1] and ".option method=gear \n" in decks[1][1]
+    # the next idle setting starts with ngspice's own solver, which solved the last one
+    decks = fake_runs(monkeypatch, fails=0)
+    ring.run_setting("ring_05", ring.read_plan(ring.setting(1, 0), 4.8, 4.5, 5.6), "h", "n", tmp_path, 0.7)
+    assert len(decks) == 1 and ".option method=gear \n" in decks[0][1]
+    # a driven setting keeps its own order
+    decks = fake_runs(monkeypatch, fails=0)
+    driven = ring.read_plan(ring.setting(14, 15, "down", (1, 1)), 4.8, 4.5, 5.6)
+    ring.run_setting("ring_39", driven, "h", "n", tmp_path, 0.7)
+    assert len(decks) == 1 and ".option method=gear klu" in decks[0][1]
+    # and when the remembered try fails, the rest follow in their order
+    decks = fake_runs(monkeypatch, fails=1)
+    ring.run_setting("ring_06", ring.read_plan(ring.setting(2, 0), 4.8, 4.5, 5.6), "h", "n", tmp_path, 0.7)
+    assert ".option method=gear \n" in decks[0][1] and ".option method=gear klu\n" in decks[1][1]
+    assert ring.START_ORDER.last["idle"] == ("klu", None)
+
+
+def test_arrange_moves_the_remembered_try_in_either_order():
+    order = ring.StartOrder()
+    tries = [("klu", None), ("", None), ("klu", "dc"), ("", "dc")]
+    assert order.arrange("idle", tries) == tries
+    order.solved("idle", ("", "dc"))
+    assert order.arrange("idle", tries) == [("", "dc"), ("klu", None), ("", None), ("klu", "dc")]
+    assert order.arrange("idle", tries[::-1]) == [("", "dc"), ("klu", "dc"), ("", None), ("klu", None)]
+    assert order.arrange("driven", tries) == tries
+    # a remembered try that a setting does not make leaves its order alone
+    order.solved("idle", ("klu", "held"))
+    assert order.arrange("idle", tries) == tries
