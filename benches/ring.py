@@ -28,7 +28,11 @@ WORKERS = 1               # ngspice runs at once: signoff counts a command bench
 # The fixture's operating point fails at a few settings with one solver or the other,
 # so each setting tries these in turn. At ff, band 14 with code 8 or 15 failed the
 # first three and solved with the stricter pivot threshold that the model bench uses.
-SOLVERS = ("klu", "", "reltol=1e-4", "klu pivrel=1e-2")
+# With the bias core at four times, KLU's Newton steps at ff, -40 C, wandered on by
+# more than ngspice's 1 uV voltage tolerance at band 12 code 15 and every gmin and
+# source step failed (55 CPU s), while a 10 uV tolerance solved it in 7 s; at tt it
+# moved a setting's rate by 4 ppm against ngspice's own solver.
+SOLVERS = ("klu", "klu vntol=1e-5", "", "reltol=1e-4", "klu pivrel=1e-2")
 # A held drive in the settle state at ff (band 13 or 14, code 15) has no operating
 # point with any of these, though a transient from the idle operating point with the
 # drive turned on reaches a steady state (failure note on the ring kick run without an

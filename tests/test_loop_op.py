@@ -54,7 +54,7 @@ def test_every_setting_is_tried_in_order_and_the_last_failure_raises():
     runner = FakeRunner(fails=loop.OP_SOLVERS)
     with pytest.raises(spice.SpiceError, match="operating point"):
         loop.solve_op(runner, "op_start", CIRCUIT)
-    assert len(runner.bodies) == len(loop.OP_SOLVERS) == 4
+    assert len(runner.bodies) == len(loop.OP_SOLVERS) == 5
     assert loop.OP_SOLVERS[0] == ""
 
 

@@ -290,24 +290,29 @@ def test_dc_nodesets_fail_without_their_raw_file(monkeypatch, tmp_path):
 
 
 def test_the_try_that_last_solved_a_setting_goes_first_for_its_kind(monkeypatch, tmp_path):
+    first, second = (f".option method=gear {solver}\n" for solver in ring.SOLVERS[:2])
     decks = fake_runs(monkeypatch, fails=1)
     idle = ring.read_plan(ring.setting(0, 15), 4.8, 4.5, 5.6)
     ring.run_setting("ring_04", idle, "h", "n", tmp_path, 0.7)
-    assert ".option method=gear klu" in decks[0][1] and ".option method=gear \n" in decks[1][1]
-    # the next idle setting starts with ngspice's own solver, which solved the last one
+    assert first in decks[0][1] and second in decks[1][1]
+    # the next idle setting starts with the solver setting that solved the last one
     decks = fake_runs(monkeypatch, fails=0)
     ring.run_setting("ring_05", ring.read_plan(ring.setting(1, 0), 4.8, 4.5, 5.6), "h", "n", tmp_path, 0.7)
-    assert len(decks) == 1 and ".option method=gear \n" in decks[0][1]
+    assert len(decks) == 1 and second in decks[0][1]
     # a driven setting keeps its own order
     decks = fake_runs(monkeypatch, fails=0)
     driven = ring.read_plan(ring.setting(14, 15, "down", (1, 1)), 4.8, 4.5, 5.6)
     ring.run_setting("ring_39", driven, "h", "n", tmp_path, 0.7)
-    assert len(decks) == 1 and ".option method=gear klu" in decks[0][1]
+    assert len(decks) == 1 and first in decks[0][1]
     # and when the remembered try fails, the rest follow in their order
     decks = fake_runs(monkeypatch, fails=1)
     ring.run_setting("ring_06", ring.read_plan(ring.setting(2, 0), 4.8, 4.5, 5.6), "h", "n", tmp_path, 0.7)
-    assert ".option method=gear \n" in decks[0][1] and ".option method=gear klu\n" in decks[1][1]
-    assert ring.START_ORDER.last["idle"] == ("klu", None)
+    assert second in decks[0][1] and first in decks[1][1]
+    assert ring.START_ORDER.last["idle"] == (ring.SOLVERS[0], None)
+
+
+def test_a_looser_voltage_tolerance_follows_klu():
+    assert ring.SOLVERS[:2] == ("klu", "klu vntol=1e-5")
 
 
 def test_arrange_moves_the_remembered_try_in_either_order():
