@@ -69,8 +69,11 @@ GROUPS = {"xring": "ring_control", "xbias": "bias", "xdac": "dac", "xprop": "pro
 # ff solved, at 1e-1 all but one, and the ring's edges moved by at most 0.1 fs. The
 # gmin settings change the transient a little and are kept for a setting that still
 # fails. KLU breaks .noise, and with the sparse solver at 1e-1 a bias point of ff
-# failed, where the default and 1e-2 solved every point of every corner.
-TRAN_SOLVERS = ("klu pivrel=1e-2", "klu pivrel=1e-1", "pivrel=1e-2", "klu pivrel=1e-2 gmin=1e-10 itl1=500",
+# failed, where the default and 1e-2 solved every point of every corner. With the
+# bias core at four times, ring_00 at ff failed every setting here and solved in 3 s
+# with a 10 uV voltage tolerance (failure note on the ring bench's operating points
+# with the bias core at four times).
+TRAN_SOLVERS = ("klu pivrel=1e-2", "klu pivrel=1e-2 vntol=1e-5", "klu pivrel=1e-1", "pivrel=1e-2", "klu pivrel=1e-2 gmin=1e-10 itl1=500",
                 "pivrel=1e-2 gmin=1e-10 itl1=500")
 NOISE_SOLVERS = ("", "pivrel=1e-2", "gmin=1e-10 itl1=500")
 

@@ -239,11 +239,29 @@ def nodesets_from(name, kind, circuit, analysis, header, netlist, folder):
 
 
 def held_nodesets(name, item, header, netlist, folder, vdd):
-    """.nodeset lines from the last point of the held transient of a driven setting."""
+    """.nodeset lines from the last point of the held transient of a driven setting.
+
+    The transient's own operating point tries SOLVERS in turn, the one that last
+    solved a held transient first: with the bias core at four times, at ff the held
+    transient of band 14 code 0 up had none with KLU and solved with ngspice's own
+    solver.
+    """
     # an explicit largest step: with a start time the default falls to a fiftieth of the saved span
     analysis = (f"tran {HOLD_STEP * 1e12:g}p {HOLD_WAIT * 1e9:g}n {(HOLD_WAIT - 2 * HOLD_STEP) * 1e9:g}n "
                 f"{HOLD_STEP * 1e12:g}p")
-    return nodesets_from(name, "held", fixture(vdd, item, SOLVERS[0], held=True), analysis, header, netlist, folder)
+    solvers = START_ORDER.arrange("held", list(SOLVERS))
+    for index, solver in enumerate(solvers, 1):
+        try:
+            nodesets = nodesets_from(name, "held", fixture(vdd, item, solver, held=True), analysis, header,
+                                     netlist, folder)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error) or index == len(solvers):
+                raise
+            print(f"{name}: the held transient found no operating point with '{solver}', "
+                  f"trying '{solvers[index]}'", file=sys.stderr)
+            continue
+        START_ORDER.solved("held", solver)
+        return nodesets
 
 
 def dc_deck(deck):
@@ -301,9 +319,11 @@ def run_setting(name, item, header, netlist, folder, vdd):
         if start and start not in found:
             try:
                 found[start] = starts[start](name, item, header, netlist, folder, vdd)
-            except spice.SpiceError as error:
+            except spice.SpiceError:
+                # in the bench's own words: ngspice's would read as a failed run
                 found[start] = None
-                print(f"{name}: the {start} start gave no nodesets ({error})", file=sys.stderr)
+                print(f"{name}: the {start} start gave no nodesets, its run having stopped "
+                      f"(log {name}_{start}.log)", file=sys.stderr)
         if start and found[start] is None:
             if attempt == len(tries):
                 raise spice.SpiceError(f"{name}: no operating point with any solver setting or start")

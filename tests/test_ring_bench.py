@@ -326,3 +326,39 @@ def test_arrange_moves_the_remembered_try_in_either_order():
     # a remembered try that a setting does not make leaves its order alone
     order.solved("idle", ("klu", "held"))
     assert order.arrange("idle", tries) == tries
+
+
+def test_a_held_transient_without_a_point_tries_the_next_solver(monkeypatch, tmp_path):
+    decks = []
+
+    def run(name, body, folder, header, netlist, expect=()):
+        decks.append((name, body))
+        if name.endswith("_held") and sum(deck[0].endswith("_held") for deck in decks) == 1:
+            raise ring.spice.SpiceError(f"{name}: The operating point could not be simulated successfully.")
+        if name.endswith(("_held", "_dc")):
+            (Path(folder) / f"{name}.raw").write_text("start")
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.measure, "read_raw_last", lambda path: {"vctl": 0.25})
+    item = ring.read_plan(ring.setting(14, 15, "up", (1, 1)), 4.8, 4.5, 5.6)
+    assert ring.held_nodesets("ring_40", item, "h", "n", tmp_path, 0.7) == [".nodeset v(vctl)=0.25"]
+    held = [body for name, body in decks if name == "ring_40_held"]
+    assert len(held) == 2
+    assert f".option method=gear {ring.SOLVERS[0]}\n" in held[0]
+    assert f".option method=gear {ring.SOLVERS[1]}\n" in held[1]
+    # the solver that solved it goes first for the next held transient
+    assert ring.START_ORDER.arrange("held", list(ring.SOLVERS))[0] == ring.SOLVERS[1]
+
+
+def test_a_start_that_fails_is_told_in_the_bench_own_words(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, fails=len(ring.SOLVERS))
+
+    def no_held(*args):
+        raise ring.spice.SpiceError("ring_40_held: Error: Transient op failed, timestep too small\n"
+                                    "Error: The operating point could not be simulated successfully.")
+    monkeypatch.setattr(ring, "held_nodesets", no_held)
+    item = ring.read_plan(ring.setting(14, 15, "up", (1, 1)), 4.8, 4.5, 5.6)
+    ring.run_setting("ring_40", item, "h", "n", tmp_path, 0.7)
+    told = capsys.readouterr().err
+    assert "ring_40: the held start gave no nodesets" in told and "ring_40_held.log" in told
+    assert "Error" not in told and "timestep too small" not in told.lower()
