@@ -68,7 +68,9 @@ corner within the range shown.
        DAC's replica at four times (taken back, design review R48) the
        bench at ff, beside eight to ten other runs, had done 22 settings
        after 40 minutes when it was stopped, most settings starting from
-       the DC point (signoff sim in a clean copy, 2026-12-24)
+       the DC point (signoff sim in a clean copy, 2026-12-24); with KLU at
+       a 10 uV voltage tolerance tried second it took 27.2 / 25.7 / 39.3 min
+       of wall time in CI (section 3)
      - 32.9 / 31.4 / 32.9 min (commit 566542f)
    * - ``ring_mismatch``
      - 5 nominal ring transients for the current-to-rate curve, then DC
@@ -330,6 +332,62 @@ once.
 
 3. CI run
 =========
+
+``.ci/run`` ran on 2026-12-24 on a clean clone of commit b2ebf36, whose
+circuits are those of commit e1dab5f, with an empty HOME on this
+eight-core machine with nothing else running. It passed 687 tests and
+exited 0 after 3150 s, 52.5 minutes, of which ``signoff run`` took
+3109 s, over the 50-minute aim, and ended in SIGNOFF OPEN with 42 of 45
+spec items passed, the flow's three rows open and every figure as in the
+run of commit e1dab5f below, except the ring's worst creep at ff, 0.518
+against 0.519 MHz/ns, where a setting took KLU at a 10 uV voltage
+tolerance. Every deck ran 10 to 25 % slower than in that run, the benches
+that did not change too (detector bench 4.2 / 3.7 / 4.2 against 3.4 / 2.8
+/ 3.4 minutes), so the difference is the machine's. Its wall times a
+bench corner (tt / ss / ff, minutes): loop 23.5 / 26.0 / 25.4, dcc 33.7 /
+29.2 / 31.6, ring 20.2 / 20.8 / 22.6, model 6.6 / 4.8 / 6.6, ring
+mismatch 3.4 / 3.5 / 5.2, block decks 0.1 to 2.3 each.
+
+``.ci/run`` ran on 2026-12-24 on a clean clone of commit e1dab5f with an
+empty HOME on this eight-core machine, with nothing else running but one
+test run of about a minute. It passed 682 tests and exited 0 after 2696 s,
+44.9 minutes, of which ``signoff run`` took 2655 s, and ended in SIGNOFF
+OPEN with 42 of 45 spec items passed and the flow's three rows open. Every
+deck ran at about the speed of the runs of 2026-12-23 again. The wall time
+of each bench corner, from its folder's first and last file, is in the next
+table beside that of a CI run of the bias core at four times (commit
+0f93696, not on main, section 1's ring row), which ended in SIGNOFF FAIL
+after 3750 s, 62.5 minutes, with its hand runs of ngspice beside it for
+about 20 of its minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench, wall (min, tt / ss / ff)
+     - Commit e1dab5f
+     - Commit 0f93696 (bias core at four times)
+   * - ``loop``
+     - 20.7 / 22.5 / 22.1
+     - 33.6 / 31.4 / 25.2
+   * - ``dcc``
+     - 29.6 / 24.6 / 25.4
+     - 40.8 / 33.3 / 36.4
+   * - ``ring``
+     - 18.8 / 18.8 / 20.7
+     - 27.2 / 25.7 / 39.3
+   * - ``model``
+     - 6.4 / 4.1 / 5.4
+     - 11.3 / 7.4 / 3.1 (stopped on its first ring setting)
+   * - ``ring_mismatch``
+     - 2.3 / 2.7 / 4.2
+     - 5.1 / 5.1 / 7.1
+   * - ``detector``
+     - 3.4 / 2.8 / 3.4
+     - 2.9 / 2.4 / 2.9
+   * - block decks, each
+     - 0.1 to 1.9
+     - 0.1 to 2.1
 
 ``.ci/run`` ran on 2026-12-24 on a clean clone of commit 9341f7c with an
 empty HOME on this eight-core machine with nothing else running. It passed

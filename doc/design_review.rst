@@ -557,9 +557,12 @@ it. A finding whose cover is "not built yet" has its open part listed in
        was the bench's: its retry at 1 ps ran against rate runs at 2 ps.
        With the retry mended the same design locked at tt (drift -0.21 ps a
        cycle, model error 10.5 %; failure note on the retried transistor
-       run against rate runs at another step), but it is not landed yet,
-       because with its bias the ring bench at ff needs the DC start at
-       most settings and outruns its time-out on this machine (R48).
+       run against rate runs at another step). In a CI run of it on a
+       clean clone (commit 0f93696, not on main, 2026-12-24) the detector
+       bench gave static phase error 2.08, 3.43 and 1.74 ps and net pulse
+       13.48, 14.46 and 13.50 ps, and the loop locked at every corner, but
+       it is not landed yet because of the ring and model benches at ff
+       (R48).
      - ``detector`` bench in CI, rows met on seeds 1 to 16 as before. The
        draw of seeds 101 to 132 is in ``doc/mismatch_draw.rst``.
    * - R48
@@ -589,13 +592,24 @@ it. A finding whose cover is "not built yet" has its open part listed in
        the core's kick, and the loop at tt with the new bias). The loss of
        lock at tt came from the bench's retry at 1 ps against rate runs at
        2 ps; with the retry mended that design locked at tt (failure note on
-       the retried transistor run against rate runs at another step). It
-       stays out of the product for now: at ff, -40 C, its operating points
-       need the DC start at most ring settings; the ring bench's run at ff
-       with it, beside eight other runs, had done 22 of its settings after
-       40 minutes and was stopped, on course for about 80 minutes against
-       its 60-minute time-out on this machine (see the CPU table), so the
-       ring bench's cost at ff with that bias is the next step.
+       the retried transistor run against rate runs at another step). At
+       ff, -40 C, its operating points then needed the DC start at most
+       ring settings, so that the ring bench outran its time-out; the cause
+       was KLU's Newton steps wandering past ngspice's 1 uV voltage
+       tolerance, and KLU at 10 uV, tried second, solved them (failure note
+       on the ring bench's operating points with the bias core at four
+       times). The CI run of that design on a clean clone (commit 0f93696,
+       not on main, 2026-12-24) met both aims (band 0 code 1 at most
+       3.730 GHz at ff, band 31 code 14 at least 6.604 GHz at ss) and
+       locked the loop at every corner (drift -0.21, -0.54 and 0.04 ps a
+       cycle, model error 10.5, 5.1 and 8.5 %), but ended in SIGNOFF FAIL
+       after 62.5 minutes: the ring bench at ff quoted ngspice's words for
+       a held transient without an operating point (mended since), its
+       creep at band 14 code 15 up read 1.25 MHz/ns against 1, a numerical
+       effect of the 1.5 ps step at 7.58 GHz, and the model bench at ff
+       stopped on its first ring setting (mended since). The kick
+       settings' step and a CI run within the time aim are the next
+       step, so the design stays out of the product for now.
      - ``ring_mismatch`` bench in CI: the rows hold on seeds 1 to 16 with
        0.2 % of margin at ff. The draw of seeds 101 to 132 is in
        ``doc/mismatch_draw.rst``.
