@@ -28,18 +28,21 @@ Ustrel bbpd skew bench: decision threshold over 81 fb offsets at the loop decks'
 .param tedge  = 20p
 .param tstart = 0.3n
 .param tstop  = {tstart + edges*tref}
-* The thresholds lie 6.5 ps early at ss, 3.2 to 3.5 ps at tt and 1.7 to
-* 1.8 ps at ff, by the step. The fb driver is 3.3 ps faster than the
-* reference path at ff, 2.1 ps at tt and 1.5 ps slower at ss, so fb starts
-* 13 ps early at its source. That keeps every threshold at least 5 ps inside
-* the 20 ps sweep, which runs from 15 ps early to 5 ps late at tt.
-.param early  = 13p
+* The reference buffer and the divider's fb stage are equal, so ref and fb
+* reach the pins with equal edges and the thresholds lie within 1 ps of
+* zero. fb starts 10 ps early at its source, so the sweep runs from about
+* 10 ps early to 10 ps late at the pins.
+.param early  = 10p
 
 .csparam vdd    = {vdd}
 .csparam tref   = {tref}
 .csparam edges  = {edges}
 .csparam tstart = {tstart}
 .csparam tstop  = {tstop}
+
+* ---------------------------------------------------------------- divider fb stage
+* The divider's fb stage is not a listed cell, so its file is included.
+.include $ROOT/spice/div16.sp
 
 * ---------------------------------------------------------------- supply
 * The supply ramps up from zero, because ngspice finds no operating point
@@ -53,16 +56,13 @@ xi_ref  0 vdd ref_drive ref_in INVx1_ASAP7_75t_R
 xrefbuf ref_in ref_clk vdd 0 refbuf
 
 * ---------------------------------------------------------------- fb
-* The divider's last stage is a one-fin lvt inverter on a 1 fF route into
-* the kit buffer. INVxp67 stands in for it. With the same route and buffer
-* fb rises in 12.6 ps and falls in 10.6 ps (20 to 80 %) at tt, within 0.4 ps
-* of the divider's own fb under the loop's loads at tt, ss and ff.
+* The divider's last stage is a four-fin lvt inverter on a 1 fF route into
+* its fb stage. INVx3 stands in for it.
 vfb     fb_src   0  pulse({vdd} 0 {tstart-early} {tedge} {tedge} {(tref+tstep)/2-tedge} {tref+tstep})
 rfb     fb_src   fb_drive {1k*rfac}
-xi_fb   0 vdd fb_drive fb_last INVxp67_ASAP7_75t_R
-cfb_last fb_last 0  {1f*wire*cfac}
-xbuf_fb 0 vdd fb_last fb_clk BUFx2_ASAP7_75t_R
-cfb     fb_clk   0  {1f*wire*cfac}
+xi_fb   0 vdd fb_drive q4 INVx3_ASAP7_75t_R
+cq4     q4       0  {1f*wire*cfac}
+xfb     q4 fb_clk vdd 0 div16_fb
 
 * ---------------------------------------------------------------- detectors
 xbbpd   ref_clk fb_clk bb vdd 0 bbpd

@@ -22,8 +22,8 @@ from model import measure, mismatch, spice  # noqa: E402
 
 # Every device of the reference buffer, PFD, BBPD, proportional path and the
 # divider's output buffer draws its own delvtrand from a normal of
-# SIGMA_VT / sqrt(nfin). The drivers that stand for the reference source and
-# the divider's last stage, the bias lines and the vctl load carry none.
+# SIGMA_VT / sqrt(nfin). The reference source's driver, the divider's stages,
+# the bias lines and the vctl load carry none.
 SEEDS = mismatch.seeds()
 SIGMA_VT = mismatch.SIGMA_VT          # 25 mV over sqrt(nfin)
 
@@ -37,9 +37,19 @@ FIRST_STEP_PS = 0.8                    # first step away from the nominal thresh
 PERIOD = 1 / 375e6
 EDGE = 20e-12
 RAMP = 40e-12                          # supply ramp of a decision run
-SOURCE_EDGE = 100e-12                  # falling edge of the reference source
-DECISION_STOP = 400e-12                # bb settles 170 ps after ref_clk at ss near the threshold
-WINDOW_START = 50e-12                  # charge window opens before the first edges
+SOURCE_EDGE = 500e-12                  # falling edge of the reference source
+DECISION_STOP = 800e-12                # bb settles 170 ps after ref_clk at ss near the threshold
+WINDOW_START = 450e-12                 # charge window opens before the first edges
+
+# q4 comes from the divider's own stages, clocked at 16 times the reference.
+# Their reset is released after the supply ramp, and the clock's first rising
+# edge leads the reference source's edge by DIVIDER_LEAD, about the time the
+# edge takes to ripple to q4. Nine rising edges bring q4 high and low again.
+DIVIDER_CLOCK = PERIOD / 16
+DIVIDER_LEAD = 150e-12
+RELEASE = 60e-12                       # divider reset source rises
+PRECHARGE = 40e-12                     # released stages settle before the first clock edge
+DIVIDER_EDGES = 9
 
 # Decision runs take the BBPD skew deck's settling numerics, with which that
 # deck decided every edge near the threshold at tt, ss and ff. The charge runs
@@ -60,9 +70,10 @@ DECISION_FALLBACK = ".option klu method=gear"
 CHARGE_FALLBACK = (".option klu method=gear rshunt=1e10 abstol=1e-10", "1p")
 
 # A seed whose charge run finds no operating point from the nominal one
-# (seed 113 at ss, 126 at tt, 24 at ss) starts from the last point of its
-# settle run instead: the supplies ramp, one aligned edge pair clears a PFD
-# flip-flop that the ramp left set, and half a reference cycle passes.
+# (seed 113 at ss, 126 at tt, 24 at ss), or finds one with a PFD output set,
+# starts from the last point of its settle run instead: the supplies ramp,
+# one aligned edge pair clears a PFD flip-flop that the ramp left set, and
+# half a reference cycle passes.
 SETTLE = ".option klu method=gear chgtol=1e-16 rshunt=1e10 abstol=1e-10"
 SETTLE_STEP = 5e-12
 SETTLE_STOP = SOURCE_EDGE + PERIOD
@@ -85,7 +96,7 @@ CHARGE_SAVED = ["v(ref_in)", "v(q4)", "v(ref_clk)", "v(fb_clk)", "i(vprop)"]
 # ----------------------------------------------------------------------------
 
 # The divider's output stage is div16's own, so that it carries mismatch while
-# its TSPC stages stay out of the deck.
+# its TSPC stages drive q4 from the deck's top level without it.
 WRAPPERS = """
 .subckt detector_edges ref_in q4 ref_clk fb_clk bb up upb dn dnb vdd vss
 xrefbuf ref_in ref_clk vdd vss refbuf
@@ -130,29 +141,52 @@ def source(time, vdd):
     return f"pwl(0 {vdd:g} {time * 1e12:.4f}p {vdd:g} {(time + EDGE) * 1e12:.4f}p 0)"
 
 
-def clock_source(first, cycles, vdd):
+def clock_source(first, cycles, vdd, period=PERIOD):
     """Source of CYCLES periods whose first falling edge is at FIRST."""
     points = [(0.0, vdd)]
     for cycle in range(cycles):
-        start = first + cycle * PERIOD
-        points += [(start, vdd), (start + EDGE, 0.0), (start + PERIOD / 2, 0.0),
-                   (start + PERIOD / 2 + EDGE, vdd)]
+        start = first + cycle * period
+        points += [(start, vdd), (start + EDGE, 0.0), (start + period / 2, 0.0),
+                   (start + period / 2 + EDGE, vdd)]
     return "pwl(" + " ".join(f"{time * 1e12:.4f}p {level:g}" for time, level in points) + ")"
 
 
-def drivers(ref, fb):
-    """Reference and divider stand-ins and the logic's loads on ref_clk, fb_clk and bb."""
+def divider_clock(offset_source, vdd, edges=DIVIDER_EDGES):
+    """Divider clock source whose first falling edge sends q4 high OFFSET_SOURCE after the reference's."""
+    first = SOURCE_EDGE - DIVIDER_LEAD + offset_source
+    if first < RELEASE + EDGE + PRECHARGE:
+        raise measure.MeasureError(f"divider clock edge at {first * 1e12:.1f} ps comes before its reset "
+                                   f"is released and its stages precharged")
+    return clock_source(first, edges, vdd, DIVIDER_CLOCK)
+
+
+def divider_reset(vdd, again=None):
+    """Reset source: low (reset) at the start, high from RELEASE, low again from AGAIN."""
+    points = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, vdd)]
+    if again is not None:
+        points += [(again, vdd), (again + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{time * 1e12:.4f}p {level:g}" for time, level in points) + ")"
+
+
+def drivers(ref, clock, reset):
+    """Reference source, the divider's stages on q4 and the logic's loads on ref_clk, fb_clk and bb."""
     return [
         "* ---------------------------------------------------------------- drivers",
-        "* The divider's last stage is a one-fin inverter on its 1 fF q4 route;",
-        "* INVxp67 stands in for it, as in the BBPD skew deck",
         f"vref ref_src 0 {ref}",
         f"rref ref_src ref_drive {SOURCE_OHMS}",
         f"xi_ref 0 vdd_b ref_drive ref_in {KIT_INVERTER}",
-        f"vfb  fb_src 0 {fb}",
-        f"rfb  fb_src fb_drive {SOURCE_OHMS}",
-        "xi_fb  0 vdd_b fb_drive q4 INVxp67_ASAP7_75t_R",
-        "cq4    q4 0 {1f*wire*cfac}",
+        f"vck  ck_src 0 {clock}",
+        f"rck  ck_src ck_drive {SOURCE_OHMS}",
+        f"xi_ck  0 vdd_b ck_drive ck {KIT_INVERTER}",
+        f"vrst rst_src 0 {reset}",
+        f"rrst rst_src rst_drive {SOURCE_OHMS}",
+        f"xi_rst 0 vdd_b rst_drive rst {KIT_INVERTER}",
+        "",
+        "* ---------------------------------------------------------------- divider",
+        "* The stages and div2 buffer of div16, without its fb stage",
+        "xdivider ck rst q1 q4 vdd 0 div16_stages",
+        "xdiv2    0 vdd q1 div2 BUFx2_ASAP7_75t_R",
+        "cdiv2    div2 0 {1f*wire*cfac}",
         "",
         "* ---------------------------------------------------------------- logic loads",
         f"xload_ref 0 vdd_b ref_clk ref_logic {KIT_INVERTER}",
@@ -178,7 +212,7 @@ def decision_deck(definitions, edges, vdd, offset_source, numerics=DECISION):
         f"vsup   vdd   0 {ramp}",
         f"vbench vdd_b 0 {ramp}",
         "",
-        *drivers(source(SOURCE_EDGE, vdd), source(SOURCE_EDGE + offset_source, vdd)),
+        *drivers(source(SOURCE_EDGE, vdd), divider_clock(offset_source, vdd, 1), divider_reset(vdd)),
         "",
         "* ---------------------------------------------------------------- detectors",
         "* The PFD's outputs are left open, since only its clock pins load the edges",
@@ -228,12 +262,12 @@ def supply_lines(vdd, ramp=False):
     ]
 
 
-def charge_circuit(definitions, front, vdd, ref, fb, ramp=False):
+def charge_circuit(definitions, front, vdd, ref, clock, reset, ramp=False):
     return [
         definitions,
         *supply_lines(vdd, ramp),
         "",
-        *drivers(ref, fb),
+        *drivers(ref, clock, reset),
         "",
         *bias_lines(),
         *vctl_load(),
@@ -251,11 +285,10 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
     START ({node: volts}) places .nodeset lines. Without it the run writes its
     own operating point to operating.txt.
     """
-    first = SOURCE_EDGE
     stop = WINDOW_START + PERIOD
     return "\n".join([
-        *charge_circuit(definitions, front, vdd, clock_source(first, 1, vdd),
-                        clock_source(first + offset_source, 1, vdd)),
+        *charge_circuit(definitions, front, vdd, clock_source(SOURCE_EDGE, 1, vdd),
+                        divider_clock(offset_source, vdd), divider_reset(vdd)),
         *nodeset(start),
         numerics[0],
         ".control",
@@ -273,12 +306,16 @@ def charge_deck(definitions, front, vdd, offset_source, start=None, numerics=CHA
 
 
 def settle_deck(definitions, front, vdd, raw):
-    """The charge circuit from a supply ramp and one aligned edge pair, its last point written to RAW."""
-    clock = clock_source(SOURCE_EDGE, 1, vdd)
+    """The charge circuit from a supply ramp and one aligned edge pair, its last point written to RAW.
+
+    The divider is reset again half a cycle later, so that it ends as the
+    charge deck's operating point starts.
+    """
     step = SETTLE_STEP * 1e12
     stop = SETTLE_STOP * 1e12
     return "\n".join([
-        *charge_circuit(definitions, front, vdd, clock, clock, ramp=True),
+        *charge_circuit(definitions, front, vdd, clock_source(SOURCE_EDGE, 1, vdd), divider_clock(0.0, vdd, 1),
+                        divider_reset(vdd, SOURCE_EDGE + PERIOD / 2), ramp=True),
         SETTLE,
         ".control",
         "set num_threads=1",
@@ -528,8 +565,9 @@ class Bench:
 
         The first run, the nominal one, keeps its operating point, and every later
         run starts its own from there, because the PFD's flip-flops left a seed's
-        operating point unsolved at tt without it. A seed that still finds none
-        runs again once from its own settle run.
+        operating point unsolved at tt without it. A seed that still finds none,
+        or whose operating point leaves a PFD output set, runs again once from
+        its own settle run.
         """
         def attempt(start):
             return self.run(label, charge_deck(definitions, front, self.vdd, offset_source, start),
@@ -543,10 +581,17 @@ class Bench:
                 raise
             print(f"{label}: no operating point from the nominal one, starting from a settle run", file=sys.stderr)
             figures, folder = attempt(self.settle(label, definitions, front))
+        else:
+            # A flip-flop holds either state at DC, and a seed's operating point
+            # can leave a PFD output set (seed 9 at ss), which the settle run's
+            # edge pair clears
+            if self.start is not None and self.idle_high(figures):
+                print(f"{label}: the operating point starts with a PFD output set, starting from a settle run",
+                      file=sys.stderr)
+                figures, folder = attempt(self.settle(label, definitions, front))
 
-        # A flip-flop holds either state at DC, and a PFD output held high at
-        # the start would add its whole wait to the cycle's charge
-        if max(figures["up_idle"], figures["dn_idle"]) > 0.1 * self.vdd:
+        # A PFD output held high at the start would add its whole wait to the cycle's charge
+        if self.idle_high(figures):
             raise measure.MeasureError(f"{label}: the operating point starts with up at {figures['up_idle']:.3f} V "
                                        f"and dn at {figures['dn_idle']:.3f} V")
         if self.start is None:
@@ -554,6 +599,9 @@ class Bench:
         wave = measure.read_wrdata(folder / "charge.txt", CHARGE_SAVED)
         charge = net_charge(wave["time"], wave["i(vprop)"], WINDOW_START, PERIOD)
         return charge, figures["vctl_idle"], edge_times(wave["time"], wave, CHARGE_SAVED[:4], self.vdd)
+
+    def idle_high(self, figures):
+        return max(figures["up_idle"], figures["dn_idle"]) > 0.1 * self.vdd
 
     def gain_one_current(self, level):
         figures, _ = self.run("current", current_deck(self.vdd, level), expect=("run_done", "ip_up", "ip_down"))

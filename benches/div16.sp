@@ -40,8 +40,10 @@ xd2    0 vdd div2 d2 INVx1_ASAP7_75t_R
 
 * Gear integration, because the trapezoidal rule leaves the kit cells'
 * extracted networks ringing from step to step. KLU, because the default
-* solver stalled on the kit flip-flops at ff with steps of 4 ps.
-.option method=gear klu
+* solver stalled on the kit flip-flops at ff with steps of 4 ps. A charge
+* tolerance of 1e-16 C, because with the default the step collapsed at the
+* clock driver's input at tt and ff as the fb stage's edge met a clock edge.
+.option method=gear klu chgtol=1e-16
 
 .control
 set num_threads=1

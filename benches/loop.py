@@ -72,8 +72,8 @@ SETTLING_CAP = 96
 PRESET_SPREAD = 1.5
 MODEL_CYCLES = 24             # cycles compared with the model
 LOCK_WINDOW = 16
-FITTED_BUFFER = 15e-12        # oscillator crossing to fb through the kit buffer, nominal
-REF_DELAY = 45e-12            # reference source to ref_clk, nominal, for placing the settling run's edges
+FITTED_BUFFER = 12e-12        # oscillator crossing to fb through the divider's fb stage, nominal
+REF_DELAY = 20e-12            # reference source to ref_clk, nominal, for placing the settling run's edges
 SETTLING_STEP = "5p"
 
 # transistor run, started in lock: spur and power window, then a +30 ps and a

@@ -165,9 +165,10 @@ corner within the range shown.
        at +-20 ps, PFD and proportional charge at each settled phase
      - 1
      - 25
-     - 3.6 / 3.3 / 3.8 min (signoff sim of 2026-12-23, commit 5a45687,
-       beside two other benches); a seed that needs the settled start
-       adds a settle run of about 6 s and a charge run of about 10 s
+     - 6.7 / 6.1 / 7.3 min with q4 driven by the divider's own stages,
+       which the charge runs clock through nine edges (signoff sim of
+       2026-12-25 beside the loop benches); a seed that needs the settled
+       start adds a settle run of about 6 s and a charge run of about 10 s
        (signoff sim on seeds 24 and 113 at ss and 126 and 127 at tt,
        commit 3d51b0a, 2.5 and 2.2 min for the two seeds and the nominal)
      - 3.8 / 3.3 / 3.8 min (CI run of commit ae9678f)

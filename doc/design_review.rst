@@ -13,7 +13,8 @@ The plan was reviewed by reading and hand calculation before any circuit was
 drawn, a second review of the plan added R13 to R16, the review of the
 first closed loop added R17 to R31, the review of the corners work added
 R32 to R37, the review of the mismatch work added R38 to R45, and the
-review of the release candidate added R46 to R52. Each finding below was worked through a
+review of the release candidate added R46 to R52, and the detector
+bench with the divider's own last stage added R53. Each finding below was worked through a
 concrete case. The table gives the failing case, its
 severity, the fix that is now in the design, and the test or run that covers
 it. A finding whose cover is "not built yet" has its open part listed in
@@ -666,6 +667,13 @@ it. A finding whose cover is "not built yet" has its open part listed in
        regenerated yet.
      - Not covered by a run; the plots' sources are named in README
        section 2.
+   * - R53
+     - With q4 from div16 itself the static phase error read 11.5 ps at
+       ss.
+     - high
+     - Equal hand-sized reference and fb paths, and a delay pair ahead of
+       q4 that keeps the loop's pulse timing.
+     - ``detector`` and ``loop`` benches.
 
 Two rules came out of the first review without a finding of their own. Every
 sequencer state has a time-out that sets a failure bit, which the logic has,

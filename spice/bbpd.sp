@@ -13,10 +13,9 @@ xrdm  vss vdd ref  refx  INVx1_ASAP7_75t_R
 * ---------------------------------------------------------------- fb and its complement
 * fb passes one stage more than the clock. That stage, with the sizes below,
 * cancels part of the time from the clock edge to the latch decision. With
-* equal drivers on ref and fb, bb flips between 1 ps early and 1 ps late.
-* With the loop's drivers and loads it flips with fb 3.2 ps early at tt and
-* 6.5 ps early at ss (BBPD skew deck, 2 ps step) and 1.7 ps early at ff
-* (1 ps step).
+* the equal reference buffer and divider fb stage on its inputs it flips
+* with fb 0.0 ps late at tt and 0.8 ps early at ss (BBPD skew deck, 2 ps
+* step) and 0.4 ps late at ff (1 ps step).
 xfd   vss vdd fb   fbd   INVx2_ASAP7_75t_R
 xfn1  vss vdd fbd  fbi   INVx2_ASAP7_75t_R
 xfn2  vss vdd fbi  fbn   INVx2_ASAP7_75t_R

@@ -9,6 +9,15 @@
 * them are sized for twice that load at the slow corner.
 
 .subckt div16 ck rst fb div2 vdd vss
+xstages ck rst q1 q4 vdd vss div16_stages
+xfb     q4 fb vdd vss div16_fb
+xdiv2   vss vdd q1 div2 BUFx2_ASAP7_75t_R  $ keeps the div2 load off stage 2's clock
+cdiv2   div2 vss {1f*wire*cfac}
+.ends div16
+
+* ---------------------------------------------------------------- divider stages
+* Its own subcircuit, so that the detector bench can drive q4 as the divider does.
+.subckt div16_stages ck rst q1 q4 vdd vss
 
 * ---------------------------------------------------------------- stage 1, ck
 Np1a s1a  qb1 vdd  vdd pmos_lvt l=20n nfin=2  $ stacked pull-up of n1a, set within the low phase
@@ -67,12 +76,20 @@ Nn4r n2d  rst vss  vss nmos_lvt l=20n nfin=1  $ holds n2d low in reset only
 Np4e qb4  n2d vdd  vdd pmos_lvt l=20n nfin=2  $ qb4 route, as stage 3
 Nn4e qb4  q3  y4   vss nmos_lvt l=20n nfin=2  $ qb4 route, as stage 3
 Nn4f y4   n2d vss  vss nmos_lvt l=20n nfin=2  $ qb4 route, as stage 3
-Np4g q4   qb4 vdd  vdd pmos_lvt l=20n nfin=1  $ q4 route and the fb buffer input
-Nn4g q4   qb4 vss  vss nmos_lvt l=20n nfin=1  $ q4 route and the fb buffer input
 
-* ---------------------------------------------------------------- outputs
-xfb   q4 fb vdd vss div16_fb
-xdiv2 vss vdd q1 div2 BUFx2_ASAP7_75t_R  $ keeps the div2 load off stage 2's clock
+* ---------------------------------------------------------------- delay and last stage
+* The pair holds fb as late after the ring's edge as the former kit buffer
+* and pad did (about 31, 52 and 18 ps at tt, ss and ff), because the ring's
+* answer to a proportional pulse depends on where in its cycle the pulse
+* lands. The faster fb stage alone slowed the loop's correction of a 30 ps
+* step by 15 % at ff. It sits ahead of q4, so its mismatch leaves the
+* settled phase alone.
+Nd1  d1   qb4 vss  vss nmos_lvt l=20n nfin=2  $ slow edge into the pad sets the delay
+Npd1 d1   qb4 vdd  vdd pmos_lvt l=20n nfin=2  $ slow edge into the pad sets the delay
+Nd2  d2   d1  vss  vss nmos_lvt l=20n nfin=4  $ restores a sharp edge for the last stage
+Npd2 d2   d1  vdd  vdd pmos_lvt l=20n nfin=4  $ restores a sharp edge for the last stage
+Np4g q4   d2  vdd  vdd pmos_lvt l=20n nfin=4  $ q4 edge as sharp as ref_in's into the equal fb stage
+Nn4g q4   d2  vss  vss nmos_lvt l=20n nfin=4  $ q4 edge as sharp as ref_in's into the equal fb stage
 
 * ---------------------------------------------------------------- wire loads
 cck   ck   vss {1f*wire*cfac}
@@ -84,7 +101,7 @@ cq1   q1   vss {1f*wire*cfac}
 cq2   q2   vss {1f*wire*cfac}
 cq3   q3   vss {1f*wire*cfac}
 cq4   q4   vss {1f*wire*cfac}
-cdiv2 div2 vss {1f*wire*cfac}
+cd1   d1   vss {4f*cfac}              $ delay pad
 
 crst  rst  vss {0.15f*wire*cfac}
 cs1a  s1a  vss {0.15f*wire*cfac}
@@ -111,17 +128,19 @@ cy1   y1   vss {0.15f*wire*cfac}
 cy2   y2   vss {0.15f*wire*cfac}
 cy3   y3   vss {0.15f*wire*cfac}
 cy4   y4   vss {0.15f*wire*cfac}
+cd2   d2   vss {0.15f*wire*cfac}
 
-.ends div16
+.ends div16_stages
 
 * ---------------------------------------------------------------- fb output stage
-* The reference buffer's two cells are about 9 ps slower than this buffer, so
-* without the pad the loop settles with q4 3 to 5 ps late on ref_in. The pad
-* delays fb by about 2, 3.4 and 1.1 ps at tt, ss and ff, which centres the settled
-* phase between the corners. Its own subcircuit lets the fitted ring and the
-* detector bench carry the same stage.
+* Same two stages as the reference buffer, so ref and fb reach the detectors
+* with equal edges. Its own subcircuit lets the fitted ring and the detector
+* bench carry the same stage.
 .subckt div16_fb q4 fb vdd vss
-xbuf  vss vdd q4 fb BUFx2_ASAP7_75t_R  $ two PFD flop clocks, the BBPD input and the logic
-cfb   fb  vss {1f*wire*cfac}
-cpad  fb  vss {0.55f*cfac}           $ about 3.6 ps a fF at tt on this buffer
+Nf1   fbm  q4   vss vss nmos_lvt l=20n nfin=6   $ times the edge, as nr1 of the reference buffer
+Npf1  fbm  q4   vdd vdd pmos_lvt l=20n nfin=6   $ same as nf1
+Npf2  fb   fbm  vdd vdd pmos_lvt l=20n nfin=18  $ times the edge, PFD, BBPD, logic and 1 fF
+Nf2   fb   fbm  vss vss nmos_lvt l=20n nfin=18  $ same as npf2
+cfbm  fbm  vss {0.15f*wire*cfac}
+cfb   fb   vss {1f*wire*cfac}
 .ends div16_fb

@@ -233,17 +233,21 @@ def settled_raw():
 
 
 def charge_wave(folder):
-    """Edges at 150 to 165 ps and 100 uA of up for 20 ps, so the net charge is 2 fC."""
-    time = np.linspace(0.0, 2.8e-9, 2801)
+    """Edges at 550 to 565 ps and 100 uA of up for 20 ps, so the net charge is 2 fC."""
+    time = np.linspace(0.0, 3.3e-9, 3301)
     columns = []
     for delay in (0.0, 5e-12, 10e-12, 15e-12):
-        columns += [time, np.where(time > 150e-12 + delay, VDD, 0.0)]
-    columns += [time, np.where((time >= 200e-12) & (time < 220e-12), 100e-6, 0.0)]
+        columns += [time, np.where(time > 550e-12 + delay, VDD, 0.0)]
+    columns += [time, np.where((time >= 600e-12) & (time < 620e-12), 100e-6, 0.0)]
     np.savetxt(Path(folder) / "charge.txt", np.column_stack(columns))
 
 
-def fake_spice(monkeypatch, tmp_path, fails, idle=0.0):
-    """Bench whose spice.run fails each charge deck for which FAILS(body) gives an error text."""
+def fake_spice(monkeypatch, tmp_path, fails, idle=0.0, idle_nominal=None):
+    """Bench whose spice.run fails each charge deck for which FAILS(body) gives an error text.
+
+    IDLE is up's level at the start of every charge run, IDLE_NOMINAL (if given)
+    that of a run started from the nominal operating point.
+    """
     decks = []
 
     def run(name, body, folder, header, netlist, includes=(), expect=()):
@@ -256,7 +260,8 @@ def fake_spice(monkeypatch, tmp_path, fails, idle=0.0):
         if error:
             raise detector.spice.SpiceError(f"{name}: {error}")
         charge_wave(folder)
-        return {"run_done": 1.0, "vctl_idle": 0.25, "up_idle": idle, "dn_idle": 0.0}, ""
+        level = idle_nominal if idle_nominal is not None and "v(bb)=0.331623" in body else idle
+        return {"run_done": 1.0, "vctl_idle": 0.25, "up_idle": level, "dn_idle": 0.0}, ""
 
     monkeypatch.setattr(detector.spice, "run", run)
     netlist = tmp_path / "cells.spice"
@@ -330,18 +335,91 @@ def test_the_nominal_run_and_the_decision_runs_get_no_settle_run(monkeypatch, tm
                                            "seed113_0002_fallback"]
 
 
+def test_a_seed_starting_with_a_pfd_output_set_runs_again_from_its_settle_run(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, lambda body: None, idle_nominal=0.6)
+    charge, _, _ = bench.charge("seed09", "* seed 9", "detector_front", 2e-12)
+    assert [name for name, _ in decks] == ["seed09_0001", "seed09_0002_settle", "seed09_0003"]
+    assert bench.settled == ["seed09"]
+    assert charge == pytest.approx(2e-15, rel=0.01)
+    assert decks[-1][1] == detector.charge_deck("* seed 9", "detector_front", VDD, 2e-12, SETTLED)
+
+
+def test_a_settled_start_with_a_pfd_output_still_set_fails(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, lambda body: None, idle=0.6)
+    with pytest.raises(MeasureError, match="up at 0.600"):
+        bench.charge("seed09", "* seed 9", "detector_front", 2e-12)
+    assert [name for name, _ in decks] == ["seed09_0001", "seed09_0002_settle", "seed09_0003"]
+
+
+def test_the_nominal_run_starting_with_a_pfd_output_set_fails(monkeypatch, tmp_path):
+    bench, decks = fake_spice(monkeypatch, tmp_path, lambda body: None, idle=0.6)
+    bench.start = None
+    with pytest.raises(MeasureError, match="up at 0.600"):
+        bench.charge("nominal", "* nominal", "detector_front", 2e-12)
+    assert [name for name, _ in decks] == ["nominal_0001"]
+
+
+# ---------------------------------------------------------------- divider drive
+def pwl_points(line):
+    """(time in s, level) pairs of a source line's pwl."""
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time.rstrip("p")) * 1e-12, float(level)) for time, level in zip(values[::2], values[1::2])]
+
+
+def falling_edges(points):
+    return [time for (time, level), (_, after) in zip(points, points[1:]) if level > after]
+
+
+def test_divider_clock_leads_the_reference_and_runs_at_sixteen_times_its_rate():
+    points = pwl_points(detector.divider_clock(5e-12, VDD))
+    edges = falling_edges(points)
+    assert len(edges) == 9
+    assert edges[0] == pytest.approx(detector.SOURCE_EDGE - detector.DIVIDER_LEAD + 5e-12, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(np.full(8, detector.PERIOD / 16), abs=1e-15)
+    assert edges[-1] - edges[0] == pytest.approx(detector.PERIOD / 2, abs=1e-15)
+    assert points[0] == (0.0, VDD) and points[-1][1] == VDD
+    later = falling_edges(pwl_points(detector.divider_clock(-5e-12, VDD, 1)))
+    assert later == [pytest.approx(edges[0] - 10e-12, abs=1e-15)]
+
+
+def test_divider_clock_before_the_reset_is_released_fails():
+    with pytest.raises(MeasureError):
+        detector.divider_clock(-(detector.SOURCE_EDGE - detector.DIVIDER_LEAD), VDD)
+
+
+def test_divider_reset_releases_after_the_ramp_and_can_reset_again():
+    once = pwl_points(detector.divider_reset(VDD))
+    assert once[0] == (0.0, 0.0) and once[-1][1] == VDD
+    assert once[-2][0] == pytest.approx(detector.RELEASE, abs=1e-15) and detector.RELEASE > detector.RAMP
+    again = pwl_points(detector.divider_reset(VDD, 1.5e-9))
+    assert again[:len(once)] == once
+    assert falling_edges(again) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert again[-1] == (pytest.approx(1.52e-9, abs=1e-15), 0.0)
+
+
+def test_the_divider_drives_q4_and_carries_no_stand_in():
+    deck = detector.decision_deck("* nominal", "detector_edges", VDD, 0.0)
+    assert "xdivider ck rst q1 q4 vdd 0 div16_stages" in deck.splitlines()
+    assert "INVxp67" not in deck and " q4 INV" not in deck
+    assert "xedges ref_in q4 ref_clk fb_clk bb up upb dn dnb vdd 0 detector_edges" in deck.splitlines()
+
+
 def test_settle_deck_ramps_the_supplies_under_one_aligned_edge_pair():
     settle = detector.settle_deck("* seed 113", "detector_front", VDD, "settle.raw").splitlines()
     charge = detector.charge_deck("* seed 113", "detector_front", VDD, 2e-12).splitlines()
     assert "vsup   vdd   0 pwl(0 0 40p 0.7)" in settle
     assert "vbench vdd_b 0 pwl(0 0 40p 0.7)" in settle
-    sources = [line.split(None, 3)[3] for line in settle if line.startswith(("vref ", "vfb "))]
-    assert len(sources) == 2 and sources[0] == sources[1]
-    assert sources[0].startswith("pwl(0.0000p 0.7 ") and sources[0].endswith(" 0.7)")
-    assert "tran 5p 2766.7p 2756.7p 5p" in settle
+    source = {line.split()[0]: line for line in settle if line.startswith(("vref ", "vck ", "vrst "))}
+    ref = falling_edges(pwl_points(source["vref"]))
+    clock = falling_edges(pwl_points(source["vck"]))
+    assert ref == [pytest.approx(detector.SOURCE_EDGE, abs=1e-15)]
+    assert clock == [pytest.approx(detector.SOURCE_EDGE - detector.DIVIDER_LEAD, abs=1e-15)]
+    assert falling_edges(pwl_points(source["vrst"])) == [pytest.approx(detector.SOURCE_EDGE + detector.PERIOD / 2,
+                                                                       abs=1e-15)]
+    assert "tran 5p 3166.7p 3156.7p 5p" in settle
     assert settle.index("set filetype=ascii") < settle.index("write settle.raw")
     assert not any(line.startswith(".nodeset") for line in settle)
-    changed = ("vsup ", "vbench ", "vref ", "vfb ")
+    changed = ("vsup ", "vbench ", "vref ", "vck ", "vrst ")
     circuit = settle[:settle.index(detector.SETTLE)]
     assert [line for line in circuit if not line.startswith(changed)] == \
         [line for line in charge[:len(circuit)] if not line.startswith(changed)]
