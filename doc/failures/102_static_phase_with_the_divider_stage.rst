@@ -64,6 +64,13 @@ Drift against the model (ps a cycle)              -0.48          -0.63          
 Reference spur (dBc)                              -44.0          -51.2          -46.5
 ================================================  =============  =============  =============
 
+On the second draw of seeds 101 to 132 the same circuits gave a static
+phase error of 3.54, 5.64 and 2.66 ps (sigma 1.07, 1.67 and 0.66 ps) and a
+net pulse of 13.22, 14.17 and 12.19 ps (``USTREL_SEEDS=101-132 signoff sim
+signoff/ustrel.toml detector --corner C``, 2026-12-25, schematic, circuits
+of commit 5895559). ``doc/mismatch_draw.rst`` holds the whole draw of the
+former circuits.
+
 At ss the sigma is the BBPD's own. In a trial with 8 and 24 fins in the
 edge paths, mismatch on the BBPD's kit clock inverters alone gave 1.4 ps
 and on its fb chain alone 1.1 ps (seeds 1 to 16 at ss, by hand), against
