@@ -117,7 +117,7 @@ corner within the range shown.
      - 1
      - 2
      - 4.3 / 4.1 / 5.8 min (by hand, 2026-12-22, load 7 to 10)
-     - 4.2 / 3.5 / 5.0 min
+     - 1.6 / 1.6 / 2.0 min (CI run of commit 2062c4f)
    * - ``bbpd``
      - One transient of six offsets
      - 1
@@ -129,7 +129,7 @@ corner within the range shown.
      - 1
      - 2
      - 2.1 / 2.1 / 2.2 min
-     - 2.4 / 2.5 / 2.6 min
+     - 1.1 / 0.8 / 1.1 min (CI run of commit 2062c4f)
    * - ``dcc_trim``
      - One transient of the trim codes
      - 1
@@ -171,7 +171,7 @@ corner within the range shown.
        start adds a settle run of about 6 s and a charge run of about 10 s
        (signoff sim on seeds 24 and 113 at ss and 126 and 127 at tt,
        commit 3d51b0a, 2.5 and 2.2 min for the two seeds and the nominal)
-     - 3.8 / 3.3 / 3.8 min (CI run of commit ae9678f)
+     - 5.2 / 4.7 / 6.0 min (CI run of commit 2062c4f)
    * - ``dcc``
      - 16 seeds of trim weights and detector offsets, RTL search, chosen code
        at 4 and 6 GHz, unreachable case
@@ -333,6 +333,18 @@ once.
 
 3. CI run
 =========
+
+``.ci/run`` ran on 2026-12-25 on a clean clone of commit 2062c4f, with the
+equal reference and fb paths and the divider's delay pair, with an empty
+HOME on this eight-core machine with nothing else running. It passed 694
+tests and exited 0 after 2757 s, 46.0 minutes, of which ``signoff run``
+took 2733 s, and ended in SIGNOFF OPEN with 42 of 45 spec items passed and
+the flow's three rows open. Its wall times a bench corner (tt / ss / ff,
+minutes, from each folder's first and last file): loop 16.6 / 17.4 /
+17.8, dcc 28.8 / 25.9 / 29.3, ring 17.4 / 16.2 / 20.4, model 5.2 / 4.0 /
+5.2, ring mismatch 3.2 / 3.3 / 4.6, detector 5.2 / 4.7 / 6.0 (305, 279
+and 354 CPU seconds by the bench's own count), block decks 0.1 to 2.0
+each.
 
 ``.ci/run`` ran on 2026-12-24 on a clean clone of commit b2ebf36, whose
 circuits are those of commit e1dab5f, with an empty HOME on this
