@@ -78,12 +78,11 @@ Nn4e qb4  q3  y4   vss nmos_lvt l=20n nfin=2  $ qb4 route, as stage 3
 Nn4f y4   n2d vss  vss nmos_lvt l=20n nfin=2  $ qb4 route, as stage 3
 
 * ---------------------------------------------------------------- delay and last stage
-* The pair holds fb as late after the ring's edge as the former kit buffer
-* and pad did (about 31, 52 and 18 ps at tt, ss and ff), because the ring's
+* The pair delays fb by about 29, 49 and 17 ps at tt, ss and ff. The ring's
 * answer to a proportional pulse depends on where in its cycle the pulse
-* lands. The faster fb stage alone slowed the loop's correction of a 30 ps
-* step by 15 % at ff. It sits ahead of q4, so its mismatch leaves the
-* settled phase alone.
+* lands, and without the pair the loop corrected a 30 ps step at ff 15 %
+* more slowly than the model. It sits ahead of q4, so its mismatch leaves
+* the settled phase alone.
 Nd1  d1   qb4 vss  vss nmos_lvt l=20n nfin=2  $ slow edge into the pad sets the delay
 Npd1 d1   qb4 vdd  vdd pmos_lvt l=20n nfin=2  $ slow edge into the pad sets the delay
 Nd2  d2   d1  vss  vss nmos_lvt l=20n nfin=4  $ restores a sharp edge for the last stage

@@ -4,7 +4,7 @@
 * Same two stages as the divider's fb stage, so ref and fb reach the
 * detectors with equal edges and the settled phase does not move with the
 * corner. Hand-sized lvt devices keep the two paths' mismatch at about
-* 0.5 ps in one sigma at ss, a quarter of the BBPD's own.
+* 0.6 ps in one sigma at ss, a quarter of the BBPD's own.
 
 .subckt refbuf ref_in ref vdd vss
 
