@@ -477,8 +477,8 @@ spread of presets. Their settling figures are given in the next table.
      - 51.2
 
 At ss the pull-in reaches 0.8 ps at cycle 16 with no overshoot from the
-integral path. The phase then sits 12 to 18 ps early, because the BBPD
-flips about 6.5 ps early at ss (BBPD skew deck) and each one-code step of
+integral path. The phase then sat 12 to 18 ps early, because the BBPD
+then flipped about 6.5 ps early at ss (BBPD skew deck) and each one-code step of
 the modulator moves the phase by about 7 ps. The model with that offset
 gives the same trace (worst -18.7 ps, a run of ``run_locked`` with
 ``bb_offset_s`` at -6.5 ps), so the half-band target of 32 cycles
