@@ -9,15 +9,13 @@
 * them are sized for twice that load at the slow corner.
 
 .subckt div16 ck rst fb div2 vdd vss
-xstages ck rst q1 q4 vdd vss div16_stages
+xstages ck rst q4 div2 vdd vss div16_stages
 xfb     q4 fb vdd vss div16_fb
-xdiv2   vss vdd q1 div2 BUFx2_ASAP7_75t_R  $ keeps the div2 load off stage 2's clock
-cdiv2   div2 vss {1f*wire*cfac}
 .ends div16
 
 * ---------------------------------------------------------------- divider stages
 * Its own subcircuit, so that the detector bench can drive q4 as the divider does.
-.subckt div16_stages ck rst q1 q4 vdd vss
+.subckt div16_stages ck rst q4 div2 vdd vss
 
 * ---------------------------------------------------------------- stage 1, ck
 Np1a s1a  qb1 vdd  vdd pmos_lvt l=20n nfin=2  $ stacked pull-up of n1a, set within the low phase
@@ -90,6 +88,9 @@ Npd2 d2   d1  vdd  vdd pmos_lvt l=20n nfin=4  $ restores a sharp edge for the la
 Np4g q4   d2  vdd  vdd pmos_lvt l=20n nfin=4  $ q4 edge as sharp as ref_in's into the equal fb stage
 Nn4g q4   d2  vss  vss nmos_lvt l=20n nfin=4  $ q4 edge as sharp as ref_in's into the equal fb stage
 
+* ---------------------------------------------------------------- div2 output
+xdiv2 vss vdd q1 div2 BUFx2_ASAP7_75t_R  $ keeps the div2 load off stage 2's clock
+
 * ---------------------------------------------------------------- wire loads
 cck   ck   vss {1f*wire*cfac}
 cqb1  qb1  vss {1f*wire*cfac}
@@ -100,6 +101,7 @@ cq1   q1   vss {1f*wire*cfac}
 cq2   q2   vss {1f*wire*cfac}
 cq3   q3   vss {1f*wire*cfac}
 cq4   q4   vss {1f*wire*cfac}
+cdiv2 div2 vss {1f*wire*cfac}
 cd1   d1   vss {4f*cfac}              $ delay pad
 
 crst  rst  vss {0.15f*wire*cfac}

@@ -399,7 +399,7 @@ def test_divider_reset_releases_after_the_ramp_and_can_reset_again():
 
 def test_the_divider_drives_q4_and_carries_no_stand_in():
     deck = detector.decision_deck("* nominal", "detector_edges", VDD, 0.0)
-    assert "xdivider ck rst q1 q4 vdd 0 div16_stages" in deck.splitlines()
+    assert "xdivider ck rst q4 div2 vdd 0 div16_stages" in deck.splitlines()
     assert "INVxp67" not in deck and " q4 INV" not in deck
     assert "xedges ref_in q4 ref_clk fb_clk bb up upb dn dnb vdd 0 detector_edges" in deck.splitlines()
 
